@@ -1,0 +1,72 @@
+fujin-tally baseline servo loop gain, Tian's method between the null sink and the integrator input
+
+* Two identical copies of the energy path share one operating point: copy a takes the voltage
+* injection in series with the null sink, copy b the current injection into inn.
+.subckt energy_path inn probe soft_in acq_in vdda vssa
+Ibint vdda bias_int 10u
+Ibsrv vdda bias_srv 10u
+Ibdis vdda bias_dis 10u
+Ibcmp vdda bias_cmp 10u
+Vcmref vcm_ref vssa 0.30
+Rcm vcm_ref vcm 20k
+XCdec vcm vssa cap_cmim w=57.7u l=57.7u
+* stand-in for the front end: the 100 uA mirror output less the 96 uA static copy
+Ires vdda inn 4u
+Xbsoft soft_rst soft_in vdda vssa sg13g2_buf_1
+Xbhard hard_rst vssa vdda vssa sg13g2_buf_1
+Xbconn connect vssa vdda vssa sg13g2_buf_1
+Xbacq acquire acq_in vdda vssa sg13g2_buf_1
+Xbhold hold vssa vdda vssa sg13g2_buf_1
+Xbdis discharge vssa vdda vssa sg13g2_buf_1
+Xbrange range vssa vdda vssa sg13g2_buf_1
+Xint inn vcm out soft_rst hard_rst connect acquire bias_int vdda vssa integrator
+Xsrv out inn hold sink acquire bias_srv vdda vssa baseline_servo
+Vprobe inn sink dc 0 ac 0
+Xdis inn discharge range vcm bias_dis vdda vssa discharge_source
+Xcmp out vcm above bias_cmp vdda vssa end_comparator
+.ends
+
+Vdda vdda 0 {vdd}
+Vssa vssa 0 0
+Esoft soft_in 0 vdda 0 1
+Eacq acq_in 0 vdda 0 0
+
+Xa inn_a sink_a soft_in acq_in vdda vssa energy_path
+Xb inn_b sink_b soft_in acq_in vdda vssa energy_path
+Iinj 0 inn_b dc 0 ac 1
+
+.control
+set num_threads=1
+alter @v.xa.vprobe[acmag] = 1
+
+set names = ( idle acquire )
+set acq = ( 0 1 )
+foreach idx 1 2
+  alter eacq gain = $acq[$idx]
+  ac dec 40 1 100meg
+
+  let vv = v(inn_a)
+  let iv = v.xa.vprobe#branch
+  let vi = v(inn_b)
+  let ii = v.xb.vprobe#branch
+  let loop = -1/(1-1/(2*(iv*vi-vv*ii)+vv+ii))
+  let gain_db = db(loop)
+  let phase = 180/pi*cph(loop)
+
+  let fc = -1
+  meas ac fc when gain_db=0 fall=last
+  let pm = -999
+  if fc > 0
+    meas ac phase_c find phase at=fc
+    let pm = 180 + phase_c
+    let pm = pm - 360*floor((pm + 180)/360)
+  end
+  let fc_khz = fc/1e3
+  echo "case $names[$idx]"
+  echo "phase_margin_deg = $&pm"
+  echo "crossover_khz = $&fc_khz"
+  set plot = $curplot
+  destroy $plot
+end
+.endc
+.end

@@ -1,0 +1,249 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -600 -800 0 0 {name=p1 lab=out}
+C {iopin.sym} -600 -760 0 0 {name=p2 lab=inn}
+C {iopin.sym} -600 -720 0 0 {name=p3 lab=hold}
+C {iopin.sym} -600 -680 0 0 {name=p4 lab=null_sink}
+C {iopin.sym} -600 -640 0 0 {name=p5 lab=acquire}
+C {iopin.sym} -600 -600 0 0 {name=p6 lab=bias}
+C {iopin.sym} -600 -560 0 0 {name=p7 lab=vdda}
+C {iopin.sym} -600 -520 0 0 {name=p8 lab=vssa}
+T {fujin-tally baseline servo: weak-inversion OTA on the soft-reset resistor, hold capacitor, null sink} -600 -900 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -300 0 0 {name=MB0 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {lab_pin.sym} -280 -330 0 0 {name=l9 sig_type=std_logic lab=bias}
+C {lab_pin.sym} -280 -270 0 0 {name=l10 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -320 -300 0 0 {name=l11 sig_type=std_logic lab=bias}
+C {lab_pin.sym} -280 -300 0 0 {name=l12 sig_type=std_logic lab=vssa}
+T {10 uA reference diode} -270 -310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -300 0 0 {name=MB1 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} -80 -330 0 0 {name=l13 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} -80 -270 0 0 {name=l14 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -120 -300 0 0 {name=l15 sig_type=std_logic lab=bias}
+C {lab_pin.sym} -80 -300 0 0 {name=l16 sig_type=std_logic lab=vssa}
+T {0.36 uA into the pmos diode} -70 -310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -500 0 0 {name=MB2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} -80 -530 0 0 {name=l17 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -80 -470 0 0 {name=l18 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} -120 -500 0 0 {name=l19 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} -80 -500 0 0 {name=l20 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -700 0 0 {name=MBP l=6u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} -280 -730 0 0 {name=l21 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -280 -670 0 0 {name=l22 sig_type=std_logic lab=nslow}
+C {lab_pin.sym} -320 -700 0 0 {name=l23 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} -280 -700 0 0 {name=l24 sig_type=std_logic lab=vdda}
+T {44 nA tail} -270 -710 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -500 0 0 {name=MBN l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} -280 -530 0 0 {name=l25 sig_type=std_logic lab=nslow}
+C {lab_pin.sym} -280 -470 0 0 {name=l26 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -320 -500 0 0 {name=l27 sig_type=std_logic lab=nslow}
+C {lab_pin.sym} -280 -500 0 0 {name=l28 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 -700 0 0 {name=MBQ l=1u w=11u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.74p ad=3.74p ps=22.68u pd=22.68u}
+C {lab_pin.sym} -480 -730 0 0 {name=l29 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -480 -670 0 0 {name=l30 sig_type=std_logic lab=nfast}
+C {lab_pin.sym} -520 -700 0 0 {name=l31 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} -480 -700 0 0 {name=l32 sig_type=std_logic lab=vdda}
+T {1 uA more tail while acquiring} -470 -710 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 -500 0 0 {name=MBM l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} -480 -530 0 0 {name=l33 sig_type=std_logic lab=nfast}
+C {lab_pin.sym} -480 -470 0 0 {name=l34 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -520 -500 0 0 {name=l35 sig_type=std_logic lab=nfast}
+C {lab_pin.sym} -480 -500 0 0 {name=l36 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MT0 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 120 70 0 0 {name=l37 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 120 130 0 0 {name=l38 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 80 100 0 0 {name=l39 sig_type=std_logic lab=nslow}
+C {lab_pin.sym} 120 100 0 0 {name=l40 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MTA l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 320 270 0 0 {name=l41 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 320 330 0 0 {name=l42 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 280 300 0 0 {name=l43 sig_type=std_logic lab=nfast}
+C {lab_pin.sym} 320 300 0 0 {name=l44 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MTS l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 320 70 0 0 {name=l45 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 320 130 0 0 {name=l46 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 280 100 0 0 {name=l47 sig_type=std_logic lab=acquire}
+C {lab_pin.sym} 320 100 0 0 {name=l48 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=M1 l=4u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=3.04p ps=33.36u pd=16.76u}
+C {lab_pin.sym} 120 -130 0 0 {name=l49 sig_type=std_logic lab=left}
+C {lab_pin.sym} 120 -70 0 0 {name=l50 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 80 -100 0 0 {name=l51 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 120 -100 0 0 {name=l52 sig_type=std_logic lab=vssa}
+T {weak inversion, 0.7 mV pair sigma} 130 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M2 l=4u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=3.04p ps=33.36u pd=16.76u}
+C {lab_pin.sym} 320 -130 0 0 {name=l53 sig_type=std_logic lab=right}
+C {lab_pin.sym} 320 -70 0 0 {name=l54 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 280 -100 0 0 {name=l55 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 320 -100 0 0 {name=l56 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -500 0 0 {name=M3 l=3u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {lab_pin.sym} 120 -530 0 0 {name=l57 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 120 -470 0 0 {name=l58 sig_type=std_logic lab=left}
+C {lab_pin.sym} 80 -500 0 0 {name=l59 sig_type=std_logic lab=left}
+C {lab_pin.sym} 120 -500 0 0 {name=l60 sig_type=std_logic lab=vdda}
+T {load 22 nA, pole near 150 kHz} 130 -510 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -500 0 0 {name=M4 l=3u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {lab_pin.sym} 320 -530 0 0 {name=l61 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 320 -470 0 0 {name=l62 sig_type=std_logic lab=right}
+C {lab_pin.sym} 280 -500 0 0 {name=l63 sig_type=std_logic lab=right}
+C {lab_pin.sym} 320 -500 0 0 {name=l64 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -500 0 0 {name=M5 l=22u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.442p ad=0.442p ps=3.28u pd=3.28u}
+C {lab_pin.sym} 520 -530 0 0 {name=l65 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 520 -470 0 0 {name=l66 sig_type=std_logic lab=stack}
+C {lab_pin.sym} 480 -500 0 0 {name=l67 sig_type=std_logic lab=left}
+C {lab_pin.sym} 520 -500 0 0 {name=l68 sig_type=std_logic lab=vdda}
+T {1/30 at equal area} 530 -510 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -500 0 0 {name=M6 l=22u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.442p ad=0.442p ps=3.28u pd=3.28u}
+C {lab_pin.sym} 720 -530 0 0 {name=l69 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 720 -470 0 0 {name=l70 sig_type=std_logic lab=ota}
+C {lab_pin.sym} 680 -500 0 0 {name=l71 sig_type=std_logic lab=right}
+C {lab_pin.sym} 720 -500 0 0 {name=l72 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -300 0 0 {name=M7C l=25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 520 -330 0 0 {name=l73 sig_type=std_logic lab=stack}
+C {lab_pin.sym} 520 -270 0 0 {name=l74 sig_type=std_logic lab=low}
+C {lab_pin.sym} 480 -300 0 0 {name=l75 sig_type=std_logic lab=stack}
+C {lab_pin.sym} 520 -300 0 0 {name=l76 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -300 0 0 {name=M8C l=25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 720 -330 0 0 {name=l77 sig_type=std_logic lab=ota}
+C {lab_pin.sym} 720 -270 0 0 {name=l78 sig_type=std_logic lab=drain}
+C {lab_pin.sym} 680 -300 0 0 {name=l79 sig_type=std_logic lab=stack}
+C {lab_pin.sym} 720 -300 0 0 {name=l80 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=M7 l=100u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 520 -130 0 0 {name=l81 sig_type=std_logic lab=low}
+C {lab_pin.sym} 520 -70 0 0 {name=l82 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 480 -100 0 0 {name=l83 sig_type=std_logic lab=low}
+C {lab_pin.sym} 520 -100 0 0 {name=l84 sig_type=std_logic lab=vssa}
+T {W/L 0.02 saturated at 0.4 nA; slow on purpose, its doublet sits a decade under the crossover} 530 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -100 0 0 {name=M8 l=100u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 720 -130 0 0 {name=l85 sig_type=std_logic lab=drain}
+C {lab_pin.sym} 720 -70 0 0 {name=l86 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 680 -100 0 0 {name=l87 sig_type=std_logic lab=low}
+C {lab_pin.sym} 720 -100 0 0 {name=l88 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -700 0 0 {name=M5A l=3u w=3.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.122p ad=1.122p ps=7.28u pd=7.28u}
+C {lab_pin.sym} 920 -730 0 0 {name=l89 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 920 -670 0 0 {name=l90 sig_type=std_logic lab=left_fast}
+C {lab_pin.sym} 880 -700 0 0 {name=l91 sig_type=std_logic lab=left}
+C {lab_pin.sym} 920 -700 0 0 {name=l92 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -700 0 0 {name=M6A l=3u w=3.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.122p ad=1.122p ps=7.28u pd=7.28u}
+C {lab_pin.sym} 1120 -730 0 0 {name=l93 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1120 -670 0 0 {name=l94 sig_type=std_logic lab=right_fast}
+C {lab_pin.sym} 1080 -700 0 0 {name=l95 sig_type=std_logic lab=right}
+C {lab_pin.sym} 1120 -700 0 0 {name=l96 sig_type=std_logic lab=vdda}
+T {1/3 of the load: less load-node capacitance} 1130 -710 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -500 0 0 {name=MS5 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 920 -530 0 0 {name=l97 sig_type=std_logic lab=left_fast}
+C {lab_pin.sym} 920 -470 0 0 {name=l98 sig_type=std_logic lab=fast_top}
+C {lab_pin.sym} 880 -500 0 0 {name=l99 sig_type=std_logic lab=acquire_b}
+C {lab_pin.sym} 920 -500 0 0 {name=l100 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -500 0 0 {name=MS6 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1120 -530 0 0 {name=l101 sig_type=std_logic lab=right_fast}
+C {lab_pin.sym} 1120 -470 0 0 {name=l102 sig_type=std_logic lab=ota}
+C {lab_pin.sym} 1080 -500 0 0 {name=l103 sig_type=std_logic lab=acquire_b}
+C {lab_pin.sym} 1120 -500 0 0 {name=l104 sig_type=std_logic lab=vdda}
+T {long pmos switch: pA off} 1130 -510 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=M7A l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 920 -330 0 0 {name=l105 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 920 -270 0 0 {name=l106 sig_type=std_logic lab=foot}
+C {lab_pin.sym} 880 -300 0 0 {name=l107 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 920 -300 0 0 {name=l108 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -300 0 0 {name=M8A l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1120 -330 0 0 {name=l109 sig_type=std_logic lab=fast_drain}
+C {lab_pin.sym} 1120 -270 0 0 {name=l110 sig_type=std_logic lab=foot}
+C {lab_pin.sym} 1080 -300 0 0 {name=l111 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 1120 -300 0 0 {name=l112 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -400 0 0 {name=M7AC l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 920 -430 0 0 {name=l113 sig_type=std_logic lab=fast_top}
+C {lab_pin.sym} 920 -370 0 0 {name=l114 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 880 -400 0 0 {name=l115 sig_type=std_logic lab=fast_top}
+C {lab_pin.sym} 920 -400 0 0 {name=l116 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -400 0 0 {name=M8AC l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1120 -430 0 0 {name=l117 sig_type=std_logic lab=ota}
+C {lab_pin.sym} 1120 -370 0 0 {name=l118 sig_type=std_logic lab=fast_drain}
+C {lab_pin.sym} 1080 -400 0 0 {name=l119 sig_type=std_logic lab=fast_top}
+C {lab_pin.sym} 1120 -400 0 0 {name=l120 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -50 0 0 {name=MFT l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 920 -80 0 0 {name=l121 sig_type=std_logic lab=foot}
+C {lab_pin.sym} 920 -20 0 0 {name=l122 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 880 -50 0 0 {name=l123 sig_type=std_logic lab=acquire}
+C {lab_pin.sym} 920 -50 0 0 {name=l124 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -50 0 0 {name=MLF l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 1120 -80 0 0 {name=l125 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1120 -20 0 0 {name=l126 sig_type=std_logic lab=foot}
+C {lab_pin.sym} 1080 -50 0 0 {name=l127 sig_type=std_logic lab=acquire}
+C {lab_pin.sym} 1120 -50 0 0 {name=l128 sig_type=std_logic lab=vdda}
+T {lifts the foot when off} 1130 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -50 0 0 {name=MFG l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 1320 -80 0 0 {name=l129 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 1320 -20 0 0 {name=l130 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1280 -50 0 0 {name=l131 sig_type=std_logic lab=acquire_b}
+C {lab_pin.sym} 1320 -50 0 0 {name=l132 sig_type=std_logic lab=vssa}
+T {grounds the gate when off} 1330 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 300 0 0 {name=MS1 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} -280 270 0 0 {name=l133 sig_type=std_logic lab=out}
+C {lab_pin.sym} -280 330 0 0 {name=l134 sig_type=std_logic lab=sense}
+C {lab_pin.sym} -320 300 0 0 {name=l135 sig_type=std_logic lab=hold_b}
+C {lab_pin.sym} -280 300 0 0 {name=l136 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 300 0 0 {name=MS2 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} -80 270 0 0 {name=l137 sig_type=std_logic lab=sense}
+C {lab_pin.sym} -80 330 0 0 {name=l138 sig_type=std_logic lab=inn}
+C {lab_pin.sym} -120 300 0 0 {name=l139 sig_type=std_logic lab=hold}
+C {lab_pin.sym} -80 300 0 0 {name=l140 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -700 0 0 {name=MHN l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1320 -730 0 0 {name=l141 sig_type=std_logic lab=ota}
+C {lab_pin.sym} 1320 -670 0 0 {name=l142 sig_type=std_logic lab=held}
+C {lab_pin.sym} 1280 -700 0 0 {name=l143 sig_type=std_logic lab=hold_b}
+C {lab_pin.sym} 1320 -700 0 0 {name=l144 sig_type=std_logic lab=vssa}
+T {small: 0.1 mV step} 1330 -710 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -700 0 0 {name=MHP l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 1520 -730 0 0 {name=l145 sig_type=std_logic lab=ota}
+C {lab_pin.sym} 1520 -670 0 0 {name=l146 sig_type=std_logic lab=held}
+C {lab_pin.sym} 1480 -700 0 0 {name=l147 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1520 -700 0 0 {name=l148 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -500 0 0 {name=MDN l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1320 -530 0 0 {name=l149 sig_type=std_logic lab=held}
+C {lab_pin.sym} 1320 -470 0 0 {name=l150 sig_type=std_logic lab=held}
+C {lab_pin.sym} 1280 -500 0 0 {name=l151 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1320 -500 0 0 {name=l152 sig_type=std_logic lab=vssa}
+T {dummy} 1330 -510 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -500 0 0 {name=MDP l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1520 -530 0 0 {name=l153 sig_type=std_logic lab=held}
+C {lab_pin.sym} 1520 -470 0 0 {name=l154 sig_type=std_logic lab=held}
+C {lab_pin.sym} 1480 -500 0 0 {name=l155 sig_type=std_logic lab=hold_b}
+C {lab_pin.sym} 1520 -500 0 0 {name=l156 sig_type=std_logic lab=vdda}
+T {dummy} 1530 -510 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 -700 0 0 {name=CH model=cap_cmim w=38.2u l=38.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1700 -730 0 0 {name=l157 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1700 -670 0 0 {name=l158 sig_type=std_logic lab=held}
+T {2.2 pF to vdda, so the V-I gate follows supply ripple} 1715 -710 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1700 -500 0 0 {name=CHW model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1700 -530 0 0 {name=l159 sig_type=std_logic lab=held}
+C {lab_pin.sym} 1700 -470 0 0 {name=l160 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/rhigh.sym} 1900 -800 0 0 {name=RDEG w=0.5u l=26.27u model=rhigh body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 -830 0 0 {name=l161 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1900 -770 0 0 {name=l162 sig_type=std_logic lab=source}
+T {78 kohm: 10 uS at 4 uA} 1915 -810 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -600 0 0 {name=MVI l=1u w=80u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=21.2p ad=15.2p ps=122.12u pd=81.52u}
+C {lab_pin.sym} 1920 -630 0 0 {name=l163 sig_type=std_logic lab=source}
+C {lab_pin.sym} 1920 -570 0 0 {name=l164 sig_type=std_logic lab=diode}
+C {lab_pin.sym} 1880 -600 0 0 {name=l165 sig_type=std_logic lab=held}
+C {lab_pin.sym} 1920 -600 0 0 {name=l166 sig_type=std_logic lab=source}
+T {wide, own well: low Vsg widens the range} 1930 -610 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -400 0 0 {name=MND l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 1920 -430 0 0 {name=l167 sig_type=std_logic lab=diode}
+C {lab_pin.sym} 1920 -370 0 0 {name=l168 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1880 -400 0 0 {name=l169 sig_type=std_logic lab=diode}
+C {lab_pin.sym} 1920 -400 0 0 {name=l170 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -400 0 0 {name=MNU l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 2120 -430 0 0 {name=l171 sig_type=std_logic lab=null_sink}
+C {lab_pin.sym} 2120 -370 0 0 {name=l172 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2080 -400 0 0 {name=l173 sig_type=std_logic lab=diode}
+C {lab_pin.sym} 2120 -400 0 0 {name=l174 sig_type=std_logic lab=vssa}
+T {0.1 V saturation with inn at 0.3 V} 2130 -410 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -300 500 0 0 {name=XI0 VDD=vdda VSS=vssa prefix=sg13g2_}
+C {lab_pin.sym} -260 500 0 0 {name=l175 sig_type=std_logic lab=hold_b}
+C {lab_pin.sym} -340 500 0 0 {name=l176 sig_type=std_logic lab=hold}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -100 500 0 0 {name=XI1 VDD=vdda VSS=vssa prefix=sg13g2_}
+C {lab_pin.sym} -60 500 0 0 {name=l177 sig_type=std_logic lab=acquire_b}
+C {lab_pin.sym} -140 500 0 0 {name=l178 sig_type=std_logic lab=acquire}
