@@ -1,0 +1,243 @@
+`timescale 1ps / 1ps
+
+// Conversion control of one channel. A rising edge of hit sets a start flop
+// clocked by hit itself, which opens the soft reset, connects the range units
+// and holds the servo without waiting for the clock. The 250 MHz domain picks
+// the start up through a two-flop synchroniser, times the integration window,
+// counts clock cycles while the integrator discharges until the end comparator
+// falls, then latches the code and clears the integrator before going idle.
+module conversion_control (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       hit,
+    input  logic       above,
+    input  logic       range,
+    input  logic [5:0] int_cycles,
+    output logic       soft_rst,
+    output logic       hard_rst,
+    output logic       connect,
+    output logic       hold,
+    output logic       discharge,
+    output logic       acquire,
+    output logic [7:0] code,
+    output logic       valid,
+    output logic       overflow,
+    output logic       pileup,
+    output logic       busy
+);
+
+    localparam int HARD_RESET_CYCLES = 8;
+    localparam int RELEASE_CYCLES    = 16;
+    localparam int QUIET_CYCLES      = 64;
+    localparam int ACQUIRE_CYCLES    = 16;
+
+    typedef enum logic [2:0] {
+        IDLE,
+        INTEGRATE,
+        DISCHARGE,
+        CLEAR,
+        RELEASE
+    } state_t;
+
+    state_t state;
+
+    logic       reset_async;
+    logic [1:0] reset_pipe;
+    logic       reset_n;
+
+    logic       armed;
+    logic       launch;
+    logic [1:0] launch_pipe;
+    logic [1:0] hit_pipe;
+    logic       hit_last;
+    logic [1:0] above_pipe;
+    logic       hit_sync;
+    logic       hit_rise;
+    logic       above_sync;
+
+    logic [5:0] cycles;
+    logic [7:0] count;
+    logic [6:0] quiet;
+    logic [4:0] acquire_count;
+    logic       late_hit;
+    logic       pileup_seen;
+    logic       range_held;
+
+    logic       soft_rst_q;
+    logic       connect_q;
+    logic       hold_q;
+    logic       busy_q;
+
+    // Reset: asynchronous assert, two-flop release. The inverter is an
+    // always_comb block because it runs once at time zero, after the flops
+    // wait on it, so a reset held low from power-up reaches them in Icarus
+    // even with the clock stopped.
+    always_comb reset_async = ~rst_n;
+
+    always_ff @(posedge clk or posedge reset_async)
+        if (reset_async) reset_pipe <= 2'b00;
+        else             reset_pipe <= {reset_pipe[0], 1'b1};
+
+    assign reset_n = reset_pipe[1];
+
+    // Asynchronous start. This flop is clocked by hit and is held clear by
+    // armed, which the clock domain raises only in idle, so hit edges during
+    // a conversion never reach it. Its output is combined with registered
+    // outputs only, so the switches see no glitch from a logic cone.
+    always_ff @(posedge hit or negedge armed)
+        if (!armed) launch <= 1'b0;
+        else        launch <= 1'b1;
+
+    // Synchronisers
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            launch_pipe <= 2'b00;
+            hit_pipe    <= 2'b00;
+            hit_last    <= 1'b0;
+            above_pipe  <= 2'b00;
+        end else begin
+            launch_pipe <= {launch_pipe[0], launch};
+            hit_pipe    <= {hit_pipe[0], hit};
+            hit_last    <= hit_pipe[1];
+            above_pipe  <= {above_pipe[0], above};
+        end
+
+    assign hit_sync   = hit_pipe[1];
+    assign hit_rise   = hit_pipe[1] & ~hit_last;
+    assign above_sync = above_pipe[1];
+
+    // Sequencer
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            state       <= IDLE;
+            armed       <= 1'b0;
+            cycles      <= '0;
+            count       <= '0;
+            quiet       <= '0;
+            late_hit    <= 1'b0;
+            pileup_seen <= 1'b0;
+            range_held  <= 1'b0;
+            soft_rst_q  <= 1'b1;
+            hard_rst    <= 1'b0;
+            connect_q   <= 1'b0;
+            hold_q      <= 1'b0;
+            discharge   <= 1'b0;
+            busy_q      <= 1'b0;
+            code        <= '0;
+            valid       <= 1'b0;
+            overflow    <= 1'b0;
+            pileup      <= 1'b0;
+        end else begin
+            case (state)
+                IDLE: begin
+                    armed      <= 1'b1;
+                    range_held <= range;
+                    hold_q     <= hit_sync;
+
+                    // A hit that rose while the start flop was still held
+                    // clear (last cycle of release) is caught here by level.
+                    if (launch_pipe[1] || hit_sync) begin
+                        state       <= INTEGRATE;
+                        armed       <= 1'b0;
+                        cycles      <= 6'd1;
+                        pileup_seen <= 1'b0;
+                        soft_rst_q  <= 1'b0;
+                        connect_q   <= range_held;
+                        hold_q      <= 1'b1;
+                        busy_q      <= 1'b1;
+                        valid       <= 1'b0;
+                    end
+                end
+
+                INTEGRATE: begin
+                    // The hit and start synchronisers may resolve one cycle
+                    // apart, so the first cycle is not watched for pile-up.
+                    if (hit_rise && cycles >= 6'd2) pileup_seen <= 1'b1;
+
+                    if (cycles >= int_cycles) begin
+                        state     <= DISCHARGE;
+                        count     <= '0;
+                        discharge <= 1'b1;
+                    end else begin
+                        cycles <= cycles + 6'd1;
+                    end
+                end
+
+                DISCHARGE: begin
+                    if (!above_sync || count == 8'd255) begin
+                        state     <= CLEAR;
+                        discharge <= 1'b0;
+                        hard_rst  <= 1'b1;
+                        cycles    <= 6'd1;
+                        quiet     <= '0;
+                        late_hit  <= hit_sync;
+                        code      <= count;
+                        valid     <= 1'b1;
+                        overflow  <= (count == 8'd255);
+                        pileup    <= pileup_seen | hit_rise;
+                    end else begin
+                        count <= count + 8'd1;
+                        if (hit_rise) pileup_seen <= 1'b1;
+                    end
+                end
+
+                CLEAR: begin
+                    if (cycles < 6'(HARD_RESET_CYCLES)) cycles <= cycles + 6'd1;
+
+                    if (hit_sync) begin
+                        late_hit <= 1'b1;
+                        quiet    <= '0;
+                    end else if (quiet < 7'(QUIET_CYCLES)) begin
+                        quiet <= quiet + 7'd1;
+                    end
+
+                    if (cycles >= 6'(HARD_RESET_CYCLES) && !hit_sync &&
+                        (!late_hit || quiet >= 7'(QUIET_CYCLES))) begin
+                        state      <= RELEASE;
+                        hard_rst   <= 1'b0;
+                        soft_rst_q <= 1'b1;
+                        connect_q  <= 1'b0;
+                        cycles     <= 6'd1;
+                    end
+                end
+
+                RELEASE: begin
+                    // A pulse here would be taken by the servo as baseline,
+                    // so it sends the integrator back into hard reset.
+                    if (hit_sync) begin
+                        state    <= CLEAR;
+                        hard_rst <= 1'b1;
+                        late_hit <= 1'b1;
+                        quiet    <= '0;
+                        cycles   <= 6'(HARD_RESET_CYCLES);
+                    end else if (cycles >= 6'(RELEASE_CYCLES)) begin
+                        state  <= IDLE;
+                        armed  <= 1'b1;
+                        hold_q <= 1'b0;
+                        busy_q <= 1'b0;
+                    end else begin
+                        cycles <= cycles + 6'd1;
+                    end
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+
+    // Power-up acquisition
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            acquire       <= 1'b1;
+            acquire_count <= '0;
+        end else if (acquire) begin
+            acquire_count <= acquire_count + 5'd1;
+            if (acquire_count == 5'(ACQUIRE_CYCLES - 1)) acquire <= 1'b0;
+        end
+
+    // Switch controls: a register, or a register and the start flop
+    assign soft_rst = soft_rst_q & ~launch;
+    assign connect  = connect_q | (launch & range_held);
+    assign hold     = hold_q | launch;
+    assign busy     = busy_q | launch;
+
+endmodule
