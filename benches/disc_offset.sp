@@ -1,0 +1,49 @@
+Discriminator trip level against its servoed baseline, DC sweep of the timing current
+
+* Supplies and bias
+vdda vdda 0 {vdd}
+vsup vsup 0 {vdd}
+ibias vsup bias 10u
+
+* Stand-in for the input stage's cascoded 1/5 timing output: a kit PMOS mirror
+* at 5 x iref, so the sweep of iref moves the current into vtim
+iref mref 0 40u
+xref mref mref vsup vsup sg13_lv_pmos w=10u l=1u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xout mout mref vsup vsup sg13_lv_pmos w=10u l=1u ng=2 m=5 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xcas vtim pcas mout vsup sg13_lv_pmos w=40u l=0.5u ng=8 m=1 as=8.84p ad=7.6p ps=57.36u pd=43.04u
+icas pcas 0 10u
+xcasb pcas pcas vsup vsup sg13_lv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* AC probe for the load resistance, no DC current
+iprobe vtim 0 dc 0 ac 1u
+
+xdut vtim hit bias vdda 0 discriminator
+
+.control
+set num_threads=1
+
+op
+let disc_current_ua = -i(vdda)*1e6
+print disc_current_ua
+
+ac lin 1 3meg 3meg
+let load_kohm = vm(vtim)*1e3
+print load_kohm
+
+* coarse sweep down from 200 uA, then a fine one across the trip
+dc iref 40u 25u -0.05u
+meas dc vbase find v(vtim) at=40u
+meas dc itrip0 when v(hit)=0.6 cross=1
+set baseline = $&vbase
+let lo = itrip0 - 0.2u
+let hi = itrip0 + 0.2u
+dc iref $&lo $&hi 0.5n
+meas dc vtrip find v(vtim) when v(hit)=0.6 cross=1
+
+let threshold_mv = ($baseline - vtrip)*1000
+let offset_mv = threshold_mv - 25
+let baseline_v = $baseline
+print baseline_v threshold_mv offset_mv
+.endc
+
+.end
