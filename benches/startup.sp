@@ -1,0 +1,61 @@
+startup: supply ramp with reset held and the clock low, settling and idle current
+
+.include ../spice/channel.spice
+
+* Supplies ramp up together; the analog supply is measured
+.param tramp=1u
+vdda vdda 0 pwl(0 0 {tramp} {vdd})
+vddd vddd 0 pwl(0 0 {tramp} {vddd})
+vbench bench 0 pwl(0 0 {tramp} {vdd})
+ibias bench ibias pwl(0 0 {tramp} 10u)
+
+* Reset held and clock low throughout
+rrst rst_n 0 1k
+rclk clk 0 50
+rrange range 0 1k
+rcode0 dac_code0 0 1k
+rcode1 dac_code1 0 1k
+rcode2 dac_code2 0 1k
+rcode3 dac_code3 vddd 1k
+ric0 int_cycles0 0 1k
+ric1 int_cycles1 0 1k
+ric2 int_cycles2 0 1k
+ric3 int_cycles3 0 1k
+ric4 int_cycles4 vddd 1k
+ric5 int_cycles5 vddd 1k
+
+* SiPM model, dark
+csipm in 0 50p
+
+xch in ibias clk rst_n range dac_code0 dac_code1 dac_code2 dac_code3
++ int_cycles0 int_cycles1 int_cycles2 int_cycles3 int_cycles4 int_cycles5
++ code0 code1 code2 code3 code4 code5 code6 code7 valid overflow pileup busy
++ vdda 0 vddd 0 channel
+
+.control
+set num_threads=1
+save v(in) v(xch.xana.vcm) v(xch.xana.vout) v(xch.xana.iout) i(vdda)
+tran 2n 40u
+
+* Each level's last exit from a band around its final value
+let vin = v(in)
+let vcm = v(xch.xana.vcm)
+let across = v(xch.xana.vout) - v(xch.xana.iout)
+let last = length(vin) - 1
+let err_in = abs(vin - vin[last])
+let err_vcm = abs(vcm - vcm[last])
+let err_across = abs(across - across[last])
+meas tran settle_in when err_in=1m cross=last
+meas tran settle_vcm when err_vcm=1m cross=last
+meas tran settle_across when err_across=0.5m cross=last
+let settle = max(max(settle_in, settle_vcm), settle_across)*1e6
+echo "settle_us = $&settle"
+
+* Idle current over the last microsecond
+meas tran idle_a avg i(vdda) from=39u to=40u
+let idle_ma = -idle_a*1e3
+echo "idle_current_ma = $&idle_ma"
+let across_mv = across[last]*1e3
+echo "soft_reset_voltage_mv = $&across_mv"
+.endc
+.end
