@@ -28,9 +28,10 @@ xana in ibias dac_code0 dac_code1 dac_code2 dac_code3
 + soft_rst hard_rst connect hold discharge acquire range_a hit above vdda vssa analog_channel
 
 * Clock and configuration into the logic
-xbclk clk_b clk vddd vssd sg13g2_buf_2
+* The clock pin reaches the bridge directly. A kit buffer there made every
+* clock edge cost about 40 time steps, with nothing analog to see.
 xbrange range_a range vddd vssd sg13g2_buf_1
-ato_logic [clk_b rst_n hit above range int_cycles5 int_cycles4 int_cycles3 int_cycles2 int_cycles1 int_cycles0]
+ato_logic [clk rst_n hit above range int_cycles5 int_cycles4 int_cycles3 int_cycles2 int_cycles1 int_cycles0]
 + [d_clk d_rst_n d_hit d_above d_range d_ic5 d_ic4 d_ic3 d_ic2 d_ic1 d_ic0] to_logic
 
 * Control logic
@@ -62,7 +63,9 @@ xboverflow overflow l_overflow vddd vssd sg13g2_buf_1
 xbpileup pileup l_pileup vddd vssd sg13g2_buf_1
 xbbusy busy l_busy vddd vssd sg13g2_buf_1
 
-.model to_logic adc_bridge in_low={0.4*vddd} in_high={0.6*vddd} rise_delay=50p fall_delay=50p
+* One threshold: with a band between in_low and in_high every clock edge passed
+* through the unknown state and counted twice in Icarus.
+.model to_logic adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=50p fall_delay=50p
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/conversion_control.vvp"] delay=50p
 .model from_logic dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=50p t_fall=50p
 .ends channel
