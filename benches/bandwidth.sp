@@ -52,9 +52,9 @@ foreach code 0 15
   alter vbit1 dc = $&bit
   alter vbit2 dc = $&bit
   alter vbit3 dc = $&bit
-  ac dec 40 100k 2g
+  ac dec 40 1meg 2g
 
-  * current into the integrator stand-in per unit of photocurrent, relative to 100 kHz
+  * current into the integrator stand-in per unit of photocurrent, relative to 1 MHz
   let transfer = v(iout) / 1k
   let transfer_db = db(transfer) - db(transfer[0])
   meas ac peak max transfer_db

@@ -42,7 +42,7 @@ xddisc b_disc b_disc vssa vssa sg13_lv_nmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p 
 
 .control
 set num_threads=1
-save in iout xfront.vg vdda
+save in iout xfront.vref xfront.vg vdda
 op
 let supply = v(vdda)
 set high = "$&supply"
@@ -56,11 +56,13 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vbit2 dc = $&b2
   alter vbit3 dc = $&b3
 
-  * input level, gate headroom and the current left for the servo's null (I_D/10 less the copy)
+  * DAC level, input level, gate headroom and the current left for the null (I_D/10 less the copy)
   op
+  let vref = v(xfront.vref)
   let vin = v(in)
   let vgate = v(xfront.vg)
   let null = (4e-6 + (v(iout) - 0.30) / 1k) * 1e6
+  echo "vref_v = $&vref"
   echo "vin_v = $&vin"
   echo "vg_v = $&vgate"
   echo "null_ua = $&null"

@@ -13,67 +13,67 @@ C {iopin.sym} -300 -440 0 0 {name=p5 lab=code3}
 C {iopin.sym} -300 -400 0 0 {name=p6 lab=vref}
 C {iopin.sym} -300 -360 0 0 {name=p7 lab=vdda}
 C {iopin.sym} -300 -320 0 0 {name=p8 lab=vssa}
-C {sg13g2_pr/rppd.sym} 100 -500 0 0 {name=RB w=2u l=76.2u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -500 0 0 {name=RB w=2u l=76.66u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -530 0 0 {name=l1 sig_type=std_logic lab=t0}
 C {lab_pin.sym} 100 -470 0 1 {name=l2 sig_type=std_logic lab=vssa}
 T {10 kohm base: 0.20 V at 20 uA} 140 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 -500 0 0 {name=R1 w=2u l=2.024u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 -500 0 0 {name=R1 w=2u l=2.037u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 -530 0 0 {name=l3 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 420 -470 0 1 {name=l4 sig_type=std_logic lab=t0}
 T {300 ohm: 6 mV a step} 460 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 740 -500 0 0 {name=R2 w=2u l=2.024u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 740 -500 0 0 {name=R2 w=2u l=2.037u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 740 -530 0 0 {name=l5 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 740 -470 0 1 {name=l6 sig_type=std_logic lab=t1}
 T {as R1} 780 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1060 -500 0 0 {name=R3 w=2u l=2.024u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1060 -500 0 0 {name=R3 w=2u l=2.037u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1060 -530 0 0 {name=l7 sig_type=std_logic lab=t3}
 C {lab_pin.sym} 1060 -470 0 1 {name=l8 sig_type=std_logic lab=t2}
 T {as R1} 1100 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1380 -500 0 0 {name=R4 w=2u l=2.024u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1380 -500 0 0 {name=R4 w=2u l=2.037u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1380 -530 0 0 {name=l9 sig_type=std_logic lab=t4}
 C {lab_pin.sym} 1380 -470 0 1 {name=l10 sig_type=std_logic lab=t3}
 T {as R1} 1420 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1700 -500 0 0 {name=R5 w=2u l=2.024u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 -500 0 0 {name=R5 w=2u l=2.037u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 -530 0 0 {name=l11 sig_type=std_logic lab=t5}
 C {lab_pin.sym} 1700 -470 0 1 {name=l12 sig_type=std_logic lab=t4}
 T {as R1} 1740 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2020 -500 0 0 {name=R6 w=2u l=2.024u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2020 -500 0 0 {name=R6 w=2u l=2.037u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2020 -530 0 0 {name=l13 sig_type=std_logic lab=t6}
 C {lab_pin.sym} 2020 -470 0 1 {name=l14 sig_type=std_logic lab=t5}
 T {as R1} 2060 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2340 -500 0 0 {name=R7 w=2u l=2.024u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2340 -500 0 0 {name=R7 w=2u l=2.037u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2340 -530 0 0 {name=l15 sig_type=std_logic lab=t7}
 C {lab_pin.sym} 2340 -470 0 1 {name=l16 sig_type=std_logic lab=t6}
 T {as R1} 2380 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 -240 0 0 {name=R8 w=2u l=2.024u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -240 0 0 {name=R8 w=2u l=2.037u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -270 0 0 {name=l17 sig_type=std_logic lab=t8}
 C {lab_pin.sym} 100 -210 0 1 {name=l18 sig_type=std_logic lab=t7}
 T {as R1} 140 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 -240 0 0 {name=R9 w=2u l=2.024u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 -240 0 0 {name=R9 w=2u l=2.037u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 -270 0 0 {name=l19 sig_type=std_logic lab=t9}
 C {lab_pin.sym} 420 -210 0 1 {name=l20 sig_type=std_logic lab=t8}
 T {as R1} 460 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 740 -240 0 0 {name=R10 w=2u l=2.024u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 740 -240 0 0 {name=R10 w=2u l=2.037u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 740 -270 0 0 {name=l21 sig_type=std_logic lab=t10}
 C {lab_pin.sym} 740 -210 0 1 {name=l22 sig_type=std_logic lab=t9}
 T {as R1} 780 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1060 -240 0 0 {name=R11 w=2u l=2.024u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1060 -240 0 0 {name=R11 w=2u l=2.037u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1060 -270 0 0 {name=l23 sig_type=std_logic lab=t11}
 C {lab_pin.sym} 1060 -210 0 1 {name=l24 sig_type=std_logic lab=t10}
 T {as R1} 1100 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1380 -240 0 0 {name=R12 w=2u l=2.024u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1380 -240 0 0 {name=R12 w=2u l=2.037u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1380 -270 0 0 {name=l25 sig_type=std_logic lab=t12}
 C {lab_pin.sym} 1380 -210 0 1 {name=l26 sig_type=std_logic lab=t11}
 T {as R1} 1420 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1700 -240 0 0 {name=R13 w=2u l=2.024u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 -240 0 0 {name=R13 w=2u l=2.037u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 -270 0 0 {name=l27 sig_type=std_logic lab=t13}
 C {lab_pin.sym} 1700 -210 0 1 {name=l28 sig_type=std_logic lab=t12}
 T {as R1} 1740 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2020 -240 0 0 {name=R14 w=2u l=2.024u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2020 -240 0 0 {name=R14 w=2u l=2.037u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2020 -270 0 0 {name=l29 sig_type=std_logic lab=t14}
 C {lab_pin.sym} 2020 -210 0 1 {name=l30 sig_type=std_logic lab=t13}
 T {as R1} 2060 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2340 -240 0 0 {name=R15 w=2u l=2.024u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2340 -240 0 0 {name=R15 w=2u l=2.037u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2340 -270 0 0 {name=l31 sig_type=std_logic lab=idac}
 C {lab_pin.sym} 2340 -210 0 1 {name=l32 sig_type=std_logic lab=t14}
 T {as R1} 2380 -200 0 0 0.2 0.2 {}
