@@ -1,5 +1,4 @@
 fujin-tally front end: regulation loop gain by Tian's method
-.include ../spice/frontend.spice
 
 * supplies and bench bias
 vdda vdda 0 {vdd}
@@ -85,7 +84,8 @@ foreach code 0 15
     meas ac dc_gain_db find loop_db at = 1k
     let margin = 180 + phase_at
     let crossover_mhz = crossover / 1e6
-    echo code $code signal $signal dc_gain_db $&dc_gain_db crossover_mhz $&crossover_mhz
+    echo "loop_gain_db = $&dc_gain_db"
+    echo "crossover_mhz = $&crossover_mhz"
     echo "phase_margin_deg = $&margin"
   end
 end
