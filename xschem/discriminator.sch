@@ -11,10 +11,10 @@ C {devices/iopin.sym} 40 -780 0 0 {name=P4 lab=vdda}
 C {devices/iopin.sym} 40 -740 0 0 {name=P5 lab=vssa}
 T {Timing discriminator: servoed timing load, 25 mV threshold, PMOS pair, class-A stage} 200 -1000 0 0 0.2 0.2 {}
 T {Bias} 200 -900 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 -800 0 0 {name=RCB w=1e-6 l=90e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -800 0 0 {name=RCB w=1e-6 l=100e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 200 -830 0 1 {name=p1 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 200 -770 0 1 {name=p2 sig_type=std_logic lab=nb}
-T {23 k: lifts the cascode gate 0.23 V} 230 -820 0 0 0.2 0.2 {}
+T {26 k: lifts the cascode gate 0.26 V} 230 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -620 0 0 {name=MB0 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=1.9p ps=21.36u pd=10.76u}
 C {devices/lab_pin.sym} 220 -650 0 1 {name=p3 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 180 -620 0 0 {name=p4 sig_type=std_logic lab=nb}
@@ -64,12 +64,12 @@ C {devices/lab_pin.sym} 540 -460 0 0 {name=p30 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 580 -430 0 1 {name=p31 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} 580 -460 0 1 {name=p32 sig_type=std_logic lab=vdda}
 T {reference string 10 uA} 620 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -300 0 0 {name=MP4 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -300 0 0 {name=MP4 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {devices/lab_pin.sym} 580 -330 0 1 {name=p33 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 540 -300 0 0 {name=p34 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 580 -270 0 1 {name=p35 sig_type=std_logic lab=stail}
 C {devices/lab_pin.sym} 580 -300 0 1 {name=p36 sig_type=std_logic lab=vdda}
-T {servo tail, about 0.5 uA} 620 -320 0 0 0.2 0.2 {}
+T {servo tail, about 0.2 uA} 620 -320 0 0 0.2 0.2 {}
 T {Comparator} 920 -900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 -780 0 0 {name=MP5 l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.2p ad=5.7p ps=42.88u pd=32.28u}
 C {devices/lab_pin.sym} 940 -810 0 1 {name=p37 sig_type=std_logic lab=tail}
@@ -118,10 +118,10 @@ C {devices/lab_pin.sym} 1240 150 0 1 {name=p63 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1240 210 0 1 {name=p64 sig_type=std_logic lab=vssa}
 T {wire 3f} 1260 170 0 0 0.2 0.2 {}
 T {Servo} 1280 -900 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1280 -800 0 0 {name=RISO w=0.5e-6 l=16.9e-6 model=rhigh body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1280 -800 0 0 {name=RISO w=0.5e-6 l=67.6e-6 model=rhigh body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1280 -830 0 1 {name=p65 sig_type=std_logic lab=vtim}
 C {devices/lab_pin.sym} 1280 -770 0 1 {name=p66 sig_type=std_logic lab=vsense}
-T {50 k: hides the servo pair from vtim} 1310 -820 0 0 0.2 0.2 {}
+T {200 k: hides the servo pair from vtim} 1310 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -620 0 0 {name=MP7 l=2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=1.9p ps=21.36u pd=10.76u}
 C {devices/lab_pin.sym} 1300 -650 0 1 {name=p67 sig_type=std_logic lab=stail}
 C {devices/lab_pin.sym} 1260 -620 0 0 {name=p68 sig_type=std_logic lab=vsense}
@@ -149,60 +149,66 @@ T {servo output} 1340 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1280 20 0 0 {name=CS model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -10 0 1 {name=p83 sig_type=std_logic lab=vserv}
 C {devices/lab_pin.sym} 1280 50 0 1 {name=p84 sig_type=std_logic lab=vssa}
-T {3 pF: servo crossover near 1 MHz} 1310 0 0 0 0.2 0.2 {}
+T {3 pF: servo crossover near 0.5 MHz} 1310 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 340 0 0 {name=MH l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {devices/lab_pin.sym} 1300 310 0 1 {name=p85 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1260 340 0 0 {name=p86 sig_type=std_logic lab=vtim}
+C {devices/lab_pin.sym} 1300 370 0 1 {name=p87 sig_type=std_logic lab=vserv}
+C {devices/lab_pin.sym} 1300 340 0 1 {name=p88 sig_type=std_logic lab=vssa}
+T {start-up: on only while vtim is far above its baseline} 1340 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1280 180 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1280 150 0 1 {name=p85 sig_type=std_logic lab=vserv}
-C {devices/lab_pin.sym} 1280 210 0 1 {name=p86 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1280 150 0 1 {name=p89 sig_type=std_logic lab=vserv}
+C {devices/lab_pin.sym} 1280 210 0 1 {name=p90 sig_type=std_logic lab=vssa}
 T {wire 2f} 1300 170 0 0 0.2 0.2 {}
 T {Timing load} 1640 -900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -780 0 0 {name=MC l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=16.7p ad=15.2p ps=96.68u pd=86.08u}
-C {devices/lab_pin.sym} 1660 -810 0 1 {name=p87 sig_type=std_logic lab=vtim}
-C {devices/lab_pin.sym} 1620 -780 0 0 {name=p88 sig_type=std_logic lab=bias}
-C {devices/lab_pin.sym} 1660 -750 0 1 {name=p89 sig_type=std_logic lab=ns}
-C {devices/lab_pin.sym} 1660 -780 0 1 {name=p90 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -780 0 0 {name=MC l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=9.1p ad=7.6p ps=53.64u pd=43.04u}
+C {devices/lab_pin.sym} 1660 -810 0 1 {name=p91 sig_type=std_logic lab=vtim}
+C {devices/lab_pin.sym} 1620 -780 0 0 {name=p92 sig_type=std_logic lab=bias}
+C {devices/lab_pin.sym} 1660 -750 0 1 {name=p93 sig_type=std_logic lab=ns}
+C {devices/lab_pin.sym} 1660 -780 0 1 {name=p94 sig_type=std_logic lab=vssa}
 T {cascode on the fixed sink} 1700 -800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -620 0 0 {name=MF l=2u w=10u ng=2 m=16 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=1.9p ps=21.36u pd=10.76u}
-C {devices/lab_pin.sym} 1660 -650 0 1 {name=p91 sig_type=std_logic lab=ns}
-C {devices/lab_pin.sym} 1620 -620 0 0 {name=p92 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1660 -590 0 1 {name=p93 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1660 -620 0 1 {name=p94 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1660 -650 0 1 {name=p95 sig_type=std_logic lab=ns}
+C {devices/lab_pin.sym} 1620 -620 0 0 {name=p96 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1660 -590 0 1 {name=p97 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1660 -620 0 1 {name=p98 sig_type=std_logic lab=vssa}
 T {fixed sink 16 x 10 uA} 1700 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -460 0 0 {name=MT l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.3p ad=3.8p ps=32.12u pd=21.52u}
-C {devices/lab_pin.sym} 1660 -490 0 1 {name=p95 sig_type=std_logic lab=vtim}
-C {devices/lab_pin.sym} 1620 -460 0 0 {name=p96 sig_type=std_logic lab=vserv}
-C {devices/lab_pin.sym} 1660 -430 0 1 {name=p97 sig_type=std_logic lab=nt}
-C {devices/lab_pin.sym} 1660 -460 0 1 {name=p98 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1660 -490 0 1 {name=p99 sig_type=std_logic lab=vtim}
+C {devices/lab_pin.sym} 1620 -460 0 0 {name=p100 sig_type=std_logic lab=vserv}
+C {devices/lab_pin.sym} 1660 -430 0 1 {name=p101 sig_type=std_logic lab=nt}
+C {devices/lab_pin.sym} 1660 -460 0 1 {name=p102 sig_type=std_logic lab=vssa}
 T {trim sink, servoed} 1700 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1640 -300 0 0 {name=RT w=1e-6 l=19e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1640 -330 0 1 {name=p99 sig_type=std_logic lab=nt}
-C {devices/lab_pin.sym} 1640 -270 0 1 {name=p100 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1640 -330 0 1 {name=p103 sig_type=std_logic lab=nt}
+C {devices/lab_pin.sym} 1640 -270 0 1 {name=p104 sig_type=std_logic lab=vssa}
 T {5 k degeneration: trim gain 140 uS} 1670 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1640 -140 0 0 {name=RAC w=1e-6 l=116e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1640 -170 0 1 {name=p101 sig_type=std_logic lab=vtim}
-C {devices/lab_pin.sym} 1640 -110 0 1 {name=p102 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1640 -170 0 1 {name=p105 sig_type=std_logic lab=vtim}
+C {devices/lab_pin.sym} 1640 -110 0 1 {name=p106 sig_type=std_logic lab=vssa}
 T {30 k: with the sinks about 20 k at pulse rates} 1670 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1640 20 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1640 -10 0 1 {name=p103 sig_type=std_logic lab=vtim}
-C {devices/lab_pin.sym} 1640 50 0 1 {name=p104 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1640 -10 0 1 {name=p107 sig_type=std_logic lab=vtim}
+C {devices/lab_pin.sym} 1640 50 0 1 {name=p108 sig_type=std_logic lab=vssa}
 T {wire 5f} 1660 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1640 180 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1640 150 0 1 {name=p105 sig_type=std_logic lab=ns}
-C {devices/lab_pin.sym} 1640 210 0 1 {name=p106 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1640 150 0 1 {name=p109 sig_type=std_logic lab=ns}
+C {devices/lab_pin.sym} 1640 210 0 1 {name=p110 sig_type=std_logic lab=vssa}
 T {wire 3f} 1660 170 0 0 0.2 0.2 {}
 T {Threshold reference} 2000 -900 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 -800 0 0 {name=R2 w=1e-6 l=7.6e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2000 -830 0 1 {name=p107 sig_type=std_logic lab=vr}
-C {devices/lab_pin.sym} 2000 -770 0 1 {name=p108 sig_type=std_logic lab=vthr}
-T {2.0 k: 25 mV threshold} 2030 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 -800 0 0 {name=R2 w=1e-6 l=6.8e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2000 -830 0 1 {name=p111 sig_type=std_logic lab=vr}
+C {devices/lab_pin.sym} 2000 -770 0 1 {name=p112 sig_type=std_logic lab=vthr}
+T {1.8 k: 25 mV threshold with the servo offset} 2030 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 -620 0 0 {name=R1 w=1e-6 l=131.3e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2000 -650 0 1 {name=p109 sig_type=std_logic lab=vthr}
-C {devices/lab_pin.sym} 2000 -590 0 1 {name=p110 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2000 -650 0 1 {name=p113 sig_type=std_logic lab=vthr}
+C {devices/lab_pin.sym} 2000 -590 0 1 {name=p114 sig_type=std_logic lab=vssa}
 T {34 k: baseline near 0.41 V} 2030 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 -460 0 0 {name=CR model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2000 -490 0 1 {name=p111 sig_type=std_logic lab=vthr}
-C {devices/lab_pin.sym} 2000 -430 0 1 {name=p112 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2000 -490 0 1 {name=p115 sig_type=std_logic lab=vthr}
+C {devices/lab_pin.sym} 2000 -430 0 1 {name=p116 sig_type=std_logic lab=vssa}
 T {2 pF: keeps pair kickback off vthr} 2030 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 -300 0 0 {name=CV model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2000 -330 0 1 {name=p113 sig_type=std_logic lab=vr}
-C {devices/lab_pin.sym} 2000 -270 0 1 {name=p114 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2000 -330 0 1 {name=p117 sig_type=std_logic lab=vr}
+C {devices/lab_pin.sym} 2000 -270 0 1 {name=p118 sig_type=std_logic lab=vssa}
 T {0.6 pF} 2030 -320 0 0 0.2 0.2 {}
