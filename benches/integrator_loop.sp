@@ -10,8 +10,11 @@ Ibcmp vdda bias_cmp 10u
 Vcmref vcm_ref vssa 0.30
 Rcm vcm_ref vcm 20k
 XCdec vcm vssa cap_cmim w=57.7u l=57.7u
-* stand-in for the front end: the 100 uA mirror output less the 96 uA static copy
-Ires vdda inn 4u
+* stand-in for the front end: the 100 uA mirror output less the 96 uA static copy, as a 4 uA
+* pmos mirror output, so it runs out of compliance near vdda as the real one does
+Ires resref vssa 4u
+XMresd resref resref vdda vdda sg13_lv_pmos w=4u l=2u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMreso inn resref vdda vdda sg13_lv_pmos w=4u l=2u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xbsoft soft_rst soft_in vdda vssa sg13g2_buf_1
 Xbhard hard_rst hard_in vdda vssa sg13g2_buf_1
 Xbconn connect conn_in vdda vssa sg13g2_buf_1
@@ -41,12 +44,20 @@ Xa out_a soft_in hard_in conn_in acq_in hold_in dis_in range_in vdda vssa energy
 Xb out_b soft_in hard_in conn_in acq_in hold_in dis_in range_in vdda vssa energy_path
 Iinj 0 out_b dc 0 ac 1
 
+
+* The servo integrates onto a node of teraohms, and at 1.08 V the operating-point search fails
+* without a path to ground and a start near idle. 100 pS at every node moves the servo's operating
+* point by about a millivolt and leaves the OTA loop alone.
+.option rshunt=1e10
+.nodeset v(xa.inn)=0.3 v(xb.inn)=0.3 v(out_a)=0.3 v(out_b)=0.3 v(xa.xsrv.held)=0.4 v(xb.xsrv.held)=0.4
+
 .control
 set num_threads=1
 alter @v.xa.xint.vloop[acmag] = 1
 
 * The servo tracks in every case, so that the operating point is defined; it adds nothing near
-* the OTA crossover.
+* the OTA crossover. While discharging, the stand-in residual drops by the discharge current, so the
+* null stays at its idle value instead of running out of range at 1.08 V.
 set names = ( soft_low soft_high hard_low hard_high integrate_low integrate_high discharge_low discharge_high acquire )
 set soft = ( 1 1 0 0 0 0 0 0 1 )
 set hard = ( 0 0 1 1 0 0 0 0 0 )
@@ -54,6 +65,7 @@ set conn = ( 0 1 0 1 0 1 0 1 0 )
 set acq  = ( 0 0 0 0 0 0 0 0 1 )
 set dis  = ( 0 0 0 0 0 0 1 1 0 )
 set rng  = ( 0 1 0 1 0 1 0 1 0 )
+set ires = ( 4u 4u 4u 4u 4u 4u 3.46u 1.83u 4u )
 
 foreach idx 1 2 3 4 5 6 7 8 9
   alter esoft gain = $soft[$idx]
@@ -62,6 +74,8 @@ foreach idx 1 2 3 4 5 6 7 8 9
   alter eacq gain = $acq[$idx]
   alter edis gain = $dis[$idx]
   alter erange gain = $rng[$idx]
+  alter @i.xa.ires[dc] = $ires[$idx]
+  alter @i.xb.ires[dc] = $ires[$idx]
   ac dec 40 100 1g
 
   let vv = v(out_a)

@@ -10,8 +10,11 @@ Ibcmp vdda bias_cmp 10u
 Vcmref vcm_ref vssa 0.30
 Rcm vcm_ref vcm 20k
 XCdec vcm vssa cap_cmim w=57.7u l=57.7u
-* stand-in for the front end: the 100 uA mirror output less the 96 uA static copy
-Ires vdda inn 4u
+* stand-in for the front end: the 100 uA mirror output less the 96 uA static copy, as a 4 uA
+* pmos mirror output, so it runs out of compliance near vdda as the real one does
+Ires resref vssa 4u
+XMresd resref resref vdda vdda sg13_lv_pmos w=4u l=2u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMreso inn resref vdda vdda sg13_lv_pmos w=4u l=2u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xbsoft soft_rst soft_in vdda vssa sg13g2_buf_1
 Xbhard hard_rst vssa vdda vssa sg13g2_buf_1
 Xbconn connect vssa vdda vssa sg13g2_buf_1
@@ -34,6 +37,11 @@ Eacq acq_in 0 vdda 0 0
 Xa inn_a sink_a soft_in acq_in vdda vssa energy_path
 Xb inn_b sink_b soft_in acq_in vdda vssa energy_path
 Iinj 0 inn_b dc 0 ac 1
+
+* The servo integrates onto a node of teraohms, and at 1.08 V the operating-point search fails
+* without a path to ground and a start near idle: 1 pS at every node costs the servo 0.02 mV.
+.option rshunt=1e12
+.nodeset v(inn_a)=0.3 v(inn_b)=0.3 v(xa.out)=0.3 v(xb.out)=0.3 v(xa.xsrv.held)=0.4 v(xb.xsrv.held)=0.4
 
 .control
 set num_threads=1

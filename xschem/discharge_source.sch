@@ -30,13 +30,13 @@ C {lab_pin.sym} 120 -270 0 0 {name=l17 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 80 -300 0 0 {name=l18 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 120 -300 0 0 {name=l19 sig_type=std_logic lab=vssa}
 T {5 uA cascode bias} 130 -310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -700 0 0 {name=MREF l=8u w=18.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.929p ad=3.534p ps=30.02u pd=20.12u}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -700 0 0 {name=MREF l=8u w=21.18u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.6127p ad=4.0242p ps=33.89u pd=22.7u}
 C {lab_pin.sym} -80 -730 0 0 {name=l20 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -80 -670 0 0 {name=l21 sig_type=std_logic lab=reference}
 C {lab_pin.sym} -120 -700 0 0 {name=l22 sig_type=std_logic lab=gate}
 C {lab_pin.sym} -80 -700 0 0 {name=l23 sig_type=std_logic lab=vdda}
-T {9.3 units: 5 uA gives 0.538 uA a unit} -70 -710 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -500 0 0 {name=MREFC l=0.5u w=18.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.929p ad=3.534p ps=30.02u pd=20.12u}
+T {5 uA reference gives 0.538 uA a unit} -70 -710 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -500 0 0 {name=MREFC l=0.5u w=21.18u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.6127p ad=4.0242p ps=33.89u pd=22.7u}
 C {lab_pin.sym} -80 -530 0 0 {name=l24 sig_type=std_logic lab=reference}
 C {lab_pin.sym} -80 -470 0 0 {name=l25 sig_type=std_logic lab=gate}
 C {lab_pin.sym} -120 -500 0 0 {name=l26 sig_type=std_logic lab=cascode}

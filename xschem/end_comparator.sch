@@ -33,12 +33,12 @@ C {lab_pin.sym} 120 -470 0 0 {name=l20 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 80 -500 0 0 {name=l21 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 120 -500 0 0 {name=l22 sig_type=std_logic lab=vdda}
 T {tail 10 uA} 130 -510 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=M1 l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.08p ad=2.28p ps=25.36u pd=12.76u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=M1 l=0.5u w=9.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.162p ad=1.767p ps=19.96u pd=10.06u}
 C {lab_pin.sym} 120 -330 0 0 {name=l23 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 120 -270 0 0 {name=l24 sig_type=std_logic lab=left}
 C {lab_pin.sym} 80 -300 0 0 {name=l25 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 120 -300 0 0 {name=l26 sig_type=std_logic lab=tail}
-T {wider than M2: threshold sits above vcm} 130 -310 0 0 0.15 0.15 {}
+T {wider than M2: above stays low at the idle baseline} 130 -310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=M2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=1.52p ps=17.36u pd=8.76u}
 C {lab_pin.sym} 320 -330 0 0 {name=l27 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 320 -270 0 0 {name=l28 sig_type=std_logic lab=first}
@@ -49,6 +49,7 @@ C {lab_pin.sym} 120 -130 0 0 {name=l31 sig_type=std_logic lab=left}
 C {lab_pin.sym} 120 -70 0 0 {name=l32 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 80 -100 0 0 {name=l33 sig_type=std_logic lab=left}
 C {lab_pin.sym} 120 -100 0 0 {name=l34 sig_type=std_logic lab=vssa}
+T {20 ns delay on the 0.49 mV/ns ramp} 130 -110 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M4 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 320 -130 0 0 {name=l35 sig_type=std_logic lab=first}
 C {lab_pin.sym} 320 -70 0 0 {name=l36 sig_type=std_logic lab=vssa}
@@ -60,12 +61,12 @@ C {lab_pin.sym} 520 -470 0 0 {name=l40 sig_type=std_logic lab=second}
 C {lab_pin.sym} 480 -500 0 0 {name=l41 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 520 -500 0 0 {name=l42 sig_type=std_logic lab=vdda}
 T {30 uA class-A load} 530 -510 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=M6 l=1u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.88p ad=2.88p ps=17.44u pd=17.44u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=M6 l=1u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.44p ad=1.44p ps=9.44u pd=9.44u}
 C {lab_pin.sym} 520 -130 0 0 {name=l43 sig_type=std_logic lab=second}
 C {lab_pin.sym} 520 -70 0 0 {name=l44 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 480 -100 0 0 {name=l45 sig_type=std_logic lab=first}
 C {lab_pin.sym} 520 -100 0 0 {name=l46 sig_type=std_logic lab=vssa}
-T {6x M4: trips at balance} 530 -110 0 0 0.15 0.15 {}
+T {3x M4: adds to the offset, 10.7 mV in all} 530 -110 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 700 -100 0 0 {name=XI0 VDD=vdda VSS=vssa prefix=sg13g2_}
 C {lab_pin.sym} 740 -100 0 0 {name=l47 sig_type=std_logic lab=above}
 C {lab_pin.sym} 660 -100 0 0 {name=l48 sig_type=std_logic lab=second}

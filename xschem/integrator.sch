@@ -162,23 +162,29 @@ C {sg13g2_pr/rhigh.sym} 1500 700 0 0 {name=RACQ w=0.5u l=33.72u model=rhigh body
 C {lab_pin.sym} 1500 670 0 0 {name=l107 sig_type=std_logic lab=fast}
 C {lab_pin.sym} 1500 730 0 0 {name=l108 sig_type=std_logic lab=inn}
 T {acquisition resistor} 1515 690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 200 0 0 {name=MCL l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1720 170 0 0 {name=l109 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 1720 230 0 0 {name=l110 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1680 200 0 0 {name=l111 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1720 200 0 0 {name=l112 sig_type=std_logic lab=vdda}
+T {start-up clamp} 1730 190 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -300 300 0 0 {name=XI0 VDD=vdda VSS=vssa prefix=sg13g2_}
-C {lab_pin.sym} -260 300 0 0 {name=l109 sig_type=std_logic lab=connect_b}
-C {lab_pin.sym} -340 300 0 0 {name=l110 sig_type=std_logic lab=connect}
+C {lab_pin.sym} -260 300 0 0 {name=l113 sig_type=std_logic lab=connect_b}
+C {lab_pin.sym} -340 300 0 0 {name=l114 sig_type=std_logic lab=connect}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -100 300 0 0 {name=XI1 VDD=vdda VSS=vssa prefix=sg13g2_}
-C {lab_pin.sym} -60 300 0 0 {name=l111 sig_type=std_logic lab=hard_rst_b}
-C {lab_pin.sym} -140 300 0 0 {name=l112 sig_type=std_logic lab=hard_rst}
+C {lab_pin.sym} -60 300 0 0 {name=l115 sig_type=std_logic lab=hard_rst_b}
+C {lab_pin.sym} -140 300 0 0 {name=l116 sig_type=std_logic lab=hard_rst}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 100 300 0 0 {name=XI2 VDD=vdda VSS=vssa prefix=sg13g2_}
-C {lab_pin.sym} 140 300 0 0 {name=l113 sig_type=std_logic lab=soft_rst_b}
-C {lab_pin.sym} 60 300 0 0 {name=l114 sig_type=std_logic lab=soft_rst}
+C {lab_pin.sym} 140 300 0 0 {name=l117 sig_type=std_logic lab=soft_rst_b}
+C {lab_pin.sym} 60 300 0 0 {name=l118 sig_type=std_logic lab=soft_rst}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 300 0 0 {name=XI3 VDD=vdda VSS=vssa prefix=sg13g2_}
-C {lab_pin.sym} 340 300 0 0 {name=l115 sig_type=std_logic lab=acquire_b}
-C {lab_pin.sym} 260 300 0 0 {name=l116 sig_type=std_logic lab=acquire}
+C {lab_pin.sym} 340 300 0 0 {name=l119 sig_type=std_logic lab=acquire_b}
+C {lab_pin.sym} 260 300 0 0 {name=l120 sig_type=std_logic lab=acquire}
 C {sg13g2_pr/cap_cpara.sym} 1900 -300 0 0 {name=CINN model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1900 -330 0 0 {name=l117 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1900 -270 0 0 {name=l118 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1900 -330 0 0 {name=l121 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 1900 -270 0 0 {name=l122 sig_type=std_logic lab=vssa}
 T {input wire} 1915 -310 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1900 0 0 0 {name=COUT model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1900 -30 0 0 {name=l119 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1900 30 0 0 {name=l120 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1900 -30 0 0 {name=l123 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1900 30 0 0 {name=l124 sig_type=std_logic lab=vssa}
 T {output wire} 1915 -10 0 0 0.15 0.15 {}
