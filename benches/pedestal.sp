@@ -5,9 +5,9 @@ pedestal: integrator output after a forced hit with no charge, DAC codes 0 and 1
 * Case timing
 * Every case starts in reset and acquires for tfirst (from power-up) or tsettle. Acquire
 * falls 16 cycles after the release, and the hit comes ttrack later. The servo needs
-* about 130 us of normal tracking after acquire falls before the soft-reset voltage is
-* back under a millivolt, because its slow output mirror still carries the bias of the
-* acquisition mode, so ttrack is 150 us.
+* 100 to 150 us of normal tracking after acquire falls before the soft-reset voltage
+* is back under a millivolt, because its slow output mirror still carries the bias of
+* the acquisition mode, so ttrack is 150 us.
 .param tfirst=20u tsettle=15u tacq=64n ttrack=150u twin=192n tedge=50p
 .param tstart={tfirst+tacq}
 .param period={twin+tsettle+tacq+ttrack}
