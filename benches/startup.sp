@@ -1,4 +1,4 @@
-startup: supply ramp with reset held and the clock low, settling and idle current
+startup: supply ramp, reset release and settling into idle, with idle current
 
 .include ../spice/channel.spice
 
@@ -9,9 +9,15 @@ vddd vddd 0 pwl(0 0 {tramp} {vddd})
 vbench bench 0 pwl(0 0 {tramp} {vdd})
 ibias bench ibias pwl(0 0 {tramp} 10u)
 
-* Reset held and clock low throughout
-rrst rst_n 0 1k
-rclk clk 0 50
+* Reset is held with the clock low while the servo acquires, then released
+* with 100 clock cycles, enough for the logic to leave acquisition. The clock is
+* then stopped, which the idle logic does not notice, so the long normal-mode
+* settling costs few time steps.
+.param trelease=15u
+vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease+0.2n} {vddd})
+rrst rst_src rst_n 1k
+vclk clk_src 0 pulse(0 {vddd} {trelease} 100p 100p 1.9n 4n 100)
+rclk clk_src clk 50
 rrange range 0 1k
 rcode0 dac_code0 0 1k
 rcode1 dac_code1 0 1k
@@ -35,7 +41,7 @@ xch in ibias clk rst_n range dac_code0 dac_code1 dac_code2 dac_code3
 .control
 set num_threads=1
 save v(in) v(xch.xana.vcm) v(xch.xana.vout) v(xch.xana.iout) i(vdda)
-tran 2n 40u
+tran 10n 150u
 
 * Each level's last exit from a band around its final value
 let vin = v(in)
@@ -51,8 +57,8 @@ meas tran settle_across when err_across=0.5m cross=last
 let settle = max(max(settle_in, settle_vcm), settle_across)*1e6
 echo "settle_us = $&settle"
 
-* Idle current over the last microsecond
-meas tran idle_a avg i(vdda) from=39u to=40u
+* Idle current over the last microsecond, logic idle and clock stopped
+meas tran idle_a avg i(vdda) from=149u to=150u
 let idle_ma = -idle_a*1e3
 echo "idle_current_ma = $&idle_ma"
 let across_mv = across[last]*1e3
