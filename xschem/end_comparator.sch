@@ -10,7 +10,7 @@ C {iopin.sym} -600 -720 0 0 {name=p3 lab=above}
 C {iopin.sym} -600 -680 0 0 {name=p4 lab=bias}
 C {iopin.sym} -600 -640 0 0 {name=p5 lab=vdda}
 C {iopin.sym} -600 -600 0 0 {name=p6 lab=vssa}
-T {fujin-tally end comparator: pmos pair, class-A stage, kit inverter} -600 -900 0 0 0.4 0.4 {}
+T {fujin-tally end comparator: pmos pair on diode loads, current-mirror gain stage, kit inverter} -600 -900 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -300 0 0 {name=MB0 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=0.76p ps=9.36u pd=4.76u}
 C {lab_pin.sym} -280 -330 0 0 {name=l7 sig_type=std_logic lab=bias}
 C {lab_pin.sym} -280 -270 0 0 {name=l8 sig_type=std_logic lab=vssa}
@@ -33,47 +33,52 @@ C {lab_pin.sym} 120 -470 0 0 {name=l20 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 80 -500 0 0 {name=l21 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 120 -500 0 0 {name=l22 sig_type=std_logic lab=vdda}
 T {tail 10 uA} 130 -510 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=M1 l=0.5u w=9.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.162p ad=1.767p ps=19.96u pd=10.06u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=M1 l=1u w=19u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.46p ad=3.61p ps=39.36u pd=19.76u}
 C {lab_pin.sym} 120 -330 0 0 {name=l23 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 120 -270 0 0 {name=l24 sig_type=std_logic lab=left}
 C {lab_pin.sym} 80 -300 0 0 {name=l25 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 120 -300 0 0 {name=l26 sig_type=std_logic lab=tail}
 T {wider than M2: above stays low at the idle baseline} 130 -310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=M2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=1.52p ps=17.36u pd=8.76u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=M2 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=3.04p ps=33.36u pd=16.76u}
 C {lab_pin.sym} 320 -330 0 0 {name=l27 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 320 -270 0 0 {name=l28 sig_type=std_logic lab=first}
+C {lab_pin.sym} 320 -270 0 0 {name=l28 sig_type=std_logic lab=right}
 C {lab_pin.sym} 280 -300 0 0 {name=l29 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 320 -300 0 0 {name=l30 sig_type=std_logic lab=tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=M3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=M3 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {lab_pin.sym} 120 -130 0 0 {name=l31 sig_type=std_logic lab=left}
 C {lab_pin.sym} 120 -70 0 0 {name=l32 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 80 -100 0 0 {name=l33 sig_type=std_logic lab=left}
 C {lab_pin.sym} 120 -100 0 0 {name=l34 sig_type=std_logic lab=vssa}
-T {20 ns delay on the 0.49 mV/ns ramp} 130 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M4 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 320 -130 0 0 {name=l35 sig_type=std_logic lab=first}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M4 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {lab_pin.sym} 320 -130 0 0 {name=l35 sig_type=std_logic lab=right}
 C {lab_pin.sym} 320 -70 0 0 {name=l36 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 280 -100 0 0 {name=l37 sig_type=std_logic lab=left}
+C {lab_pin.sym} 280 -100 0 0 {name=l37 sig_type=std_logic lab=right}
 C {lab_pin.sym} 320 -100 0 0 {name=l38 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -500 0 0 {name=ML l=1u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.76p ad=4.56p ps=34.88u pd=26.28u}
-C {lab_pin.sym} 520 -530 0 0 {name=l39 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 520 -470 0 0 {name=l40 sig_type=std_logic lab=second}
-C {lab_pin.sym} 480 -500 0 0 {name=l41 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 520 -500 0 0 {name=l42 sig_type=std_logic lab=vdda}
-T {30 uA class-A load} 530 -510 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=M6 l=1u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.44p ad=1.44p ps=9.44u pd=9.44u}
-C {lab_pin.sym} 520 -130 0 0 {name=l43 sig_type=std_logic lab=second}
-C {lab_pin.sym} 520 -70 0 0 {name=l44 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 480 -100 0 0 {name=l45 sig_type=std_logic lab=first}
-C {lab_pin.sym} 520 -100 0 0 {name=l46 sig_type=std_logic lab=vssa}
-T {3x M4: adds to the offset, 10.7 mV in all} 530 -110 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 700 -100 0 0 {name=XI0 VDD=vdda VSS=vssa prefix=sg13g2_}
-C {lab_pin.sym} 740 -100 0 0 {name=l47 sig_type=std_logic lab=above}
-C {lab_pin.sym} 660 -100 0 0 {name=l48 sig_type=std_logic lab=second}
-T {drives the logic} 690 -75 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 300 50 0 0 {name=CF model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 300 20 0 0 {name=l49 sig_type=std_logic lab=first}
-C {lab_pin.sym} 300 80 0 0 {name=l50 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 500 50 0 0 {name=CS model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 500 20 0 0 {name=l51 sig_type=std_logic lab=second}
-C {lab_pin.sym} 500 80 0 0 {name=l52 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=M5 l=4u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.76p ad=5.76p ps=33.44u pd=33.44u}
+C {lab_pin.sym} 520 -130 0 0 {name=l39 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 520 -70 0 0 {name=l40 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 480 -100 0 0 {name=l41 sig_type=std_logic lab=left}
+C {lab_pin.sym} 520 -100 0 0 {name=l42 sig_type=std_logic lab=vssa}
+T {15 uA at balance} 530 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -100 0 0 {name=M6 l=4u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.76p ad=5.76p ps=33.44u pd=33.44u}
+C {lab_pin.sym} 720 -130 0 0 {name=l43 sig_type=std_logic lab=second}
+C {lab_pin.sym} 720 -70 0 0 {name=l44 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 680 -100 0 0 {name=l45 sig_type=std_logic lab=right}
+C {lab_pin.sym} 720 -100 0 0 {name=l46 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -500 0 0 {name=M7 l=1u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.08p ad=2.28p ps=25.36u pd=12.76u}
+C {lab_pin.sym} 520 -530 0 0 {name=l47 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 520 -470 0 0 {name=l48 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 480 -500 0 0 {name=l49 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 520 -500 0 0 {name=l50 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -500 0 0 {name=M8 l=1u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.08p ad=2.28p ps=25.36u pd=12.76u}
+C {lab_pin.sym} 720 -530 0 0 {name=l51 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 720 -470 0 0 {name=l52 sig_type=std_logic lab=second}
+C {lab_pin.sym} 680 -500 0 0 {name=l53 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 720 -500 0 0 {name=l54 sig_type=std_logic lab=vdda}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 900 -100 0 0 {name=XI0 VDD=vdda VSS=vssa prefix=sg13g2_}
+C {lab_pin.sym} 940 -100 0 0 {name=l55 sig_type=std_logic lab=above}
+C {lab_pin.sym} 860 -100 0 0 {name=l56 sig_type=std_logic lab=second}
+T {drives the logic} 890 -75 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 700 50 0 0 {name=CS model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 700 20 0 0 {name=l57 sig_type=std_logic lab=second}
+C {lab_pin.sym} 700 80 0 0 {name=l58 sig_type=std_logic lab=vssa}
