@@ -51,6 +51,8 @@ C {lab_pin.sym} -480 -530 0 0 {name=l33 sig_type=std_logic lab=nfast}
 C {lab_pin.sym} -480 -470 0 0 {name=l34 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -520 -500 0 0 {name=l35 sig_type=std_logic lab=nfast}
 C {lab_pin.sym} -480 -500 0 0 {name=l36 sig_type=std_logic lab=vssa}
+T {tracking OTA: nmos pair in weak inversion; each path divides by 56 into the hold node} 100 -1100 0 0 0.25 0.25 {}
+T {so that no node of this OTA runs at the nanoamp output current} 100 -1070 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MT0 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 120 70 0 0 {name=l37 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 120 130 0 0 {name=l38 sig_type=std_logic lab=vssa}
@@ -204,6 +206,8 @@ C {lab_pin.sym} 840 -1730 0 0 {name=l149 sig_type=std_logic lab=m8_6}
 C {lab_pin.sym} 840 -1670 0 0 {name=l150 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 800 -1700 0 0 {name=l151 sig_type=std_logic lab=low}
 C {lab_pin.sym} 840 -1700 0 0 {name=l152 sig_type=std_logic lab=vssa}
+T {acquisition OTA: own pair, 0.5 uA tail, outputs switched onto the hold node only while acquire is high} 900 400 0 0 0.25 0.25 {}
+T {nmos side off by a lifted source and a grounded gate: this nmos leaks nanoamps at zero Vgs} 900 430 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=MTA l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 1320 270 0 0 {name=l153 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 1320 330 0 0 {name=l154 sig_type=std_logic lab=vssa}
@@ -299,6 +303,7 @@ C {lab_pin.sym} 1520 -20 0 0 {name=l222 sig_type=std_logic lab=ota}
 C {lab_pin.sym} 1480 -50 0 0 {name=l223 sig_type=std_logic lab=acquire_b}
 C {lab_pin.sym} 1520 -50 0 0 {name=l224 sig_type=std_logic lab=vssa}
 T {dummy: cancels the charge of M8AC when acquisition ends} 1530 -60 0 0 0.15 0.15 {}
+T {while held, the OTA input is shorted, so its output stays at the held level} -300 200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 300 0 0 {name=MS1 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} -280 270 0 0 {name=l225 sig_type=std_logic lab=out}
 C {lab_pin.sym} -280 330 0 0 {name=l226 sig_type=std_logic lab=sense}
@@ -339,6 +344,7 @@ T {2.2 pF to vdda, so the V-I gate follows supply ripple} 2115 -710 0 0 0.15 0.1
 C {sg13g2_pr/cap_cpara.sym} 2100 -500 0 0 {name=CHW model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2100 -530 0 0 {name=l251 sig_type=std_logic lab=held}
 C {lab_pin.sym} 2100 -470 0 0 {name=l252 sig_type=std_logic lab=vssa}
+T {null: degenerated pmos V-I, then a 1:1 nmos mirror onto inn} 1900 -1000 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 2300 -800 0 0 {name=RDEG w=0.5u l=20.19u model=rhigh body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2300 -830 0 0 {name=l253 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2300 -770 0 0 {name=l254 sig_type=std_logic lab=source}

@@ -92,6 +92,7 @@ C {vsource.sym} 900 -300 0 0 {name=VLOOP value="0" savecurrent=false}
 C {lab_pin.sym} 900 -330 0 0 {name=l59 sig_type=std_logic lab=out}
 C {lab_pin.sym} 900 -270 0 0 {name=l60 sig_type=std_logic lab=drive}
 T {0 V loop-gain probe, a wire except in the stability bench} 930 -310 0 0 0.15 0.15 {}
+T {units shorted to inn while connect is low, so the servo sees R*Cunit in both ranges} 1100 -420 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 -300 0 0 {name=C0 model=cap_cmim w=27.03u l=27.03u m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -330 0 0 {name=l61 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1100 -270 0 0 {name=l62 sig_type=std_logic lab=out}
@@ -161,7 +162,8 @@ C {lab_pin.sym} 1320 700 0 0 {name=l106 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/rhigh.sym} 1500 700 0 0 {name=RACQ w=0.5u l=33.72u model=rhigh body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 670 0 0 {name=l107 sig_type=std_logic lab=fast}
 C {lab_pin.sym} 1500 730 0 0 {name=l108 sig_type=std_logic lab=inn}
-T {acquisition resistor} 1515 690 0 0 0.15 0.15 {}
+T {100 kohm while acquire is high} 1515 690 0 0 0.15 0.15 {}
+T {start-up clamp: inn stays within 0.6 V of out; off whenever out is above inn} 1700 120 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 200 0 0 {name=MCL l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1720 170 0 0 {name=l109 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1720 230 0 0 {name=l110 sig_type=std_logic lab=out}
