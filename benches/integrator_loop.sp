@@ -55,7 +55,7 @@ Iinj 0 out_b dc 0 ac 1
 set num_threads=1
 alter @v.xa.xint.vloop[acmag] = 1
 
-* The servo tracks in every case, so that the operating point is defined; it adds nothing near
+* The servo tracks in every case, so that the operating point is defined. It adds nothing near
 * the OTA crossover. While discharging, the stand-in residual drops by the discharge current, so the
 * null stays at its idle value instead of running out of range at 1.08 V.
 set names = ( soft_low soft_high hard_low hard_high integrate_low integrate_high discharge_low discharge_high acquire )

@@ -2,7 +2,7 @@ fujin-tally baseline servo loop gain, Tian's method between the null sink and th
 
 * Two identical copies of the energy path share one operating point: copy a takes the voltage
 * injection in series with the null sink, copy b the current injection into inn.
-.subckt energy_path inn probe soft_in acq_in vdda vssa
+.subckt energy_path inn soft_in acq_in vdda vssa
 Ibint vdda bias_int 10u
 Ibsrv vdda bias_srv 10u
 Ibdis vdda bias_dis 10u
@@ -34,12 +34,12 @@ Vssa vssa 0 0
 Esoft soft_in 0 vdda 0 1
 Eacq acq_in 0 vdda 0 0
 
-Xa inn_a sink_a soft_in acq_in vdda vssa energy_path
-Xb inn_b sink_b soft_in acq_in vdda vssa energy_path
+Xa inn_a soft_in acq_in vdda vssa energy_path
+Xb inn_b soft_in acq_in vdda vssa energy_path
 Iinj 0 inn_b dc 0 ac 1
 
 * The servo integrates onto a node of teraohms, and at 1.08 V the operating-point search fails
-* without a path to ground and a start near idle: 1 pS at every node costs the servo 0.02 mV.
+* without a path to ground and a start near idle. 1 pS at every node costs the servo 0.02 mV.
 .option rshunt=1e12
 .nodeset v(inn_a)=0.3 v(inn_b)=0.3 v(xa.out)=0.3 v(xb.out)=0.3 v(xa.xsrv.held)=0.4 v(xb.xsrv.held)=0.4
 

@@ -45,7 +45,7 @@ C {lab_pin.sym} -480 -730 0 0 {name=l29 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -480 -670 0 0 {name=l30 sig_type=std_logic lab=nfast}
 C {lab_pin.sym} -520 -700 0 0 {name=l31 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -480 -700 0 0 {name=l32 sig_type=std_logic lab=vdda}
-T {0.5 uA acquisition tail} -470 -710 0 0 0.15 0.15 {}
+T {0.4 uA acquisition tail} -470 -710 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 -500 0 0 {name=MBM l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} -480 -530 0 0 {name=l33 sig_type=std_logic lab=nfast}
 C {lab_pin.sym} -480 -470 0 0 {name=l34 sig_type=std_logic lab=vssa}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 120 70 0 0 {name=l37 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 120 130 0 0 {name=l38 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 80 100 0 0 {name=l39 sig_type=std_logic lab=nslow}
 C {lab_pin.sym} 120 100 0 0 {name=l40 sig_type=std_logic lab=vssa}
-T {84 nA} 130 90 0 0 0.15 0.15 {}
+T {60 nA} 130 90 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=M1 l=4u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=3.04p ps=33.36u pd=16.76u}
 C {lab_pin.sym} 120 -130 0 0 {name=l41 sig_type=std_logic lab=left}
 C {lab_pin.sym} 120 -70 0 0 {name=l42 sig_type=std_logic lab=tail}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 120 -530 0 0 {name=l49 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 120 -470 0 0 {name=l50 sig_type=std_logic lab=left}
 C {lab_pin.sym} 80 -500 0 0 {name=l51 sig_type=std_logic lab=left}
 C {lab_pin.sym} 120 -500 0 0 {name=l52 sig_type=std_logic lab=vdda}
-T {load 42 nA, pole near 300 kHz} 130 -510 0 0 0.15 0.15 {}
+T {load 30 nA, pole ten times above the crossover} 130 -510 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -500 0 0 {name=M4 l=3u w=10u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.275p ad=1.9p ps=16.14u pd=13.04u}
 C {lab_pin.sym} 320 -530 0 0 {name=l53 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 320 -470 0 0 {name=l54 sig_type=std_logic lab=right}
@@ -169,7 +169,7 @@ C {lab_pin.sym} 520 -130 0 0 {name=l121 sig_type=std_logic lab=low}
 C {lab_pin.sym} 520 -70 0 0 {name=l122 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 480 -100 0 0 {name=l123 sig_type=std_logic lab=low}
 C {lab_pin.sym} 520 -100 0 0 {name=l124 sig_type=std_logic lab=vssa}
-T {8 units of 0.5/10: 0.14 V at 42 nA, saturated} 530 -110 0 0 0.15 0.15 {}
+T {8 units of 0.5/10: saturated at 30 nA} 530 -110 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -1700 0 0 {name=M81 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 120 -1730 0 0 {name=l125 sig_type=std_logic lab=drain}
 C {lab_pin.sym} 120 -1670 0 0 {name=l126 sig_type=std_logic lab=m8_1}
@@ -206,7 +206,7 @@ C {lab_pin.sym} 840 -1730 0 0 {name=l149 sig_type=std_logic lab=m8_6}
 C {lab_pin.sym} 840 -1670 0 0 {name=l150 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 800 -1700 0 0 {name=l151 sig_type=std_logic lab=low}
 C {lab_pin.sym} 840 -1700 0 0 {name=l152 sig_type=std_logic lab=vssa}
-T {acquisition OTA: own pair, 0.5 uA tail, outputs switched onto the hold node only while acquire is high} 900 400 0 0 0.25 0.25 {}
+T {acquisition OTA: own pair, 0.4 uA tail, outputs switched onto the hold node only while acquire is high} 900 400 0 0 0.25 0.25 {}
 T {nmos side off by a lifted source and a grounded gate: this nmos leaks nanoamps at zero Vgs} 900 430 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=MTA l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 1320 270 0 0 {name=l153 sig_type=std_logic lab=boost}
