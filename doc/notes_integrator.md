@@ -52,7 +52,7 @@ The null port is named `null_sink`. ngspice treats a node called `null` as uncon
 
 ## Discharge source
 
-A 5 uA reference feeds a wide-swing cascode mirror (reference 21.2/8, cascode gate from a 1/3 PMOS diode) onto four unit sources of 2/8 with 2/0.5 cascodes. The units are long and in strong inversion for matching of the range ratio. Unit 1 is steered by `discharge`, units 2 to 4 by `discharge` and `range` together (kit NAND and inverter). NMOS switches are used because `iout` sits at 0.3 V, where a PMOS switch would barely turn on. A unit gives 0.538 uA and the four give 2.15 uA at typical, so a full-scale swing takes about 230 counts in both ranges.
+The 10 uA bias enters a stacked NMOS diode pair and is mirrored, at 12 fingers against 25, into a 4.8 uA reference. The reference is nine PMOS units of 2/8 in a wide-swing cascode mirror (cascode gate from a 1/3 PMOS diode), and each of the four output units is one more such unit with a 2/0.5 cascode. Every ratio is a count of identical fingers, and the NMOS side has a stacked cascode so that both of its devices see the same drain voltage. An earlier version with ratios of unlike devices moved the unit current by 6 to 10 % over the corners. The units are long and in strong inversion for matching of the range ratio. Unit 1 is steered by `discharge`, units 2 to 4 by `discharge` and `range` together (kit NAND and inverter). NMOS switches are used because `iout` sits at 0.3 V, where a PMOS switch would barely turn on. A unit gives 0.536 uA and the four give 2.14 uA at typical, and the unit stays between 0.531 and 0.538 uA at the four corners and at fast and hot with 1.08 V, so a full-scale swing takes about 230 counts in both ranges.
 
 The undelivered current goes into an NMOS diode that sits at 0.34 V at typical. The step of the steering node when the current moves from the dump to `iout` is then about 10 fF times 40 mV, a fraction of a count, so the dump needs no active hold. The `vcm` pin is kept for the port list and is not connected inside.
 
@@ -104,7 +104,7 @@ The hard reset is the worst integrator state, because the feedback factor is one
 |---|---|---|
 | Charge drawn out of `inn` (40 ns decay) | 0.5 pC | 2 pC |
 | `vout` peak, from a baseline of 0.2996 V | 0.745 V | 0.756 V |
-| Discharge time to the fall of `above` | 939 ns (234.7 counts) | 951 ns (237.7 counts) |
+| Discharge time to the fall of `above` | 944 ns (235.9 counts) | 956 ns (238.9 counts) |
 | Output with no charge, end of window | 4.2 mV below baseline | 0.8 mV above baseline |
 
 The discharge time includes 25 ns of comparator delay on the 0.49 mV/ns ramp and the 10.8 mV threshold. With no charge `above` never rises, so the code is zero. `vcm` moved by less than 0.7 mV during a conversion.
@@ -113,7 +113,7 @@ The discharge time includes 25 ns of comparator delay on the 0.49 mV/ns ramp and
 |---|---|
 | Integrator supply current | 110 uA |
 | Servo supply current (null stage included) | 5.1 uA, 5.9 uA while acquiring |
-| Discharge source supply current | 12.3 uA |
+| Discharge source supply current | 8.9 uA |
 | End comparator supply current | 58.7 uA |
 | Bias current taken by each cell | 10 uA |
 | Null transconductance at 4 uA | 12.9 uS |
@@ -156,5 +156,5 @@ The residual after the servo is the servo offset over 2.2 Mohm: 0.9 nA on averag
 - **Operating point not found at 1.08 V.** The servo's hold node has teraohms to ground. The loop benches start near idle and add a small conductance at every node.
 - **The comparator moved `vcm` by 9 mV.** Its mirror-loaded first stage swung by about 0.6 V when `vout` crossed the threshold, and the charge came back through the pair's gate capacitance onto `vcm`, which the integrator follows. Diode loads keep that swing to tens of millivolts.
 - **Comparator delay of 32 ns.** The mirror-loaded first stage had a time constant of about 60 ns. The diode-loaded version takes 25 ns.
-- **Discharge unit 12 % high.** The 5 uA reference mirror was sized from the ratio alone. The reference device was resized to 21.2/8 from simulation.
+- **Discharge unit 12 % high, and 6 to 10 % off over the corners.** The reference and the units had different finger widths, and the NMOS copy of the bias had a different drain voltage from its diode. All ratios are now counts of identical fingers, with a stacked cascode on the NMOS copy.
 - **MOS gate capacitors are not an option for the hold node.** A 1600 um2 PMOS at 0.7 V leaks 14 nA through its thin oxide in this kit. The hold capacitor is cap_cmim, and the 80/1 PMOS on the hold node leaks about 17 pA at 27 C, which shows up as part of the servo offset.
