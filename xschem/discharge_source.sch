@@ -135,7 +135,7 @@ C {lab_pin.sym} 720 30 0 0 {name=l93 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 680 0 0 0 {name=l94 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 720 0 0 0 {name=l95 sig_type=std_logic lab=vssa}
 T {dump diode near 0.3 V at 2.17 uA} 730 -10 0 0 0.15 0.15 {}
-T {the dump diode sits at 0.34 V at typical, near iout, so the steering step is a fraction of a count; vcm is not used} 500 100 0 0 0.25 0.25 {}
+T {the dump diode sits at 0.31 V at typical, near iout, so the steering step is a fraction of a count. vcm is not used} 500 100 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 900 0 0 0 {name=CIO model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 0 {name=l96 sig_type=std_logic lab=iout}
 C {lab_pin.sym} 900 30 0 0 {name=l97 sig_type=std_logic lab=vssa}
