@@ -1,12 +1,11 @@
 fujin-tally front end: current bandwidth from the SiPM model to the integrator input
 .include ../spice/frontend.spice
 
-* supplies and bench bias
+* Supplies and bench bias
 vdda vdda 0 {vdd}
 vssa vssa 0 0
+vddd vddd 0 {vddd}
 ibias vdda ibias dc 10u
-
-xfront in iout vtim vcm b_int b_srv b_dis b_cmp b_disc code0 code1 code2 code3 ibias vdda vssa frontend
 
 * SiPM model: photocurrent into in, beside its 50 pF
 csipm in vssa 50p
@@ -22,27 +21,35 @@ rbit1 bit1 code1 1k
 rbit2 bit2 code2 1k
 rbit3 bit3 code3 1k
 
-* Stand-in for the integrator input, to be replaced by the integrator cell
-vvirtual virtual vssa 0.30
-rvirtual iout virtual 1k
-* Stand-in for the baseline servo's null sink, to be replaced by the servo cell
-inull iout vssa dc 4u
+* Idle controls through kit buffers
+* Soft reset with the servo tracking: a held servo leaves its hold node floating
+* and the operating point undefined.
+xbsoft soft_rst vddd vddd vssa sg13g2_buf_1
+xbhard hard_rst vssa vddd vssa sg13g2_buf_1
+xbconn connect vssa vddd vssa sg13g2_buf_1
+xbhold hold vssa vddd vssa sg13g2_buf_1
+xbdis discharge vssa vddd vssa sg13g2_buf_1
+xbacq acquire vssa vddd vssa sg13g2_buf_1
+xbrange range vssa vddd vssa sg13g2_buf_1
 
-* Stand-in for the discriminator's timing load, to be replaced by the discriminator cell
-vtimref timref vssa 0.60
-rtim vtim timref 20k
-itim vtim vssa dc 200u
+* Comparator loads: the logic's inputs
+chit hit vssa 5f
+cabove above vssa 5f
 
-* Stand-ins for the bias diodes of the other blocks
-xdint b_int b_int vssa vssa sg13_lv_nmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdsrv b_srv b_srv vssa vssa sg13_lv_nmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xddis b_dis b_dis vssa vssa sg13_lv_nmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdcmp b_cmp b_cmp vssa vssa sg13_lv_nmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xddisc b_disc b_disc vssa vssa sg13_lv_nmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* Analog channel as in analog_channel
+* viout is only an ammeter: it carries the whole front-end output current to
+* the integrator input and the other blocks on that node.
+xfront in iout vtim vcm b_int b_srv b_dis b_cmp b_disc code0 code1 code2 code3 ibias vdda vssa frontend
+viout iout inn dc 0
+xdisc vtim hit b_disc vdda vssa discriminator
+xint inn vcm vout soft_rst hard_rst connect acquire b_int vdda vssa integrator
+xservo vout inn hold inn acquire b_srv vdda vssa baseline_servo
+xdis inn discharge range vcm b_dis vdda vssa discharge_source
+xend vout vcm above b_cmp vdda vssa end_comparator
 
 .control
 set num_threads=1
-save iout vdda
+save viout#branch vdda
 op
 let supply = v(vdda)
 set high = "$&supply"
@@ -54,16 +61,22 @@ foreach code 0 15
   alter vbit3 dc = $&bit
   ac dec 40 1meg 2g
 
-  * current into the integrator stand-in per unit of photocurrent, relative to 1 MHz
-  let transfer = v(iout) / 1k
+  * current into the integrator input per unit of photocurrent, relative to 1 MHz
+  let transfer = i(viout)
   let transfer_db = db(transfer) - db(transfer[0])
+  let peak = -999
+  let corner = -1
   meas ac peak max transfer_db
   meas ac corner when transfer_db = -3 fall = last
-  let bandwidth = corner / 1e6
-  let gain = mag(transfer[0])
-  echo "current_gain = $&gain"
-  echo "current_bw_mhz = $&bandwidth"
-  echo "peaking_db = $&peak"
+  if corner < 0
+    echo "current_bw_mhz = failed"
+  else
+    let bandwidth = corner / 1e6
+    let gain = mag(transfer[0])
+    echo "current_gain = $&gain"
+    echo "current_bw_mhz = $&bandwidth"
+    echo "peaking_db = $&peak"
+  end
 end
 .endc
 .end

@@ -1,11 +1,12 @@
 fujin-tally front end: regulation loop gain by Tian's method
 
-* supplies and bench bias
+* Supplies and bench bias
 vdda vdda 0 {vdd}
 vssa vssa 0 0
+vddd vddd 0 {vddd}
 ibias vdda ibias dc 10u
 
-* front end with the loop opened between the amplifier output and the gate of M0
+* Front end with the loop opened between the amplifier output and the gate of M0
 xbias ibias vcm idac b_reg b_in b_disc b_int b_srv b_dis b_cmp vdda vssa bias_gen
 xdac idac code0 code1 code2 code3 vref vdda vssa ref_dac
 xamp vref in amp b_reg vdda vssa reg_amp
@@ -27,23 +28,31 @@ rbit1 bit1 code1 1k
 rbit2 bit2 code2 1k
 rbit3 bit3 code3 1k
 
-* Stand-in for the integrator input, to be replaced by the integrator cell
-vvirtual virtual vssa 0.30
-rvirtual iout virtual 1k
-* Stand-in for the baseline servo's null sink, to be replaced by the servo cell
-inull iout vssa dc 4u
+* Idle controls through kit buffers
+* Soft reset with the servo tracking: a held servo leaves its hold node floating
+* and the operating point undefined. With 0.5 mA drawn or forced, 50 uA reaches
+* iout, which the soft reset cannot carry, so iout and vout would sit at the
+* rails. Those cases assert the hard reset, so the integrator holds iout at vcm
+* as it does while integrating a pulse.
+vhard hard_in vssa dc 0
+xbsoft soft_rst vddd vddd vssa sg13g2_buf_1
+xbhard hard_rst hard_in vddd vssa sg13g2_buf_1
+xbconn connect vssa vddd vssa sg13g2_buf_1
+xbhold hold vssa vddd vssa sg13g2_buf_1
+xbdis discharge vssa vddd vssa sg13g2_buf_1
+xbacq acquire vssa vddd vssa sg13g2_buf_1
+xbrange range vssa vddd vssa sg13g2_buf_1
 
-* Stand-in for the discriminator's timing load, to be replaced by the discriminator cell
-vtimref timref vssa 0.60
-rtim vtim timref 20k
-itim vtim vssa dc 200u
+* Comparator loads: the logic's inputs
+chit hit vssa 5f
+cabove above vssa 5f
 
-* Stand-ins for the bias diodes of the other blocks
-xdint b_int b_int vssa vssa sg13_lv_nmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdsrv b_srv b_srv vssa vssa sg13_lv_nmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xddis b_dis b_dis vssa vssa sg13_lv_nmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdcmp b_cmp b_cmp vssa vssa sg13_lv_nmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xddisc b_disc b_disc vssa vssa sg13_lv_nmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* Loads of the front end as in analog_channel
+xdisc vtim hit b_disc vdda vssa discriminator
+xint iout vcm vout soft_rst hard_rst connect acquire b_int vdda vssa integrator
+xservo vout iout hold iout acquire b_srv vdda vssa baseline_servo
+xdis iout discharge range vcm b_dis vdda vssa discharge_source
+xend vout vcm above b_cmp vdda vssa end_comparator
 
 .control
 set num_threads=1
@@ -52,7 +61,7 @@ op
 let supply = v(vdda)
 set high = "$&supply"
 
-* codes 0 and 15, each at quiescent bias, with 0.5 mA drawn from in and with 0.5 mA forced into in
+* Codes 0 and 15, each at quiescent bias, with 0.5 mA drawn from in and with 0.5 mA forced into in
 foreach code 0 15
   let bit = $high * ($code / 15)
   alter vbit0 dc = $&bit
@@ -61,6 +70,8 @@ foreach code 0 15
   alter vbit3 dc = $&bit
   foreach signal 0 0.5m -0.5m
     alter isignal dc = $signal
+    let loaded = $high * (abs($signal) gt 0)
+    alter vhard dc = $&loaded
 
     * voltage injection
     alter vprobe acmag = 1
@@ -79,14 +90,21 @@ foreach code 0 15
     let loop = (tv * ti - 1) / (tv + ti + 2)
     let loop_db = db(loop)
     let loop_phase = 180 / pi * cph(loop)
+    let crossover = -1
+    let phase_at = -999
+    let dc_gain_db = -999
     meas ac crossover when loop_db = 0 fall = 1
     meas ac phase_at find loop_phase at = crossover
     meas ac dc_gain_db find loop_db at = 1k
-    let margin = 180 + phase_at
-    let crossover_mhz = crossover / 1e6
-    echo "loop_gain_db = $&dc_gain_db"
-    echo "crossover_mhz = $&crossover_mhz"
-    echo "phase_margin_deg = $&margin"
+    if (crossover < 0) | (phase_at < -900) | (dc_gain_db < -900)
+      echo "phase_margin_deg = failed"
+    else
+      let margin = 180 + phase_at
+      let crossover_mhz = crossover / 1e6
+      echo "loop_gain_db = $&dc_gain_db"
+      echo "crossover_mhz = $&crossover_mhz"
+      echo "phase_margin_deg = $&margin"
+    end
   end
 end
 .endc

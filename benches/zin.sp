@@ -1,12 +1,11 @@
 fujin-tally front end: input impedance at 10 MHz at every DAC code
 .include ../spice/frontend.spice
 
-* supplies and bench bias
+* Supplies and bench bias
 vdda vdda 0 {vdd}
 vssa vssa 0 0
+vddd vddd 0 {vddd}
 ibias vdda ibias dc 10u
-
-xfront in iout vtim vcm b_int b_srv b_dis b_cmp b_disc code0 code1 code2 code3 ibias vdda vssa frontend
 
 * SiPM and test current
 csipm in vssa 50p
@@ -22,27 +21,33 @@ rbit1 bit1 code1 1k
 rbit2 bit2 code2 1k
 rbit3 bit3 code3 1k
 
-* Stand-in for the integrator input, to be replaced by the integrator cell
-vvirtual virtual vssa 0.30
-rvirtual iout virtual 1k
-* Stand-in for the baseline servo's null sink, to be replaced by the servo cell
-inull iout vssa dc 4u
+* Idle controls through kit buffers
+* Soft reset with the servo tracking: a held servo leaves its hold node floating
+* and the operating point undefined.
+xbsoft soft_rst vddd vddd vssa sg13g2_buf_1
+xbhard hard_rst vssa vddd vssa sg13g2_buf_1
+xbconn connect vssa vddd vssa sg13g2_buf_1
+xbhold hold vssa vddd vssa sg13g2_buf_1
+xbdis discharge vssa vddd vssa sg13g2_buf_1
+xbacq acquire vssa vddd vssa sg13g2_buf_1
+xbrange range vssa vddd vssa sg13g2_buf_1
 
-* Stand-in for the discriminator's timing load, to be replaced by the discriminator cell
-vtimref timref vssa 0.60
-rtim vtim timref 20k
-itim vtim vssa dc 200u
+* Comparator loads: the logic's inputs
+chit hit vssa 5f
+cabove above vssa 5f
 
-* Stand-ins for the bias diodes of the other blocks
-xdint b_int b_int vssa vssa sg13_lv_nmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdsrv b_srv b_srv vssa vssa sg13_lv_nmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xddis b_dis b_dis vssa vssa sg13_lv_nmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdcmp b_cmp b_cmp vssa vssa sg13_lv_nmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xddisc b_disc b_disc vssa vssa sg13_lv_nmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* Analog channel as in analog_channel, with an ammeter in the servo's null line
+xfront in iout vtim vcm b_int b_srv b_dis b_cmp b_disc code0 code1 code2 code3 ibias vdda vssa frontend
+xdisc vtim hit b_disc vdda vssa discriminator
+xint iout vcm vout soft_rst hard_rst connect acquire b_int vdda vssa integrator
+xservo vout iout hold null acquire b_srv vdda vssa baseline_servo
+vnull iout null dc 0
+xdis iout discharge range vcm b_dis vdda vssa discharge_source
+xend vout vcm above b_cmp vdda vssa end_comparator
 
 .control
 set num_threads=1
-save in iout xfront.vref xfront.vg vdda
+save in xfront.vref xfront.vg vdda vnull#branch
 op
 let supply = v(vdda)
 set high = "$&supply"
@@ -56,12 +61,12 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vbit2 dc = $&b2
   alter vbit3 dc = $&b3
 
-  * DAC level, input level, gate headroom and the current left for the null (I_D/10 less the copy)
+  * DAC level, input level, gate headroom and the servo's null current
   op
   let vref = v(xfront.vref)
   let vin = v(in)
   let vgate = v(xfront.vg)
-  let null = (4e-6 + (v(iout) - 0.30) / 1k) * 1e6
+  let null = i(vnull) * 1e6
   echo "vref_v = $&vref"
   echo "vin_v = $&vin"
   echo "vg_v = $&vgate"
@@ -76,7 +81,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   if ($code = 0) | ($code = 15)
     alter itest dc = 10u
     op
-    let null_dark = (4e-6 + (v(iout) - 0.30) / 1k) * 1e6
+    let null_dark = i(vnull) * 1e6
     echo "null_dark_ua = $&null_dark"
     alter itest dc = 0
   end
