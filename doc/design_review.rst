@@ -26,7 +26,7 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - A servo that nulls vout leaves the OTA offset over 200 kohm as a residual of about 23 nA sigma, which opposes the 0.54 uA discharge and sends a low-range full-scale charge to overflow.
      - degrades code_gap, full_scale_code, model_gain_error
      - The servo senses the soft-reset resistor's own voltage, the resistor is about 2 Mohm of rhigh, servo offset sigma 1.5 mV or less, null sink degenerated to 10 uS or less, hold capacitor of 2 pF or more with a dummy switch, and only the unit Cf across the OTA in idle.
-     - channel bench (full_scale_code rows); pedestal and servo_loop benches not built yet.
+     - channel bench (full_scale_code rows), pedestal bench (10 mismatch samples), servo_loop bench.
    * - R4
      - A 12 mV threshold against an offset sigma of 5 mV leaves 0.8 % of channels converting noise, a 26 % chance of one dead channel in 36.
      - degrades yield
@@ -51,7 +51,7 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - The 1 mA sink sees the input level as its VDS (0.2 V at code 0) while its copy sits near vcm, so channel-length modulation can use up the 4 uA of nominal null. A sink cannot give a negative null, and an uncancelled 1 uA exceeds the 0.54 uA discharge, so every low-range hit reads overflow.
      - blocks pedestal and full_scale_code
      - The sink and its copy see the same VDS (see the input stage), and the pedestal bench runs at codes 0 and 15 with 0 and 10 uA of dark current.
-     - input stage operating point at codes 0 and 15; the pedestal bench is not built yet.
+     - zin bench (null current at codes 0 and 15, with and without dark current), pedestal bench at codes 0 and 15 with 0 and 10 uA of dark current.
    * - C3
      - Input impedance and bandwidth are bound to the extracted netlist, but the plan judged them on the schematic only. Wiring between the pin and the amplifier's sense point adds directly to the input impedance.
      - blocks zin_10mhz and current_bw once drawn
@@ -61,4 +61,4 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - With 2 Mohm and 2.2 us the servo moves the null by only about 0.13 uA/us per volt across the resistor, so acquiring 4 to 8 uA from zero takes 30 to 60 us, against 20 us for start-up.
      - blocks startup_settle
      - A fast acquisition mode while the channel is held in reset (a smaller soft-reset resistor and a higher servo gain, with its own stability case), and the settled null current is part of the start-up figure.
-     - startup bench; the acquisition case of the servo_loop bench.
+     - startup bench, which runs through the release of reset into normal tracking; the acquisition case of the servo_loop bench. The normal-mode servo still needs 30 to 140 us after acquisition, so startup_settle stays open.

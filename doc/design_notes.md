@@ -1,0 +1,351 @@
+# Design notes
+
+These notes keep the design failures met while the channel was built, each with its cause and fix, and the reasoning behind each block. Every figure comes from the schematics, from the run named beside it. Where a run is a scratch transient outside the benches, the note says so.
+
+## Channel level
+
+### Clock edges in the channel deck
+
+The first channel deck passed the clock pin through a kit buffer before the bridge into the logic. Every clock edge then cost about 40 time steps of a few picoseconds each, because the buffer's own nodes switch in tens of picoseconds, and the deck needed over 15 minutes of CPU for 6 us of clocked time. Nothing analog sees that buffer, so the clock pin now reaches the bridge directly through the bench's 50 ohm source, and each cycle costs about 20 steps. The deck also caps the step at 10 ns instead of 1 ns, since every fast event sets its own breakpoints.
+
+### Clock edges counted twice
+
+With a band between `in_low` and `in_high` on the bridge into the logic, each clock edge passed through the unknown state and Icarus counted it twice. The integration window came out at 35 cycles instead of 48. The bridge now has one threshold at half of vddd.
+
+### Baseline drift after the clear
+
+The first channel run at typical read 30, 149 and 255 in the low range. After each clear, `vout` climbed from the hard-reset level by about 50 mV/us, so the next hit started up to 70 mV above the baseline, and the low range overflowed at full scale. The servo's slow output mirror kept its acquisition bias after `acquire` fell and drove the hold capacitor the wrong way for tens of microseconds. The servo now has a separate acquisition amplifier, which brought the drift after a clear down to about 12 mV/us. The rest was the normal-mode servo still settling after acquisition, which takes about 40 us at typical (start-up bench). The channel bench therefore lets the servo settle for 55 us after the release of reset before the first hit, and then reads 24, 92 and 222 in the low range (`signoff sim signoff/channel.toml channel --corner typ`).
+
+## Front end
+
+These are the failures we met while sizing bias_gen, ref_dac, reg_amp and input_stage, each with its cause and the fix that went into the schematics. Figures come from the schematics at the typical corner unless a corner is named.
+
+### PMOS fingers wider than 20 um
+
+A 1 mA PMOS diode of 800 um in 20 fingers needed 0.65 V of VSG, more than the same width in 40 fingers of 20 um (0.51 V). The kit model does not scale monotonically with finger width beyond about 20 um. Every device now uses fingers of 10 um or less.
+
+### Bias mirrors in weak inversion
+
+The first bias_gen mirrored the bench current with stacked NMOS pairs of 10 um / 2 um. The mirror outputs came out 7 % high, because the drain of the output sat at 0.7 V against 0.35 V at the diode and these devices have a large drain-induced shift in weak inversion. A self-cascode with an 8 times wider top device cut the error to 0.45 %, but the current still moved by 2.6 %/V with vdda, and vcm followed 1 MHz ripple at only -35 dB.
+
+The fix is a wide-swing cascode mirror biased by a 20 kohm rppd between the ibias pin and the diode gate. The mirror devices see 0.2 V of VDS on both sides and the cascode keeps the PMOS gate line (which follows vdda) off the drain of MN1. The current now moves by about 1 %/V at typical.
+
+### PMOS cascode bias at 1.08 V
+
+The PMOS cascode line (pcas) is a replica of the cascodes under 20 kohm from vdda, sunk by an NMOS mirror. At slow_hot (ss, 1.08 V, 70 C) pcas sat at only 0.35 V. With a cascoded sink, the sink's cascode went into triode and pcas followed vdda by only 87 %. Without the cascode but with a long device (10 um / 8 um) the sink itself went into triode, and its gate-drain channel capacitance then coupled the pcas ripple into the NMOS bias line (4 mV/V at 1 MHz instead of 0.6 mV/V), so vcm reached only -33 dB. The cascodes are now 20 um wide (weak inversion, lower VSG), which lifts pcas to 0.34 V at slow_hot, and the sink is a plain copy of MN0 with all of that as its VDS.
+
+### vcm rejection
+
+With these fixes and 5 pF of decoupling, vcm followed 1 MHz ripple at -42 dB at typical and -41 dB at slow_hot and slow_cold. We tried longer and wider PMOS output devices, which did not help because they lose saturation at 0.2 V of VSD. The decoupling is now 8 pF (73 um square), which gives -44.6 dB at typical, -43.8 dB at slow_hot, -44.1 dB at slow_cold and -45.2 dB at fast_cold. Note that vcm is a 30 kohm source, so it must only drive gates. A 2 uA current into it (the high-range discharge current, if it were dumped there) would move it by 60 mV.
+
+### Ripple on vref through the pass gates
+
+The DAC's complemented code lines sit at vdda, and the pass gates that are on couple that ripple into the string. At 1 MHz vref followed vdda at -41 dB, and `in` followed vref. A 500 kohm rhigh and 2 pF low-pass (160 kHz) between the tree and vref brings it to -54 dB. A code change now takes about 5 us to settle, which is fine for a static setting.
+
+### Copy current lower than matched
+
+The static copy was first cascoded by a plain 12-finger replica of M0 with its gate on vg, so that the copy sees the same VDS as the 1 mA sink. The replica runs at 0.12 V of VDS against 0.5 V for M0, and the drain-induced shift put the copy node 30 mV below `in`. The copy then carried 1.8 % less than its share, and the null rose from 4 to 5.7 uA. The replica now has 30 fingers (0.4 of M0's current density), which puts the copy node within 1 mV of `in` at code 0. At high codes the replica runs out of VDS under the 0.30 V of iout, so the copy node settles 30 to 40 mV below `in` and the null rises by about 1 uA from code 0 to code 15.
+
+### Copy current following vg
+
+With its gate on vg, the replica also passed on M0's own drain-induced shift. M0's drain follows vdda through the PMOS diode, so vg moved by 55 mV/V of vdda and iout by 3 uA/V. The same path made the copy signal-dependent. With 0.5 mA forced into `in` (the peak of a high-range full-scale pulse) vg falls by 31 mV and the copy by 1.7 uA (DC operating points), which would have been a gain error of about 3 % at the peak. The replica's gate now sees vg through a 500 kohm, 4 pF low-pass (2 us), so the copy follows the DC level of `in` but not the pulse, and the iout ripple fell to 0.9 uA/V at 1 MHz.
+
+The filter does not remove the effect entirely. In a transient run with iout held by 10 ohm, a 20.75 pC pulse (0.5 mA peak, 40 ns decay) moved the filtered gate by 0.5 mV. The energy branch delivered 2.074 pC within 500 ns (0.4 % below the 1/10 ratio) and another 0.038 pC of the opposite sign over the following 12 us, while the copy recovered. That tail is about 1.3 % of the discharge current at full scale in either range, and it is mostly proportional to the charge. With the 1 kohm stand-in of the testbenches, iout swings by 55 mV and the gate-drain capacitance of the replica moves the filtered gate by 2 mV, so the real integrator input will do better than the stand-in here. A longer filter would shrink the tail but slow the start-up, where the copy already needs about 10 us to settle within 0.1 uA.
+
+### Loop gain and peaking
+
+The first amplifier (40 uA tail, 1.35 pF Miller capacitor) crossed over at 29 MHz and gave 12.7 ohm at 10 MHz. A 0.85 pF capacitor with a 60 uA tail raised the crossover to 60 MHz and brought Zin to 7 ohm, but the current transfer then peaked by 2.5 to 2.9 dB near 90 MHz. The peak is the input resonance between the SiPM capacitance and the inductive input impedance, and it was poorly damped because the second pole (about 180 MHz) added lag there. M0 and the copy's replica load vg with about 1.6 pF. The second stage now runs at 160 uA on 0.25 um devices, which lifts the second pole and brings the peaking to 1.8 dB at typical and 2.1 dB at fast_cold. The amplifier now draws 0.24 mA instead of the 0.15 mA in the budget.
+
+### Amplifier offset
+
+With the second-stage NMOS at a lower current density than the active load, the amplifier had a systematic input offset of 3.5 mV. The second stage is now 5 of the load's unit at 160 uA against 30 uA per load device, which leaves 0.6 mV.
+
+## Energy path
+
+The energy path turns the scaled photocurrent into a time. The integrator collects the charge on a MIM feedback capacitor, the discharge source then returns it at a constant current, and the end comparator tells the logic when `vout` is back at `vcm`. In idle the baseline servo trims a small current sink on the integrator input until no current flows through the soft-reset resistor, so the residual of the front end's bias copy never reaches the conversion. The loops follow the slides "Frontend Design: Energy Integration" of *A Low Power Front-end Architecture for SiPM Readout with Integrated ADC and Multiplexed Readout*, and the sizes follow the Budgets section of *fujin-tally channel architecture* and fixes R2, R3 and R6 of *Design review of the channel architecture*.
+
+All four cells are xschem schematics on sg13_lv devices, rhigh, rppd and cap_cmim. Junction areas and perimeters follow the kit model's own finger rule (0.34 um end diffusions, 0.38 um shared ones). Every control input is a 0/vdda level and is inverted locally by a kit `sg13g2_inv_1` where a switch needs both phases.
+
+### Integrator
+
+The OTA is a two-stage Miller amplifier. A PMOS pair (20/1, 5 uA a side, near weak inversion) drives NMOS mirror loads, and an NMOS common-source stage (16/0.5) works against an 80 uA PMOS load. The load current is set by the high-range peak: 2 pC over a 40 ns decay draws 50 uA out of `inn`, and the output must source all of it through Cf. A 0.7 pF Miller capacitor with a 1.5 kohm rppd zero resistor gives a loop crossover of 15 to 18 MHz at typical.
+
+Cf is four 1.1 pF cap_cmim units. C0 is always across the OTA. C1 to C3 share one bottom node that a transmission gate (200 ohm) connects to `out` while `connect` is high, and that a small NMOS shorts to `inn` while it is low, so the three units hold no charge in idle and the servo sees R*Cunit in both ranges. The soft reset is 2 Mohm of rhigh in series with a transmission gate on the `out` side, so its charge lands on the low-impedance node. The acquisition resistor (100 kohm of rhigh) sits beside it behind its own gate. The hard reset is a transmission gate of about 1 kohm across Cf, which empties 4.4 pF in a few nanoseconds.
+
+A PMOS diode from `inn` to `out` clamps `inn` to within about 0.6 V of `out`. Without it a state with `inn` near vdda and `out` at ground holds itself: the OTA input pair and the servo pair are both cut off and the 2 Mohm resistor cannot carry the 4 uA residual. The clamp's source is on the `out` side whenever `out` is above `inn`, so it has zero Vsg through integration and discharge.
+
+A 0 V source (`VLOOP`) sits between the second stage and `out`. It is a wire for every purpose except the loop-gain bench, which sets its AC magnitude to break the loop by Tian's method.
+
+| Port | Direction | Function |
+|---|---|---|
+| inn | in | virtual ground, the front end draws the signal out of it and `out` rises |
+| vcm | in | 0.30 V reference on the OTA's non-inverting input |
+| out | out | `vout`, from `vcm` up to about 0.75 V at full scale |
+| soft_rst | in | high: 2 Mohm across C0 |
+| hard_rst | in | high: switch across all of Cf |
+| connect | in | high: C1 to C3 join C0 (high range, from the hit) |
+| acquire | in | high: 100 kohm across C0 for start-up |
+| bias | in | 10 uA into an NMOS diode |
+| vdda, vssa | supply | |
+
+The port list carries no `range` pin: the integrator only needs `connect`, because the logic raises it at the hit in the high range.
+
+### Baseline servo
+
+The servo senses the voltage across the soft-reset resistor (`out` against `inn`, so the integrator's own offset drops out) and integrates it onto a 2.2 pF hold capacitor. The hold node drives a PMOS voltage-to-current stage degenerated by 60 kohm of rhigh, whose current is mirrored 1:1 by NMOS devices onto `inn`. A PMOS stage is used because the sink on `inn` has only 0.3 V of drain voltage, so a degenerated NMOS right on `inn` could not take 8 uA through more than about 0.2 V of degeneration. The hold capacitor returns to vdda, so the gate of the PMOS stage follows supply ripple and the null current does not.
+
+The hard part is the gain. The crossover has to sit near 1/(2 R Cunit), about 30 kHz, while the plant itself has a gain of R times the null transconductance, about 26. That leaves an integrator constant near 1e4 per second, a transconductance of 15 to 20 nS into 2.2 pF. We get it from a weak-inversion OTA: an NMOS pair (16/4) at 30 nA a side with PMOS loads, where each path divides by 56 on its way to the hold node. The right path divides in the PMOS mirror, the left one in the NMOS mirror, and both ratios are built from identical units (8 in parallel against 7 in series), because a ratio made of unlike devices moved the offset by several millivolts in this low-threshold NMOS. No node of the OTA runs at the 0.5 nA output current, so its internal poles stay about ten times above the crossover. The output NMOS mirror has stacked-diode cascodes at the same ratio, so both halves see the same drain voltage.
+
+Acquisition uses its own OTA (an NMOS pair with a 0.4 uA tail, 1:1 mirrors), switched onto the hold node only while `acquire` is high, together with the 100 kohm resistor in the integrator. It slews the hold node at about 0.2 V/us. Its PMOS outputs are switched by long PMOS devices, and its NMOS output is turned off by lifting its source to vdda and grounding its gate, because this NMOS leaks nanoamperes at zero gate voltage, which the tracking OTA (0.5 nA full scale) could not hold against. A small NMOS dummy cancels the charge the acquisition output leaves on the hold node when `acquire` falls.
+
+While `hold` is high the hold switch (a minimum transmission gate with half-size dummies) is open and the OTA's input is shorted to `inn`, so its output stays near the held level and the release does not step the hold node.
+
+| Port | Direction | Function |
+|---|---|---|
+| out | in | integrator output, the resistor's upper end |
+| inn | in | integrator input, the resistor's lower end |
+| hold | in | high: hold node frozen, input shorted |
+| null_sink | out | NMOS sink, 0 to 8 uA, to be joined to `inn` |
+| acquire | in | high: acquisition OTA on |
+| bias | in | 10 uA into an NMOS diode |
+| vdda, vssa | supply | |
+
+The null port is named `null_sink`. ngspice treats a node called `null` as unconnected, inside a subcircuit too, so a port of that name silently did nothing. The order of the ports is unchanged. No net in a deck may be called `null` either.
+
+### Discharge source
+
+The 10 uA bias enters a stacked NMOS diode pair and is mirrored, at 12 fingers against 25, into a 4.8 uA reference. The reference is nine PMOS units of 2/8 in a wide-swing cascode mirror (cascode gate from a 1/3 PMOS diode), and each of the four output units is one more such unit with a 2/0.5 cascode. Every ratio is a count of identical fingers, and the NMOS side has a stacked cascode so that both of its devices see the same drain voltage. An earlier version with ratios of unlike devices moved the unit current by 6 to 10 % over the corners. The units are long and in strong inversion for matching of the range ratio. Unit 1 is steered by `discharge`, units 2 to 4 by `discharge` and `range` together (kit NAND and inverter). NMOS switches are used because `iout` sits at 0.3 V, where a PMOS switch would barely turn on. A unit gives 0.536 uA and the four give 2.14 uA at typical, and the unit stays between 0.531 and 0.538 uA at the four corners and at fast and hot with 1.08 V, so a full-scale swing takes about 230 counts in both ranges.
+
+The undelivered current goes into an NMOS diode that sits at 0.31 V at typical and between 0.25 and 0.36 V over the corners. The step of the steering node when the current moves from the dump to `iout` is then at most about 10 fF times 60 mV, a fraction of the 2.1 fC that a count takes in the low range, so the dump needs no active hold. The `vcm` pin is kept for the port list and is not connected inside.
+
+| Port | Direction | Function |
+|---|---|---|
+| iout | out | current into the integrator input while discharging |
+| discharge | in | high: current into `iout` |
+| range | in | low: one unit, high: four units |
+| vcm | in | not used inside |
+| bias | in | 10 uA into an NMOS diode |
+| vdda, vssa | supply | |
+
+### End comparator
+
+A PMOS pair (19/1 on `vout`, 16/1 on `vcm`) works into NMOS diode loads, and both load currents are mirrored 1:3 and compared on a high-impedance node that drives a kit inverter. The wider device on `vout` puts the threshold 10.8 mV above `vcm`, so `above` stays low at the idle baseline and falls cleanly when the discharge brings `vout` back. The diode loads keep the first-stage nodes within tens of millivolts. An earlier version with a mirror load kicked the shared `vcm` by 9 mV whenever `vout` crossed the threshold, and the integrator output follows `vcm`.
+
+| Port | Direction | Function |
+|---|---|---|
+| vout | in | integrator output |
+| vcm | in | reference |
+| above | out | high while `vout` is more than 10.8 mV above `vcm` |
+| bias | in | 10 uA into an NMOS diode |
+| vdda, vssa | supply | |
+
+### Benches
+
+Both benches break a loop by Tian's method. Two identical copies of the energy path share one operating point: copy a takes the voltage injection and copy b the current injection, so one AC run gives both halves of the formula. Each copy has its own bias currents, its own `vcm` source (0.30 V behind 20 kohm with 5 pF of cap_cmim) and a 4 uA stand-in for the front end's mirror output less its static copy. The stand-in is a kit PMOS mirror fed by an ideal 4 uA, so it runs out of compliance near vdda as the real output does. Control inputs reach the cells through `sg13g2_buf_1`.
+
+`integrator_loop` breaks the OTA loop at `VLOOP` in nine states: soft reset, hard reset, integration and discharge in each range, and acquisition. The servo tracks in every state so that the operating point is defined. Its loop crosses over three decades below the OTA's. While discharging, the stand-in residual drops by the discharge current so that the null stays at its idle value. `servo_loop` breaks the servo loop between `null_sink` and `inn`, in idle and in acquisition.
+
+The servo integrates onto a node of teraohms, and at 1.08 V the operating-point search did not converge without help. The benches start it near idle with `.nodeset` and add a conductance from every node to ground (1 pS in `servo_loop`, which moves the servo offset by 0.02 mV, and 100 pS in `integrator_loop`, which moves it by about 1 mV and leaves the OTA loop alone).
+
+### Results
+
+All figures come from the schematics. Loop figures are from `signoff sim signoff/channel.toml BENCH --corner CORNER`. The conversions, start-up, currents and offsets are from scratch transients and operating points outside the project, on the same netlists at the typical corner.
+
+| Loop | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| integrator, phase margin (worst of nine states) | 73.3 deg | 74.6 deg | 75.5 deg | 71.3 deg |
+| integrator, crossover | 14.6 to 18.3 MHz | 11.7 to 14.3 MHz | 13.8 to 17.0 MHz | 17.8 to 22.7 MHz |
+| servo in idle, phase margin | 54.8 deg | 58.6 deg | 51.5 deg | 52.5 deg |
+| servo in idle, crossover | 28.7 kHz | 21.0 kHz | 24.4 kHz | 39.3 kHz |
+| servo in acquisition, phase margin | 57.2 deg | 59.5 deg | 54.1 deg | 56.3 deg |
+| servo in acquisition, crossover | 511 kHz | 380 kHz | 433 kHz | 679 kHz |
+
+The hard reset is the worst integrator state, because the feedback factor is one.
+
+| Conversion at typical (scratch transient) | Low range | High range |
+|---|---|---|
+| Charge drawn out of `inn` (40 ns decay) | 0.5 pC | 2 pC |
+| `vout` peak, from a baseline of 0.2996 V | 0.745 V | 0.756 V |
+| Discharge time to the fall of `above` | 944 ns (235.9 counts) | 956 ns (238.9 counts) |
+| Output with no charge, end of window | 4.2 mV below baseline | 0.8 mV above baseline |
+
+The discharge time includes 25 ns of comparator delay on the 0.49 mV/ns ramp and the 10.8 mV threshold. With no charge `above` never rises, so the code is zero. `vcm` moved by less than 0.7 mV during a conversion.
+
+| Idle figures at typical | Value |
+|---|---|
+| Integrator supply current | 110 uA |
+| Servo supply current (null stage included) | 5.1 uA, 5.9 uA while acquiring |
+| Discharge source supply current | 8.9 uA |
+| End comparator supply current | 58.7 uA |
+| Bias current taken by each cell | 10 uA |
+| Null transconductance at 4 uA | 12.9 uS |
+| Null range | 0 to 9.5 uA at typical, 0 to 6.2 uA at slow_cold |
+| Hold step and droop over one conversion | 0.06 mV |
+| Settled null (4 uA stand-in) | 3.999 uA |
+| Start-up with `acquire` high from 0.5 us | null within 1 % of final 4.8 us after the start of the 1 us supply ramp |
+| Start-up without acquisition | null within 1 % of final after 1.14 ms |
+| Step when `acquire` falls | 3 nA of null, below 1 nA 8 us later |
+
+| Offsets, 30 mismatch samples at typical (scratch) | Mean | Sigma |
+|---|---|---|
+| Servo input (`out` minus `inn` in idle) | -2.03 mV | 1.45 mV |
+| Integrator OTA (`inn` minus `vcm`) | 2.08 mV | 1.27 mV |
+| End comparator threshold above `vcm` | 11.0 mV | 1.48 mV |
+| Threshold above the idle `vout` | 11.0 mV | 2.37 mV, smallest 5.5 mV |
+
+The residual after the servo is the servo offset over 2.2 Mohm: 0.9 nA on average with a sigma of 0.66 nA, so 2.9 nA at 3 sigma against the 5 nA budget.
+
+### Open items
+
+- The null transconductance is 12.9 uS, not the 10 uS of the budget. With 60 kohm of degeneration the range reaches 6.2 uA at slow_cold, and 78 kohm (10 uS) left only 4.6 uA there. The hold step of 0.06 mV keeps the residual it causes below 1 nA.
+- The null range is 0 to 6.2 uA at slow_cold, short of 8 uA. A wider range at 1.08 V needs either more transconductance or an NMOS voltage-to-current stage with one more mirror.
+- The high range swings 2.5 % more than the low range for the same charge over Cf, and the two ranges have pedestals of opposite sign. The conversion gain of each range should be taken from the transistors.
+- Conversions, start-up and offsets have been run at the typical corner only. In acquisition the servo holds nulls up to 10 uA at typical (operating point), but start-up has been run with the 4 uA stand-in only.
+- The discharge source does not use its `vcm` pin.
+- The offset and start-up runs are scratch runs. They have no bench in the project yet.
+
+### Design failures met
+
+- **A port called `null` did nothing.** ngspice treats the node name `null` as unconnected, so the servo's sink never reached `inn` and the operating point put `inn` at 1.49 V. The port is now `null_sink`.
+- **Servo phase margin of 2 degrees.** With 1:1 mirrors at 1 nA the mirror nodes had poles at a few kilohertz, below the 30 kHz crossover. The ratio of pole to crossover does not depend on the current, only on the hold capacitor over the mirror capacitance times the plant gain. The OTA now runs its loads at 30 nA and divides by 56 into the hold node.
+- **Servo offset of 5 to 10 mV with no mismatch.** The NMOS diodes sat below 4 Ut at sub-nanoamp currents, this NMOS's current rises about 30 % per volt of drain voltage even at L = 50 um, and ratios of unlike devices shifted the threshold. The NMOS units now have W/L for 0.14 V, cascodes at the mirror ratio and identical units in parallel and in series.
+- **A slow settling tail after every disturbance.** When the left path divided in the PMOS mirror, its NMOS mirror ran at the output current with a 1 kHz pole, and the doublet left a tail of about 100 us. The division moved into the NMOS mirror.
+- **Acquisition left the servo with a memory.** Boosting the shared tail for acquisition charged the slow mirror nodes, and after `acquire` fell the null drifted by 100 nA for tens of microseconds. Acquisition now has its own pair and loads.
+- **The end of acquisition stepped the hold node by 1.3 mV.** The gate charge of the acquisition output landed on the hold node. Smaller switches and an NMOS dummy driven by `acquire_b` bring it to 0.04 mV.
+- **NMOS leakage at zero gate voltage.** A switched-off NMOS output leaks about 0.5 nA at 70 C, against a tracking OTA with 0.5 nA of full-scale output. Its source is lifted to vdda and its gate grounded when off.
+- **Null range too small at slow_cold.** With 78 kohm the PMOS stage reached only 4.6 uA at 1.08 V and 0 C, because its Vsg is 0.5 V there. The degeneration is now 60 kohm.
+- **Operating point latched with `inn` near vdda.** An ideal current source into `inn` made a self-holding state with both OTA pairs cut off. The integrator now has a start-up clamp, and the benches model the stand-in as a PMOS mirror with real compliance.
+- **Operating point not found at 1.08 V.** The servo's hold node has teraohms to ground. The loop benches start near idle and add a small conductance at every node.
+- **The comparator moved `vcm` by 9 mV.** Its mirror-loaded first stage swung by about 0.6 V when `vout` crossed the threshold, and the charge came back through the pair's gate capacitance onto `vcm`, which the integrator follows. Diode loads keep that swing to tens of millivolts.
+- **Comparator delay of 32 ns.** The mirror-loaded first stage had a time constant of about 60 ns. The diode-loaded version takes 25 ns.
+- **Discharge unit 12 % high, and 6 to 10 % off over the corners.** The reference and the units had different finger widths, and the NMOS copy of the bias had a different drain voltage from its diode. All ratios are now counts of identical fingers, with a stacked cascode on the NMOS copy.
+- **MOS gate capacitors are not an option for the hold node.** A 1600 um2 PMOS at 0.7 V leaks 14 nA through its thin oxide in this kit. The hold capacitor is cap_cmim, and the 80/1 PMOS on the hold node leaks about 17 pA at 27 C, which shows up as part of the servo offset.
+
+## Conversion control and timing discriminator
+
+### Conversion control
+
+The control logic (`rtl/conversion_control.sv`) is one 250 MHz state machine plus a start flop clocked by `hit` itself. The start flop is the one asynchronous path in the design. It is set by a rising edge of `hit` while `armed` is high, and `armed` is a register that is high only in idle, so the flop is held clear for the whole conversion. Its output is combined with registered outputs only, which keeps the switch controls free of glitches:
+
+| Output | Logic |
+|---|---|
+| soft_rst | register AND NOT start flop |
+| connect | register OR (start flop AND registered range) |
+| hold | register OR start flop |
+| busy | register OR start flop |
+| hard_rst, discharge, code, valid, overflow, pileup, acquire | registers |
+
+The start flop goes through a two-flop synchroniser into the state machine, and so do `hit` (for the pile-up and clear rules) and `above`. `rst_n` asserts asynchronously and is released through two flops.
+
+| State | soft_rst | hard_rst | connect | hold | discharge | Leaves when |
+|---|---|---|---|---|---|---|
+| IDLE | 1 | 0 | 0 | hit | 0 | synchronised start (or `hit` seen high) |
+| INTEGRATE | 0 | 0 | range | 1 | 0 | `int_cycles` cycles have passed |
+| DISCHARGE | 0 | 0 | range | 1 | 1 | synchronised `above` low, or the count is 255 |
+| CLEAR | 0 (1 when re-entered) | 1 | range | 1 | 0 | 8 cycles, and 64 quiet cycles of `hit` if it was seen |
+| RELEASE | 1 | 0 | 0 | 1 | 0 | 16 cycles; a `hit` here goes back to CLEAR |
+
+The code is the number of clock cycles spent in DISCHARGE with the synchronised `above` high, so it carries a constant offset of about two cycles from the synchroniser. `valid`, `overflow` and `pileup` are latched with the code and stay until the next start. A rising edge of the synchronised `hit` after the first integration cycle, or during discharge, sets `pileup`. The first cycle is skipped because the start and the `hit` synchronisers can resolve one cycle apart on the same edge. `acquire` is high during reset and for 16 cycles after the synchronised release.
+
+A `hit` that rises in the last cycle of RELEASE, while the start flop is still held clear, is caught in IDLE by level through the `hit` synchroniser. That start comes one or two cycles late, which costs nothing because the soft-reset time constant is microseconds.
+
+For the flow, the start flop is a separate clock domain (`hit`), and its clear from `armed` is a recovery and removal path against an asynchronous clock. Both need an exception in the constraints.
+
+#### Co-simulation
+
+The RTL runs under ngspice's `d_cosim` with `simulation="ivlng"`, one input vector (clk, rst_n, hit, above, range, int_cycles[5:0]) and one output vector (soft_rst, hard_rst, connect, hold, discharge, acquire, code[7:0], valid, overflow, pileup, busy). Vector bits are listed MSB first. The Icarus shim advances in whole time units, so the module uses `timescale 1ps/1ps`. The `d_cosim` model must be given `delay=50p`, and the input `adc_bridge` must have `in_low` equal to `in_high` (see the failures below).
+
+Results of `signoff sim signoff/channel.toml cosim_check --corner typ` (RTL in Icarus, kit buffers and inverters as transistors), with `hit` at 150.3 ns, `above` falling at 700 ns and `int_cycles` = 48:
+
+| Figure | Value |
+|---|---|
+| code (read from the buffered bits 8 ns after valid) | 88 |
+| valid, overflow, pileup | 1, 0, 0 |
+| soft_rst fall after hit (buffered) | 0.205 ns |
+| connect and hold rise after hit | 0.204 ns |
+| hit to discharge | 201.9 ns (48 cycles and the synchroniser) |
+| discharge length | 356 ns (89 cycles) |
+| hit to the end of busy | 654 ns |
+| reset release to the end of acquire | 72 ns (2 + 16 cycles) |
+
+`signoff validate` accepts the bench without a row, and `signoff sim` runs it. `signoff run` lists it as not run, because no row uses it.
+
+### Timing discriminator
+
+`vtim` carries the 200 uA of the timing mirror. Most of it (about 150 uA) goes into a fixed sink mirrored from the bias, cascoded so that its output resistance stays well above the load. A 30 kohm rppd resistor to `vssa` and the sinks together give about 20 kohm at pulse rates. A trim sink with a 5 kohm rppd in its source takes the rest, and a slow servo sets its gate so that the baseline of `vtim` sits on the top of a reference string (about 0.41 V). The string carries 10 uA, and its top resistor (1.8 kohm) puts the comparator reference 25 mV below the baseline. In input-current terms the threshold is a ratio of rppd resistors, about 6 uA at the channel input.
+
+The comparator is a PMOS pair with its wells on the tail, an NMOS mirror load and a class-A NMOS stage with a PMOS current-source load, followed by the kit inverter that drives `hit`. The servo is a 0.2 uA PMOS-input OTA integrating on 3 pF, reached through 200 kohm of rhigh so that its pair adds little capacitance to `vtim`. Its crossover is near 0.5 MHz, far below a 40 ns pulse. At power-up an NMOS follower from `vtim` to the servo node charges that node while `vtim` is far above its baseline, and it stays off in operation.
+
+The trip level is measured by `benches/disc_offset.sp`. A kit PMOS mirror with a cascode stands in for the input stage's 1/5 output. The bench sweeps its reference current down in DC until the servo runs out of range and `hit` toggles. It then repeats the sweep in 0.5 nA steps across the trip, so the level is resolved to about 0.05 mV.
+
+| Figure (schematic, `disc_offset`) | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| threshold_mv, no mismatch | 24.5 | 26.7 | 25.4 | 23.1 |
+| load_kohm at 3 MHz | 20.8 | 18.1 | 20.0 | 20.8 |
+| supply current in idle, uA (50 uA more while `hit` is high) | 128 | 109 | 106 | 140 |
+
+With 30 mismatch samples at typ (`signoff sim signoff/channel.toml disc_offset --corner typ --samples 30`), `offset_mv` has a sigma of 2.15 mV against the limit of 5 mV. The mean trip level is 24.8 mV, so at 3 sigma the threshold is still 18.4 mV below the baseline. In per-group mismatch runs of an earlier flat netlist of the same circuit, the comparator's mirror load and the servo's load and pair gave the largest shares.
+
+Pulse response, from a transient of the schematic netlist outside the benches with the same kit stand-in for the mirror and a 40 ns exponential pulse of 1/5 of the SiPM charge:
+
+| Charge at the input | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| 0.4 pC | fires after 28 ns | no hit | no hit | 20 ns |
+| 0.5 pC (10 % of low-range full scale) | 16 ns | 33 ns | 22 ns | 13 ns |
+| 1 pC | 6.4 ns | 8.6 ns | 7.5 ns | 5.3 ns |
+| 20 pC | 1.5 ns | 1.8 ns | 1.6 ns | 1.3 ns |
+
+No pulse gave a second `hit`. After the supply ramp, `vtim` settles within 2 mV of its baseline 1.6 to 4.9 us after the ramp starts.
+
+The peak at `vtim` for 10 % of low-range full scale is about 25 mV, not the 50 mV of an ideal 20 kohm. The node holds about 0.2 pF of its own plus the source's cascode (0.16 pF in the stand-in), so its time constant is close to the pulse's rise. That pulse therefore fires only just, with 13 to 33 ns of walk. A 40 kohm load gave about 29 mV, and a smaller load capacitance upstream helps most.
+
+### Failures met and their fixes
+
+- **Reset missed at time zero in co-simulation.** `d_cosim` sets the inputs before the RTL processes wait on them, so a reset held low from the start made no edge, and every output stayed unknown while the clock was stopped. The reset inverter is now an `always_comb` block, which runs once at time zero after the flops wait on it.
+- **Start delayed by 1 ns.** `d_cosim` has its own output delay of 1 ns by default. The deck sets `delay=50p`.
+- **Coarse time in Icarus.** The shim steps in whole time units, so a 1 ns unit would round the asynchronous start to the nanosecond. The module uses a 1 ps unit.
+- **Clock edges counted twice.** An `adc_bridge` with an unknown band between `in_low` and `in_high` turns a clock edge into 0, X, 1, which is two rising edges for the RTL. The window came out at 35 cycles instead of 48, and the code at 157 instead of 88. Both thresholds are now half the supply.
+- **Wide single fingers.** A PMOS of 40 um in one finger needed 0.74 V of VSG at 50 uA, and 0.57 V in four fingers. Every device now has fingers of 5 um or less.
+- **Sink output resistance.** An uncascoded NMOS sink at 0.25 to 0.35 V gave only 10 to 25 kohm at 150 uA, so it set the load instead of the resistor. The fixed sink is cascoded, and the trim sink is degenerated.
+- **Cascode gate not at AC ground.** The sink impedance fell from 20 to 11 kohm between 1 and 10 MHz because the cascode and mirror gates sat on about 28 kohm. Each now has 2 pF of cap_cmim.
+- **Servo too fast.** The first servo crossed over near 6 MHz and cut the pulse. The trim sink is degenerated, the servo tail is 0.2 uA, and the start-up follower keeps power-up acquisition within 5 us.
+- **Servo output in triode.** With too much trim current the servo output rose to within 60 mV of its tail, and the baseline sat 10 mV above the reference. The trim sink was widened and the fixed sink enlarged to 16 units.
+- **Reference kicked by the pair.** The tail moves with `vtim`, and through the reference-side gate it pulled `vthr`, which then recovered over about 25 ns, so a pulse near threshold fired late. `vthr` now has 2 pF.
+- **Trip level quantised.** A single DC sweep at 2 mV steps of `vtim` put every trip level on a step, which hid the pair's offset. The bench sweeps twice, the second time in 0.5 nA steps.
+- **`$isunknown` on a concatenation.** In Icarus 13 it reported unknown outputs that were all known bit by bit. A reduction XOR compared with `x` does not have that problem.
+
+## Pedestal bench
+
+The pedestal bench runs `analog_channel` (front end, integrator, servo, discharge source and both comparators) without the logic. Bench sources drive the control lines through kit buffers with 50 ps edges, in the order the conversion control gives them. Each case starts in reset with the servo acquiring, acquire falls 16 cycles after the release, and the servo then tracks in normal mode for 150 us. The hit opens the soft reset and holds the servo, connect stays low (low range), and after 48 cycles (192 ns) reset is asserted again. The next case's DAC code and dark current are applied while reset is held. We read `vout` just before the hit and at the end of the window, and print the change in % of the 0.45 V full-scale swing.
+
+The four cases share one transient of about 670 us. With a 0.5 us step limit a run takes about 24 s of CPU at typical, and the ten mismatch samples took 243 s on one core. Step limits of 1 us, 0.2 us and 10 ns gave the same pedestals within 0.02 % FS.
+
+### Results
+
+Figures below come from the schematics, from `signoff sim signoff/channel.toml pedestal --corner CORNER --samples 0` and, for the last row, `--corner typ --samples 10`. The pedestal is in % FS.
+
+| Corner | Code 0, 0 uA | Code 0, 10 uA | Code 15, 10 uA | Code 15, 0 uA |
+|---|---|---|---|---|
+| typ | -0.93 | -0.91 | -0.84 | -0.84 |
+| slow_hot | -0.58 | -0.57 | -0.51 | -0.51 |
+| slow_cold | -0.55 | -0.54 | -0.49 | -0.49 |
+| fast_cold | -1.46 | -1.41 | -1.34 | -1.34 |
+| typ, 10 samples | -0.96 to -0.86 | -0.95 to -0.85 | -0.87 to -0.78 | -0.87 to -0.77 |
+
+Mismatch hardly moves the pedestal (sigma 0.05 % FS over the 40 values), because the servo nulls the copy's error before every hit. Nothing saturates. `vout` ends the window between 0.26 and 0.33 V, and the servo's residual voltage across the soft-reset resistor is within 3 mV before every hit, so the null sink is inside its range in every case.
+
+Most of the pedestal is a step at the hit, not a current. At typical `vout` falls by about 4 mV in the first 50 ns and then only drifts. If the whole change is taken as a current (pedestal times C_unit over the window, printed as `implied_residual_na`) it comes to -12.6 to -37.5 nA over the corners. The slope over the second half of the window (`slope_residual_na`) gives the residual current alone: -0.5 to -3.6 nA over the corners and -0.7 to -2.2 nA over the samples, inside the 5 nA budget. With hold left low at the hit the typical pedestal falls from -0.93 to -0.05 % FS, so the step comes from the servo's input switches, which move the sense node from `vout` to `inn` and put about 4 fC on the integrator input.
+
+### Servo drift after acquire falls
+
+The first version of the bench hit 20 us after acquire fell. The soft-reset voltage had grown to 0.42 to 0.46 V by then, and the pedestal was -3.7 to -4.1 % FS at typical. At every corner, 20 us after acquire falls, the soft-reset voltage is 0.32 to 0.65 V and the pedestal -2.8 to -4.1 % FS. An idle `vout` that far above `inn` also moves the start of every discharge by up to 0.65 V, against a full-scale swing of 0.45 V.
+
+The cause is the servo's slow output mirror (M7, M8, 2 um by 100 um). In acquisition the boosted tail puts about 24 times its normal current through it, and when acquire falls its gate (400 um² of channel) keeps that bias while the other side of the output drops to below a nanoampere. The difference discharges the hold capacitor in the wrong direction for tens of microseconds. At typical the soft-reset voltage peaks near 0.45 V about 20 us after acquire falls, swings to -19 mV, and is back under 1 mV after about 130 us. At slow_cold it is still -36 mV after 100 us.
+
+Shrinking M7 and M8 to 0.5 um by 25 um confirmed the cause (10 to 19 mV left 20 us after acquire falls), but it moves the mirror's doublet up to the crossover and the idle phase margin of the servo_loop bench falls to 34 to 39 degrees, so that is no fix. A fix has to keep the slow path at its normal-mode bias during acquisition, for example with a separate pair for the acquisition path. The start-up bench holds reset throughout, so it never sees this drift.
+
+Until the servo is changed the bench gives it 150 us of normal tracking before each hit, and prints the soft-reset voltage before the hit (`idle_across_mv`) so that an unsettled case shows up.
+
+### Dark current step in normal mode
+
+The first version also stepped the dark current from 0 to 10 uA while the servo tracked in normal mode. That moves the null by 1 uA, and the normal mode slews the null at only about 7 nA/us, so `vout` sat at the 1.2 V rail for the next 20 us. The bench now applies each case's code and dark current in reset, where the acquisition mode settles a dark current step in about 2 us and a code step in about 10 us.
