@@ -37,7 +37,34 @@ A hit opens the soft reset and holds the servo within a nanosecond, without wait
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematics (no layout is drawn yet), from one whole run of `signoff run signoff/channel.toml` over the four corners (typ: tt, 1.20 V, 27 C; slow_hot: ss, 1.08 V, 70 C; slow_cold: ss, 1.08 V, 0 C; fast_cold: ff, 1.32 V, 0 C). The bench named in each row made the figure.
+
+| Row | Limit | Typical | Worst over the corners | Bench | Status |
+|---|---|---|---|---|---|
+| Input impedance at 10 MHz, 16 DAC codes | 15 ohm max | 7.0 to 7.1 ohm | 9.34 ohm (slow_hot) | zin | met |
+| Current bandwidth, codes 0 and 15 | 60 MHz min | 171 / 175 MHz, peaking 0.7 / 0.9 dB | 156 MHz (slow_hot) | bandwidth | met |
+| Supply rejection at 1 MHz, hard reset | 40 dB min | 44.3 dB (20 dB in soft reset) | 44.3 dB (typ) | psrr | met |
+| Discriminator offset sigma, 30 samples | 5 mV max | 2.15 mV, threshold 24.8 mV | at typ only | disc_offset | met |
+| Quiescent analog current | 5 mA max | 1.98 mA | at typ only | startup | met |
+| Code at full scale, low / high range | 205 to 250 | 224 / 232 | at typ only | channel | met |
+| Code gap, 40 % less 10 %, low / high | 60 min | 68 / 70 | 67 (fast_cold); slow_hot and slow_cold open | channel | open |
+| Code at full scale, every corner | 200 to 254 | 224 / 232 | 220 (fast_cold); slow_hot and slow_cold open | channel | open |
+| Regulation loop phase margin | 45 deg min | 69.5 deg (0.5 mA forced into `in`) | 64.4 deg (fast_cold) | regulation_loop | met |
+| Integrator loop phase margin, nine states | 45 deg min | 73 deg | 71.3 deg (fast_cold) | integrator_loop | met |
+| Servo loop phase margin, idle and acquisition | 45 deg min | 54.8 deg | 51.5 deg; idle at slow_cold open | servo_loop | open |
+| Pedestal, 10 samples, codes 0 and 15, 0 and 10 uA dark | 3 % FS max | -0.91 % FS worst | at typ only | pedestal | met |
+| Start-up to a settled idle channel | 20 us max | 54.7 us | 142 us (slow_cold) | startup | open |
+| Input impedance, stretch | 8 ohm max | 7.1 ohm | 9.34 ohm (slow_hot) | zin | stretch, missed |
+
+The codes of the whole channel at typical, from the same run (DAC code 8, 48-cycle window):
+
+| Charge | Low range (5 pC full scale) | High range (20 pC full scale) |
+|---|---|---|
+| 10 % | 25 | 27 |
+| 40 % | 93 | 97 |
+| 100 % | 224 | 232 |
+
+Each open row stands in `signoff/pending` with its reason and best figure, and so does every part of the specification that is not built yet: the real-number model, the logic bench and flow, the layout of the front end, the datasheet and the planted faults.
 
 ## Using it
 
