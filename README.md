@@ -51,7 +51,7 @@ All figures below come from the schematics (no layout is drawn yet), from one wh
 | Code at full scale, every corner | 200 to 254 | 224 / 232 | 220 (fast_cold); slow_hot and slow_cold open | channel | open |
 | Regulation loop phase margin | 45 deg min | 69.5 deg (0.5 mA forced into `in`) | 64.4 deg (fast_cold) | regulation_loop | met |
 | Integrator loop phase margin, nine states | 45 deg min | 73 deg | 71.3 deg (fast_cold) | integrator_loop | met |
-| Servo loop phase margin, idle and acquisition | 45 deg min | 54.8 deg | 51.5 deg; idle at slow_cold open | servo_loop | open |
+| Servo loop phase margin, idle and acquisition | 45 deg min | 54.8 deg | 52.5 deg; idle at slow_cold open | servo_loop | open |
 | Pedestal, 10 samples, codes 0 and 15, 0 and 10 uA dark | 3 % FS max | -0.91 % FS worst | at typ only | pedestal | met |
 | Start-up to a settled idle channel | 20 us max | 54.7 us | 142 us (slow_cold) | startup | open |
 | Input impedance, stretch | 8 ohm max | 7.1 ohm | 9.34 ohm (slow_hot) | zin | stretch, missed |
