@@ -82,3 +82,10 @@ T {drives the logic} 890 -75 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 700 50 0 0 {name=CS model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 700 20 0 0 {name=l57 sig_type=std_logic lab=second}
 C {lab_pin.sym} 700 80 0 0 {name=l58 sig_type=std_logic lab=vssa}
+T {mirrors 10 uA to the PMOS line} -70 -260 0 0 0.15 0.15 {}
+T {PMOS bias diode, VSD 0.4 V} -70 -460 0 0 0.15 0.15 {}
+T {vcm side of the pair} 330 -260 0 0 0.15 0.15 {}
+T {diode loads, L 4 um for matching} 130 -60 0 0 0.15 0.15 {}
+T {3 times the load: gain stage} 730 -60 0 0 0.15 0.15 {}
+T {PMOS mirror, 15 uA a side} 530 -460 0 0 0.15 0.15 {}
+T {inverter gate and wire, estimated} 730 90 0 0 0.15 0.15 {}
