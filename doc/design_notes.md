@@ -14,7 +14,7 @@ With a band between `in_low` and `in_high` on the bridge into the logic, each cl
 
 ### Baseline drift after the clear
 
-The first channel run at typical read 30, 149 and 255 in the low range. After each clear, `vout` climbed from the hard-reset level by about 50 mV/us, so the next hit started up to 70 mV above the baseline, and the low range overflowed at full scale. The servo's slow output mirror kept its acquisition bias after `acquire` fell and drove the hold capacitor the wrong way for tens of microseconds. The servo now has a separate acquisition amplifier, which brought the drift after a clear down to about 12 mV/us. The rest was the normal-mode servo still settling after acquisition, which takes about 40 us at typical (start-up bench). The channel bench therefore lets the servo settle for 55 us after the release of reset before the first hit, and then reads 24, 92 and 222 in the low range (`signoff sim signoff/channel.toml channel --corner typ`).
+The first channel run at typical read 30, 149 and 255 in the low range. After each clear, `vout` climbed from the hard-reset level by about 50 mV/us, so the next hit started up to 70 mV above the baseline, and the low range overflowed at full scale. The servo's slow output mirror kept its acquisition bias after `acquire` fell and drove the hold capacitor the wrong way for tens of microseconds. The servo now has a separate acquisition amplifier, which brought the drift after a clear down to about 12 mV/us. The rest was the normal-mode servo still settling after acquisition, which takes about 40 us at typical (start-up bench). The channel bench therefore lets the servo settle for 55 us after the release of reset before the first hit, and then read 24, 92 and 222 in the low range (`signoff sim signoff/channel.toml channel --corner typ`, schematic); the later whole run (`signoff run signoff/channel.toml`, schematic) read 25, 93 and 224.
 
 ## Front end
 
