@@ -26,16 +26,19 @@ C {lab_pin.sym} -120 -300 0 0 {name=l15 sig_type=std_logic lab=bias}
 C {lab_pin.sym} -80 -300 0 0 {name=l16 sig_type=std_logic lab=vssa}
 T {0.36 uA into the pmos diode} -70 -310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -500 0 0 {name=MB2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+T {pmos diode of 0.36 uA: gate for MBP and MBQ} -70 -510 0 0 0.15 0.15 {}
 C {lab_pin.sym} -80 -530 0 0 {name=l17 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -80 -470 0 0 {name=l18 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -120 -500 0 0 {name=l19 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -80 -500 0 0 {name=l20 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -700 0 0 {name=MBP l=6u w=3.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.054p ad=1.054p ps=6.88u pd=6.88u}
+T {long: 59 nA of the 0.36 uA diode} -270 -710 0 0 0.15 0.15 {}
 C {lab_pin.sym} -280 -730 0 0 {name=l21 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -280 -670 0 0 {name=l22 sig_type=std_logic lab=nslow}
 C {lab_pin.sym} -320 -700 0 0 {name=l23 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -280 -700 0 0 {name=l24 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -500 0 0 {name=MBN l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {diode, same size as MT0: 1:1} -270 -510 0 0 0.15 0.15 {}
 C {lab_pin.sym} -280 -530 0 0 {name=l25 sig_type=std_logic lab=nslow}
 C {lab_pin.sym} -280 -470 0 0 {name=l26 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -320 -500 0 0 {name=l27 sig_type=std_logic lab=nslow}
@@ -47,6 +50,7 @@ C {lab_pin.sym} -520 -700 0 0 {name=l31 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -480 -700 0 0 {name=l32 sig_type=std_logic lab=vdda}
 T {0.4 uA acquisition tail} -470 -710 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 -500 0 0 {name=MBM l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {diode, same size as MTA: 1:1} -470 -510 0 0 0.15 0.15 {}
 C {lab_pin.sym} -480 -530 0 0 {name=l33 sig_type=std_logic lab=nfast}
 C {lab_pin.sym} -480 -470 0 0 {name=l34 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -520 -500 0 0 {name=l35 sig_type=std_logic lab=nfast}
@@ -66,6 +70,7 @@ C {lab_pin.sym} 80 -100 0 0 {name=l43 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 120 -100 0 0 {name=l44 sig_type=std_logic lab=vssa}
 T {weak inversion, 0.7 mV pair sigma} 130 -110 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M2 l=4u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=3.04p ps=33.36u pd=16.76u}
+T {as M1} 330 -110 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 -130 0 0 {name=l45 sig_type=std_logic lab=right}
 C {lab_pin.sym} 320 -70 0 0 {name=l46 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 280 -100 0 0 {name=l47 sig_type=std_logic lab=sense}
@@ -95,71 +100,85 @@ C {lab_pin.sym} 80 -1300 0 0 {name=l63 sig_type=std_logic lab=right}
 C {lab_pin.sym} 120 -1300 0 0 {name=l64 sig_type=std_logic lab=vdda}
 T {7 units in series against 8 in parallel: 1/56} 130 -1310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 -1300 0 0 {name=M62 l=3u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.425p ad=0.425p ps=3.18u pd=3.18u}
+T {as M61} 250 -1310 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 -1330 0 0 {name=l65 sig_type=std_logic lab=m6_2}
 C {lab_pin.sym} 240 -1270 0 0 {name=l66 sig_type=std_logic lab=m6_1}
 C {lab_pin.sym} 200 -1300 0 0 {name=l67 sig_type=std_logic lab=right}
 C {lab_pin.sym} 240 -1300 0 0 {name=l68 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 -1300 0 0 {name=M63 l=3u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.425p ad=0.425p ps=3.18u pd=3.18u}
+T {as M61} 370 -1310 0 0 0.15 0.15 {}
 C {lab_pin.sym} 360 -1330 0 0 {name=l69 sig_type=std_logic lab=m6_3}
 C {lab_pin.sym} 360 -1270 0 0 {name=l70 sig_type=std_logic lab=m6_2}
 C {lab_pin.sym} 320 -1300 0 0 {name=l71 sig_type=std_logic lab=right}
 C {lab_pin.sym} 360 -1300 0 0 {name=l72 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -1300 0 0 {name=M64 l=3u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.425p ad=0.425p ps=3.18u pd=3.18u}
+T {as M61} 490 -1310 0 0 0.15 0.15 {}
 C {lab_pin.sym} 480 -1330 0 0 {name=l73 sig_type=std_logic lab=m6_4}
 C {lab_pin.sym} 480 -1270 0 0 {name=l74 sig_type=std_logic lab=m6_3}
 C {lab_pin.sym} 440 -1300 0 0 {name=l75 sig_type=std_logic lab=right}
 C {lab_pin.sym} 480 -1300 0 0 {name=l76 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 580 -1300 0 0 {name=M65 l=3u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.425p ad=0.425p ps=3.18u pd=3.18u}
+T {as M61} 610 -1310 0 0 0.15 0.15 {}
 C {lab_pin.sym} 600 -1330 0 0 {name=l77 sig_type=std_logic lab=m6_5}
 C {lab_pin.sym} 600 -1270 0 0 {name=l78 sig_type=std_logic lab=m6_4}
 C {lab_pin.sym} 560 -1300 0 0 {name=l79 sig_type=std_logic lab=right}
 C {lab_pin.sym} 600 -1300 0 0 {name=l80 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -1300 0 0 {name=M66 l=3u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.425p ad=0.425p ps=3.18u pd=3.18u}
+T {as M61} 730 -1310 0 0 0.15 0.15 {}
 C {lab_pin.sym} 720 -1330 0 0 {name=l81 sig_type=std_logic lab=m6_6}
 C {lab_pin.sym} 720 -1270 0 0 {name=l82 sig_type=std_logic lab=m6_5}
 C {lab_pin.sym} 680 -1300 0 0 {name=l83 sig_type=std_logic lab=right}
 C {lab_pin.sym} 720 -1300 0 0 {name=l84 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 -1300 0 0 {name=M67 l=3u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.425p ad=0.425p ps=3.18u pd=3.18u}
+T {as M61} 850 -1310 0 0 0.15 0.15 {}
 C {lab_pin.sym} 840 -1330 0 0 {name=l85 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 840 -1270 0 0 {name=l86 sig_type=std_logic lab=m6_6}
 C {lab_pin.sym} 800 -1300 0 0 {name=l87 sig_type=std_logic lab=right}
 C {lab_pin.sym} 840 -1300 0 0 {name=l88 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -300 0 0 {name=M7C l=2u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.91p ad=0.76p ps=8.64u pd=7.04u}
+T {cascode of M7, 8 units as M8C1} 530 -310 0 0 0.15 0.15 {}
 C {lab_pin.sym} 520 -330 0 0 {name=l89 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 520 -270 0 0 {name=l90 sig_type=std_logic lab=low}
 C {lab_pin.sym} 480 -300 0 0 {name=l91 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 520 -300 0 0 {name=l92 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -1500 0 0 {name=M8C1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {cascode unit of 0.5/2, seven in series} 130 -1510 0 0 0.15 0.15 {}
 C {lab_pin.sym} 120 -1530 0 0 {name=l93 sig_type=std_logic lab=ota}
 C {lab_pin.sym} 120 -1470 0 0 {name=l94 sig_type=std_logic lab=m8c_1}
 C {lab_pin.sym} 80 -1500 0 0 {name=l95 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 120 -1500 0 0 {name=l96 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 -1500 0 0 {name=M8C2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {as M8C1} 250 -1510 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 -1530 0 0 {name=l97 sig_type=std_logic lab=m8c_1}
 C {lab_pin.sym} 240 -1470 0 0 {name=l98 sig_type=std_logic lab=m8c_2}
 C {lab_pin.sym} 200 -1500 0 0 {name=l99 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 240 -1500 0 0 {name=l100 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 -1500 0 0 {name=M8C3 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {as M8C1} 370 -1510 0 0 0.15 0.15 {}
 C {lab_pin.sym} 360 -1530 0 0 {name=l101 sig_type=std_logic lab=m8c_2}
 C {lab_pin.sym} 360 -1470 0 0 {name=l102 sig_type=std_logic lab=m8c_3}
 C {lab_pin.sym} 320 -1500 0 0 {name=l103 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 360 -1500 0 0 {name=l104 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 -1500 0 0 {name=M8C4 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {as M8C1} 490 -1510 0 0 0.15 0.15 {}
 C {lab_pin.sym} 480 -1530 0 0 {name=l105 sig_type=std_logic lab=m8c_3}
 C {lab_pin.sym} 480 -1470 0 0 {name=l106 sig_type=std_logic lab=m8c_4}
 C {lab_pin.sym} 440 -1500 0 0 {name=l107 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 480 -1500 0 0 {name=l108 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 -1500 0 0 {name=M8C5 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {as M8C1} 610 -1510 0 0 0.15 0.15 {}
 C {lab_pin.sym} 600 -1530 0 0 {name=l109 sig_type=std_logic lab=m8c_4}
 C {lab_pin.sym} 600 -1470 0 0 {name=l110 sig_type=std_logic lab=m8c_5}
 C {lab_pin.sym} 560 -1500 0 0 {name=l111 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 600 -1500 0 0 {name=l112 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -1500 0 0 {name=M8C6 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {as M8C1} 730 -1510 0 0 0.15 0.15 {}
 C {lab_pin.sym} 720 -1530 0 0 {name=l113 sig_type=std_logic lab=m8c_5}
 C {lab_pin.sym} 720 -1470 0 0 {name=l114 sig_type=std_logic lab=m8c_6}
 C {lab_pin.sym} 680 -1500 0 0 {name=l115 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 720 -1500 0 0 {name=l116 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 -1500 0 0 {name=M8C7 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {as M8C1} 850 -1510 0 0 0.15 0.15 {}
 C {lab_pin.sym} 840 -1530 0 0 {name=l117 sig_type=std_logic lab=m8c_6}
 C {lab_pin.sym} 840 -1470 0 0 {name=l118 sig_type=std_logic lab=drain}
 C {lab_pin.sym} 800 -1500 0 0 {name=l119 sig_type=std_logic lab=stack}
@@ -177,31 +196,37 @@ C {lab_pin.sym} 80 -1700 0 0 {name=l127 sig_type=std_logic lab=low}
 C {lab_pin.sym} 120 -1700 0 0 {name=l128 sig_type=std_logic lab=vssa}
 T {1/56 of M7 in the same units} 130 -1710 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 -1700 0 0 {name=M82 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {as M81} 250 -1710 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 -1730 0 0 {name=l129 sig_type=std_logic lab=m8_1}
 C {lab_pin.sym} 240 -1670 0 0 {name=l130 sig_type=std_logic lab=m8_2}
 C {lab_pin.sym} 200 -1700 0 0 {name=l131 sig_type=std_logic lab=low}
 C {lab_pin.sym} 240 -1700 0 0 {name=l132 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 -1700 0 0 {name=M83 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {as M81} 370 -1710 0 0 0.15 0.15 {}
 C {lab_pin.sym} 360 -1730 0 0 {name=l133 sig_type=std_logic lab=m8_2}
 C {lab_pin.sym} 360 -1670 0 0 {name=l134 sig_type=std_logic lab=m8_3}
 C {lab_pin.sym} 320 -1700 0 0 {name=l135 sig_type=std_logic lab=low}
 C {lab_pin.sym} 360 -1700 0 0 {name=l136 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 -1700 0 0 {name=M84 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {as M81} 490 -1710 0 0 0.15 0.15 {}
 C {lab_pin.sym} 480 -1730 0 0 {name=l137 sig_type=std_logic lab=m8_3}
 C {lab_pin.sym} 480 -1670 0 0 {name=l138 sig_type=std_logic lab=m8_4}
 C {lab_pin.sym} 440 -1700 0 0 {name=l139 sig_type=std_logic lab=low}
 C {lab_pin.sym} 480 -1700 0 0 {name=l140 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 -1700 0 0 {name=M85 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {as M81} 610 -1710 0 0 0.15 0.15 {}
 C {lab_pin.sym} 600 -1730 0 0 {name=l141 sig_type=std_logic lab=m8_4}
 C {lab_pin.sym} 600 -1670 0 0 {name=l142 sig_type=std_logic lab=m8_5}
 C {lab_pin.sym} 560 -1700 0 0 {name=l143 sig_type=std_logic lab=low}
 C {lab_pin.sym} 600 -1700 0 0 {name=l144 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -1700 0 0 {name=M86 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {as M81} 730 -1710 0 0 0.15 0.15 {}
 C {lab_pin.sym} 720 -1730 0 0 {name=l145 sig_type=std_logic lab=m8_5}
 C {lab_pin.sym} 720 -1670 0 0 {name=l146 sig_type=std_logic lab=m8_6}
 C {lab_pin.sym} 680 -1700 0 0 {name=l147 sig_type=std_logic lab=low}
 C {lab_pin.sym} 720 -1700 0 0 {name=l148 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 -1700 0 0 {name=M87 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {as M81} 850 -1710 0 0 0.15 0.15 {}
 C {lab_pin.sym} 840 -1730 0 0 {name=l149 sig_type=std_logic lab=m8_6}
 C {lab_pin.sym} 840 -1670 0 0 {name=l150 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 800 -1700 0 0 {name=l151 sig_type=std_logic lab=low}
@@ -209,46 +234,55 @@ C {lab_pin.sym} 840 -1700 0 0 {name=l152 sig_type=std_logic lab=vssa}
 T {acquisition OTA: own pair, 0.4 uA tail, outputs switched onto the hold node only while acquire is high} 900 400 0 0 0.25 0.25 {}
 T {nmos side off by a lifted source and a grounded gate: this nmos leaks nanoamps at zero Vgs} 900 430 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=MTA l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {1:1 of MBM: 0.41 uA tail} 1330 290 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1320 270 0 0 {name=l153 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 1320 330 0 0 {name=l154 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1280 300 0 0 {name=l155 sig_type=std_logic lab=nfast}
 C {lab_pin.sym} 1320 300 0 0 {name=l156 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=MTS l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {tail switch, L 1 um: small drop} 1330 90 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1320 70 0 0 {name=l157 sig_type=std_logic lab=fast_tail}
 C {lab_pin.sym} 1320 130 0 0 {name=l158 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 1280 100 0 0 {name=l159 sig_type=std_logic lab=acquire}
 C {lab_pin.sym} 1320 100 0 0 {name=l160 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=MA1 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=1.52p ps=17.36u pd=8.76u}
+T {0.2 uA a side, L 4 um for matching} 930 90 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 70 0 0 {name=l161 sig_type=std_logic lab=aleft}
 C {lab_pin.sym} 920 130 0 0 {name=l162 sig_type=std_logic lab=fast_tail}
 C {lab_pin.sym} 880 100 0 0 {name=l163 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 920 100 0 0 {name=l164 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=MA2 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=1.52p ps=17.36u pd=8.76u}
+T {as MA1} 1130 90 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1120 70 0 0 {name=l165 sig_type=std_logic lab=aright}
 C {lab_pin.sym} 1120 130 0 0 {name=l166 sig_type=std_logic lab=fast_tail}
 C {lab_pin.sym} 1080 100 0 0 {name=l167 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1120 100 0 0 {name=l168 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -900 0 0 {name=MA3 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+T {diode load, same size as M5A: 1:1} 1330 -910 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1320 -930 0 0 {name=l169 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1320 -870 0 0 {name=l170 sig_type=std_logic lab=aleft}
 C {lab_pin.sym} 1280 -900 0 0 {name=l171 sig_type=std_logic lab=aleft}
 C {lab_pin.sym} 1320 -900 0 0 {name=l172 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -900 0 0 {name=MA4 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+T {as MA3} 1530 -910 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 -930 0 0 {name=l173 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1520 -870 0 0 {name=l174 sig_type=std_logic lab=aright}
 C {lab_pin.sym} 1480 -900 0 0 {name=l175 sig_type=std_logic lab=aright}
 C {lab_pin.sym} 1520 -900 0 0 {name=l176 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -700 0 0 {name=M5A l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+T {1:1 copy of MA3} 930 -710 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 -730 0 0 {name=l177 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 920 -670 0 0 {name=l178 sig_type=std_logic lab=left_fast}
 C {lab_pin.sym} 880 -700 0 0 {name=l179 sig_type=std_logic lab=aleft}
 C {lab_pin.sym} 920 -700 0 0 {name=l180 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -700 0 0 {name=M6A l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+T {as M5A} 1130 -710 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1120 -730 0 0 {name=l181 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1120 -670 0 0 {name=l182 sig_type=std_logic lab=right_fast}
 C {lab_pin.sym} 1080 -700 0 0 {name=l183 sig_type=std_logic lab=aright}
 C {lab_pin.sym} 1120 -700 0 0 {name=l184 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -500 0 0 {name=MS5 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+T {as MS6} 930 -510 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 -530 0 0 {name=l185 sig_type=std_logic lab=left_fast}
 C {lab_pin.sym} 920 -470 0 0 {name=l186 sig_type=std_logic lab=fast_top}
 C {lab_pin.sym} 880 -500 0 0 {name=l187 sig_type=std_logic lab=acquire_b}
@@ -260,6 +294,7 @@ C {lab_pin.sym} 1080 -500 0 0 {name=l191 sig_type=std_logic lab=acquire_b}
 C {lab_pin.sym} 1120 -500 0 0 {name=l192 sig_type=std_logic lab=vdda}
 T {pmos switch: pA off, small charge} 1130 -510 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -400 0 0 {name=M7AC l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {as M8AC: same drop on both sides} 930 -410 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 -430 0 0 {name=l193 sig_type=std_logic lab=fast_top}
 C {lab_pin.sym} 920 -370 0 0 {name=l194 sig_type=std_logic lab=fast}
 C {lab_pin.sym} 880 -400 0 0 {name=l195 sig_type=std_logic lab=fast_top}
@@ -271,16 +306,19 @@ C {lab_pin.sym} 1080 -400 0 0 {name=l199 sig_type=std_logic lab=fast_top}
 C {lab_pin.sym} 1120 -400 0 0 {name=l200 sig_type=std_logic lab=vssa}
 T {small: its gate charge lands on the hold node} 1130 -410 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=M7A l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+T {long nmos mirror, L 8 um: 1:1 into M8A} 930 -310 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 -330 0 0 {name=l201 sig_type=std_logic lab=fast}
 C {lab_pin.sym} 920 -270 0 0 {name=l202 sig_type=std_logic lab=foot}
 C {lab_pin.sym} 880 -300 0 0 {name=l203 sig_type=std_logic lab=fast}
 C {lab_pin.sym} 920 -300 0 0 {name=l204 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -300 0 0 {name=M8A l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+T {as M7A} 1130 -310 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1120 -330 0 0 {name=l205 sig_type=std_logic lab=fast_drain}
 C {lab_pin.sym} 1120 -270 0 0 {name=l206 sig_type=std_logic lab=foot}
 C {lab_pin.sym} 1080 -300 0 0 {name=l207 sig_type=std_logic lab=fast}
 C {lab_pin.sym} 1120 -300 0 0 {name=l208 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -50 0 0 {name=MFT l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+T {foot switch, wide: mV drop at 0.4 uA} 930 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 -80 0 0 {name=l209 sig_type=std_logic lab=foot}
 C {lab_pin.sym} 920 -20 0 0 {name=l210 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 880 -50 0 0 {name=l211 sig_type=std_logic lab=acquire}
@@ -305,11 +343,13 @@ C {lab_pin.sym} 1520 -50 0 0 {name=l224 sig_type=std_logic lab=vssa}
 T {dummy: cancels the charge of M8AC when acquisition ends} 1530 -60 0 0 0.15 0.15 {}
 T {while held, the OTA input is shorted, so its output stays at the held level} -300 200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 300 0 0 {name=MS1 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+T {long and narrow: little charge onto sense} -270 290 0 0 0.15 0.15 {}
 C {lab_pin.sym} -280 270 0 0 {name=l225 sig_type=std_logic lab=out}
 C {lab_pin.sym} -280 330 0 0 {name=l226 sig_type=std_logic lab=sense}
 C {lab_pin.sym} -320 300 0 0 {name=l227 sig_type=std_logic lab=hold_b}
 C {lab_pin.sym} -280 300 0 0 {name=l228 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 300 0 0 {name=MS2 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+T {as MS1} -70 290 0 0 0.15 0.15 {}
 C {lab_pin.sym} -80 270 0 0 {name=l229 sig_type=std_logic lab=sense}
 C {lab_pin.sym} -80 330 0 0 {name=l230 sig_type=std_logic lab=inn}
 C {lab_pin.sym} -120 300 0 0 {name=l231 sig_type=std_logic lab=hold}
@@ -321,6 +361,7 @@ C {lab_pin.sym} 1680 -700 0 0 {name=l235 sig_type=std_logic lab=hold_b}
 C {lab_pin.sym} 1720 -700 0 0 {name=l236 sig_type=std_logic lab=vssa}
 T {small: 0.1 mV step} 1730 -710 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -700 0 0 {name=MHP l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+T {pmos half at twice the width of MHN} 1930 -710 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1920 -730 0 0 {name=l237 sig_type=std_logic lab=ota}
 C {lab_pin.sym} 1920 -670 0 0 {name=l238 sig_type=std_logic lab=held}
 C {lab_pin.sym} 1880 -700 0 0 {name=l239 sig_type=std_logic lab=hold}
@@ -342,6 +383,7 @@ C {lab_pin.sym} 2100 -730 0 0 {name=l249 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2100 -670 0 0 {name=l250 sig_type=std_logic lab=held}
 T {2.2 pF to vdda, so the V-I gate follows supply ripple} 2115 -710 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 2100 -500 0 0 {name=CHW model=cparasitic C=5f spiceprefix=X}
+T {hold node wire, estimated} 2130 -510 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2100 -530 0 0 {name=l251 sig_type=std_logic lab=held}
 C {lab_pin.sym} 2100 -470 0 0 {name=l252 sig_type=std_logic lab=vssa}
 T {null: degenerated pmos V-I, then a 1:1 nmos mirror onto inn} 1900 -1000 0 0 0.25 0.25 {}
@@ -356,6 +398,7 @@ C {lab_pin.sym} 2280 -600 0 0 {name=l257 sig_type=std_logic lab=held}
 C {lab_pin.sym} 2320 -600 0 0 {name=l258 sig_type=std_logic lab=source}
 T {wide, own well: low Vsg widens the range} 2330 -610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -400 0 0 {name=MND l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {diode, same size as MNU: 1:1} 2330 -410 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2320 -430 0 0 {name=l259 sig_type=std_logic lab=diode}
 C {lab_pin.sym} 2320 -370 0 0 {name=l260 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 2280 -400 0 0 {name=l261 sig_type=std_logic lab=diode}

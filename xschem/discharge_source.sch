@@ -13,6 +13,7 @@ C {iopin.sym} -600 -600 0 0 {name=p6 lab=vdda}
 C {iopin.sym} -600 -560 0 0 {name=p7 lab=vssa}
 T {fujin-tally discharge source: four cascoded 0.54 uA units, steered to iout or to a dump} -600 -900 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -500 0 0 {name=MB0C l=1u w=50u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=9.8p ad=9.8p ps=61.8u pd=61.8u}
+T {stacked diode above MB0: gate for MB1C} -270 -510 0 0 0.15 0.15 {}
 C {lab_pin.sym} -280 -530 0 0 {name=l8 sig_type=std_logic lab=bias}
 C {lab_pin.sym} -280 -470 0 0 {name=l9 sig_type=std_logic lab=base}
 C {lab_pin.sym} -320 -500 0 0 {name=l10 sig_type=std_logic lab=bias}
@@ -64,6 +65,7 @@ C {lab_pin.sym} -100 -180 0 0 {name=l40 sig_type=std_logic lab=gate}
 C {lab_pin.sym} -100 -120 0 0 {name=l41 sig_type=std_logic lab=vdda}
 T {bias line} -85 -160 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 100 -150 0 0 {name=CCW model=cparasitic C=10f spiceprefix=X}
+T {cascode line, estimated} 130 -160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 100 -180 0 0 {name=l42 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 100 -120 0 0 {name=l43 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -700 0 0 {name=MU1 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -73,36 +75,43 @@ C {lab_pin.sym} 280 -700 0 0 {name=l46 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 320 -700 0 0 {name=l47 sig_type=std_logic lab=vdda}
 T {0.3 % sigma} 330 -710 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -500 0 0 {name=MC1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {L 0.5 um: cascode drops little} 330 -510 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 -530 0 0 {name=l48 sig_type=std_logic lab=mid1}
 C {lab_pin.sym} 320 -470 0 0 {name=l49 sig_type=std_logic lab=unit1}
 C {lab_pin.sym} 280 -500 0 0 {name=l50 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 320 -500 0 0 {name=l51 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -700 0 0 {name=MU2 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {as MU1; with MU3 and MU4, the high-range units} 530 -710 0 0 0.15 0.15 {}
 C {lab_pin.sym} 520 -730 0 0 {name=l52 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 520 -670 0 0 {name=l53 sig_type=std_logic lab=mid2}
 C {lab_pin.sym} 480 -700 0 0 {name=l54 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 520 -700 0 0 {name=l55 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -500 0 0 {name=MC2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {as MC1} 530 -510 0 0 0.15 0.15 {}
 C {lab_pin.sym} 520 -530 0 0 {name=l56 sig_type=std_logic lab=mid2}
 C {lab_pin.sym} 520 -470 0 0 {name=l57 sig_type=std_logic lab=units}
 C {lab_pin.sym} 480 -500 0 0 {name=l58 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 520 -500 0 0 {name=l59 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -700 0 0 {name=MU3 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {as MU1} 730 -710 0 0 0.15 0.15 {}
 C {lab_pin.sym} 720 -730 0 0 {name=l60 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 720 -670 0 0 {name=l61 sig_type=std_logic lab=mid3}
 C {lab_pin.sym} 680 -700 0 0 {name=l62 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 720 -700 0 0 {name=l63 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -500 0 0 {name=MC3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {as MC1} 730 -510 0 0 0.15 0.15 {}
 C {lab_pin.sym} 720 -530 0 0 {name=l64 sig_type=std_logic lab=mid3}
 C {lab_pin.sym} 720 -470 0 0 {name=l65 sig_type=std_logic lab=units}
 C {lab_pin.sym} 680 -500 0 0 {name=l66 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 720 -500 0 0 {name=l67 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -700 0 0 {name=MU4 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {as MU1} 930 -710 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 -730 0 0 {name=l68 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 920 -670 0 0 {name=l69 sig_type=std_logic lab=mid4}
 C {lab_pin.sym} 880 -700 0 0 {name=l70 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 920 -700 0 0 {name=l71 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -500 0 0 {name=MC4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {as MC1} 930 -510 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 -530 0 0 {name=l72 sig_type=std_logic lab=mid4}
 C {lab_pin.sym} 920 -470 0 0 {name=l73 sig_type=std_logic lab=units}
 C {lab_pin.sym} 880 -500 0 0 {name=l74 sig_type=std_logic lab=cascode}
@@ -120,11 +129,13 @@ C {lab_pin.sym} 480 -250 0 0 {name=l82 sig_type=std_logic lab=discharge_b}
 C {lab_pin.sym} 520 -250 0 0 {name=l83 sig_type=std_logic lab=vssa}
 T {to the dump} 530 -260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -250 0 0 {name=MSI2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {as MSI1, for the three high-range units} 730 -260 0 0 0.15 0.15 {}
 C {lab_pin.sym} 720 -280 0 0 {name=l84 sig_type=std_logic lab=units}
 C {lab_pin.sym} 720 -220 0 0 {name=l85 sig_type=std_logic lab=iout}
 C {lab_pin.sym} 680 -250 0 0 {name=l86 sig_type=std_logic lab=high}
 C {lab_pin.sym} 720 -250 0 0 {name=l87 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -250 0 0 {name=MSD2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {as MSD1} 930 -260 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 -280 0 0 {name=l88 sig_type=std_logic lab=units}
 C {lab_pin.sym} 920 -220 0 0 {name=l89 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 880 -250 0 0 {name=l90 sig_type=std_logic lab=high_b}
@@ -137,6 +148,7 @@ C {lab_pin.sym} 720 0 0 0 {name=l95 sig_type=std_logic lab=vssa}
 T {dump diode near 0.3 V at 2.17 uA} 730 -10 0 0 0.15 0.15 {}
 T {the dump diode sits at 0.31 V at typical, near iout, so the steering step is a fraction of a count. vcm is not used} 500 100 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 900 0 0 0 {name=CIO model=cparasitic C=10f spiceprefix=X}
+T {iout wire, estimated} 930 -10 0 0 0.15 0.15 {}
 C {lab_pin.sym} 900 -30 0 0 {name=l96 sig_type=std_logic lab=iout}
 C {lab_pin.sym} 900 30 0 0 {name=l97 sig_type=std_logic lab=vssa}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -300 300 0 0 {name=XI0 VDD=vdda VSS=vssa prefix=sg13g2_}

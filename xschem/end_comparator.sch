@@ -50,6 +50,7 @@ C {lab_pin.sym} 120 -70 0 0 {name=l32 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 80 -100 0 0 {name=l33 sig_type=std_logic lab=left}
 C {lab_pin.sym} 120 -100 0 0 {name=l34 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M4 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+T {as M3} 330 -110 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 -130 0 0 {name=l35 sig_type=std_logic lab=right}
 C {lab_pin.sym} 320 -70 0 0 {name=l36 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 280 -100 0 0 {name=l37 sig_type=std_logic lab=right}
@@ -71,6 +72,7 @@ C {lab_pin.sym} 520 -470 0 0 {name=l48 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 480 -500 0 0 {name=l49 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 520 -500 0 0 {name=l50 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -500 0 0 {name=M8 l=1u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.08p ad=2.28p ps=25.36u pd=12.76u}
+T {as M7: 15 uA into M6} 730 -510 0 0 0.15 0.15 {}
 C {lab_pin.sym} 720 -530 0 0 {name=l51 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 720 -470 0 0 {name=l52 sig_type=std_logic lab=second}
 C {lab_pin.sym} 680 -500 0 0 {name=l53 sig_type=std_logic lab=mirror}

@@ -50,6 +50,7 @@ C {lab_pin.sym} 80 -300 0 0 {name=l31 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 120 -300 0 0 {name=l32 sig_type=std_logic lab=tail}
 T {gm 110 uS near weak inversion, 0.35 mV sigma} 130 -310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=M2 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.3p ad=3.8p ps=32.12u pd=21.52u}
+T {as M1} 330 -310 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 -330 0 0 {name=l33 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 320 -270 0 0 {name=l34 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 280 -300 0 0 {name=l35 sig_type=std_logic lab=vcm}
@@ -61,11 +62,13 @@ C {lab_pin.sym} 80 -100 0 0 {name=l39 sig_type=std_logic lab=o1n}
 C {lab_pin.sym} 120 -100 0 0 {name=l40 sig_type=std_logic lab=vssa}
 T {long load, low gm against pair} 130 -110 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M4 l=3u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04p ad=1.14p ps=13.36u pd=6.76u}
+T {mirror load, as M3} 330 -110 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 -130 0 0 {name=l41 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 320 -70 0 0 {name=l42 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 280 -100 0 0 {name=l43 sig_type=std_logic lab=o1n}
 C {lab_pin.sym} 320 -100 0 0 {name=l44 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 300 50 0 0 {name=CO1 model=cparasitic C=5f spiceprefix=X}
+T {first-stage wire, estimated} 330 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 300 20 0 0 {name=l45 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 300 80 0 0 {name=l46 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -500 0 0 {name=ML l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=13.36p ad=12.16p ps=78.68u pd=70.08u}
@@ -102,9 +105,11 @@ C {lab_pin.sym} 1300 -330 0 0 {name=l63 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1300 -270 0 0 {name=l64 sig_type=std_logic lab=units}
 T {high-range units} 1315 -310 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 -300 0 0 {name=C2 model=cap_cmim w=27.03u l=27.03u m=1 spiceprefix=X}
+T {as C1} 1530 -310 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1500 -330 0 0 {name=l65 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1500 -270 0 0 {name=l66 sig_type=std_logic lab=units}
 C {sg13g2_pr/cap_cmim.sym} 1700 -300 0 0 {name=C3 model=cap_cmim w=27.03u l=27.03u m=1 spiceprefix=X}
+T {as C1} 1730 -310 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1700 -330 0 0 {name=l67 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1700 -270 0 0 {name=l68 sig_type=std_logic lab=units}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -50 0 0 {name=MCN l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=1.9p ps=21.36u pd=10.76u}
@@ -114,6 +119,7 @@ C {lab_pin.sym} 1280 -50 0 0 {name=l71 sig_type=std_logic lab=connect}
 C {lab_pin.sym} 1320 -50 0 0 {name=l72 sig_type=std_logic lab=vssa}
 T {200 ohm against 3.3 pF} 1330 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -50 0 0 {name=MCP l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.3p ad=3.8p ps=32.12u pd=21.52u}
+T {pmos half at twice the width of MCN} 1530 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 -80 0 0 {name=l73 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1520 -20 0 0 {name=l74 sig_type=std_logic lab=units}
 C {lab_pin.sym} 1480 -50 0 0 {name=l75 sig_type=std_logic lab=connect_b}
@@ -131,16 +137,19 @@ C {lab_pin.sym} 1080 200 0 0 {name=l83 sig_type=std_logic lab=hard_rst}
 C {lab_pin.sym} 1120 200 0 0 {name=l84 sig_type=std_logic lab=vssa}
 T {1 kohm, 4.4 pF empty in 5 ns} 1130 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 200 0 0 {name=MHP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=1.52p ps=17.36u pd=8.76u}
+T {pmos half at twice the width of MHN} 1330 190 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1320 170 0 0 {name=l85 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1320 230 0 0 {name=l86 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1280 200 0 0 {name=l87 sig_type=std_logic lab=hard_rst_b}
 C {lab_pin.sym} 1320 200 0 0 {name=l88 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 450 0 0 {name=MSN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {small: in series with 2 Mohm} 1130 440 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1120 420 0 0 {name=l89 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1120 480 0 0 {name=l90 sig_type=std_logic lab=soft}
 C {lab_pin.sym} 1080 450 0 0 {name=l91 sig_type=std_logic lab=soft_rst}
 C {lab_pin.sym} 1120 450 0 0 {name=l92 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 450 0 0 {name=MSP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {pmos half at twice the width of MSN} 1330 440 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1320 420 0 0 {name=l93 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1320 480 0 0 {name=l94 sig_type=std_logic lab=soft}
 C {lab_pin.sym} 1280 450 0 0 {name=l95 sig_type=std_logic lab=soft_rst_b}
@@ -150,11 +159,13 @@ C {lab_pin.sym} 1500 420 0 0 {name=l97 sig_type=std_logic lab=soft}
 C {lab_pin.sym} 1500 480 0 0 {name=l98 sig_type=std_logic lab=inn}
 T {2 Mohm, R*Cunit 2.2 us} 1515 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 700 0 0 {name=MAN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {small: in series with 100 kohm} 1130 690 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1120 670 0 0 {name=l99 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1120 730 0 0 {name=l100 sig_type=std_logic lab=fast}
 C {lab_pin.sym} 1080 700 0 0 {name=l101 sig_type=std_logic lab=acquire}
 C {lab_pin.sym} 1120 700 0 0 {name=l102 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 700 0 0 {name=MAP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {pmos half at twice the width of MAN} 1330 690 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1320 670 0 0 {name=l103 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1320 730 0 0 {name=l104 sig_type=std_logic lab=fast}
 C {lab_pin.sym} 1280 700 0 0 {name=l105 sig_type=std_logic lab=acquire_b}
