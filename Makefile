@@ -5,23 +5,40 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 BUILD := build
+KIT := $(PDK_ROOT)/ihp-sg13g2
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 RTL := rtl/conversion_control.sv
-XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+XSCHEM := xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl channel test clean
+.PHONY: all kit netlists rtl channel test clean
 
 all: netlists rtl
 
+kit:
+	@[ -d "$(KIT)" ] || { echo "missing kit: $(KIT) (set PDK_ROOT)"; exit 1; }
+	@[ -f "$(XSCHEMRC)" ] || { echo "missing xschem setup of the kit: $(XSCHEMRC)"; exit 1; }
+
 netlists: $(NETLISTS)
 
-# xschem writes the top level as a comment, so the .subckt lines are restored
-$(BUILD)/xschem/%.spice: xschem/%.sch
+$(XSCHEMRC): | kit
+
+# xschem writes the top level as a comment, so the .subckt lines are restored.
+# It also skips lines that it cannot read and still exits 0, so the schematic
+# is saved back and every line of the source must reappear there.
+$(BUILD)/xschem/%.spice: xschem/%.sch $(XSCHEMRC) | kit
 	@mkdir -p $(@D) $${HOME:-/root}/.xschem
-	xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x -o $(abspath $(@D)) -N $(@F) $< > $(BUILD)/xschem/$*.log 2>&1
-	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
-	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt $*"; exit 1; }
+	@cd $(@D) && $(XSCHEM) -o $(abspath $(@D)) -N $(@F) $(abspath $<) > $*.log 2>&1 \
+	  || { cat $*.log; echo "$<: netlisting failed"; exit 1; }
+	@cd $(@D) && $(XSCHEM) --command 'xschem saveas $(abspath $(@D))/$*.resaved.sch schematic; exit' $(abspath $<) \
+	  >> $*.log 2>&1 || { cat $*.log; echo "$<: resave failed"; exit 1; }
+	@unread=$$(comm -23 <(grep -v '^v {' $< | sort) <(sort $(BUILD)/xschem/$*.resaved.sch)); \
+	  if [ -n "$$unread" ]; then echo "$<: lines that xschem did not read:"; echo "$$unread"; rm -f $@; exit 1; fi
+	@sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
+	@grep -q '^\.subckt $*' $@ || { cat $(BUILD)/xschem/$*.log; echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+	@echo "netlisted $<"
 
 rtl: $(BUILD)/rtl/conversion_control.vvp
 
@@ -32,8 +49,13 @@ $(BUILD)/rtl/conversion_control.vvp: $(RTL)
 channel: all
 	signoff sim signoff/channel.toml channel --corner typ
 
+# Every configuration is run whole, and the target fails if any of them fails
 test: all
-	signoff run signoff/channel.toml
+	@failed=""; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
 clean:
 	rm -rf $(BUILD)

@@ -39,12 +39,12 @@ ain [clk rst_n hit above range one one zero zero zero zero]
 + [d_clk d_rst_n d_hit d_above d_range d_ic5 d_ic4 d_ic3 d_ic2 d_ic1 d_ic0] to_logic
 
 acontrol [d_clk d_rst_n d_hit d_above d_range d_ic5 d_ic4 d_ic3 d_ic2 d_ic1 d_ic0]
-+ [d_soft d_hard d_connect d_hold d_discharge d_acquire d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
++ [d_soft d_hard d_connect d_hold d_discharge d_acquire d_rlatch d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
 +  d_valid d_overflow d_pileup d_busy] control
 
-aout [d_soft d_hard d_connect d_hold d_discharge d_acquire d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
+aout [d_soft d_hard d_connect d_hold d_discharge d_acquire d_rlatch d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
 +  d_valid d_overflow d_pileup d_busy]
-+ [a_soft a_hard a_connect a_hold a_discharge a_acquire a_c7 a_c6 a_c5 a_c4 a_c3 a_c2 a_c1 a_c0
++ [a_soft a_hard a_connect a_hold a_discharge a_acquire a_rlatch a_c7 a_c6 a_c5 a_c4 a_c3 a_c2 a_c1 a_c0
 +  a_valid a_overflow a_pileup a_busy] to_pin
 
 * Kit buffers on every output, each loaded like a switch gate and its wire
@@ -54,6 +54,7 @@ xbconn connect a_connect vddd 0 sg13g2_buf_1
 xbhold hold a_hold vddd 0 sg13g2_buf_1
 xbdis discharge a_discharge vddd 0 sg13g2_buf_1
 xbacq acquire a_acquire vddd 0 sg13g2_buf_1
+xbrl range_latched a_rlatch vddd 0 sg13g2_buf_1
 xbc7 code7 a_c7 vddd 0 sg13g2_buf_1
 xbc6 code6 a_c6 vddd 0 sg13g2_buf_1
 xbc5 code5 a_c5 vddd 0 sg13g2_buf_1
@@ -73,6 +74,7 @@ xlconn connect 0 cparasitic c=10f
 xlhold hold 0 cparasitic c=10f
 xldis discharge 0 cparasitic c=10f
 xlacq acquire 0 cparasitic c=10f
+xlrl range_latched 0 cparasitic c=10f
 xlc7 code7 0 cparasitic c=10f
 xlc6 code6 0 cparasitic c=10f
 xlc5 code5 0 cparasitic c=10f

@@ -6,6 +6,8 @@
 // the start up through a two-flop synchroniser, times the integration window,
 // counts clock cycles while the integrator discharges until the end comparator
 // falls, then latches the code and clears the integrator before going idle.
+// The range is latched in idle and drives both the feedback units and the
+// discharge source, so a range write takes effect at the next conversion.
 module conversion_control (
     input  logic       clk,
     input  logic       rst_n,
@@ -19,6 +21,7 @@ module conversion_control (
     output logic       hold,
     output logic       discharge,
     output logic       acquire,
+    output logic       range_latched,
     output logic [7:0] code,
     output logic       valid,
     output logic       overflow,
@@ -30,6 +33,9 @@ module conversion_control (
     localparam int RELEASE_CYCLES    = 16;
     localparam int QUIET_CYCLES      = 64;
     localparam int ACQUIRE_CYCLES    = 16;
+    // A rising edge of hit counts as a new pulse only after hit has been low
+    // this long, so noise on a slow trailing edge is not taken for pile-up.
+    localparam int HIT_LOW_CYCLES    = 4;
 
     typedef enum logic [2:0] {
         IDLE,
@@ -53,6 +59,8 @@ module conversion_control (
     logic [1:0] above_pipe;
     logic       hit_sync;
     logic       hit_rise;
+    logic [2:0] hit_low;
+    logic       hit_new;
     logic       above_sync;
 
     logic [5:0] cycles;
@@ -94,16 +102,20 @@ module conversion_control (
             launch_pipe <= 2'b00;
             hit_pipe    <= 2'b00;
             hit_last    <= 1'b0;
+            hit_low     <= '0;
             above_pipe  <= 2'b00;
         end else begin
             launch_pipe <= {launch_pipe[0], launch};
             hit_pipe    <= {hit_pipe[0], hit};
             hit_last    <= hit_pipe[1];
             above_pipe  <= {above_pipe[0], above};
+            if (hit_pipe[1])                         hit_low <= '0;
+            else if (hit_low < 3'(HIT_LOW_CYCLES))   hit_low <= hit_low + 3'd1;
         end
 
     assign hit_sync   = hit_pipe[1];
     assign hit_rise   = hit_pipe[1] & ~hit_last;
+    assign hit_new    = hit_rise && hit_low >= 3'(HIT_LOW_CYCLES);
     assign above_sync = above_pipe[1];
 
     // Sequencer
@@ -130,13 +142,15 @@ module conversion_control (
         end else begin
             case (state)
                 IDLE: begin
-                    armed      <= 1'b1;
+                    // Disarmed while the servo acquires, because the
+                    // acquisition resistor is still across the unit Cf.
+                    armed      <= ~acquire;
                     range_held <= range;
                     hold_q     <= hit_sync;
 
                     // A hit that rose while the start flop was still held
                     // clear (last cycle of release) is caught here by level.
-                    if (launch_pipe[1] || hit_sync) begin
+                    if (!acquire && (launch_pipe[1] || hit_sync)) begin
                         state       <= INTEGRATE;
                         armed       <= 1'b0;
                         cycles      <= 6'd1;
@@ -152,7 +166,7 @@ module conversion_control (
                 INTEGRATE: begin
                     // The hit and start synchronisers may resolve one cycle
                     // apart, so the first cycle is not watched for pile-up.
-                    if (hit_rise && cycles >= 6'd2) pileup_seen <= 1'b1;
+                    if (hit_new && cycles >= 6'd2) pileup_seen <= 1'b1;
 
                     if (cycles >= int_cycles) begin
                         state     <= DISCHARGE;
@@ -174,10 +188,10 @@ module conversion_control (
                         code      <= count;
                         valid     <= 1'b1;
                         overflow  <= (count == 8'd255);
-                        pileup    <= pileup_seen | hit_rise;
+                        pileup    <= pileup_seen | hit_new;
                     end else begin
                         count <= count + 8'd1;
-                        if (hit_rise) pileup_seen <= 1'b1;
+                        if (hit_new) pileup_seen <= 1'b1;
                     end
                 end
 
@@ -239,5 +253,6 @@ module conversion_control (
     assign connect  = connect_q | (launch & range_held);
     assign hold     = hold_q | launch;
     assign busy     = busy_q | launch;
+    assign range_latched = range_held;
 
 endmodule

@@ -25,22 +25,21 @@ xend vout vcm above b_cmp vdda vssa end_comparator
 + vdda vssa vddd vssd
 
 xana in ibias dac_code0 dac_code1 dac_code2 dac_code3
-+ soft_rst hard_rst connect hold discharge acquire range_a hit above vdda vssa analog_channel
++ soft_rst hard_rst connect hold discharge acquire range_latched hit above vdda vssa analog_channel
 
 * Clock and configuration into the logic
 * The clock pin reaches the bridge directly. A kit buffer there made every
 * clock edge cost about 40 time steps, with nothing analog to see.
-xbrange range_a range vddd vssd sg13g2_buf_1
 ato_logic [clk rst_n hit above range int_cycles5 int_cycles4 int_cycles3 int_cycles2 int_cycles1 int_cycles0]
 + [d_clk d_rst_n d_hit d_above d_range d_ic5 d_ic4 d_ic3 d_ic2 d_ic1 d_ic0] to_logic
 
 * Control logic
 alogic [d_clk d_rst_n d_hit d_above d_range d_ic5 d_ic4 d_ic3 d_ic2 d_ic1 d_ic0]
-+ [d_soft_rst d_hard_rst d_connect d_hold d_discharge d_acquire
++ [d_soft_rst d_hard_rst d_connect d_hold d_discharge d_acquire d_range_latched
 +  d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid d_overflow d_pileup d_busy] control
-afrom_logic [d_soft_rst d_hard_rst d_connect d_hold d_discharge d_acquire
+afrom_logic [d_soft_rst d_hard_rst d_connect d_hold d_discharge d_acquire d_range_latched
 +  d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid d_overflow d_pileup d_busy]
-+ [l_soft_rst l_hard_rst l_connect l_hold l_discharge l_acquire
++ [l_soft_rst l_hard_rst l_connect l_hold l_discharge l_acquire l_range_latched
 +  l_code7 l_code6 l_code5 l_code4 l_code3 l_code2 l_code1 l_code0 l_valid l_overflow l_pileup l_busy] from_logic
 
 * Kit buffers to the analog cells and the pins
@@ -50,6 +49,7 @@ xbconnect connect l_connect vddd vssd sg13g2_buf_1
 xbhold hold l_hold vddd vssd sg13g2_buf_1
 xbdischarge discharge l_discharge vddd vssd sg13g2_buf_1
 xbacquire acquire l_acquire vddd vssd sg13g2_buf_1
+xbrange range_latched l_range_latched vddd vssd sg13g2_buf_1
 xbcode0 code0 l_code0 vddd vssd sg13g2_buf_1
 xbcode1 code1 l_code1 vddd vssd sg13g2_buf_1
 xbcode2 code2 l_code2 vddd vssd sg13g2_buf_1

@@ -13,43 +13,45 @@ C {iopin.sym} -300 -440 0 0 {name=p5 lab=bias}
 C {iopin.sym} -300 -400 0 0 {name=p6 lab=vdda}
 C {iopin.sym} -300 -360 0 0 {name=p7 lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -500 0 0 {name=MNB l=2u w=9.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.162p ad=3.162p ps=19.28u pd=19.28u}
-C {lab_pin.sym} 120 -530 0 1 {name=l1 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 80 -500 0 0 {name=l2 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 120 -530 0 1 {name=l1 sig_type=std_logic lab=bd}
+C {lab_pin.sym} 80 -500 0 0 {name=l2 sig_type=std_logic lab=bg}
 C {lab_pin.sym} 120 -470 0 1 {name=l3 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 120 -500 0 1 {name=l4 sig_type=std_logic lab=vssa}
-T {diode at 10 uA, sets I_B near 1 mA} 140 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -500 0 0 {name=MNS l=2u w=1000u ng=125 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=191.2p ad=191.2p ps=1055.8u pd=1055.8u}
-C {lab_pin.sym} 440 -530 0 1 {name=l5 sig_type=std_logic lab=in}
-C {lab_pin.sym} 400 -500 0 0 {name=l6 sig_type=std_logic lab=bias}
+T {diode bottom at 10 uA, sets I_B near 1 mA} 140 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -500 0 0 {name=MNS l=2u w=1016u ng=127 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=194.24p ad=194.24p ps=1072.56u pd=1072.56u}
+C {lab_pin.sym} 440 -530 0 1 {name=l5 sig_type=std_logic lab=sd}
+C {lab_pin.sym} 400 -500 0 0 {name=l6 sig_type=std_logic lab=bg}
 C {lab_pin.sym} 440 -470 0 1 {name=l7 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 440 -500 0 1 {name=l8 sig_type=std_logic lab=vssa}
-T {1 mA sink, gm/Id 15, saturated at VDS 0.18 V} 460 -460 0 0 0.2 0.2 {}
+T {1 mA sink, 127 fingers: 2 over 125 centre the null near 4 uA} 460 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 -500 0 0 {name=MNC l=2u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=20.64p ad=18.24p ps=117.16u pd=100.56u}
-C {lab_pin.sym} 760 -530 0 1 {name=l9 sig_type=std_logic lab=copy}
-C {lab_pin.sym} 720 -500 0 0 {name=l10 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 760 -530 0 1 {name=l9 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 720 -500 0 0 {name=l10 sig_type=std_logic lab=bg}
 C {lab_pin.sym} 760 -470 0 1 {name=l11 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 760 -500 0 1 {name=l12 sig_type=std_logic lab=vssa}
-T {static copy, 12 of the 125 sink fingers: 96 uA} 780 -460 0 0 0.2 0.2 {}
+T {static copy, 12 sink fingers, same VDS as the sink} 780 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -500 0 0 {name=M0 l=0.13u w=1250u ng=125 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=239p ad=239p ps=1307.8u pd=1307.8u}
 C {lab_pin.sym} 1080 -530 0 1 {name=l13 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 1040 -500 0 0 {name=l14 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1080 -470 0 1 {name=l15 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1080 -500 0 1 {name=l16 sig_type=std_logic lab=vssa}
 T {cascode M0, 25 mS at 1 mA, VGS 0.38 V} 1100 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1380 -500 0 0 {name=RF w=0.5u l=155u model=rhigh body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1380 -530 0 0 {name=l17 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 1380 -470 0 1 {name=l18 sig_type=std_logic lab=vgf}
-T {500 kohm, with CF 2 us} 1420 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 -500 0 0 {name=CF model=cap_cmim w=51.6u l=51.6u m=1 spiceprefix=X}
-C {lab_pin.sym} 1700 -530 0 0 {name=l19 sig_type=std_logic lab=vgf}
-C {lab_pin.sym} 1700 -470 0 1 {name=l20 sig_type=std_logic lab=vssa}
-T {4 pF, the copy ignores pulses} 1740 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -240 0 0 {name=MNR l=0.13u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=60p ad=57p ps=332u pd=311.4u}
+C {sg13g2_pr/rppd.sym} 1380 -500 0 0 {name=RB w=1u l=57.9u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1380 -530 0 0 {name=l17 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 1380 -470 0 1 {name=l18 sig_type=std_logic lab=bg}
+T {15 kohm: cascode gates 0.15 V above the sink gates} 1420 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -500 0 0 {name=MNBC l=1u w=4.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.581p ad=1.581p ps=9.98u pd=9.98u}
+C {lab_pin.sym} 1720 -530 0 1 {name=l19 sig_type=std_logic lab=bg}
+C {lab_pin.sym} 1680 -500 0 0 {name=l20 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 1720 -470 0 1 {name=l73 sig_type=std_logic lab=bd}
+C {lab_pin.sym} 1720 -500 0 1 {name=l74 sig_type=std_logic lab=vssa}
+T {diode top, half the density of MNB: bottom VDS near 0.1 V} 1740 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -240 0 0 {name=MNCC l=1u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.32p ad=9.12p ps=61.16u pd=52.56u}
 C {lab_pin.sym} 120 -270 0 1 {name=l21 sig_type=std_logic lab=iout}
-C {lab_pin.sym} 80 -240 0 0 {name=l22 sig_type=std_logic lab=vgf}
-C {lab_pin.sym} 120 -210 0 1 {name=l23 sig_type=std_logic lab=copy}
+C {lab_pin.sym} 80 -240 0 0 {name=l22 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 120 -210 0 1 {name=l23 sig_type=std_logic lab=cd}
 C {lab_pin.sym} 120 -240 0 1 {name=l24 sig_type=std_logic lab=vssa}
-T {M0 replica, 30 fingers at 0.4 of its density: copy VDS = in} 140 -200 0 0 0.2 0.2 {}
+T {copy cascode, 12 of MNSC fingers, VDS 0.2 V below vcm} 140 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 -240 0 0 {name=MPD l=0.5u w=800u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=155p ad=152p ps=851u pd=830.4u}
 C {lab_pin.sym} 440 -270 0 1 {name=l25 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 400 -240 0 0 {name=l26 sig_type=std_logic lab=nd}
@@ -87,8 +89,8 @@ C {lab_pin.sym} 120 50 0 1 {name=l47 sig_type=std_logic lab=vtim}
 C {lab_pin.sym} 120 20 0 1 {name=l48 sig_type=std_logic lab=vdda}
 T {cascode, 16 of 80 fingers} 140 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 20 0 0 {name=MNCB l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 440 -10 0 1 {name=l49 sig_type=std_logic lab=vcasp}
-C {lab_pin.sym} 400 20 0 0 {name=l50 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 440 -10 0 1 {name=l49 sig_type=std_logic lab=cbd}
+C {lab_pin.sym} 400 20 0 0 {name=l50 sig_type=std_logic lab=bg}
 C {lab_pin.sym} 440 50 0 1 {name=l51 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 440 20 0 1 {name=l52 sig_type=std_logic lab=vssa}
 T {10 uA for the cascode bias} 460 60 0 0 0.2 0.2 {}
@@ -127,6 +129,18 @@ C {lab_pin.sym} 1060 250 0 0 {name=l69 sig_type=std_logic lab=vtim}
 C {lab_pin.sym} 1060 310 0 1 {name=l70 sig_type=std_logic lab=vssa}
 T {route to discriminator} 1100 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1380 280 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1380 250 0 0 {name=l71 sig_type=std_logic lab=copy}
+C {lab_pin.sym} 1380 250 0 0 {name=l71 sig_type=std_logic lab=cd}
 C {lab_pin.sym} 1380 310 0 1 {name=l72 sig_type=std_logic lab=vssa}
 T {local} 1420 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 540 0 0 {name=MNSC l=1u w=508u ng=127 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=97.12p ad=97.12p ps=560.56u pd=560.56u}
+C {lab_pin.sym} 120 510 0 1 {name=l75 sig_type=std_logic lab=in}
+C {lab_pin.sym} 80 540 0 0 {name=l76 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 120 570 0 1 {name=l77 sig_type=std_logic lab=sd}
+C {lab_pin.sym} 120 540 0 1 {name=l78 sig_type=std_logic lab=vssa}
+T {sink cascode: fixes the sink VDS, so the copy matches at every code} 140 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 540 0 0 {name=MNCBC l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {lab_pin.sym} 440 510 0 1 {name=l79 sig_type=std_logic lab=vcasp}
+C {lab_pin.sym} 400 540 0 0 {name=l80 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 440 570 0 1 {name=l81 sig_type=std_logic lab=cbd}
+C {lab_pin.sym} 440 540 0 1 {name=l82 sig_type=std_logic lab=vssa}
+T {cascode of MNCB} 460 580 0 0 0.2 0.2 {}
