@@ -13,7 +13,7 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 XSCHEM := xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all kit netlists rtl channel test clean
+.PHONY: all kit netlists rtl channel test crossings overload clean
 
 all: netlists rtl
 
@@ -56,6 +56,25 @@ test: all
 	  signoff run $$config || failed="$$failed $$config"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
+
+# Runs outside CI, each bench at each crossing of the corners, one bench a job
+# (make -j4 crossings). Results stay in build/offline.
+OFFLINE := offline/offline.toml
+CROSSING_BENCHES := bandwidth regulation_loop integrator_loop servo_loop disc_offset gain_code psrr startup
+CROSSING_CORNERS := slow_cold fast_hot_low slow_bcs fast_wcs
+
+crossings: $(patsubst %,$(BUILD)/offline/crossing_%.txt,$(CROSSING_BENCHES))
+	@cat $^
+
+$(BUILD)/offline/crossing_%.txt: all
+	@mkdir -p $(@D)
+	@rm -f $@.part; for corner in $(CROSSING_CORNERS); do \
+	  signoff sim $(OFFLINE) $* --corner $$corner >> $@.part 2>&1 || echo "$* $$corner: signoff sim failed" >> $@.part; \
+	done; mv $@.part $@
+
+overload: all
+	@mkdir -p $(BUILD)/offline
+	signoff sim $(OFFLINE) overload --corner typ 2>&1 | tee $(BUILD)/offline/overload.txt
 
 clean:
 	rm -rf $(BUILD)

@@ -40,8 +40,8 @@ cabove above vssa 5f
 xfront in iout vtim vcm b_int b_srv b_dis b_cmp b_disc code0 code1 code2 code3 ibias vdda vssa frontend
 xdisc vtim hit b_disc vdda vssa discriminator
 xint iout vcm vout soft_rst hard_rst connect acquire b_int vdda vssa integrator
-xservo vout iout hold null acquire b_srv vdda vssa baseline_servo
-vnull iout null dc 0
+xservo vout iout hold null_line acquire b_srv vdda vssa baseline_servo
+vnull iout null_line dc 0
 xdis iout discharge range vcm b_dis vdda vssa discharge_source
 xend vout vcm above b_cmp vdda vssa end_comparator
 
@@ -72,9 +72,12 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   echo "vg_v = $&vgate"
   echo "null_ua = $&null"
 
-  * SiPM capacitance included, so this is the impedance the photocurrent sees at in
+  * The test current sees the pin beside the SiPM's 50 pF, whose admittance is
+  * taken out again to give the pin's own impedance
   ac lin 1 10meg 10meg
-  let zin = mag(v(in))
+  let zloaded = mag(v(in))
+  let zin = mag(1/(1/v(in) - j(2*pi*frequency*50e-12)))
+  echo "zin_loaded_10mhz_ohm = $&zloaded"
   echo "zin_10mhz_ohm = $&zin"
 
   * 10 uA of dark current at codes 0 and 15

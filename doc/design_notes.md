@@ -396,13 +396,23 @@ Phase margin of the regulation loop in degrees, before and after:
 
 The real loads hardly touch Zin or the loop. They do change the current transfer, as described next.
 
-### Signal current lost at high DAC codes (open)
+### Signal current lost at high DAC codes
 
-With the real integrator the current gain at 1 MHz falls from 0.0997 to 0.0957 at code 0 and from 0.0982 to 0.0869 at code 15 (typical). The cause is the front end's output conductance at `iout`, which comes almost entirely from the static copy. Its bottom device (MNC, 96 um by 2 um) has a gds of about 54 uS at 0.2 V, and its cascode (MNR) has only 0.10 V of VDS at code 0 and 0.03 V at code 15, because `in` rises with the code while `iout` stays at vcm. With `iout` held by an AC source at 0.30 V, the output conductance is 6.4 uS at code 0 and 22.7 uS at code 15 (44 kohm), against the 12 Mohm that the budget gives the mirror outputs on the same node. Between 0.1 and 10 MHz the integrator input looks like about 6 kohm (Cf of 1.1 pF with the OTA's 20 MHz), so 3 to 13 % of the signal current goes into the copy instead. The 1 kohm stand-in hid most of this.
+With the real integrator the current gain at 1 MHz fell from 0.0957 at code 0 to 0.0869 at code 15 (typical), and a transient outside the benches gave 0.238 pC at code 0 and 0.214 pC at code 15 of 0.250 pC, about 10 % less conversion gain at the top code. The cause was the static copy's cascode, a replica of M0 with its gate on the filtered vg. It held the copy node at the level of `in`, so it had only `vcm - in` across it (0.10 V at code 0 and 0.03 V at code 15) and loaded `iout` with 6 to 23 uS, against about 7 kohm of integrator input (1 / (2 pi GBW Cf) with 1.1 pF).
 
-A transient run outside the benches (plain ngspice on the same netlists at typ, 2.5 pC with a 40 ns decay, low range, soft reset released and servo held at the start of the pulse) confirms it. Over 500 ns, less a run without charge, the integrator received 0.238 pC at code 0 and 0.214 pC at code 15, against 0.250 pC for an exact 1/10, so the low-range conversion gain is about 10 % lower at code 15 than at code 0. The high range should lose about a quarter of that, because its Cf is four times larger, but this was not simulated. Note that the channel bench runs at code 8 only, so none of its rows sees this spread.
+The fix moves the VDS matching below the cascodes. The 1 mA sink now has its own cascode (MNSC) between `in` and its drain, and the sink, the copy and the two bias diodes are one wide-swing cascode mirror. The bias current flows through a 15 kohm rppd between the cascode gate line (`bias`) and the sink gate line (`bg`), and a stacked diode (MNBC over MNB) puts the bottom devices at about 0.1 V of VDS. Sink and copy cascodes have the same density, so the sink and the copy see the same VDS (`sd` and `cd`) at every code, and the copy's cascode now has about 0.2 V across it instead of a few tens of millivolts. The gate filter of the old replica (500 kohm and 4 pF) is gone, which also takes a 2 us node out of the start-up.
 
-The fix belongs in input_stage: the copy needs a high output resistance with only 0.01 to 0.1 V across its cascode. A gain-boosted cascode on MNR, or a longer MNC with a lower current density, would do it. Raising vcm would cost the integrator's headroom.
+The sink's cascode has only 0.1 V at code 0, where it is close to the edge of saturation, so `sd` sits 7 mV below `cd` there and the null moves by 2.5 uA from code 0 to code 15 (1 uA before). The sink therefore has 127 fingers against the copy's 12, two more than the 1/10 ratio asks, which centres the null in the servo's range.
+
+| Figure (schematic) | typ | slow_hot | slow_cold | fast_cold | Bench |
+|---|---|---|---|---|---|
+| charge share, low range (0.5 of full scale) | 0.0937 | 0.0918 | 0.0954 | 0.0946 | gain_code |
+| charge share, high range (full scale) | 0.0977 | 0.0968 | 0.0986 | 0.0981 | gain_code |
+| spread of the charge over codes 0 and 15, worst range | 0.054 % | 0.054 % | 0.007 % | 0.075 % | gain_code |
+| null current, codes 0 to 15 | 3.5 to 6.0 uA | 2.9 to 5.8 uA | 4.5 to 5.8 uA (op only) | | zin |
+| null current with 10 uA of dark current | 2.5 to 5.0 uA | 1.9 to 4.8 uA | | | zin |
+
+The charge share is the charge that reaches the integrator node within 500 ns of a 40 ns pulse, over the charge at `in`. It sits 2 to 8 % below 0.1 because the integrator input is not a perfect virtual ground. Part of it arrives later (0.2 % more within 1.5 us in the low range), through the copy's own bottom device, whose VDS follows the integrator input through the finite gain of its cascode. This loss is the same at every code, so it only scales the conversion gain.
 
 ### Regulation loop with 0.5 mA drawn or forced in
 
