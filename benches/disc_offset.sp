@@ -30,20 +30,28 @@ ac lin 1 3meg 3meg
 let load_kohm = vm(vtim)*1e3
 print load_kohm
 
-* coarse sweep down from 200 uA, then a fine one across the trip
+* coarse sweep down from 200 uA, then fine ones across the trip, down and up
 dc iref 40u 25u -0.05u
 meas dc vbase find v(vtim) at=40u
 meas dc itrip0 when v(hit)=0.6 cross=1
 set baseline = $&vbase
-let lo = itrip0 - 0.2u
-let hi = itrip0 + 0.2u
-dc iref $&lo $&hi 0.5n
-meas dc vtrip find v(vtim) when v(hit)=0.6 cross=1
+let lo = itrip0 - 0.3u
+let hi = itrip0 + 1u
+set low = "$&lo"
+set high = "$&hi"
+dc iref $high $low -0.5n
+meas dc vtrip find v(vtim) when v(hit)=0.6 rise=1
 
-let threshold_mv = ($baseline - vtrip)*1000
-let offset_mv = threshold_mv - 25
+* hit falls again only when vtim has come back by the hysteresis
+set trip = "$&vtrip"
+dc iref $low $high 0.5n
+meas dc vrelease find v(vtim) when v(hit)=0.6 fall=1
+
+let threshold_mv = ($baseline - $trip)*1000
+let offset_mv = threshold_mv - 20
+let hysteresis_mv = (vrelease - $trip)*1000
 let baseline_v = $baseline
-print baseline_v threshold_mv offset_mv
+print baseline_v threshold_mv offset_mv hysteresis_mv
 .endc
 
 .end

@@ -54,10 +54,10 @@ C {devices/lab_pin.sym} 580 -780 0 1 {name=p24 sig_type=std_logic lab=vdda}
 T {tail 100 uA, L 1u for headroom} 620 -800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -620 0 0 {name=MP2 l=2u w=10u ng=2 m=5 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=1.9p ps=21.36u pd=10.76u}
 C {devices/lab_pin.sym} 580 -650 0 1 {name=p25 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 540 -620 0 0 {name=p26 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 540 -620 0 0 {name=p26 sig_type=std_logic lab=pb2}
 C {devices/lab_pin.sym} 580 -590 0 1 {name=p27 sig_type=std_logic lab=out2}
 C {devices/lab_pin.sym} 580 -620 0 1 {name=p28 sig_type=std_logic lab=vdda}
-T {class-A load 50 uA} 620 -640 0 0 0.2 0.2 {}
+T {class-A load 50 uA, own gate line} 620 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -460 0 0 {name=MP3 l=2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=1.9p ps=21.36u pd=10.76u}
 C {devices/lab_pin.sym} 580 -490 0 1 {name=p29 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 540 -460 0 0 {name=p30 sig_type=std_logic lab=pb}
@@ -71,16 +71,16 @@ C {devices/lab_pin.sym} 580 -270 0 1 {name=p35 sig_type=std_logic lab=stail}
 C {devices/lab_pin.sym} 580 -300 0 1 {name=p36 sig_type=std_logic lab=vdda}
 T {servo tail, about 0.2 uA} 620 -320 0 0 0.2 0.2 {}
 T {Comparator} 920 -900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 -780 0 0 {name=MP5 l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.2p ad=5.7p ps=42.88u pd=32.28u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 -780 0 0 {name=MP5 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.3p ad=3.8p ps=32.12u pd=21.52u}
 C {devices/lab_pin.sym} 940 -810 0 1 {name=p37 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 900 -780 0 0 {name=p38 sig_type=std_logic lab=vtim}
-C {devices/lab_pin.sym} 940 -750 0 1 {name=p39 sig_type=std_logic lab=out1}
+C {devices/lab_pin.sym} 900 -780 0 0 {name=p38 sig_type=std_logic lab=vf}
+C {devices/lab_pin.sym} 940 -750 0 1 {name=p39 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 940 -780 0 1 {name=p40 sig_type=std_logic lab=tail}
-T {pair: 0.5 mV sigma, 60 fF on vtim} 980 -800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 -620 0 0 {name=MP6 l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.2p ad=5.7p ps=42.88u pd=32.28u}
+T {pair: 0.6 mV sigma, small gate behind RF} 980 -800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 -620 0 0 {name=MP6 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.3p ad=3.8p ps=32.12u pd=21.52u}
 C {devices/lab_pin.sym} 940 -650 0 1 {name=p41 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 900 -620 0 0 {name=p42 sig_type=std_logic lab=vthr}
-C {devices/lab_pin.sym} 940 -590 0 1 {name=p43 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 940 -590 0 1 {name=p43 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 940 -620 0 1 {name=p44 sig_type=std_logic lab=tail}
 T {pair, reference side} 980 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 -460 0 0 {name=MN1 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=1.9p ps=21.36u pd=10.76u}
@@ -146,10 +146,10 @@ C {devices/lab_pin.sym} 1260 -140 0 0 {name=p80 sig_type=std_logic lab=g4}
 C {devices/lab_pin.sym} 1300 -110 0 1 {name=p81 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 1300 -140 0 1 {name=p82 sig_type=std_logic lab=vssa}
 T {servo output} 1340 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 20 0 0 {name=CS model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 20 0 0 {name=CS model=cap_cmim w=63e-6 l=63e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -10 0 1 {name=p83 sig_type=std_logic lab=vserv}
 C {devices/lab_pin.sym} 1280 50 0 1 {name=p84 sig_type=std_logic lab=vssa}
-T {3 pF: servo crossover near 0.5 MHz} 1310 0 0 0 0.2 0.2 {}
+T {6 pF: servo crossover below 0.5 MHz} 1310 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 340 0 0 {name=MH l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {devices/lab_pin.sym} 1300 310 0 1 {name=p85 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1260 340 0 0 {name=p86 sig_type=std_logic lab=vtim}
@@ -173,17 +173,17 @@ C {devices/lab_pin.sym} 1620 -620 0 0 {name=p96 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1660 -590 0 1 {name=p97 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 1660 -620 0 1 {name=p98 sig_type=std_logic lab=vssa}
 T {fixed sink 16 x 10 uA} 1700 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -460 0 0 {name=MT l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.3p ad=3.8p ps=32.12u pd=21.52u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -460 0 0 {name=MT l=2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=9.1p ad=7.6p ps=53.64u pd=43.04u}
 C {devices/lab_pin.sym} 1660 -490 0 1 {name=p99 sig_type=std_logic lab=vtim}
 C {devices/lab_pin.sym} 1620 -460 0 0 {name=p100 sig_type=std_logic lab=vserv}
 C {devices/lab_pin.sym} 1660 -430 0 1 {name=p101 sig_type=std_logic lab=nt}
 C {devices/lab_pin.sym} 1660 -460 0 1 {name=p102 sig_type=std_logic lab=vssa}
-T {trim sink, servoed} 1700 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1640 -300 0 0 {name=RT w=1e-6 l=19e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+T {trim sink, servoed, wide for a low gate} 1700 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1640 -300 0 0 {name=RT w=1e-6 l=12.5e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1640 -330 0 1 {name=p103 sig_type=std_logic lab=nt}
 C {devices/lab_pin.sym} 1640 -270 0 1 {name=p104 sig_type=std_logic lab=vssa}
-T {5 k degeneration: trim gain 140 uS} 1670 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1640 -140 0 0 {name=RAC w=1e-6 l=116e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+T {3.3 k degeneration: keeps the servo output 0.15 V below its tail} 1670 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1640 -140 0 0 {name=RAC w=1e-6 l=181.7e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1640 -170 0 1 {name=p105 sig_type=std_logic lab=vtim}
 C {devices/lab_pin.sym} 1640 -110 0 1 {name=p106 sig_type=std_logic lab=vssa}
 T {30 k: with the sinks about 20 k at pulse rates} 1670 -160 0 0 0.2 0.2 {}
@@ -196,14 +196,14 @@ C {devices/lab_pin.sym} 1640 150 0 1 {name=p109 sig_type=std_logic lab=ns}
 C {devices/lab_pin.sym} 1640 210 0 1 {name=p110 sig_type=std_logic lab=vssa}
 T {wire 3f} 1660 170 0 0 0.2 0.2 {}
 T {Threshold reference} 2000 -900 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 -800 0 0 {name=R2 w=1e-6 l=6.8e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 -800 0 0 {name=R2 w=1e-6 l=6.0e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2000 -830 0 1 {name=p111 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} 2000 -770 0 1 {name=p112 sig_type=std_logic lab=vthr}
-T {1.8 k: 25 mV threshold with the servo offset} 2030 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 -620 0 0 {name=R1 w=1e-6 l=131.3e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+T {1.6 k: threshold near 17 mV} 2030 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 -620 0 0 {name=R1 w=1e-6 l=62.5e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2000 -650 0 1 {name=p113 sig_type=std_logic lab=vthr}
-C {devices/lab_pin.sym} 2000 -590 0 1 {name=p114 sig_type=std_logic lab=vssa}
-T {34 k: baseline near 0.41 V} 2030 -640 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2000 -590 0 1 {name=p114 sig_type=std_logic lab=vcasg}
+T {16 k over the cascode tap} 2030 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 -460 0 0 {name=CR model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 -490 0 1 {name=p115 sig_type=std_logic lab=vthr}
 C {devices/lab_pin.sym} 2000 -430 0 1 {name=p116 sig_type=std_logic lab=vssa}
@@ -212,3 +212,55 @@ C {sg13g2_pr/cap_cmim.sym} 2000 -300 0 0 {name=CV model=cap_cmim w=20e-6 l=20e-6
 C {devices/lab_pin.sym} 2000 -330 0 1 {name=p117 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} 2000 -270 0 1 {name=p118 sig_type=std_logic lab=vssa}
 T {0.6 pF} 2030 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 340 0 0 {name=MB2 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=1.9p ps=21.36u pd=10.76u}
+C {devices/lab_pin.sym} 220 310 0 1 {name=p119 sig_type=std_logic lab=pb2}
+C {devices/lab_pin.sym} 180 340 0 0 {name=p120 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 220 370 0 1 {name=p121 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 220 340 0 1 {name=p122 sig_type=std_logic lab=vssa}
+T {10 uA to the class-A gate line} 260 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 500 0 0 {name=MP9 l=2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=1.9p ps=21.36u pd=10.76u}
+C {devices/lab_pin.sym} 220 470 0 1 {name=p123 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 180 500 0 0 {name=p124 sig_type=std_logic lab=pb2}
+C {devices/lab_pin.sym} 220 530 0 1 {name=p125 sig_type=std_logic lab=pb2}
+C {devices/lab_pin.sym} 220 500 0 1 {name=p126 sig_type=std_logic lab=vdda}
+T {Separate diode: the class-A swing kicked pb and moved the threshold 20 mV for 50 ns.} 260 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 340 0 0 {name=MP5C l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.2p ad=5.7p ps=42.88u pd=32.28u}
+C {devices/lab_pin.sym} 940 310 0 1 {name=p127 sig_type=std_logic lab=c1}
+C {devices/lab_pin.sym} 900 340 0 0 {name=p128 sig_type=std_logic lab=vcasg}
+C {devices/lab_pin.sym} 940 370 0 1 {name=p129 sig_type=std_logic lab=out1}
+C {devices/lab_pin.sym} 940 340 0 1 {name=p130 sig_type=std_logic lab=c1}
+T {Pair cascode: keeps the out1 swing off vtim, which lost 10 mV of the pulse to it.} 980 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 500 0 0 {name=MP6C l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.2p ad=5.7p ps=42.88u pd=32.28u}
+C {devices/lab_pin.sym} 940 470 0 1 {name=p131 sig_type=std_logic lab=c2}
+C {devices/lab_pin.sym} 900 500 0 0 {name=p132 sig_type=std_logic lab=vcasg}
+C {devices/lab_pin.sym} 940 530 0 1 {name=p133 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 940 500 0 1 {name=p134 sig_type=std_logic lab=c2}
+T {pair cascode, reference side} 980 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 660 0 0 {name=MP10 l=2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {devices/lab_pin.sym} 940 630 0 1 {name=p135 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 900 660 0 0 {name=p136 sig_type=std_logic lab=pb2}
+C {devices/lab_pin.sym} 940 690 0 1 {name=p137 sig_type=std_logic lab=hs}
+C {devices/lab_pin.sym} 940 660 0 1 {name=p138 sig_type=std_logic lab=vdda}
+T {3 uA over the pair's gm: about 6 mV of hysteresis. Not on nb, where the switching kicked the fixed sink.} 980 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 820 0 0 {name=MP11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {devices/lab_pin.sym} 940 790 0 1 {name=p139 sig_type=std_logic lab=hs}
+C {devices/lab_pin.sym} 900 820 0 0 {name=p140 sig_type=std_logic lab=out2}
+C {devices/lab_pin.sym} 940 850 0 1 {name=p141 sig_type=std_logic lab=out1}
+C {devices/lab_pin.sym} 940 820 0 1 {name=p142 sig_type=std_logic lab=vdda}
+T {hysteresis switch, on while hit is high} 980 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 -140 0 0 {name=R1B w=1e-6 l=62.5e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2000 -170 0 1 {name=p143 sig_type=std_logic lab=vcasg}
+C {devices/lab_pin.sym} 2000 -110 0 1 {name=p144 sig_type=std_logic lab=vssa}
+T {16 k: cascode gates at half the baseline} 2030 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 20 0 0 {name=CC model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 -10 0 1 {name=p145 sig_type=std_logic lab=vcasg}
+C {devices/lab_pin.sym} 2000 50 0 1 {name=p146 sig_type=std_logic lab=vssa}
+T {1 pF on the cascode gates} 2030 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1640 340 0 0 {name=RF w=1e-6 l=193e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1640 310 0 1 {name=p147 sig_type=std_logic lab=vtim}
+C {devices/lab_pin.sym} 1640 370 0 1 {name=p148 sig_type=std_logic lab=vf}
+T {50 k: hides the pair from vtim} 1670 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1640 500 0 0 {name=CF model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1640 470 0 1 {name=p149 sig_type=std_logic lab=vf}
+C {devices/lab_pin.sym} 1640 530 0 1 {name=p150 sig_type=std_logic lab=vssa}
+T {54 fF: with the pair's gate, 5 ns against the front end's noise above 30 MHz} 1670 480 0 0 0.2 0.2 {}
