@@ -76,7 +76,15 @@ foreach start 200 700 1200
   let stop = begin + 150e-9
   meas tran edge when v(hit)=$half rise=1 from=$&begin to=$&stop
   let delay_$start = (edge - $start * 1e-9) * 1e9 * (edge gt 0) - 1 * (edge le 0)
+
+  * a second rising edge within 450 ns of the pulse
+  let again = -1
+  let stop = begin + 450e-9
+  meas tran again when v(hit)=$half rise=2 from=$&begin to=$&stop
+  let second_$start = again gt 0
 end
+let double_edges = second_200 + second_700 + second_1200
+echo "double_edges = $&double_edges"
 
 * the 10 % pulse counts only if hit was low before it
 let fired = idle_low * (delay_200 gt 0)
