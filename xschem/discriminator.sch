@@ -83,24 +83,24 @@ C {devices/lab_pin.sym} 900 -620 0 0 {name=p42 sig_type=std_logic lab=vthr}
 C {devices/lab_pin.sym} 940 -590 0 1 {name=p43 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 940 -620 0 1 {name=p44 sig_type=std_logic lab=tail}
 T {pair, reference side} 980 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 -460 0 0 {name=MN1 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=1.9p ps=21.36u pd=10.76u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 -460 0 0 {name=MN1 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=1.9p ps=21.36u pd=10.76u}
 C {devices/lab_pin.sym} 940 -490 0 1 {name=p45 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 900 -460 0 0 {name=p46 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 940 -430 0 1 {name=p47 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 940 -460 0 1 {name=p48 sig_type=std_logic lab=vssa}
-T {mirror load} 980 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 -300 0 0 {name=MN2 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=1.9p ps=21.36u pd=10.76u}
+T {mirror load, L 2u for matching} 980 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 -300 0 0 {name=MN2 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=1.9p ps=21.36u pd=10.76u}
 C {devices/lab_pin.sym} 940 -330 0 1 {name=p49 sig_type=std_logic lab=out1}
 C {devices/lab_pin.sym} 900 -300 0 0 {name=p50 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 940 -270 0 1 {name=p51 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 940 -300 0 1 {name=p52 sig_type=std_logic lab=vssa}
 T {mirror load} 980 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 -140 0 0 {name=MN3 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=1.9p ps=21.36u pd=10.76u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 -140 0 0 {name=MN3 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
 C {devices/lab_pin.sym} 940 -170 0 1 {name=p53 sig_type=std_logic lab=out2}
 C {devices/lab_pin.sym} 900 -140 0 0 {name=p54 sig_type=std_logic lab=out1}
 C {devices/lab_pin.sym} 940 -110 0 1 {name=p55 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 940 -140 0 1 {name=p56 sig_type=std_logic lab=vssa}
-T {class A, same density as MN1} 980 -160 0 0 0.2 0.2 {}
+T {class A, W/L of MN1 with a smaller gate on out1} 980 -160 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 960 20 0 0 {name=X1 VDD=vdda VSS=vssa prefix=sg13g2_ }
 C {devices/lab_pin.sym} 920 20 0 0 {name=p57 sig_type=std_logic lab=out2}
 C {devices/lab_pin.sym} 1000 20 0 1 {name=p58 sig_type=std_logic lab=hit}
@@ -134,13 +134,13 @@ C {devices/lab_pin.sym} 1260 -460 0 0 {name=p72 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} 1300 -430 0 1 {name=p73 sig_type=std_logic lab=vserv}
 C {devices/lab_pin.sym} 1300 -460 0 1 {name=p74 sig_type=std_logic lab=stail}
 T {servo pair} 1340 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -300 0 0 {name=MN4 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -300 0 0 {name=MN4 l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 1300 -330 0 1 {name=p75 sig_type=std_logic lab=g4}
 C {devices/lab_pin.sym} 1260 -300 0 0 {name=p76 sig_type=std_logic lab=g4}
 C {devices/lab_pin.sym} 1300 -270 0 1 {name=p77 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 1300 -300 0 1 {name=p78 sig_type=std_logic lab=vssa}
-T {long L: low gm, matched load} 1340 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -140 0 0 {name=MN5 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {2u/20u: the largest share of the offset} 1340 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -140 0 0 {name=MN5 l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 1300 -170 0 1 {name=p79 sig_type=std_logic lab=vserv}
 C {devices/lab_pin.sym} 1260 -140 0 0 {name=p80 sig_type=std_logic lab=g4}
 C {devices/lab_pin.sym} 1300 -110 0 1 {name=p81 sig_type=std_logic lab=vssa}
