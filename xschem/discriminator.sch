@@ -9,7 +9,7 @@ C {devices/opin.sym} 40 -860 0 0 {name=P2 lab=hit}
 C {devices/iopin.sym} 40 -820 0 0 {name=P3 lab=bias}
 C {devices/iopin.sym} 40 -780 0 0 {name=P4 lab=vdda}
 C {devices/iopin.sym} 40 -740 0 0 {name=P5 lab=vssa}
-T {Timing discriminator: servoed timing load, 25 mV threshold, PMOS pair, class-A stage} 200 -1000 0 0 0.2 0.2 {}
+T {Timing discriminator: servoed timing load, 20 mV threshold with hysteresis, cascoded PMOS pair, class-A stage} 200 -1000 0 0 0.2 0.2 {}
 T {Bias} 200 -900 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -800 0 0 {name=RCB w=1e-6 l=100e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 200 -830 0 1 {name=p1 sig_type=std_logic lab=bias}
@@ -186,7 +186,7 @@ T {3.3 k degeneration: keeps the servo output 0.15 V below its tail} 1670 -320 0
 C {sg13g2_pr/rppd.sym} 1640 -140 0 0 {name=RAC w=1e-6 l=181.7e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1640 -170 0 1 {name=p105 sig_type=std_logic lab=vtim}
 C {devices/lab_pin.sym} 1640 -110 0 1 {name=p106 sig_type=std_logic lab=vssa}
-T {30 k: with the sinks about 20 k at pulse rates} 1670 -160 0 0 0.2 0.2 {}
+T {47 k: with the sinks and the servo about 25 k at pulse rates} 1670 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1640 20 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 1640 -10 0 1 {name=p107 sig_type=std_logic lab=vtim}
 C {devices/lab_pin.sym} 1640 50 0 1 {name=p108 sig_type=std_logic lab=vssa}
@@ -199,7 +199,7 @@ T {Threshold reference} 2000 -900 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 -800 0 0 {name=R2 w=1e-6 l=6.0e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2000 -830 0 1 {name=p111 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} 2000 -770 0 1 {name=p112 sig_type=std_logic lab=vthr}
-T {1.6 k: threshold near 17 mV} 2030 -820 0 0 0.2 0.2 {}
+T {1.6 k: 20 mV threshold with the servo offset} 2030 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 -620 0 0 {name=R1 w=1e-6 l=62.5e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2000 -650 0 1 {name=p113 sig_type=std_logic lab=vthr}
 C {devices/lab_pin.sym} 2000 -590 0 1 {name=p114 sig_type=std_logic lab=vcasg}

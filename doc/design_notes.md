@@ -272,32 +272,55 @@ Results of `signoff sim signoff/channel.toml cosim_check --corner typ` (RTL in I
 
 ### Timing discriminator
 
-`vtim` carries the 200 uA of the timing mirror. Most of it (about 150 uA) goes into a fixed sink mirrored from the bias, cascoded so that its output resistance stays well above the load. A 30 kohm rppd resistor to `vssa` and the sinks together give about 20 kohm at pulse rates. A trim sink with a 5 kohm rppd in its source takes the rest, and a slow servo sets its gate so that the baseline of `vtim` sits on the top of a reference string (about 0.41 V). The string carries 10 uA, and its top resistor (1.8 kohm) puts the comparator reference 25 mV below the baseline. In input-current terms the threshold is a ratio of rppd resistors, about 6 uA at the channel input.
+`vtim` carries the 200 uA of the timing mirror. Most of it (about 150 uA) goes into a fixed sink mirrored from the bias, cascoded so that its output resistance stays well above the load. A 47 kohm rppd resistor to `vssa` sets the AC resistance, which comes to 21 to 25 kohm at 3 MHz together with the sinks and the servo. A trim sink with a 3.3 kohm rppd in its source takes the rest, and a slow servo sets its gate so that the baseline of `vtim` sits on the top of a reference string (0.38 to 0.40 V). The string carries 10 uA, and its top resistor (1.6 kohm) puts the comparator reference about 20 mV below the baseline. In input-current terms the threshold is a ratio of rppd resistors.
 
-The comparator is a PMOS pair with its wells on the tail, an NMOS mirror load and a class-A NMOS stage with a PMOS current-source load, followed by the kit inverter that drives `hit`. The servo is a 0.2 uA PMOS-input OTA integrating on 3 pF, reached through 200 kohm of rhigh so that its pair adds little capacitance to `vtim`. Its crossover is near 0.5 MHz, far below a 40 ns pulse. At power-up an NMOS follower from `vtim` to the servo node charges that node while `vtim` is far above its baseline, and it stays off in operation.
+The comparator does not sit on `vtim` itself. It sees `vf`, which is `vtim` through 50 kohm of rppd into 54 fF and the gate of the pair, a pole of about 7 ns. The reason is noise (see below): the pole costs about 18 % of the pulse and removes about 40 % of the noise. The pair (PMOS, 20 um by 0.5 um, wells on the tail, 100 uA) has PMOS cascodes on both drains. Their gates sit on a tap at half of the reference string, so the conducting side of the pair keeps 0.22 V across it at slow_hot and fast_cold (operating point of the trigger deck), and the swing of `out1` no longer reaches `vtim` through the pair's gate-drain capacitance. The NMOS mirror load, the class-A NMOS stage and the kit inverter that drives `hit` follow as before. The class-A stage's PMOS load now has its own gate line (`pb2`), because its swing used to pull the shared bias line, and with it the reference string.
 
-The trip level is measured by `benches/disc_offset.sp`. A kit PMOS mirror with a cascode stands in for the input stage's 1/5 output. The bench sweeps its reference current down in DC until the servo runs out of range and `hit` toggles. It then repeats the sweep in 0.5 nA steps across the trip, so the level is resolved to about 0.05 mV.
+Hysteresis comes from the class-A stage's gate line too. While `hit` is high, `out2` is low and turns on a PMOS switch that adds 3 uA from `pb2` into `out1`. The comparator then releases only when `vf` has come back by 3 uA over the pair's gm, which is 6.2 to 7.6 mV. The trip level in idle does not change.
 
-| Figure (schematic, `disc_offset`) | typ | slow_hot | slow_cold | fast_cold |
+The servo is a 0.2 uA PMOS-input OTA integrating on 6 pF, reached through 200 kohm of rhigh so that its pair adds little capacitance to `vtim`. Its loop crosses over at 330 to 620 kHz. At power-up an NMOS follower from `vtim` to the servo node charges that node while `vtim` is far above its baseline, and it stays off in operation.
+
+#### Benches
+
+| Bench | What it does | Figures |
+|---|---|---|
+| disc_offset | A kit PMOS mirror with a cascode stands in for the 1/5 output. The bench sweeps its reference current down in DC until the servo runs out of range and `hit` rises, repeats the sweep in 0.5 nA steps across the trip, and then sweeps up again until `hit` falls. | threshold_mv, offset_mv (against 20 mV), hysteresis_mv, load_kohm |
+| trigger | Front end with its real loads (as in zin and bandwidth) and the discriminator, idle controls. Pulses of 0.5, 5 and 20 pC (1 ns rise, 40 ns decay) start at 200, 700 and 1200 ns. `fired` is 1 when `hit` stayed low before the first pulse and rose within 150 ns of its start. A `.noise` run at the operating point gives the noise at `vf`. | fired, idle_low, delay_ns, delay_fs_low_ns, delay_fs_high_ns, double_edges, peak_mv, peak_vf_mv, baseline_noise_mv |
+| disc_loop | Same deck without pulses. The servo senses and drives the same node, so with `vtim` shorted its loop gain is zero, and Blackman's impedance formula gives T = Z_dead / Z_live - 1 at `vtim`. Z_dead is taken with 1 F from the servo's output node to ground, which leaves the operating point alone. | phase_margin_deg, crossover_khz, loop_gain_db |
+
+The servo loop closes inside the cell, so it cannot be opened at a port for Tian's method.
+
+#### Results
+
+Figures below come from the schematics. The threshold and hysteresis are from `signoff sim signoff/channel.toml disc_offset --corner CORNER --samples 30`, the pulses, delays and noise from `trigger` with 30 samples (means, and the range where given), and the loop from `disc_loop` without mismatch.
+
+| Figure | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| threshold_mv, no mismatch | 24.5 | 26.7 | 25.4 | 23.1 |
-| load_kohm at 3 MHz | 20.8 | 18.1 | 20.0 | 20.8 |
-| supply current in idle, uA (50 uA more while `hit` is high) | 128 | 109 | 106 | 140 |
+| threshold_mv, mean (range) | 21.6 (19.1 to 25.1) | 23.3 (21.0 to 26.9) | 22.6 (20.2 to 26.2) | 20.3 (17.8 to 23.8) |
+| offset_mv, sigma | 1.87 | 1.83 | 1.88 | 1.90 |
+| hysteresis_mv | 6.5 to 6.8 | 7.2 to 7.6 | 6.3 to 6.8 | 6.2 to 6.6 |
+| load_kohm at 3 MHz | 24.7 | 21.1 | 23.6 | 24.7 |
+| supply current in idle, uA | 139 | 115 | 113 | 152 |
+| peak of 0.5 pC at `vtim`, mV | 40.5 | 41.1 | 42.3 | 38.1 |
+| peak of 0.5 pC at `vf`, mV | 33.1 | 33.8 | 34.2 | 31.5 |
+| delay from `in` to `hit`, 0.5 pC, ns | 18.3 (17.0 to 21.1) | 22.8 (20.9 to 29.8) | 19.4 (17.7 to 22.1) | 16.6 (15.2 to 18.9) |
+| delay, 5 pC, ns | 7.9 | 9.4 | 8.2 | 7.1 |
+| delay, 20 pC, ns | 6.7 | 7.8 | 6.9 | 6.0 |
+| baseline noise at `vf`, mV rms (estimate) | 3.54 | 3.45 | 3.49 | 3.50 |
+| servo phase margin, deg | 69.4 | 73.1 | 70.3 | 66.4 |
+| servo crossover, kHz | 465 | 327 | 440 | 618 |
 
-With 30 mismatch samples at typ (`signoff sim signoff/channel.toml disc_offset --corner typ --samples 30`), `offset_mv` has a sigma of 2.15 mV against the limit of 5 mV. The mean trip level is 24.8 mV, so at 3 sigma the threshold is still 18.4 mV below the baseline. In per-group mismatch runs of an earlier flat netlist of the same circuit, the comparator's mirror load and the servo's load and pair gave the largest shares.
+`fired` was 1 in every one of the 30 samples at each of the four corners, and no pulse of 0.5, 5 or 20 pC gave a second rising edge. The `zin` and `bandwidth` benches at typ, with this discriminator on `vtim`, gave 7.011 to 7.106 ohm and 170.1 to 173.8 MHz (0.64 to 0.84 dB of peaking), as before.
 
-Pulse response, from a transient of the schematic netlist outside the benches with the same kit stand-in for the mirror and a 40 ns exponential pulse of 1/5 of the SiPM charge:
+#### Threshold, noise and the smallest charge
 
-| Charge at the input | typ | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|
-| 0.4 pC | fires after 28 ns | no hit | no hit | 20 ns |
-| 0.5 pC (10 % of low-range full scale) | 16 ns | 33 ns | 22 ns | 13 ns |
-| 1 pC | 6.4 ns | 8.6 ns | 7.5 ns | 5.3 ns |
-| 20 pC | 1.5 ns | 1.8 ns | 1.6 ns | 1.3 ns |
+The threshold has to clear the baseline noise and one photoelectron, and it has to stay below the real peak of 0.5 pC (10 % of low-range full scale) with three sigma of offset. At slow_hot the peak at `vf` is 33.8 mV and the mean threshold 23.3 mV with a sigma of 1.83 mV, so three sigma still leaves 5.0 mV of overdrive. Measured against the pulse, the threshold is 0.65 to 0.69 of the 0.5 pC peak, so a pulse of this shape trips it from 0.33 to 0.35 pC. The first cut tripped from about 0.45 pC at slow_hot (26.7 mV against a peak of 29.6 mV), and a threshold at half of the ideal 50 mV peak corresponds to 0.25 pC.
 
-No pulse gave a second `hit`. After the supply ramp, `vtim` settles within 2 mV of its baseline 1.6 to 4.9 us after the ramp starts.
+ngspice's devices are silent in transient, so the noise is an estimate from `.noise` at the operating point, integrated from 1 kHz to 1 GHz at the comparator input. Most of it is the front end's series noise, which the 50 pF of the SiPM turns into a current that rises with frequency. At `vtim` it is flat from about 30 MHz up to the front end's bandwidth, and a run outside the benches gave 6.1 mV rms there at slow_hot. The RC in front of the pair brings it to 3.3 to 3.6 mV at `vf`, so five sigma is at most 18 mV, below the lowest mean threshold of 20.3 mV (fast_cold). A threshold lowered further would need less noise from the input stage, not a different load.
 
-The peak at `vtim` for 10 % of low-range full scale is about 25 mV, not the 50 mV of an ideal 20 kohm. The node holds about 0.2 pF of its own plus the source's cascode (0.16 pF in the stand-in), so its time constant is close to the pulse's rise. That pulse therefore fires only just, with 13 to 33 ns of walk. A 40 kohm load gave about 29 mV, and a smaller load capacitance upstream helps most.
+The hysteresis of about 2 sigma of that noise keeps the slow trailing edge (about 0.65 mV/ns) from giving a second edge: the edge takes about 10 ns to cross it. The logic's rule that a new edge counts only after `hit` has been low for a stated number of cycles covers the rest.
+
+The charge that arrives before `hit` stays on Cf, because the soft reset discharges it with a time constant of 2.2 us. At slow_hot a 0.5 pC pulse has delivered about 40 % of its charge when `hit` rises, and the soft reset loses about 0.2 % of the pulse before it opens. The 20 pC pulse now trips after 7.8 ns at slow_hot, against 1.8 ns in the first cut, mostly from the RC in front of the pair. By the same estimate this costs nothing in the conversion.
 
 ### Failures met and their fixes
 
@@ -313,6 +336,14 @@ The peak at `vtim` for 10 % of low-range full scale is about 25 mV, not the 50 m
 - **Reference kicked by the pair.** The tail moves with `vtim`, and through the reference-side gate it pulled `vthr`, which then recovered over about 25 ns, so a pulse near threshold fired late. `vthr` now has 2 pF.
 - **Trip level quantised.** A single DC sweep at 2 mV steps of `vtim` put every trip level on a step, which hid the pair's offset. The bench sweeps twice, the second time in 0.5 nA steps.
 - **`$isunknown` on a concatenation.** In Icarus 13 it reported unknown outputs that were all known bit by bit. A reduction XOR compared with `x` does not have that problem.
+- **Threshold kicked by the class-A stage.** When `out2` fell, the gate capacitance of the class-A load pulled the shared PMOS bias line down by 40 mV. The string current rose and `vthr` moved up by 20 mV for about 50 ns (slow_hot, in a transient outside the benches), which acted as a hysteresis that decayed and released `hit` early. The class-A load now has its own diode and gate line (`pb2`).
+- **Pulse lost to the comparator's own kickback.** Near the trip `out1` swung 0.4 V, and through the pair's gate-drain capacitance it held `vtim` flat near the reference for about 10 ns. In the same transient the 0.5 pC peak was 29.6 mV with the pair on `vtim` and 37.8 mV once cascodes sat under the pair. The pair now also sits behind 50 kohm.
+- **Pair out of saturation at 1.08 V.** With cascodes a third of the pair's width, their VSG was 0.61 V and the pair kept only 0.09 V, and 11 mV of overdrive did not trip it. The cascodes are as wide as the pair, and their gates sit at half the baseline.
+- **Hysteresis current on the sink bias.** A first hysteresis sink was mirrored from `nb`. Its drain swing put 0.7 mV on `nb`, which is the gate of the 150 uA fixed sink, and `vtim` jumped 20 mV at every trip. The hysteresis current now comes from `pb2`, which feeds only the class-A load.
+- **Servo output in triode again.** With the 47 kohm load the trim sink carried more current, the servo output rose to 0.67 V, 63 mV below its tail, and the baseline sat 10 mV above the reference. The trim sink is twice as wide with 3.3 kohm of degeneration, and the servo output sits at 0.52 V at slow_hot.
+- **Tail source out of saturation.** A pair 12 um wide raised its VSG and left the 100 uA tail source 0.09 V at slow_hot. The pair is 20 um wide and the baseline 15 mV lower.
+- **Offset sigma of 2.6 mV.** The smaller pair raised the offset sigma to 2.5 to 2.7 mV (`disc_offset`, 30 samples, every corner). The servo's mirror load (now 2 um by 20 um) and the comparator's mirror load (L of 2 um) brought it to 1.83 to 1.90 mV. A class-A device of the same length slowed the 0.5 pC trip by 5 ns at slow_hot, so it keeps L = 1 um at the same W/L.
+- **Too little filtering.** With 33 kohm in front of the pair the 0.5 pC peak at `vf` rose by 2 mV, but the noise estimate rose to 3.9 to 4.0 mV, and five sigma reached the threshold at fast_cold. The resistor stays at 50 kohm.
 
 ## Pedestal bench
 
