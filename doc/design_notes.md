@@ -274,7 +274,7 @@ Results of `signoff sim signoff/channel.toml cosim_check --corner typ` (RTL in I
 
 `vtim` carries the 200 uA of the timing mirror. Most of it (about 150 uA) goes into a fixed sink mirrored from the bias, cascoded so that its output resistance stays well above the load. A 47 kohm rppd resistor to `vssa` sets the AC resistance, which comes to 21 to 25 kohm at 3 MHz together with the sinks and the servo. A trim sink with a 3.3 kohm rppd in its source takes the rest, and a slow servo sets its gate so that the baseline of `vtim` sits on the top of a reference string (0.38 to 0.40 V). The string carries 10 uA, and its top resistor (1.6 kohm) puts the comparator reference about 20 mV below the baseline. In input-current terms the threshold is a ratio of rppd resistors.
 
-The comparator does not sit on `vtim` itself. It sees `vf`, which is `vtim` through 50 kohm of rppd into 54 fF and the gate of the pair, a pole of about 7 ns. The reason is noise (see below): the pole costs about 18 % of the pulse and removes about 40 % of the noise. The pair (PMOS, 20 um by 0.5 um, wells on the tail, 100 uA) has PMOS cascodes on both drains. Their gates sit on a tap at half of the reference string, so the conducting side of the pair keeps 0.22 V across it at slow_hot and fast_cold (operating point of the trigger deck), and the swing of `out1` no longer reaches `vtim` through the pair's gate-drain capacitance. The NMOS mirror load, the class-A NMOS stage and the kit inverter that drives `hit` follow as before. The class-A stage's PMOS load now has its own gate line (`pb2`), because its swing used to pull the shared bias line, and with it the reference string.
+The comparator does not sit on `vtim` itself. It sees `vf`, which is `vtim` through 50 kohm of rppd into 54 fF and the gate of the pair, a pole of about 7 ns. The reason is noise (see below): the pole costs about 18 % of the pulse and removes about 40 % of the noise. The pair (PMOS, 20 um by 0.5 um, wells on the tail, 100 uA) has PMOS cascodes on both drains. Their gates sit on a tap at half of the reference string, so the conducting side of the pair keeps 0.22 V across it at slow_hot and fast_cold (operating point of a transient outside the benches), and the swing of `out1` no longer reaches `vtim` through the pair's gate-drain capacitance. The NMOS mirror load, the class-A NMOS stage and the kit inverter that drives `hit` follow as before. The class-A stage's PMOS load now has its own gate line (`pb2`), because its swing used to pull the shared bias line, and with it the reference string.
 
 Hysteresis comes from the class-A stage's gate line too. While `hit` is high, `out2` is low and turns on a PMOS switch that adds 3 uA from `pb2` into `out1`. The comparator then releases only when `vf` has come back by 3 uA over the pair's gm, which is 6.2 to 7.6 mV. The trip level in idle does not change.
 
