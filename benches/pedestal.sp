@@ -4,11 +4,9 @@ pedestal: integrator output after a forced hit with no charge, DAC codes 0 and 1
 
 * Case timing
 * Every case starts in reset and acquires for tfirst (from power-up) or tsettle. Acquire
-* falls 16 cycles after the release, and the hit comes ttrack later. The servo needs
-* 100 to 150 us of normal tracking after acquire falls before the soft-reset voltage
-* is back under a millivolt, because its slow output mirror still carries the bias of
-* the acquisition mode, so ttrack is 150 us.
-.param tfirst=20u tsettle=15u tacq=64n ttrack=150u twin=192n tedge=50p
+* falls 16 cycles after the release, and the hit comes ttrack later. The 30 us of
+* normal tracking also cover the tail of the copy's 2 us gate filter after a code step.
+.param tfirst=20u tsettle=15u tacq=64n ttrack=30u twin=192n tedge=50p
 .param tstart={tfirst+tacq}
 .param period={twin+tsettle+tacq+ttrack}
 .param thit={tstart+ttrack}
@@ -38,7 +36,7 @@ rcode3 code_src dac_code3 1k
 * The hit opens the soft reset and holds the servo (connect stays low). Reset is
 * asserted again at the end of the window and the next case's code and dark current
 * are applied while it is held. A 10 uA step of dark current moves the null by 1 uA,
-* which the servo's normal mode would take hundreds of microseconds to slew.
+* more than the normal mode slews in the tracking time.
 vsoft soft_src 0 pulse({vddd} 0 {thit} {tedge} {tedge} {twin-tedge} {period})
 vhold hold_src 0 pulse(0 {vddd} {thit} {tedge} {tedge} {twin-tedge} {period})
 vacq acq_src 0 pulse({vddd} 0 {tstart} {tedge} {tedge} {ttrack+twin-tedge} {period})
@@ -89,11 +87,13 @@ foreach k 0 1 2 3
   if before > 1e8 or middle > 1e8 or after > 1e8 or inn > 1e8
     echo "pedestal_pct = failed"
   else
-    let pct = 100*(after - before)/full_scale
+    let signed_pct = 100*(after - before)/full_scale
+    let pct = abs(signed_pct)
     let implied = 1e9*(after - before)*cunit/twin
     let slope = 1e9*(after - middle)*cunit/(twin/2)
     let across = 1e3*(before - inn)
     echo "pedestal_pct = $&pct"
+    echo "pedestal_signed_pct = $&signed_pct"
     echo "implied_residual_na = $&implied"
     echo "slope_residual_na = $&slope"
     echo "idle_across_mv = $&across"

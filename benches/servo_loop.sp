@@ -51,6 +51,18 @@ set names = ( idle acquire )
 set acq = ( 0 1 )
 foreach idx 1 2
   alter eacq gain = $acq[$idx]
+
+* Operating point first, so that a railed state shows: the null must sit inside its range and
+* the soft-reset voltage near the servo's offset
+  op
+  let null_ua = 1e6*v.xa.vprobe#branch
+  let across_mv = 1e3*(v(xa.out) - v(inn_a))
+  set plot = $curplot
+  echo "case $names[$idx]"
+  echo "null_current_ua = $&null_ua"
+  echo "soft_reset_voltage_mv = $&across_mv"
+  destroy $plot
+
   ac dec 40 1 100meg
 
   let vv = v(inn_a)
@@ -70,7 +82,6 @@ foreach idx 1 2
     let pm = pm - 360*floor((pm + 180)/360)
   end
   let fc_khz = fc/1e3
-  echo "case $names[$idx]"
   echo "phase_margin_deg = $&pm"
   echo "crossover_khz = $&fc_khz"
   set plot = $curplot

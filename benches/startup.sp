@@ -11,9 +11,9 @@ ibias bench ibias pwl(0 0 {tramp} 10u)
 
 * Reset is held with the clock low while the servo acquires, then released
 * with 100 clock cycles, enough for the logic to leave acquisition. The clock is
-* then stopped, which the idle logic does not notice, so the long normal-mode
-* settling costs few time steps.
-.param trelease=15u
+* then stopped, which the idle logic does not notice, so the normal-mode
+* settling costs few time steps. Acquisition ends 72 ns after the release.
+.param trelease=12u
 vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease+0.2n} {vddd})
 rrst rst_src rst_n 1k
 vclk clk_src 0 pulse(0 {vddd} {trelease} 100p 100p 1.9n 4n 100)
@@ -40,27 +40,48 @@ xch in ibias clk rst_n range dac_code0 dac_code1 dac_code2 dac_code3
 
 .control
 set num_threads=1
-save v(in) v(xch.xana.vcm) v(xch.xana.vout) v(xch.xana.iout) i(vdda)
-tran 10n 150u
+save v(in) v(xch.xana.vcm) v(xch.xana.vout) v(xch.xana.iout) v(xch.xana.vtim) i(vdda)
+tran 10n 120u
 
-* Each level's last exit from a band around its final value
+* Each level's last exit from a band around its final value. vtim is the
+* baseline that the discriminator's own servo holds on its reference.
 let vin = v(in)
 let vcm = v(xch.xana.vcm)
+let vtim = v(xch.xana.vtim)
 let across = v(xch.xana.vout) - v(xch.xana.iout)
 let last = length(vin) - 1
 let err_in = abs(vin - vin[last])
 let err_vcm = abs(vcm - vcm[last])
+let err_vtim = abs(vtim - vtim[last])
 let err_across = abs(across - across[last])
+let settle_in = -1
+let settle_vcm = -1
+let settle_vtim = -1
+let settle_across = -1
 meas tran settle_in when err_in=1m cross=last
 meas tran settle_vcm when err_vcm=1m cross=last
+meas tran settle_vtim when err_vtim=1m cross=last
 meas tran settle_across when err_across=0.5m cross=last
-let settle = max(max(settle_in, settle_vcm), settle_across)*1e6
-echo "settle_us = $&settle"
+if settle_in < 0 or settle_vcm < 0 or settle_vtim < 0 or settle_across < 0
+  echo "settle_us = failed"
+else
+  let settle = max(max(settle_in, settle_vcm), max(settle_vtim, settle_across))*1e6
+  let across_us = settle_across*1e6
+  let vtim_us = settle_vtim*1e6
+  echo "settle_us = $&settle"
+  echo "soft_reset_settle_us = $&across_us"
+  echo "discriminator_settle_us = $&vtim_us"
+end
 
 * Idle current over the last microsecond, logic idle and clock stopped
-meas tran idle_a avg i(vdda) from=149u to=150u
-let idle_ma = -idle_a*1e3
-echo "idle_current_ma = $&idle_ma"
+let idle_a = 1
+meas tran idle_a avg i(vdda) from=119u to=120u
+if idle_a > 0
+  echo "idle_current_ma = failed"
+else
+  let idle_ma = -idle_a*1e3
+  echo "idle_current_ma = $&idle_ma"
+end
 let across_mv = across[last]*1e3
 echo "soft_reset_voltage_mv = $&across_mv"
 .endc

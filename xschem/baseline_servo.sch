@@ -55,14 +55,14 @@ C {lab_pin.sym} -480 -530 0 0 {name=l33 sig_type=std_logic lab=nfast}
 C {lab_pin.sym} -480 -470 0 0 {name=l34 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -520 -500 0 0 {name=l35 sig_type=std_logic lab=nfast}
 C {lab_pin.sym} -480 -500 0 0 {name=l36 sig_type=std_logic lab=vssa}
-T {tracking OTA: nmos pair in weak inversion; each path divides by 56 into the hold node} 100 -1100 0 0 0.25 0.25 {}
+T {tracking OTA: nmos pair in weak inversion; each path divides by 16 into the hold node} 100 -1100 0 0 0.25 0.25 {}
 T {so that no node of this OTA runs at the nanoamp output current} 100 -1070 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MT0 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MT0 l=2u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.53p ad=0.38p ps=5.12u pd=3.52u}
 C {lab_pin.sym} 120 70 0 0 {name=l37 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 120 130 0 0 {name=l38 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 80 100 0 0 {name=l39 sig_type=std_logic lab=nslow}
 C {lab_pin.sym} 120 100 0 0 {name=l40 sig_type=std_logic lab=vssa}
-T {60 nA} 130 90 0 0 0.15 0.15 {}
+T {four units of MBN: 0.24 uA} 130 90 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=M1 l=4u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=3.04p ps=33.36u pd=16.76u}
 C {lab_pin.sym} 120 -130 0 0 {name=l41 sig_type=std_logic lab=left}
 C {lab_pin.sym} 120 -70 0 0 {name=l42 sig_type=std_logic lab=tail}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 120 -530 0 0 {name=l49 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 120 -470 0 0 {name=l50 sig_type=std_logic lab=left}
 C {lab_pin.sym} 80 -500 0 0 {name=l51 sig_type=std_logic lab=left}
 C {lab_pin.sym} 120 -500 0 0 {name=l52 sig_type=std_logic lab=vdda}
-T {load 30 nA, pole ten times above the crossover} 130 -510 0 0 0.15 0.15 {}
+T {load 120 nA, pole ten times above the crossover} 130 -510 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -500 0 0 {name=M4 l=3u w=10u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.275p ad=1.9p ps=16.14u pd=13.04u}
 C {lab_pin.sym} 320 -530 0 0 {name=l53 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 320 -470 0 0 {name=l54 sig_type=std_logic lab=right}
@@ -98,43 +98,13 @@ C {lab_pin.sym} 120 -1330 0 0 {name=l61 sig_type=std_logic lab=m6_1}
 C {lab_pin.sym} 120 -1270 0 0 {name=l62 sig_type=std_logic lab=ota}
 C {lab_pin.sym} 80 -1300 0 0 {name=l63 sig_type=std_logic lab=right}
 C {lab_pin.sym} 120 -1300 0 0 {name=l64 sig_type=std_logic lab=vdda}
-T {7 units in series against 8 in parallel: 1/56} 130 -1310 0 0 0.15 0.15 {}
+T {2 units in series against 8 in parallel: 1/16} 130 -1310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 -1300 0 0 {name=M62 l=3u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.425p ad=0.425p ps=3.18u pd=3.18u}
 T {as M61} 250 -1310 0 0 0.15 0.15 {}
-C {lab_pin.sym} 240 -1330 0 0 {name=l65 sig_type=std_logic lab=m6_2}
+C {lab_pin.sym} 240 -1330 0 0 {name=l65 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 240 -1270 0 0 {name=l66 sig_type=std_logic lab=m6_1}
 C {lab_pin.sym} 200 -1300 0 0 {name=l67 sig_type=std_logic lab=right}
 C {lab_pin.sym} 240 -1300 0 0 {name=l68 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 -1300 0 0 {name=M63 l=3u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.425p ad=0.425p ps=3.18u pd=3.18u}
-T {as M61} 370 -1310 0 0 0.15 0.15 {}
-C {lab_pin.sym} 360 -1330 0 0 {name=l69 sig_type=std_logic lab=m6_3}
-C {lab_pin.sym} 360 -1270 0 0 {name=l70 sig_type=std_logic lab=m6_2}
-C {lab_pin.sym} 320 -1300 0 0 {name=l71 sig_type=std_logic lab=right}
-C {lab_pin.sym} 360 -1300 0 0 {name=l72 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 -1300 0 0 {name=M64 l=3u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.425p ad=0.425p ps=3.18u pd=3.18u}
-T {as M61} 490 -1310 0 0 0.15 0.15 {}
-C {lab_pin.sym} 480 -1330 0 0 {name=l73 sig_type=std_logic lab=m6_4}
-C {lab_pin.sym} 480 -1270 0 0 {name=l74 sig_type=std_logic lab=m6_3}
-C {lab_pin.sym} 440 -1300 0 0 {name=l75 sig_type=std_logic lab=right}
-C {lab_pin.sym} 480 -1300 0 0 {name=l76 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -1300 0 0 {name=M65 l=3u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.425p ad=0.425p ps=3.18u pd=3.18u}
-T {as M61} 610 -1310 0 0 0.15 0.15 {}
-C {lab_pin.sym} 600 -1330 0 0 {name=l77 sig_type=std_logic lab=m6_5}
-C {lab_pin.sym} 600 -1270 0 0 {name=l78 sig_type=std_logic lab=m6_4}
-C {lab_pin.sym} 560 -1300 0 0 {name=l79 sig_type=std_logic lab=right}
-C {lab_pin.sym} 600 -1300 0 0 {name=l80 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -1300 0 0 {name=M66 l=3u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.425p ad=0.425p ps=3.18u pd=3.18u}
-T {as M61} 730 -1310 0 0 0.15 0.15 {}
-C {lab_pin.sym} 720 -1330 0 0 {name=l81 sig_type=std_logic lab=m6_6}
-C {lab_pin.sym} 720 -1270 0 0 {name=l82 sig_type=std_logic lab=m6_5}
-C {lab_pin.sym} 680 -1300 0 0 {name=l83 sig_type=std_logic lab=right}
-C {lab_pin.sym} 720 -1300 0 0 {name=l84 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 -1300 0 0 {name=M67 l=3u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.425p ad=0.425p ps=3.18u pd=3.18u}
-T {as M61} 850 -1310 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -1330 0 0 {name=l85 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 840 -1270 0 0 {name=l86 sig_type=std_logic lab=m6_6}
-C {lab_pin.sym} 800 -1300 0 0 {name=l87 sig_type=std_logic lab=right}
-C {lab_pin.sym} 840 -1300 0 0 {name=l88 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -300 0 0 {name=M7C l=2u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.91p ad=0.76p ps=8.64u pd=7.04u}
 T {cascode of M7, 8 units as M8C1} 530 -310 0 0 0.15 0.15 {}
 C {lab_pin.sym} 520 -330 0 0 {name=l89 sig_type=std_logic lab=stack}
@@ -142,7 +112,7 @@ C {lab_pin.sym} 520 -270 0 0 {name=l90 sig_type=std_logic lab=low}
 C {lab_pin.sym} 480 -300 0 0 {name=l91 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 520 -300 0 0 {name=l92 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -1500 0 0 {name=M8C1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-T {cascode unit of 0.5/2, seven in series} 130 -1510 0 0 0.15 0.15 {}
+T {cascode unit of 0.5/2, two in series} 130 -1510 0 0 0.15 0.15 {}
 C {lab_pin.sym} 120 -1530 0 0 {name=l93 sig_type=std_logic lab=ota}
 C {lab_pin.sym} 120 -1470 0 0 {name=l94 sig_type=std_logic lab=m8c_1}
 C {lab_pin.sym} 80 -1500 0 0 {name=l95 sig_type=std_logic lab=stack}
@@ -150,87 +120,27 @@ C {lab_pin.sym} 120 -1500 0 0 {name=l96 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 -1500 0 0 {name=M8C2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 T {as M8C1} 250 -1510 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 -1530 0 0 {name=l97 sig_type=std_logic lab=m8c_1}
-C {lab_pin.sym} 240 -1470 0 0 {name=l98 sig_type=std_logic lab=m8c_2}
+C {lab_pin.sym} 240 -1470 0 0 {name=l98 sig_type=std_logic lab=drain}
 C {lab_pin.sym} 200 -1500 0 0 {name=l99 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 240 -1500 0 0 {name=l100 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 -1500 0 0 {name=M8C3 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-T {as M8C1} 370 -1510 0 0 0.15 0.15 {}
-C {lab_pin.sym} 360 -1530 0 0 {name=l101 sig_type=std_logic lab=m8c_2}
-C {lab_pin.sym} 360 -1470 0 0 {name=l102 sig_type=std_logic lab=m8c_3}
-C {lab_pin.sym} 320 -1500 0 0 {name=l103 sig_type=std_logic lab=stack}
-C {lab_pin.sym} 360 -1500 0 0 {name=l104 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 -1500 0 0 {name=M8C4 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-T {as M8C1} 490 -1510 0 0 0.15 0.15 {}
-C {lab_pin.sym} 480 -1530 0 0 {name=l105 sig_type=std_logic lab=m8c_3}
-C {lab_pin.sym} 480 -1470 0 0 {name=l106 sig_type=std_logic lab=m8c_4}
-C {lab_pin.sym} 440 -1500 0 0 {name=l107 sig_type=std_logic lab=stack}
-C {lab_pin.sym} 480 -1500 0 0 {name=l108 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -1500 0 0 {name=M8C5 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-T {as M8C1} 610 -1510 0 0 0.15 0.15 {}
-C {lab_pin.sym} 600 -1530 0 0 {name=l109 sig_type=std_logic lab=m8c_4}
-C {lab_pin.sym} 600 -1470 0 0 {name=l110 sig_type=std_logic lab=m8c_5}
-C {lab_pin.sym} 560 -1500 0 0 {name=l111 sig_type=std_logic lab=stack}
-C {lab_pin.sym} 600 -1500 0 0 {name=l112 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -1500 0 0 {name=M8C6 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-T {as M8C1} 730 -1510 0 0 0.15 0.15 {}
-C {lab_pin.sym} 720 -1530 0 0 {name=l113 sig_type=std_logic lab=m8c_5}
-C {lab_pin.sym} 720 -1470 0 0 {name=l114 sig_type=std_logic lab=m8c_6}
-C {lab_pin.sym} 680 -1500 0 0 {name=l115 sig_type=std_logic lab=stack}
-C {lab_pin.sym} 720 -1500 0 0 {name=l116 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -1500 0 0 {name=M8C7 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-T {as M8C1} 850 -1510 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -1530 0 0 {name=l117 sig_type=std_logic lab=m8c_6}
-C {lab_pin.sym} 840 -1470 0 0 {name=l118 sig_type=std_logic lab=drain}
-C {lab_pin.sym} 800 -1500 0 0 {name=l119 sig_type=std_logic lab=stack}
-C {lab_pin.sym} 840 -1500 0 0 {name=l120 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=M7 l=10u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.91p ad=0.76p ps=8.64u pd=7.04u}
 C {lab_pin.sym} 520 -130 0 0 {name=l121 sig_type=std_logic lab=low}
 C {lab_pin.sym} 520 -70 0 0 {name=l122 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 480 -100 0 0 {name=l123 sig_type=std_logic lab=low}
 C {lab_pin.sym} 520 -100 0 0 {name=l124 sig_type=std_logic lab=vssa}
-T {8 units of 0.5/10: saturated at 30 nA} 530 -110 0 0 0.15 0.15 {}
+T {8 units of 0.5/10: saturated at 120 nA} 530 -110 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -1700 0 0 {name=M81 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 120 -1730 0 0 {name=l125 sig_type=std_logic lab=drain}
 C {lab_pin.sym} 120 -1670 0 0 {name=l126 sig_type=std_logic lab=m8_1}
 C {lab_pin.sym} 80 -1700 0 0 {name=l127 sig_type=std_logic lab=low}
 C {lab_pin.sym} 120 -1700 0 0 {name=l128 sig_type=std_logic lab=vssa}
-T {1/56 of M7 in the same units} 130 -1710 0 0 0.15 0.15 {}
+T {1/16 of M7 in the same units} 130 -1710 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 -1700 0 0 {name=M82 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 T {as M81} 250 -1710 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 -1730 0 0 {name=l129 sig_type=std_logic lab=m8_1}
-C {lab_pin.sym} 240 -1670 0 0 {name=l130 sig_type=std_logic lab=m8_2}
+C {lab_pin.sym} 240 -1670 0 0 {name=l130 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 200 -1700 0 0 {name=l131 sig_type=std_logic lab=low}
 C {lab_pin.sym} 240 -1700 0 0 {name=l132 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 -1700 0 0 {name=M83 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-T {as M81} 370 -1710 0 0 0.15 0.15 {}
-C {lab_pin.sym} 360 -1730 0 0 {name=l133 sig_type=std_logic lab=m8_2}
-C {lab_pin.sym} 360 -1670 0 0 {name=l134 sig_type=std_logic lab=m8_3}
-C {lab_pin.sym} 320 -1700 0 0 {name=l135 sig_type=std_logic lab=low}
-C {lab_pin.sym} 360 -1700 0 0 {name=l136 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 -1700 0 0 {name=M84 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-T {as M81} 490 -1710 0 0 0.15 0.15 {}
-C {lab_pin.sym} 480 -1730 0 0 {name=l137 sig_type=std_logic lab=m8_3}
-C {lab_pin.sym} 480 -1670 0 0 {name=l138 sig_type=std_logic lab=m8_4}
-C {lab_pin.sym} 440 -1700 0 0 {name=l139 sig_type=std_logic lab=low}
-C {lab_pin.sym} 480 -1700 0 0 {name=l140 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -1700 0 0 {name=M85 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-T {as M81} 610 -1710 0 0 0.15 0.15 {}
-C {lab_pin.sym} 600 -1730 0 0 {name=l141 sig_type=std_logic lab=m8_4}
-C {lab_pin.sym} 600 -1670 0 0 {name=l142 sig_type=std_logic lab=m8_5}
-C {lab_pin.sym} 560 -1700 0 0 {name=l143 sig_type=std_logic lab=low}
-C {lab_pin.sym} 600 -1700 0 0 {name=l144 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -1700 0 0 {name=M86 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-T {as M81} 730 -1710 0 0 0.15 0.15 {}
-C {lab_pin.sym} 720 -1730 0 0 {name=l145 sig_type=std_logic lab=m8_5}
-C {lab_pin.sym} 720 -1670 0 0 {name=l146 sig_type=std_logic lab=m8_6}
-C {lab_pin.sym} 680 -1700 0 0 {name=l147 sig_type=std_logic lab=low}
-C {lab_pin.sym} 720 -1700 0 0 {name=l148 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -1700 0 0 {name=M87 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-T {as M81} 850 -1710 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 -1730 0 0 {name=l149 sig_type=std_logic lab=m8_6}
-C {lab_pin.sym} 840 -1670 0 0 {name=l150 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 800 -1700 0 0 {name=l151 sig_type=std_logic lab=low}
-C {lab_pin.sym} 840 -1700 0 0 {name=l152 sig_type=std_logic lab=vssa}
 T {acquisition OTA: own pair, 0.4 uA tail, outputs switched onto the hold node only while acquire is high} 900 400 0 0 0.25 0.25 {}
 T {nmos side off by a lifted source and a grounded gate: this nmos leaks nanoamps at zero Vgs} 900 430 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=MTA l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -380,7 +290,7 @@ C {lab_pin.sym} 1920 -500 0 0 {name=l248 sig_type=std_logic lab=vdda}
 T {dummy} 1930 -510 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 -700 0 0 {name=CH model=cap_cmim w=38.2u l=38.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -730 0 0 {name=l249 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2100 -670 0 0 {name=l250 sig_type=std_logic lab=held}
+C {lab_pin.sym} 2100 -670 0 0 {name=l250 sig_type=std_logic lab=store}
 T {2.2 pF to vdda, so the V-I gate follows supply ripple} 2115 -710 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 2100 -500 0 0 {name=CHW model=cparasitic C=5f spiceprefix=X}
 T {hold node wire, estimated} 2130 -510 0 0 0.15 0.15 {}
@@ -415,3 +325,18 @@ C {lab_pin.sym} -340 500 0 0 {name=l268 sig_type=std_logic lab=hold}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -100 500 0 0 {name=XI1 VDD=vdda VSS=vssa prefix=sg13g2_}
 C {lab_pin.sym} -60 500 0 0 {name=l269 sig_type=std_logic lab=acquire_b}
 C {lab_pin.sym} -140 500 0 0 {name=l270 sig_type=std_logic lab=acquire}
+C {sg13g2_pr/rhigh.sym} 2100 -300 0 0 {name=RZ w=0.5u l=230u model=rhigh body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 -330 0 0 {name=l271 sig_type=std_logic lab=store}
+C {lab_pin.sym} 2100 -270 0 0 {name=l272 sig_type=std_logic lab=held}
+T {0.7 Mohm in series with CH: zero near 100 kHz, lead at the 280 kHz crossover} 2115 -310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -100 0 0 {name=MZN l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 2120 -130 0 0 {name=l273 sig_type=std_logic lab=store}
+C {lab_pin.sym} 2120 -70 0 0 {name=l274 sig_type=std_logic lab=held}
+C {lab_pin.sym} 2080 -100 0 0 {name=l275 sig_type=std_logic lab=acquire}
+C {lab_pin.sym} 2120 -100 0 0 {name=l276 sig_type=std_logic lab=vssa}
+T {shorts RZ while acquiring, as the hold switch} 2130 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -100 0 0 {name=MZP l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 2320 -130 0 0 {name=l277 sig_type=std_logic lab=held}
+C {lab_pin.sym} 2320 -70 0 0 {name=l278 sig_type=std_logic lab=store}
+C {lab_pin.sym} 2280 -100 0 0 {name=l279 sig_type=std_logic lab=acquire_b}
+C {lab_pin.sym} 2320 -100 0 0 {name=l280 sig_type=std_logic lab=vdda}
