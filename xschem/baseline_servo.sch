@@ -38,37 +38,37 @@ C {lab_pin.sym} -280 -670 0 0 {name=l22 sig_type=std_logic lab=nslow}
 C {lab_pin.sym} -320 -700 0 0 {name=l23 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -280 -700 0 0 {name=l24 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -500 0 0 {name=MBN l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-T {diode, same size as MT0: 1:1} -270 -510 0 0 0.15 0.15 {}
+T {diode, one unit of MT0} -270 -510 0 0 0.15 0.15 {}
 C {lab_pin.sym} -280 -530 0 0 {name=l25 sig_type=std_logic lab=nslow}
 C {lab_pin.sym} -280 -470 0 0 {name=l26 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -320 -500 0 0 {name=l27 sig_type=std_logic lab=nslow}
 C {lab_pin.sym} -280 -500 0 0 {name=l28 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 -700 0 0 {name=MBQ l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 -700 0 0 {name=MBQ l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=1.9p ps=21.36u pd=10.76u}
 C {lab_pin.sym} -480 -730 0 0 {name=l29 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -480 -670 0 0 {name=l30 sig_type=std_logic lab=nfast}
 C {lab_pin.sym} -520 -700 0 0 {name=l31 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -480 -700 0 0 {name=l32 sig_type=std_logic lab=vdda}
-T {0.4 uA acquisition tail} -470 -710 0 0 0.15 0.15 {}
+T {0.9 uA acquisition tail} -470 -710 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 -500 0 0 {name=MBM l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 T {diode, same size as MTA: 1:1} -470 -510 0 0 0.15 0.15 {}
 C {lab_pin.sym} -480 -530 0 0 {name=l33 sig_type=std_logic lab=nfast}
 C {lab_pin.sym} -480 -470 0 0 {name=l34 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -520 -500 0 0 {name=l35 sig_type=std_logic lab=nfast}
 C {lab_pin.sym} -480 -500 0 0 {name=l36 sig_type=std_logic lab=vssa}
-T {tracking OTA: nmos pair in weak inversion; each path divides by 16 into the hold node} 100 -1100 0 0 0.25 0.25 {}
-T {so that no node of this OTA runs at the nanoamp output current} 100 -1070 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MT0 l=2u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.53p ad=0.38p ps=5.12u pd=3.52u}
+T {tracking OTA: nmos pair in weak inversion; each path divides by 8 into the hold node} 100 -1100 0 0 0.25 0.25 {}
+T {the loads run at 0.24 uA, so the internal poles stay well above the crossover} 100 -1070 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MT0 l=2u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.91p ad=0.76p ps=8.64u pd=7.04u}
 C {lab_pin.sym} 120 70 0 0 {name=l37 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 120 130 0 0 {name=l38 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 80 100 0 0 {name=l39 sig_type=std_logic lab=nslow}
 C {lab_pin.sym} 120 100 0 0 {name=l40 sig_type=std_logic lab=vssa}
-T {four units of MBN: 0.24 uA} 130 90 0 0 0.15 0.15 {}
+T {eight units of MBN: 0.47 uA} 130 90 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=M1 l=4u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=3.04p ps=33.36u pd=16.76u}
 C {lab_pin.sym} 120 -130 0 0 {name=l41 sig_type=std_logic lab=left}
 C {lab_pin.sym} 120 -70 0 0 {name=l42 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 80 -100 0 0 {name=l43 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 120 -100 0 0 {name=l44 sig_type=std_logic lab=vssa}
-T {weak inversion, 0.7 mV pair sigma} 130 -110 0 0 0.15 0.15 {}
+T {near weak inversion, 0.7 mV pair sigma} 130 -110 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M2 l=4u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=3.04p ps=33.36u pd=16.76u}
 T {as M1} 330 -110 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 -130 0 0 {name=l45 sig_type=std_logic lab=right}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 120 -530 0 0 {name=l49 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 120 -470 0 0 {name=l50 sig_type=std_logic lab=left}
 C {lab_pin.sym} 80 -500 0 0 {name=l51 sig_type=std_logic lab=left}
 C {lab_pin.sym} 120 -500 0 0 {name=l52 sig_type=std_logic lab=vdda}
-T {load 120 nA, pole ten times above the crossover} 130 -510 0 0 0.15 0.15 {}
+T {load 0.24 uA, poles well above the crossover} 130 -510 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -500 0 0 {name=M4 l=3u w=10u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.275p ad=1.9p ps=16.14u pd=13.04u}
 C {lab_pin.sym} 320 -530 0 0 {name=l53 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 320 -470 0 0 {name=l54 sig_type=std_logic lab=right}
@@ -94,17 +94,11 @@ C {lab_pin.sym} 480 -500 0 0 {name=l59 sig_type=std_logic lab=left}
 C {lab_pin.sym} 520 -500 0 0 {name=l60 sig_type=std_logic lab=vdda}
 T {1:1 into the nmos mirror} 530 -510 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -1300 0 0 {name=M61 l=3u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.425p ad=0.425p ps=3.18u pd=3.18u}
-C {lab_pin.sym} 120 -1330 0 0 {name=l61 sig_type=std_logic lab=m6_1}
+C {lab_pin.sym} 120 -1330 0 0 {name=l61 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 120 -1270 0 0 {name=l62 sig_type=std_logic lab=ota}
 C {lab_pin.sym} 80 -1300 0 0 {name=l63 sig_type=std_logic lab=right}
 C {lab_pin.sym} 120 -1300 0 0 {name=l64 sig_type=std_logic lab=vdda}
-T {2 units in series against 8 in parallel: 1/16} 130 -1310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 -1300 0 0 {name=M62 l=3u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.425p ad=0.425p ps=3.18u pd=3.18u}
-T {as M61} 250 -1310 0 0 0.15 0.15 {}
-C {lab_pin.sym} 240 -1330 0 0 {name=l65 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 240 -1270 0 0 {name=l66 sig_type=std_logic lab=m6_1}
-C {lab_pin.sym} 200 -1300 0 0 {name=l67 sig_type=std_logic lab=right}
-C {lab_pin.sym} 240 -1300 0 0 {name=l68 sig_type=std_logic lab=vdda}
+T {one unit against the 8 of M4: 1/8} 130 -1310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -300 0 0 {name=M7C l=2u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.91p ad=0.76p ps=8.64u pd=7.04u}
 T {cascode of M7, 8 units as M8C1} 530 -310 0 0 0.15 0.15 {}
 C {lab_pin.sym} 520 -330 0 0 {name=l89 sig_type=std_logic lab=stack}
@@ -112,39 +106,27 @@ C {lab_pin.sym} 520 -270 0 0 {name=l90 sig_type=std_logic lab=low}
 C {lab_pin.sym} 480 -300 0 0 {name=l91 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 520 -300 0 0 {name=l92 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -1500 0 0 {name=M8C1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-T {cascode unit of 0.5/2, two in series} 130 -1510 0 0 0.15 0.15 {}
+T {cascode unit of 0.5/2, one of the 8 of M7C} 130 -1510 0 0 0.15 0.15 {}
 C {lab_pin.sym} 120 -1530 0 0 {name=l93 sig_type=std_logic lab=ota}
-C {lab_pin.sym} 120 -1470 0 0 {name=l94 sig_type=std_logic lab=m8c_1}
+C {lab_pin.sym} 120 -1470 0 0 {name=l94 sig_type=std_logic lab=drain}
 C {lab_pin.sym} 80 -1500 0 0 {name=l95 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 120 -1500 0 0 {name=l96 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 -1500 0 0 {name=M8C2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-T {as M8C1} 250 -1510 0 0 0.15 0.15 {}
-C {lab_pin.sym} 240 -1530 0 0 {name=l97 sig_type=std_logic lab=m8c_1}
-C {lab_pin.sym} 240 -1470 0 0 {name=l98 sig_type=std_logic lab=drain}
-C {lab_pin.sym} 200 -1500 0 0 {name=l99 sig_type=std_logic lab=stack}
-C {lab_pin.sym} 240 -1500 0 0 {name=l100 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=M7 l=10u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.91p ad=0.76p ps=8.64u pd=7.04u}
 C {lab_pin.sym} 520 -130 0 0 {name=l121 sig_type=std_logic lab=low}
 C {lab_pin.sym} 520 -70 0 0 {name=l122 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 480 -100 0 0 {name=l123 sig_type=std_logic lab=low}
 C {lab_pin.sym} 520 -100 0 0 {name=l124 sig_type=std_logic lab=vssa}
-T {8 units of 0.5/10: saturated at 120 nA} 530 -110 0 0 0.15 0.15 {}
+T {8 units of 0.5/10: saturated at 0.24 uA} 530 -110 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -1700 0 0 {name=M81 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 120 -1730 0 0 {name=l125 sig_type=std_logic lab=drain}
-C {lab_pin.sym} 120 -1670 0 0 {name=l126 sig_type=std_logic lab=m8_1}
+C {lab_pin.sym} 120 -1670 0 0 {name=l126 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 80 -1700 0 0 {name=l127 sig_type=std_logic lab=low}
 C {lab_pin.sym} 120 -1700 0 0 {name=l128 sig_type=std_logic lab=vssa}
-T {1/16 of M7 in the same units} 130 -1710 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 -1700 0 0 {name=M82 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-T {as M81} 250 -1710 0 0 0.15 0.15 {}
-C {lab_pin.sym} 240 -1730 0 0 {name=l129 sig_type=std_logic lab=m8_1}
-C {lab_pin.sym} 240 -1670 0 0 {name=l130 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 200 -1700 0 0 {name=l131 sig_type=std_logic lab=low}
-C {lab_pin.sym} 240 -1700 0 0 {name=l132 sig_type=std_logic lab=vssa}
-T {acquisition OTA: own pair, 0.4 uA tail, outputs switched onto the hold node only while acquire is high} 900 400 0 0 0.25 0.25 {}
+T {1/8 of M7 in the same units} 130 -1710 0 0 0.15 0.15 {}
+T {acquisition OTA: own pair, 0.9 uA tail, outputs switched onto the hold node only while acquire is high} 900 400 0 0 0.25 0.25 {}
 T {nmos side off by a lifted source and a grounded gate: this nmos leaks nanoamps at zero Vgs} 900 430 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=MTA l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-T {1:1 of MBM: 0.41 uA tail} 1330 290 0 0 0.15 0.15 {}
+T {1:1 of MBM: 0.9 uA tail} 1330 290 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1320 270 0 0 {name=l153 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 1320 330 0 0 {name=l154 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1280 300 0 0 {name=l155 sig_type=std_logic lab=nfast}
@@ -156,7 +138,7 @@ C {lab_pin.sym} 1320 130 0 0 {name=l158 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 1280 100 0 0 {name=l159 sig_type=std_logic lab=acquire}
 C {lab_pin.sym} 1320 100 0 0 {name=l160 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=MA1 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=1.52p ps=17.36u pd=8.76u}
-T {0.2 uA a side, L 4 um for matching} 930 90 0 0 0.15 0.15 {}
+T {0.45 uA a side, L 4 um for matching} 930 90 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 70 0 0 {name=l161 sig_type=std_logic lab=aleft}
 C {lab_pin.sym} 920 130 0 0 {name=l162 sig_type=std_logic lab=fast_tail}
 C {lab_pin.sym} 880 100 0 0 {name=l163 sig_type=std_logic lab=inn}
@@ -228,7 +210,7 @@ C {lab_pin.sym} 1120 -270 0 0 {name=l206 sig_type=std_logic lab=foot}
 C {lab_pin.sym} 1080 -300 0 0 {name=l207 sig_type=std_logic lab=fast}
 C {lab_pin.sym} 1120 -300 0 0 {name=l208 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -50 0 0 {name=MFT l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-T {foot switch, wide: mV drop at 0.4 uA} 930 -60 0 0 0.15 0.15 {}
+T {foot switch, wide: mV drop at 0.9 uA} 930 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 -80 0 0 {name=l209 sig_type=std_logic lab=foot}
 C {lab_pin.sym} 920 -20 0 0 {name=l210 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 880 -50 0 0 {name=l211 sig_type=std_logic lab=acquire}
@@ -288,10 +270,10 @@ C {lab_pin.sym} 1920 -470 0 0 {name=l246 sig_type=std_logic lab=held}
 C {lab_pin.sym} 1880 -500 0 0 {name=l247 sig_type=std_logic lab=hold_b}
 C {lab_pin.sym} 1920 -500 0 0 {name=l248 sig_type=std_logic lab=vdda}
 T {dummy} 1930 -510 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 -700 0 0 {name=CH model=cap_cmim w=38.2u l=38.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 -700 0 0 {name=CH model=cap_cmim w=54u l=54u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -730 0 0 {name=l249 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2100 -670 0 0 {name=l250 sig_type=std_logic lab=store}
-T {2.2 pF to vdda, so the V-I gate follows supply ripple} 2115 -710 0 0 0.15 0.15 {}
+T {4.4 pF to vdda, so the V-I gate follows supply ripple} 2115 -710 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 2100 -500 0 0 {name=CHW model=cparasitic C=5f spiceprefix=X}
 T {hold node wire, estimated} 2130 -510 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2100 -530 0 0 {name=l251 sig_type=std_logic lab=held}
@@ -325,10 +307,10 @@ C {lab_pin.sym} -340 500 0 0 {name=l268 sig_type=std_logic lab=hold}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -100 500 0 0 {name=XI1 VDD=vdda VSS=vssa prefix=sg13g2_}
 C {lab_pin.sym} -60 500 0 0 {name=l269 sig_type=std_logic lab=acquire_b}
 C {lab_pin.sym} -140 500 0 0 {name=l270 sig_type=std_logic lab=acquire}
-C {sg13g2_pr/rhigh.sym} 2100 -300 0 0 {name=RZ w=0.5u l=230u model=rhigh body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2100 -300 0 0 {name=RZ w=0.5u l=80u model=rhigh body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 -330 0 0 {name=l271 sig_type=std_logic lab=store}
 C {lab_pin.sym} 2100 -270 0 0 {name=l272 sig_type=std_logic lab=held}
-T {0.7 Mohm in series with CH: zero near 100 kHz, lead at the 280 kHz crossover} 2115 -310 0 0 0.15 0.15 {}
+T {0.24 Mohm in series with CH: zero near 150 kHz, lead at the 400 kHz crossover} 2115 -310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -100 0 0 {name=MZN l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 2120 -130 0 0 {name=l273 sig_type=std_logic lab=store}
 C {lab_pin.sym} 2120 -70 0 0 {name=l274 sig_type=std_logic lab=held}
@@ -340,3 +322,4 @@ C {lab_pin.sym} 2320 -130 0 0 {name=l277 sig_type=std_logic lab=held}
 C {lab_pin.sym} 2320 -70 0 0 {name=l278 sig_type=std_logic lab=store}
 C {lab_pin.sym} 2280 -100 0 0 {name=l279 sig_type=std_logic lab=acquire_b}
 C {lab_pin.sym} 2320 -100 0 0 {name=l280 sig_type=std_logic lab=vdda}
+
