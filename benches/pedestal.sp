@@ -64,9 +64,10 @@ save v(xch.vout) v(xch.iout)
 
 * Nothing moves faster than a microsecond outside the edges, whose breakpoints and the
 * truncation error set the step there; 0.5 us and 10 ns steps agree within 0.02 % FS.
-* With a 0.5 us limit two mismatch samples stopped at the last fall of acquire with
-* "timestep too small", so the limit is 0.25 us.
-tran 0.5u $&tstop 0 0.25u
+* Limits of 0.5 and 0.25 us let the step grow through the quiet tracking, and a few
+* mismatch samples then stopped with "timestep too small" at the breakpoint of the
+* last fall of acquire, so the limit is 0.1 us.
+tran 0.5u $&tstop 0 0.1u
 
 * The change is read from the idle level just before the hit to the end of the window.
 * It holds the switch steps at the hit, which the discharge sees like charge, and leaves

@@ -246,7 +246,7 @@ The residual after the servo is the servo offset over 2.2 Mohm: 0.9 nA on averag
 - **Normal-mode servo too slow after acquisition.** Start-up took 54.7 us at typical and 142.2 us at slow_cold (startup bench). The integrating servo crossed over below the plant pole and could move the null by only a few nA/us. When `acquire` fell it still had to move the null by the difference of the two modes (the acquisition offset over 100 kohm against the tracking offset over 2.2 Mohm, about 8 nA at typical) and by the drift of the copy's gate filter. The tracking loop is now proportional-integral (RZ in series with the hold capacitor, a pair at 0.47 uA dividing by 8) and crosses over at 290 to 550 kHz.
 - **RZ made the acquisition loop unstable.** With RZ in series with the hold capacitor, the acquisition OTA saw only the gate capacitance of the V-I stage above 100 kHz, and its loop crossed over at 2.9 MHz with -1 degree of margin (servo_loop at typical). Cutting its tail to 80 nA gave 72 degrees but left the null 0.5 uA short 10 us into start-up, and a 25 kohm acquisition resistor overshot the null to 9 uA and left it 0.6 uA off at slow_cold when `acquire` fell (scratch start-up runs). A transmission gate now shorts RZ while `acquire` is high, so the acquisition loop sees the plant it had before.
 - **Soft-reset supply rejection fell from 20 to 10.7 dB.** With 0.7 Mohm of RZ and a 2.2 pF hold capacitor (psrr at typical), the gate of the V-I stage was tied to vdda only through RZ at 1 MHz, and its gate-drain capacitance let it follow ground by about 10 %. The hold capacitor is now 4.4 pF behind 0.24 Mohm, which keeps the same zero. The acquisition tail doubled to 0.9 uA to keep the acquisition loop's speed on the larger capacitor, and the tracking pair to 0.47 uA to keep its crossover.
-- **Pedestal bench stopped at the fall of `acquire`.** With the new servo, two of ten mismatch samples ended with "timestep too small" at the last fall of `acquire` under a 0.5 us step limit. The bench now limits the step to 0.25 us, which gives the same pedestals in the samples that ran before.
+- **Pedestal bench stopped at the fall of `acquire`.** With 30 us of tracking in place of 150 us, one or two of ten mismatch samples ended with "timestep too small" at the breakpoint of the last fall of `acquire`, under step limits of 0.5 and 0.25 us. The bench now limits the step to 0.1 us, and all 40 samples of the four corners run.
 - **MOS gate capacitors are not an option for the hold node.** A 1600 um2 PMOS at 0.7 V leaks 14 nA through its thin oxide in this kit. The hold capacitor is cap_cmim, and the 80/1 PMOS on the hold node leaks about 17 pA at 27 C, which shows up as part of the servo offset.
 
 ## Conversion control and timing discriminator
@@ -344,39 +344,32 @@ The peak at `vtim` for 10 % of low-range full scale is about 25 mV, not the 50 m
 
 ## Pedestal bench
 
-The pedestal bench runs `analog_channel` (front end, integrator, servo, discharge source and both comparators) without the logic. Bench sources drive the control lines through kit buffers with 50 ps edges, in the order the conversion control gives them. Each case starts in reset with the servo acquiring, acquire falls 16 cycles after the release, and the servo then tracks in normal mode for 150 us. The hit opens the soft reset and holds the servo, connect stays low (low range), and after 48 cycles (192 ns) reset is asserted again. The next case's DAC code and dark current are applied while reset is held. We read `vout` just before the hit and at the end of the window, and print the change in % of the 0.45 V full-scale swing.
+The pedestal bench runs `analog_channel` (front end, integrator, servo, discharge source and both comparators) without the logic. Bench sources drive the control lines through kit buffers with 50 ps edges, in the order the conversion control gives them. Each case starts in reset with the servo acquiring, acquire falls 16 cycles after the release, and the servo then tracks in normal mode for 30 us. The hit opens the soft reset and holds the servo, connect stays low (low range), and after 48 cycles (192 ns) reset is asserted again. The next case's DAC code and dark current are applied while reset is held. We read `vout` just before the hit and at the end of the window, and print the magnitude of the change in % of the 0.45 V full-scale swing (`pedestal_pct`, the row) and the change with its sign (`pedestal_signed_pct`).
 
-The four cases share one transient of about 670 us. With a 0.5 us step limit a run takes about 24 s of CPU at typical, and the ten mismatch samples took 243 s on one core. Step limits of 1 us, 0.2 us and 10 ns gave the same pedestals within 0.02 % FS.
+The four cases share one transient of about 186 us. With a 0.1 us step limit the ten mismatch samples at all four corners took 4.8 minutes on two cores. Limits of 0.5 and 0.25 us let the step grow through the quiet tracking, and one or two samples in ten then stopped with "timestep too small" at the breakpoint of the last fall of `acquire` (at typical and at slow_cold). Limits of 0.25 and 0.1 us gave the same pedestals within 0.01 % FS in the samples that ran with both.
 
 ### Results
 
-Figures below come from the schematics, from `signoff sim signoff/channel.toml pedestal --corner CORNER --samples 0` and, for the last row, `--corner typ --samples 10`. The pedestal is in % FS.
+Figures below come from the schematics, from `signoff sim signoff/channel.toml pedestal --corner CORNER` with 10 mismatch samples at each corner. The pedestal is the signed change in % FS, so the row's magnitude is its absolute value.
 
-| Corner | Code 0, 0 uA | Code 0, 10 uA | Code 15, 10 uA | Code 15, 0 uA |
-|---|---|---|---|---|
-| typ | -0.93 | -0.91 | -0.84 | -0.84 |
-| slow_hot | -0.58 | -0.57 | -0.51 | -0.51 |
-| slow_cold | -0.55 | -0.54 | -0.49 | -0.49 |
-| fast_cold | -1.46 | -1.41 | -1.34 | -1.34 |
-| typ, 10 samples | -0.96 to -0.86 | -0.95 to -0.85 | -0.87 to -0.78 | -0.87 to -0.77 |
+| Corner | Code 0, 0 uA | Code 0, 10 uA | Code 15, 10 uA | Code 15, 0 uA | slope_residual_na |
+|---|---|---|---|---|---|
+| typ | -1.03 to -0.91 | -1.03 to -0.90 | -0.94 to -0.84 | -0.94 to -0.84 | -1.9 to -0.2 |
+| slow_hot | -0.65 to -0.56 | -0.65 to -0.55 | -0.58 to -0.49 | -0.58 to -0.50 | -1.5 to -0.2 |
+| slow_cold | -0.62 to -0.53 | -0.62 to -0.51 | -0.55 to -0.46 | -0.54 to -0.42 | -1.5 to -0.4 |
+| fast_cold | -1.58 to -1.43 | -1.58 to -1.41 | -1.47 to -1.33 | -1.48 to -1.34 | -3.5 to -0.9 |
 
-Mismatch hardly moves the pedestal (sigma 0.05 % FS over the 40 values), because the servo nulls the copy's error before every hit. Nothing saturates. `vout` ends the window between 0.26 and 0.33 V, and the servo's residual voltage across the soft-reset resistor is within 3 mV before every hit, so the null sink is inside its range in every case.
+The largest magnitude is 1.58 % FS (fast_cold), against the limit of 3 %. Mismatch hardly moves the pedestal (sigma 0.04 to 0.07 % FS over the 40 values of a corner), because the servo nulls the copy's error before every hit. Nothing saturates. `vout` ends the window between 0.26 and 0.34 V, and the soft-reset voltage before the hit (`idle_across_mv`, the servo's offset) is within 3.9 mV in every case, with a sigma of 1.3 to 1.5 mV.
 
-Most of the pedestal is a step at the hit, not a current. At typical `vout` falls by about 4 mV in the first 50 ns and then only drifts. If the whole change is taken as a current (pedestal times C_unit over the window, printed as `implied_residual_na`) it comes to -12.6 to -37.5 nA over the corners. The slope over the second half of the window (`slope_residual_na`) gives the residual current alone: -0.5 to -3.6 nA over the corners and -0.7 to -2.2 nA over the samples, inside the 5 nA budget. With hold left low at the hit the typical pedestal falls from -0.93 to -0.05 % FS, so the step comes from the servo's input switches, which move the sense node from `vout` to `inn` and put about 4 fC on the integrator input.
+Most of the pedestal is a step at the hit, not a current. `vout` falls by a few millivolts in the first 50 ns and then only drifts. The slope over the second half of the window (`slope_residual_na`) gives the residual current alone, at most 3.5 nA against the 5 nA budget. With hold left low at the hit the first-cut pedestal at typical fell from -0.93 to -0.05 % FS, so the step comes from the servo's input switches, which move the sense node from `vout` to `inn` and put about 4 fC on the integrator input.
 
 ### Servo drift after acquire falls
 
-The first version of the bench hit 20 us after acquire fell. The soft-reset voltage had grown to 0.42 to 0.46 V by then, and the pedestal was -3.7 to -4.1 % FS at typical. At every corner, 20 us after acquire falls, the soft-reset voltage is 0.32 to 0.65 V and the pedestal -2.8 to -4.1 % FS. An idle `vout` that far above `inn` also moves the start of every discharge by up to 0.65 V, against a full-scale swing of 0.45 V.
-
-The cause is the servo's slow output mirror (M7, M8, 2 um by 100 um). In acquisition the boosted tail puts about 24 times its normal current through it, and when acquire falls its gate (400 um² of channel) keeps that bias while the other side of the output drops to below a nanoampere. The difference discharges the hold capacitor in the wrong direction for tens of microseconds. At typical the soft-reset voltage peaks near 0.45 V about 20 us after acquire falls, swings to -19 mV, and is back under 1 mV after about 130 us. At slow_cold it is still -36 mV after 100 us.
-
-Shrinking M7 and M8 to 0.5 um by 25 um confirmed the cause (10 to 19 mV left 20 us after acquire falls), but it moves the mirror's doublet up to the crossover and the idle phase margin of the servo_loop bench falls to 34 to 39 degrees, so that is no fix. A fix has to keep the slow path at its normal-mode bias during acquisition, for example with a separate pair for the acquisition path. The start-up bench holds reset throughout, so it never sees this drift.
-
-Until the servo is changed the bench gives it 150 us of normal tracking before each hit, and prints the soft-reset voltage before the hit (`idle_across_mv`) so that an unsettled case shows up.
+The first version of the bench hit 20 us after acquire fell, and the soft-reset voltage had grown to 0.32 to 0.65 V by then (pedestal -2.8 to -4.1 % FS). The cause was the first servo's slow output mirror, which kept the bias of the boosted acquisition tail after acquire fell. Acquisition then got its own pair, but the integrating tracking loop still needed 100 to 150 us after acquire fell before the soft-reset voltage was back under a millivolt, and the bench gave it 150 us. With the proportional-integral loop the soft-reset voltage settles within a few microseconds of the fall of acquire once the front end has settled, so 30 us of tracking are enough. They also cover the tail of the copy's 2 us gate filter after a code step. The bench prints the soft-reset voltage before each hit (`idle_across_mv`) so that an unsettled case shows up.
 
 ### Dark current step in normal mode
 
-The first version also stepped the dark current from 0 to 10 uA while the servo tracked in normal mode. That moves the null by 1 uA, and the normal mode slews the null at only about 7 nA/us, so `vout` sat at the 1.2 V rail for the next 20 us. The bench now applies each case's code and dark current in reset, where the acquisition mode settles a dark current step in about 2 us and a code step in about 10 us.
+The first version also stepped the dark current from 0 to 10 uA while the servo tracked in normal mode. That moves the null by 1 uA, and the integrating servo slewed the null at only about 7 nA/us, so `vout` sat at the 1.2 V rail for the next 20 us. The bench applies each case's code and dark current in reset, where the acquisition mode settles a dark current step in about 2 us and a code step in about 10 us.
 
 ## Front-end benches with their real loads
 
