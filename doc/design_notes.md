@@ -110,7 +110,7 @@ While `hold` is high the hold switch (a minimum transmission gate with half-size
 | inn | in | integrator input, the resistor's lower end |
 | hold | in | high: hold node frozen, input shorted |
 | null_sink | out | NMOS sink, 0 to 8 uA, to be joined to `inn` |
-| acquire | in | high: acquisition OTA on |
+| acquire | in | high: acquisition OTA on, RZ shorted |
 | bias | in | 10 uA into an NMOS diode |
 | vdda, vssa | supply | |
 
@@ -118,7 +118,7 @@ The null port is named `null_sink`. ngspice treats a node called `null` as uncon
 
 ### Start-up
 
-At power-up the logic holds the channel in reset with the clock stopped, and `acquire` is high. The acquisition OTA and the 100 kohm resistor bring the null to within tens of nanoamperes while the front end settles. The startup bench releases reset at 12 us and runs 100 clock cycles, so `acquire` falls 72 ns later (2 synchroniser cycles and `ACQUIRE_CYCLES` = 16), and the tracking loop takes over. The logic is unchanged. A channel bench that fires its first hit at 25 us can release reset anywhere up to about 20 us.
+At power-up the logic holds the channel in reset with the clock stopped, and `acquire` is high. The acquisition OTA and the 100 kohm resistor make the null follow the front end while it settles. The startup bench releases reset at 12 us and runs 100 clock cycles, so `acquire` falls 72 ns later (2 synchroniser cycles and `ACQUIRE_CYCLES` = 16), and the tracking loop takes over. The logic is unchanged. In scratch runs, releasing reset at 12, 14 or 16 us gave the same settling time within 0.1 us, because the front end sets it (below), so a channel bench that fires its first hit at 25 us can release reset at any time up to about 20 us.
 
 The bench takes the settling time as the latest of four last exits from a band around the final value: `in` and `vcm` within 1 mV, the soft-reset voltage (`vout` less `iout`) within 0.5 mV, and `vtim` within 1 mV. `vtim` is the node that the discriminator's own servo holds on the top of its reference string, so it stands for the discriminator's baseline. The figures below come from the schematics, from `signoff sim signoff/channel.toml startup --corner CORNER`.
 
@@ -133,9 +133,9 @@ The bench takes the settling time as the latest of four last exits from a band a
 
 Before the change the same bench (with reset released at 15 us and without `vtim`) gave 54.7, 86.4, 142.2 and 30.4 us.
 
-What is left is the front end, not the servo. The static copy's gate filter in input_stage (500 kohm and 4 pF, about 2 us at typical and 3 us at slow_cold) only starts to settle once `vg` has, and the copy current moves by about 26 nA per millivolt of the filtered gate. With `acquire` held high for 60 us (scratch run of the same cells with the first-cut servo and without the logic), the null still had to move by 4 nA at 20 us and 0.4 nA at 25 us at typical, and by 82 nA at 20 us and 16 nA at 25 us at slow_cold. The band of 0.5 mV on 2.2 Mohm is 0.25 nA. The tracking loop follows a drift of r nA/us with an error of about 0.5 mV times r (the integral gain is about 2 A/V/s), so it reaches the band once the copy drifts by less than about 1 nA/us, which is the 22.1 us at typical. A faster loop (the pair at 0.94 uA) gave 20.3 us at typical in a scratch run, at about 3 degrees less margin and 1.5 times the proportional response to a pulse, so we kept the slower one.
+What is left is the front end, not the servo. The static copy's gate filter in input_stage (500 kohm and 4 pF, about 2 us at typical and 3 us at slow_cold) only starts to settle once `vg` has, and the copy current moves by about 26 nA per millivolt of the filtered gate. With `acquire` held high for 60 us (scratch run of the same cells with the first-cut servo and without the logic), the null still had to move by 4 nA at 20 us and 0.4 nA at 25 us at typical, and by 82 nA at 20 us and 16 nA at 25 us at slow_cold. The band of 0.5 mV on 2.2 Mohm is 0.25 nA. The integral path moves the null by about 2 nA/us per millivolt across the resistor, so the loop follows a drift of r nA/us with an error of about r/2 mV. It reaches the band once the copy drifts by less than about 1 nA/us, which is the 22.1 us at typical. A faster loop (the pair at 0.94 uA) gave 20.3 us at typical in a scratch run, at about 3 degrees less margin and 1.5 times the proportional response to a pulse, so we kept the slower one.
 
-The fix belongs in input_stage: a switch that shorts the filter resistor while `acquire` is high, so that the filtered gate follows `vg` during acquisition and has nothing left to move when the filter returns. A scratch run with a transmission gate (NMOS 1/0.13, PMOS 2/0.13) across the resistor, with `acquire` falling at 12 us and the servo of this section, settled in 14.2 us at typical and 16.7 us at slow_cold. The switch's own charge moved the filtered gate by 0.09 mV when it opened, which is most of what the servo still had to follow at slow_cold.
+The fix belongs in input_stage: a switch that shorts the filter resistor while `acquire` is high, so that the filtered gate follows `vg` during acquisition and has nothing left to move when the filter returns. Scratch runs of the same cells without the logic, with a transmission gate (NMOS 1/0.13, PMOS 2/0.13) across the resistor and `acquire` falling at 12 us, settled the soft-reset voltage in 13.6 us at typical, 12.5 us at slow_hot, 15.5 us at slow_cold and 13.4 us at fast_cold. The switch's own charge moved the filtered gate by about 0.1 mV when it opened, which is most of what the servo still had to follow at slow_cold, and `vtim` left its band for a few nanoseconds at that moment.
 
 ### Discharge source
 
