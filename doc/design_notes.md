@@ -118,7 +118,7 @@ The null port is named `null_sink`. ngspice treats a node called `null` as uncon
 
 ### Start-up
 
-At power-up the logic holds the channel in reset with the clock stopped, and `acquire` is high. The acquisition OTA and the 100 kohm resistor make the null follow the front end while it settles. The startup bench releases reset at 12 us and runs 100 clock cycles, so `acquire` falls 72 ns later (2 synchroniser cycles and `ACQUIRE_CYCLES` = 16), and the tracking loop takes over. The logic is unchanged. In scratch runs, releasing reset at 12, 14 or 16 us gave the same settling time within 0.1 us, because the front end sets it (below), so a channel bench that fires its first hit at 25 us can release reset at any time up to about 20 us.
+At power-up the logic holds the channel in reset with the clock stopped, and `acquire` is high. The acquisition OTA and the 100 kohm resistor make the null follow the front end while it settles. The startup bench releases reset at 12 us and runs 100 clock cycles, so `acquire` falls 72 ns later (2 synchroniser cycles and `ACQUIRE_CYCLES` = 16), and the tracking loop takes over. The logic is unchanged. In scratch runs with the faster loop below, releasing reset at 12, 14 or 16 us gave the same settling time within 0.1 us, because the front end sets it (below), so a channel bench that fires its first hit at 25 us can release reset at any time up to about 20 us.
 
 The bench takes the settling time as the latest of four last exits from a band around the final value: `in` and `vcm` within 1 mV, the soft-reset voltage (`vout` less `iout`) within 0.5 mV, and `vtim` within 1 mV. `vtim` is the node that the discriminator's own servo holds on the top of its reference string, so it stands for the discriminator's baseline. The figures below come from the schematics, from `signoff sim signoff/channel.toml startup --corner CORNER`.
 
@@ -132,6 +132,8 @@ The bench takes the settling time as the latest of four last exits from a band a
 | idle current, mA | 1.98 | 1.94 | 1.89 | 2.02 |
 
 Before the change the same bench (with reset released at 15 us and without `vtim`) gave 54.7, 86.4, 142.2 and 30.4 us.
+
+The channel converts correctly well before the soft-reset voltage is inside its band. A scratch copy of the channel bench at slow_cold, with reset released at 12 us and the first hit at 25 us, read 30, 100 and 232 in the low range and 30, 100 and 237 in the high range, with no overflow (the first cut read 255 for every low-range charge 55 us after reset). The channel bench itself at typical (`signoff sim signoff/channel.toml channel --corner typ`, first hit at 70 us) reads 27, 96 and 228, and 28, 97 and 233, against 25, 93 and 224, and 27, 97 and 232 with the first-cut servo.
 
 What is left is the front end, not the servo. The static copy's gate filter in input_stage (500 kohm and 4 pF, about 2 us at typical and 3 us at slow_cold) only starts to settle once `vg` has, and the copy current moves by about 26 nA per millivolt of the filtered gate. With `acquire` held high for 60 us (scratch run of the same cells with the first-cut servo and without the logic), the null still had to move by 4 nA at 20 us and 0.4 nA at 25 us at typical, and by 82 nA at 20 us and 16 nA at 25 us at slow_cold. The band of 0.5 mV on 2.2 Mohm is 0.25 nA. The integral path moves the null by about 2 nA/us per millivolt across the resistor, so the loop follows a drift of r nA/us with an error of about r/2 mV. It reaches the band once the copy drifts by less than about 1 nA/us, which is the 22.1 us at typical. A faster loop (the pair at 0.94 uA) gave 20.3 us at typical in a scratch run, at about 3 degrees less margin and 1.5 times the proportional response to a pulse, so we kept the slower one.
 
