@@ -176,7 +176,7 @@ The servo integrates onto a node of teraohms, and at 1.08 V the operating-point 
 
 ### Results
 
-All figures come from the schematics. Loop figures are from `signoff sim signoff/channel.toml BENCH --corner CORNER`. The conversions, start-up, currents and offsets are from scratch transients and operating points outside the project, on the same netlists at the typical corner.
+All figures come from the schematics. Loop figures are from `signoff sim signoff/channel.toml BENCH --corner CORNER`, with the servo as it is now. The conversions, currents and offsets are from scratch transients and operating points outside the project at the typical corner, made with the first-cut servo (integrating onto 2.2 pF, pair at 60 nA), and have not been repeated since.
 
 | Loop | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
@@ -202,7 +202,7 @@ The discharge time includes 25 ns of comparator delay on the 0.49 mV/ns ramp and
 | Idle figures at typical | Value |
 |---|---|
 | Integrator supply current | 110 uA |
-| Servo supply current (null stage included) | 5.1 uA, 5.9 uA while acquiring |
+| Servo supply current (null stage included) | 5.1 uA, 5.9 uA while acquiring (the tracking pair now adds 0.4 uA, and the acquisition tail 0.5 uA while acquiring) |
 | Discharge source supply current | 8.9 uA |
 | End comparator supply current | 58.7 uA |
 | Bias current taken by each cell | 10 uA |
@@ -247,7 +247,7 @@ The residual after the servo is the servo offset over 2.2 Mohm: 0.9 nA on averag
 - **Discharge unit 12 % high, and 6 to 10 % off over the corners.** The reference and the units had different finger widths, and the NMOS copy of the bias had a different drain voltage from its diode. All ratios are now counts of identical fingers, with a stacked cascode on the NMOS copy.
 - **Normal-mode servo too slow after acquisition.** Start-up took 54.7 us at typical and 142.2 us at slow_cold (startup bench). The integrating servo crossed over below the plant pole and could move the null by only a few nA/us. When `acquire` fell it still had to move the null by the difference of the two modes (the acquisition offset over 100 kohm against the tracking offset over 2.2 Mohm, about 8 nA at typical) and by the drift of the copy's gate filter. The tracking loop is now proportional-integral (RZ in series with the hold capacitor, a pair at 0.47 uA dividing by 8) and crosses over at 290 to 550 kHz.
 - **RZ made the acquisition loop unstable.** With RZ in series with the hold capacitor, the acquisition OTA saw only the gate capacitance of the V-I stage above 100 kHz, and its loop crossed over at 2.9 MHz with -1 degree of margin (servo_loop at typical). Cutting its tail to 80 nA gave 72 degrees but left the null 0.5 uA short 10 us into start-up, and a 25 kohm acquisition resistor overshot the null to 9 uA and left it 0.6 uA off at slow_cold when `acquire` fell (scratch start-up runs). A transmission gate now shorts RZ while `acquire` is high, so the acquisition loop sees the plant it had before.
-- **Soft-reset supply rejection fell from 20 to 10.7 dB.** With 0.7 Mohm of RZ and a 2.2 pF hold capacitor (psrr at typical), the gate of the V-I stage was tied to vdda only through RZ at 1 MHz, and its gate-drain capacitance let it follow ground by about 10 %. The hold capacitor is now 4.4 pF behind 0.24 Mohm, which keeps the same zero. The acquisition tail doubled to 0.9 uA to keep the acquisition loop's speed on the larger capacitor, and the tracking pair to 0.47 uA to keep its crossover.
+- **Soft-reset supply rejection fell from 20 to 10.7 dB.** With 0.7 Mohm of RZ and a 2.2 pF hold capacitor (psrr at typical), the gate of the V-I stage was tied to vdda only through RZ at 1 MHz, and its gate-drain capacitance let it follow ground by about 10 %. The hold capacitor is now 4.4 pF behind 0.24 Mohm, which keeps the zero near the same frequency. The acquisition tail doubled to 0.9 uA to keep the acquisition loop's speed on the larger capacitor, and the tracking pair went to 0.47 uA with a division of 8 to keep its crossover. The psrr bench at typical now gives 26.8 dB in soft reset and 44.0 dB in hard reset (44.3 dB with the first-cut servo).
 - **Pedestal bench stopped at the fall of `acquire`.** With 30 us of tracking in place of 150 us, one or two of ten mismatch samples ended with "timestep too small" at the breakpoint of the last fall of `acquire`, under step limits of 0.5 and 0.25 us. The bench now limits the step to 0.1 us, and all 40 samples of the four corners run.
 - **MOS gate capacitors are not an option for the hold node.** A 1600 um2 PMOS at 0.7 V leaks 14 nA through its thin oxide in this kit. The hold capacitor is cap_cmim, and the 80/1 PMOS on the hold node leaks about 17 pA at 27 C, which shows up as part of the servo offset.
 
