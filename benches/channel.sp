@@ -19,16 +19,16 @@ vclk4 clk_4 clk_5 pulse(0 {vddd} {tfirst+3*tstep-40n} 100p 100p 1.9n 4n 400)
 vclk5 clk_5 clk_6 pulse(0 {vddd} {tfirst+4*tstep-40n} 100p 100p 1.9n 4n 400)
 vclk6 clk_6 0 pulse(0 {vddd} {tfirst+5*tstep-40n} 100p 100p 1.9n 4n 400)
 
-* Time points every 10 ps for 60 ns from each pulse
+* Time points every 20 ps for 40 ns from each pulse
 * d_cosim cannot take back a step once Icarus has advanced, and a step that the
 * analog solver rejects right after hit reaches the logic gives a time reversal.
 * These sources only set breakpoints, which keep the steps short around each hit.
-vstep0 step_0 step_1 pulse(0 1 {tfirst} 10p 10p 10p 40p 1500)
-vstep1 step_1 step_2 pulse(0 1 {tfirst+tstep} 10p 10p 10p 40p 1500)
-vstep2 step_2 step_3 pulse(0 1 {tfirst+2*tstep} 10p 10p 10p 40p 1500)
-vstep3 step_3 step_4 pulse(0 1 {tfirst+3*tstep} 10p 10p 10p 40p 1500)
-vstep4 step_4 step_5 pulse(0 1 {tfirst+4*tstep} 10p 10p 10p 40p 1500)
-vstep5 step_5 0 pulse(0 1 {tfirst+5*tstep} 10p 10p 10p 40p 1500)
+vstep0 step_0 step_1 pulse(0 1 {tfirst} 20p 20p 20p 80p 500)
+vstep1 step_1 step_2 pulse(0 1 {tfirst+tstep} 20p 20p 20p 80p 500)
+vstep2 step_2 step_3 pulse(0 1 {tfirst+2*tstep} 20p 20p 20p 80p 500)
+vstep3 step_3 step_4 pulse(0 1 {tfirst+3*tstep} 20p 20p 20p 80p 500)
+vstep4 step_4 step_5 pulse(0 1 {tfirst+4*tstep} 20p 20p 20p 80p 500)
+vstep5 step_5 0 pulse(0 1 {tfirst+5*tstep} 20p 20p 20p 80p 500)
 rstep step_0 0 1meg
 
 * Low range for the first three pulses, high range after

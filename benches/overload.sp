@@ -19,18 +19,18 @@ vclk8 clk_8 clk_9 pulse(0 {vddd} {tfirst+7*tstep-40n} 100p 100p 1.9n 4n 1000)
 vclk9 clk_9 0 pulse(0 {vddd} {tfirst+8*tstep-40n} 100p 100p 1.9n 4n 1000)
 vrange range_src 0 0
 
-* Time points every 10 ps for 60 ns from each pulse, as in the channel deck
-vstep0 step_0 step_1 pulse(0 1 {tfirst+0*tstep} 10p 10p 10p 40p 1500)
-vstep1 step_1 step_2 pulse(0 1 {tfirst+1*tstep} 10p 10p 10p 40p 1500)
-vstep2 step_2 step_3 pulse(0 1 {tfirst+2*tstep} 10p 10p 10p 40p 1500)
-vstep3 step_3 step_4 pulse(0 1 {tfirst+3*tstep} 10p 10p 10p 40p 1500)
-vstep4 step_4 step_5 pulse(0 1 {tfirst+4*tstep} 10p 10p 10p 40p 1500)
-vstep5 step_5 step_6 pulse(0 1 {tfirst+5*tstep} 10p 10p 10p 40p 1500)
-vstep6 step_6 step_7 pulse(0 1 {tfirst+6*tstep} 10p 10p 10p 40p 1500)
-vstep7 step_7 step_8 pulse(0 1 {tfirst+7*tstep} 10p 10p 10p 40p 1500)
-vstep8 step_8 step_9 pulse(0 1 {tfirst+8*tstep} 10p 10p 10p 40p 1500)
-vstep9 step_9 step_10 pulse(0 1 {tfirst+1*tstep+300n} 10p 10p 10p 40p 1500)
-vstep10 step_10 0 pulse(0 1 {tfirst+3*tstep+590n} 10p 10p 10p 40p 1500)
+* Time points every 20 ps for 40 ns from each pulse, as in the channel deck
+vstep0 step_0 step_1 pulse(0 1 {tfirst+0*tstep} 20p 20p 20p 80p 500)
+vstep1 step_1 step_2 pulse(0 1 {tfirst+1*tstep} 20p 20p 20p 80p 500)
+vstep2 step_2 step_3 pulse(0 1 {tfirst+2*tstep} 20p 20p 20p 80p 500)
+vstep3 step_3 step_4 pulse(0 1 {tfirst+3*tstep} 20p 20p 20p 80p 500)
+vstep4 step_4 step_5 pulse(0 1 {tfirst+4*tstep} 20p 20p 20p 80p 500)
+vstep5 step_5 step_6 pulse(0 1 {tfirst+5*tstep} 20p 20p 20p 80p 500)
+vstep6 step_6 step_7 pulse(0 1 {tfirst+6*tstep} 20p 20p 20p 80p 500)
+vstep7 step_7 step_8 pulse(0 1 {tfirst+7*tstep} 20p 20p 20p 80p 500)
+vstep8 step_8 step_9 pulse(0 1 {tfirst+8*tstep} 20p 20p 20p 80p 500)
+vstep9 step_9 step_10 pulse(0 1 {tfirst+1*tstep+300n} 20p 20p 20p 80p 500)
+vstep10 step_10 0 pulse(0 1 {tfirst+3*tstep+590n} 20p 20p 20p 80p 500)
 rstep step_0 0 1meg
 
 * Events, charge q = amplitude * 39 ns

@@ -62,3 +62,28 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - blocks startup_settle
      - A fast acquisition mode while the channel is held in reset (a smaller soft-reset resistor and a higher servo gain, with its own stability case), and the settled null current is part of the start-up figure.
      - startup bench, which runs through the release of reset into normal tracking; the acquisition case of the servo_loop bench. The normal-mode servo still needs 30 to 140 us after acquisition, so startup_settle stays open.
+   * - C5
+     - At slow_hot a 10 % low-range charge (0.5 pC) peaked near 30 mV at vtim against a threshold of 26.7 mV with a sigma of 1.95 mV, so 16 of 30 mismatch samples would miss it. The channel bench read the code pins at fixed times and never read valid, so a missed first hit still gave a gap of 93.
+     - blocks code_gap at slow_hot, degrades yield
+     - The comparator pair is cascoded and sees vtim through a 7 ns RC, the class-A stage has its own bias line, so the pulse is no longer held down inside the discriminator (41 mV peak at slow_hot), and the threshold is 20 to 23 mV with 1.8 to 1.9 mV of sigma. The channel bench zeroes its figures unless valid rose after every pulse.
+     - trigger bench with the disc_trigger row (30 mismatch samples at every corner), disc_offset bench, channel bench.
+   * - C6
+     - The discharge source took the range pin while the feedback capacitor followed the range latched at the start, so a range write during a conversion gave a code near 58 for 230, or 255 with no flag.
+     - wrong code on a range write
+     - The logic has a registered output of the latched range (range_latched), which drives the discharge source through a kit buffer.
+     - cosim_check and channel benches run with it; the logic bench with a range write during a conversion is not built yet.
+   * - C7
+     - The trailing edge crosses the threshold at about 0.65 mV/ns, so a few millivolts of baseline noise can give a second rising edge of hit on a single pulse, which set pileup.
+     - false pile-up flags
+     - About 7 mV of hysteresis in the discriminator, and a rising edge of hit counts as a new pulse only after hit has been low for 4 clock cycles (16 ns).
+     - disc_offset bench (hysteresis_mv), trigger bench (double_edges); the logic bench with a trailing edge that crosses again is not built yet.
+   * - C8
+     - The static copy's cascode had 0.03 to 0.1 V across it and loaded iout with 6 to 23 uS against about 7 kohm of integrator input, so the low-range conversion gain was about 10 % lower at DAC code 15 than at code 0.
+     - degrades the conversion gain at high codes
+     - The sink and the copy are cascoded on one wide-swing bias, so they see the same VDS below their cascodes at every code, and the copy's cascode has about 0.2 V across it.
+     - gain_code bench with the gain_code_spread row (at most 1 % at every corner).
+   * - C10
+     - At slow_hot ngspice's Icarus shim printed two time reversal errors at the first hit, because the analog solver rejected a step after Icarus had advanced, and signoff voided the run.
+     - blocks code_gap and full_scale_code at slow_hot
+     - The channel deck sets time points every 20 ps for 40 ns from each pulse, so the steps around the hit stay short.
+     - channel bench at every corner.
