@@ -60,7 +60,7 @@ test: all
 # Runs outside CI, each bench at each crossing of the corners, one bench a job
 # (make -j4 crossings). Results stay in build/offline.
 OFFLINE := offline/offline.toml
-CROSSING_BENCHES := bandwidth regulation_loop integrator_loop servo_loop disc_offset gain_code psrr startup
+CROSSING_BENCHES := bandwidth regulation_loop integrator_loop servo_loop disc_offset disc_loop trigger gain_code psrr startup
 CROSSING_CORNERS := slow_cold fast_hot_low slow_bcs fast_wcs
 
 crossings: $(patsubst %,$(BUILD)/offline/crossing_%.txt,$(CROSSING_BENCHES))
