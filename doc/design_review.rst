@@ -82,6 +82,11 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - degrades the conversion gain at high codes
      - The sink and the copy are cascoded on one wide-swing bias, so they see the same VDS below their cascodes at every code, and the copy's cascode has about 0.2 V across it.
      - gain_code bench with the gain_code_spread row (at most 1 % at every corner).
+   * - C9
+     - The normal-mode servo moved the null by a few nA/us, and after acquisition it still had to follow the front end's slow nodes (the static copy's 2 us gate filter), so start-up took 54.7 us at typ and 142.2 us at slow_cold, and at slow_cold the low range read 255 for every charge 55 us after reset.
+     - blocks startup_settle, code_gap and full_scale_code at slow_cold
+     - The servo's tracking loop is proportional-integral (4.4 pF behind 0.24 Mohm, a faster pair), the acquisition loop keeps its plant through a switch across the zero resistor, and the copy's gate filter is gone with the new input stage. Start-up settles in 12.8 to 16.1 us.
+     - startup bench at every corner (including the discriminator's baseline), servo_loop bench in idle and in acquisition, channel bench with its first pulse 25 us after the ramp.
    * - C10
      - At slow_hot ngspice's Icarus shim printed two time reversal errors at the first hit, because the analog solver rejected a step after Icarus had advanced, and signoff voided the run.
      - blocks code_gap and full_scale_code at slow_hot

@@ -16,6 +16,14 @@ With a band between `in_low` and `in_high` on the bridge into the logic, each cl
 
 The first channel run at typical read 30, 149 and 255 in the low range. After each clear, `vout` climbed from the hard-reset level by about 50 mV/us, so the next hit started up to 70 mV above the baseline, and the low range overflowed at full scale. The servo's slow output mirror kept its acquisition bias after `acquire` fell and drove the hold capacitor the wrong way for tens of microseconds. The servo now has a separate acquisition amplifier, which brought the drift after a clear down to about 12 mV/us. The rest was the normal-mode servo still settling after acquisition, which takes about 40 us at typical (start-up bench). The channel bench therefore lets the servo settle for 55 us after the release of reset before the first hit, and then read 24, 92 and 222 in the low range (`signoff sim signoff/channel.toml channel --corner typ`, schematic); the later whole run (`signoff run signoff/channel.toml`, schematic) read 25, 93 and 224.
 
+### Time reversal in the Icarus shim
+
+At slow_hot the first whole run printed `Error: time reversal (7.0016883e-05->7.001684507e-05) in Icarus Shim VPI!` twice at the first hit, and signoff voids a run with an error. `d_cosim` advances Icarus to the time of each analog point at which its inputs change, and it cannot go back. When the analog solver then rejects the step that ends at that point, ngspice retries from an earlier time, and the shim finds Icarus ahead of it. The hit crosses into the logic in the middle of the fastest edges of the run (the comparator's inverter, then the switches), which is where steps get rejected. The channel and overload decks now put a time point every 20 ps for 40 ns from each pulse, through pulse sources that drive nothing but a resistor, so the steps there stay short and are not rejected. The same slow_hot deck with breakpoints every 10 ps for 60 ns ran clean on the circuit that had failed (`signoff sim signoff/channel.toml channel --corner slow_hot`, schematic, first-cut discriminator). Later circuits no longer reproduced the error without breakpoints either, so the spacing was relaxed to 20 ps over 40 ns to halve the cost, which the runs of every corner since have passed. The log is never filtered.
+
+### Valid after every pulse
+
+The channel bench used to read the code pins at fixed times and never looked at `valid`. After reset the pins read 0, so a missed first hit still gave a gap of 93. The bench now finds the k-th rising edge of `valid` for the k-th pulse and requires it between that pulse and the read-out of its code. A missed edge prints the pulse, and the run's gap and full-scale figures are set to 0 and -1, which fail their rows.
+
 ## Front end
 
 These are the failures we met while sizing bias_gen, ref_dac, reg_amp and input_stage, each with its cause and the fix that went into the schematics. Figures come from the schematics at the typical corner unless a corner is named.
@@ -124,101 +132,16 @@ The bench takes the settling time as the latest of four last exits from a band a
 
 | Figure | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| settle_us (limit 20) | 22.1 | 27.8 | 32.4 | 15.8 |
-| soft-reset voltage settled, us | 22.1 | 27.8 | 32.4 | 15.8 |
-| `vtim` settled, us | 5.8 | 7.6 | 8.2 | 4.1 |
+| settle_us (limit 20) | 12.8 | 13.6 | 16.1 | 13.6 |
+| soft-reset voltage settled, us | 12.8 | 13.6 | 16.1 | 13.6 |
+| `vtim` settled, us | 5.3 | 6.0 | 7.1 | 12.1 |
 | `in` settled, us | 6.4 | 8.0 | 9.2 | 4.7 |
-| final soft-reset voltage, mV | 0.04 | -0.09 | -0.32 | 0.21 |
-| idle current, mA | 1.98 | 1.94 | 1.89 | 2.02 |
+| final soft-reset voltage, mV | -0.03 | -0.22 | -1.95 | 0.18 |
+| idle current, mA | 2.04 | 1.99 | 1.97 | 2.08 |
 
-Before the change the same bench (with reset released at 15 us and without `vtim`) gave 54.7, 86.4, 142.2 and 30.4 us.
+The first cut gave 54.7, 86.4, 142.2 and 30.4 us on the same bench (with reset released at 15 us and without `vtim`). With the new servo alone the soft-reset voltage still settled late, at 22.1, 27.8, 32.4 and 15.8 us, because the static copy's gate filter in input_stage (500 kohm and 4 pF, about 2 us at typical and 3 us at slow_cold) only started to settle once `vg` had, and the copy current moved by about 26 nA per millivolt of the filtered gate. The band of 0.5 mV on 2.2 Mohm is 0.25 nA, and the integral path follows a drift of r nA/us with an error of about r/2 mV, so the loop reached the band only once the copy drifted by less than about 1 nA/us. The input stage no longer has that filter (see the front end's note on signal current lost at high DAC codes), and the table above is the merged design.
 
-The channel converts correctly well before the soft-reset voltage is inside its band. A scratch copy of the channel bench at slow_cold, with reset released at 12 us and the first hit at 25 us, read 30, 100 and 232 in the low range and 30, 100 and 237 in the high range, with no overflow (the first cut read 255 for every low-range charge 55 us after reset). The channel bench itself at typical (`signoff sim signoff/channel.toml channel --corner typ`, first hit at 70 us) reads 27, 96 and 228, and 28, 97 and 233, against 25, 93 and 224, and 27, 97 and 232 with the first-cut servo.
-
-What is left is the front end, not the servo. The static copy's gate filter in input_stage (500 kohm and 4 pF, about 2 us at typical and 3 us at slow_cold) only starts to settle once `vg` has, and the copy current moves by about 26 nA per millivolt of the filtered gate. With `acquire` held high for 60 us (scratch run of the same cells with the first-cut servo and without the logic), the null still had to move by 4 nA at 20 us and 0.4 nA at 25 us at typical, and by 82 nA at 20 us and 16 nA at 25 us at slow_cold. The band of 0.5 mV on 2.2 Mohm is 0.25 nA. The integral path moves the null by about 2 nA/us per millivolt across the resistor, so the loop follows a drift of r nA/us with an error of about r/2 mV. It reaches the band once the copy drifts by less than about 1 nA/us, which is the 22.1 us at typical. A faster loop (the pair at 0.94 uA) gave 20.3 us at typical in a scratch run, at about 3 degrees less margin and 1.5 times the proportional response to a pulse, so we kept the slower one.
-
-The fix belongs in input_stage: a switch that shorts the filter resistor while `acquire` is high, so that the filtered gate follows `vg` during acquisition and has nothing left to move when the filter returns. Scratch runs of the same cells without the logic, with a transmission gate (NMOS 1/0.13, PMOS 2/0.13) across the resistor and `acquire` falling at 12 us, settled the soft-reset voltage in 13.6 us at typical, 12.5 us at slow_hot, 15.5 us at slow_cold and 13.4 us at fast_cold. The switch's own charge moved the filtered gate by about 0.1 mV when it opened, which is most of what the servo still had to follow at slow_cold, and `vtim` left its band for a few nanoseconds at that moment.
-
-### Discharge source
-
-The 10 uA bias enters a stacked NMOS diode pair and is mirrored, at 12 fingers against 25, into a 4.8 uA reference. The reference is nine PMOS units of 2/8 in a wide-swing cascode mirror (cascode gate from a 1/3 PMOS diode), and each of the four output units is one more such unit with a 2/0.5 cascode. Every ratio is a count of identical fingers, and the NMOS side has a stacked cascode so that both of its devices see the same drain voltage. An earlier version with ratios of unlike devices moved the unit current by 6 to 10 % over the corners. The units are long and in strong inversion for matching of the range ratio. Unit 1 is steered by `discharge`, units 2 to 4 by `discharge` and `range` together (kit NAND and inverter). NMOS switches are used because `iout` sits at 0.3 V, where a PMOS switch would barely turn on. A unit gives 0.536 uA and the four give 2.14 uA at typical, and the unit stays between 0.531 and 0.538 uA at the four corners and at fast and hot with 1.08 V, so a full-scale swing takes about 230 counts in both ranges.
-
-The undelivered current goes into an NMOS diode that sits at 0.31 V at typical and between 0.25 and 0.36 V over the corners. The step of the steering node when the current moves from the dump to `iout` is then at most about 10 fF times 60 mV, a fraction of the 2.1 fC that a count takes in the low range, so the dump needs no active hold. The `vcm` pin is kept for the port list and is not connected inside.
-
-| Port | Direction | Function |
-|---|---|---|
-| iout | out | current into the integrator input while discharging |
-| discharge | in | high: current into `iout` |
-| range | in | low: one unit, high: four units |
-| vcm | in | not used inside |
-| bias | in | 10 uA into an NMOS diode |
-| vdda, vssa | supply | |
-
-### End comparator
-
-A PMOS pair (19/1 on `vout`, 16/1 on `vcm`) works into NMOS diode loads, and both load currents are mirrored 1:3 and compared on a high-impedance node that drives a kit inverter. The wider device on `vout` puts the threshold 10.8 mV above `vcm`, so `above` stays low at the idle baseline and falls cleanly when the discharge brings `vout` back. The diode loads keep the first-stage nodes within tens of millivolts. An earlier version with a mirror load kicked the shared `vcm` by 9 mV whenever `vout` crossed the threshold, and the integrator output follows `vcm`.
-
-| Port | Direction | Function |
-|---|---|---|
-| vout | in | integrator output |
-| vcm | in | reference |
-| above | out | high while `vout` is more than 10.8 mV above `vcm` |
-| bias | in | 10 uA into an NMOS diode |
-| vdda, vssa | supply | |
-
-### Benches
-
-Both benches break a loop by Tian's method. Two identical copies of the energy path share one operating point: copy a takes the voltage injection and copy b the current injection, so one AC run gives both halves of the formula. Each copy has its own bias currents, its own `vcm` source (0.30 V behind 20 kohm with 5 pF of cap_cmim) and a 4 uA stand-in for the front end's mirror output less its static copy. The stand-in is a kit PMOS mirror fed by an ideal 4 uA, so it runs out of compliance near vdda as the real output does. Control inputs reach the cells through `sg13g2_buf_1`.
-
-`integrator_loop` breaks the OTA loop at `VLOOP` in nine states: soft reset, hard reset, integration and discharge in each range, and acquisition. The servo tracks in every state so that the operating point is defined. Its loop crosses over three decades below the OTA's. While discharging, the stand-in residual drops by the discharge current so that the null stays at its idle value. `servo_loop` breaks the servo loop between `null_sink` and `inn`, in idle and in acquisition. It first prints the null current and the soft-reset voltage of each operating point, because a search that ends in a railed state (null near zero, `out` at a rail) still gives a loop gain. At 1.08 V and 0 C the first cut found no operating point even with gmin and source stepping. With the proportional-integral servo every corner converges by dynamic gmin stepping, and no run falls back to a transient.
-
-The servo integrates onto a node of teraohms, and at 1.08 V the operating-point search did not converge without help. The benches start it near idle with `.nodeset` and add a conductance from every node to ground (1 pS in `servo_loop`, which moves the servo offset by 0.02 mV, and 100 pS in `integrator_loop`, which moves it by about 1 mV and leaves the OTA loop alone).
-
-### Results
-
-All figures come from the schematics. Loop figures are from `signoff sim signoff/channel.toml BENCH --corner CORNER`, with the servo as it is now. The conversions, currents and offsets are from scratch transients and operating points outside the project at the typical corner, made with the first-cut servo (integrating onto 2.2 pF, pair at 60 nA), and have not been repeated since.
-
-| Loop | typ | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|
-| integrator, phase margin (worst of nine states) | 73.4 deg | 74.4 deg | 75.3 deg | 71.5 deg |
-| integrator, crossover | 14.6 to 18.5 MHz | 11.6 to 14.5 MHz | 13.7 to 17.2 MHz | 17.7 to 22.8 MHz |
-| servo in idle, phase margin | 64.1 deg | 65.4 deg | 66.8 deg | 61.2 deg |
-| servo in idle, crossover | 401 kHz | 288 kHz | 351 kHz | 549 kHz |
-| servo in acquisition, phase margin | 68.3 deg | 71.4 deg | 63.5 deg | 65.4 deg |
-| servo in acquisition, crossover | 505 kHz | 371 kHz | 409 kHz | 676 kHz |
-| servo, null current at the operating point (4 uA stand-in) | 4.05 uA | 4.02 uA | 4.03 uA | 4.07 uA |
-
-The hard reset is the worst integrator state, because the feedback factor is one.
-
-| Conversion at typical (scratch transient) | Low range | High range |
-|---|---|---|
-| Charge drawn out of `inn` (40 ns decay) | 0.5 pC | 2 pC |
-| `vout` peak, from a baseline of 0.2996 V | 0.745 V | 0.756 V |
-| Discharge time to the fall of `above` | 944 ns (235.9 counts) | 956 ns (238.9 counts) |
-| Output with no charge, end of window | 4.2 mV below baseline | 0.8 mV above baseline |
-
-The discharge time includes 25 ns of comparator delay on the 0.49 mV/ns ramp and the 10.8 mV threshold. With no charge `above` never rises, so the code is zero. `vcm` moved by less than 0.7 mV during a conversion.
-
-| Idle figures at typical | Value |
-|---|---|
-| Integrator supply current | 110 uA |
-| Servo supply current (null stage included) | 5.1 uA, 5.9 uA while acquiring (the tracking pair now adds 0.4 uA, and the acquisition tail 0.5 uA while acquiring) |
-| Discharge source supply current | 8.9 uA |
-| End comparator supply current | 58.7 uA |
-| Bias current taken by each cell | 10 uA |
-| Null transconductance at 4 uA | 12.9 uS |
-| Null range | 0 to 9.5 uA at typical, 0 to 6.2 uA at slow_cold |
-| Hold step and droop over one conversion | 0.06 mV |
-| Settled null (4 uA stand-in) | 3.999 uA |
-
-| Offsets, 30 mismatch samples at typical (scratch) | Mean | Sigma |
-|---|---|---|
-| Servo input (`out` minus `inn` in idle) | -2.03 mV | 1.45 mV |
-| Integrator OTA (`inn` minus `vcm`) | 2.08 mV | 1.27 mV |
-| End comparator threshold above `vcm` | 11.0 mV | 1.48 mV |
-| Threshold above the idle `vout` | 11.0 mV | 2.37 mV, smallest 5.5 mV |
-
-The residual after the servo is the servo offset over 2.2 Mohm: 0.9 nA on average with a sigma of 0.66 nA, so 2.9 nA at 3 sigma against the 5 nA budget.
+The channel bench now fires its first pulse 25 us after the start of the supply ramp, with reset released at 12 us. At slow_cold it reads 28, 98 and 238 in the low range and 29, 100 and 241 in the high range (`signoff sim signoff/channel.toml channel --corner slow_cold`, schematic), where the first cut read 255 for every low-range charge 55 us after reset.
 
 ### Open items
 
@@ -228,7 +151,6 @@ The residual after the servo is the servo offset over 2.2 Mohm: 0.9 nA on averag
 - Conversions and offsets have been run at the typical corner only. In acquisition the servo holds nulls up to 10 uA at typical (operating point).
 - The discharge source does not use its `vcm` pin.
 - The offset runs are scratch runs. They have no bench in the project yet.
-- Start-up misses 20 us at typical, slow_hot and slow_cold, because of the front end's copy filter (see Start-up).
 
 ### Design failures met
 
