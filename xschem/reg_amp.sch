@@ -91,15 +91,3 @@ C {sg13g2_pr/cap_cmim.sym} 420 20 0 0 {name=CC model=cap_cmim w=23.8u l=23.8u m=
 C {lab_pin.sym} 420 -10 0 0 {name=l51 sig_type=std_logic lab=nz}
 C {lab_pin.sym} 420 50 0 1 {name=l52 sig_type=std_logic lab=out}
 T {0.85 pF, GBW near 60 MHz} 460 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 740 20 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 740 -10 0 0 {name=l53 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 740 50 0 1 {name=l54 sig_type=std_logic lab=vssa}
-T {first stage output} 780 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1060 20 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1060 -10 0 0 {name=l55 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1060 50 0 1 {name=l56 sig_type=std_logic lab=vssa}
-T {tail} 1100 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1380 20 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1380 -10 0 0 {name=l57 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1380 50 0 1 {name=l58 sig_type=std_logic lab=vssa}
-T {output route} 1420 60 0 0 0.2 0.2 {}

@@ -1,0 +1,488 @@
+# Front-end layout: reg_amp and input_stage from the kit's device generators
+#
+# Every cell is a stack of device rows with a routing channel between each
+# pair. Devices keep their own guard ring. Terminals are horizontal Metal2
+# straps inside each device, risers are vertical Metal3, channel buses are
+# horizontal Metal2, and nets that reach two channels meet on a vertical
+# Metal4 trunk left of the rows.
+
+set grid 0.005
+
+proc snap {x} {
+    global grid
+    return [format %.3f [expr {round($x / $grid) * $grid}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+# a cut of size 0.2 between two metals, centred on x y
+proc via {layer x y {w 0.2} {h 0.2}} {
+    rect $layer [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
+}
+
+# Geometry of a saved generator cell
+
+proc read_rects {cell} {
+    set fh [open $cell.mag]
+    set scale 0.01
+    set layer ""
+    set rects {}
+    while {[gets $fh line] >= 0} {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {
+            set scale [expr {0.01 * $a / $b}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            lappend rects [list $layer [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
+                [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+        }
+    }
+    close $fh
+    return $rects
+}
+
+proc extent {rects {layers {}}} {
+    set box {1e9 1e9 -1e9 -1e9}
+    foreach r $rects {
+        lassign $r layer x1 y1 x2 y2
+        if {$layers ne {} && [lsearch $layers $layer] < 0} continue
+        lassign $box a b c d
+        set box [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
+    }
+    return $box
+}
+
+# x spans of via pieces, merged where they touch, as {centre width} between lo and hi
+proc merge_spans {spans lo hi} {
+    set merged {}
+    foreach span [lsort -real -index 0 $spans] {
+        lassign $span a b
+        if {$a < $lo || $b > $hi} continue
+        if {[llength $merged] && $a <= [lindex $merged end 1] + 0.001} {
+            lset merged end 1 [expr {max([lindex $merged end 1], $b)}]
+        } else {
+            lappend merged [list $a $b]
+        }
+    }
+    return [lmap span $merged {
+        lassign $span a b
+        list [expr {($a + $b) / 2}] [expr {$b - $a}]
+    }]
+}
+
+# Device cells
+#
+# A MOS cell gets source vias on the lower part of each contact column and
+# drain vias on the upper part, so the S and D straps never meet. Its
+# terminals are Metal2 boxes in cell coordinates.
+
+proc mos {name type wf l nf} {
+    load $name
+    box values 0 0 0 0
+    set params [dict create w $wf l $l nf $nf guard 1 conn_gates 1 doports 0 \
+        viasrc +30 viadrn -30 viagl 100 viagr 100 full_metal 1]
+    set params [dict merge [sg13g2::${type}_defaults] $params]
+    sg13g2::${type}_draw $params
+    save $name
+    set rects [read_rects $name]
+
+    # contact columns, gate vias and ring sides
+    set half [expr {$wf / 2.0}]
+    set sx {}
+    set dx {}
+    set gx {}
+    set gy {1e9 -1e9}
+    set gxl {}
+    set gyl {1e9 -1e9}
+    set sbottom 0
+    set dtop 0
+    foreach r $rects {
+        lassign $r layer x1 y1 x2 y2
+        if {$layer ne "via1" || $y2 - $y1 > $wf} continue
+        set xc [expr {($x1 + $x2) / 2}]
+        if {$y1 > -$half && $y2 < $half} {
+            if {$y1 > 0} {
+                lappend dx $xc
+                set dtop [expr {max($dtop, $y2)}]
+            } else {
+                lappend sx $xc
+                set sbottom [expr {min($sbottom, $y1)}]
+            }
+        } elseif {$y1 > $half} {
+            lappend gx [list $x1 $x2]
+            set gy [list [expr {min([lindex $gy 0], $y1)}] [expr {max([lindex $gy 1], $y2)}]]
+        } elseif {$y2 < -$half} {
+            lappend gxl [list $x1 $x2]
+            set gyl [list [expr {min([lindex $gyl 0], $y1)}] [expr {max([lindex $gyl 1], $y2)}]]
+        }
+    }
+    set sx [lsort -real -unique $sx]
+    set dx [lsort -real -unique $dx]
+    set ring [lmap r $rects {
+        lassign $r layer x1 y1 x2 y2
+        if {$layer eq "metal2" && $y2 - $y1 > $wf} {set r} else continue
+    }]
+    lassign [extent $ring] rx1 ry1 rx2 ry2
+    set gx [merge_spans $gx [expr {$rx1 + 0.3}] [expr {$rx2 - 0.3}]]
+    set gxl [merge_spans $gxl [expr {$rx1 + 0.3}] [expr {$rx2 - 0.3}]]
+
+    # straps over the via rows, clear of the ring sides and gate strips (M2.e)
+    set left [expr {max(min([lindex $sx 0], [lindex $dx 0]) - 0.1, $rx1 + 0.29 + 0.26)}]
+    set right [expr {min(max([lindex $sx end], [lindex $dx end]) + 0.1, $rx2 - 0.29 - 0.26)}]
+    set band [expr {min(1.6, 0.3 * $wf - 0.2)}]
+    set ys $sbottom
+    set yd $dtop
+    rect metal2 $left $ys $right [expr {$ys + $band}]
+    rect metal2 $left [expr {$yd - $band}] $right $yd
+    save $name
+
+    return [dict create bbox [extent $rects] ring [list $rx1 $rx2] \
+        S [list $left $ys $right [expr {$ys + $band}]] \
+        D [list $left [expr {$yd - $band}] $right $yd] \
+        G [list {*}$gy $gx] Glow [list {*}$gyl $gxl] \
+        B [list $rx1 [expr {$ry1 + 0.3}] [expr {$rx1 + 0.29}] [expr {$ry2 - 0.3}]]]
+}
+
+# rppd or rhigh, vertical, R1 at the top
+proc res {name type w l} {
+    load $name
+    box values 0 0 0 0
+    set params [dict merge [sg13g2::${type}_defaults] [dict create w $w l $l bar 0 doports 0]]
+    sg13g2::${type}_draw $params
+    save $name
+    set rects [read_rects $name]
+    set top [extent [lmap r $rects {
+        lassign $r layer x1 y1 x2 y2
+        if {$layer eq "metal2" && $y1 > 0} {set r} else continue
+    }]]
+    set bottom [extent [lmap r $rects {
+        lassign $r layer x1 y1 x2 y2
+        if {$layer eq "metal2" && $y2 < 0} {set r} else continue
+    }]]
+
+    # pads stepped aside, so that both risers clear the body
+    lassign $top a b c d
+    rect metal2 $a $b [expr {$c + 1.4}] $d
+    set r1 [list [expr {$c + 0.5}] $b [expr {$c + 1.4}] $d]
+    lassign $bottom a b c d
+    rect metal2 [expr {$a - 1.4}] $b $c $d
+    set r2 [list [expr {$a - 1.4}] $b [expr {$a - 0.5}] $d]
+    save $name
+    return [dict create bbox [extent [read_rects $name]] R1 $r1 R2 $r2]
+}
+
+# cap_cmim with a TopMetal1 tab for the top plate and a Metal5 tab for the
+# bottom plate, each brought down to a Metal2 pad beside the plate
+proc mim {name side} {
+    load $name
+    box values 0 0 0 0
+    set params [dict merge [sg13g2::cap_cmim_defaults] [dict create w $side l $side doports 0]]
+    sg13g2::cap_cmim_draw $params
+    set h [expr {$side / 2.0}]
+    set e [expr {$h + 0.6}]
+
+    # top plate: TopMetal1 to the right, then down
+    rect metal6 [expr {$h - 2}] -1.5 [expr {$e + 3.4}] 1.5
+    rect via5 [expr {$e + 1.2}] -0.6 [expr {$e + 2.4}] 0.6
+    rect metal5 [expr {$e + 0.9}] -0.9 [expr {$e + 2.7}] 0.9
+    rect via4 [expr {$e + 1.7}] -0.1 [expr {$e + 1.9}] 0.1
+    rect metal4 [expr {$e + 1.5}] -0.3 [expr {$e + 2.1}] 0.3
+    rect via3 [expr {$e + 1.7}] -0.1 [expr {$e + 1.9}] 0.1
+    rect metal3 [expr {$e + 1.5}] -0.3 [expr {$e + 2.1}] 0.3
+    rect via2 [expr {$e + 1.7}] -0.1 [expr {$e + 1.9}] 0.1
+    rect metal2 [expr {$e + 1.4}] -0.3 [expr {$e + 2.2}] 0.3
+
+    # bottom plate: Metal5 tab to the left, then down
+    rect metal5 [expr {-$e - 2.2}] -0.6 [expr {-$h + 1}] 0.6
+    rect via4 [expr {-$e - 1.6}] -0.1 [expr {-$e - 1.4}] 0.1
+    rect metal4 [expr {-$e - 1.8}] -0.3 [expr {-$e - 1.2}] 0.3
+    rect via3 [expr {-$e - 1.6}] -0.1 [expr {-$e - 1.4}] 0.1
+    rect metal3 [expr {-$e - 1.8}] -0.3 [expr {-$e - 1.2}] 0.3
+    rect via2 [expr {-$e - 1.6}] -0.1 [expr {-$e - 1.4}] 0.1
+    rect metal2 [expr {-$e - 1.9}] -0.3 [expr {-$e - 1.1}] 0.3
+    save $name
+    set rects [read_rects $name]
+    return [dict create bbox [extent $rects] \
+        C1 [list [expr {$e + 1.4}] -0.3 [expr {$e + 2.2}] 0.3] \
+        C2 [list [expr {-$e - 1.9}] -0.3 [expr {-$e - 1.1}] 0.3]]
+}
+
+# Placement and routing state of the cell being drawn
+
+proc begin {cell} {
+    global risers buses terms trunk_x
+    load $cell
+    set risers {}
+    set buses [dict create]
+    set terms {}
+    set trunk_x {}
+}
+
+# place a device cell with its lower-left extent at x, centred on y;
+# nets maps terminal names to nets, channel is the channel its risers reach
+proc place {geometry cellname x y nets channel} {
+    global terms
+    lassign [dict get $geometry bbox] x1 y1 x2 y2
+    set ox [expr {$x - $x1}]
+    set oy $y
+    box values [snap $ox]um [snap $oy]um [snap $ox]um [snap $oy]um
+    getcell $cellname child 0 0
+    # a source or drain on the bulk net is strapped to the ring sides
+    if {[dict exists $nets B]} {
+        lassign [dict get $geometry ring] r1 r2
+        foreach term {S D} {
+            if {[dict exists $nets $term] && [dict get $nets $term] eq [dict get $nets B]} {
+                lassign [dict get $geometry $term] a b c d
+                rect metal2 [expr {$r1 + $ox}] [expr {$b + $oy}] [expr {$r2 + $ox}] [expr {$d + $oy}]
+                dict unset nets $term
+            }
+        }
+    }
+    set order {}
+    foreach {term net} $nets {
+        if {[string match G* $term]} {set order [linsert $order 0 $term $net]} else {lappend order $term $net}
+    }
+    foreach {term net} $order {
+        if {[string match G* $term]} {
+            lassign [dict get $geometry $term] b d slots
+            set slots [lmap v $slots {list [expr {[lindex $v 0] + $ox}] [lindex $v 1]}]
+            lappend terms [list $net $channel 0 [expr {$b + $oy}] 0 [expr {$d + $oy}] $term $slots]
+            continue
+        }
+        lassign [dict get $geometry $term] a b c d
+        lappend terms [list $net $channel [expr {$a + $ox}] [expr {$b + $oy}] [expr {$c + $ox}] [expr {$d + $oy}] $term]
+    }
+    return [expr {$x2 - $x1}]
+}
+
+proc clear {x y1 y2 w} {
+    global risers
+    foreach r $risers {
+        lassign $r rx ra rb rw
+        if {$rb < $y1 - 0.3 || $ra > $y2 + 0.3} continue
+        if {abs($rx - $x) < ($rw + $w) / 2 + 0.25} {return 0}
+    }
+    return 1
+}
+
+proc riser {x lo hi w yv yb} {
+    global risers
+    lappend risers [list $x $lo $hi $w]
+    rect metal3 [expr {$x - $w / 2}] $lo [expr {$x + $w / 2}] $hi
+    via via2 $x $yv
+    via via2 $x $yb
+}
+
+# A gate riser lands on a pad over one gate via, exactly as wide as the
+# via's own Metal2, so the pad leaves no notch against the gate strip.
+proc gate_risers {net channel y1 y2 term slots yb} {
+    global buses
+    if {$term eq "G"} {
+        set yv [expr {$y2 + 0.05}]
+        set pad [list [expr {$y1 - 0.045}] [expr {$y2 + 0.2}]]
+    } else {
+        set yv [expr {$y1 - 0.05}]
+        set pad [list [expr {$y1 - 0.2}] [expr {$y2 + 0.045}]]
+    }
+    set lo [expr {min($yv, $yb) - 0.2}]
+    set hi [expr {max($yv, $yb) + 0.2}]
+    set slots [lsort -real -index 0 $slots]
+    set count [expr {max(1, [llength $slots] / 6)}]
+    for {set k 0} {$k < $count} {incr k} {
+        set target [lindex $slots [expr {int(([llength $slots] - 1) * ($k + 0.5) / $count)}] 0]
+        set placed 0
+        foreach slot [lsort -real -index 2 [lmap v $slots {list {*}$v [expr {abs([lindex $v 0] - $target)}]}]] {
+            lassign $slot x vw
+            if {[clear $x $lo $hi 0.3]} {
+                rect metal2 [expr {$x - $vw / 2}] [lindex $pad 0] [expr {$x + $vw / 2}] [lindex $pad 1]
+                riser $x $lo $hi 0.3 $yv $yb
+                dict lappend buses "$channel $net" $x
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} {puts "no gate riser for $net"}
+    }
+}
+
+# channels: name -> {bottom top {net width ...}}; each net a bus, bottom up
+proc route {channels} {
+    global risers terms buses
+    set bus_y [dict create]
+    dict for {name channel} $channels {
+        lassign $channel bottom top list
+        set y [expr {$bottom + 0.6}]
+        foreach {net width} $list {
+            dict set bus_y $name $net [list [expr {$y + $width / 2}] $width]
+            set y [expr {$y + $width + 0.5}]
+        }
+        if {$y > $top} {puts "channel $name overfull: $y > $top"}
+    }
+
+    foreach t $terms {
+        lassign $t net channel x1 y1 x2 y2 term slots
+        lassign [dict get $bus_y $channel $net] yb width
+        if {[string match G* $term]} {
+            gate_risers $net $channel $y1 $y2 $term $slots $yb
+            continue
+        }
+        set ym [expr {($y1 + $y2) / 2}]
+        set span [expr {$x2 - $x1}]
+        set count [expr {max(1, int($span / 5.0))}]
+        set w [expr {$width >= 1.0 ? 0.6 : 0.3}]
+        set lo [expr {min($ym, $yb) - 0.2}]
+        set hi [expr {max($ym, $yb) + 0.2}]
+        for {set k 0} {$k < $count} {incr k} {
+            set xc [expr {$x1 + $span * ($k + 0.5) / $count}]
+            set placed 0
+            for {set step 0} {$step < 400 && !$placed} {incr step} {
+                set off [expr {(($step + 1) / 2) * 0.05 * ($step % 2 ? 1 : -1)}]
+                set x [expr {$xc + $off}]
+                if {$span < $w + 0.04} {
+                    if {$step > 0} break
+                    set x [expr {($x1 + $x2) / 2}]
+                } elseif {$x - $w / 2 < $x1 + 0.02 || $x + $w / 2 > $x2 - 0.02} {
+                    continue
+                }
+                if {[clear $x $lo $hi $w]} {
+                    riser $x $lo $hi $w $ym $yb
+                    dict lappend buses "$channel $net" $x
+                    set placed 1
+                }
+            }
+            if {!$placed} {puts "no riser for $net $term at $x1 $x2 $lo $hi"; foreach r $risers {if {abs([lindex $r 0] - $x1) < 3} {puts "  near $r"}}}
+        }
+    }
+
+    dict for {key xs} $buses {
+        lassign $key channel net
+        lassign [dict get $bus_y $channel $net] yb width
+        set xs [lsort -real $xs]
+        dict set buses $key [list [lindex $xs 0] [lindex $xs end] $yb $width]
+        rect metal2 [expr {[lindex $xs 0] - 0.4}] [expr {$yb - $width / 2}] \
+            [expr {[lindex $xs end] + 0.4}] [expr {$yb + $width / 2}]
+    }
+}
+
+# join the buses of one net in several channels on a Metal4 trunk at x
+proc trunk {net x channels} {
+    global buses
+    set ys {}
+    foreach channel $channels {
+        lassign [dict get $buses "$channel $net"] xa xb yb width
+        rect metal2 [expr {$x - 0.4}] [expr {$yb - $width / 2}] $xa [expr {$yb + $width / 2}]
+        via via2 $x $yb
+        rect metal3 [expr {$x - 0.3}] [expr {$yb - 0.3}] [expr {$x + 0.3}] [expr {$yb + 0.3}]
+        via via3 $x $yb
+        lappend ys $yb
+    }
+    set ys [lsort -real $ys]
+    rect metal4 [expr {$x - 0.3}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + 0.3}] [expr {[lindex $ys end] + 0.3}]
+}
+
+proc pin {net channel} {
+    global buses
+    lassign [dict get $buses "$channel $net"] xa xb yb width
+    box values [snap [expr {$xa - 0.2}]]um [snap [expr {$yb - 0.1}]]um [snap [expr {$xa}]]um [snap [expr {$yb + 0.1}]]um
+    label $net c metal2
+    port make
+}
+
+# Rows: a row is a list of {geometry cell nets}, placed left to right
+proc row {items x0 y channel {gap 1.0}} {
+    set x $x0
+    foreach item $items {
+        lassign $item geometry cellname nets
+        set width [place $geometry $cellname $x $y $nets $channel]
+        set x [expr {$x + $width + $gap}]
+    }
+    return $x
+}
+
+proc finish {cell} {
+    select top cell
+    save $cell
+    gds write $cell.gds
+}
+
+proc top_of {items} {
+    set top 0
+    foreach item $items {
+        lassign [dict get [lindex $item 0] bbox] x1 y1 x2 y2
+        set top [expr {max($top, $y2)}]
+    }
+    return $top
+}
+
+proc bottom_of {items} {
+    set bottom 0
+    foreach item $items {
+        lassign [dict get [lindex $item 0] bbox] x1 y1 x2 y2
+        set bottom [expr {min($bottom, $y1)}]
+    }
+    return $bottom
+}
+
+proc channel_height {list} {
+    set h 1.2
+    foreach {net width} $list {set h [expr {$h + $width + 0.5}]}
+    return $h
+}
+
+# Regulation amplifier
+#
+# The input pair is split in halves, MP1 MP2 MP2 MP1, with a dummy at each
+# end; the pair and its dummies sit on the tail net's own wells.
+
+proc reg_amp {} {
+    set mnbt [mos ra_mnbt sg13_lv_nmos 10 1 4]
+    set mnbb [mos ra_mnbb sg13_lv_nmos 5 4 1]
+    set mnl [mos ra_mnl sg13_lv_nmos 4 0.25 2]
+    set mn2 [mos ra_mn2 sg13_lv_nmos 8 0.25 5]
+    set mpb [mos ra_mpb sg13_lv_pmos 5 0.5 2]
+    set mpt [mos ra_mpt sg13_lv_pmos 10 0.5 6]
+    set mpl [mos ra_mpl sg13_lv_pmos 10 0.5 16]
+    set mp [mos ra_mp sg13_lv_pmos 5 0.35 2]
+    set rz [res ra_rz rppd 1 14]
+    set cc [mim ra_cc 23.8]
+
+    begin reg_amp
+
+    set nmos [list \
+        [list $mnbt ra_mnbt {D bias G bias S sb B vssa}] \
+        [list $mnbb ra_mnbb {D sb G bias S vssa B vssa}] \
+        [list $mnbt ra_mnbt {D pb G bias S sm B vssa}] \
+        [list $mnbb ra_mnbb {D sm G bias S vssa B vssa}] \
+        [list $mnl ra_mnl {D n1d G n1d S vssa B vssa}] \
+        [list $mnl ra_mnl {D n1 G n1d S vssa B vssa}] \
+        [list $mn2 ra_mn2 {D out G n1 S vssa B vssa}] \
+        [list $rz ra_rz {R1 n1 R2 nz}] \
+        [list $cc ra_cc {C1 nz C2 out}]]
+    set pmos [list \
+        [list $mpb ra_mpb {D pb Glow pb S vdda B vdda}] \
+        [list $mpt ra_mpt {D tail Glow pb S vdda B vdda}] \
+        [list $mp ra_mp {D tail Glow tail S tail B tail}] \
+        [list $mp ra_mp {D n1d Glow inn S tail B tail}] \
+        [list $mp ra_mp {D n1 Glow inp S tail B tail}] \
+        [list $mp ra_mp {D n1 Glow inp S tail B tail}] \
+        [list $mp ra_mp {D n1d Glow inn S tail B tail}] \
+        [list $mp ra_mp {D tail Glow tail S tail B tail}] \
+        [list $mpl ra_mpl {D out Glow pb S vdda B vdda}]]
+
+    set buses {vssa 1.5 sb 0.4 sm 0.4 bias 0.4 n1d 0.4 n1 0.4 nz 0.4 out 0.8 inn 0.4 inp 0.4 tail 0.6 pb 0.4 vdda 1.5}
+    set bottom [expr {[top_of $nmos] + 0.5}]
+    set top [expr {$bottom + [channel_height $buses]}]
+    set ypmos [expr {$top + 0.5 - [bottom_of $pmos]}]
+
+    row $nmos 0 0 main
+    row $pmos 0 $ypmos main
+    route [dict create main [list $bottom $top $buses]]
+    foreach net {inp inn out bias vdda vssa} {pin $net main}
+    finish reg_amp
+}
+
+cd [lindex $argv end]
+reg_amp
+quit -noprompt
