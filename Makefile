@@ -41,14 +41,15 @@ clean:
 # Front-end layout: Magic draws both cells, then the resistor layers that
 # Magic leaves out are added to the GDS
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_GDS := $(BUILD)/layout/reg_amp.gds
+LAYOUT_GDS := $(BUILD)/layout/reg_amp.gds $(BUILD)/layout/input_stage.gds
 
 .PHONY: layout
 
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS): layout/frontend.tcl layout/gds_fixup.py
+$(LAYOUT_GDS) &: layout/frontend.tcl layout/gds_fixup.py
 	@rm -rf $(BUILD)/layout/mag && mkdir -p $(BUILD)/layout/mag
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/frontend.tcl $(abspath $(BUILD)/layout/mag) > $(BUILD)/layout/magic.log 2>&1
 	mv $(BUILD)/layout/mag/*.gds $(BUILD)/layout/
 	$(PYTHON_EXE) layout/gds_fixup.py $(BUILD)/layout/reg_amp.gds ra_rz:rppd
+	$(PYTHON_EXE) layout/gds_fixup.py $(BUILD)/layout/input_stage.gds is_rf:rhigh is_rcb:rppd

@@ -34,7 +34,7 @@ proc read_rects {cell} {
         if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {
             set scale [expr {0.01 * $a / $b}]
         } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
-        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+        } elseif {$layer ne "checkpaint" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
             lappend rects [list $layer [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
                 [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
         }
@@ -68,7 +68,7 @@ proc merge_spans {spans lo hi} {
     }
     return [lmap span $merged {
         lassign $span a b
-        list [expr {($a + $b) / 2}] [expr {$b - $a}]
+        list [expr {($a + $b) / 2.0}] [expr {$b - $a}]
     }]
 }
 
@@ -101,7 +101,7 @@ proc mos {name type wf l nf} {
     foreach r $rects {
         lassign $r layer x1 y1 x2 y2
         if {$layer ne "via1" || $y2 - $y1 > $wf} continue
-        set xc [expr {($x1 + $x2) / 2}]
+        set xc [expr {($x1 + $x2) / 2.0}]
         if {$y1 > -$half && $y2 < $half} {
             if {$y1 > 0} {
                 lappend dx $xc
@@ -142,7 +142,8 @@ proc mos {name type wf l nf} {
         S [list $left $ys $right [expr {$ys + $band}]] \
         D [list $left [expr {$yd - $band}] $right $yd] \
         G [list {*}$gy $gx] Glow [list {*}$gyl $gxl] \
-        B [list $rx1 [expr {$ry1 + 0.3}] [expr {$rx1 + 0.29}] [expr {$ry2 - 0.3}]]]
+        B [list $rx1 [expr {$ry1 + 0.3}] [expr {$rx1 + 0.29}] [expr {$ry2 - 0.3}]] \
+        Bright [list [expr {$rx2 - 0.29}] [expr {$ry1 + 0.3}] $rx2 [expr {$ry2 - 0.3}]]]
 }
 
 # rppd or rhigh, vertical, R1 at the top
@@ -229,47 +230,66 @@ proc place {geometry cellname x y nets channel} {
     set oy $y
     box values [snap $ox]um [snap $oy]um [snap $ox]um [snap $oy]um
     getcell $cellname child 0 0
-    # a source or drain on the bulk net is strapped to the ring sides
+    # A source or drain on the bulk net is strapped to the ring sides, and
+    # the ring then needs no riser of its own
+    set tied {}
     if {[dict exists $nets B]} {
         lassign [dict get $geometry ring] r1 r2
         foreach term {S D} {
             if {[dict exists $nets $term] && [dict get $nets $term] eq [dict get $nets B]} {
                 lassign [dict get $geometry $term] a b c d
                 rect metal2 [expr {$r1 + $ox}] [expr {$b + $oy}] [expr {$r2 + $ox}] [expr {$d + $oy}]
-                dict unset nets $term
+                lappend tied $term
             }
         }
+        if {[llength $tied] == 2} {dict unset nets D}
     }
     set order {}
     foreach {term net} $nets {
         if {[string match G* $term]} {set order [linsert $order 0 $term $net]} else {lappend order $term $net}
     }
+    # a diode's drain strap joins its gate riser instead of taking its own
+    set diode {}
+    foreach {term net} $order {
+        if {[string match G* $term] && [dict exists $nets D] && [dict get $nets D] eq $net} {
+            lassign [dict get $geometry D] a b c d
+            set diode [list [expr {$a + $ox}] [expr {$b + $oy}] [expr {$c + $ox}] [expr {$d + $oy}]]
+        }
+    }
     foreach {term net} $order {
         if {[string match G* $term]} {
             lassign [dict get $geometry $term] b d slots
             set slots [lmap v $slots {list [expr {[lindex $v 0] + $ox}] [lindex $v 1]}]
-            lappend terms [list $net $channel 0 [expr {$b + $oy}] 0 [expr {$d + $oy}] $term $slots]
+            lappend terms [list $net $channel 0 [expr {$b + $oy}] 0 [expr {$d + $oy}] $term $slots $diode]
             continue
         }
+        if {$term eq "D" && $diode ne {}} continue
+        if {$term eq "B" && [llength $tied]} continue
         lassign [dict get $geometry $term] a b c d
-        lappend terms [list $net $channel [expr {$a + $ox}] [expr {$b + $oy}] [expr {$c + $ox}] [expr {$d + $oy}] $term]
+        set alt {}
+        if {$term in $tied} {
+            lassign [dict get $geometry B] e f g h
+            set alt [list [expr {$e + $ox}] [expr {$f + $oy}] [expr {$g + $ox}] [expr {$h + $oy}]]
+        }
+        lappend terms [list $net $channel [expr {$a + $ox}] [expr {$b + $oy}] [expr {$c + $ox}] [expr {$d + $oy}] $term {} $alt]
     }
     return [expr {$x2 - $x1}]
 }
 
-proc clear {x y1 y2 w} {
+proc clear {x y1 y2 w net} {
     global risers
     foreach r $risers {
-        lassign $r rx ra rb rw
+        lassign $r rx ra rb rw rnet
+        if {$rnet eq $net && abs($rx - $x) < 0.001} continue
         if {$rb < $y1 - 0.3 || $ra > $y2 + 0.3} continue
         if {abs($rx - $x) < ($rw + $w) / 2 + 0.25} {return 0}
     }
     return 1
 }
 
-proc riser {x lo hi w yv yb} {
+proc riser {x lo hi w yv yb net} {
     global risers
-    lappend risers [list $x $lo $hi $w]
+    lappend risers [list $x $lo $hi $w $net]
     rect metal3 [expr {$x - $w / 2}] $lo [expr {$x + $w / 2}] $hi
     via via2 $x $yv
     via via2 $x $yb
@@ -277,7 +297,7 @@ proc riser {x lo hi w yv yb} {
 
 # A gate riser lands on a pad over one gate via, exactly as wide as the
 # via's own Metal2, so the pad leaves no notch against the gate strip.
-proc gate_risers {net channel y1 y2 term slots yb} {
+proc gate_risers {net channel y1 y2 term slots yb {diode {}}} {
     global buses
     if {$term eq "G"} {
         set yv [expr {$y2 + 0.05}]
@@ -293,11 +313,33 @@ proc gate_risers {net channel y1 y2 term slots yb} {
     for {set k 0} {$k < $count} {incr k} {
         set target [lindex $slots [expr {int(([llength $slots] - 1) * ($k + 0.5) / $count)}] 0]
         set placed 0
-        foreach slot [lsort -real -index 2 [lmap v $slots {list {*}$v [expr {abs([lindex $v 0] - $target)}]}]] {
-            lassign $slot x vw
-            if {[clear $x $lo $hi 0.3]} {
-                rect metal2 [expr {$x - $vw / 2}] [lindex $pad 0] [expr {$x + $vw / 2}] [lindex $pad 1]
-                riser $x $lo $hi 0.3 $yv $yb
+        # a wide via (a long gate) offers every riser position along it
+        set candidates {}
+        foreach slot $slots {
+            lassign $slot xs vw
+            for {set x [expr {$xs - $vw / 2 + 0.15}]} {$x <= $xs + $vw / 2 - 0.15 + 1e-6} {set x [expr {$x + 0.05}]} {
+                lappend candidates [list $x $xs $vw [expr {abs($x - $target)}]]
+            }
+            if {$vw < 0.3} {lappend candidates [list $xs $xs $vw [expr {abs($xs - $target)}]]}
+        }
+        foreach slot [lsort -real -index 3 $candidates] {
+            lassign $slot x xs vw
+            set rlo $lo
+            set rhi $hi
+            if {$diode ne {}} {
+                lassign $diode dx1 dy1 dx2 dy2
+                if {$x < $dx1 + 0.17 || $x > $dx2 - 0.17} continue
+                set dy [expr {($dy1 + $dy2) / 2.0}]
+                set rlo [expr {min($rlo, $dy - 0.2)}]
+                set rhi [expr {max($rhi, $dy + 0.2)}]
+            }
+            if {[clear $x $rlo $rhi 0.3 $net]} {
+                if {$diode ne {}} {
+                    set diode {}
+                    riser $x $rlo $rhi 0.3 $dy $yb $net
+                }
+                rect metal2 [expr {$xs - $vw / 2}] [lindex $pad 0] [expr {$xs + $vw / 2}] [lindex $pad 1]
+                riser $x $lo $hi 0.3 $yv $yb $net
                 dict lappend buses "$channel $net" $x
                 set placed 1
                 break
@@ -305,6 +347,37 @@ proc gate_risers {net channel y1 y2 term slots yb} {
         }
         if {!$placed} {puts "no gate riser for $net"}
     }
+}
+
+# risers from a Metal2 strap, one for each 5 um of it; 0 if one finds no room
+proc strap_risers {net channel x1 y1 x2 y2 yb width {w 0.3}} {
+    global buses
+    set ym [expr {($y1 + $y2) / 2.0}]
+    set span [expr {$x2 - $x1}]
+    set count [expr {max(1, int($span / 5.0))}]
+    set lo [expr {min($ym, $yb) - 0.2}]
+    set hi [expr {max($ym, $yb) + 0.2}]
+    for {set k 0} {$k < $count} {incr k} {
+        set xc [expr {$x1 + $span * ($k + 0.5) / $count}]
+        set placed 0
+        for {set step 0} {$step < 400 && !$placed} {incr step} {
+            set off [expr {(($step + 1) / 2) * 0.05 * ($step % 2 ? 1 : -1)}]
+            set x [expr {$xc + $off}]
+            if {$span < $w + 0.04} {
+                if {$step > 0} break
+                set x [expr {($x1 + $x2) / 2.0}]
+            } elseif {$x - $w / 2 < $x1 + 0.02 || $x + $w / 2 > $x2 - 0.02} {
+                continue
+            }
+            if {[clear $x $lo $hi $w $net]} {
+                riser $x $lo $hi $w $ym $yb $net
+                dict lappend buses "$channel $net" $x
+                set placed 1
+            }
+        }
+        if {!$placed} {return 0}
+    }
+    return 1
 }
 
 # channels: name -> {bottom top {net width ...}}; each net a bus, bottom up
@@ -315,44 +388,42 @@ proc route {channels} {
         lassign $channel bottom top list
         set y [expr {$bottom + 0.6}]
         foreach {net width} $list {
-            dict set bus_y $name $net [list [expr {$y + $width / 2}] $width]
+            dict set bus_y $name $net [list [expr {$y + $width / 2.0}] $width]
             set y [expr {$y + $width + 0.5}]
         }
         if {$y > $top} {puts "channel $name overfull: $y > $top"}
     }
 
+    # the terminals with the least room choose first
+    set ranked {}
     foreach t $terms {
         lassign $t net channel x1 y1 x2 y2 term slots
+        if {[string match G* $term]} {
+            set room 0
+            foreach slot $slots {set room [expr {$room + max(0.5, [lindex $slot 1])}]}
+        } else {
+            set room [expr {$x2 - $x1}]
+        }
+        lappend ranked [list $room $t]
+    }
+    foreach item [lsort -real -index 0 $ranked] {
+        set t [lindex $item 1]
+        lassign $t net channel x1 y1 x2 y2 term slots alt
         lassign [dict get $bus_y $channel $net] yb width
         if {[string match G* $term]} {
-            gate_risers $net $channel $y1 $y2 $term $slots $yb
+            gate_risers $net $channel $y1 $y2 $term $slots $yb $alt
             continue
         }
-        set ym [expr {($y1 + $y2) / 2}]
-        set span [expr {$x2 - $x1}]
-        set count [expr {max(1, int($span / 5.0))}]
-        set w [expr {$width >= 1.0 ? 0.6 : 0.3}]
-        set lo [expr {min($ym, $yb) - 0.2}]
-        set hi [expr {max($ym, $yb) + 0.2}]
-        for {set k 0} {$k < $count} {incr k} {
-            set xc [expr {$x1 + $span * ($k + 0.5) / $count}]
-            set placed 0
-            for {set step 0} {$step < 400 && !$placed} {incr step} {
-                set off [expr {(($step + 1) / 2) * 0.05 * ($step % 2 ? 1 : -1)}]
-                set x [expr {$xc + $off}]
-                if {$span < $w + 0.04} {
-                    if {$step > 0} break
-                    set x [expr {($x1 + $x2) / 2}]
-                } elseif {$x - $w / 2 < $x1 + 0.02 || $x + $w / 2 > $x2 - 0.02} {
-                    continue
-                }
-                if {[clear $x $lo $hi $w]} {
-                    riser $x $lo $hi $w $ym $yb
-                    dict lappend buses "$channel $net" $x
-                    set placed 1
-                }
-            }
-            if {!$placed} {puts "no riser for $net $term at $x1 $x2 $lo $hi"; foreach r $risers {if {abs([lindex $r 0] - $x1) < 3} {puts "  near $r"}}}
+        set w [expr {$width >= 1.0 && ![string match B* $term] ? 0.6 : 0.3}]
+        set done [strap_risers $net $channel $x1 $y1 $x2 $y2 $yb $width $w]
+        if {!$done && $alt ne {}} {
+            lassign $alt x1 y1 x2 y2
+            set done [strap_risers $net $channel $x1 $y1 $x2 $y2 $yb $width]
+        }
+        if {!$done} {
+            puts "no riser for $net $term at $x1 $x2 $y1 $y2 $yb"
+            global risers
+            foreach r $risers {if {abs([lindex $r 0] - $x1) < 2} {puts "   $r"}}
         }
     }
 
@@ -361,8 +432,8 @@ proc route {channels} {
         lassign [dict get $bus_y $channel $net] yb width
         set xs [lsort -real $xs]
         dict set buses $key [list [lindex $xs 0] [lindex $xs end] $yb $width]
-        rect metal2 [expr {[lindex $xs 0] - 0.4}] [expr {$yb - $width / 2}] \
-            [expr {[lindex $xs end] + 0.4}] [expr {$yb + $width / 2}]
+        rect metal2 [expr {[lindex $xs 0] - 0.4}] [expr {$yb - $width / 2.0}] \
+            [expr {[lindex $xs end] + 0.4}] [expr {$yb + $width / 2.0}]
     }
 }
 
@@ -372,7 +443,7 @@ proc trunk {net x channels} {
     set ys {}
     foreach channel $channels {
         lassign [dict get $buses "$channel $net"] xa xb yb width
-        rect metal2 [expr {$x - 0.4}] [expr {$yb - $width / 2}] $xa [expr {$yb + $width / 2}]
+        rect metal2 [expr {$x - 0.4}] [expr {$yb - $width / 2.0}] $xa [expr {$yb + $width / 2.0}]
         via via2 $x $yb
         rect metal3 [expr {$x - 0.3}] [expr {$yb - 0.3}] [expr {$x + 0.3}] [expr {$yb + 0.3}]
         via via3 $x $yb
@@ -391,7 +462,7 @@ proc pin {net channel} {
 }
 
 # Rows: a row is a list of {geometry cell nets}, placed left to right
-proc row {items x0 y channel {gap 1.0}} {
+proc row {items x0 y channel {gap 1.5}} {
     set x $x0
     foreach item $items {
         lassign $item geometry cellname nets
@@ -483,6 +554,101 @@ proc reg_amp {} {
     finish reg_amp
 }
 
+# Input stage
+#
+# Row A is the sink array: 25 units of MNS and two of MNC, the copies
+# placed symmetrically about the middle, with a dummy at each end. Row B
+# holds M0, the copy path and the bias diodes; rows C and D are the PMOS
+# cascodes and mirror, each array ordered D D D D D T E T D D D D D.
+
+proc input_stage {} {
+    set mns [mos is_mns sg13_lv_nmos 8 2 5]
+    set mnc [mos is_mnc sg13_lv_nmos 8 2 6]
+    set mnd [mos is_mnd sg13_lv_nmos 8 2 2]
+    set m0 [mos is_m0 sg13_lv_nmos 10 0.13 25]
+    set mnr [mos is_mnr sg13_lv_nmos 10 0.13 30]
+    set mnb [mos is_mnb sg13_lv_nmos 9.3 2 1]
+    set mncb [mos is_mncb sg13_lv_nmos 10 2 1]
+    set mp [mos is_mp sg13_lv_pmos 10 0.5 8]
+    set mpd [mos is_mpd sg13_lv_pmos 10 0.5 2]
+    set mpc [mos is_mpc sg13_lv_pmos 5 0.25 8]
+    set mpcd [mos is_mpcd sg13_lv_pmos 5 0.25 2]
+    set mpcb [mos is_mpcb sg13_lv_pmos 2 0.25 2]
+    set rf [res is_rf rhigh 0.5 31]
+    set rcb [res is_rcb rppd 1 25.7]
+    set cf [mim is_cf 51.6]
+    set ccb [mim is_ccb 20]
+
+    begin input_stage
+
+    # sink array
+    set sink {D in G bias S vssa B vssa}
+    set copy {D copy G bias S vssa B vssa}
+    set rowa [list [list $mnd is_mnd {D vssa G vssa S vssa B vssa}]]
+    foreach unit {s s s s s s c s s s s s s s s s s s s s c s s s s s s} {
+        if {$unit eq "s"} {
+            lappend rowa [list $mns is_mns $sink]
+        } else {
+            lappend rowa [list $mnc is_mnc $copy]
+        }
+    }
+    lappend rowa [list $mnd is_mnd {D vssa G vssa S vssa B vssa}]
+
+    # M0, copy path, bias diodes
+    set rowb [list [list $mnb is_mnb {D bias Glow bias S vssa B vssa}]]
+    foreach unit {1 2 3 4 5} {lappend rowb [list $m0 is_m0 {D nd Glow vg S in B vssa}]}
+    lappend rowb [list $mncb is_mncb {D vcasp Glow bias S vssa B vssa}]
+    lappend rowb [list $mnr is_mnr {D iout Glow vgf S copy B vssa}]
+    set nodes {vg rf1 rf2 rf3 rf4 vgf}
+    for {set k 0} {$k < 5} {incr k} {
+        lappend rowb [list $rf is_rf [list R1 [lindex $nodes $k] R2 [lindex $nodes [expr {$k + 1}]]]]
+    }
+    lappend rowb [list $cf is_cf {C1 vgf C2 vssa}]
+
+    # PMOS cascodes and mirror
+    set order {d d d d d t e t d d d d d}
+    set rowc [list [list $mpcb is_mpcb {D vcasp Glow vcasp S rcb Bright vdda}] \
+        [list $mpcd is_mpcd {D vdda Glow vdda S vdda B vdda}]]
+    set rowd [list [list $mpd is_mpd {D vdda Glow vdda S vdda B vdda}]]
+    foreach unit $order {
+        set out [dict get {d nd t vtim e iout} $unit]
+        set mid [dict get {d qd t qt e qe} $unit]
+        lappend rowc [list $mpc is_mpc [list D $out Glow vcasp S $mid B vdda]]
+        lappend rowd [list $mp is_mp [list D $mid Glow nd S vdda B vdda]]
+    }
+    lappend rowc [list $mpcd is_mpcd {D vdda Glow vdda S vdda B vdda}]
+    lappend rowd [list $mpd is_mpd {D vdda Glow vdda S vdda B vdda}]
+    set nodes {vdda rcb1 rcb2 rcb}
+    for {set k 0} {$k < 3} {incr k} {
+        lappend rowd [list $rcb is_rcb [list R1 [lindex $nodes $k] R2 [lindex $nodes [expr {$k + 1}]]]]
+    }
+    lappend rowd [list $ccb is_ccb {C1 vcasp C2 vdda}]
+
+    set lower {in 3 copy 0.6 bias 0.6 vssa 3 iout 0.6 vcasp 0.4 nd 1 vg 0.6 vgf 0.4 rf1 0.4 rf2 0.4 rf3 0.4 rf4 0.4}
+    set upper {rcb 0.4 rcb1 0.4 rcb2 0.4 vtim 0.6 qt 0.6 qe 0.6 qd 1 iout 0.6 vcasp 0.6 nd 1 vdda 3}
+
+    set bottom1 [expr {[top_of $rowa] + 0.5}]
+    set top1 [expr {$bottom1 + [channel_height $lower]}]
+    set yb [expr {$top1 + 0.5 - [bottom_of $rowb]}]
+    set bottom2 [expr {$yb + [top_of $rowb] + 0.5}]
+    set top2 [expr {$bottom2 + [channel_height $upper]}]
+    set yc [expr {$top2 + 0.5 - [bottom_of $rowc]}]
+    set yd [expr {$yc + [top_of $rowc] + 1.0 - [bottom_of $rowd]}]
+
+    row $rowa 0 0 lower
+    row $rowb 0 $yb lower
+    row $rowc 0 $yc upper
+    row $rowd 4 $yd upper
+    route [dict create lower [list $bottom1 $top1 $lower] upper [list $bottom2 $top2 $upper]]
+    trunk nd -2 {lower upper}
+    trunk iout -4 {lower upper}
+    trunk vcasp -6 {lower upper}
+    foreach net {in vg iout bias vssa} {pin $net lower}
+    foreach net {vtim vdda} {pin $net upper}
+    finish input_stage
+}
+
 cd [lindex $argv end]
 reg_amp
+input_stage
 quit -noprompt

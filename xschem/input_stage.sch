@@ -106,27 +106,3 @@ C {sg13g2_pr/cap_cmim.sym} 1380 20 0 0 {name=CCB model=cap_cmim w=20u l=20u m=1 
 C {lab_pin.sym} 1380 -10 0 0 {name=l59 sig_type=std_logic lab=vcasp}
 C {lab_pin.sym} 1380 50 0 1 {name=l60 sig_type=std_logic lab=vdda}
 T {0.6 pF, vcasp follows vdda} 1420 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 20 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1700 -10 0 0 {name=l61 sig_type=std_logic lab=in}
-C {lab_pin.sym} 1700 50 0 1 {name=l62 sig_type=std_logic lab=vssa}
-T {route to the pad} 1740 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 100 280 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 100 250 0 0 {name=l63 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 100 310 0 1 {name=l64 sig_type=std_logic lab=vssa}
-T {mirror gate line} 140 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 280 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 420 250 0 0 {name=l65 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 420 310 0 1 {name=l66 sig_type=std_logic lab=vssa}
-T {gate route} 460 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 740 280 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 740 250 0 0 {name=l67 sig_type=std_logic lab=iout}
-C {lab_pin.sym} 740 310 0 1 {name=l68 sig_type=std_logic lab=vssa}
-T {route to integrator} 780 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1060 280 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1060 250 0 0 {name=l69 sig_type=std_logic lab=vtim}
-C {lab_pin.sym} 1060 310 0 1 {name=l70 sig_type=std_logic lab=vssa}
-T {route to discriminator} 1100 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1380 280 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1380 250 0 0 {name=l71 sig_type=std_logic lab=copy}
-C {lab_pin.sym} 1380 310 0 1 {name=l72 sig_type=std_logic lab=vssa}
-T {local} 1420 320 0 0 0.2 0.2 {}
