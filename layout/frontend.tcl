@@ -20,7 +20,24 @@ proc rect {layer x1 y1 x2 y2} {
 
 # a cut of size 0.2 between two metals, centred on x y
 proc via {layer x y {w 0.2} {h 0.2}} {
+    set x [snap $x]
+    set y [snap $y]
     rect $layer [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
+}
+
+# Metal painted over a via turns it back into metal, so the router's vias
+# are collected and painted after every wire
+set pending_vias {}
+
+proc later_via {layer x y} {
+    global pending_vias
+    lappend pending_vias [list $layer $x $y]
+}
+
+proc paint_vias {} {
+    global pending_vias
+    foreach v $pending_vias {via {*}$v}
+    set pending_vias {}
 }
 
 # Geometry of a saved generator cell
@@ -289,10 +306,11 @@ proc clear {x y1 y2 w net} {
 
 proc riser {x lo hi w yv yb net} {
     global risers
+    set x [snap $x]
     lappend risers [list $x $lo $hi $w $net]
     rect metal3 [expr {$x - $w / 2}] $lo [expr {$x + $w / 2}] $hi
-    via via2 $x $yv
-    via via2 $x $yb
+    later_via via2 $x $yv
+    later_via via2 $x $yb
 }
 
 # A gate riser lands on a pad over one gate via, exactly as wide as the
@@ -435,6 +453,7 @@ proc route {channels} {
         rect metal2 [expr {[lindex $xs 0] - 0.4}] [expr {$yb - $width / 2.0}] \
             [expr {[lindex $xs end] + 0.4}] [expr {$yb + $width / 2.0}]
     }
+    paint_vias
 }
 
 # join the buses of one net in several channels on a Metal4 trunk at x
@@ -444,13 +463,14 @@ proc trunk {net x channels} {
     foreach channel $channels {
         lassign [dict get $buses "$channel $net"] xa xb yb width
         rect metal2 [expr {$x - 0.4}] [expr {$yb - $width / 2.0}] $xa [expr {$yb + $width / 2.0}]
-        via via2 $x $yb
+        later_via via2 $x $yb
         rect metal3 [expr {$x - 0.3}] [expr {$yb - 0.3}] [expr {$x + 0.3}] [expr {$yb + 0.3}]
-        via via3 $x $yb
+        later_via via3 $x $yb
         lappend ys $yb
     }
     set ys [lsort -real $ys]
     rect metal4 [expr {$x - 0.3}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + 0.3}] [expr {[lindex $ys end] + 0.3}]
+    paint_vias
 }
 
 proc pin {net channel} {
@@ -556,8 +576,9 @@ proc reg_amp {} {
 
 # Input stage
 #
-# Row A is the sink array: 25 units of MNS and two of MNC, the copies
-# placed symmetrically about the middle, with a dummy at each end. Row B
+# The sink array takes three rows: 25 units of MNS and two of MNC, the
+# copies placed symmetrically about the array's centre, with a dummy at
+# each end of every row. Row B
 # holds M0, the copy path and the bias diodes; rows C and D are the PMOS
 # cascodes and mirror, each array ordered D D D D D T E T D D D D D.
 
@@ -581,18 +602,23 @@ proc input_stage {} {
 
     begin input_stage
 
-    # sink array
+    # sink array, three rows of nine units with MNC beside the middle unit
     set sink {D in G bias S vssa B vssa}
     set copy {D copy G bias S vssa B vssa}
-    set rowa [list [list $mnd is_mnd {D vssa G vssa S vssa B vssa}]]
-    foreach unit {s s s s s s c s s s s s s s s s s s s s c s s s s s s} {
-        if {$unit eq "s"} {
-            lappend rowa [list $mns is_mns $sink]
-        } else {
-            lappend rowa [list $mnc is_mnc $copy]
+    set dummy {D vssa G vssa S vssa B vssa}
+    set rowsa {}
+    foreach pattern {sssssssss ssscscsss sssssssss} {
+        set items [list [list $mnd is_mnd $dummy]]
+        foreach unit [split $pattern ""] {
+            if {$unit eq "s"} {
+                lappend items [list $mns is_mns $sink]
+            } else {
+                lappend items [list $mnc is_mnc $copy]
+            }
         }
+        lappend items [list $mnd is_mnd $dummy]
+        lappend rowsa $items
     }
-    lappend rowa [list $mnd is_mnd {D vssa G vssa S vssa B vssa}]
 
     # M0, copy path, bias diodes
     set rowb [list [list $mnb is_mnb {D bias Glow bias S vssa B vssa}]]
@@ -624,10 +650,11 @@ proc input_stage {} {
     }
     lappend rowd [list $ccb is_ccb {C1 vcasp C2 vdda}]
 
-    set lower {in 3 copy 0.6 bias 0.6 vssa 3 iout 0.6 vcasp 0.4 nd 1 vg 0.6 vgf 0.4 rf1 0.4 rf2 0.4 rf3 0.4 rf4 0.4}
+    set lower {copy 0.6 bias 0.6 vssa 3 in 3 iout 0.6 vcasp 0.4 nd 1 vg 0.6 vgf 0.4 rf1 0.4 rf2 0.4 rf3 0.4 rf4 0.4}
     set upper {rcb 0.4 rcb1 0.4 rcb2 0.4 vtim 0.6 qt 0.6 qe 0.6 qd 1 iout 0.6 vcasp 0.6 nd 1 vdda 3}
 
-    set bottom1 [expr {[top_of $rowa] + 0.5}]
+    set pitch [expr {[top_of [lindex $rowsa 0]] - [bottom_of [lindex $rowsa 0]] + 0.6}]
+    set bottom1 [expr {2 * $pitch + [top_of [lindex $rowsa 0]] + 0.5}]
     set top1 [expr {$bottom1 + [channel_height $lower]}]
     set yb [expr {$top1 + 0.5 - [bottom_of $rowb]}]
     set bottom2 [expr {$yb + [top_of $rowb] + 0.5}]
@@ -635,7 +662,7 @@ proc input_stage {} {
     set yc [expr {$top2 + 0.5 - [bottom_of $rowc]}]
     set yd [expr {$yc + [top_of $rowc] + 1.0 - [bottom_of $rowd]}]
 
-    row $rowa 0 0 lower
+    foreach items $rowsa k {0 1 2} {row $items 0 [expr {$k * $pitch}] lower}
     row $rowb 0 $yb lower
     row $rowc 0 $yc upper
     row $rowd 4 $yd upper

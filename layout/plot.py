@@ -32,7 +32,8 @@ for (layer, datatype), colour, name in LAYERS:
     props.dither_pattern = 5
     view.insert_layer(view.end_layers(), props)
 view.max_hier()
-view.zoom_fit()
-box = view.box()
+box = view.active_cellview().cell.dbbox()
 height = max(200, int(width * box.height() / box.width()))
+view.resize(width, height)
+view.zoom_fit()
 view.save_image(target, width, height)
