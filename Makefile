@@ -53,3 +53,11 @@ $(LAYOUT_GDS) &: layout/frontend.tcl layout/gds_fixup.py
 	mv $(BUILD)/layout/mag/*.gds $(BUILD)/layout/
 	$(PYTHON_EXE) layout/gds_fixup.py $(BUILD)/layout/reg_amp.gds ra_rz:rppd
 	$(PYTHON_EXE) layout/gds_fixup.py $(BUILD)/layout/input_stage.gds is_rf:rhigh is_rcb:rppd
+
+# Pictures of the drawn cells for the design notes
+.PHONY: plot
+
+plot: doc/reg_amp_layout.png doc/input_stage_layout.png
+
+doc/%_layout.png: $(BUILD)/layout/%.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ 1400

@@ -199,7 +199,7 @@ proc mim {name side} {
     set params [dict merge [sg13g2::cap_cmim_defaults] [dict create w $side l $side doports 0]]
     sg13g2::cap_cmim_draw $params
     set h [expr {$side / 2.0}]
-    set e [expr {$h + 0.6}]
+    set e [snap [expr {$h + 0.6}]]
 
     # top plate: TopMetal1 to the right, then down
     rect metal6 [expr {$h - 2}] -1.5 [expr {$e + 3.4}] 1.5
