@@ -41,6 +41,7 @@ clean:
 # Front-end layout: Magic draws both cells, then the resistor layers that
 # Magic leaves out are added to the GDS
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 LAYOUT_GDS := $(BUILD)/layout/reg_amp.gds $(BUILD)/layout/input_stage.gds
 
 .PHONY: layout

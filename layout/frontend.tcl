@@ -1,10 +1,4 @@
 # Front-end layout: reg_amp and input_stage from the kit's device generators
-#
-# Every cell is a stack of device rows with a routing channel between each
-# pair. Devices keep their own guard ring. Terminals are horizontal Metal2
-# straps inside each device, risers are vertical Metal3, channel buses are
-# horizontal Metal2, and nets that reach two channels meet on a vertical
-# Metal4 trunk left of the rows.
 
 set grid 0.005
 
@@ -227,7 +221,12 @@ proc mim {name side} {
         C2 [list [expr {-$e - 1.9}] -0.3 [expr {-$e - 1.1}] 0.3]]
 }
 
-# Placement and routing state of the cell being drawn
+# Placement and routing
+#
+# A cell is a stack of device rows with a routing channel between rows.
+# Terminals are Metal2 straps inside the devices, risers are vertical Metal3,
+# channel buses are horizontal Metal2, and a net on two channels meets on a
+# Metal4 trunk left of the rows.
 
 proc begin {cell} {
     global risers buses terms trunk_x
@@ -438,11 +437,7 @@ proc route {channels} {
             lassign $alt x1 y1 x2 y2
             set done [strap_risers $net $channel $x1 $y1 $x2 $y2 $yb $width]
         }
-        if {!$done} {
-            puts "no riser for $net $term at $x1 $x2 $y1 $y2 $yb"
-            global risers
-            foreach r $risers {if {abs([lindex $r 0] - $x1) < 2} {puts "   $r"}}
-        }
+        if {!$done} {puts "no riser for $net $term at $x1 $y1"}
     }
 
     dict for {key xs} $buses {
@@ -578,9 +573,9 @@ proc reg_amp {} {
 #
 # The sink array takes three rows: 25 units of MNS and two of MNC, the
 # copies placed symmetrically about the array's centre, with a dummy at
-# each end of every row. Row B
-# holds M0, the copy path and the bias diodes; rows C and D are the PMOS
-# cascodes and mirror, each array ordered D D D D D T E T D D D D D.
+# each end of every row. The middle row holds M0, the copy path and the
+# bias diodes. The PMOS cascodes and mirror sit in the top two rows, each
+# array ordered D D D D D T E T D D D D D.
 
 proc input_stage {} {
     set mns [mos is_mns sg13_lv_nmos 8 2 5]
