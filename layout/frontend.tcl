@@ -237,6 +237,12 @@ proc begin {cell} {
     set trunk_x {}
 }
 
+# a net written net@channel reaches that channel instead of the row's own
+proc net_channel {net channel} {
+    if {[regexp {^(.*)@(.*)$} $net -> name other]} {return [list $name $other]}
+    return [list $net $channel]
+}
+
 # place a device cell with its lower-left extent at x, centred on y;
 # nets maps terminal names to nets, channel is the channel its risers reach
 proc place {geometry cellname x y nets channel} {
@@ -276,18 +282,20 @@ proc place {geometry cellname x y nets channel} {
         if {[string match G* $term]} {
             lassign [dict get $geometry $term] b d slots
             set slots [lmap v $slots {list [expr {[lindex $v 0] + $ox}] [lindex $v 1]}]
-            lappend terms [list $net $channel 0 [expr {$b + $oy}] 0 [expr {$d + $oy}] $term $slots $diode]
+            lassign [net_channel $net $channel] n c
+            lappend terms [list $n $c 0 [expr {$b + $oy}] 0 [expr {$d + $oy}] $term $slots $diode]
             continue
         }
         if {$term eq "D" && $diode ne {}} continue
         if {$term eq "B" && [llength $tied]} continue
         lassign [dict get $geometry $term] a b c d
         set alt {}
-        if {$term in $tied} {
-            lassign [dict get $geometry B] e f g h
+        if {$term in $tied || $term eq "B"} {
+            lassign [dict get $geometry [expr {$term eq "B" ? "Bright" : "B"}]] e f g h
             set alt [list [expr {$e + $ox}] [expr {$f + $oy}] [expr {$g + $ox}] [expr {$h + $oy}]]
         }
-        lappend terms [list $net $channel [expr {$a + $ox}] [expr {$b + $oy}] [expr {$c + $ox}] [expr {$d + $oy}] $term {} $alt]
+        lassign [net_channel $net $channel] n ch
+        lappend terms [list $n $ch [expr {$a + $ox}] [expr {$b + $oy}] [expr {$c + $ox}] [expr {$d + $oy}] $term {} $alt]
     }
     return [expr {$x2 - $x1}]
 }
@@ -366,12 +374,12 @@ proc gate_risers {net channel y1 y2 term slots yb {diode {}}} {
     }
 }
 
-# risers from a Metal2 strap, one for each 5 um of it; 0 if one finds no room
+# risers from a Metal2 strap, one for each 10 um of it; 0 if one finds no room
 proc strap_risers {net channel x1 y1 x2 y2 yb width {w 0.3}} {
     global buses
     set ym [expr {($y1 + $y2) / 2.0}]
     set span [expr {$x2 - $x1}]
-    set count [expr {max(1, int($span / 5.0))}]
+    set count [expr {max(1, int($span / 10.0))}]
     set lo [expr {min($ym, $yb) - 0.2}]
     set hi [expr {max($ym, $yb) + 0.2}]
     for {set k 0} {$k < $count} {incr k} {
@@ -571,60 +579,62 @@ proc reg_amp {} {
 
 # Input stage
 #
-# The sink array takes three rows: 25 units of MNS and two of MNC, the
-# copies placed symmetrically about the array's centre, with a dummy at
-# each end of every row. The middle row holds M0, the copy path and the
-# bias diodes. The PMOS cascodes and mirror sit in the top two rows, each
-# array ordered D D D D D T E T D D D D D.
+# The sink array and its cascode array take three rows each, with the copy
+# units placed symmetrically about each array's centre and a dummy at each
+# end of every row. M0 and the bias diodes sit above the cascodes, and the
+# PMOS cascodes and mirror in the top two rows, each array ordered
+# D D D D D T E T D D D D D.
 
 proc input_stage {} {
     set mns [mos is_mns sg13_lv_nmos 8 2 5]
-    set mnc [mos is_mnc sg13_lv_nmos 8 2 6]
+    set mns6 [mos is_mns6 sg13_lv_nmos 8 2 6]
     set mnd [mos is_mnd sg13_lv_nmos 8 2 2]
+    set mnsc [mos is_mnsc sg13_lv_nmos 4 1 5]
+    set mnsc6 [mos is_mnsc6 sg13_lv_nmos 4 1 6]
+    set mncd [mos is_mncd sg13_lv_nmos 4 1 2]
     set m0 [mos is_m0 sg13_lv_nmos 10 0.13 25]
-    set mnr [mos is_mnr sg13_lv_nmos 10 0.13 30]
     set mnb [mos is_mnb sg13_lv_nmos 9.3 2 1]
+    set mnbc [mos is_mnbc sg13_lv_nmos 2.325 1 2]
     set mncb [mos is_mncb sg13_lv_nmos 10 2 1]
+    set mncbc [mos is_mncbc sg13_lv_nmos 2.5 1 2]
     set mp [mos is_mp sg13_lv_pmos 10 0.5 8]
     set mpd [mos is_mpd sg13_lv_pmos 10 0.5 2]
     set mpc [mos is_mpc sg13_lv_pmos 5 0.25 8]
     set mpcd [mos is_mpcd sg13_lv_pmos 5 0.25 2]
     set mpcb [mos is_mpcb sg13_lv_pmos 2 0.25 2]
-    set rf [res is_rf rhigh 0.5 31]
+    set rb [res is_rb rppd 1 19.3]
     set rcb [res is_rcb rppd 1 25.7]
-    set cf [mim is_cf 51.6]
     set ccb [mim is_ccb 20]
 
     begin input_stage
 
-    # sink array, three rows of nine units with MNC beside the middle unit
-    set sink {D in G bias S vssa B vssa}
-    set copy {D copy G bias S vssa B vssa}
-    set dummy {D vssa G vssa S vssa B vssa}
+    # sink and cascode arrays, each three rows of nine units: MNS in units of
+    # 5 fingers and two of 6 (127), MNC in two units of 6 beside the centre
+    set sink [dict create s [list $mns is_mns {D sd G bg S vssa B vssa}] \
+        S [list $mns6 is_mns6 {D sd G bg S vssa B vssa}] \
+        c [list $mns6 is_mns6 {D cd G bg S vssa B vssa}] \
+        d [list $mnd is_mnd {D vssa G vssa S vssa B vssa}]]
+    set cascode [dict create s [list $mnsc is_mnsc {D in G bias S sd@bottom B vssa}] \
+        S [list $mnsc6 is_mnsc6 {D in G bias S sd@bottom B vssa}] \
+        c [list $mnsc6 is_mnsc6 {D iout G bias S cd@bottom B vssa}] \
+        d [list $mncd is_mncd {D vssa G vssa S vssa B vssa}]]
     set rowsa {}
-    foreach pattern {sssssssss ssscscsss sssssssss} {
-        set items [list [list $mnd is_mnd $dummy]]
-        foreach unit [split $pattern ""] {
-            if {$unit eq "s"} {
-                lappend items [list $mns is_mns $sink]
-            } else {
-                lappend items [list $mnc is_mnc $copy]
-            }
-        }
-        lappend items [list $mnd is_mnd $dummy]
-        lappend rowsa $items
+    set rowsc {}
+    foreach pattern {dssssSssssd dssscscsssd dssssSssssd} {
+        lappend rowsa [lmap unit [split $pattern ""] {dict get $sink $unit}]
+        lappend rowsc [lmap unit [split $pattern ""] {dict get $cascode $unit}]
     }
 
-    # M0, copy path, bias diodes
-    set rowb [list [list $mnb is_mnb {D bias Glow bias S vssa B vssa}]]
-    foreach unit {1 2 3 4 5} {lappend rowb [list $m0 is_m0 {D nd Glow vg S in B vssa}]}
-    lappend rowb [list $mncb is_mncb {D vcasp Glow bias S vssa B vssa}]
-    lappend rowb [list $mnr is_mnr {D iout Glow vgf S copy B vssa}]
-    set nodes {vg rf1 rf2 rf3 rf4 vgf}
-    for {set k 0} {$k < 5} {incr k} {
-        lappend rowb [list $rf is_rf [list R1 [lindex $nodes $k] R2 [lindex $nodes [expr {$k + 1}]]]]
+    # bias diodes, M0, cascode bias
+    set rowb [list [list $mnb is_mnb {D bd G bg S vssa B vssa}] \
+        [list $mnbc is_mnbc {D bg G bias S bd B vssa}]]
+    set nodes {bias rb1 rb2 bg}
+    for {set k 0} {$k < 3} {incr k} {
+        lappend rowb [list $rb is_rb [list R1 [lindex $nodes $k] R2 [lindex $nodes [expr {$k + 1}]]]]
     }
-    lappend rowb [list $cf is_cf {C1 vgf C2 vssa}]
+    foreach unit {1 2 3 4 5} {lappend rowb [list $m0 is_m0 {D nd Glow vg S in B vssa}]}
+    lappend rowb [list $mncb is_mncb {D cbd Glow bg S vssa B vssa}]
+    lappend rowb [list $mncbc is_mncbc {D vcasp Glow bias S cbd B vssa}]
 
     # PMOS cascodes and mirror
     set order {d d d d d t e t d d d d d}
@@ -645,11 +655,17 @@ proc input_stage {} {
     }
     lappend rowd [list $ccb is_ccb {C1 vcasp C2 vdda}]
 
-    set lower {copy 0.6 bias 0.6 vssa 3 in 3 iout 0.6 vcasp 0.4 nd 1 vg 0.6 vgf 0.4 rf1 0.4 rf2 0.4 rf3 0.4 rf4 0.4}
+    set bottom_buses {bg 0.6 cd 0.6 sd 1 vssa 3}
+    set lower {iout 0.6 vssa 3 bias 0.6 in 3 bg 0.6 bd 0.4 cbd 0.4 rb1 0.4 rb2 0.4 vcasp 0.4 nd 1 vg 0.6}
     set upper {rcb 0.4 rcb1 0.4 rcb2 0.4 vtim 0.6 qt 0.6 qe 0.6 qd 1 iout 0.6 vcasp 0.6 nd 1 vdda 3}
 
+    # sink rows, then their channel, then cascode rows
     set pitch [expr {[top_of [lindex $rowsa 0]] - [bottom_of [lindex $rowsa 0]] + 0.6}]
-    set bottom1 [expr {2 * $pitch + [top_of [lindex $rowsa 0]] + 0.5}]
+    set bottom0 [expr {2 * $pitch + [top_of [lindex $rowsa 0]] + 0.5}]
+    set top0 [expr {$bottom0 + [channel_height $bottom_buses]}]
+    set cpitch [expr {[top_of [lindex $rowsc 0]] - [bottom_of [lindex $rowsc 0]] + 0.6}]
+    set yc0 [expr {$top0 + 0.5 - [bottom_of [lindex $rowsc 0]]}]
+    set bottom1 [expr {$yc0 + 2 * $cpitch + [top_of [lindex $rowsc 0]] + 0.5}]
     set top1 [expr {$bottom1 + [channel_height $lower]}]
     set yb [expr {$top1 + 0.5 - [bottom_of $rowb]}]
     set bottom2 [expr {$yb + [top_of $rowb] + 0.5}]
@@ -657,14 +673,18 @@ proc input_stage {} {
     set yc [expr {$top2 + 0.5 - [bottom_of $rowc]}]
     set yd [expr {$yc + [top_of $rowc] + 1.0 - [bottom_of $rowd]}]
 
-    foreach items $rowsa k {0 1 2} {row $items 0 [expr {$k * $pitch}] lower}
+    foreach items $rowsa k {0 1 2} {row $items 0 [expr {$k * $pitch}] bottom}
+    foreach items $rowsc k {0 1 2} {row $items 0 [expr {$yc0 + $k * $cpitch}] lower}
     row $rowb 0 $yb lower
     row $rowc 0 $yc upper
     row $rowd 4 $yd upper
-    route [dict create lower [list $bottom1 $top1 $lower] upper [list $bottom2 $top2 $upper]]
+    route [dict create bottom [list $bottom0 $top0 $bottom_buses] \
+        lower [list $bottom1 $top1 $lower] upper [list $bottom2 $top2 $upper]]
     trunk nd -2 {lower upper}
     trunk iout -4 {lower upper}
     trunk vcasp -6 {lower upper}
+    trunk bg -8 {bottom lower}
+    trunk vssa -10 {bottom lower}
     foreach net {in vg iout bias vssa} {pin $net lower}
     foreach net {vtim vdda} {pin $net upper}
     finish input_stage
