@@ -467,33 +467,32 @@ While trying out the deck, leaving out the discriminator or the end comparator m
 
 ## Front-end layout
 
-The regulation amplifier and the input stage are drawn in Magic by one script, `layout/frontend.tcl`, which `make layout` runs. Every device comes from the kit's generators (`sg13g2::sg13_lv_nmos_draw`, `sg13g2::sg13_lv_pmos_draw`, `sg13g2::cap_cmim_draw`, `sg13g2::rppd_draw`, `sg13g2::rhigh_draw`), each in its own guard ring, so the substrate and every well are tied inside the cell. The script adds only straight wiring. `make plot` draws the pictures below from the GDS.
+The regulation amplifier and the input stage are drawn in Magic by one script, `layout/frontend.tcl`, which `make layout` runs. Every device comes from the kit's generators (`sg13g2::sg13_lv_nmos_draw`, `sg13g2::sg13_lv_pmos_draw`, `sg13g2::cap_cmim_draw`, `sg13g2::rppd_draw`), each in its own guard ring, so the substrate and every well are tied inside the cell. The script adds only straight wiring. `make plot` draws the pictures below from the GDS.
 
 ### Floorplan
 
-Each cell is a stack of device rows with a routing channel between them. Inside a device, the source vias sit on the lower part of each contact column and the drain vias on the upper part, so two horizontal Metal2 straps collect the sources and the drains without crossing. Vertical Metal3 risers take every strap, gate strip and ring side to a horizontal Metal2 bus in the channel, one bus a net. Nets that reach both channels of the input stage (nd, iout, vcasp) meet on Metal4 trunks at the left edge. A source or drain on the bulk net is strapped straight to the ring. Ports are labelled on their buses in the top cell.
+Each cell is a stack of device rows with a routing channel between them. Inside a device, the source vias sit on the lower part of each contact column and the drain vias on the upper part, so two horizontal Metal2 straps collect the sources and the drains without crossing. Vertical Metal3 risers take every strap, gate strip and ring side to a horizontal Metal2 bus in the channel, one bus a net. Nets that reach two channels of the input stage (nd, iout, vcasp, bg and vssa) meet on Metal4 trunks at the left edge. A source or drain on the bulk net is strapped straight to the ring. Ports are labelled on their buses in the top cell.
 
 | Cell | Size | Rows, bottom to top | Wiring capacitance |
 |---|---|---|---|
-| reg_amp | 4590 um2 | NMOS bias, loads, MN2, RZ and CC; channel; PMOS bias, pair, MPL | 280 fF |
-| input_stage | 31480 um2 | sink array (three rows); channel; MNB, M0, MNCB, MNR, RF, CF; channel; PMOS cascodes; PMOS mirror, RCB, CCB | 2680 fF |
+| reg_amp | 4590 um2 | NMOS bias, loads, MN2, RZ and CC; channel; PMOS bias, pair, MPL | 277 fF |
+| input_stage | 31560 um2 | sink array (three rows); channel; sink cascode array (three rows); channel; MNB, MNBC, RB, M0, MNCB, MNCBC; channel; PMOS cascodes; PMOS mirror, RCB, CCB | 2854 fF |
 
 ![reg_amp](reg_amp_layout.png)
 
 ![input_stage](input_stage_layout.png)
 
-Devices wider than 10 um a finger are split into parallel generator cells, which LVS merges: MP1 and MP2 into two halves of 2 fingers, MNS into 25 units of 5 fingers, MNC into 2 units of 6, M0 into 5 units of 25, and the PMOS mirror into units of 8 fingers. The long resistors are series segments (RF as five rhigh of 31 um, RCB as three rppd of 25.7 um), which LVS also merges. CF is a single 51.6 um cap_cmim.
+Large devices are split into parallel generator cells, which LVS merges: MP1 and MP2 into two halves of 2 fingers, MNS into 23 units of 5 fingers and 2 of 6 (127 fingers), MNC into 2 units of 6, MNSC and MNCC the same way in 4 um fingers, M0 into 5 units of 25, and the PMOS mirror into units of 8 fingers. The long resistors are series segments (RB as three rppd of 19.3 um, RCB as three of 25.7 um), which LVS also merges.
 
-The input `in` runs on a 3 um Metal2 bus along the lower channel, between the sink array below and the five M0 units above, and its pin sits at the bus's left end beside the first M0 unit. Note that Magic extraction here is capacitance only, so the resistance of this bus does not appear in any simulated figure. The wiring adds 776 fF to `in`, 705 fF to the mirror gate line nd and 203 fF to vg (extracted netlist), against the 30, 10 and 10 fF of the estimated wire loads that the schematics carried before.
-
-The copy path (MNR, RF and CF) sits at the right end of the middle row, with free space to its right, so a redesigned copy with an extra amplifier or cascode can grow there without moving the arrays.
+The input `in` runs on a 3 um Metal2 bus along the middle channel, between the drains of the sink cascodes below and the sources of the five M0 units above, and its pin sits at the bus's left end. Note that Magic extraction here is capacitance only, so the resistance of this bus does not appear in any simulated figure. The wiring adds 458 fF to `in`, 672 fF to the mirror gate line nd and 137 fF to vg (extracted netlist), against the 30, 10 and 10 fF of the estimated wire loads that the schematics carried before.
 
 ### Matching arrays
 
 | Array | Order | Dummies |
 |---|---|---|
 | reg_amp input pair | MP1 MP2 MP2 MP1, each half 2 fingers of 5 um | one at each end, all on tail |
-| MNS and MNC | three rows of nine units; MNC in the middle row on both sides of the centre unit, so both share the array's centroid | one at each end of every row, all on vssa |
+| MNS and MNC | three rows of nine units; MNC in the middle row on both sides of the centre unit, and the two 6-finger MNS units above and below the centre, so both share the array's centroid | one at each end of every row, all on vssa |
+| MNSC and MNCC | the same pattern, in three rows above the sink array | one at each end of every row, all on vssa |
 | PMOS mirror MPD, MPE, MPT | D D D D D T E T D D D D D, 8 fingers a unit (80 : 8 : 16) | one at each end, all on vdda |
 | PMOS cascodes MPDC, MPEC, MPTC | the same order, in the row below | one at each end, all on vdda |
 
@@ -504,9 +503,9 @@ The copy path (MNR, RF and CF) sits at the right end of the middle row, with fre
 | LVS | RZ was no device: Magic writes rppd and rhigh without EXTBlock (111/0), and rhigh without nSD (7/0) | `layout/gds_fixup.py` adds both over each resistor's poly and heads after Magic writes the GDS |
 | DRC M2.b | 368 notches of 0.06 um between a gate pad and the Metal2 bumps of the generator's gate vias | a gate riser lands on a pad exactly as wide as one gate via's Metal2 |
 | DRC M2.e | straps 0.175 um from the ring sides and 0.155 um from the gate strips over a run of more than 1 um | straps stop 0.26 um inside the ring sides and end at the via rows |
-| LVS | gates, drains and sources of single-finger devices without a riser, for lack of room | MNL1, MNL2 and MPB drawn as two fingers, a diode's drain strap joins its gate riser, the terminals with least room are routed first |
+| LVS | gates, drains and sources of single-finger devices without a riser, for lack of room | MNL1, MNL2, MPB, MPCB, MNBC and MNCBC drawn as two fingers, a diode's drain strap joins its gate riser, a ring riser may use either side, and the terminals with least room are routed first |
 | LVS | drains of M0 and the mirror not on their buses | a bus width of 1 or 3 um was halved by Tcl's integer division, which drew the 1 um buses with no height; widths now divide as reals |
-| LVS | three sink units and MNCB without a cut between riser and strap | a via centred half a grid step off came out 0.195 um wide and got no cut, and metal painted later over a via turned it back into metal; vias are now centred on the grid and painted after all wiring |
+| LVS | three sink units and a bias device without a cut between riser and strap | a via centred half a grid step off came out 0.195 um wide and got no cut, and metal painted later over a via turned it back into metal; vias are now centred on the grid and painted after all wiring |
 | DRC M3.b, V2.b | risers of one net placed side by side | risers of one net may only share an axis |
 
 Magic's `checkpaint` layer in the saved cells first made every device 20 um larger than drawn, which spread the rows far apart. The script now reads device extents without it.
