@@ -512,4 +512,27 @@ Magic's `checkpaint` layer in the saved cells first made every device 20 um larg
 
 ### Results on the extracted netlists
 
-The channel configuration simulates both cells from their extracted layout (the rest of the channel stays schematic). Figures come from `signoff sim signoff/channel.toml BENCH --corner CORNER`. The schematic column repeats the whole run of the schematics.
+The channel configuration simulates both cells from their extracted layout (the rest of the channel stays schematic). Figures come from `signoff sim signoff/channel.toml BENCH --corner CORNER`; where a range is given it spans the DAC codes or cases of the bench, and the regulation loop's figure is the worst of its six cases.
+
+| Row | Limit | typ | slow_hot | slow_cold | fast_cold | Bench |
+|---|---|---|---|---|---|---|
+| zin_10mhz, 16 DAC codes | 15 ohm max | 7.04 to 7.14 | 9.14 to 9.42 | 6.87 to 7.08 | 5.51 to 5.53 | zin |
+| current_bw, codes 0 and 15 | 60 MHz min | 171.5, 173.1 | 157.7, 158.3 | 188.3, 189.4 | 181.6, 184.9 | bandwidth |
+| peaking of the current transfer | none | 2.0 to 2.3 dB | 1.9 to 2.1 dB | 2.2 to 2.3 dB | 2.2 to 2.6 dB | bandwidth |
+| regulation_loop_pm, six cases | 45 deg min | 68.1 | 73.8 | 74.2 | 62.5 | regulation_loop |
+
+Every row holds with the layout. The stretch row for Zin (8 ohm) is still missed at slow_hot, with 9.42 ohm. At typical the layout takes the current bandwidth from 191.3 to 171.5 MHz, raises the peaking from 1.9 to 2.3 dB and lowers the regulation loop's worst margin from 71.4 to 68.1 degrees (bandwidth and regulation_loop at typ, schematic against extracted). The largest load that the wiring adds is the 672 fF on nd, the mirror's gate line.
+
+The blocks' own rows run in their analog configurations (`signoff run signoff/reg_amp.toml`, `signoff run signoff/input_stage.toml`) at typ, slow_hot and fast_cold, on the extracted cells:
+
+| Row | Limit | typ | slow_hot | fast_cold | Bench |
+|---|---|---|---|---|---|
+| reg_amp_dc_gain, open-loop gain at 100 Hz into a copy of M0 | 40 dB min | 45.7 | 44.4 | 46.7 | reg_amp_ac |
+| input_stage_mirror_ratio, share of a 100 uA step into `in` that reaches `iout` with vg held | 0.095 to 0.105 | 0.0996 | 0.0965 | 0.1004 | input_stage_mirror |
+
+### Planted faults
+
+| Fault | Check that catches it | Result |
+|---|---|---|
+| the TopVia1 of every cap_cmim left out of the script (CC's top plate floats) | LVS of reg_amp | caught |
+| CC drawn at a tenth of its area, in the schematic and the layout alike | regulation_loop_pm of the channel | caught, -21.4 deg at fast_cold |
