@@ -54,11 +54,10 @@ proc read_rects {cell} {
     return $rects
 }
 
-proc extent {rects {layers {}}} {
+proc extent {rects} {
     set box {1e9 1e9 -1e9 -1e9}
     foreach r $rects {
         lassign $r layer x1 y1 x2 y2
-        if {$layers ne {} && [lsearch $layers $layer] < 0} continue
         lassign $box a b c d
         set box [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
     }
@@ -229,12 +228,11 @@ proc mim {name side} {
 # Metal4 trunk left of the rows.
 
 proc begin {cell} {
-    global risers buses terms trunk_x
+    global risers buses terms
     load $cell
     set risers {}
     set buses [dict create]
     set terms {}
-    set trunk_x {}
 }
 
 # a net written net@channel reaches that channel instead of the row's own
