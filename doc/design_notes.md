@@ -409,3 +409,75 @@ While trying out the deck, leaving out the discriminator or the end comparator m
 ### ngspice control language
 
 `let x = a * (b > 0)` fails with "no assignment found", because `>` is taken as an output redirection. We use `gt`.
+
+## Front-end layout
+
+The regulation amplifier and the input stage are drawn in Magic by one script, `layout/frontend.tcl`, which `make layout` runs. Every device comes from the kit's generators (`sg13g2::sg13_lv_nmos_draw`, `sg13g2::sg13_lv_pmos_draw`, `sg13g2::cap_cmim_draw`, `sg13g2::rppd_draw`), each in its own guard ring, so the substrate and every well are tied inside the cell. The script adds only straight wiring. `make plot` draws the pictures below from the GDS.
+
+### Floorplan
+
+Each cell is a stack of device rows with a routing channel between them. Inside a device, the source vias sit on the lower part of each contact column and the drain vias on the upper part, so two horizontal Metal2 straps collect the sources and the drains without crossing. Vertical Metal3 risers take every strap, gate strip and ring side to a horizontal Metal2 bus in the channel, one bus a net. Nets that reach two channels of the input stage (nd, iout, vcasp, bg and vssa) meet on Metal4 trunks at the left edge. A source or drain on the bulk net is strapped straight to the ring. Ports are labelled on their buses in the top cell.
+
+| Cell | Size | Rows, bottom to top | Wiring capacitance |
+|---|---|---|---|
+| reg_amp | 4590 um2 | NMOS bias, loads, MN2, RZ and CC; channel; PMOS bias, pair, MPL | 277 fF |
+| input_stage | 31560 um2 | sink array (three rows); channel; sink cascode array (three rows); channel; MNB, MNBC, RB, M0, MNCB, MNCBC; channel; PMOS cascodes; PMOS mirror, RCB, CCB | 2854 fF |
+
+![reg_amp](reg_amp_layout.png)
+
+![input_stage](input_stage_layout.png)
+
+Large devices are split into parallel generator cells, which LVS merges: MP1 and MP2 into two halves of 2 fingers, MNS into 23 units of 5 fingers and 2 of 6 (127 fingers), MNC into 2 units of 6, MNSC and MNCC the same way in 4 um fingers, M0 into 5 units of 25, and the PMOS mirror into units of 8 fingers. The long resistors are series segments (RB as three rppd of 19.3 um, RCB as three of 25.7 um), which LVS also merges.
+
+The input `in` runs on a 3 um Metal2 bus along the middle channel, between the drains of the sink cascodes below and the sources of the five M0 units above, and its pin sits at the bus's left end. Note that Magic extraction here is capacitance only, so the resistance of this bus does not appear in any simulated figure. The wiring adds 458 fF to `in`, 672 fF to the mirror gate line nd and 137 fF to vg (extracted netlist), against the 30, 10 and 10 fF of the estimated wire loads that the schematics carried before.
+
+### Matching arrays
+
+| Array | Order | Dummies |
+|---|---|---|
+| reg_amp input pair | MP1 MP2 MP2 MP1, each half 2 fingers of 5 um | one at each end, all on tail |
+| MNS and MNC | three rows of nine units; MNC in the middle row on both sides of the centre unit, and the two 6-finger MNS units above and below the centre, so both share the array's centroid | one at each end of every row, all on vssa |
+| MNSC and MNCC | the same pattern, in three rows above the sink array | one at each end of every row, all on vssa |
+| PMOS mirror MPD, MPE, MPT | D D D D D T E T D D D D D, 8 fingers a unit (80 : 8 : 16) | one at each end, all on vdda |
+| PMOS cascodes MPDC, MPEC, MPTC | the same order, in the row below | one at each end, all on vdda |
+
+### What DRC and LVS found
+
+| Check | Finding | Fix |
+|---|---|---|
+| LVS | RZ was no device: Magic writes rppd and rhigh without EXTBlock (111/0), and rhigh without nSD (7/0) | `layout/gds_fixup.py` adds both over each resistor's poly and heads after Magic writes the GDS |
+| DRC M2.b | 368 notches of 0.06 um between a gate pad and the Metal2 bumps of the generator's gate vias | a gate riser lands on a pad exactly as wide as one gate via's Metal2 |
+| DRC M2.e | straps 0.175 um from the ring sides and 0.155 um from the gate strips over a run of more than 1 um | straps stop 0.26 um inside the ring sides and end at the via rows |
+| LVS | gates, drains and sources of single-finger devices without a riser, for lack of room | MNL1, MNL2, MPB, MPCB, MNBC and MNCBC drawn as two fingers, a diode's drain strap joins its gate riser, a ring riser may use either side, and the terminals with least room are routed first |
+| LVS | drains of M0 and the mirror not on their buses | a bus width of 1 or 3 um was halved by Tcl's integer division, which drew the 1 um buses with no height; widths now divide as reals |
+| LVS | three sink units and a bias device without a cut between riser and strap | a via centred half a grid step off came out 0.195 um wide and got no cut, and metal painted later over a via turned it back into metal; vias are now centred on the grid and painted after all wiring |
+| DRC M3.b, V2.b | risers of one net placed side by side | risers of one net may only share an axis |
+
+Magic's `checkpaint` layer in the saved cells first made every device 20 um larger than drawn, which spread the rows far apart. The script now reads device extents without it.
+
+### Results on the extracted netlists
+
+The channel configuration simulates both cells from their extracted layout (the rest of the channel stays schematic). Figures come from `signoff sim signoff/channel.toml BENCH --corner CORNER`; where a range is given it spans the DAC codes or cases of the bench, and the regulation loop's figure is the worst of its six cases.
+
+| Row | Limit | typ | slow_hot | slow_cold | fast_cold | Bench |
+|---|---|---|---|---|---|---|
+| zin_10mhz, 16 DAC codes | 15 ohm max | 7.04 to 7.14 | 9.14 to 9.42 | 6.87 to 7.08 | 5.51 to 5.53 | zin |
+| current_bw, codes 0 and 15 | 60 MHz min | 171.5, 173.1 | 157.7, 158.3 | 188.3, 189.4 | 181.6, 184.9 | bandwidth |
+| peaking of the current transfer | none | 2.0 to 2.3 dB | 1.9 to 2.1 dB | 2.2 to 2.3 dB | 2.2 to 2.6 dB | bandwidth |
+| regulation_loop_pm, six cases | 45 deg min | 68.1 | 73.8 | 74.2 | 62.5 | regulation_loop |
+
+Every row holds with the layout. The stretch row for Zin (8 ohm) is still missed at slow_hot, with 9.42 ohm. At typical the layout takes the current bandwidth from 191.3 to 171.5 MHz, raises the peaking from 1.9 to 2.3 dB and lowers the regulation loop's worst margin from 71.4 to 68.1 degrees (bandwidth and regulation_loop at typ, schematic against extracted). The largest load that the wiring adds is the 672 fF on nd, the mirror's gate line. The gain_code bench at typ on the extracted cells gives a charge share of 0.0935 (low range) and 0.0976 (high range) and a spread over the codes of 0.061 %, against 0.0937, 0.0977 and 0.054 % on the schematic.
+
+The blocks' own rows run in their analog configurations (`signoff run signoff/reg_amp.toml`, `signoff run signoff/input_stage.toml`) at typ, slow_hot and fast_cold, on the extracted cells:
+
+| Row | Limit | typ | slow_hot | fast_cold | Bench |
+|---|---|---|---|---|---|
+| reg_amp_dc_gain, open-loop gain at 100 Hz into a copy of M0 | 40 dB min | 45.7 | 44.4 | 46.7 | reg_amp_ac |
+| input_stage_mirror_ratio, share of a 100 uA step into `in` that reaches `iout` with vg held | 0.095 to 0.105 | 0.0996 | 0.0965 | 0.1004 | input_stage_mirror |
+
+### Planted faults
+
+| Fault | Check that catches it | Result |
+|---|---|---|
+| the TopVia1 of every cap_cmim left out of the script (CC's top plate floats) | LVS of reg_amp | caught |
+| CC drawn at a tenth of its area, in the schematic and the layout alike | regulation_loop_pm of the channel | caught, -21.4 deg at fast_cold |
