@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all kit netlists rtl channel test crossings overload clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 kit:
 	@[ -d "$(KIT)" ] || { echo "missing kit: $(KIT) (set PDK_ROOT)"; exit 1; }

@@ -55,8 +55,8 @@ The channel plan was reviewed before design work by reviewers who had no part in
    * - C3
      - Input impedance and bandwidth are bound to the extracted netlist, but the plan judged them on the schematic only. Wiring between the pin and the amplifier's sense point adds directly to the input impedance.
      - blocks zin_10mhz and current_bw once drawn
-     - A configuration of kind analog for the drawn front end runs zin, bandwidth and regulation_loop on the extracted netlist at all four corners with the same limits.
-     - not built yet (the front end has no layout yet).
+     - input_stage and reg_amp are drawn in Magic and each has a configuration of kind analog (DRC, LVS, extraction and one block row). Every channel bench that holds them, zin, bandwidth and regulation_loop among them, simulates their extracted netlists at all four corners with the same limits.
+     - zin, bandwidth and regulation_loop benches on the extracted cells; the input_stage and reg_amp configurations.
    * - C4
      - With 2 Mohm and 2.2 us the servo moves the null by only about 0.13 uA/us per volt across the resistor, so acquiring 4 to 8 uA from zero takes 30 to 60 us, against 20 us for start-up.
      - blocks startup_settle
