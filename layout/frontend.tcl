@@ -499,23 +499,21 @@ proc finish {cell} {
     gds write $cell.gds
 }
 
-proc top_of {items} {
+# Lowest and highest edge of a row of devices, from 0
+proc extent_of {items} {
+    set bottom 0
     set top 0
     foreach item $items {
         lassign [dict get [lindex $item 0] bbox] x1 y1 x2 y2
+        set bottom [expr {min($bottom, $y1)}]
         set top [expr {max($top, $y2)}]
     }
-    return $top
+    return [list $bottom $top]
 }
 
-proc bottom_of {items} {
-    set bottom 0
-    foreach item $items {
-        lassign [dict get [lindex $item 0] bbox] x1 y1 x2 y2
-        set bottom [expr {min($bottom, $y1)}]
-    }
-    return $bottom
-}
+proc top_of {items} {lindex [extent_of $items] 1}
+
+proc bottom_of {items} {lindex [extent_of $items] 0}
 
 proc channel_height {list} {
     set h 1.2
