@@ -58,7 +58,7 @@ test: all
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
 # Runs outside CI, each bench at each crossing of the corners, one bench a job
-# (make -j4 crossings). Results stay in build/offline.
+# (make -j3 crossings). Results stay in build/offline.
 OFFLINE := offline/offline.toml
 CROSSING_BENCHES := bandwidth regulation_loop integrator_loop servo_loop disc_offset disc_loop trigger gain_code psrr startup
 CROSSING_CORNERS := slow_cold fast_hot_low slow_bcs fast_wcs

@@ -86,7 +86,9 @@ foreach r 1 2
     let q = -(total - idle*500e-9)
     let q_pc = q*1e12
     let share = q/$charges[$r]
+    let residual = idle*1e6
     echo "case $ranges[$r] code $code"
+    echo "residual_ua = $&residual"
     echo "delivered_pc = $&q_pc"
     echo "delivered_share = $&share"
     set q_code$code = "$&q"

@@ -60,6 +60,12 @@ The first amplifier (40 uA tail, 1.35 pF Miller capacitor) crossed over at 29 MH
 
 With the second-stage NMOS at a lower current density than the active load, the amplifier had a systematic input offset of 3.5 mV. The second stage is now 5 of the load's unit at 160 uA against 30 uA per load device, which leaves 0.6 mV.
 
+### Sink cascode at DAC code 0 with best-case rppd
+
+The DAC level follows rppd, so with best-case rppd at 1.08 V code 0 puts `in` at 0.180 V. The sink's cascode then has 95 mV across it and leaves saturation, the sink carries about 56 uA less than at code 15, and the residual that the servo must null falls to 0.17 uA at slow_bcs and 0.53 uA at fast_hot_low (crossing run, `make -j3 crossings`, schematic). 10 uA of dark current takes 1 uA off that, so the servo's null rails at 0.001 and 0.010 uA (`signoff sim offline/offline.toml zin --corner CORNER`, schematic) and about 0.8 uA reaches the integrator uncancelled. In the gain_code bench, where the servo tracks through the pulse, the nearly-off null sink also costs the low range 4 % of its charge at code 0, so gain_code_spread reads 4.25 % at slow_bcs and 3.37 % at fast_hot_low.
+
+This is not fixed yet. Two more sink fingers would lift the residual at every code, but code 15 already needs 5.8 uA at slow_cold, where the servo's range ends at 6.2 uA. The sink's cascode needs room at 0.18 V, from a lower `sd` for the sink and the copy together or from a DAC level that does not follow rppd. The crossing configuration has a row for it (null_headroom, 1 uA at least at codes 0 and 15).
+
 ## Energy path
 
 The energy path turns the scaled photocurrent into a time. The integrator collects the charge on a MIM feedback capacitor, the discharge source then returns it at a constant current, and the end comparator tells the logic when `vout` is back at `vcm`. In idle the baseline servo trims a small current sink on the integrator input until no current flows through the soft-reset resistor, so the residual of the front end's bias copy never reaches the conversion. The loops follow the slides "Frontend Design: Energy Integration" of *A Low Power Front-end Architecture for SiPM Readout with Integrated ADC and Multiplexed Readout*, and the sizes follow the Budgets section of *fujin-tally channel architecture* and fixes R2, R3 and R6 of *Design review of the channel architecture*.
@@ -374,6 +380,7 @@ The charge that arrives before `hit` stays on Cf, because the soft reset dischar
 - **Tail source out of saturation.** A pair 12 um wide raised its VSG and left the 100 uA tail source 0.09 V at slow_hot. The pair is 20 um wide and the baseline 15 mV lower.
 - **Offset sigma of 2.6 mV.** The smaller pair raised the offset sigma to 2.5 to 2.7 mV (`disc_offset`, 30 samples, every corner). The servo's mirror load (now 2 um by 20 um) and the comparator's mirror load (L of 2 um) brought it to 1.83 to 1.90 mV. A class-A device of the same length slowed the 0.5 pC trip by 5 ns at slow_hot, so it keeps L = 1 um at the same W/L.
 - **Too little filtering.** With 33 kohm in front of the pair the 0.5 pC peak at `vf` rose by 2 mV, but the noise estimate rose to 3.9 to 4.0 mV, and five sigma reached the threshold at fast_cold. The resistor stays at 50 kohm.
+- **Smallest charge missed at slow_bcs.** At ss, 1.08 V and 70 C with best-case rppd, 14 of 30 mismatch samples did not fire on 0.5 pC (trigger, crossing run, schematic). The load falls to 15.0 to 17.3 kohm with the rppd, the peak at `vf` to 22.3 to 26.8 mV, and the trip level only to 17.7 to 23.8 mV, which leaves the comparator too little overdrive. The threshold cannot come down because of the baseline noise at the fast corners, so this is not fixed yet. It needs a threshold that follows the load's resistance.
 
 ## Pedestal bench
 

@@ -1,0 +1,67 @@
+# Corner crossings
+
+The four CI corners put slow transistors with worst-case passives and fast transistors with best-case passives, each at one supply. The specification's ranges also allow the crossings below, so each block's shortest bench was run once at each of them, outside CI:
+
+```
+make -j3 crossings
+```
+
+The target runs every bench of `CROSSING_BENCHES` at every corner of `CROSSING_CORNERS` through `signoff sim offline/offline.toml BENCH --corner CORNER`, one bench to a make job, and leaves the output in `build/offline/crossing_BENCH.txt`. `offline/offline.toml` includes `signoff/channel.toml`, so every row and limit is the CI one.
+
+| Corner | Transistors | vdda, vddd | Temperature | rppd, rhigh, MIM |
+|---|---|---|---|---|
+| slow_cold | ss | 1.08 V | 0 C | wcs |
+| fast_hot_low | ff | 1.08 V | 70 C | bcs |
+| slow_bcs | ss | 1.08 V | 70 C | bcs |
+| fast_wcs | ff | 1.32 V | 0 C | wcs |
+
+The benches are bandwidth, regulation_loop, integrator_loop, servo_loop, disc_offset, disc_loop, trigger, gain_code, psrr and startup. disc_offset and trigger run their 30 mismatch samples, the others run without mismatch. All figures come from the schematics. `signoff/channel.toml` has no `layout` key, so no cell was extracted, and the front end has no layout yet.
+
+## Results
+
+| Row (bench) | Limit | slow_cold | fast_hot_low | slow_bcs | fast_wcs |
+|---|---|---|---|---|---|
+| current_bw (bandwidth), MHz | 60 min | 211.0 | 161.1 | 161.9 | 223.1 |
+| peaking, dB (no row, 2 dB in the budget) | | 1.73 | 2.50 | 2.73 | 1.74 |
+| regulation_loop_pm, deg | 45 min | 77.9 | 64.8 | 65.5 | 75.7 |
+| integrator_loop_pm, deg, nine states | 45 min | 75.3 | 70.2 | 70.3 | 76.1 |
+| servo_loop_pm, deg, idle and acquisition | 45 min | 63.5 | 58.6 | 58.3 | 55.8 |
+| disc_offset_sigma, mV, 30 samples | 5 max | 1.88 | 1.83 | 1.79 | 1.88 |
+| disc_servo_pm (disc_loop), deg | 45 min | 70.3 | 71.6 | 77.0 | 66.4 |
+| disc_trigger (trigger), samples that fire on 0.5 pC | 30 of 30 | 30 | 30 | **16** | 30 |
+| gain_code_spread, %, worst range | 1 max | 0.13 | **3.37** | **4.25** | 0.02 |
+| null_headroom (gain_code), uA, least of codes 0 and 15 | 1 min | 4.55 | **0.53** | **0.17** | 5.16 |
+| psrr_1mhz, dB | 40 min | 43.9 | 43.4 | 42.6 | 44.6 |
+| startup_settle, us | 20 max | 16.1 | 13.8 | 12.5 | 12.7 |
+| quiescent_current, mA (row at typ only) | 5 max | 1.97 | 2.06 | 1.99 | 2.08 |
+
+Two rows of the specification miss, both at the crossings with best-case rppd at 1.08 V. Neither was mended, because neither fix is small, so both stay open.
+
+The null_headroom row belongs to the crossing configuration and keeps the first of these cases. It was added after the first run, together with the `residual_ua` figure of the gain_code deck, and its figures come from a second run of that bench alone (`make build/offline/crossing_gain_code.txt`). The other gain_code figures of the two runs are the same.
+
+### Gain spread and the servo's null at DAC code 0
+
+The DAC is a current through an rppd string, so with best-case rppd code 0 puts `in` at 0.180 V instead of 0.200 V. The 1 mA sink's cascode then has only 95 mV across it (its source `sd` sits at 85 mV), and it leaves saturation. The sink carries about 56 uA less than at code 15, M0 carries the same amount less, and the front end's residual into the integrator falls by a tenth of that. An operating point of the gain_code deck at slow_bcs gave these figures:
+
+| DAC code | `in` | Residual to be nulled | Charge share, low range |
+|---|---|---|---|
+| 0 | 0.180 V | 0.17 uA | 0.0868 |
+| 2 | 0.191 V | 1.55 uA | 0.0893 |
+| 3 | 0.197 V | 2.14 uA | 0.0897 |
+| 15 | 0.262 V | 5.78 uA | 0.0906 |
+
+The residual at code 0 is 0.17 uA at slow_bcs and 0.53 uA at fast_hot_low, at the bottom of the servo's 0 to 8 uA range. The gain_code bench keeps the servo tracking through the pulse, and with its null sink nearly off the low range loses 4 % of its charge at code 0. With 3 uA more into the integrator node (a scratch run of the same deck) the share at code 0 came back to 0.0901, within 0.6 % of code 15. The high range stays within 0.30 %.
+
+The more serious part is the dark current. 10 uA of SiPM dark current takes 1 uA off the residual, so at code 0 the servo would have to source current, which it cannot. The zin bench at these two corners (`signoff sim offline/offline.toml zin --corner CORNER`, not part of the target) gives a null of 0.001 uA at slow_bcs and 0.010 uA at fast_hot_low with dark current at code 0. The servo sits at its rail and about 0.8 uA flows into the integrator uncancelled, which is review case C2 again. A channel at code 0 with dark current would then overflow on every low-range hit. The null_headroom row asks for 1 uA of residual, so that the dark current still leaves the servo something to null. By the same count, code 2 at slow_bcs keeps about 0.55 uA with dark current.
+
+More fingers in the sink would lift the residual at every code, but the residual at code 15 already reaches 5.8 uA at slow_cold, where the servo's range ends at 6.2 uA. The fix needs room for the sink's cascode at 0.18 V, either a lower `sd` for the sink and the copy together or a DAC level that does not follow rppd.
+
+### Smallest charge at slow_bcs
+
+At slow_bcs 14 of 30 mismatch samples miss 0.5 pC (10 % of the low-range full scale). The timing load is set by 47 kohm of rppd, which is 18 % lower at bcs than at wcs, and the sinks beside it lose output resistance with `vtim` at only 0.32 to 0.34 V. The load falls to 15.0 to 17.3 kohm against 21.1 kohm at slow_hot, and the 0.5 pC peak at the comparator input falls to 22.3 to 26.8 mV. The trip level (disc_offset, offset included) is 17.7 to 23.8 mV, because the threshold follows rppd less closely than the peak does. The slow comparator then has 0 to 5 mV of overdrive for a pulse of about 20 ns, and half of the samples do not trip. At fast_hot_low, which has the same passives but fast transistors, the peak is 26.6 to 30.3 mV and every sample fires.
+
+A lower threshold would bring the smallest charge back, but the baseline noise of up to 3.7 mV at fast_wcs and 3.5 mV at fast_cold leaves no room for it (see Timing discriminator in the design notes). The remedy is a threshold that follows the load's own resistance, or a load that does not depend on the rppd corner.
+
+### Other figures
+
+The current transfer peaks by 2.5 and 2.7 dB at the two bcs crossings, above the 2 dB of the plan's budget, with 161 MHz of bandwidth. The input impedance at 10 MHz was 7.74 to 7.82 ohm at fast_hot_low and 7.87 to 7.96 ohm at slow_bcs, inside the 8 ohm stretch limit. The servo loop keeps 55.8 degrees at fast_wcs, the least margin of the run. Start-up settles within 16.1 us at every crossing.
