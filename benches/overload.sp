@@ -29,21 +29,26 @@ vstep5 step_5 step_6 pulse(0 1 {tfirst+5*tstep} 20p 20p 20p 80p 500)
 vstep6 step_6 step_7 pulse(0 1 {tfirst+6*tstep} 20p 20p 20p 80p 500)
 vstep7 step_7 step_8 pulse(0 1 {tfirst+7*tstep} 20p 20p 20p 80p 500)
 vstep8 step_8 step_9 pulse(0 1 {tfirst+8*tstep} 20p 20p 20p 80p 500)
-vstep9 step_9 step_10 pulse(0 1 {tfirst+1*tstep+300n} 20p 20p 20p 80p 500)
-vstep10 step_10 0 pulse(0 1 {tfirst+3*tstep+590n} 20p 20p 20p 80p 500)
+vstep9 step_9 step_10 pulse(0 1 {tfirst+1*tstep+tlate_discharge} 20p 20p 20p 80p 500)
+vstep10 step_10 0 pulse(0 1 {tfirst+3*tstep+tlate_clear} 20p 20p 20p 80p 500)
 rstep step_0 0 1meg
 
 * Events, charge q = amplitude * 39 ns
 *   0  40 % of full scale, the clean code
 *   1  40 %, and 40 % again 300 ns later, during the discharge
 *   2  40 %
-*   3  40 %, and 40 % again 590 ns later, during the clear
+*   3  40 %, and 40 % again 600 ns later, during the clear
 *   4  40 %
 *   5  twice full scale
 *   6  40 %
 *   7  ten times full scale
 *   8  40 %
-.param fs_low=5p
+* A 40 % code ends its discharge about 600 ns after the pulse at typical, and
+* the clear lasts 32 ns, so the late pulse of event 3 is timed to raise hit a
+* few nanoseconds into the hard reset. The deck checks where each late hit
+* landed, because a shift of a few counts moves it into the discharge.
+.param fs_low=5p tlate_discharge=300n tlate_clear=600n
+.csparam tlate_discharge={tlate_discharge} tlate_clear={tlate_clear}
 isipm0 0 in exp(0 {0.4*fs_low/39n} {tfirst+0*tstep} 1n {tfirst+0*tstep} 40n)
 isipm1 0 in exp(0 {0.4*fs_low/39n} {tfirst+1*tstep} 1n {tfirst+1*tstep} 40n)
 isipm2 0 in exp(0 {0.4*fs_low/39n} {tfirst+2*tstep} 1n {tfirst+2*tstep} 40n)
@@ -53,12 +58,13 @@ isipm5 0 in exp(0 {2.0*fs_low/39n} {tfirst+5*tstep} 1n {tfirst+5*tstep} 40n)
 isipm6 0 in exp(0 {0.4*fs_low/39n} {tfirst+6*tstep} 1n {tfirst+6*tstep} 40n)
 isipm7 0 in exp(0 {10.0*fs_low/39n} {tfirst+7*tstep} 1n {tfirst+7*tstep} 40n)
 isipm8 0 in exp(0 {0.4*fs_low/39n} {tfirst+8*tstep} 1n {tfirst+8*tstep} 40n)
-isecond1 0 in exp(0 {0.4*fs_low/39n} {tfirst+1*tstep+300n} 1n {tfirst+1*tstep+300n} 40n)
-isecond3 0 in exp(0 {0.4*fs_low/39n} {tfirst+3*tstep+590n} 1n {tfirst+3*tstep+590n} 40n)
+isecond1 0 in exp(0 {0.4*fs_low/39n} {tfirst+1*tstep+tlate_discharge} 1n {tfirst+1*tstep+tlate_discharge} 40n)
+isecond3 0 in exp(0 {0.4*fs_low/39n} {tfirst+3*tstep+tlate_clear} 1n {tfirst+3*tstep+tlate_clear} 40n)
 
 .control
 set num_threads=1
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(overflow) v(pileup) v(valid) v(vddd)
++ v(xch.hit) v(xch.discharge) v(xch.hard_rst)
 let tstop = tfirst + 9*tstep
 tran 10n $&tstop
 
@@ -98,6 +104,36 @@ foreach k 1 2 3 4 5 6 7 8 9
   if $k = 1
     let clean = code_read
   end
+
+  * Late pulses: hit must rise while the discharge runs (discharge_pileup)
+  * or while the hard reset is on (clear_pileup)
+  if $k = 2 or $k = 4
+    if $k = 2
+      let t_late = t_event + tlate_discharge
+    else
+      let t_late = t_event + tlate_clear
+    end
+    let t_late_hit = -1
+    let t_discharge_end = -1
+    let discharge_at = -1
+    let hard_rst_at = -1
+    meas tran t_late_hit when v(xch.hit)=$&vhalf rise=1 from=$&t_late
+    meas tran t_discharge_end when v(xch.discharge)=$&vhalf fall=1 from=$&t_event
+    meas tran discharge_at find v(xch.discharge) at=$&t_late_hit
+    meas tran hard_rst_at find v(xch.hard_rst) at=$&t_late_hit
+    let late_ns = (t_late_hit - t_discharge_end)*1e9
+    echo "late_hit_after_discharge_ns_$names[$k] = $&late_ns"
+    if $k = 2
+      let landed = discharge_at gt vhalf
+    else
+      let landed = (hard_rst_at gt vhalf) and (discharge_at lt vhalf)
+    end
+    if t_late_hit lt t_late or landed eq 0
+      let failures = failures + 1
+      echo "late pulse of event $k missed its state"
+    end
+  end
+
   if $k = 3 or $k = 5 or $k = 7 or $k = 9
     if abs(code_read - clean) gt 2
       let failures = failures + 1

@@ -86,6 +86,7 @@ make test       # build everything, then signoff run on each configuration in si
 | xschem/ | leaf cells: bias_gen, ref_dac, reg_amp, input_stage, discriminator, integrator, baseline_servo, discharge_source, end_comparator |
 | spice/ | hand-written levels above the cells: frontend.spice, channel.spice |
 | rtl/ | conversion_control.sv |
-| benches/ | ngspice decks, one for each bench of `signoff/channel.toml` |
+| benches/ | ngspice decks, one for each bench of `signoff/channel.toml`, and the overload deck |
 | signoff/ | sign-off configuration, the locked limits, and the open items |
-| doc/ | design review table and design notes |
+| offline/ | configuration of the runs outside CI: the corner crossings and the overload sequence |
+| doc/ | design review table, design notes, and the results of the corner crossings and the overload sequence |

@@ -15,7 +15,7 @@ The target runs every bench of `CROSSING_BENCHES` at every corner of `CROSSING_C
 | slow_bcs | ss | 1.08 V | 70 C | bcs |
 | fast_wcs | ff | 1.32 V | 0 C | wcs |
 
-The benches are bandwidth, regulation_loop, integrator_loop, servo_loop, disc_offset, disc_loop, trigger, gain_code, psrr and startup. disc_offset and trigger run their 30 mismatch samples, the others run without mismatch. All figures come from the schematics. `signoff/channel.toml` has no `layout` key, so no cell was extracted, and the front end has no layout yet.
+The benches are bandwidth, regulation_loop, integrator_loop, servo_loop, disc_offset, disc_loop, trigger, gain_code, psrr and startup. disc_offset and trigger run their 30 mismatch samples, which signoff runs side by side, so those two take more than three cores while they last. The others run without mismatch. All figures come from the schematics. `signoff/channel.toml` has no `layout` key, so no cell was extracted, and the front end has no layout yet.
 
 ## Results
 
@@ -58,7 +58,7 @@ More fingers in the sink would lift the residual at every code, but the residual
 
 ### Smallest charge at slow_bcs
 
-At slow_bcs 14 of 30 mismatch samples miss 0.5 pC (10 % of the low-range full scale). The timing load is set by 47 kohm of rppd, which is 18 % lower at bcs than at wcs, and the sinks beside it lose output resistance with `vtim` at only 0.32 to 0.34 V. The load falls to 15.0 to 17.3 kohm against 21.1 kohm at slow_hot, and the 0.5 pC peak at the comparator input falls to 22.3 to 26.8 mV. The trip level (disc_offset, offset included) is 17.7 to 23.8 mV, because the threshold follows rppd less closely than the peak does. The slow comparator then has 0 to 5 mV of overdrive for a pulse of about 20 ns, and half of the samples do not trip. At fast_hot_low, which has the same passives but fast transistors, the peak is 26.6 to 30.3 mV and every sample fires.
+At slow_bcs 14 of 30 mismatch samples miss 0.5 pC (10 % of the low-range full scale). The timing load is set by 47 kohm of rppd, which is 18 % lower at bcs than at wcs. The load falls to 15.0 to 17.3 kohm against 21.1 kohm at slow_hot, more than the rppd alone explains, and it spreads three to four times as much over the samples as at the other corners, with `vtim` at only 0.32 to 0.34 V. The 0.5 pC peak at the comparator input falls to 22.3 to 26.8 mV. The trip level (disc_offset, offset included) only falls to 17.7 to 23.8 mV, since the threshold follows rppd less closely than the peak does. The slow comparator then has 0 to 5 mV of overdrive for a pulse of about 20 ns, and half of the samples do not trip. Without mismatch (`signoff sim offline/offline.toml trigger --corner slow_bcs --samples 0`) the pulse still fires, 24.1 mV deep against a threshold of 20.1 mV, but only after 39.2 ns, against a mean of 22.8 ns at slow_hot. At fast_hot_low, which has the same passives but fast transistors, the peak is 26.6 to 30.3 mV and every sample fires.
 
 A lower threshold would bring the smallest charge back, but the baseline noise of up to 3.7 mV at fast_wcs and 3.5 mV at fast_cold leaves no room for it (see Timing discriminator in the design notes). The remedy is a threshold that follows the load's own resistance, or a load that does not depend on the rppd corner.
 

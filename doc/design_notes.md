@@ -16,6 +16,10 @@ With a band between `in_low` and `in_high` on the bridge into the logic, each cl
 
 The first channel run at typical read 30, 149 and 255 in the low range. After each clear, `vout` climbed from the hard-reset level by about 50 mV/us, so the next hit started up to 70 mV above the baseline, and the low range overflowed at full scale. The servo's slow output mirror kept its acquisition bias after `acquire` fell and drove the hold capacitor the wrong way for tens of microseconds. The servo now has a separate acquisition amplifier, which brought the drift after a clear down to about 12 mV/us. The rest was the normal-mode servo still settling after acquisition, which takes about 40 us at typical (start-up bench). The channel bench therefore lets the servo settle for 55 us after the release of reset before the first hit, and then read 24, 92 and 222 in the low range (`signoff sim signoff/channel.toml channel --corner typ`, schematic); the later whole run (`signoff run signoff/channel.toml`, schematic) read 25, 93 and 224.
 
+### Late pulse of the overload deck on the edge of the clear
+
+The overload deck sends a second 40 % pulse into the clear. At 590 ns after the first pulse its `hit` would have risen within 0.1 ns of the fall of `discharge` at typical, because the 96-count discharge ends 600 ns after the pulse and `hit` follows by 10 ns. Whether that case tested the clear or the end of the discharge then depended on a fraction of a clock cycle. The late pulse now comes at 600 ns, 10 ns into the 32 ns of hard reset, and the deck checks the state in which each late `hit` rises. With that, every rule of the sequence held (`make overload`, schematic): each normal pulse read 96 like the clean one, `pileup` was set only by the pulse during the discharge, and `overflow` only by the charges of 2 and 10 times full scale.
+
 ## Front end
 
 These are the failures we met while sizing bias_gen, ref_dac, reg_amp and input_stage, each with its cause and the fix that went into the schematics. Figures come from the schematics at the typical corner unless a corner is named.
