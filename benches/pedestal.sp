@@ -95,7 +95,16 @@ foreach k 0 1 2 3
     let implied = 1e9*(after - before)*cunit/twin
     let slope = 1e9*(after - middle)*cunit/(twin/2)
     let across = 1e3*(before - inn)
-    echo "pedestal_pct = $&pct"
+
+    * An idle level more than the end comparator's 10.8 mV off the integrator
+    * input means the servo has lost its null. vout may then sit at a rail, where
+    * the window moves it too little to show as a pedestal, so the case fails.
+    if abs(across) gt 10.8
+      echo "no null before the hit in case $k"
+      echo "pedestal_pct = failed"
+    else
+      echo "pedestal_pct = $&pct"
+    end
     echo "pedestal_signed_pct = $&signed_pct"
     echo "implied_residual_na = $&implied"
     echo "slope_residual_na = $&slope"

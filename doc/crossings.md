@@ -52,7 +52,7 @@ The DAC is a current through an rppd string, so with best-case rppd code 0 puts 
 
 The residual at code 0 is 0.17 uA at slow_bcs and 0.53 uA at fast_hot_low, at the bottom of the servo's 0 to 8 uA range. The gain_code bench keeps the servo tracking through the pulse, and with its null sink nearly off the low range loses 4 % of its charge at code 0. With 3 uA more into the integrator node (a scratch run of the same deck) the share at code 0 came back to 0.0901, within 0.6 % of code 15. The high range stays within 0.30 %.
 
-The more serious part is the dark current. 10 uA of SiPM dark current takes 1 uA off the residual, so at code 0 the servo would have to source current, which it cannot. The zin bench at these two corners (`signoff sim offline/offline.toml zin --corner CORNER`, not part of the target) gives a null of 0.001 uA at slow_bcs and 0.010 uA at fast_hot_low with dark current at code 0. The servo sits at its rail and about 0.8 uA flows into the integrator uncancelled, which is review case C2 again. A channel at code 0 with dark current would then overflow on every low-range hit. The null_headroom row asks for 1 uA of residual, so that the dark current still leaves the servo something to null. By the same count, code 2 at slow_bcs keeps about 0.55 uA with dark current.
+The more serious part is the dark current. 10 uA of SiPM dark current takes 1 uA off the residual, so at code 0 the servo would have to source current, which it cannot. The zin bench at these two corners (`signoff sim offline/offline.toml zin --corner CORNER`, not part of the target) gives a null of 0.001 uA at slow_bcs and 0.010 uA at fast_hot_low with dark current at code 0. The servo sits at its rail and about 0.8 uA flows into the integrator uncancelled, which is review case C2 again. A channel at code 0 with dark current would then overflow on every low-range hit. The pedestal bench without mismatch (`signoff sim offline/offline.toml pedestal --corner CORNER --samples 0`) shows it in its case at code 0 with 10 uA of dark current. `vout` idles at 1.079 V at slow_bcs and at 0.955 V at fast_hot_low, with 817 and 682 mV across the soft reset, while the other three cases idle within 0.9 mV of the null. The null_headroom row asks for 1 uA of residual, so that the dark current still leaves the servo something to null. By the same count, code 2 at slow_bcs keeps about 0.55 uA with dark current.
 
 More fingers in the sink would lift the residual at every code, but the residual at code 15 already reaches 5.8 uA at slow_cold, where the servo's range ends at 6.2 uA. The fix needs room for the sink's cascode at 0.18 V, either a lower `sd` for the sink and the copy together or a DAC level that does not follow rppd.
 
@@ -61,6 +61,10 @@ More fingers in the sink would lift the residual at every code, but the residual
 At slow_bcs 14 of 30 mismatch samples miss 0.5 pC (10 % of the low-range full scale). The timing load is set by 47 kohm of rppd, which is 18 % lower at bcs than at wcs. The load falls to 15.0 to 17.3 kohm against 21.1 kohm at slow_hot, more than the rppd alone explains, and it spreads three to four times as much over the samples as at the other corners, with `vtim` at only 0.32 to 0.34 V. The 0.5 pC peak at the comparator input falls to 22.3 to 26.8 mV. The trip level (disc_offset, offset included) only falls to 17.7 to 23.8 mV, since the threshold follows rppd less closely than the peak does. The slow comparator then has 0 to 5 mV of overdrive for a pulse of about 20 ns, and half of the samples do not trip. Without mismatch (`signoff sim offline/offline.toml trigger --corner slow_bcs --samples 0`) the pulse still fires, 24.1 mV deep against a threshold of 20.1 mV, but only after 39.2 ns, against a mean of 22.8 ns at slow_hot. At fast_hot_low, which has the same passives but fast transistors, the peak is 26.6 to 30.3 mV and every sample fires.
 
 A lower threshold would bring the smallest charge back, but the baseline noise of up to 3.7 mV at fast_wcs and 3.5 mV at fast_cold leaves no room for it (see Timing discriminator in the design notes). The remedy is a threshold that follows the load's own resistance, or a load that does not depend on the rppd corner.
+
+### A railed baseline in the pedestal bench
+
+In that case the pedestal row first read only 0.36 % of full scale at slow_bcs, well inside its 3 % limit, because a `vout` held at the rail hardly moves over the window. The pedestal deck now fails a case whose idle level sits more than 10.8 mV (the end comparator's threshold) off the integrator input, because the conversion could not end from there. At slow_bcs and fast_hot_low it now prints `pedestal_pct = failed` for that case. Without mismatch the CI corners still print their pedestals (0.93 to 0.95 % at typical, 0.57 to 0.58 % at slow_hot, 0.50 to 0.57 % at slow_cold and 1.45 to 1.49 % at fast_cold), with idle levels within 2.7 mV.
 
 ### Other figures
 

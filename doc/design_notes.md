@@ -407,6 +407,10 @@ The largest magnitude is 1.58 % FS (fast_cold), against the limit of 3 %. Mismat
 
 Most of the pedestal is a step at the hit, not a current. `vout` falls by a few millivolts in the first 50 ns and then only drifts. The slope over the second half of the window (`slope_residual_na`) gives the residual current alone, at most 3.5 nA against the 5 nA budget. With hold left low at the hit the first-cut pedestal at typical fell from -0.93 to -0.05 % FS, so the step comes from the servo's input switches, which move the sense node from `vout` to `inn` and put about 4 fC on the integrator input.
 
+### Railed baseline read as a small pedestal
+
+At slow_bcs the case at DAC code 0 with 10 uA of dark current had no null (see the sink cascode note under Front end). `vout` idled at the 1.08 V rail, 817 mV above the integrator input, and the window moved it by only 0.36 % of full scale, so the pedestal row passed (`signoff sim offline/offline.toml pedestal --corner slow_bcs --samples 0`, schematic). The deck now fails a case whose idle level is more than 10.8 mV, the end comparator's threshold, off the integrator input. The CI corners never come near that bound (idle levels within 2.7 mV without mismatch, within 3.9 mV with it).
+
 ### Servo drift after acquire falls
 
 The first version of the bench hit 20 us after acquire fell, and the soft-reset voltage had grown to 0.32 to 0.65 V by then (pedestal -2.8 to -4.1 % FS). The cause was the first servo's slow output mirror, which kept the bias of the boosted acquisition tail after acquire fell. Acquisition then got its own pair, but the integrating tracking loop still needed 100 to 150 us after acquire fell before the soft-reset voltage was back under a millivolt, and the bench gave it 150 us. With the proportional-integral loop the soft-reset voltage settles within a few microseconds of the fall of acquire once the front end has settled, so 30 us of tracking are enough. They also cover the tail of the copy's 2 us gate filter after a code step. The bench prints the soft-reset voltage before each hit (`idle_across_mv`) so that an unsettled case shows up.
