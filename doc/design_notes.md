@@ -24,6 +24,10 @@ At slow_hot the first whole run printed `Error: time reversal (7.0016883e-05->7.
 
 The channel bench used to read the code pins at fixed times and never looked at `valid`. After reset the pins read 0, so a missed first hit still gave a gap of 93. The bench now finds the k-th rising edge of `valid` for the k-th pulse and requires it between that pulse and the read-out of its code. A missed edge prints the pulse, and the run's gap and full-scale figures are set to 0 and -1, which fail their rows.
 
+### Late pulse of the overload deck on the edge of the clear
+
+The overload deck sends a second 40 % pulse into the clear. At 590 ns after the first pulse its `hit` would have risen within 0.1 ns of the fall of `discharge` at typical, because the 96-count discharge ends 600 ns after the pulse and `hit` follows by 10 ns. Whether that case tested the clear or the end of the discharge then depended on a fraction of a clock cycle. The late pulse now comes at 600 ns, 10 ns into the 32 ns of hard reset, and the deck checks the state in which each late `hit` rises. With that, every rule of the sequence held (`make overload`, schematic): each normal pulse read 96 like the clean one, `pileup` was set only by the pulse during the discharge, and `overflow` only by the charges of 2 and 10 times full scale.
+
 ## Front end
 
 These are the failures we met while sizing bias_gen, ref_dac, reg_amp and input_stage, each with its cause and the fix that went into the schematics. Figures come from the schematics at the typical corner unless a corner is named.
@@ -67,6 +71,12 @@ The first amplifier (40 uA tail, 1.35 pF Miller capacitor) crossed over at 29 MH
 ### Amplifier offset
 
 With the second-stage NMOS at a lower current density than the active load, the amplifier had a systematic input offset of 3.5 mV. The second stage is now 5 of the load's unit at 160 uA against 30 uA per load device, which leaves 0.6 mV.
+
+### Sink cascode at DAC code 0 with best-case rppd
+
+The DAC level follows rppd, so with best-case rppd at 1.08 V code 0 puts `in` at 0.180 V. The sink's cascode then has 95 mV across it and leaves saturation, the sink carries about 56 uA less than at code 15, and the residual that the servo must null falls to 0.17 uA at slow_bcs and 0.53 uA at fast_hot_low (crossing run, `make -j3 crossings`, schematic). 10 uA of dark current takes 1 uA off that, so the servo's null rails at 0.001 and 0.010 uA (`signoff sim offline/offline.toml zin --corner CORNER`, schematic) and about 0.8 uA reaches the integrator uncancelled. In the gain_code bench, where the servo tracks through the pulse, the nearly-off null sink also costs the low range 4 % of its charge at code 0, so gain_code_spread reads 4.25 % at slow_bcs and 3.37 % at fast_hot_low.
+
+This is not fixed yet. Two more sink fingers would lift the residual at every code, but code 15 already needs 5.8 uA at slow_cold, where the servo's range ends at 6.2 uA. The sink's cascode needs room at 0.18 V, from a lower `sd` for the sink and the copy together or from a DAC level that does not follow rppd. The crossing configuration has a row for it (null_headroom, 1 uA at least at codes 0 and 15).
 
 ## Energy path
 
@@ -296,6 +306,7 @@ The charge that arrives before `hit` stays on Cf, because the soft reset dischar
 - **Tail source out of saturation.** A pair 12 um wide raised its VSG and left the 100 uA tail source 0.09 V at slow_hot. The pair is 20 um wide and the baseline 15 mV lower.
 - **Offset sigma of 2.6 mV.** The smaller pair raised the offset sigma to 2.5 to 2.7 mV (`disc_offset`, 30 samples, every corner). The servo's mirror load (now 2 um by 20 um) and the comparator's mirror load (L of 2 um) brought it to 1.83 to 1.90 mV. A class-A device of the same length slowed the 0.5 pC trip by 5 ns at slow_hot, so it keeps L = 1 um at the same W/L.
 - **Too little filtering.** With 33 kohm in front of the pair the 0.5 pC peak at `vf` rose by 2 mV, but the noise estimate rose to 3.9 to 4.0 mV, and five sigma reached the threshold at fast_cold. The resistor stays at 50 kohm.
+- **Smallest charge missed at slow_bcs.** At ss, 1.08 V and 70 C with best-case rppd, 14 of 30 mismatch samples did not fire on 0.5 pC (trigger, crossing run, schematic). The load falls to 15.0 to 17.3 kohm with the rppd, the peak at `vf` to 22.3 to 26.8 mV, and the trip level only to 17.7 to 23.8 mV, which leaves the comparator too little overdrive. The threshold cannot come down because of the baseline noise at the fast corners, so this is not fixed yet. It needs a threshold that follows the load's resistance.
 
 ## Pedestal bench
 
@@ -317,6 +328,10 @@ Figures below come from the schematics, from `signoff sim signoff/channel.toml p
 The largest magnitude is 1.58 % FS (fast_cold), against the limit of 3 %. Mismatch hardly moves the pedestal (sigma 0.04 to 0.07 % FS over the 40 values of a corner), because the servo nulls the copy's error before every hit. Nothing saturates. `vout` ends the window between 0.26 and 0.34 V, and the soft-reset voltage before the hit (`idle_across_mv`, the servo's offset) is within 3.9 mV in every case, with a sigma of 1.3 to 1.5 mV.
 
 Most of the pedestal is a step at the hit, not a current. `vout` falls by a few millivolts in the first 50 ns and then only drifts. The slope over the second half of the window (`slope_residual_na`) gives the residual current alone, at most 3.5 nA against the 5 nA budget. With hold left low at the hit the first-cut pedestal at typical fell from -0.93 to -0.05 % FS, so the step comes from the servo's input switches, which move the sense node from `vout` to `inn` and put about 4 fC on the integrator input.
+
+### Railed baseline read as a small pedestal
+
+At slow_bcs the case at DAC code 0 with 10 uA of dark current had no null (see the sink cascode note under Front end). `vout` idled at the 1.08 V rail, 817 mV above the integrator input, and the window moved it by only 0.36 % of full scale, so the pedestal row passed (`signoff sim offline/offline.toml pedestal --corner slow_bcs --samples 0`, schematic). The deck now fails a case whose idle level is more than 10.8 mV, the end comparator's threshold, off the integrator input. The CI corners never come near that bound (idle levels within 2.7 mV without mismatch, within 3.9 mV with it).
 
 ### Servo drift after acquire falls
 
