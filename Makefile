@@ -60,7 +60,7 @@ test: all
 # Runs outside CI, each bench at each crossing of the corners, one bench a job
 # (make -j3 crossings). Results stay in build/offline.
 OFFLINE := offline/offline.toml
-CROSSING_BENCHES := bandwidth regulation_loop integrator_loop servo_loop disc_offset disc_loop trigger gain_code psrr startup
+CROSSING_BENCHES := bandwidth regulation_loop integrator_loop servo_loop disc_offset disc_loop trigger hit_timing gain_code psrr startup
 CROSSING_CORNERS := slow_cold fast_hot_low slow_bcs fast_wcs
 
 crossings: $(patsubst %,$(BUILD)/offline/crossing_%.txt,$(CROSSING_BENCHES))
@@ -84,10 +84,11 @@ clean:
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 LAYOUT_GDS := $(BUILD)/layout/reg_amp.gds $(BUILD)/layout/input_stage.gds
+LAYOUT_SPICE := $(BUILD)/layout/reg_amp_merged.spice $(BUILD)/layout/input_stage_merged.spice
 
 .PHONY: layout
 
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) $(LAYOUT_SPICE)
 
 $(LAYOUT_GDS) &: layout/frontend.tcl layout/gds_fixup.py
 	@rm -rf $(BUILD)/layout/mag && mkdir -p $(BUILD)/layout/mag
@@ -95,6 +96,14 @@ $(LAYOUT_GDS) &: layout/frontend.tcl layout/gds_fixup.py
 	mv $(BUILD)/layout/mag/*.gds $(BUILD)/layout/
 	$(PYTHON_EXE) layout/gds_fixup.py $(BUILD)/layout/reg_amp.gds ra_rz:rppd
 	$(PYTHON_EXE) layout/gds_fixup.py $(BUILD)/layout/input_stage.gds is_rb:rppd is_rcb:rppd
+
+# The netlists that the channel simulates, with the fingers of each array merged
+$(LAYOUT_SPICE) &: $(LAYOUT_GDS) layout/extract.tcl $(BUILD)/xschem/reg_amp.spice $(BUILD)/xschem/input_stage.spice
+	@rm -f $(LAYOUT_SPICE)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl $(abspath $(BUILD)/layout) $(abspath $(BUILD)/xschem) > $(BUILD)/layout/extract.log 2>&1
+	@for netlist in $(LAYOUT_SPICE); do \
+	  grep -q '^\.ends' $$netlist 2>/dev/null || { cat $(BUILD)/layout/extract.log; echo "extraction failed: $$netlist"; exit 1; }; \
+	done
 
 # Pictures of the drawn cells for the design notes
 .PHONY: plot

@@ -1,47 +1,9 @@
-fujin-tally timing discriminator: trigger on 10 % of the low range, and delay to hit
-.include ../spice/frontend.spice
+fujin-tally timing discriminator: trigger on 10 % of the low range
+.include hit_fixture.inc
 
-* Supplies and bench bias
-vdda vdda 0 {vdd}
-vssa vssa 0 0
-vddd vddd 0 {vddd}
-ibias vdda ibias dc 10u
-
-* SiPM: 50 pF with pulses of 1 ns rise and 40 ns decay, charge q = amplitude * 39 ns
-* 0.5 pC (10 % of the low range), then 5 pC and 20 pC (full scale of each range)
-csipm in vssa 50p
+* SiPM: 50 pF with a pulse of 1 ns rise and 40 ns decay, charge q = amplitude * 39 ns
+* 0.5 pC, 10 % of the low range (delays and noise are in hit_timing)
 isipm1 vssa in exp(0 {0.5p/39n} 200n 1n 200n 40n)
-isipm2 vssa in exp(0 {5p/39n} 700n 1n 700n 40n)
-isipm3 vssa in exp(0 {20p/39n} 1200n 1n 1200n 40n)
-inoise vssa in dc 0 ac 1
-
-* DAC code 8
-rbit0 vssa code0 1k
-rbit1 vssa code1 1k
-rbit2 vssa code2 1k
-rbit3 vddd code3 1k
-
-* Idle controls through kit buffers
-* The servo keeps tracking through the pulses: only hit is measured here.
-xbsoft soft_rst vddd vddd vssa sg13g2_buf_1
-xbhard hard_rst vssa vddd vssa sg13g2_buf_1
-xbconn connect vssa vddd vssa sg13g2_buf_1
-xbhold hold vssa vddd vssa sg13g2_buf_1
-xbdis discharge vssa vddd vssa sg13g2_buf_1
-xbacq acquire vssa vddd vssa sg13g2_buf_1
-xbrange range vssa vddd vssa sg13g2_buf_1
-
-* Comparator loads: the logic's inputs
-chit hit vssa 5f
-cabove above vssa 5f
-
-* Analog channel as in analog_channel
-xfront in iout vtim vcm b_int b_srv b_dis b_cmp b_disc code0 code1 code2 code3 ibias vdda vssa frontend
-xdisc vtim hit b_disc vdda vssa discriminator
-xint iout vcm vout soft_rst hard_rst connect acquire b_int vdda vssa integrator
-xservo vout iout hold iout acquire b_srv vdda vssa baseline_servo
-xdis iout discharge range vcm b_dis vdda vssa discharge_source
-xend vout vcm above b_cmp vdda vssa end_comparator
 
 .control
 set num_threads=1
@@ -51,14 +13,8 @@ set half = "$&half"
 let thr_mv = (v(xdisc.vf) - v(xdisc.vthr)) * 1000
 echo "threshold_mv = $&thr_mv"
 
-* Baseline noise at the comparator input, an estimate: ngspice's devices are silent in transient
-noise v(xdisc.vf) inoise dec 20 1k 1g
-setplot noise2
-let noise_mv = onoise_total * 1000
-echo "baseline_noise_mv = $&noise_mv"
-
 save hit vtim xdisc.vf
-tran 0.1n 1.3u 0 0.5n
+tran 0.1n 450n 0 0.5n
 
 * hit before the first pulse
 let before = 2
@@ -69,21 +25,13 @@ if before gt 1
 end
 let idle_low = before lt $half
 
-* first rising edge of hit for each pulse, within 150 ns of its start
-foreach start 200 700 1200
-  let edge = -1
-  let begin = $start * 1e-9
-  let stop = begin + 150e-9
-  meas tran edge when v(hit)=$half rise=1 from=$&begin to=$&stop
-  let delay_$start = (edge - $start * 1e-9) * 1e9 * (edge gt 0) - 1 * (edge le 0)
-
-  * a second rising edge within 450 ns of the pulse
-  let again = -1
-  let stop = begin + 450e-9
-  meas tran again when v(hit)=$half rise=2 from=$&begin to=$&stop
-  let second_$start = again gt 0
-end
-let double_edges = second_200 + second_700 + second_1200
+* first rising edge of hit within 150 ns of the pulse, and a second one after it
+let edge = -1
+meas tran edge when v(hit)=$half rise=1 from=200n to=350n
+let delay_200 = (edge - 200e-9) * 1e9 * (edge gt 0) - 1 * (edge le 0)
+let again = -1
+meas tran again when v(hit)=$half rise=2 from=200n to=450n
+let double_edges = again gt 0
 echo "double_edges = $&double_edges"
 
 * the 10 % pulse counts only if hit was low before it
@@ -92,12 +40,6 @@ echo "idle_low = $&idle_low"
 echo "fired = $&fired"
 if delay_200 gt 0
   echo "delay_ns = $&delay_200"
-end
-if delay_700 gt 0
-  echo "delay_fs_low_ns = $&delay_700"
-end
-if delay_1200 gt 0
-  echo "delay_fs_high_ns = $&delay_1200"
 end
 
 * depth of the 10 % pulse at vtim and at the comparator input
