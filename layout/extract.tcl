@@ -90,10 +90,29 @@ foreach cell {reg_amp input_stage} {
     # Rewrite with the schematic's name and port order
     set ports [schematic_ports [file join $netlist_dir $cell.spice] $cell]
     set input [open ${cell}_flat.spice]
+    set lines [split [read $input] "\n"]
+    close $input
+
+    # Nets that a device or a port reaches. The resistor bodies' own pieces
+    # reach nothing but capacitors, and a node with no DC path stops the
+    # operating point at fast_cold, so their capacitors are left out.
+    set connected [dict create]
+    foreach net $ports {dict set connected $net 1}
+    foreach line $lines {
+        if {[string match "X*" $line]} {
+            set words [regexp -all -inline {\S+} $line]
+            foreach word [lrange $words 1 end] {
+                if {[string first "=" $word] >= 0} break
+                dict set connected $word 1
+            }
+        }
+    }
+
     set output [open ${cell}_merged.spice w]
     puts $output "* $cell, extracted by layout/extract.tcl: Magic's wiring capacitance, parallel fingers merged"
     set found 0
-    while {[gets $input line] >= 0} {
+    set dropped 0
+    foreach line $lines {
         switch -glob -- $line {
             ".subckt *" {
                 set drawn [lrange $line 2 end]
@@ -102,11 +121,18 @@ foreach cell {reg_amp input_stage} {
                 set found 1
             }
             "X*" {puts $output [merge_fingers $line]}
-            "C*" - ".ends*" {puts $output $line}
+            "C*" {
+                if {[dict exists $connected [lindex $line 1]] && [dict exists $connected [lindex $line 2]]} {
+                    puts $output $line
+                } else {
+                    incr dropped
+                }
+            }
+            ".ends*" {puts $output $line}
         }
     }
-    close $input
     close $output
     if {!$found} {error "$cell: no subcircuit in Magic's netlist"}
+    puts "$cell: $dropped capacitors to unconnected pieces left out"
 }
 quit -noprompt

@@ -16,7 +16,7 @@ fujin-tally is one readout channel for silicon photomultipliers (SiPM) in a PET 
 
 ## Operation
 
-The photocurrent flows into `in`, so the cascode M0 carries the 1 mA bias less the signal. Its drain current is mirrored at 1/10 into the integrator and at 1/5 into the timing branch. A static copy of the bias (96 % of the mirrored share) and a small null current from the baseline servo take the DC part out of the integrator input, so only a tenth of the signal is integrated. While the channel is idle the integrator is held in a soft reset (about 2 Mohm of rhigh across the unit capacitor), and the servo trims the null until no current flows through that resistor.
+The photocurrent flows into `in`, so the cascode M0 carries the 1 mA bias less the signal. Its drain current is mirrored at 1/10 into the integrator and at 1/5 into the timing branch. A static copy of the bias (96 % of the mirrored share) and a small null current from the baseline servo take the DC part out of the integrator input, so only a tenth of the signal is integrated. The 1 mA sink and its copy are cascoded on one wide-swing bias, so they see the same drain voltage at every DAC code and the copy does not load the integrator input. While the channel is idle the integrator is held in a soft reset (about 2 Mohm of rhigh across the unit capacitor), and the servo trims the null until no current flows through that resistor.
 
 A hit opens the soft reset and holds the servo within a nanosecond, without waiting for the clock. After `int_cycles` clock periods (48 by default, 192 ns) the discharge source is steered into the integrator, and the counter runs until the end comparator sees `vout` back at `vcm`. The code is latched with `valid`, the integrator is cleared by a hard reset, and the soft reset and the servo return. At power-up the logic is held in reset with the clock stopped, and the servo acquires the null in a fast mode (`acquire`).
 
@@ -68,16 +68,16 @@ Each open row stands in `signoff/pending` with its reason and best figure, and s
 
 ## Using it
 
-The project needs the `signoff` command (the project's sign-off tool), the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice 45 with the XSPICE `d_cosim` code model, and Icarus Verilog. Only a run whose last line is `SIGNOFF PASS` is signed off. Open items stand in `signoff/pending`, and `signoff run` then ends in `SIGNOFF OPEN`.
+The project needs the `signoff` command (the project's sign-off tool), the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice 45 with the XSPICE `d_cosim` code model, Icarus Verilog, Magic, netgen, and KLayout with its Python module (`$PYTHON_EXE`). Only a run whose last line is `SIGNOFF PASS` is signed off. Open items stand in `signoff/pending`, and `signoff run` then ends in `SIGNOFF OPEN`.
 
 On a fresh machine two commands do all the set-up:
 
 ```
-make channel    # netlist, build the RTL, and run the whole channel at typical; prints the six codes
+make channel    # netlist, draw the front end, build the RTL, and run the whole channel at typical (about 10 minutes)
 make test       # build everything, then signoff run on each configuration in signoff/
 ```
 
-`signoff sim signoff/channel.toml BENCH --corner CORNER` runs one bench at one corner while designing.
+`make channel` prints the six codes with their overflow flags (0 or 1) and the rows that they meet. `signoff sim signoff/channel.toml BENCH --corner CORNER` runs one bench at one corner while designing. Two longer runs stay outside CI and keep their results in `doc/`: `make -j3 crossings` runs each block's shortest bench at the crossings of the corners, and `make overload` runs the whole channel through pile-up and overload.
 
 ## Files
 
@@ -85,8 +85,10 @@ make test       # build everything, then signoff run on each configuration in si
 |---|---|
 | xschem/ | leaf cells: bias_gen, ref_dac, reg_amp, input_stage, discriminator, integrator, baseline_servo, discharge_source, end_comparator |
 | spice/ | hand-written levels above the cells: frontend.spice, channel.spice |
+| layout/ | Magic script that draws input_stage and reg_amp, the extraction that the channel simulates, and the GDS fix-up and picture scripts |
 | rtl/ | conversion_control.sv |
 | benches/ | ngspice decks, one for each bench of `signoff/channel.toml`, and the overload deck |
-| signoff/ | sign-off configuration, the locked limits, and the open items |
+| signoff/ | sign-off configurations (the channel, and the two drawn cells), the locked limits, and the open items |
+| tests/faults/ | planted faults, each a patch that signoff applies to a copy |
 | offline/ | configuration of the runs outside CI: the corner crossings and the overload sequence |
 | doc/ | design review table, design notes, and the results of the corner crossings and the overload sequence |

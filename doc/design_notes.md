@@ -490,6 +490,14 @@ The blocks' own rows run in their analog configurations (`signoff run signoff/re
 | reg_amp_dc_gain, open-loop gain at 100 Hz into a copy of M0 | 40 dB min | 45.7 | 44.4 | 46.7 | reg_amp_ac |
 | input_stage_mirror_ratio, share of a 100 uA step into `in` that reaches `iout` with vg held | 0.095 to 0.105 | 0.0996 | 0.0965 | 0.1004 | input_stage_mirror |
 
+### One device for each array in the channel's netlist
+
+The layout draws every finger as a device of its own, so Magic's extraction of the input stage holds 658 transistors where the schematic has about 20. In the first whole run on the extracted cells (`.ci/run` on a clean clone) each channel run took more than 30 minutes and was stopped, and each trigger sample took about 55 s instead of 25 s. The channel configuration now simulates a netlist of our own, made by `layout/extract.tcl` in `make layout`. Magic extracts the same flattened layout with its parallel devices merged, and the script writes each merged array as the schematic writes it, as one device with the total width, `ng` fingers and the summed junction areas. The wiring capacitance is Magic's, 2.85 pF in all for the input stage, as in signoff's own extraction, less 31 fF on pieces of the resistor bodies that reach nothing but capacitors. Those pieces have no DC path, and with them every operating point at fast_cold failed (zin, bandwidth, regulation_loop, gain_code, psrr and trigger in a whole run), so the script leaves their capacitors out. The analog configurations still judge DRC, LVS and their rows on signoff's extraction. The regulation loop's worst margin at typ came out at 69.6 degrees on the merged netlist against 68.1 on the unmerged one, and a channel run at typ read the same six codes as on the schematic in about 10 minutes.
+
+### Smallest charge on the extracted front end
+
+On the schematic the 0.5 pC pulse fires in 30 of 30 mismatch samples at every corner. With both cells extracted, 3 of 29 samples at slow_hot miss it, and one more sample has no operating point (`signoff sim signoff/channel.toml trigger --corner slow_hot --samples 30`). The peak at the comparator input is 26.7 to 34.3 mV with a mean of 31.1 mV, against 33.8 mV on the schematic, so the layout costs about 2.7 mV of a margin of about 5 mV. `vtim` itself carries only 27 fF of wiring, and the place where the layout loses the rest of the signal is not found yet. The row stays open.
+
 ### Planted faults
 
 | Fault | Check that catches it | Result |
