@@ -66,7 +66,7 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - At slow_hot a 10 % low-range charge (0.5 pC) peaked near 30 mV at vtim against a threshold of 26.7 mV with a sigma of 1.95 mV, so 16 of 30 mismatch samples would miss it. The channel bench read the code pins at fixed times and never read valid, so a missed first hit still gave a gap of 93.
      - blocks code_gap at slow_hot, degrades yield
      - The comparator pair is cascoded and sees vtim through a 7 ns RC, the class-A stage has its own bias line, so the pulse is no longer held down inside the discriminator (41 mV peak at slow_hot), and the threshold is 20 to 23 mV with 1.8 to 1.9 mV of sigma. The channel bench zeroes its figures unless valid rose after every pulse.
-     - trigger bench with the disc_trigger row (30 mismatch samples at every corner), disc_offset bench, channel bench.
+     - trigger bench with the disc_trigger row (30 mismatch samples at every corner), disc_offset bench, channel bench. The row is met on the schematic at every corner but misses 3 of 29 samples at slow_hot with the front end extracted, so it stays open.
    * - C6
      - The discharge source took the range pin while the feedback capacitor followed the range latched at the start, so a range write during a conversion gave a code near 58 for 230, or 255 with no flag.
      - wrong code on a range write

@@ -37,34 +37,40 @@ A hit opens the soft reset and holds the servo within a nanosecond, without wait
 
 ## Results
 
-All figures below come from the schematics (no layout is drawn yet), from one whole run of `signoff run signoff/channel.toml` over the four corners (typ: tt, 1.20 V, 27 C; slow_hot: ss, 1.08 V, 70 C; slow_cold: ss, 1.08 V, 0 C; fast_cold: ff, 1.32 V, 0 C). The bench named in each row made the figure.
+All figures below come from one whole run of `.ci/run` on a clean clone (`signoff run signoff/channel.toml` over the four corners: typ is tt, 1.20 V, 27 C; slow_hot ss, 1.08 V, 70 C; slow_cold ss, 1.08 V, 0 C; fast_cold ff, 1.32 V, 0 C). The input stage and the regulation amplifier are simulated from their extracted layout (capacitance only, each array of fingers as one device, `layout/extract.tcl`), and every other cell from its schematic, with estimated wire loads. signoff labels such a mixed run "on the schematic". The bench named in each row made the figure.
 
-| Row | Limit | Typical | Worst over the corners | Bench | Status |
-|---|---|---|---|---|---|
-| Input impedance at 10 MHz, 16 DAC codes | 15 ohm max | 7.0 to 7.1 ohm | 9.34 ohm (slow_hot) | zin | met |
-| Current bandwidth, codes 0 and 15 | 60 MHz min | 171 / 175 MHz, peaking 0.7 / 0.9 dB | 156 MHz (slow_hot) | bandwidth | met |
-| Supply rejection at 1 MHz, hard reset | 40 dB min | 44.3 dB (20 dB in soft reset) | 44.3 dB (typ) | psrr | met |
-| Discriminator offset sigma, 30 samples | 5 mV max | 2.15 mV, threshold 24.8 mV | at typ only | disc_offset | met |
-| Quiescent analog current | 5 mA max | 1.98 mA | at typ only | startup | met |
-| Code at full scale, low / high range | 205 to 250 | 224 / 232 | at typ only | channel | met |
-| Code gap, 40 % less 10 %, low / high | 60 min | 68 / 70 | 67 (fast_cold); slow_hot and slow_cold open | channel | open |
-| Code at full scale, every corner | 200 to 254 | 224 / 232 | 220 (fast_cold); slow_hot and slow_cold open | channel | open |
-| Regulation loop phase margin | 45 deg min | 69.5 deg (0.5 mA forced into `in`) | 64.4 deg (fast_cold) | regulation_loop | met |
-| Integrator loop phase margin, nine states | 45 deg min | 73 deg | 71.3 deg (fast_cold) | integrator_loop | met |
-| Servo loop phase margin, idle and acquisition | 45 deg min | 54.8 deg | 52.5 deg; idle at slow_cold open | servo_loop | open |
-| Pedestal, 10 samples, codes 0 and 15, 0 and 10 uA dark | 3 % FS max | -0.91 % FS worst | at typ only | pedestal | met |
-| Start-up to a settled idle channel | 20 us max | 54.7 us | 142 us (slow_cold) | startup | open |
-| Input impedance, stretch | 8 ohm max | 7.1 ohm | 9.34 ohm (slow_hot) | zin | stretch, missed |
+| Row | Limit | typ | slow_hot | slow_cold | fast_cold | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| Input impedance at 10 MHz, 16 DAC codes (pin alone) | 15 ohm max | 7.01 to 7.11 | 9.10 to 9.38 | 6.84 to 7.05 | 5.48 to 5.51 | zin | met |
+| Current bandwidth, codes 0 and 15, MHz | 60 MHz min | 179 to 181 | 166 | 197 to 198 | 188 to 191 | bandwidth | met |
+| Supply rejection at 1 MHz, hard reset | 40 dB min | 44.0 | 43.9 | 44.0 | 44.4 | psrr | met |
+| Discriminator offset sigma, 30 samples | 5 mV max | 1.87 | | | | disc_offset | met (typ only) |
+| Code gap, 40 % less 10 %, low / high range | 60 min | 70 / 70 | 71 / 70 | 71 / 71 | 69 / 69 | channel | met |
+| Code at full scale, low / high range | 205 to 250 at typ, 200 to 254 | 232 / 236 | 235 / 238 | 238 / 241 | 228 / 233 | channel | met |
+| Quiescent analog current | 5 mA max | 2.07 mA | | | | startup | met (typ only) |
+| Start-up to a settled idle channel | 20 us max | 12.8 | 13.7 | 16.2 | 13.6 | startup | met |
+| Regulation loop phase margin, six cases | 45 deg min | 69.6 | 75.2 | 75.8 | 64.0 | regulation_loop | met |
+| Integrator loop phase margin, nine states | 45 deg min | 73.4 | 74.5 | 75.3 | 71.5 | integrator_loop | met |
+| Servo loop phase margin, idle and acquisition | 45 deg min | 64.1 | 65.4 | 63.5 | 61.2 | servo_loop | met |
+| Pedestal, 10 samples, codes 0 and 15, 0 and 10 uA dark | 3 % FS max | 1.00 worst | | | | pedestal | met (typ only) |
+| Charge spread over DAC codes 0 and 15 (own row) | 1 % max | 0.20 | 0.24 | 0.22 | 0.25 | gain_code | met |
+| Smallest charge fires, 30 samples (own row) | every sample | 30 of 30 | 26 of 30 | 30 of 30 | 30 of 30 | trigger | open |
+| Discriminator servo phase margin (own row) | 45 deg min | 69.5 | 74.7 | 70.6 | 66.2 | disc_loop | met |
+| Input impedance, stretch | 8 ohm max | 7.11 | 9.38 | 7.05 | 5.51 | zin | stretch, missed |
 
-The codes of the whole channel at typical, from the same run (DAC code 8, 48-cycle window):
+The smallest charge (0.5 pC) fires in every mismatch sample at every corner when the front end is simulated from its schematic, and misses in 4 of 30 samples at slow_hot with the layout. It stands in `signoff/pending` with that figure. The current transfer peaks by 1.9 to 2.3 dB, a little above the 2 dB of the plan.
 
-| Charge | Low range (5 pC full scale) | High range (20 pC full scale) |
-|---|---|---|
-| 10 % | 25 | 27 |
-| 40 % | 93 | 97 |
-| 100 % | 224 | 232 |
+The codes of the whole channel from the same run (DAC code 8, 48-cycle window, first pulse 25 us after the supply ramp):
 
-Each open row stands in `signoff/pending` with its reason and best figure, and so does every part of the specification that is not built yet: the real-number model, the logic bench and flow, the layout of the front end, the datasheet and the planted faults.
+| Charge | typ low / high | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| 10 % | 26 / 28 | 28 / 30 | 27 / 29 | 24 / 27 |
+| 40 % | 96 / 98 | 99 / 100 | 98 / 100 | 93 / 96 |
+| 100 % | 232 / 236 | 235 / 238 | 238 / 241 | 228 / 233 |
+
+Both drawn cells pass their own configurations in the same run: zero DRC errors and an LVS match for `input_stage` and `reg_amp`, with the regulation amplifier's open-loop gain and the input stage's mirror ratio as their rows (`doc/design_notes.md`, front-end layout). The two planted faults (a missing via on every MIM top plate, caught by LVS, and a Miller capacitor drawn at a tenth, caught by the regulation loop's margin) are caught. The runs outside CI are in `doc/crossings.md` (two rows miss at the crossings with best-case resistors at 1.08 V) and `doc/overload.md` (every rule of the pile-up and overload sequence holds).
+
+Each open row stands in `signoff/pending` with its reason and best figure, and so does every part of the specification that is not built yet: the real-number model, the logic bench and flow, the datasheet and two of the planted faults.
 
 ## Using it
 
