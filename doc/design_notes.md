@@ -496,7 +496,7 @@ The layout draws every finger as a device of its own, so Magic's extraction of t
 
 ### Smallest charge on the extracted front end
 
-On the schematic the 0.5 pC pulse fires in 30 of 30 mismatch samples at every corner. With both cells extracted, 3 of 29 samples at slow_hot miss it, and one more sample has no operating point (`signoff sim signoff/channel.toml trigger --corner slow_hot --samples 30`). The peak at the comparator input is 26.7 to 34.3 mV with a mean of 31.1 mV, against 33.8 mV on the schematic, so the layout costs about 2.7 mV of a margin of about 5 mV. `vtim` itself carries only 27 fF of wiring, and the place where the layout loses the rest of the signal is not found yet. The row stays open. One attempt was made on the discriminator: the threshold resistor R2 at 5.4 um instead of 6.0 um, which lowers the threshold by about 1.6 mV (19.0 mV at fast_cold, nominal, against 3.46 mV of baseline noise there on the extracted front end). It still missed in 3 of 30 samples at slow_hot (`signoff sim signoff/channel.toml trigger --corner slow_hot`), because the samples that miss have a low peak as well as a high threshold, so it was not kept. A measured comparison of one nominal run at slow_hot (`hit_timing`) puts the loss at `vtim` itself, 40.6 mV on the schematic against 36.4 mV extracted, with the threshold 1 mV higher and the delay 22.6 ns against 26.7 ns.
+On the schematic the 0.5 pC pulse fires in 30 of 30 mismatch samples at every corner. With both cells extracted, 3 of 29 samples at slow_hot miss it, and one more sample has no operating point (`signoff sim signoff/channel.toml trigger --corner slow_hot --samples 30`). The peak at the comparator input is 26.7 to 34.3 mV with a mean of 31.1 mV, against 33.8 mV on the schematic, so the layout costs about 2.7 mV of a margin of about 5 mV. `vtim` itself carries only 27 fF of wiring, and the place where the layout loses the rest of the signal is not found yet. The row stays open. One attempt was made on the discriminator: the threshold resistor R2 at 5.4 um instead of 6.0 um, which lowers the threshold by about 1.6 mV (19.0 mV at fast_cold, nominal, against 3.46 mV of baseline noise there on the extracted front end). It still missed in 3 of 30 samples at slow_hot (`signoff sim signoff/channel.toml trigger --corner slow_hot`), because the samples that miss have a low peak as well as a high threshold, so it was not kept. Two more attempts were not kept either. A shorter input filter (RF at 150 um, about 39 kohm) raised the baseline noise at fast_cold to 3.76 mV and still missed 3 of 30 samples at slow_hot. A larger timing load (RAC at 210 um, about 54 kohm) missed 5 of 30, with 3.63 mV of noise at fast_cold. A measured comparison of one nominal run at slow_hot (`hit_timing`) puts the loss at `vtim` itself, 40.6 mV on the schematic against 36.4 mV extracted, with the threshold 1 mV higher and the delay 22.6 ns against 26.7 ns.
 
 ### Planted faults
 
