@@ -79,7 +79,7 @@ The project needs the `signoff` command (the project's sign-off tool), the IHP S
 On a fresh machine two commands do all the set-up:
 
 ```
-make channel    # netlist, draw the front end, build the RTL, and run the whole channel at typical (about 10 minutes)
+make channel    # netlist, draw the front end, build the RTL, and run the whole channel at typical (about 8 minutes)
 make test       # build everything, then signoff run on each configuration in signoff/
 ```
 

@@ -409,6 +409,10 @@ The charge share is the charge that reaches the integrator node within 500 ns of
 
 The first version kept the soft reset in all six cases. With 0.5 mA drawn or forced in, 50 uA of DC reaches `iout`, which the 2 Mohm soft reset and the 0 to 8 uA null range cannot carry. The operating point then put `iout` at 1.05 V or 0.04 V and `vout` at a rail, while a real pulse finds `iout` held at vcm by the integrating OTA. Those cases now assert the hard reset, where the OTA holds `iout` at 0.300 to 0.303 V and carries the 50 uA through the switch. With `iout` at the rails the margin came out 0.8 to 0.9 degrees higher (70.3 and 71.6 degrees at typical in place of 69.5 and 70.7), so the railed state was slightly optimistic. The servo still tracks in these cases, so its hold node is defined.
 
+### Operating points by the transient fallback
+
+With the front end extracted, the two cases of the regulation loop with 0.5 mA forced into `in` at slow_cold (codes 0 and 15, hard reset asserted) find their operating point only through ngspice's transient fallback, after gmin and source stepping fail (`.ci/run` on a clean clone). The margins read there are 77.6 and 75.8 degrees. Reaching the forced current through an operating point at half of it first did not help, because each `ac` starts its operating point afresh. The item stays open.
+
 ### Operating point cost
 
 With the integrator and servo on `iout`, every operating point needs dynamic gmin stepping and costs about 2.5 to 3.5 s. Nodesets on the servo and integrator nodes, `rshunt`, a lower `itl1`, `noopiter`, KLU and looser tolerances did not avoid it. The zin bench now takes 100 to 120 s a corner (15 s before), bandwidth 10 to 13 s (2 s) and regulation_loop 30 to 50 s (5 s).
