@@ -5,7 +5,7 @@ pedestal: integrator output after a forced hit with no charge, DAC codes 0 and 1
 * Case timing
 * Every case starts in reset and acquires for tfirst (from power-up) or tsettle. Acquire
 * falls 16 cycles after the release, and the hit comes ttrack later. The 30 us of
-* normal tracking also cover the tail of the copy's 2 us gate filter after a code step.
+* normal tracking also cover the front end's settling after a code step.
 .param tfirst=20u tsettle=15u tacq=64n ttrack=30u twin=192n tedge=50p
 .param tstart={tfirst+tacq}
 .param period={twin+tsettle+tacq+ttrack}
