@@ -56,7 +56,7 @@ The DAC's complemented code lines sit at vdda, and the pass gates that are on co
 
 ### Copy current lower than matched
 
-The static copy was first cascoded by a plain 12-finger replica of M0 with its gate on vg, so that the copy sees the same VDS as the 1 mA sink. The replica runs at 0.12 V of VDS against 0.5 V for M0, and the drain-induced shift put the copy node 30 mV below `in`. The copy then carried 1.8 % less than its share, and the null rose from 4 to 5.7 uA. The replica now has 30 fingers (0.4 of M0's current density), which puts the copy node within 1 mV of `in` at code 0. At high codes the replica runs out of VDS under the 0.30 V of iout, so the copy node settles 30 to 40 mV below `in` and the null rises by about 1 uA from code 0 to code 15.
+The two notes below describe the copy's first cascode, a replica of M0, which has since been replaced by the cascoded sink and copy (see signal current lost at high DAC codes). The static copy was first cascoded by a plain 12-finger replica of M0 with its gate on vg, so that the copy sees the same VDS as the 1 mA sink. The replica runs at 0.12 V of VDS against 0.5 V for M0, and the drain-induced shift put the copy node 30 mV below `in`. The copy then carried 1.8 % less than its share, and the null rose from 4 to 5.7 uA. The replica now has 30 fingers (0.4 of M0's current density), which puts the copy node within 1 mV of `in` at code 0. At high codes the replica runs out of VDS under the 0.30 V of iout, so the copy node settles 30 to 40 mV below `in` and the null rises by about 1 uA from code 0 to code 15.
 
 ### Copy current following vg
 
@@ -335,7 +335,7 @@ At slow_bcs the case at DAC code 0 with 10 uA of dark current had no null (see t
 
 ### Servo drift after acquire falls
 
-The first version of the bench hit 20 us after acquire fell, and the soft-reset voltage had grown to 0.32 to 0.65 V by then (pedestal -2.8 to -4.1 % FS). The cause was the first servo's slow output mirror, which kept the bias of the boosted acquisition tail after acquire fell. Acquisition then got its own pair, but the integrating tracking loop still needed 100 to 150 us after acquire fell before the soft-reset voltage was back under a millivolt, and the bench gave it 150 us. With the proportional-integral loop the soft-reset voltage settles within a few microseconds of the fall of acquire once the front end has settled, so 30 us of tracking are enough. They also cover the tail of the copy's 2 us gate filter after a code step. The bench prints the soft-reset voltage before each hit (`idle_across_mv`) so that an unsettled case shows up.
+The first version of the bench hit 20 us after acquire fell, and the soft-reset voltage had grown to 0.32 to 0.65 V by then (pedestal -2.8 to -4.1 % FS). The cause was the first servo's slow output mirror, which kept the bias of the boosted acquisition tail after acquire fell. Acquisition then got its own pair, but the integrating tracking loop still needed 100 to 150 us after acquire fell before the soft-reset voltage was back under a millivolt, and the bench gave it 150 us. With the proportional-integral loop the soft-reset voltage settles within a few microseconds of the fall of acquire once the front end has settled, so 30 us of tracking are enough. The bench prints the soft-reset voltage before each hit (`idle_across_mv`) so that an unsettled case shows up.
 
 ### Dark current step in normal mode
 
