@@ -106,9 +106,22 @@ $(LAYOUT_SPICE) &: $(LAYOUT_GDS) layout/extract.tcl $(BUILD)/xschem/reg_amp.spic
 	done
 
 # Pictures of the drawn cells for the design notes
-.PHONY: plot
+.PHONY: plot datasheet
 
 plot: doc/reg_amp_layout.png doc/input_stage_layout.png
 
 doc/%_layout.png: $(BUILD)/layout/%.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@ 1400
+
+# Datasheet curves from the run folders of a whole signoff run of the channel
+# (make datasheet RUN=path/to/build/signoff/channel/spec). matplotlib is
+# installed here, in a virtual environment of its own.
+RUN ?= $(BUILD)/signoff/channel/spec
+PLOTENV := $(BUILD)/plotenv
+
+$(PLOTENV)/bin/python:
+	python3 -m venv $(PLOTENV)
+	$(PLOTENV)/bin/pip install -q matplotlib
+
+datasheet: $(PLOTENV)/bin/python plot
+	$(PLOTENV)/bin/python doc/datasheet_plots.py $(RUN) doc

@@ -64,6 +64,7 @@ foreach code 0 15
   * current into the integrator input per unit of photocurrent, relative to 1 MHz
   let transfer = i(viout)
   let transfer_db = db(transfer) - db(transfer[0])
+  wrdata transfer_code{$code}.dat transfer_db
   let peak = -999
   let corner = -1
   meas ac peak max transfer_db

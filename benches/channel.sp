@@ -45,9 +45,15 @@ isipm6 0 in exp(0 {1.00*fs_high/39n} {tfirst+5*tstep} 1n {tfirst+5*tstep} 40n)
 
 .control
 set num_threads=1
-save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(overflow) v(valid) v(vddd)
+save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(overflow) v(valid) v(busy) v(vddd)
+save v(in) v(xch.xana.vout) v(xch.xana.vcm) v(xch.hit) v(xch.discharge) v(xch.above) v(xch.hard_rst)
 let tstop = tfirst + 6*tstep
 tran 10n $&tstop
+
+* Waveforms of every conversion for the datasheet, written into the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata conversions.dat v(in) v(xch.xana.vout) v(xch.xana.vcm) v(xch.hit) v(xch.discharge) v(xch.above) v(xch.hard_rst) v(valid)
 
 * Code from the buffered pins, read 0.5 us before the next pulse
 let half = v(vddd)/2
@@ -72,6 +78,19 @@ foreach k 1 2 3 4 5 6
   if t_valid lt t_pulse or t_valid gt t_read
     let missed = missed + 1
     echo "no valid after pulse $k"
+  end
+
+  * Dead time: busy from the hit to the end of the release
+  let busy_on = -1
+  let busy_off = -1
+  meas tran busy_on when v(busy)=$&vhalf rise=$k
+  meas tran busy_off when v(busy)=$&vhalf fall=$k
+  if busy_on lt t_pulse or busy_off lt busy_on or busy_off gt t_read
+    let missed = missed + 1
+    echo "no busy interval for pulse $k"
+  else
+    let dead_ns = (busy_off - busy_on)*1e9
+    echo "dead_time_ns_$names[$k] = $&dead_ns"
   end
   let overflow_flag = overflow_v gt vhalf
   set code_$k = "$&code_read"

@@ -42,6 +42,9 @@ xch in ibias clk rst_n range dac_code0 dac_code1 dac_code2 dac_code3
 set num_threads=1
 save v(in) v(xch.xana.vcm) v(xch.xana.vout) v(xch.xana.iout) v(xch.xana.vtim) i(vdda)
 tran 10n 120u
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(in) v(xch.xana.vcm) v(xch.xana.vout) v(xch.xana.vtim)
 
 * Each level's last exit from a band around its final value. vtim is the
 * baseline that the discriminator's own servo holds on its reference.

@@ -80,6 +80,13 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   echo "zin_loaded_10mhz_ohm = $&zloaded"
   echo "zin_10mhz_ohm = $&zin"
 
+  * Curves at codes 0 and 15 for the datasheet, written into the run folder
+  if ($code = 0) | ($code = 15)
+    ac dec 20 100k 1g
+    let zpin = mag(1/(1/v(in) - j(2*pi*frequency*50e-12)))
+    wrdata zin_code{$code}.dat zpin
+  end
+
   * 10 uA of dark current at codes 0 and 15
   if ($code = 0) | ($code = 15)
     alter itest dc = 10u
