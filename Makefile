@@ -13,7 +13,7 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 XSCHEM := xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all kit netlists rtl channel test crossings overload clean
+.PHONY: all kit netlists rtl channel test test-flow-reader flow crossings overload clean
 
 all: netlists rtl layout
 
@@ -50,12 +50,19 @@ channel: all
 	signoff sim signoff/channel.toml channel --corner typ
 
 # Every configuration is run whole, and the target fails if any of them fails
-test: all
+test: all test-flow-reader
 	@failed=""; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || failed="$$failed $$config"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
+
+# Stock OpenROAD flow of the conversion control, with OpenSTA at slow and fast
+flow:
+	flow/run.sh
+
+test-flow-reader:
+	tclsh tests/flow/figures_test.tcl
 
 # Runs outside CI, each bench at each crossing of the corners, one bench a job
 # (make -j3 crossings). Results stay in build/offline.
