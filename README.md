@@ -70,7 +70,7 @@ The codes of the whole channel from the same run (DAC code 8, 48-cycle window, f
 
 Both drawn cells pass their own configurations in the same run: zero DRC errors and an LVS match for `input_stage` and `reg_amp`, with the regulation amplifier's open-loop gain and the input stage's mirror ratio as their rows (`doc/design_notes.md`, front-end layout). The two planted faults (a missing via on every MIM top plate, caught by LVS, and a Miller capacitor drawn at a tenth, caught by the regulation loop's margin) are caught. The runs outside CI are in `doc/crossings.md` (two rows miss at the crossings with best-case resistors at 1.08 V) and `doc/overload.md` (every rule of the pile-up and overload sequence holds).
 
-Each open row stands in `signoff/pending` with its reason and best figure, and so does every part of the specification that is not built yet: the real-number model, the logic bench and flow, the datasheet and two of the planted faults.
+Each open row stands in `signoff/pending` with its reason and best figure, and so does every part of the specification that is not built yet: the real-number model, the logic bench around it, the datasheet and two of the planted faults.
 
 ## Using it
 
@@ -83,7 +83,7 @@ make channel    # netlist, draw the front end, build the RTL, and run the whole 
 make test       # build everything, then signoff run on each configuration in signoff/
 ```
 
-`make channel` prints the six codes with their overflow flags (0 or 1) and the rows that they meet. `signoff sim signoff/channel.toml BENCH --corner CORNER` runs one bench at one corner while designing. Two longer runs stay outside CI and keep their results in `doc/`: `make -j3 crossings` runs each block's shortest bench at the crossings of the corners, and `make overload` runs the whole channel through pile-up and overload.
+`make channel` prints the six codes with their overflow flags (0 or 1) and the rows that they meet. `make flow` takes the conversion control through the stock OpenROAD flow and prints its slack at the slow and fast Liberty corners and its route violations (about 2 minutes). `signoff sim signoff/channel.toml BENCH --corner CORNER` runs one bench at one corner while designing. Two longer runs stay outside CI and keep their results in `doc/`: `make -j3 crossings` runs each block's shortest bench at the crossings of the corners, and `make overload` runs the whole channel through pile-up and overload.
 
 ## Files
 
@@ -95,6 +95,9 @@ make test       # build everything, then signoff run on each configuration in si
 | rtl/ | conversion_control.sv |
 | benches/ | ngspice decks, one for each bench of `signoff/channel.toml`, and the overload deck |
 | signoff/ | sign-off configurations (the channel, and the two drawn cells), the locked limits, and the open items |
+| flow/ | stock OpenROAD flow of the conversion control: configuration, constraints, OpenSTA and rule-check scripts, and the reader of their reports |
+| tests/logic/ | reset test of the conversion control |
+| tests/flow/, tests/cases/ | tests of the flow's report reader, and their inputs |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
 | offline/ | configuration of the runs outside CI: the corner crossings and the overload sequence |
 | doc/ | design review table, design notes, and the results of the corner crossings and the overload sequence |

@@ -308,6 +308,51 @@ The charge that arrives before `hit` stays on Cf, because the soft reset dischar
 - **Too little filtering.** With 33 kohm in front of the pair the 0.5 pC peak at `vf` rose by 2 mV, but the noise estimate rose to 3.9 to 4.0 mV, and five sigma reached the threshold at fast_cold. The resistor stays at 50 kohm.
 - **Smallest charge missed at slow_bcs.** At ss, 1.08 V and 70 C with best-case rppd, 14 of 30 mismatch samples did not fire on 0.5 pC (trigger, crossing run, schematic). The load falls to 15.0 to 17.3 kohm with the rppd, the peak at `vf` to 22.3 to 26.8 mV, and the trip level only to 17.7 to 23.8 mV, which leaves the comparator too little overdrive. The threshold cannot come down because of the baseline noise at the fast corners, so this is not fixed yet. It needs a threshold that follows the load's resistance.
 
+## Conversion control: reset test and flow
+
+The reset test and the flow take `rtl/conversion_control.sv` as it is. Neither needed a change to the RTL.
+
+### Reset test
+
+The testbench (`tests/logic/reset_test.sv`) powers up 48 copies of the control side by side, one for each case. The clock is stopped low, stopped high or running from time zero, and `hit`, `above` and `range` sit at 0 or 1 with `int_cycles` at 0 or 63, in every combination. `rst_n` is low from time zero. Stopped clocks start at 20 ns, reset is released at 61 ns, and the run ends at 1.26 us, so each case covers reset with the clock stopped, reset with the clock running, and the first conversions after the release (with `hit` high the control starts by level). Every output bit is sampled halfway between clock edges, and a bit that is ever X or Z counts once for its case. The figure is `unknown_outputs`, and each case with a miss is printed with its unknown bits.
+
+It runs as the `logic` bench in `signoff/channel.toml`: 0 unknown outputs in all 48 cases (`signoff sim signoff/channel.toml logic --corner typ`, RTL in Icarus). A scratch copy of the RTL without the reset of `code` gave 384 (8 bits in each of the 48 cases), so the test sees a register that reset leaves out.
+
+### Flow
+
+`flow/run.sh` (`make flow`) runs the stock OpenROAD flow from `$FLOW_HOME` on the ihp-sg13g2 platform with `flow/config.mk`, on two threads, and writes everything under `build/flow` (or the run folder of signoff). It then times the final netlist with OpenSTA, one Liberty corner per session, on the flow's own extracted SPEF with the constraints and derates of `flow/constraint.sdc` (`flow/sta.tcl`). The router's rule checker is run again on the final layout with the fill in place (`flow/drc.tcl`), and `flow/figures.tcl` reads those reports and prints the worst of the two corners. A whole run takes about 1.5 minutes.
+
+The constraints follow the channel:
+
+| Constraint | Value | Reason |
+|---|---|---|
+| `clk` | 4.0 ns, driven by sg13g2_buf_4 | 250 MHz conversion clock |
+| `hit` | its own clock, driven by sg13g2_inv_1 | clocks the start flop, and comes from the discriminator's kit inverter |
+| uncertainty | 0.10 ns setup, 0.05 ns hold | |
+| `rst_n`, `above`, `range`, `int_cycles` | input delay 1.0 ns max, 0.2 ns min, against `clk` | a quarter of the period for the route from the end comparator's inverter and the bench pins |
+| every output | output delay 0.2 ns max, 0 min, 5 fF | each output drives a kit sg13g2_buf_1 in front of its switch |
+| `hit` to `clk` | 4.0 ns max delay, clock latency ignored, no hold check | the start flop and `hit` itself enter two-flop synchronisers |
+| `clk` to `hit` | 4.0 ns max delay, clock latency ignored, no removal check | `armed` clears the start flop, a recovery path against an edge of `hit` that has no phase to the clock |
+| `hit` to `soft_rst`, `connect`, `hold`, `busy` | 1.0 ns max delay | the switches must follow a hit within a nanosecond, kit buffer included |
+| derate | 0.95 early, 1.05 late | |
+
+The flow repairs both corners at once (`CORNERS = slow fast`): slow is sg13g2_stdcell at 1.08 V and 125 C, fast at 1.32 V and -40 C. The IHP settings are a cluster size of 8 and 20 um between clock buffers, tracks at 0.48 um by 0.42 um on Metal1 to Metal5, a layer adjustment of 0.3, fill without decap cells, and timing repair after the tree from `flow/post_cts.tcl`, which reads the SDC again with propagated clocks. `HOLD_SLACK_MARGIN` and `SETUP_SLACK_MARGIN` are 0.05 ns.
+
+Results of `signoff sim signoff/channel.toml flow --corner typ` (routed layout, OpenRCX parasitics, 5 % derate):
+
+| Figure | slow | fast |
+|---|---|---|
+| worst setup slack | 0.076 ns | 0.445 ns |
+| worst hold slack | 0.212 ns | 0.069 ns |
+
+The worst setup path runs from `hit` through the start flop to `connect`, `busy` and `hold`, and the worst hold paths are the synchronisers' flop-to-flop links at the fast corner. The final layout has no rule violation and no antenna violation. It holds 402 cells (66 flip-flops, 31 clock buffers) with 6762 um^2 of cell area, 41 % of the core, in a die of 165 um by 165 um.
+
+### Failures met and their fixes
+
+- **Hit to the switches at 1.14 ns.** The clock tree builder put three buffers on `hit` in front of the one start flop, which added 0.5 ns, and the paths to `soft_rst`, `connect`, `hold` and `busy` missed their bound by 0.24 ns at the slow corner. The tree is now built on `clk` only (`-clk_nets clk` in `CTS_ARGS`).
+- **Output buffers.** With that fixed, the same paths still missed by 0.03 ns, because the flow put a port buffer (0.12 ns) on every output. Each output already drives a kit buffer in the channel, so only the inputs get port buffers now.
+- **Clock root with a fanout of 16.** With 100 um between clock buffers the tree had no buffers between its root and its 16 leaf buffers on this small core, which breaks the fanout limit of 8. With 20 um it has five levels and no fanout violation.
+
 ## Pedestal bench
 
 The pedestal bench runs `analog_channel` (front end, integrator, servo, discharge source and both comparators) without the logic. Bench sources drive the control lines through kit buffers with 50 ps edges, in the order the conversion control gives them. Each case starts in reset with the servo acquiring, acquire falls 16 cycles after the release, and the servo then tracks in normal mode for 30 us. The hit opens the soft reset and holds the servo, connect stays low (low range), and after 48 cycles (192 ns) reset is asserted again. The next case's DAC code and dark current are applied while reset is held. We read `vout` just before the hit and at the end of the window, and print the magnitude of the change in % of the 0.45 V full-scale swing (`pedestal_pct`, the row) and the change with its sign (`pedestal_signed_pct`).
