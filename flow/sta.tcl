@@ -5,6 +5,7 @@ read_liberty $env(LIBERTY)
 read_verilog $env(NETLIST)
 link_design conversion_control
 read_spef $env(SPEF)
+report_parasitic_annotation -report_unannotated
 
 set ::clock_tree_built 1
 read_sdc $env(SDC)
