@@ -7,7 +7,7 @@ set kit_buffer 0.2
 create_clock -name clk -period $clk_period [get_ports clk]
 
 # The start flop is clocked by hit itself. Its period only shapes the report,
-# because every path between hit and clk is bounded below as a crossing.
+# because every path between hit and clk is bounded as a crossing further down.
 create_clock -name hit -period $clk_period [get_ports hit]
 
 set_clock_uncertainty -setup 0.10 [all_clocks]
