@@ -1,98 +1,133 @@
 # Design notes
 
-These notes keep the design failures met while the channel was built, each with its cause and fix, and the reasoning behind each block. Every figure comes from the schematics, from the run named beside it. Where a run is a scratch transient outside the benches, the note says so.
+These notes explain how the channel works and why each block is sized as it is, for a designer who takes over the IP. Each block ends with the design failures met while it was built, each with its cause and fix. A figure names the bench and the corner that made it and whether it came from the schematic, the extracted layout or the model.
 
-## Channel level
+## The channel
 
-### Clock edges in the channel deck
+The SiPM anode sits on `in`, which the front end holds at a DAC-set level (0.200 V + 6 mV a code) with an input impedance of about 7 ohm. The photocurrent is taken out of the 1 mA bias of the cascode M0, and M0's drain current is mirrored at 1/10 into the integrator input (`iout`) and at 1/5 into the timing load (`vtim`). A static copy of the bias and the baseline servo's null take the DC part out of `iout`, so the integrator sees only a tenth of the signal.
 
-The first channel deck passed the clock pin through a kit buffer before the bridge into the logic. Every clock edge then cost about 40 time steps of a few picoseconds each, because the buffer's own nodes switch in tens of picoseconds, and the deck needed over 15 minutes of CPU for 6 us of clocked time. Nothing analog sees that buffer, so the clock pin now reaches the bridge directly through the bench's 50 ohm source, and each cycle costs about 20 steps. The deck also caps the step at 10 ns instead of 1 ns, since every fast event sets its own breakpoints.
+A conversion turns that charge into a count:
 
-### Clock edges counted twice
+| Step | What happens | Typical numbers |
+|---|---|---|
+| hit | the discriminator fires on the leading edge of `vtim`, and the logic opens the soft reset, holds the servo and (high range) connects three more Cf units, without waiting for the clock | 17 to 23 ns after the start of a 0.5 pC pulse (trigger bench) |
+| integrate | `int_cycles` clock periods after the synchronised hit, the charge collects on Cf | 48 cycles, 192 ns, 99.2 % of a 40 ns decay |
+| discharge | a constant current is steered into `iout` and the counter runs until the synchronised `above` falls | 0.53 uA (low) or 2.13 uA (high), 0.45 V at full scale, about 232 counts |
+| clear | the code is latched with `valid`, and the hard reset empties Cf | 8 cycles, longer while `hit` stays high |
+| release | the soft reset and the servo return | 16 cycles |
 
-With a band between `in_low` and `in_high` on the bridge into the logic, each clock edge passed through the unknown state and Icarus counted it twice. The integration window came out at 35 cycles instead of 48. The bridge now has one threshold at half of vddd.
+The full-scale code follows from the chain: 5 pC over 10 is 0.5 pC, which gives 0.45 V on the 1.1 pF unit, and 0.533 uA takes 0.93 us to remove it, which is 232 cycles of 4 ns. The high range has four units of Cf and four units of discharge current, so the same count means four times the charge. The code carries a constant offset of about two cycles from the synchroniser of `above`.
 
-### Baseline drift after the clear
+The analog cells are xschem schematics on sg13_lv devices, rppd, rhigh and cap_cmim, and the levels above them are hand-written SPICE (`spice/frontend.spice`, `spice/channel.spice`). The control logic runs as its RTL in Icarus through ngspice's `d_cosim`, behind kit buffers and inverters. The input stage and the regulation amplifier are drawn, and the channel simulates their extracted netlists, while the other cells are simulated from their schematics with estimated wire loads.
 
-The first channel run at typical read 30, 149 and 255 in the low range. After each clear, `vout` climbed from the hard-reset level by about 50 mV/us, so the next hit started up to 70 mV above the baseline, and the low range overflowed at full scale. The servo's slow output mirror kept its acquisition bias after `acquire` fell and drove the hold capacitor the wrong way for tens of microseconds. The servo now has a separate acquisition amplifier, which brought the drift after a clear down to about 12 mV/us. The rest was the normal-mode servo still settling after acquisition, which takes about 40 us at typical (start-up bench). The channel bench therefore lets the servo settle for 55 us after the release of reset before the first hit, and then read 24, 92 and 222 in the low range (`signoff sim signoff/channel.toml channel --corner typ`, schematic); the later whole run (`signoff run signoff/channel.toml`, schematic) read 25, 93 and 224.
+### Design failures met
 
-### Time reversal in the Icarus shim
-
-At slow_hot the first whole run printed `Error: time reversal (7.0016883e-05->7.001684507e-05) in Icarus Shim VPI!` twice at the first hit, and signoff voids a run with an error. `d_cosim` advances Icarus to the time of each analog point at which its inputs change, and it cannot go back. When the analog solver then rejects the step that ends at that point, ngspice retries from an earlier time, and the shim finds Icarus ahead of it. The hit crosses into the logic in the middle of the fastest edges of the run (the comparator's inverter, then the switches), which is where steps get rejected. The channel and overload decks now put a time point every 20 ps for 40 ns from each pulse, through pulse sources that drive nothing but a resistor, so the steps there stay short and are not rejected. The same slow_hot deck with breakpoints every 10 ps for 60 ns ran clean on the circuit that had failed (`signoff sim signoff/channel.toml channel --corner slow_hot`, schematic, first-cut discriminator). Later circuits no longer reproduced the error without breakpoints either, so the spacing was relaxed to 20 ps over 40 ns to halve the cost, which the runs of every corner since have passed. The log is never filtered.
-
-### Valid after every pulse
-
-The channel bench used to read the code pins at fixed times and never looked at `valid`. After reset the pins read 0, so a missed first hit still gave a gap of 93. The bench now finds the k-th rising edge of `valid` for the k-th pulse and requires it between that pulse and the read-out of its code. A missed edge prints the pulse, and the run's gap and full-scale figures are set to 0 and -1, which fail their rows.
-
-### Late pulse of the overload deck on the edge of the clear
-
-The overload deck sends a second 40 % pulse into the clear. At 590 ns after the first pulse its `hit` would have risen within 0.1 ns of the fall of `discharge` at typical, because the 96-count discharge ends 600 ns after the pulse and `hit` follows by 10 ns. Whether that case tested the clear or the end of the discharge then depended on a fraction of a clock cycle. The late pulse now comes at 600 ns, 10 ns into the 32 ns of hard reset, and the deck checks the state in which each late `hit` rises. With that, every rule of the sequence held (`make overload`, schematic): each normal pulse read 96 like the clean one, `pileup` was set only by the pulse during the discharge, and `overflow` only by the charges of 2 and 10 times full scale.
+- **Clock edges in the channel deck.** A kit buffer between the clock pin and the bridge cost about 40 time steps an edge, and 6 us of clocked time took over 15 minutes. Nothing analog sees the clock, so the pin now reaches the bridge through the bench's 50 ohm source, about 20 steps a cycle.
+- **Clock edges counted twice.** A bridge with a band between `in_low` and `in_high` turned each edge into 0, X, 1, and Icarus counted two edges. The window came out at 35 cycles instead of 48. The bridge into the logic now has one threshold at half of vddd.
+- **Time reversal in the Icarus shim.** `d_cosim` cannot take back a step once Icarus has advanced, and a step that the analog solver rejected right after `hit` reached the logic printed `Error: time reversal ... in Icarus Shim VPI!`, which voids a run (channel bench at slow_hot, first-cut discriminator). The channel and overload decks now set a time point every 20 ps for 40 ns from each pulse, so the steps there stay short and are not rejected. The log is never filtered.
+- **A missed first hit read as a good code.** The channel bench read the code pins at fixed times, and after reset they read 0, so a missed first hit still gave a code gap of 93. The bench now requires the k-th rising edge of `valid` between the k-th pulse and its read-out, and a missed edge sets the run's figures to values that fail their rows.
+- **Baseline drift after the clear.** The first channel run read 30, 149 and 255 in the low range at typical, because the servo's output mirror kept its acquisition bias after `acquire` fell and `vout` climbed by about 50 mV/us after each clear. The servo now has its own acquisition amplifier (see the baseline servo).
+- **A late pulse on the edge of the clear.** In the overload deck a second pulse 590 ns after the first raised `hit` within 0.1 ns of the fall of `discharge` at typical, so which state it tested depended on a fraction of a cycle. It now comes at 600 ns, 10 ns into the hard reset, and the deck checks the state in which each late `hit` rises.
+- **`>` in the control language.** `let x = a * (b > 0)` fails with "no assignment found", because `>` is taken as an output redirection. The decks use `gt`.
+- **An operating point found with a block missing.** Leaving the discriminator or the end comparator out of a front-end deck made gmin stepping fail, and the stepping that followed ended with the servo's null on a rail. Every front-end deck now carries the real next stages, and its null figures show whether the operating point is the tracking state.
 
 ## Front end
 
-These are the failures we met while sizing bias_gen, ref_dac, reg_amp and input_stage, each with its cause and the fix that went into the schematics. Figures come from the schematics at the typical corner unless a corner is named.
+The front end (`spice/frontend.spice`) holds the SiPM anode at the DAC level, takes the signal out of a 1 mA bias, and hands scaled copies to the energy and timing paths. It is four cells: bias_gen, ref_dac, reg_amp and input_stage, of which the last two are drawn (see the front-end layout).
 
-### PMOS fingers wider than 20 um
+### bias_gen
 
-A 1 mA PMOS diode of 800 um in 20 fingers needed 0.65 V of VSG, more than the same width in 40 fingers of 20 um (0.51 V). The kit model does not scale monotonically with finger width beyond about 20 um. Every device now uses fingers of 10 um or less.
+bias_gen turns the bench's 10 uA into every bias current of the channel, the 20 uA of the DAC and the common-mode level `vcm`.
 
-### Bias mirrors in weak inversion
+| Port | Direction | Function |
+|---|---|---|
+| ibias | in | 10 uA from the bench |
+| vcm | out | 0.30 V, 10 uA into 30 kohm of rppd, decoupled by 8 pF |
+| idac | out | 20 uA into the DAC string |
+| b_reg, b_in, b_disc, b_int, b_srv, b_dis, b_cmp | out | 10 uA into each block's own NMOS diode |
+| vdda, vssa | supply | |
 
-The first bias_gen mirrored the bench current with stacked NMOS pairs of 10 um / 2 um. The mirror outputs came out 7 % high, because the drain of the output sat at 0.7 V against 0.35 V at the diode and these devices have a large drain-induced shift in weak inversion. A self-cascode with an 8 times wider top device cut the error to 0.45 %, but the current still moved by 2.6 %/V with vdda, and vcm followed 1 MHz ripple at only -35 dB.
+The input is a wide-swing NMOS cascode mirror. A 20 kohm rppd between `ibias` and the diode gate `nb` gives the mirror devices 0.2 V of VDS on both sides, and a cascoded copy feeds a PMOS input diode. The PMOS side is a second wide-swing cascode mirror whose cascode line `pcas` is a replica of the cascodes under 20 kohm. Every output is one PMOS unit (10/1) under one cascode (20/0.5, in weak inversion for headroom at 1.08 V), and `idac` is two. Each bias line leaves the cell as a current, so the blocks' own diodes set their gate voltages and a long line carries no gate voltage across the chip. `pg` and `pcas` have 0.6 pF to vdda so that they follow supply ripple and the output currents do not.
 
-The fix is a wide-swing cascode mirror biased by a 20 kohm rppd between the ibias pin and the diode gate. The mirror devices see 0.2 V of VDS on both sides and the cascode keeps the PMOS gate line (which follows vdda) off the drain of MN1. The current now moves by about 1 %/V at typical.
+### ref_dac
 
-### PMOS cascode bias at 1.08 V
+ref_dac sets the input level. 20 uA flows through a 10 kohm rppd base and fifteen 300 ohm steps, and a binary tree of transmission gates (minimum size, 0.9 V of gate drive, no DC current) picks one tap. A 500 kohm rhigh and 2 pF low-pass (160 kHz) between the tree and `vref` keeps the ripple that the pass gates couple from the complemented code lines off the reference. The level is 0.200 V + 6 mV a code at typical and follows rppd, from 0.18 to 0.32 V over the corners.
 
-The PMOS cascode line (pcas) is a replica of the cascodes under 20 kohm from vdda, sunk by an NMOS mirror. At slow_hot (ss, 1.08 V, 70 C) pcas sat at only 0.35 V. With a cascoded sink, the sink's cascode went into triode and pcas followed vdda by only 87 %. Without the cascode but with a long device (10 um / 8 um) the sink itself went into triode, and its gate-drain channel capacitance then coupled the pcas ripple into the NMOS bias line (4 mV/V at 1 MHz instead of 0.6 mV/V), so vcm reached only -33 dB. The cascodes are now 20 um wide (weak inversion, lower VSG), which lifts pcas to 0.34 V at slow_hot, and the sink is a plain copy of MN0 with all of that as its VDS.
+| Port | Direction | Function |
+|---|---|---|
+| idac | in | 20 uA from bias_gen |
+| code0..code3 | in | DAC code, levels of vdda |
+| vref | out | input level, to reg_amp |
+| vdda, vssa | supply | |
 
-### vcm rejection
+### reg_amp
 
-With these fixes and 5 pF of decoupling, vcm followed 1 MHz ripple at -42 dB at typical and -41 dB at slow_hot and slow_cold. We tried longer and wider PMOS output devices, which did not help because they lose saturation at 0.2 V of VSD. The decoupling is now 8 pF (73 um square), which gives -44.6 dB at typical, -43.8 dB at slow_hot, -44.1 dB at slow_cold and -45.2 dB at fast_cold. Note that vcm is a 30 kohm source, so it must only drive gates. A 2 uA current into it (the high-range discharge current, if it were dumped there) would move it by 60 mV.
+reg_amp compares `in` with `vref` and drives the gate of M0, which lowers the input impedance by its loop gain. It is a two-stage Miller amplifier: a PMOS pair (20/0.35, 30 uA a side, near weak inversion) sets the gain-bandwidth product, on NMOS diode-connected mirror loads, and an NMOS common-source stage (40/0.25 at 160 uA) against a wide PMOS load (VDSAT of 0.1 V, so `vg` reaches 0.98 V). A 0.85 pF Miller capacitor with a 3.7 kohm rppd zero puts the loop's crossover near 60 MHz, which gives about 7 ohm at 10 MHz. The second stage's 160 uA keep its pole above 250 MHz, where M0 and the copy's gate load `vg` with about 1.6 pF. The amplifier draws about 0.24 mA.
 
-### Ripple on vref through the pass gates
+| Port | Direction | Function |
+|---|---|---|
+| inp | in | `vref` |
+| inn | in | `in` |
+| out | out | `vg`, gate of M0 |
+| bias | in | 10 uA |
+| vdda, vssa | supply | |
 
-The DAC's complemented code lines sit at vdda, and the pass gates that are on couple that ripple into the string. At 1 MHz vref followed vdda at -41 dB, and `in` followed vref. A 500 kohm rhigh and 2 pF low-pass (160 kHz) between the tree and vref brings it to -54 dB. A code change now takes about 5 us to settle, which is fine for a static setting.
+### input_stage
 
-### Copy current lower than matched
+input_stage is the regulated cascode and its mirrors. The 1 mA sink (MNS, 127 fingers of 8/2) under its own cascode (MNSC) takes a fixed current out of `in`, and M0 (1250/0.13, 25 mS at 1 mA) carries the rest, so M0's drain current is the bias less the signal. A PMOS mirror of 80 fingers (VSG 0.47 V at 1 mA) with cascodes on every branch copies it at 8 of 80 fingers into `iout` and at 16 of 80 into `vtim`. The static copy (MNC, 12 fingers of the sink's unit under MNCC) takes 96 % of the mirrored bias out of `iout` again, and the servo's null takes the rest.
 
-The two notes below describe the copy's first cascode, a replica of M0, which has since been replaced by the cascoded sink and copy (see signal current lost at high DAC codes). The static copy was first cascoded by a plain 12-finger replica of M0 with its gate on vg, so that the copy sees the same VDS as the 1 mA sink. The replica runs at 0.12 V of VDS against 0.5 V for M0, and the drain-induced shift put the copy node 30 mV below `in`. The copy then carried 1.8 % less than its share, and the null rose from 4 to 5.7 uA. The replica now has 30 fingers (0.4 of M0's current density), which puts the copy node within 1 mV of `in` at code 0. At high codes the replica runs out of VDS under the 0.30 V of iout, so the copy node settles 30 to 40 mV below `in` and the null rises by about 1 uA from code 0 to code 15.
+The sink, the copy and their bias diodes are one wide-swing cascode mirror. The bias current flows through a 15 kohm rppd between the cascode gate line (`bias`) and the sink gate line (`bg`), and a stacked diode puts the bottom devices at about 0.1 V of VDS. Sink and copy cascodes run at the same current density, so the sink and the copy see the same VDS at every DAC code, and the copy tracks the bias whatever the input level. The sink has 127 fingers against the copy's 12, two more than the 1/10 ratio asks, which centres the residual near 4 uA in the servo's range. The PMOS cascode line `vcasp` is a replica at the cascodes' density under 20 kohm, with 0.6 pF to vdda.
 
-### Copy current following vg
+| Port | Direction | Function |
+|---|---|---|
+| in | in | SiPM anode |
+| vg | in | gate of M0, from reg_amp |
+| iout | out | 1/10 of M0's current less the static copy, to the integrator input |
+| vtim | out | 1/5 of M0's current, to the discriminator |
+| bias | in | 10 uA |
+| vdda, vssa | supply | |
 
-With its gate on vg, the replica also passed on M0's own drain-induced shift. M0's drain follows vdda through the PMOS diode, so vg moved by 55 mV/V of vdda and iout by 3 uA/V. The same path made the copy signal-dependent. With 0.5 mA forced into `in` (the peak of a high-range full-scale pulse) vg falls by 31 mV and the copy by 1.7 uA (DC operating points), which would have been a gain error of about 3 % at the peak. The replica's gate now sees vg through a 500 kohm, 4 pF low-pass (2 us), so the copy follows the DC level of `in` but not the pulse, and the iout ripple fell to 0.9 uA/V at 1 MHz.
+### Figures
 
-The filter does not remove the effect entirely. In a transient run with iout held by 10 ohm, a 20.75 pC pulse (0.5 mA peak, 40 ns decay) moved the filtered gate by 0.5 mV. The energy branch delivered 2.074 pC within 500 ns (0.4 % below the 1/10 ratio) and another 0.038 pC of the opposite sign over the following 12 us, while the copy recovered. That tail is about 1.3 % of the discharge current at full scale in either range, and it is mostly proportional to the charge. With the 1 kohm stand-in of the testbenches, iout swings by 55 mV and the gate-drain capacitance of the replica moves the filtered gate by 2 mV, so the real integrator input will do better than the stand-in here. A longer filter would shrink the tail but slow the start-up, where the copy already needs about 10 us to settle within 0.1 uA.
+Figures come from `.ci/run` on a clean clone (`signoff run signoff/channel.toml`), on the extracted input stage and amplifier. Where a range is given it spans the DAC codes or cases of the bench.
 
-### Loop gain and peaking
+| Figure | typ | slow_hot | slow_cold | fast_cold | Bench |
+|---|---|---|---|---|---|
+| input impedance at 10 MHz, ohm | 7.01 to 7.11 | 9.10 to 9.38 | 6.84 to 7.05 | 5.48 to 5.51 | zin |
+| current bandwidth, MHz | 179 to 181 | 166 | 197 to 198 | 188 to 191 | bandwidth |
+| regulation loop phase margin, worst of six cases, deg | 69.6 | 75.2 | 75.8 | 64.0 | regulation_loop |
+| rejection of 1 MHz vdda ripple at `vout`, hard reset, dB | 44.0 | 43.9 | 44.0 | 44.4 | psrr |
 
-The first amplifier (40 uA tail, 1.35 pF Miller capacitor) crossed over at 29 MHz and gave 12.7 ohm at 10 MHz. A 0.85 pF capacitor with a 60 uA tail raised the crossover to 60 MHz and brought Zin to 7 ohm, but the current transfer then peaked by 2.5 to 2.9 dB near 90 MHz. The peak is the input resonance between the SiPM capacitance and the inductive input impedance, and it was poorly damped because the second pole (about 180 MHz) added lag there. M0 and the copy's replica load vg with about 1.6 pF. The second stage now runs at 160 uA on 0.25 um devices, which lifts the second pole and brings the peaking to 1.8 dB at typical and 2.1 dB at fast_cold. The amplifier now draws 0.24 mA instead of the 0.15 mA in the budget.
+The zin, bandwidth and regulation_loop decks load the front end with the real next stages, as `analog_channel` does, with the controls in the idle state through kit buffers, so the servo tracks and the discharge current goes to its dump. In zin a 0 V source in the servo's null line reads the null (`null_ua`, with 10 uA of dark current `null_dark_ua`), and in bandwidth a 0 V source between the front end and everything on `iout` reads the whole output current. The current transfer is referred to 1 MHz, because below about 50 kHz the servo's null takes the signal current. The regulation loop is opened by Tian's method at codes 0 and 15, quiescent, with 0.5 mA drawn from `in` and with 0.5 mA forced into it. The forced cases assert the hard reset, because 50 uA of DC on `iout` would rail the soft reset, while a real pulse finds `iout` held at vcm by the integrating OTA.
 
-### Amplifier offset
+### Special cases
 
-With the second-stage NMOS at a lower current density than the active load, the amplifier had a systematic input offset of 3.5 mV. The second stage is now 5 of the load's unit at 160 uA against 30 uA per load device, which leaves 0.6 mV.
+**Sink cascode at DAC code 0 with best-case rppd.** The DAC level follows rppd, so with best-case rppd at 1.08 V code 0 puts `in` at 0.180 V. The sink's cascode then has 95 mV across it and leaves saturation, the sink carries about 56 uA less than at code 15, and the residual that the servo nulls falls to 0.17 uA at slow_bcs and 0.53 uA at fast_hot_low (`make -j3 crossings`, schematic). 10 uA of dark current then rails the servo's null, and gain_code_spread reads 4.25 % at slow_bcs and 3.37 % at fast_hot_low. This is not fixed. Two more sink fingers would lift the residual at every code, but code 15 already needs 5.8 uA at slow_cold, where the servo's range ends at 6.2 uA. The sink's cascode needs room at 0.18 V, from a lower `sd` for the sink and the copy together or from a DAC level that does not follow rppd. The crossing configuration holds it to a row (null_headroom), and it stands in `signoff/pending`.
 
-### Sink cascode at DAC code 0 with best-case rppd
+**Operating points by the transient fallback.** With the front end extracted, the two regulation-loop cases with 0.5 mA forced into `in` at slow_cold find their operating point only through ngspice's transient fallback. The margins read there are 77.6 and 75.8 degrees. Reaching the forced current through an operating point at half of it did not help, because each `ac` starts its operating point afresh. The item stays open in `signoff/pending`.
 
-The DAC level follows rppd, so with best-case rppd at 1.08 V code 0 puts `in` at 0.180 V. The sink's cascode then has 95 mV across it and leaves saturation, the sink carries about 56 uA less than at code 15, and the residual that the servo must null falls to 0.17 uA at slow_bcs and 0.53 uA at fast_hot_low (crossing run, `make -j3 crossings`, schematic). 10 uA of dark current takes 1 uA off that, so the servo's null rails at 0.001 and 0.010 uA (`signoff sim offline/offline.toml zin --corner CORNER`, schematic) and about 0.8 uA reaches the integrator uncancelled. In the gain_code bench, where the servo tracks through the pulse, the nearly-off null sink also costs the low range 4 % of its charge at code 0, so gain_code_spread reads 4.25 % at slow_bcs and 3.37 % at fast_hot_low.
+**Operating point cost.** With the integrator and servo on `iout`, every operating point needs dynamic gmin stepping and takes about 3 s. Nodesets, `rshunt`, a lower `itl1`, `noopiter`, KLU and looser tolerances did not avoid it, so zin takes about 2 minutes a corner.
 
-This is not fixed yet. Two more sink fingers would lift the residual at every code, but code 15 already needs 5.8 uA at slow_cold, where the servo's range ends at 6.2 uA. The sink's cascode needs room at 0.18 V, from a lower `sd` for the sink and the copy together or from a DAC level that does not follow rppd. The crossing configuration has a row for it (null_headroom, 1 uA at least at codes 0 and 15).
+### Design failures met
+
+- **PMOS fingers wider than 20 um.** A 1 mA PMOS diode of 800 um in 20 fingers needed 0.65 V of VSG against 0.51 V in 40 fingers, because the kit model does not scale with finger width beyond about 20 um. Every device now has fingers of 10 um or less.
+- **Bias mirrors in weak inversion.** Stacked NMOS pairs of 10/2 in bias_gen came out 7 % high from drain-induced shift (0.7 V against 0.35 V of VDS), and vcm followed 1 MHz ripple at only -35 dB. The input is now a wide-swing cascode mirror with 0.2 V of VDS on both sides.
+- **PMOS cascode bias at 1.08 V.** At slow_hot `pcas` sat at 0.35 V and its sink went into triode, which coupled its ripple into the NMOS bias line, and vcm reached only -33 dB. The cascodes are 20 um wide (weak inversion), and the sink is a plain copy of the input device.
+- **vcm rejection.** With 5 pF of decoupling vcm followed 1 MHz ripple at -41 to -42 dB (psrr). The decoupling is 8 pF, 43.8 to 45.2 dB over the corners. vcm is a 30 kohm source, so it may only drive gates.
+- **Ripple on vref through the pass gates.** The complemented code lines at vdda coupled ripple into the string, and vref followed vdda at -41 dB. The 500 kohm, 2 pF low-pass brings it to -54 dB, and a code change takes about 5 us to settle, which suits a static setting.
+- **Loop gain and peaking.** The first amplifier (40 uA tail, 1.35 pF) crossed over at 29 MHz and gave 12.7 ohm at 10 MHz. With 0.85 pF and a 60 uA tail Zin reached 7 ohm, but the current transfer peaked by 2.5 to 2.9 dB, the input resonance between the SiPM capacitance and the inductive input impedance, poorly damped by the second pole near 180 MHz. The second stage now runs at 160 uA on 0.25 um devices.
+- **Amplifier offset.** A second stage at a lower current density than the active load gave 3.5 mV of systematic offset. It is now 5 of the load's unit at 160 uA against 30 uA a load device, which leaves 0.6 mV.
+- **Copy cascode as a replica of M0.** The static copy was first cascoded by a replica of M0 with its gate on `vg`. It passed on M0's drain-induced shift (the null moved by 3 uA per volt of vdda), it made the copy follow the pulse, and at high DAC codes it had only `vcm - in` across it and loaded `iout` with 6 to 23 uS, so code 15 lost about 10 % of the signal (bandwidth, current gain 0.0869 against 0.0957 at code 0, typical). A gate filter of 500 kohm and 4 pF cured the first two, but slowed the start-up by about 10 us. The sink and the copy are now one cascoded mirror (see input_stage), and the filter is gone.
 
 ## Energy path
 
-The energy path turns the scaled photocurrent into a time. The integrator collects the charge on a MIM feedback capacitor, the discharge source then returns it at a constant current, and the end comparator tells the logic when `vout` is back at `vcm`. In idle the baseline servo trims a small current sink on the integrator input until no current flows through the soft-reset resistor, so the residual of the front end's bias copy never reaches the conversion. The loops follow the slides "Frontend Design: Energy Integration" of *A Low Power Front-end Architecture for SiPM Readout with Integrated ADC and Multiplexed Readout*, and the sizes follow the Budgets section of *fujin-tally channel architecture* and fixes R2, R3 and R6 of *Design review of the channel architecture*.
+The energy path turns the scaled photocurrent into a time. The integrator collects the charge on a MIM feedback capacitor, the discharge source then returns it at a constant current, and the end comparator tells the logic when `vout` is back at `vcm`. In idle the baseline servo trims a small current sink on the integrator input until no current flows through the soft-reset resistor, so the residual of the front end's bias copy never reaches the conversion. The loops follow the slides "Frontend Design: Energy Integration" of *A Low Power Front-end Architecture for SiPM Readout with Integrated ADC and Multiplexed Readout*.
 
-All four cells are xschem schematics on sg13_lv devices, rhigh, rppd and cap_cmim. Junction areas and perimeters follow the kit model's own finger rule (0.34 um end diffusions, 0.38 um shared ones). Every control input is a 0/vdda level and is inverted locally by a kit `sg13g2_inv_1` where a switch needs both phases.
+All four cells are xschem schematics on sg13_lv devices, rhigh, rppd and cap_cmim. Every control input is a 0/vdda level and is inverted locally by a kit `sg13g2_inv_1` where a switch needs both phases.
 
 ### Integrator
 
-The OTA is a two-stage Miller amplifier. A PMOS pair (20/1, 5 uA a side, near weak inversion) drives NMOS mirror loads, and an NMOS common-source stage (16/0.5) works against an 80 uA PMOS load. The load current is set by the high-range peak: 2 pC over a 40 ns decay draws 50 uA out of `inn`, and the output must source all of it through Cf. A 0.7 pF Miller capacitor with a 1.5 kohm rppd zero resistor gives a loop crossover of 15 to 18 MHz at typical.
-
-Cf is four 1.1 pF cap_cmim units. C0 is always across the OTA. C1 to C3 share one bottom node that a transmission gate (200 ohm) connects to `out` while `connect` is high, and that a small NMOS shorts to `inn` while it is low, so the three units hold no charge in idle and the servo sees R*Cunit in both ranges. The soft reset is 2 Mohm of rhigh in series with a transmission gate on the `out` side, so its charge lands on the low-impedance node. The acquisition resistor (100 kohm of rhigh) sits beside it behind its own gate. The hard reset is a transmission gate of about 1 kohm across Cf, which empties 4.4 pF in a few nanoseconds.
-
-A PMOS diode from `inn` to `out` clamps `inn` to within about 0.6 V of `out`. Without it a state with `inn` near vdda and `out` at ground holds itself: the OTA input pair and the servo pair are both cut off and the 2 Mohm resistor cannot carry the 4 uA residual. The clamp's source is on the `out` side whenever `out` is above `inn`, so it has zero Vsg through integration and discharge.
-
-A 0 V source (`VLOOP`) sits between the second stage and `out`. It is a wire for every purpose except the loop-gain bench, which sets its AC magnitude to break the loop by Tian's method.
+The integrator holds `iout` at `vcm` and collects the signal on Cf, so `vout` rises from `vcm` by Q/Cf.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -106,21 +141,19 @@ A 0 V source (`VLOOP`) sits between the second stage and `out`. It is a wire for
 | bias | in | 10 uA into an NMOS diode |
 | vdda, vssa | supply | |
 
-The port list carries no `range` pin: the integrator only needs `connect`, because the logic raises it at the hit in the high range.
+Cf is four 1.1 pF cap_cmim units. C0 is always across the OTA. C1 to C3 share one bottom node that a transmission gate (200 ohm) connects to `out` while `connect` is high, and that a small NMOS shorts to `inn` while it is low, so the three units hold no charge in idle and the servo sees R*Cunit in both ranges. The cell needs no `range` pin, because the logic raises `connect` at the hit in the high range. The soft reset is 2 Mohm of rhigh in series with a transmission gate on the `out` side, so its charge lands on the low-impedance node. The acquisition resistor (100 kohm of rhigh) sits beside it behind its own gate. The hard reset is a transmission gate of about 1 kohm across Cf, which empties 4.4 pF in a few nanoseconds.
+
+The OTA is a two-stage Miller amplifier. A PMOS pair (20/1, 5 uA a side, near weak inversion) drives NMOS mirror loads, and an NMOS common-source stage (16/0.5) works against an 80 uA PMOS load. The load current is set by the high-range peak: 2 pC over a 40 ns decay draws 50 uA out of `inn`, and the output must source all of it through Cf. A 0.7 pF Miller capacitor with a 1.5 kohm rppd zero resistor gives a loop crossover of 15 to 18 MHz at typical, and the integrator_loop bench holds 71.5 degrees or more in nine states at every corner.
+
+A PMOS diode from `inn` to `out` clamps `inn` to within about 0.6 V of `out`. Without it a state with `inn` near vdda and `out` at ground holds itself, because the OTA input pair and the servo pair are both cut off and the 2 Mohm resistor cannot carry the 4 uA residual. The clamp's source is on the `out` side whenever `out` is above `inn`, so it has zero Vsg through integration and discharge. A 0 V source (`VLOOP`) between the second stage and `out` is a wire for every purpose except the loop-gain bench, which breaks the loop there by Tian's method.
+
+#### Design failures met
+
+- **Operating point latched with `inn` near vdda.** With an ideal current source on `inn` both OTA pairs cut off and the state held itself. The clamp above breaks it, and the benches drive `inn` only through real blocks.
 
 ### Baseline servo
 
 The servo senses the voltage across the soft-reset resistor (`out` against `inn`, so the integrator's own offset drops out) and integrates it onto a 4.4 pF hold capacitor. The hold node drives a PMOS voltage-to-current stage degenerated by 60 kohm of rhigh, whose current is mirrored 1:1 by NMOS devices onto `inn`. A PMOS stage is used because the sink on `inn` has only 0.3 V of drain voltage, so a degenerated NMOS right on `inn` could not take 8 uA through more than about 0.2 V of degeneration. The hold capacitor returns to vdda, so the gate of the PMOS stage follows supply ripple and the null current does not.
-
-The hard part is the gain. The plant is the soft-reset resistor across the unit capacitor, with a pole at 1/(2 pi R Cunit), about 72 kHz, and a gain of R times the null transconductance, about 26. A pure integrator must cross over below that pole. The first cut did so at 21 to 39 kHz, and it then needed 30 to 130 us after acquisition to catch up with the front end (see Start-up below). The tracking loop is therefore proportional-integral. The hold capacitor sits behind RZ, 0.24 Mohm of rhigh, so the gate of the V-I stage sees the OTA current times RZ on top of the integral. RZ with the hold capacitor gives a zero near 150 kHz, and RZ with the gate capacitance of the V-I stage a pole about ten times higher. The lead between them lets the loop cross over at 290 to 550 kHz in idle with 61 to 67 degrees of margin (servo_loop, Results below).
-
-That takes a transconductance of about 0.8 uS into the hold node. We get it from an OTA near weak inversion: an NMOS pair (16/4) at 0.24 uA a side with PMOS loads, where each path divides by 8 on its way to the hold node. The right path divides in the PMOS mirror, the left one in the NMOS mirror, and both ratios are built from identical units (8 in parallel against one), because a ratio made of unlike devices moved the offset by several millivolts in this low-threshold NMOS. The loads run at 0.24 uA, so the internal poles stay well above the crossover. The output NMOS mirror has stacked-diode cascodes at the same ratio, so both halves see the same drain voltage.
-
-The proportional path barely reaches the null during a pulse. The OTA's current first charges the gate of the V-I stage (RZ times that capacitance is about 0.1 us). By a hand estimate, a pulse of 10 % of low-range full scale puts about 15 mV across the resistor by the time of the hold, 16 to 33 ns after its start, so the null moves by 5 to 10 nA at the hold and takes about 0.3 % of that charge. What the OTA put on the gate by then spreads over the hold capacitor and stays through the conversion as about 1 nA of null, 0.2 % of the low-range discharge current.
-
-Acquisition uses its own OTA (an NMOS pair with a 0.9 uA tail, 1:1 mirrors), switched onto the hold node only while `acquire` is high, together with the 100 kohm resistor in the integrator. A transmission gate shorts RZ while `acquire` is high, so the acquisition loop keeps the plant it was designed for. It slews the hold node at about 0.2 V/us. Its PMOS outputs are switched by long PMOS devices, and its NMOS output is turned off by lifting its source to vdda and grounding its gate, because this NMOS leaks nanoamperes at zero gate voltage. A small NMOS dummy cancels the charge the acquisition output leaves on the hold node when `acquire` falls.
-
-While `hold` is high the hold switch (a minimum transmission gate with half-size dummies) is open and the OTA's input is shorted to `inn`, so its output stays near the held level and the release does not step the hold node.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -132,107 +165,91 @@ While `hold` is high the hold switch (a minimum transmission gate with half-size
 | bias | in | 10 uA into an NMOS diode |
 | vdda, vssa | supply | |
 
-The null port is named `null_sink`. ngspice treats a node called `null` as unconnected, inside a subcircuit too, so a port of that name silently did nothing. The order of the ports is unchanged. No net in a deck may be called `null` either.
+The null port is named `null_sink`, because ngspice treats a node called `null` as unconnected, inside a subcircuit too. No net in a deck may be called `null` either.
 
-### Start-up
+The hard part is the gain. The plant is the soft-reset resistor across the unit capacitor, with a pole at 1/(2 pi R Cunit), about 72 kHz, and a gain of R times the null transconductance, about 26. A pure integrator must cross over below that pole, and it then needs tens of microseconds to follow the front end after acquisition. The tracking loop is therefore proportional-integral. The hold capacitor sits behind RZ, 0.24 Mohm of rhigh, so the gate of the V-I stage sees the OTA current times RZ on top of the integral. RZ with the hold capacitor gives a zero near 150 kHz, and RZ with the gate capacitance of the V-I stage a pole about ten times higher. The lead between them lets the loop cross over at 290 to 550 kHz in idle with 61 degrees of margin or more (servo_loop, every corner).
 
-At power-up the logic holds the channel in reset with the clock stopped, and `acquire` is high. The acquisition OTA and the 100 kohm resistor make the null follow the front end while it settles. The startup bench releases reset at 12 us and runs 100 clock cycles, so `acquire` falls 72 ns later (2 synchroniser cycles and `ACQUIRE_CYCLES` = 16), and the tracking loop takes over. The logic is unchanged. In scratch runs with the faster loop below, releasing reset at 12, 14 or 16 us gave the same settling time within 0.1 us, because the front end sets it (below), so a channel bench that fires its first hit at 25 us can release reset at any time up to about 20 us.
+That takes a transconductance of about 0.8 uS into the hold node, from an OTA near weak inversion: an NMOS pair (16/4) at 0.24 uA a side with PMOS loads, where each path divides by 8 on its way to the hold node. The right path divides in the PMOS mirror, the left one in the NMOS mirror, and both ratios are built from identical units (8 in parallel against one), because a ratio made of unlike devices moved the offset by several millivolts in this low-threshold NMOS. The output NMOS mirror has stacked-diode cascodes at the same ratio, so both halves see the same drain voltage. The null transconductance is 12.9 uS rather than the 10 uS of the budget, because 78 kohm of degeneration left only 4.6 uA of range at slow_cold. With 60 kohm the range is 0 to 6.2 uA at slow_cold, which is short of 8 uA but holds every DAC code at the CI corners.
 
-The bench takes the settling time as the latest of four last exits from a band around the final value: `in` and `vcm` within 1 mV, the soft-reset voltage (`vout` less `iout`) within 0.5 mV, and `vtim` within 1 mV. `vtim` is the node that the discriminator's own servo holds on the top of its reference string, so it stands for the discriminator's baseline. The figures below come from the schematics, from `signoff sim signoff/channel.toml startup --corner CORNER`.
+Acquisition uses its own OTA (an NMOS pair with a 0.9 uA tail, 1:1 mirrors), switched onto the hold node only while `acquire` is high, together with the 100 kohm resistor in the integrator. A transmission gate shorts RZ while `acquire` is high, so the acquisition loop keeps the plant it was designed for. It slews the hold node at about 0.2 V/us. Its PMOS outputs are switched by long PMOS devices, and its NMOS output is turned off by lifting its source to vdda and grounding its gate, because this NMOS leaks nanoamperes at zero gate voltage. A small NMOS dummy cancels the charge the acquisition output leaves on the hold node when `acquire` falls.
 
-| Figure | typ | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|
-| settle_us (limit 20) | 12.8 | 13.6 | 16.1 | 13.6 |
-| soft-reset voltage settled, us | 12.8 | 13.6 | 16.1 | 13.6 |
-| `vtim` settled, us | 5.3 | 6.0 | 7.1 | 12.1 |
-| `in` settled, us | 6.4 | 8.0 | 9.2 | 4.7 |
-| final soft-reset voltage, mV | -0.03 | -0.22 | -1.95 | 0.18 |
-| idle current, mA | 2.04 | 1.99 | 1.97 | 2.08 |
+While `hold` is high the hold switch (a minimum transmission gate with half-size dummies) is open and the OTA's input is shorted to `inn`, so its output stays near the held level and the release does not step the hold node. The hold capacitor is cap_cmim, because a 1600 um2 PMOS gate capacitor at 0.7 V leaks 14 nA in this kit.
 
-The first cut gave 54.7, 86.4, 142.2 and 30.4 us on the same bench (with reset released at 15 us and without `vtim`). With the new servo alone the soft-reset voltage still settled late, at 22.1, 27.8, 32.4 and 15.8 us, because the static copy's gate filter in input_stage (500 kohm and 4 pF, about 2 us at typical and 3 us at slow_cold) only started to settle once `vg` had, and the copy current moved by about 26 nA per millivolt of the filtered gate. The band of 0.5 mV on 2.2 Mohm is 0.25 nA, and the integral path follows a drift of r nA/us with an error of about r/2 mV, so the loop reached the band only once the copy drifted by less than about 1 nA/us. The input stage no longer has that filter (see the front end's note on signal current lost at high DAC codes), and the table above is the merged design.
+#### Start-up
 
-The channel bench now fires its first pulse 25 us after the start of the supply ramp, with reset released at 12 us. At slow_cold it reads 28, 98 and 238 in the low range and 29, 100 and 241 in the high range (`signoff sim signoff/channel.toml channel --corner slow_cold`, schematic), where the first cut read 255 for every low-range charge 55 us after reset.
+At power-up the logic holds the channel in reset with the clock stopped, and `acquire` is high. The acquisition OTA and the 100 kohm resistor make the null follow the front end while it settles. The startup bench releases reset at 12 us and runs 100 clock cycles, so `acquire` falls 72 ns later (two synchroniser cycles and 16 cycles of acquisition), and the tracking loop takes over. The settling time is the latest of four last exits from a band around the final value: `in` and `vcm` within 1 mV, the soft-reset voltage (`vout` less `iout`) within 0.5 mV, and `vtim` within 1 mV, where `vtim` stands for the discriminator's baseline. It is 12.8, 13.7, 16.2 and 13.6 us at typ, slow_hot, slow_cold and fast_cold (`.ci/run` on a clean clone, extracted front end), against 20 us, and the soft-reset voltage is the last to settle at every corner. The channel bench therefore fires its first pulse 25 us after the start of the supply ramp.
 
-### Open items
+#### Design failures met
 
-- The null transconductance is 12.9 uS, not the 10 uS of the budget. With 60 kohm of degeneration the range reaches 6.2 uA at slow_cold, and 78 kohm (10 uS) left only 4.6 uA there. The hold step of 0.06 mV keeps the residual it causes below 1 nA.
-- The null range is 0 to 6.2 uA at slow_cold, short of 8 uA. A wider range at 1.08 V needs either more transconductance or an NMOS voltage-to-current stage with one more mirror.
-- The high range swings 2.5 % more than the low range for the same charge over Cf, and the two ranges have pedestals of opposite sign. The conversion gain of each range should be taken from the transistors.
-- Conversions and offsets have been run at the typical corner only. In acquisition the servo holds nulls up to 10 uA at typical (operating point).
-- The discharge source does not use its `vcm` pin.
-- The offset runs are scratch runs. They have no bench in the project yet.
+- **A port called `null` did nothing.** The servo's sink never reached `inn`, and the operating point put `inn` at 1.49 V. The port is now `null_sink`.
+- **Phase margin of 2 degrees.** With 1:1 mirrors at 1 nA the mirror nodes had poles at a few kilohertz, below the crossover. The ratio of pole to crossover depends only on the hold capacitor over the mirror capacitance times the plant gain, so the loads now run at a higher current and the paths divide into the hold node.
+- **Offset of 5 to 10 mV with no mismatch.** The NMOS diodes sat below 4 Ut at sub-nanoamp currents, and ratios of unlike devices shifted the threshold. The units now have W/L for 0.14 V, cascodes at the mirror ratio and identical units in parallel and in series.
+- **A slow settling tail after every disturbance.** When the left path divided in the PMOS mirror, its NMOS mirror ran with a 1 kHz pole, and the doublet left a tail of about 100 us. The division moved into the NMOS mirror.
+- **Acquisition left a memory.** Boosting the shared tail for acquisition charged the slow mirror nodes, and after `acquire` fell the null drifted by 100 nA for tens of microseconds. Acquisition now has its own pair and loads.
+- **The end of acquisition stepped the hold node by 1.3 mV.** Smaller switches and an NMOS dummy driven by `acquire_b` bring it to 0.04 mV.
+- **NMOS leakage at zero gate voltage.** A switched-off NMOS output leaks about 0.5 nA at 70 C, as much as the tracking OTA's full output. Its source is lifted to vdda and its gate grounded when off.
+- **Operating point not found at 1.08 V.** The hold node has teraohms to ground. The loop benches start near idle and add a small conductance at every node.
+- **Normal-mode servo too slow after acquisition.** The first, integrating servo crossed over at 21 to 39 kHz, and start-up took 54.7 us at typical and 142.2 us at slow_cold (startup bench, schematic). It is now proportional-integral.
+- **RZ made the acquisition loop unstable.** With RZ in series with the hold capacitor the acquisition OTA saw only the gate capacitance above 100 kHz and crossed over at 2.9 MHz with -1 degree of margin (servo_loop at typ). A transmission gate now shorts RZ while `acquire` is high.
+- **Soft-reset supply rejection fell from 20 to 10.7 dB.** With 0.7 Mohm of RZ and a 2.2 pF hold capacitor (psrr at typ) the gate of the V-I stage was tied to vdda only through RZ at 1 MHz. The hold capacitor is now 4.4 pF behind 0.24 Mohm, which keeps the zero in place.
+- **Start-up held back by the copy's gate filter.** With the new servo the soft-reset voltage still settled at 22.1 to 32.4 us (startup bench), because the 2 us gate filter of the old copy cascode drifted the copy by about 26 nA per millivolt. The filter went with the cascoded sink and copy (front end).
 
-### Design failures met
+### Discharge source
 
-- **A port called `null` did nothing.** ngspice treats the node name `null` as unconnected, so the servo's sink never reached `inn` and the operating point put `inn` at 1.49 V. The port is now `null_sink`.
-- **Servo phase margin of 2 degrees.** With 1:1 mirrors at 1 nA the mirror nodes had poles at a few kilohertz, below the 30 kHz crossover. The ratio of pole to crossover does not depend on the current, only on the hold capacitor over the mirror capacitance times the plant gain. The OTA now runs its loads at 30 nA and divides by 56 into the hold node.
-- **Servo offset of 5 to 10 mV with no mismatch.** The NMOS diodes sat below 4 Ut at sub-nanoamp currents, this NMOS's current rises about 30 % per volt of drain voltage even at L = 50 um, and ratios of unlike devices shifted the threshold. The NMOS units now have W/L for 0.14 V, cascodes at the mirror ratio and identical units in parallel and in series.
-- **A slow settling tail after every disturbance.** When the left path divided in the PMOS mirror, its NMOS mirror ran at the output current with a 1 kHz pole, and the doublet left a tail of about 100 us. The division moved into the NMOS mirror.
-- **Acquisition left the servo with a memory.** Boosting the shared tail for acquisition charged the slow mirror nodes, and after `acquire` fell the null drifted by 100 nA for tens of microseconds. Acquisition now has its own pair and loads.
-- **The end of acquisition stepped the hold node by 1.3 mV.** The gate charge of the acquisition output landed on the hold node. Smaller switches and an NMOS dummy driven by `acquire_b` bring it to 0.04 mV.
-- **NMOS leakage at zero gate voltage.** A switched-off NMOS output leaks about 0.5 nA at 70 C, against a tracking OTA with 0.5 nA of full-scale output. Its source is lifted to vdda and its gate grounded when off.
-- **Null range too small at slow_cold.** With 78 kohm the PMOS stage reached only 4.6 uA at 1.08 V and 0 C, because its Vsg is 0.5 V there. The degeneration is now 60 kohm.
-- **Operating point latched with `inn` near vdda.** An ideal current source into `inn` made a self-holding state with both OTA pairs cut off. The integrator now has a start-up clamp, and the benches model the stand-in as a PMOS mirror with real compliance.
-- **Operating point not found at 1.08 V.** The servo's hold node has teraohms to ground. The loop benches start near idle and add a small conductance at every node.
-- **The comparator moved `vcm` by 9 mV.** Its mirror-loaded first stage swung by about 0.6 V when `vout` crossed the threshold, and the charge came back through the pair's gate capacitance onto `vcm`, which the integrator follows. Diode loads keep that swing to tens of millivolts.
-- **Comparator delay of 32 ns.** The mirror-loaded first stage had a time constant of about 60 ns. The diode-loaded version takes 25 ns.
-- **Discharge unit 12 % high, and 6 to 10 % off over the corners.** The reference and the units had different finger widths, and the NMOS copy of the bias had a different drain voltage from its diode. All ratios are now counts of identical fingers, with a stacked cascode on the NMOS copy.
-- **Normal-mode servo too slow after acquisition.** Start-up took 54.7 us at typical and 142.2 us at slow_cold (startup bench). The integrating servo crossed over below the plant pole and could move the null by only a few nA/us. When `acquire` fell it still had to move the null by the difference of the two modes (the acquisition offset over 100 kohm against the tracking offset over 2.2 Mohm, about 8 nA at typical) and by the drift of the copy's gate filter. The tracking loop is now proportional-integral (RZ in series with the hold capacitor, a pair at 0.47 uA dividing by 8) and crosses over at 290 to 550 kHz.
-- **RZ made the acquisition loop unstable.** With RZ in series with the hold capacitor, the acquisition OTA saw only the gate capacitance of the V-I stage above 100 kHz, and its loop crossed over at 2.9 MHz with -1 degree of margin (servo_loop at typical). Cutting its tail to 80 nA gave 72 degrees but left the null 0.5 uA short 10 us into start-up, and a 25 kohm acquisition resistor overshot the null to 9 uA and left it 0.6 uA off at slow_cold when `acquire` fell (scratch start-up runs). A transmission gate now shorts RZ while `acquire` is high, so the acquisition loop sees the plant it had before.
-- **Soft-reset supply rejection fell from 20 to 10.7 dB.** With 0.7 Mohm of RZ and a 2.2 pF hold capacitor (psrr at typical), the gate of the V-I stage was tied to vdda only through RZ at 1 MHz, and its gate-drain capacitance let it follow ground by about 10 %. The hold capacitor is now 4.4 pF behind 0.24 Mohm, which keeps the zero near the same frequency. The acquisition tail doubled to 0.9 uA to keep the acquisition loop's speed on the larger capacitor, and the tracking pair went to 0.47 uA with a division of 8 to keep its crossover. The psrr bench at typical now gives 26.8 dB in soft reset and 44.0 dB in hard reset (44.3 dB with the first-cut servo).
-- **Pedestal bench stopped at the fall of `acquire`.** With 30 us of tracking in place of 150 us, one or two of ten mismatch samples ended with "timestep too small" at the breakpoint of the last fall of `acquire`, under step limits of 0.5 and 0.25 us. The bench now limits the step to 0.1 us, and all 40 samples of the four corners run.
-- **MOS gate capacitors are not an option for the hold node.** A 1600 um2 PMOS at 0.7 V leaks 14 nA through its thin oxide in this kit. The hold capacitor is cap_cmim, and the 80/1 PMOS on the hold node leaks about 17 pA at 27 C, which shows up as part of the servo offset.
+The discharge source returns the charge at a constant current. It has four identical PMOS units of 0.533 uA, each a long device (2/8) under a short cascode (2/0.5). The first unit serves both ranges and the other three join it in the high range (2.13 uA), so the ratio of the ranges is a count of identical units. Each unit is steered by a pair of minimum NMOS switches either into `iout` or into a dump diode that sits near 0.31 V at typical, close to the level of `iout`, so the steering step is a fraction of a count. The unit gate is a PMOS diode of nine units fed by a stacked-cascode NMOS copy of the bias, so the reference and the units share their finger width, and the NMOS copy sees the same drain voltage as its diode.
 
-## Conversion control and timing discriminator
+| Port | Direction | Function |
+|---|---|---|
+| iout | out | discharge current into the integrator input |
+| discharge | in | high: units steered into `iout` |
+| range | in | high: the three high-range units follow `discharge`, else they stay on the dump |
+| vcm | in | not used |
+| bias | in | 10 uA |
+| vdda, vssa | supply | |
 
-### Conversion control
+#### Design failures met
 
-The control logic (`rtl/conversion_control.sv`) is one 250 MHz state machine plus a start flop clocked by `hit` itself. The start flop is the one asynchronous path in the design. It is set by a rising edge of `hit` while `armed` is high, and `armed` is a register that is high only in idle, so the flop is held clear for the whole conversion. Its output is combined with registered outputs only, which keeps the switch controls free of glitches:
+- **Unit current 12 % high, and 6 to 10 % off over the corners.** The reference and the units had different finger widths, and the NMOS copy of the bias had a different drain voltage from its diode. Every ratio is now a count of identical fingers, with a stacked cascode on the NMOS copy.
 
-| Output | Logic |
-|---|---|
-| soft_rst | register AND NOT start flop |
-| connect | register OR (start flop AND registered range) |
-| hold | register OR start flop |
-| busy | register OR start flop |
-| hard_rst, discharge, code, valid, overflow, pileup, acquire | registers |
+### End comparator
 
-The start flop goes through a two-flop synchroniser into the state machine, and so do `hit` (for the pile-up and clear rules) and `above`. `rst_n` asserts asynchronously and is released through two flops.
+The end comparator tells the logic when `vout` is back at `vcm`. A PMOS pair (19/1 on the `vout` side, 16/1 on the `vcm` side) on a 10 uA tail works into NMOS diode loads (8/4), whose current is mirrored three times up into a PMOS mirror and a second stage, and a kit inverter drives `above`. The wider `vout` device puts the trip about 11 mV above `vcm`, so `above` stays low at the idle baseline and a residual offset cannot start a count on its own.
 
-| State | soft_rst | hard_rst | connect | hold | discharge | Leaves when |
-|---|---|---|---|---|---|---|
-| IDLE | 1 | 0 | 0 | hit | 0 | synchronised start (or `hit` seen high) |
-| INTEGRATE | 0 | 0 | range | 1 | 0 | `int_cycles` cycles have passed |
-| DISCHARGE | 0 | 0 | range | 1 | 1 | synchronised `above` low, or the count is 255 |
-| CLEAR | 0 (1 when re-entered) | 1 | range | 1 | 0 | 8 cycles, and 64 quiet cycles of `hit` if it was seen |
-| RELEASE | 1 | 0 | 0 | 1 | 0 | 16 cycles; a `hit` here goes back to CLEAR |
+| Port | Direction | Function |
+|---|---|---|
+| vout | in | integrator output |
+| vcm | in | reference |
+| above | out | high while `vout` is above the trip, through a kit inverter |
+| bias | in | 10 uA |
+| vdda, vssa | supply | |
 
-The code is the number of clock cycles spent in DISCHARGE with the synchronised `above` high, so it carries a constant offset of about two cycles from the synchroniser. `valid`, `overflow` and `pileup` are latched with the code and stay until the next start. A rising edge of the synchronised `hit` after the first integration cycle, or during discharge, sets `pileup`. The first cycle is skipped because the start and the `hit` synchronisers can resolve one cycle apart on the same edge. `acquire` is high during reset and for 16 cycles after the synchronised release.
+#### Design failures met
 
-A `hit` that rises in the last cycle of RELEASE, while the start flop is still held clear, is caught in IDLE by level through the `hit` synchroniser. That start comes one or two cycles late, which costs nothing because the soft-reset time constant is microseconds.
+- **The comparator moved `vcm` by 9 mV.** A mirror-loaded first stage swung by about 0.6 V when `vout` crossed the trip, and the charge came back through the pair's gate capacitance onto `vcm`, which the integrator follows. Diode loads keep that swing to tens of millivolts.
+- **Delay of 32 ns.** The mirror-loaded first stage had a time constant of about 60 ns. The diode-loaded version takes 25 ns.
 
-For the flow, the start flop is a separate clock domain (`hit`), and its clear from `armed` is a recovery and removal path against an asynchronous clock. Both need an exception in the constraints.
+### Pedestal
 
-#### Co-simulation
+The pedestal bench runs `analog_channel` without the logic. Bench sources drive the control lines through kit buffers with 50 ps edges, in the order the conversion control gives them. Each case starts in reset with the servo acquiring, `acquire` falls 16 cycles after the release, and the servo then tracks for 30 us. The hit opens the soft reset and holds the servo in the low range, and after 48 cycles reset is asserted again. The next case's DAC code and dark current are applied while reset is held. We read `vout` just before the hit and at the end of the window, and print the magnitude of the change in % of the 0.45 V full-scale swing (`pedestal_pct`, the row) and the change with its sign.
 
-The RTL runs under ngspice's `d_cosim` with `simulation="ivlng"`, one input vector (clk, rst_n, hit, above, range, int_cycles[5:0]) and one output vector (soft_rst, hard_rst, connect, hold, discharge, acquire, code[7:0], valid, overflow, pileup, busy). Vector bits are listed MSB first. The Icarus shim advances in whole time units, so the module uses `timescale 1ps/1ps`. The `d_cosim` model must be given `delay=50p`, and the input `adc_bridge` must have `in_low` equal to `in_high` (see the failures below).
+Most of the pedestal is a step at the hit, not a current. `vout` falls by a few millivolts in the first 50 ns and then only drifts. The step comes from the servo's input switches, which move the sense node from `vout` to `inn` and put about 4 fC on the integrator input. The slope over the second half of the window (`slope_residual_na`) gives the residual current alone, at most 3.5 nA against a budget of 5 nA. The worst pedestal is 1.0 % FS in the last whole run (typ, 10 samples, against 3 %), and mismatch hardly moves it, because the servo nulls the copy's error before every hit. The deck fails a case whose idle level is more than 10.8 mV, the end comparator's trip, off the integrator input, because a railed baseline would otherwise read as a small pedestal.
 
-Results of `signoff sim signoff/channel.toml cosim_check --corner typ` (RTL in Icarus, kit buffers and inverters as transistors), with `hit` at 150.3 ns, `above` falling at 700 ns and `int_cycles` = 48:
+#### Design failures met
 
-| Figure | Value |
-|---|---|
-| code (read from the buffered bits 8 ns after valid) | 88 |
-| valid, overflow, pileup | 1, 0, 0 |
-| soft_rst fall after hit (buffered) | 0.205 ns |
-| connect and hold rise after hit | 0.204 ns |
-| hit to discharge | 201.9 ns (48 cycles and the synchroniser) |
-| discharge length | 356 ns (89 cycles) |
-| hit to the end of busy | 654 ns |
-| reset release to the end of acquire | 72 ns (2 + 16 cycles) |
+- **A railed baseline read as a small pedestal.** At slow_bcs the case at DAC code 0 with 10 uA of dark current had no null, `vout` idled at the 1.08 V rail, and the window moved it by only 0.36 % FS (`signoff sim offline/offline.toml pedestal --corner slow_bcs`). The deck now checks the idle level.
+- **Dark current step in normal mode.** Stepping 10 uA of dark current while the servo tracked put `vout` at the rail for 20 us. The bench applies each case's settings in reset, where the acquisition mode settles them.
+- **Timestep too small at the fall of `acquire`.** Step limits of 0.5 and 0.25 us stopped one or two of ten samples there. The bench limits the step to 0.1 us.
 
-`signoff validate` accepts the bench without a row, and `signoff sim` runs it. `signoff run` lists it as not run, because no row uses it.
+## Timing discriminator
 
-### Timing discriminator
+The discriminator turns the leading edge of the 1/5 copy into `hit`, which starts every conversion. Its threshold sits about 20 mV below a baseline that its own servo holds, so it is a ratio of rppd resistors in input-current terms.
+
+| Port | Direction | Function |
+|---|---|---|
+| vtim | in | 1/5 of M0's current from the input stage, the timing load's node |
+| hit | out | high while the pulse is above the threshold, through a kit inverter |
+| bias | in | 10 uA |
+| vdda, vssa | supply | |
 
 `vtim` carries the 200 uA of the timing mirror. Most of it (about 150 uA) goes into a fixed sink mirrored from the bias, cascoded so that its output resistance stays well above the load. A 47 kohm rppd resistor to `vssa` sets the AC resistance, which comes to 21 to 25 kohm at 3 MHz together with the sinks and the servo. A trim sink with a 3.3 kohm rppd in its source takes the rest, and a slow servo sets its gate so that the baseline of `vtim` sits on the top of a reference string (0.38 to 0.40 V). The string carries 10 uA, and its top resistor (1.6 kohm) puts the comparator reference about 20 mV below the baseline. In input-current terms the threshold is a ratio of rppd resistors.
 
@@ -284,33 +301,81 @@ The hysteresis of about 2 sigma of that noise keeps the slow trailing edge (abou
 
 The charge that arrives before `hit` stays on Cf, because the soft reset discharges it with a time constant of 2.2 us. At slow_hot a 0.5 pC pulse has delivered about 40 % of its charge when `hit` rises, and the soft reset loses about 0.2 % of the pulse before it opens. The 20 pC pulse now trips after 7.8 ns at slow_hot, against 1.8 ns in the first cut, mostly from the RC in front of the pair. By the same estimate this costs nothing in the conversion.
 
-### Failures met and their fixes
+#### Smallest charge on the extracted front end
 
-- **Reset missed at time zero in co-simulation.** `d_cosim` sets the inputs before the RTL processes wait on them, so a reset held low from the start made no edge, and every output stayed unknown while the clock was stopped. The reset inverter is now an `always_comb` block, which runs once at time zero after the flops wait on it.
-- **Start delayed by 1 ns.** `d_cosim` has its own output delay of 1 ns by default. The deck sets `delay=50p`.
-- **Coarse time in Icarus.** The shim steps in whole time units, so a 1 ns unit would round the asynchronous start to the nanosecond. The module uses a 1 ps unit.
-- **Clock edges counted twice.** An `adc_bridge` with an unknown band between `in_low` and `in_high` turns a clock edge into 0, X, 1, which is two rising edges for the RTL. The window came out at 35 cycles instead of 48, and the code at 157 instead of 88. Both thresholds are now half the supply.
-- **Wide single fingers.** A PMOS of 40 um in one finger needed 0.74 V of VSG at 50 uA, and 0.57 V in four fingers. Every device now has fingers of 5 um or less.
-- **Sink output resistance.** An uncascoded NMOS sink at 0.25 to 0.35 V gave only 10 to 25 kohm at 150 uA, so it set the load instead of the resistor. The fixed sink is cascoded, and the trim sink is degenerated.
-- **Cascode gate not at AC ground.** The sink impedance fell from 20 to 11 kohm between 1 and 10 MHz because the cascode and mirror gates sat on about 28 kohm. Each now has 2 pF of cap_cmim.
-- **Servo too fast.** The first servo crossed over near 6 MHz and cut the pulse. The trim sink is degenerated, the servo tail is 0.2 uA, and the start-up follower keeps power-up acquisition within 5 us.
-- **Servo output in triode.** With too much trim current the servo output rose to within 60 mV of its tail, and the baseline sat 10 mV above the reference. The trim sink was widened and the fixed sink enlarged to 16 units.
-- **Reference kicked by the pair.** The tail moves with `vtim`, and through the reference-side gate it pulled `vthr`, which then recovered over about 25 ns, so a pulse near threshold fired late. `vthr` now has 2 pF.
-- **Trip level quantised.** A single DC sweep at 2 mV steps of `vtim` put every trip level on a step, which hid the pair's offset. The bench sweeps twice, the second time in 0.5 nA steps.
-- **`$isunknown` on a concatenation.** In Icarus 13 it reported unknown outputs that were all known bit by bit. A reduction XOR compared with `x` does not have that problem.
-- **Threshold kicked by the class-A stage.** When `out2` fell, the gate capacitance of the class-A load pulled the shared PMOS bias line down by 40 mV. The string current rose and `vthr` moved up by 20 mV for about 50 ns (slow_hot, in a transient outside the benches), which acted as a hysteresis that decayed and released `hit` early. The class-A load now has its own diode and gate line (`pb2`).
-- **Pulse lost to the comparator's own kickback.** Near the trip `out1` swung 0.4 V, and through the pair's gate-drain capacitance it held `vtim` flat near the reference for about 10 ns. In the same transient the 0.5 pC peak was 29.6 mV with the pair on `vtim` and 37.8 mV once cascodes sat under the pair. The pair now also sits behind 50 kohm.
-- **Pair out of saturation at 1.08 V.** With cascodes a third of the pair's width, their VSG was 0.61 V and the pair kept only 0.09 V, and 11 mV of overdrive did not trip it. The cascodes are as wide as the pair, and their gates sit at half the baseline.
-- **Hysteresis current on the sink bias.** A first hysteresis sink was mirrored from `nb`. Its drain swing put 0.7 mV on `nb`, which is the gate of the 150 uA fixed sink, and `vtim` jumped 20 mV at every trip. The hysteresis current now comes from `pb2`, which feeds only the class-A load.
-- **Servo output in triode again.** With the 47 kohm load the trim sink carried more current, the servo output rose to 0.67 V, 63 mV below its tail, and the baseline sat 10 mV above the reference. The trim sink is twice as wide with 3.3 kohm of degeneration, and the servo output sits at 0.52 V at slow_hot.
-- **Tail source out of saturation.** A pair 12 um wide raised its VSG and left the 100 uA tail source 0.09 V at slow_hot. The pair is 20 um wide and the baseline 15 mV lower.
-- **Offset sigma of 2.6 mV.** The smaller pair raised the offset sigma to 2.5 to 2.7 mV (`disc_offset`, 30 samples, every corner). The servo's mirror load (now 2 um by 20 um) and the comparator's mirror load (L of 2 um) brought it to 1.83 to 1.90 mV. A class-A device of the same length slowed the 0.5 pC trip by 5 ns at slow_hot, so it keeps L = 1 um at the same W/L.
-- **Too little filtering.** With 33 kohm in front of the pair the 0.5 pC peak at `vf` rose by 2 mV, but the noise estimate rose to 3.9 to 4.0 mV, and five sigma reached the threshold at fast_cold. The resistor stays at 50 kohm.
-- **Smallest charge missed at slow_bcs.** At ss, 1.08 V and 70 C with best-case rppd, 14 of 30 mismatch samples did not fire on 0.5 pC (trigger, crossing run, schematic). The load falls to 15.0 to 17.3 kohm with the rppd, the peak at `vf` to 22.3 to 26.8 mV, and the trip level only to 17.7 to 23.8 mV, which leaves the comparator too little overdrive. The threshold cannot come down because of the baseline noise at the fast corners, so this is not fixed yet. It needs a threshold that follows the load's resistance.
+With the input stage and the amplifier extracted, 4 of 30 mismatch samples miss the 0.5 pC pulse at slow_hot (`.ci/run` on a clean clone, trigger, row disc_trigger), while every sample fires at the other corners and at every corner on the schematic. The peak at the comparator input is 26.7 to 34.3 mV with a mean of 31.1 mV, against 33.8 mV on the schematic, so the layout costs about 2.7 mV of a margin of about 5 mV. A nominal run at slow_hot (`hit_timing`) puts the loss at `vtim` itself, 36.4 mV extracted against 40.6 mV on the schematic, although `vtim` carries only 27 fF of wiring. Three attempts on the discriminator were recorded and not kept:
 
-## Conversion control: reset test and flow
+| Attempt | Misses at slow_hot | Baseline noise at fast_cold |
+|---|---|---|
+| threshold resistor R2 at 5.4 um instead of 6.0 um (threshold 1.6 mV lower) | 3 of 30 | 3.46 mV |
+| input filter RF at 150 um (about 39 kohm) | 3 of 30 | 3.76 mV |
+| timing load RAC at 210 um (about 54 kohm) | 5 of 30 | 3.63 mV |
 
-The reset test and the flow take `rtl/conversion_control.sv` as it is. Neither needed a change to the RTL.
+The samples that miss have a low peak as well as a high threshold, so the peak lost in the layout has to come back there. The row stays in `signoff/pending` with its best figure.
+
+#### Design failures met
+
+- **Wide single fingers.** A PMOS of 40 um in one finger needed 0.74 V of VSG at 50 uA, and 0.57 V in four fingers. Every device has fingers of 5 um or less.
+- **Sink output resistance.** An uncascoded NMOS sink gave only 10 to 25 kohm at 150 uA and set the load instead of the resistor. The fixed sink is cascoded and the trim sink degenerated.
+- **Cascode gate not at AC ground.** The sink impedance fell from 20 to 11 kohm between 1 and 10 MHz because the gates sat on about 28 kohm. Each has 2 pF of cap_cmim.
+- **Servo too fast.** The first servo crossed over near 6 MHz and cut the pulse. The trim sink is degenerated, the servo tail is 0.2 uA, and a start-up follower keeps power-up acquisition within 5 us.
+- **Servo output in triode.** With too much trim current the servo output rose to within 60 mV of its tail and the baseline sat 10 mV above the reference. The trim sink is wider with 3.3 kohm of degeneration, and the servo output sits at 0.52 V at slow_hot.
+- **Reference kicked by the pair.** The tail moves with `vtim`, and through the reference-side gate it pulled `vthr`. `vthr` has 2 pF.
+- **Trip level quantised.** A single DC sweep at 2 mV steps put every trip level on a step, which hid the offset. disc_offset sweeps twice, the second time in 0.5 nA steps.
+- **Threshold kicked by the class-A stage.** When `out2` fell, the class-A load pulled the shared PMOS bias line down by 40 mV, and `vthr` moved up by 20 mV for about 50 ns, a decaying hysteresis that released `hit` early. The class-A load has its own gate line (`pb2`).
+- **Pulse lost to the comparator's kickback.** Near the trip `out1` swung 0.4 V and through the pair's gate-drain capacitance held `vtim` near the reference for about 10 ns. Cascodes sit under the pair, and the pair sits behind 50 kohm.
+- **Pair out of saturation at 1.08 V.** With cascodes a third of the pair's width the pair kept only 0.09 V, and 11 mV of overdrive did not trip it. The cascodes are as wide as the pair, with their gates at half the baseline.
+- **Hysteresis current on the sink bias.** A hysteresis sink mirrored from `nb` put 0.7 mV on the gate of the 150 uA fixed sink, and `vtim` jumped 20 mV at every trip. The hysteresis current comes from `pb2`.
+- **Offset sigma of 2.6 mV.** A smaller pair raised the offset sigma to 2.5 to 2.7 mV (disc_offset, 30 samples). Longer mirror loads in the servo and the comparator brought it to 1.83 to 1.90 mV.
+- **Too little filtering.** With 33 kohm in front of the pair the noise estimate rose to 3.9 to 4.0 mV and five sigma reached the threshold at fast_cold. The resistor stays at 50 kohm.
+- **Smallest charge missed at slow_bcs.** At ss, 1.08 V and 70 C with best-case rppd, 14 of 30 samples did not fire on 0.5 pC (trigger, `make -j3 crossings`), because the load falls to 15 to 17 kohm with the rppd and the threshold does not follow. The threshold cannot come down because of the noise at the fast corners, so this needs a threshold that follows the load's resistance. It stands in `signoff/pending`.
+
+## Conversion control
+
+The control logic (`rtl/conversion_control.sv`) is one 250 MHz state machine plus a start flop clocked by `hit` itself. The start flop is the one asynchronous path in the design. It is set by a rising edge of `hit` while `armed` is high, and `armed` is a register that is high only in idle, so the flop is held clear for the whole conversion. Its output is combined with registered outputs only, which keeps the switch controls free of glitches:
+
+| Output | Logic |
+|---|---|
+| soft_rst | register AND NOT start flop |
+| connect | register OR (start flop AND registered range) |
+| hold | register OR start flop |
+| busy | register OR start flop |
+| hard_rst, discharge, code, valid, overflow, pileup, acquire | registers |
+
+The start flop goes through a two-flop synchroniser into the state machine, and so do `hit` (for the pile-up and clear rules) and `above`. `rst_n` asserts asynchronously and is released through two flops.
+
+| State | soft_rst | hard_rst | connect | hold | discharge | Leaves when |
+|---|---|---|---|---|---|---|
+| IDLE | 1 | 0 | 0 | hit | 0 | synchronised start (or `hit` seen high) |
+| INTEGRATE | 0 | 0 | range | 1 | 0 | `int_cycles` cycles have passed |
+| DISCHARGE | 0 | 0 | range | 1 | 1 | synchronised `above` low, or the count is 255 |
+| CLEAR | 0 (1 when re-entered) | 1 | range | 1 | 0 | 8 cycles, and 64 quiet cycles of `hit` if it was seen |
+| RELEASE | 1 | 0 | 0 | 1 | 0 | 16 cycles; a `hit` here goes back to CLEAR |
+
+The code is the number of clock cycles spent in DISCHARGE with the synchronised `above` high, so it carries a constant offset of about two cycles from the synchroniser. `valid`, `overflow` and `pileup` are latched with the code and stay until the next start. A new pulse during integration (after its first cycle) or discharge sets `pileup`. A rising edge of the synchronised `hit` counts as a new pulse only after `hit` has been low for 4 cycles, so noise on a slow trailing edge that crosses the threshold again is not taken for a second pulse. The first integration cycle is skipped because the start and the `hit` synchronisers can resolve one cycle apart on the same edge. `acquire` is high during reset and for 16 cycles after the synchronised release, and the logic stays disarmed while it is high, because the acquisition resistor is still across the unit capacitor. The range is latched in IDLE, and the latched value (`range_latched`) drives both `connect` and the discharge source, so a range write during a conversion takes effect at the next one.
+
+A `hit` that rises in the last cycle of RELEASE, while the start flop is still held clear, is caught in IDLE by level through the `hit` synchroniser. That start comes one or two cycles late, which costs nothing because the soft-reset time constant is microseconds.
+
+For timing, the start flop is a clock domain of its own (`hit`), and its clear from `armed` is a recovery and removal path against an asynchronous clock (see the flow below).
+
+### Co-simulation
+
+The RTL runs under ngspice's `d_cosim` with `simulation="ivlng"`, one input vector (clk, rst_n, hit, above, range, int_cycles[5:0]) and one output vector (soft_rst, hard_rst, connect, hold, discharge, acquire, range_latched, code[7:0], valid, overflow, pileup, busy). Vector bits are listed MSB first. The Icarus shim advances in whole time units, so the module uses `timescale 1ps/1ps`. The `d_cosim` model must be given `delay=50p`, and the input `adc_bridge` must have `in_low` equal to `in_high` (see the failures below).
+
+Results of `signoff sim signoff/channel.toml cosim_check --corner typ` (RTL in Icarus, kit buffers and inverters as transistors), with `hit` at 150.3 ns, `above` falling at 700 ns and `int_cycles` = 48:
+
+| Figure | Value |
+|---|---|
+| code (read from the buffered bits 8 ns after valid) | 88 |
+| valid, overflow, pileup | 1, 0, 0 |
+| soft_rst fall after hit (buffered) | 0.205 ns |
+| connect and hold rise after hit | 0.204 ns |
+| hit to discharge | 201.9 ns (48 cycles and the synchroniser) |
+| discharge length | 356 ns (89 cycles) |
+| hit to the end of busy | 654 ns |
+| reset release to the end of acquire | 72 ns (2 + 16 cycles) |
+
+`signoff validate` accepts the bench without a row, and `signoff sim` runs it. `signoff run` lists it as not run, because no row uses it.
 
 ### Reset test
 
@@ -347,132 +412,15 @@ Results of `signoff sim signoff/channel.toml flow --corner typ` (routed layout, 
 
 The worst setup path runs from `hit` through the start flop to `connect`, `busy` and `hold`, and the worst hold paths are the synchronisers' flop-to-flop links at the fast corner. The final layout has no rule violation and no antenna violation. It holds 402 cells (66 flip-flops, 31 clock buffers) with 6762 um^2 of cell area, 41 % of the core, in a die of 165 um by 165 um.
 
-### Failures met and their fixes
+### Design failures met
 
+- **Reset missed at time zero in co-simulation.** `d_cosim` sets the inputs before the RTL processes wait on them, so a reset held low from the start made no edge, and every output stayed unknown while the clock was stopped. The reset inverter is an `always_comb` block, which runs once at time zero after the flops wait on it.
+- **Start delayed by 1 ns.** `d_cosim` has its own output delay of 1 ns by default. The deck sets `delay=50p`.
+- **Coarse time in Icarus.** The shim steps in whole time units, so a 1 ns unit would round the asynchronous start to the nanosecond. The module uses a 1 ps unit.
+- **`$isunknown` on a concatenation.** In Icarus 13 it reported unknown outputs that were all known bit by bit. A reduction XOR compared with `x` does not have that problem.
 - **Hit to the switches at 1.14 ns.** The clock tree builder put three buffers on `hit` in front of the one start flop, which added 0.5 ns, and the paths to `soft_rst`, `connect`, `hold` and `busy` missed their bound by 0.24 ns at the slow corner. The tree is now built on `clk` only (`-clk_nets clk` in `CTS_ARGS`).
 - **Output buffers.** With that fixed, the same paths still missed by 0.03 ns, because the flow put a port buffer (0.12 ns) on every output. Each output already drives a kit buffer in the channel, so only the inputs get port buffers now.
 - **Clock root with a fanout of 16.** With 100 um between clock buffers the tree had no buffers between its root and its 16 leaf buffers on this small core, which breaks the fanout limit of 8. With 20 um it has five levels and no fanout violation.
-
-## Pedestal bench
-
-The pedestal bench runs `analog_channel` (front end, integrator, servo, discharge source and both comparators) without the logic. Bench sources drive the control lines through kit buffers with 50 ps edges, in the order the conversion control gives them. Each case starts in reset with the servo acquiring, acquire falls 16 cycles after the release, and the servo then tracks in normal mode for 30 us. The hit opens the soft reset and holds the servo, connect stays low (low range), and after 48 cycles (192 ns) reset is asserted again. The next case's DAC code and dark current are applied while reset is held. We read `vout` just before the hit and at the end of the window, and print the magnitude of the change in % of the 0.45 V full-scale swing (`pedestal_pct`, the row) and the change with its sign (`pedestal_signed_pct`).
-
-The four cases share one transient of about 186 us. With a 0.1 us step limit the ten mismatch samples at all four corners took 4.8 minutes on two cores. Limits of 0.5 and 0.25 us let the step grow through the quiet tracking, and one or two samples in ten then stopped with "timestep too small" at the breakpoint of the last fall of `acquire` (at typical and at slow_cold). Limits of 0.25 and 0.1 us gave the same pedestals within 0.01 % FS in the samples that ran with both.
-
-### Results
-
-Figures below come from the schematics, from `signoff sim signoff/channel.toml pedestal --corner CORNER` with 10 mismatch samples at each corner. The pedestal is the signed change in % FS, so the row's magnitude is its absolute value.
-
-| Corner | Code 0, 0 uA | Code 0, 10 uA | Code 15, 10 uA | Code 15, 0 uA | slope_residual_na |
-|---|---|---|---|---|---|
-| typ | -1.03 to -0.91 | -1.03 to -0.90 | -0.94 to -0.84 | -0.94 to -0.84 | -1.9 to -0.2 |
-| slow_hot | -0.65 to -0.56 | -0.65 to -0.55 | -0.58 to -0.49 | -0.58 to -0.50 | -1.5 to -0.2 |
-| slow_cold | -0.62 to -0.53 | -0.62 to -0.51 | -0.55 to -0.46 | -0.54 to -0.42 | -1.5 to -0.4 |
-| fast_cold | -1.58 to -1.43 | -1.58 to -1.41 | -1.47 to -1.33 | -1.48 to -1.34 | -3.5 to -0.9 |
-
-The largest magnitude is 1.58 % FS (fast_cold), against the limit of 3 %. Mismatch hardly moves the pedestal (sigma 0.04 to 0.07 % FS over the 40 values of a corner), because the servo nulls the copy's error before every hit. Nothing saturates. `vout` ends the window between 0.26 and 0.34 V, and the soft-reset voltage before the hit (`idle_across_mv`, the servo's offset) is within 3.9 mV in every case, with a sigma of 1.3 to 1.5 mV.
-
-Most of the pedestal is a step at the hit, not a current. `vout` falls by a few millivolts in the first 50 ns and then only drifts. The slope over the second half of the window (`slope_residual_na`) gives the residual current alone, at most 3.5 nA against the 5 nA budget. With hold left low at the hit the first-cut pedestal at typical fell from -0.93 to -0.05 % FS, so the step comes from the servo's input switches, which move the sense node from `vout` to `inn` and put about 4 fC on the integrator input.
-
-### Railed baseline read as a small pedestal
-
-At slow_bcs the case at DAC code 0 with 10 uA of dark current had no null (see the sink cascode note under Front end). `vout` idled at the 1.08 V rail, 817 mV above the integrator input, and the window moved it by only 0.36 % of full scale, so the pedestal row passed (`signoff sim offline/offline.toml pedestal --corner slow_bcs --samples 0`, schematic). The deck now fails a case whose idle level is more than 10.8 mV, the end comparator's threshold, off the integrator input. The CI corners never come near that bound (idle levels within 2.7 mV without mismatch, within 3.9 mV with it).
-
-### Servo drift after acquire falls
-
-The first version of the bench hit 20 us after acquire fell, and the soft-reset voltage had grown to 0.32 to 0.65 V by then (pedestal -2.8 to -4.1 % FS). The cause was the first servo's slow output mirror, which kept the bias of the boosted acquisition tail after acquire fell. Acquisition then got its own pair, but the integrating tracking loop still needed 100 to 150 us after acquire fell before the soft-reset voltage was back under a millivolt, and the bench gave it 150 us. With the proportional-integral loop the soft-reset voltage settles within a few microseconds of the fall of acquire once the front end has settled, so 30 us of tracking are enough. The bench prints the soft-reset voltage before each hit (`idle_across_mv`) so that an unsettled case shows up.
-
-### Dark current step in normal mode
-
-The first version also stepped the dark current from 0 to 10 uA while the servo tracked in normal mode. That moves the null by 1 uA, and the integrating servo slewed the null at only about 7 nA/us, so `vout` sat at the 1.2 V rail for the next 20 us. The bench applies each case's code and dark current in reset, where the acquisition mode settles a dark current step in about 2 us and a code step in about 10 us.
-
-## Front-end benches with their real loads
-
-The zin, bandwidth and regulation_loop benches now load the front end with the real next stages. Each deck instantiates the blocks as `analog_channel` does: the discriminator on `vtim`, the integrator, the baseline servo and the discharge source on `iout`, the end comparator on `vout`, and bias_gen feeding every bias pin. The controls come from kit `sg13g2_buf_1` buffers in the idle state (soft reset on, hard reset, connect, hold, discharge, acquire and range low), so the servo tracks and the discharge current goes to its dump. The comparator outputs see 5 fF, as the logic's inputs do in the psrr bench.
-
-Two zero-volt sources serve as ammeters. In zin, `vnull` sits between `iout` and the servo's null sink, so `null_ua` and `null_dark_ua` are the servo's own null current. In bandwidth, `viout` sits between the front end and everything else on the integrator input, so the transfer is the whole front-end output current.
-
-| Bench | Controls | Ammeter |
-|---|---|---|
-| zin | idle | `vnull`, servo null line |
-| bandwidth | idle | `viout`, front-end output |
-| regulation_loop | idle, hard reset asserted in the 0.5 mA cases | none |
-
-### Results
-
-Figures come from the schematics, from `signoff sim signoff/channel.toml BENCH --corner CORNER`, with the stand-in loads (before) and with the real blocks (after). Null currents are given at codes 0 and 15.
-
-| Corner | zin_10mhz_ohm before | after | null_ua before | after | null_dark_ua before | after |
-|---|---|---|---|---|---|---|
-| typ | 6.947 to 7.077 | 7.006 to 7.102 | 4.24, 5.25 | 4.23, 5.24 | 3.26, 4.28 | 3.25, 4.25 |
-| slow_hot | 9.223 to 9.276 | 9.256 to 9.337 | 3.83, 5.64 | 3.60, 4.70 | 2.86, 4.67 | 2.61, 3.71 |
-| fast_cold | 5.301 to 5.488 | 5.349 to 5.507 | 4.64, 5.26 | 4.82, 5.75 | 3.66, 4.28 | 3.83, 4.76 |
-
-The real servo sits inside its 0 to 8 uA range in every case. The stand-in figure assumed `iout` at 0.30 V, but the integrator holds `iout` at vcm, which is 0.331 V at slow_hot (rppd at wcs). The front end's output conductance (below) turns that 31 mV into the lower null at slow_hot.
-
-| Corner | Code | current_bw_mhz before | after | peaking_db before | after | current_gain before | after |
-|---|---|---|---|---|---|---|---|
-| typ | 0 | 180.3 | 171.0 | 1.72 | 0.66 | 0.0997 | 0.0957 |
-| typ | 15 | 178.4 | 174.8 | 1.64 | 0.87 | 0.0982 | 0.0869 |
-| slow_hot | 0 | 164.6 | 156.0 | 1.50 | 0.53 | 0.0994 | 0.0949 |
-| slow_hot | 15 | 158.1 | 158.9 | 1.31 | 0.86 | 0.0970 | 0.0837 |
-| fast_cold | 0 | 192.9 | 183.1 | 2.00 | 0.84 | 0.0999 | 0.0964 |
-| fast_cold | 15 | 194.9 | 187.9 | 1.98 | 0.98 | 0.0993 | 0.0891 |
-
-Phase margin of the regulation loop in degrees, before and after:
-
-| Corner | Code | Quiescent | 0.5 mA drawn | 0.5 mA forced in |
-|---|---|---|---|---|
-| typ | 0 | 80.6, 80.8 | 85.0, 85.2 | 69.5, 69.5 |
-| typ | 15 | 80.9, 81.1 | 85.0, 85.4 | 70.6, 70.7 |
-| slow_hot | 0 | 86.3, 86.5 | 91.4, 91.5 | 74.5, 74.5 |
-| slow_hot | 15 | 86.9, 87.1 | 92.1, 92.2 | 75.8, 75.8 |
-| fast_cold | 0 | 75.0, 75.2 | 79.0, 79.1 | 64.4, 64.4 |
-| fast_cold | 15 | 75.0, 75.2 | 78.5, 78.7 | 65.4, 65.4 |
-
-The real loads hardly touch Zin or the loop. They do change the current transfer, as described next.
-
-### Signal current lost at high DAC codes
-
-With the real integrator the current gain at 1 MHz fell from 0.0957 at code 0 to 0.0869 at code 15 (typical), and a transient outside the benches gave 0.238 pC at code 0 and 0.214 pC at code 15 of 0.250 pC, about 10 % less conversion gain at the top code. The cause was the static copy's cascode, a replica of M0 with its gate on the filtered vg. It held the copy node at the level of `in`, so it had only `vcm - in` across it (0.10 V at code 0 and 0.03 V at code 15) and loaded `iout` with 6 to 23 uS, against about 7 kohm of integrator input (1 / (2 pi GBW Cf) with 1.1 pF).
-
-The fix moves the VDS matching below the cascodes. The 1 mA sink now has its own cascode (MNSC) between `in` and its drain, and the sink, the copy and the two bias diodes are one wide-swing cascode mirror. The bias current flows through a 15 kohm rppd between the cascode gate line (`bias`) and the sink gate line (`bg`), and a stacked diode (MNBC over MNB) puts the bottom devices at about 0.1 V of VDS. Sink and copy cascodes have the same density, so the sink and the copy see the same VDS (`sd` and `cd`) at every code, and the copy's cascode now has about 0.2 V across it instead of a few tens of millivolts. The gate filter of the old replica (500 kohm and 4 pF) is gone, which also takes a 2 us node out of the start-up.
-
-The sink's cascode has only 0.1 V at code 0, where it is close to the edge of saturation, so `sd` sits 7 mV below `cd` there and the null moves by 2.5 uA from code 0 to code 15 (1 uA before). The sink therefore has 127 fingers against the copy's 12, two more than the 1/10 ratio asks, which centres the null in the servo's range.
-
-| Figure (schematic) | typ | slow_hot | slow_cold | fast_cold | Bench |
-|---|---|---|---|---|---|
-| charge share, low range (0.5 of full scale) | 0.0937 | 0.0918 | 0.0954 | 0.0946 | gain_code |
-| charge share, high range (full scale) | 0.0977 | 0.0968 | 0.0986 | 0.0981 | gain_code |
-| spread of the charge over codes 0 and 15, worst range | 0.054 % | 0.054 % | 0.007 % | 0.075 % | gain_code |
-| null current, codes 0 to 15 | 3.5 to 6.0 uA | 2.9 to 5.8 uA | 4.5 to 5.8 uA (op only) | | zin |
-| null current with 10 uA of dark current | 2.5 to 5.0 uA | 1.9 to 4.8 uA | | | zin |
-
-The charge share is the charge that reaches the integrator node within 500 ns of a 40 ns pulse, over the charge at `in`. It sits 2 to 8 % below 0.1 because the integrator input is not a perfect virtual ground. Part of it arrives later (0.2 % more within 1.5 us in the low range), through the copy's own bottom device, whose VDS follows the integrator input through the finite gain of its cascode. This loss is the same at every code, so it only scales the conversion gain.
-
-### Regulation loop with 0.5 mA drawn or forced in
-
-The first version kept the soft reset in all six cases. With 0.5 mA drawn or forced in, 50 uA of DC reaches `iout`, which the 2 Mohm soft reset and the 0 to 8 uA null range cannot carry. The operating point then put `iout` at 1.05 V or 0.04 V and `vout` at a rail, while a real pulse finds `iout` held at vcm by the integrating OTA. Those cases now assert the hard reset, where the OTA holds `iout` at 0.300 to 0.303 V and carries the 50 uA through the switch. With `iout` at the rails the margin came out 0.8 to 0.9 degrees higher (70.3 and 71.6 degrees at typical in place of 69.5 and 70.7), so the railed state was slightly optimistic. The servo still tracks in these cases, so its hold node is defined.
-
-### Operating points by the transient fallback
-
-With the front end extracted, the two cases of the regulation loop with 0.5 mA forced into `in` at slow_cold (codes 0 and 15, hard reset asserted) find their operating point only through ngspice's transient fallback, after gmin and source stepping fail (`.ci/run` on a clean clone). The margins read there are 77.6 and 75.8 degrees. Reaching the forced current through an operating point at half of it first did not help, because each `ac` starts its operating point afresh. The item stays open.
-
-### Operating point cost
-
-With the integrator and servo on `iout`, every operating point needs dynamic gmin stepping and costs about 2.5 to 3.5 s. Nodesets on the servo and integrator nodes, `rshunt`, a lower `itl1`, `noopiter`, KLU and looser tolerances did not avoid it. The zin bench now takes 100 to 120 s a corner (15 s before), bandwidth 10 to 13 s (2 s) and regulation_loop 30 to 50 s (5 s).
-
-### Servo bandwidth in the current transfer
-
-Below about 50 kHz the servo's null sink takes the signal current, because the tracking loop closes there, and the integrator gets all of it only above about 200 kHz. The bandwidth bench therefore keeps 1 MHz as its reference. Measured at the integrator's own pin, which leaves out the current into the servo's inputs and the discharge source, the transfer gave 157 and 161 MHz with no peaking at typical in a run outside the benches.
-
-### Operating point found with a block missing
-
-While trying out the deck, leaving out the discriminator or the end comparator made the gmin stepping fail, and the stepping that followed ended with the servo's null at 0.8 nA, a rail. A null figure near 0 means the operating point is not the tracking state, so the null figures are worth a look whenever the deck changes.
-
-### ngspice control language
-
-`let x = a * (b > 0)` fails with "no assignment found", because `>` is taken as an output redirection. We use `gt`.
 
 ## Front-end layout
 
@@ -530,7 +478,7 @@ The channel configuration simulates both cells from their extracted layout (the 
 | peaking of the current transfer | none | 2.0 to 2.3 dB | 1.9 to 2.1 dB | 2.2 to 2.3 dB | 2.2 to 2.6 dB | bandwidth |
 | regulation_loop_pm, six cases | 45 deg min | 68.1 | 73.8 | 74.2 | 62.5 | regulation_loop |
 
-Every row holds with the layout. The stretch row for Zin (8 ohm) is still missed at slow_hot, with 9.42 ohm. At typical the layout takes the current bandwidth from 191.3 to 171.5 MHz, raises the peaking from 1.9 to 2.3 dB and lowers the regulation loop's worst margin from 71.4 to 68.1 degrees (bandwidth and regulation_loop at typ, schematic against extracted). The largest load that the wiring adds is the 672 fF on nd, the mirror's gate line. The gain_code bench at typ on the extracted cells gives a charge share of 0.0935 (low range) and 0.0976 (high range) and a spread over the codes of 0.061 %, against 0.0937, 0.0977 and 0.054 % on the schematic.
+These rows hold with the layout. The stretch row for Zin (8 ohm) is still missed at slow_hot, with 9.42 ohm. At typical the layout takes the current bandwidth from 191.3 to 171.5 MHz, raises the peaking from 1.9 to 2.3 dB and lowers the regulation loop's worst margin from 71.4 to 68.1 degrees (bandwidth and regulation_loop at typ, schematic against extracted). The largest load that the wiring adds is the 672 fF on nd, the mirror's gate line. The gain_code bench at typ on the extracted cells gives a charge share of 0.0935 (low range) and 0.0976 (high range) and a spread over the codes of 0.061 %, against 0.0937, 0.0977 and 0.054 % on the schematic.
 
 The blocks' own rows run in their analog configurations (`signoff run signoff/reg_amp.toml`, `signoff run signoff/input_stage.toml`) at typ, slow_hot and fast_cold, on the extracted cells:
 
@@ -543,11 +491,9 @@ The blocks' own rows run in their analog configurations (`signoff run signoff/re
 
 The layout draws every finger as a device of its own, so Magic's extraction of the input stage holds 658 transistors where the schematic has about 20. In the first whole run on the extracted cells (`.ci/run` on a clean clone) each channel run took more than 30 minutes and was stopped, and each trigger sample took about 55 s instead of 25 s. The channel configuration now simulates a netlist of our own, made by `layout/extract.tcl` in `make layout`. Magic extracts the same flattened layout with its parallel devices merged, and the script writes each merged array as the schematic writes it, as one device with the total width, `ng` fingers and the summed junction areas. The wiring capacitance is Magic's, 2.85 pF in all for the input stage, as in signoff's own extraction, less 31 fF on pieces of the resistor bodies that reach nothing but capacitors. Those pieces have no DC path, and with them every operating point at fast_cold failed (zin, bandwidth, regulation_loop, gain_code, psrr and trigger in a whole run), so the script leaves their capacitors out. The analog configurations still judge DRC, LVS and their rows on signoff's extraction. The regulation loop's worst margin at typ came out at 69.6 degrees on the merged netlist against 68.1 on the unmerged one, and a channel run at typ read the same six codes as on the schematic in about 10 minutes.
 
-### Smallest charge on the extracted front end
+## Planted faults
 
-On the schematic the 0.5 pC pulse fires in 30 of 30 mismatch samples at every corner. With both cells extracted, 3 of 29 samples at slow_hot miss it, and one more sample has no operating point (`signoff sim signoff/channel.toml trigger --corner slow_hot --samples 30`). The peak at the comparator input is 26.7 to 34.3 mV with a mean of 31.1 mV, against 33.8 mV on the schematic, so the layout costs about 2.7 mV of a margin of about 5 mV. `vtim` itself carries only 27 fF of wiring, and the place where the layout loses the rest of the signal is not found yet. The row stays open. One attempt was made on the discriminator: the threshold resistor R2 at 5.4 um instead of 6.0 um, which lowers the threshold by about 1.6 mV (19.0 mV at fast_cold, nominal, against 3.46 mV of baseline noise there on the extracted front end). It still missed in 3 of 30 samples at slow_hot (`signoff sim signoff/channel.toml trigger --corner slow_hot`), because the samples that miss have a low peak as well as a high threshold, so it was not kept. Two more attempts were not kept either. A shorter input filter (RF at 150 um, about 39 kohm) raised the baseline noise at fast_cold to 3.76 mV and still missed 3 of 30 samples at slow_hot. A larger timing load (RAC at 210 um, about 54 kohm) missed 5 of 30, with 3.63 mV of noise at fast_cold. A measured comparison of one nominal run at slow_hot (`hit_timing`) puts the loss at `vtim` itself, 40.6 mV on the schematic against 36.4 mV extracted, with the threshold 1 mV higher and the delay 22.6 ns against 26.7 ns.
-
-### Planted faults
+Each fault is a patch under `tests/faults/` that signoff applies to a copy of the project, and each must fail the check named beside it.
 
 | Fault | Check that catches it | Result |
 |---|---|---|
