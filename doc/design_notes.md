@@ -253,7 +253,7 @@ The discriminator turns the leading edge of the 1/5 copy into `hit`, which start
 
 `vtim` carries the 200 uA of the timing mirror. Most of it (about 150 uA) goes into a fixed sink mirrored from the bias, cascoded so that its output resistance stays well above the load. A 47 kohm rppd resistor to `vssa` sets the AC resistance, which comes to 21 to 25 kohm at 3 MHz together with the sinks and the servo. A trim sink with a 3.3 kohm rppd in its source takes the rest, and a slow servo sets its gate so that the baseline of `vtim` sits on the top of a reference string (0.38 to 0.40 V). The string carries 10 uA, and its top resistor (1.6 kohm) puts the comparator reference about 20 mV below the baseline. In input-current terms the threshold is a ratio of rppd resistors.
 
-The comparator does not sit on `vtim` itself. It sees `vf`, which is `vtim` through 50 kohm of rppd into 54 fF and the gate of the pair, a pole of about 7 ns. The reason is noise (see below): the pole costs about 18 % of the pulse and removes about 40 % of the noise. The pair (PMOS, 20 um by 0.5 um, wells on the tail, 100 uA) has PMOS cascodes on both drains. Their gates sit on a tap at half of the reference string, so the conducting side of the pair keeps 0.22 V across it at slow_hot and fast_cold (operating point of a transient outside the benches), and the swing of `out1` no longer reaches `vtim` through the pair's gate-drain capacitance. The NMOS mirror load, the class-A NMOS stage and the kit inverter that drives `hit` follow as before. The class-A stage's PMOS load now has its own gate line (`pb2`), because its swing used to pull the shared bias line, and with it the reference string.
+The comparator does not sit on `vtim` itself. It sees `vf`, which is `vtim` through 50 kohm of rppd into 54 fF and the gate of the pair, a pole of about 7 ns. The reason is noise (see below): the pole costs about 18 % of the pulse and removes about 40 % of the noise. The pair (PMOS, 20 um by 0.5 um, wells on the tail, 100 uA) has PMOS cascodes on both drains. Their gates sit on a tap at half of the reference string, which leaves the conducting side of the pair enough VDS at 1.08 V, and the swing of `out1` no longer reaches `vtim` through the pair's gate-drain capacitance. An NMOS mirror load, a class-A NMOS stage and a kit inverter that drives `hit` follow. The class-A stage's PMOS load has its own gate line (`pb2`), because its swing would otherwise pull the shared bias line, and with it the reference string.
 
 Hysteresis comes from the class-A stage's gate line too. While `hit` is high, `out2` is low and turns on a PMOS switch that adds 3 uA from `pb2` into `out1`. The comparator then releases only when `vf` has come back by 3 uA over the pair's gm, which is 6.2 to 7.6 mV. The trip level in idle does not change.
 
@@ -295,7 +295,7 @@ Figures below come from the schematics. The threshold and hysteresis are from `s
 
 The threshold has to clear the baseline noise and one photoelectron, and it has to stay below the real peak of 0.5 pC (10 % of low-range full scale) with three sigma of offset. At slow_hot the peak at `vf` is 33.8 mV and the mean threshold 23.3 mV with a sigma of 1.83 mV, so three sigma still leaves 5.0 mV of overdrive. Measured against the pulse, the threshold is 0.65 to 0.69 of the 0.5 pC peak, so a pulse of this shape trips it from 0.33 to 0.35 pC. The first cut tripped from about 0.45 pC at slow_hot (26.7 mV against a peak of 29.6 mV), and a threshold at half of the ideal 50 mV peak corresponds to 0.25 pC.
 
-ngspice's devices are silent in transient, so the noise is an estimate from `.noise` at the operating point, integrated from 1 kHz to 1 GHz at the comparator input. Most of it is the front end's series noise, which the 50 pF of the SiPM turns into a current that rises with frequency. At `vtim` it is flat from about 30 MHz up to the front end's bandwidth, and a run outside the benches gave 6.1 mV rms there at slow_hot. The RC in front of the pair brings it to 3.3 to 3.6 mV at `vf`, so five sigma is at most 18 mV, below the lowest mean threshold of 20.3 mV (fast_cold). A threshold lowered further would need less noise from the input stage, not a different load.
+ngspice's devices are silent in transient, so the noise is an estimate from `.noise` at the operating point, integrated from 1 kHz to 1 GHz at the comparator input. Most of it is the front end's series noise, which the 50 pF of the SiPM turns into a current that rises with frequency. At `vtim` it is flat from about 30 MHz up to the front end's bandwidth, and the RC in front of the pair takes about 40 % of it away, to 3.3 to 3.6 mV at `vf` (trigger, baseline_noise_mv), so five sigma is at most 18 mV, below the lowest mean threshold of 20.3 mV (fast_cold). A threshold lowered further would need less noise from the input stage, not a different load.
 
 The hysteresis of about 2 sigma of that noise keeps the slow trailing edge (about 0.65 mV/ns) from giving a second edge: the edge takes about 10 ns to cross it. The logic's rule that a new edge counts only after `hit` has been low for a stated number of cycles covers the rest.
 
