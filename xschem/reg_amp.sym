@@ -1,0 +1,30 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -60 -40 60 -40 60 40 -60 40 -60 -40 {}
+L 4 -80 -20 -60 -20 {}
+L 4 -80 0 -60 0 {}
+L 4 60 0 80 0 {}
+L 4 -80 20 -60 20 {}
+L 4 0 -60 0 -40 {}
+L 4 0 40 0 60 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=inp dir=in}
+B 5 -82.5 -2.5 -77.5 2.5 {name=inn dir=in}
+B 5 77.5 -2.5 82.5 2.5 {name=out dir=out}
+B 5 -82.5 17.5 -77.5 22.5 {name=bias dir=in}
+B 5 -2.5 -62.5 2.5 -57.5 {name=vdda dir=inout}
+B 5 -2.5 57.5 2.5 62.5 {name=vssa dir=inout}
+T {inp} -55 -26 0 0 0.2 0.2 {}
+T {inn} -55 -6 0 0 0.2 0.2 {}
+T {out} 55 -6 0 1 0.2 0.2 {}
+T {bias} -55 14 0 0 0.2 0.2 {}
+T {vdda} 4 -38 0 0 0.2 0.2 {}
+T {vssa} 4 24 0 0 0.2 0.2 {}
+T {@symname} -60 -82 0 0 0.3 0.3 {}
+T {@name} -60 62 0 0 0.2 0.2 {}
