@@ -4,160 +4,191 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -600 -800 0 0 {name=p1 lab=iout}
-C {iopin.sym} -600 -760 0 0 {name=p2 lab=discharge}
-C {iopin.sym} -600 -720 0 0 {name=p3 lab=range}
-C {iopin.sym} -600 -680 0 0 {name=p4 lab=vcm}
-C {iopin.sym} -600 -640 0 0 {name=p5 lab=bias}
-C {iopin.sym} -600 -600 0 0 {name=p6 lab=vdda}
-C {iopin.sym} -600 -560 0 0 {name=p7 lab=vssa}
-T {fujin-tally discharge source: four cascoded 0.54 uA units, steered to iout or to a dump} -600 -900 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 -500 0 0 {name=MB0C l=1u w=50u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=9.8p ad=9.8p ps=61.8u pd=61.8u}
-T {stacked diode above MB0: gate for MB1C} -270 -510 0 0 0.15 0.15 {}
-C {lab_pin.sym} -280 -530 0 0 {name=l8 sig_type=std_logic lab=bias}
-C {lab_pin.sym} -280 -470 0 0 {name=l9 sig_type=std_logic lab=base}
-C {lab_pin.sym} -320 -500 0 0 {name=l10 sig_type=std_logic lab=bias}
-C {lab_pin.sym} -280 -500 0 0 {name=l11 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 -300 0 0 {name=MB0 l=2u w=50u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=9.8p ad=9.8p ps=61.8u pd=61.8u}
-C {lab_pin.sym} -280 -330 0 0 {name=l12 sig_type=std_logic lab=base}
-C {lab_pin.sym} -280 -270 0 0 {name=l13 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -320 -300 0 0 {name=l14 sig_type=std_logic lab=base}
-C {lab_pin.sym} -280 -300 0 0 {name=l15 sig_type=std_logic lab=vssa}
-T {10 uA in 25 fingers of 2/2} -270 -310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -100 0 0 {name=MB1C l=1u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.16p ad=4.56p ps=33.16u pd=28.56u}
-C {lab_pin.sym} -80 -130 0 0 {name=l16 sig_type=std_logic lab=gate}
-C {lab_pin.sym} -80 -70 0 0 {name=l17 sig_type=std_logic lab=lower}
-C {lab_pin.sym} -120 -100 0 0 {name=l18 sig_type=std_logic lab=bias}
-C {lab_pin.sym} -80 -100 0 0 {name=l19 sig_type=std_logic lab=vssa}
-T {stacked cascode: MB1 sees the drain voltage of MB0} -70 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -300 0 0 {name=MB1 l=2u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.16p ad=4.56p ps=33.16u pd=28.56u}
-C {lab_pin.sym} -80 -330 0 0 {name=l20 sig_type=std_logic lab=lower}
-C {lab_pin.sym} -80 -270 0 0 {name=l21 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -120 -300 0 0 {name=l22 sig_type=std_logic lab=base}
-C {lab_pin.sym} -80 -300 0 0 {name=l23 sig_type=std_logic lab=vssa}
-T {12 fingers: 4.8 uA, ratios in whole units hold over corners} -70 -310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -300 0 0 {name=MB2 l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.12p ad=1.52p ps=14.12u pd=9.52u}
-C {lab_pin.sym} 120 -330 0 0 {name=l24 sig_type=std_logic lab=cascode}
-C {lab_pin.sym} 120 -270 0 0 {name=l25 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 80 -300 0 0 {name=l26 sig_type=std_logic lab=base}
-C {lab_pin.sym} 120 -300 0 0 {name=l27 sig_type=std_logic lab=vssa}
-T {1.6 uA cascode bias} 130 -310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -700 0 0 {name=MREF l=8u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.72p ad=3.72p ps=23.72u pd=23.72u}
-C {lab_pin.sym} -80 -730 0 0 {name=l28 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -80 -670 0 0 {name=l29 sig_type=std_logic lab=reference}
-C {lab_pin.sym} -120 -700 0 0 {name=l30 sig_type=std_logic lab=gate}
-C {lab_pin.sym} -80 -700 0 0 {name=l31 sig_type=std_logic lab=vdda}
-T {9 units of 2/8: 0.533 uA a unit} -70 -710 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -500 0 0 {name=MREFC l=0.5u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.72p ad=3.72p ps=23.72u pd=23.72u}
-C {lab_pin.sym} -80 -530 0 0 {name=l32 sig_type=std_logic lab=reference}
-C {lab_pin.sym} -80 -470 0 0 {name=l33 sig_type=std_logic lab=gate}
-C {lab_pin.sym} -120 -500 0 0 {name=l34 sig_type=std_logic lab=cascode}
-C {lab_pin.sym} -80 -500 0 0 {name=l35 sig_type=std_logic lab=vdda}
-T {same drain voltage as the units} -70 -510 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -500 0 0 {name=MPC l=3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 120 -530 0 0 {name=l36 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 120 -470 0 0 {name=l37 sig_type=std_logic lab=cascode}
-C {lab_pin.sym} 80 -500 0 0 {name=l38 sig_type=std_logic lab=cascode}
-C {lab_pin.sym} 120 -500 0 0 {name=l39 sig_type=std_logic lab=vdda}
-T {cascode gate 0.3 V below the unit gate drop} 130 -510 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} -100 -150 0 0 {name=CGW model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -100 -180 0 0 {name=l40 sig_type=std_logic lab=gate}
-C {lab_pin.sym} -100 -120 0 0 {name=l41 sig_type=std_logic lab=vdda}
-T {bias line} -85 -160 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 100 -150 0 0 {name=CCW model=cparasitic C=10f spiceprefix=X}
-T {cascode line, estimated} 130 -160 0 0 0.15 0.15 {}
-C {lab_pin.sym} 100 -180 0 0 {name=l42 sig_type=std_logic lab=cascode}
-C {lab_pin.sym} 100 -120 0 0 {name=l43 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -700 0 0 {name=MU1 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 320 -730 0 0 {name=l44 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 320 -670 0 0 {name=l45 sig_type=std_logic lab=mid1}
-C {lab_pin.sym} 280 -700 0 0 {name=l46 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 320 -700 0 0 {name=l47 sig_type=std_logic lab=vdda}
-T {0.3 % sigma} 330 -710 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -500 0 0 {name=MC1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-T {L 0.5 um: cascode drops little} 330 -510 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -530 0 0 {name=l48 sig_type=std_logic lab=mid1}
-C {lab_pin.sym} 320 -470 0 0 {name=l49 sig_type=std_logic lab=unit1}
-C {lab_pin.sym} 280 -500 0 0 {name=l50 sig_type=std_logic lab=cascode}
-C {lab_pin.sym} 320 -500 0 0 {name=l51 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -700 0 0 {name=MU2 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-T {as MU1; with MU3 and MU4, the high-range units} 530 -710 0 0 0.15 0.15 {}
-C {lab_pin.sym} 520 -730 0 0 {name=l52 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 520 -670 0 0 {name=l53 sig_type=std_logic lab=mid2}
-C {lab_pin.sym} 480 -700 0 0 {name=l54 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 520 -700 0 0 {name=l55 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -500 0 0 {name=MC2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-T {as MC1} 530 -510 0 0 0.15 0.15 {}
-C {lab_pin.sym} 520 -530 0 0 {name=l56 sig_type=std_logic lab=mid2}
-C {lab_pin.sym} 520 -470 0 0 {name=l57 sig_type=std_logic lab=units}
-C {lab_pin.sym} 480 -500 0 0 {name=l58 sig_type=std_logic lab=cascode}
-C {lab_pin.sym} 520 -500 0 0 {name=l59 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -700 0 0 {name=MU3 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-T {as MU1} 730 -710 0 0 0.15 0.15 {}
-C {lab_pin.sym} 720 -730 0 0 {name=l60 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 720 -670 0 0 {name=l61 sig_type=std_logic lab=mid3}
-C {lab_pin.sym} 680 -700 0 0 {name=l62 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 720 -700 0 0 {name=l63 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -500 0 0 {name=MC3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-T {as MC1} 730 -510 0 0 0.15 0.15 {}
-C {lab_pin.sym} 720 -530 0 0 {name=l64 sig_type=std_logic lab=mid3}
-C {lab_pin.sym} 720 -470 0 0 {name=l65 sig_type=std_logic lab=units}
-C {lab_pin.sym} 680 -500 0 0 {name=l66 sig_type=std_logic lab=cascode}
-C {lab_pin.sym} 720 -500 0 0 {name=l67 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -700 0 0 {name=MU4 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-T {as MU1} 930 -710 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 -730 0 0 {name=l68 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 920 -670 0 0 {name=l69 sig_type=std_logic lab=mid4}
-C {lab_pin.sym} 880 -700 0 0 {name=l70 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 920 -700 0 0 {name=l71 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -500 0 0 {name=MC4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-T {as MC1} 930 -510 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 -530 0 0 {name=l72 sig_type=std_logic lab=mid4}
-C {lab_pin.sym} 920 -470 0 0 {name=l73 sig_type=std_logic lab=units}
-C {lab_pin.sym} 880 -500 0 0 {name=l74 sig_type=std_logic lab=cascode}
-C {lab_pin.sym} 920 -500 0 0 {name=l75 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -250 0 0 {name=MSI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 320 -280 0 0 {name=l76 sig_type=std_logic lab=unit1}
-C {lab_pin.sym} 320 -220 0 0 {name=l77 sig_type=std_logic lab=iout}
-C {lab_pin.sym} 280 -250 0 0 {name=l78 sig_type=std_logic lab=discharge}
-C {lab_pin.sym} 320 -250 0 0 {name=l79 sig_type=std_logic lab=vssa}
-T {to the integrator} 330 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -250 0 0 {name=MSD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 520 -280 0 0 {name=l80 sig_type=std_logic lab=unit1}
-C {lab_pin.sym} 520 -220 0 0 {name=l81 sig_type=std_logic lab=dump}
-C {lab_pin.sym} 480 -250 0 0 {name=l82 sig_type=std_logic lab=discharge_b}
-C {lab_pin.sym} 520 -250 0 0 {name=l83 sig_type=std_logic lab=vssa}
-T {to the dump} 530 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -250 0 0 {name=MSI2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-T {as MSI1, for the three high-range units} 730 -260 0 0 0.15 0.15 {}
-C {lab_pin.sym} 720 -280 0 0 {name=l84 sig_type=std_logic lab=units}
-C {lab_pin.sym} 720 -220 0 0 {name=l85 sig_type=std_logic lab=iout}
-C {lab_pin.sym} 680 -250 0 0 {name=l86 sig_type=std_logic lab=high}
-C {lab_pin.sym} 720 -250 0 0 {name=l87 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -250 0 0 {name=MSD2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-T {as MSD1} 930 -260 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 -280 0 0 {name=l88 sig_type=std_logic lab=units}
-C {lab_pin.sym} 920 -220 0 0 {name=l89 sig_type=std_logic lab=dump}
-C {lab_pin.sym} 880 -250 0 0 {name=l90 sig_type=std_logic lab=high_b}
-C {lab_pin.sym} 920 -250 0 0 {name=l91 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MDUMP l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 720 -30 0 0 {name=l92 sig_type=std_logic lab=dump}
-C {lab_pin.sym} 720 30 0 0 {name=l93 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 680 0 0 0 {name=l94 sig_type=std_logic lab=dump}
-C {lab_pin.sym} 720 0 0 0 {name=l95 sig_type=std_logic lab=vssa}
-T {dump diode near 0.3 V at 2.17 uA} 730 -10 0 0 0.15 0.15 {}
-T {the dump diode sits at 0.31 V at typical, near iout, so the steering step is a fraction of a count. vcm is not used} 500 100 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 900 0 0 0 {name=CIO model=cparasitic C=10f spiceprefix=X}
-T {iout wire, estimated} 930 -10 0 0 0.15 0.15 {}
-C {lab_pin.sym} 900 -30 0 0 {name=l96 sig_type=std_logic lab=iout}
-C {lab_pin.sym} 900 30 0 0 {name=l97 sig_type=std_logic lab=vssa}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -300 300 0 0 {name=XI0 VDD=vdda VSS=vssa prefix=sg13g2_}
-C {lab_pin.sym} -260 300 0 0 {name=l98 sig_type=std_logic lab=discharge_b}
-C {lab_pin.sym} -340 300 0 0 {name=l99 sig_type=std_logic lab=discharge}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} -100 300 0 0 {name=XN0 VDD=vdda VSS=vssa prefix=sg13g2_}
-C {lab_pin.sym} -40 300 0 0 {name=l100 sig_type=std_logic lab=high_b}
-C {lab_pin.sym} -160 280 0 0 {name=l101 sig_type=std_logic lab=discharge}
-C {lab_pin.sym} -160 320 0 0 {name=l102 sig_type=std_logic lab=range}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 100 300 0 0 {name=XI1 VDD=vdda VSS=vssa prefix=sg13g2_}
-C {lab_pin.sym} 140 300 0 0 {name=l103 sig_type=std_logic lab=high}
-C {lab_pin.sym} 60 300 0 0 {name=l104 sig_type=std_logic lab=high_b}
+T {discharge_source: discharge current of the integrator} -160 -620 0 0 0.5 0.5 {}
+T {Four cascoded 0.54 uA units, steered to iout or to a dump; range adds the three high-range units} -160 -580 0 0 0.25 0.25 {}
+T {not used} -150 70 0 0 0.18 0.18 {}
+T {stacked diode above MB0: gate for MB1C} -160 155 0 0 0.18 0.18 {}
+T {10 uA in 25 fingers of 2/2} -160 380 0 0 0.18 0.18 {}
+T {stacked cascode: MB1 sees the drain voltage of MB0} 310 155 0 0 0.18 0.18 {}
+T {12 fingers: 4.8 uA, whole-unit ratios hold over corners} 260 380 0 0 0.18 0.18 {}
+T {1.6 uA cascode bias} 555 312 0 0 0.18 0.18 {}
+T {9 units of 2/8: 0.533 uA a unit} 220 -520 0 0 0.18 0.18 {}
+T {same drain voltage as the units} 30 -260 0 0 0.18 0.18 {}
+T {cascode gate 0.3 V below the unit gate drop} 520 -475 0 0 0.18 0.18 {}
+T {bias line} 180 -520 0 0 0.18 0.18 {}
+T {cascode line, estimated} -130 -410 0 0 0.18 0.18 {}
+T {Units MU1 to MU4 at 0.3 % sigma, cascodes MC1 to MC4 at L 0.5 um so that they drop little} 660 -560 0 0 0.18 0.18 {}
+T {MU2 to MU4 and MC2 to MC4 are the three high-range units} 660 -540 0 0 0.18 0.18 {}
+T {to the integrator} 520 -88 0 0 0.18 0.18 {}
+T {to the dump} 900 -20 0 0 0.18 0.18 {}
+T {as MSI1, high-range units} 1100 -20 0 0 0.18 0.18 {}
+T {dump diode near 0.3 V at 2.17 uA} 1555 152 0 0 0.18 0.18 {}
+T {iout wire, estimated} 1640 220 0 0 0.18 0.18 {}
+T {The dump diode sits at 0.31 V at typical, near iout, so the steering step is a fraction of a count.} 700 460 0 0 0.18 0.18 {}
+N -160 -500 1700 -500 {lab=vdda}
+N -160 400 1700 400 {lab=vssa}
+N 100 220 150 220 {lab=vssa}
+N 300 220 350 220 {lab=vssa}
+N 100 320 100 350 {lab=vssa}
+N 100 350 100 400 {lab=vssa}
+N 300 320 300 350 {lab=vssa}
+N 300 350 300 400 {lab=vssa}
+N 500 320 500 350 {lab=vssa}
+N 500 350 500 400 {lab=vssa}
+N 100 250 100 290 {lab=base}
+N 300 250 300 290 {lab=lower}
+N -160 150 100 150 {lab=bias}
+N 100 150 100 190 {lab=bias}
+N 40 170 100 170 {lab=bias}
+N 100 170 260 170 {lab=bias}
+N 40 270 100 270 {lab=base}
+N 100 270 460 270 {lab=base}
+N 60 170 60 220 {lab=bias}
+N 260 170 260 220 {lab=bias}
+N 60 270 60 320 {lab=base}
+N 260 270 260 320 {lab=base}
+N 460 270 460 320 {lab=base}
+N 300 -450 300 -420 {lab=vdda}
+N 300 -500 300 -450 {lab=vdda}
+N 300 -300 350 -300 {lab=vdda}
+N 300 -390 300 -330 {lab=reference}
+N 300 -270 300 190 {lab=gate}
+N 500 -450 500 -420 {lab=vdda}
+N 500 -500 500 -450 {lab=vdda}
+N 500 -390 500 290 {lab=cascode}
+N 440 -420 460 -420 {lab=cascode}
+N 440 -420 440 -370 {lab=cascode}
+N 440 -370 500 -370 {lab=cascode}
+N 200 -500 200 -470 {lab=vdda}
+N 120 -500 120 -470 {lab=vdda}
+N 700 -450 700 -420 {lab=vdda}
+N 700 -500 700 -450 {lab=vdda}
+N 700 -300 750 -300 {lab=vdda}
+N 700 -390 700 -330 {lab=mid1}
+N 900 -450 900 -420 {lab=vdda}
+N 900 -500 900 -450 {lab=vdda}
+N 900 -300 950 -300 {lab=vdda}
+N 900 -390 900 -330 {lab=mid2}
+N 1100 -450 1100 -420 {lab=vdda}
+N 1100 -500 1100 -450 {lab=vdda}
+N 1100 -300 1150 -300 {lab=vdda}
+N 1100 -390 1100 -330 {lab=mid3}
+N 1300 -450 1300 -420 {lab=vdda}
+N 1300 -500 1300 -450 {lab=vdda}
+N 1300 -300 1350 -300 {lab=vdda}
+N 1300 -390 1300 -330 {lab=mid4}
+N 200 -360 1260 -360 {lab=gate}
+N 260 -420 260 -360 {lab=gate}
+N 660 -420 660 -360 {lab=gate}
+N 860 -420 860 -360 {lab=gate}
+N 1060 -420 1060 -360 {lab=gate}
+N 1260 -420 1260 -360 {lab=gate}
+N 300 -220 340 -220 {lab=gate}
+N 340 -360 340 -220 {lab=gate}
+N 200 -410 200 -360 {lab=gate}
+N 120 -240 500 -240 {lab=cascode}
+N 500 -240 1260 -240 {lab=cascode}
+N 260 -300 260 -240 {lab=cascode}
+N 660 -300 660 -240 {lab=cascode}
+N 860 -300 860 -240 {lab=cascode}
+N 1060 -300 1060 -240 {lab=cascode}
+N 1260 -300 1260 -240 {lab=cascode}
+N 120 -410 120 -240 {lab=cascode}
+N 700 -80 880 -80 {lab=vssa}
+N 1180 -80 1360 -80 {lab=vssa}
+N 700 -270 700 -130 {lab=unit1}
+N 700 -130 700 -110 {lab=unit1}
+N 700 -130 880 -130 {lab=unit1}
+N 880 -130 880 -110 {lab=unit1}
+N 900 -200 1300 -200 {lab=units}
+N 900 -270 900 -200 {lab=units}
+N 1100 -270 1100 -200 {lab=units}
+N 1300 -270 1300 -200 {lab=units}
+N 1260 -200 1260 -130 {lab=units}
+N 1180 -130 1180 -110 {lab=units}
+N 1180 -130 1360 -130 {lab=units}
+N 1360 -130 1360 -110 {lab=units}
+N 700 -50 700 -20 {lab=iout}
+N 1180 -50 1180 -20 {lab=iout}
+N 700 -20 1760 -20 {lab=iout}
+N 880 -50 880 40 {lab=dump}
+N 1360 -50 1360 40 {lab=dump}
+N 880 40 1500 40 {lab=dump}
+N 1500 160 1500 190 {lab=vssa}
+N 1500 190 1500 400 {lab=vssa}
+N 1500 40 1500 130 {lab=dump}
+N 1440 100 1500 100 {lab=dump}
+N 1440 100 1440 160 {lab=dump}
+N 1440 160 1460 160 {lab=dump}
+N 1680 -20 1680 130 {lab=iout}
+N 1680 190 1680 400 {lab=vssa}
+N -160 560 40 560 {lab=discharge}
+N 0 560 0 640 {lab=discharge}
+N 0 640 40 640 {lab=discharge}
+N -160 680 40 680 {lab=range}
+N 120 560 200 560 {lab=discharge_b}
+N 160 660 240 660 {lab=high_b}
+N 320 660 380 660 {lab=high}
+C {opin.sym} 1760 -20 0 0 {name=p1 lab=iout}
+C {ipin.sym} -160 560 0 0 {name=p2 lab=discharge}
+C {ipin.sym} -160 680 0 0 {name=p3 lab=range}
+C {ipin.sym} -160 60 0 0 {name=p4 lab=vcm}
+C {ipin.sym} -160 150 0 0 {name=p5 lab=bias}
+C {iopin.sym} -160 -500 0 1 {name=p6 lab=vdda}
+C {iopin.sym} -160 400 0 1 {name=p7 lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 220 0 0 {name=MB0C l=1u w=50u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=9.8p ad=9.8p ps=61.8u pd=61.8u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 320 0 0 {name=MB0 l=2u w=50u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=9.8p ad=9.8p ps=61.8u pd=61.8u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 220 0 0 {name=MB1C l=1u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.16p ad=4.56p ps=33.16u pd=28.56u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 320 0 0 {name=MB1 l=2u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.16p ad=4.56p ps=33.16u pd=28.56u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 320 0 0 {name=MB2 l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.12p ad=1.52p ps=14.12u pd=9.52u}
+C {lab_pin.sym} 150 220 0 1 {name=l1 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 350 220 0 1 {name=l2 sig_type=std_logic lab=vssa}
+C {lab_wire.sym} 100 258 1 0 {name=l3 sig_type=std_logic lab=base}
+C {lab_wire.sym} 300 258 1 0 {name=l4 sig_type=std_logic lab=lower}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 -420 0 0 {name=MREF l=8u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.72p ad=3.72p ps=23.72u pd=23.72u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 -300 0 0 {name=MREFC l=0.5u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.72p ad=3.72p ps=23.72u pd=23.72u}
+C {lab_pin.sym} 350 -300 0 1 {name=l5 sig_type=std_logic lab=vdda}
+C {lab_wire.sym} 300 -345 1 0 {name=l6 sig_type=std_logic lab=reference}
+C {lab_wire.sym} 300 60 1 0 {name=l7 sig_type=std_logic lab=gate}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -420 0 0 {name=MPC l=3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_wire.sym} 500 60 1 0 {name=l8 sig_type=std_logic lab=cascode}
+C {sg13g2_pr/cap_cpara.sym} 200 -440 2 0 {name=CGW model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 120 -440 2 0 {name=CCW model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -420 0 0 {name=MU1 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -300 0 0 {name=MC1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 750 -300 0 1 {name=l9 sig_type=std_logic lab=vdda}
+C {lab_wire.sym} 700 -345 1 0 {name=l10 sig_type=std_logic lab=mid1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -420 0 0 {name=MU2 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -300 0 0 {name=MC2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 950 -300 0 1 {name=l11 sig_type=std_logic lab=vdda}
+C {lab_wire.sym} 900 -345 1 0 {name=l12 sig_type=std_logic lab=mid2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -420 0 0 {name=MU3 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -300 0 0 {name=MC3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 1150 -300 0 1 {name=l13 sig_type=std_logic lab=vdda}
+C {lab_wire.sym} 1100 -345 1 0 {name=l14 sig_type=std_logic lab=mid3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -420 0 0 {name=MU4 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -300 0 0 {name=MC4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 1350 -300 0 1 {name=l15 sig_type=std_logic lab=vdda}
+C {lab_wire.sym} 1300 -345 1 0 {name=l16 sig_type=std_logic lab=mid4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 -80 0 0 {name=MSI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -80 0 1 {name=MSD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -80 0 0 {name=MSI2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -80 0 1 {name=MSD2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 790 -80 1 0 {name=l17 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1270 -80 1 0 {name=l18 sig_type=std_logic lab=vssa}
+C {lab_wire.sym} 700 -200 1 0 {name=l19 sig_type=std_logic lab=unit1}
+C {lab_wire.sym} 1000 -200 0 0 {name=l20 sig_type=std_logic lab=units}
+C {lab_pin.sym} 660 -80 0 0 {name=l21 sig_type=std_logic lab=discharge}
+C {lab_pin.sym} 920 -80 0 1 {name=l22 sig_type=std_logic lab=discharge_b}
+C {lab_pin.sym} 1140 -80 0 0 {name=l23 sig_type=std_logic lab=high}
+C {lab_pin.sym} 1400 -80 0 1 {name=l24 sig_type=std_logic lab=high_b}
+C {lab_wire.sym} 1000 40 0 0 {name=l25 sig_type=std_logic lab=dump}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 160 0 0 {name=MDUMP l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/cap_cpara.sym} 1680 160 0 0 {name=CIO model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 80 560 0 0 {name=XI0 VDD=vdda VSS=vssa prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 100 660 0 0 {name=XN0 VDD=vdda VSS=vssa prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 280 660 0 0 {name=XI1 VDD=vdda VSS=vssa prefix=sg13g2_}
+C {lab_pin.sym} 200 560 0 1 {name=l26 sig_type=std_logic lab=discharge_b}
+C {lab_wire.sym} 180 660 0 0 {name=l27 sig_type=std_logic lab=high_b}
+C {lab_pin.sym} 380 660 0 1 {name=l28 sig_type=std_logic lab=high}
+C {lab_pin.sym} -40 560 1 0 {name=l29 sig_type=std_logic lab=discharge}
