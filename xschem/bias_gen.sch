@@ -4,208 +4,227 @@ K {}
 V {}
 S {}
 E {}
-T {MOS as, ad, ps, pd follow the kit model rule for ng fingers (0.34 um end, 0.38 um shared diffusion)} -300 -720 0 0 0.25 0.25 {}
-C {iopin.sym} -300 -600 0 0 {name=p1 lab=ibias}
-C {iopin.sym} -300 -560 0 0 {name=p2 lab=vcm}
-C {iopin.sym} -300 -520 0 0 {name=p3 lab=idac}
-C {iopin.sym} -300 -480 0 0 {name=p4 lab=b_reg}
-C {iopin.sym} -300 -440 0 0 {name=p5 lab=b_in}
-C {iopin.sym} -300 -400 0 0 {name=p6 lab=b_disc}
-C {iopin.sym} -300 -360 0 0 {name=p7 lab=b_int}
-C {iopin.sym} -300 -320 0 0 {name=p8 lab=b_srv}
-C {iopin.sym} -300 -280 0 0 {name=p9 lab=b_dis}
-C {iopin.sym} -300 -240 0 0 {name=p10 lab=b_cmp}
-C {iopin.sym} -300 -200 0 0 {name=p11 lab=vdda}
-C {iopin.sym} -300 -160 0 0 {name=p12 lab=vssa}
-C {sg13g2_pr/rppd.sym} 100 -500 0 0 {name=RNB w=1u l=77.1u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 -530 0 0 {name=l1 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 100 -470 0 1 {name=l2 sig_type=std_logic lab=nb}
-T {20 kohm: mirror VDS 0.2 V} 140 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -500 0 0 {name=MN0C l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
-C {lab_pin.sym} 440 -530 0 1 {name=l3 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 400 -500 0 0 {name=l4 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 440 -470 0 1 {name=l5 sig_type=std_logic lab=n0}
-C {lab_pin.sym} 440 -500 0 1 {name=l6 sig_type=std_logic lab=vssa}
-T {input cascode} 460 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 -500 0 0 {name=MN0 l=4u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
-C {lab_pin.sym} 760 -530 0 1 {name=l7 sig_type=std_logic lab=n0}
-C {lab_pin.sym} 720 -500 0 0 {name=l8 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 760 -470 0 1 {name=l9 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 760 -500 0 1 {name=l10 sig_type=std_logic lab=vssa}
-T {input, 10 uA, L 4u for matching} 780 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -500 0 0 {name=MN1C l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
-C {lab_pin.sym} 1080 -530 0 1 {name=l11 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 1040 -500 0 0 {name=l12 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1080 -470 0 1 {name=l13 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1080 -500 0 1 {name=l14 sig_type=std_logic lab=vssa}
-T {as MN0C, keeps pg ripple off MN1} 1100 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -500 0 0 {name=MN1 l=4u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
-C {lab_pin.sym} 1400 -530 0 1 {name=l15 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1360 -500 0 0 {name=l16 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1400 -470 0 1 {name=l17 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1400 -500 0 1 {name=l18 sig_type=std_logic lab=vssa}
-T {as MN0: 10 uA into PMOS input} 1420 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -500 0 0 {name=MN2 l=4u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
-C {lab_pin.sym} 1720 -530 0 1 {name=l19 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 1680 -500 0 0 {name=l20 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1720 -470 0 1 {name=l21 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1720 -500 0 1 {name=l22 sig_type=std_logic lab=vssa}
-T {as MN0, no room for a cascode at 1.08 V} 1740 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -240 0 0 {name=MP0 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 120 -270 0 1 {name=l23 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 80 -240 0 0 {name=l24 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 120 -210 0 1 {name=l25 sig_type=std_logic lab=q0}
-C {lab_pin.sym} 120 -240 0 1 {name=l26 sig_type=std_logic lab=vdda}
-T {PMOS input, 10 uA} 140 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -240 0 0 {name=MPC0 l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
-C {lab_pin.sym} 440 -270 0 1 {name=l27 sig_type=std_logic lab=q0}
-C {lab_pin.sym} 400 -240 0 0 {name=l28 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 440 -210 0 1 {name=l29 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 440 -240 0 1 {name=l30 sig_type=std_logic lab=vdda}
-T {input cascode, density of the outputs} 460 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 740 -240 0 0 {name=RCB w=1u l=77.1u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 740 -270 0 0 {name=l31 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 740 -210 0 1 {name=l32 sig_type=std_logic lab=rcb}
-T {20 kohm: mirror VSD 0.2 V} 780 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -240 0 0 {name=MPCB l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
-C {lab_pin.sym} 1080 -270 0 1 {name=l33 sig_type=std_logic lab=rcb}
-C {lab_pin.sym} 1040 -240 0 0 {name=l34 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 1080 -210 0 1 {name=l35 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 1080 -240 0 1 {name=l36 sig_type=std_logic lab=vdda}
-T {replica of the cascodes} 1100 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -240 0 0 {name=MPREG l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 1400 -270 0 1 {name=l37 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1360 -240 0 0 {name=l38 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 1400 -210 0 1 {name=l39 sig_type=std_logic lab=q_b_reg}
-C {lab_pin.sym} 1400 -240 0 1 {name=l40 sig_type=std_logic lab=vdda}
-T {10 uA} 1420 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -240 0 0 {name=MPCREG l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
-C {lab_pin.sym} 1720 -270 0 1 {name=l41 sig_type=std_logic lab=q_b_reg}
-C {lab_pin.sym} 1680 -240 0 0 {name=l42 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 1720 -210 0 1 {name=l43 sig_type=std_logic lab=b_reg}
-C {lab_pin.sym} 1720 -240 0 1 {name=l44 sig_type=std_logic lab=vdda}
-T {cascode, weak inversion for headroom} 1740 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 20 0 0 {name=MPIN l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 120 -10 0 1 {name=l45 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 80 20 0 0 {name=l46 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 120 50 0 1 {name=l47 sig_type=std_logic lab=q_b_in}
-C {lab_pin.sym} 120 20 0 1 {name=l48 sig_type=std_logic lab=vdda}
-T {10 uA} 140 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 20 0 0 {name=MPCIN l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
-C {lab_pin.sym} 440 -10 0 1 {name=l49 sig_type=std_logic lab=q_b_in}
-C {lab_pin.sym} 400 20 0 0 {name=l50 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 440 50 0 1 {name=l51 sig_type=std_logic lab=b_in}
-C {lab_pin.sym} 440 20 0 1 {name=l52 sig_type=std_logic lab=vdda}
-T {cascode, weak inversion for headroom} 460 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 20 0 0 {name=MPDISC l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 760 -10 0 1 {name=l53 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 720 20 0 0 {name=l54 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 760 50 0 1 {name=l55 sig_type=std_logic lab=q_b_disc}
-C {lab_pin.sym} 760 20 0 1 {name=l56 sig_type=std_logic lab=vdda}
-T {10 uA} 780 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 20 0 0 {name=MPCDISC l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
-C {lab_pin.sym} 1080 -10 0 1 {name=l57 sig_type=std_logic lab=q_b_disc}
-C {lab_pin.sym} 1040 20 0 0 {name=l58 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 1080 50 0 1 {name=l59 sig_type=std_logic lab=b_disc}
-C {lab_pin.sym} 1080 20 0 1 {name=l60 sig_type=std_logic lab=vdda}
-T {cascode, weak inversion for headroom} 1100 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 20 0 0 {name=MPINT l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 1400 -10 0 1 {name=l61 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1360 20 0 0 {name=l62 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 1400 50 0 1 {name=l63 sig_type=std_logic lab=q_b_int}
-C {lab_pin.sym} 1400 20 0 1 {name=l64 sig_type=std_logic lab=vdda}
-T {10 uA} 1420 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 20 0 0 {name=MPCINT l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
-C {lab_pin.sym} 1720 -10 0 1 {name=l65 sig_type=std_logic lab=q_b_int}
-C {lab_pin.sym} 1680 20 0 0 {name=l66 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 1720 50 0 1 {name=l67 sig_type=std_logic lab=b_int}
-C {lab_pin.sym} 1720 20 0 1 {name=l68 sig_type=std_logic lab=vdda}
-T {cascode, weak inversion for headroom} 1740 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 280 0 0 {name=MPSRV l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 120 250 0 1 {name=l69 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 80 280 0 0 {name=l70 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 120 310 0 1 {name=l71 sig_type=std_logic lab=q_b_srv}
-C {lab_pin.sym} 120 280 0 1 {name=l72 sig_type=std_logic lab=vdda}
-T {10 uA} 140 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 280 0 0 {name=MPCSRV l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
-C {lab_pin.sym} 440 250 0 1 {name=l73 sig_type=std_logic lab=q_b_srv}
-C {lab_pin.sym} 400 280 0 0 {name=l74 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 440 310 0 1 {name=l75 sig_type=std_logic lab=b_srv}
-C {lab_pin.sym} 440 280 0 1 {name=l76 sig_type=std_logic lab=vdda}
-T {cascode, weak inversion for headroom} 460 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 280 0 0 {name=MPDIS l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 760 250 0 1 {name=l77 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 720 280 0 0 {name=l78 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 760 310 0 1 {name=l79 sig_type=std_logic lab=q_b_dis}
-C {lab_pin.sym} 760 280 0 1 {name=l80 sig_type=std_logic lab=vdda}
-T {10 uA} 780 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 280 0 0 {name=MPCDIS l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
-C {lab_pin.sym} 1080 250 0 1 {name=l81 sig_type=std_logic lab=q_b_dis}
-C {lab_pin.sym} 1040 280 0 0 {name=l82 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 1080 310 0 1 {name=l83 sig_type=std_logic lab=b_dis}
-C {lab_pin.sym} 1080 280 0 1 {name=l84 sig_type=std_logic lab=vdda}
-T {cascode, weak inversion for headroom} 1100 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 280 0 0 {name=MPCMP l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 1400 250 0 1 {name=l85 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1360 280 0 0 {name=l86 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 1400 310 0 1 {name=l87 sig_type=std_logic lab=q_b_cmp}
-C {lab_pin.sym} 1400 280 0 1 {name=l88 sig_type=std_logic lab=vdda}
-T {10 uA} 1420 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 280 0 0 {name=MPCCMP l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
-C {lab_pin.sym} 1720 250 0 1 {name=l89 sig_type=std_logic lab=q_b_cmp}
-C {lab_pin.sym} 1680 280 0 0 {name=l90 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 1720 310 0 1 {name=l91 sig_type=std_logic lab=b_cmp}
-C {lab_pin.sym} 1720 280 0 1 {name=l92 sig_type=std_logic lab=vdda}
-T {cascode, weak inversion for headroom} 1740 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 540 0 0 {name=MPIDAC l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=3.8p ps=41.36u pd=20.76u}
-C {lab_pin.sym} 120 510 0 1 {name=l93 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 80 540 0 0 {name=l94 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 120 570 0 1 {name=l95 sig_type=std_logic lab=q_idac}
-C {lab_pin.sym} 120 540 0 1 {name=l96 sig_type=std_logic lab=vdda}
-T {20 uA} 140 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 540 0 0 {name=MPCIDAC l=0.5u w=40u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=13.6p ad=7.6p ps=81.36u pd=40.76u}
-C {lab_pin.sym} 440 510 0 1 {name=l97 sig_type=std_logic lab=q_idac}
-C {lab_pin.sym} 400 540 0 0 {name=l98 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 440 570 0 1 {name=l99 sig_type=std_logic lab=idac}
-C {lab_pin.sym} 440 540 0 1 {name=l100 sig_type=std_logic lab=vdda}
-T {cascode, weak inversion for headroom} 460 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 540 0 0 {name=MPVCM l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 760 510 0 1 {name=l101 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 720 540 0 0 {name=l102 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 760 570 0 1 {name=l103 sig_type=std_logic lab=q_vcm}
-C {lab_pin.sym} 760 540 0 1 {name=l104 sig_type=std_logic lab=vdda}
-T {10 uA} 780 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 540 0 0 {name=MPCVCM l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
-C {lab_pin.sym} 1080 510 0 1 {name=l105 sig_type=std_logic lab=q_vcm}
-C {lab_pin.sym} 1040 540 0 0 {name=l106 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 1080 570 0 1 {name=l107 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1080 540 0 1 {name=l108 sig_type=std_logic lab=vdda}
-T {cascode, weak inversion for headroom} 1100 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1380 540 0 0 {name=RVCM w=1u l=115.8u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1380 510 0 0 {name=l109 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1380 570 0 1 {name=l110 sig_type=std_logic lab=vssa}
-T {30 kohm, 0.30 V at 10 uA} 1420 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 540 0 0 {name=CVCM model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
-C {lab_pin.sym} 1700 510 0 0 {name=l111 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1700 570 0 1 {name=l112 sig_type=std_logic lab=vssa}
-T {8 pF: 44 dB rejection at 1 MHz} 1740 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 800 0 0 {name=CPG model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 770 0 0 {name=l113 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 100 830 0 1 {name=l114 sig_type=std_logic lab=vdda}
-T {0.6 pF, pg follows vdda} 140 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 800 0 0 {name=CPC model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 420 770 0 0 {name=l115 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 420 830 0 1 {name=l116 sig_type=std_logic lab=vdda}
-T {0.6 pF, pcas follows vdda} 460 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 740 800 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 740 770 0 0 {name=l117 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 740 830 0 1 {name=l118 sig_type=std_logic lab=vssa}
-T {long bias lines} 780 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1060 800 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1060 770 0 0 {name=l119 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 1060 830 0 1 {name=l120 sig_type=std_logic lab=vssa}
-T {long bias line} 1100 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1380 800 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1380 770 0 0 {name=l121 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1380 830 0 1 {name=l122 sig_type=std_logic lab=vssa}
-T {long bias line} 1420 840 0 0 0.2 0.2 {}
+T {bias_gen: bias currents of the channel} -160 -660 0 0 0.5 0.5 {}
+T {Wide-swing cascode NMOS input, cascoded PMOS mirror with one output per block, vcm from 10 uA into 30 kohm} -160 -620 0 0 0.25 0.25 {}
+T {MOS as, ad, ps, pd follow the kit model rule for ng fingers (0.34 um end, 0.38 um shared diffusion)} -160 420 0 0 0.2 0.2 {}
+T {20 kohm: mirror VDS 0.2 V} -130 20 0 0 0.18 0.18 {}
+T {input cascode} -100 112 0 0 0.18 0.18 {}
+T {input, 10 uA, L 4 um for matching} -150 285 0 0 0.18 0.18 {}
+T {keeps pg ripple off MN1} 355 112 0 0 0.18 0.18 {}
+T {10 uA into the PMOS input} 230 300 0 0 0.18 0.18 {}
+T {no room for a cascode at 1.08 V} 555 232 0 0 0.18 0.18 {}
+T {PMOS input, 10 uA} 230 -495 0 0 0.18 0.18 {}
+T {input cascode, density of the outputs} 40 -260 0 0 0.18 0.18 {}
+T {20 kohm: mirror VSD 0.2 V} 515 -495 0 0 0.18 0.18 {}
+T {replica of the cascodes} 555 -285 0 0 0.18 0.18 {}
+T {0.6 pF, pg follows vdda} -90 -400 0 0 0.18 0.18 {}
+T {0.6 pF, pcas follows vdda} -170 -470 0 0 0.18 0.18 {}
+T {long bias lines, estimated} 270 -220 0 0 0.18 0.18 {}
+T {Outputs of 10 uA (idac 20 uA), each cascode in weak inversion for headroom} 700 -600 0 0 0.18 0.18 {}
+T {30 kohm, 0.30 V at 10 uA} 1960 190 0 0 0.18 0.18 {}
+T {8 pF: 44 dB rejection at 1 MHz} 2295 250 0 0 0.18 0.18 {}
+T {long bias line} 2395 250 0 0 0.18 0.18 {}
+N -160 -520 2440 -520 {lab=vdda}
+N -160 340 2440 340 {lab=vssa}
+N -160 -60 100 -60 {lab=ibias}
+N 100 -60 100 -30 {lab=ibias}
+N 100 30 100 90 {lab=nb}
+N 100 120 140 120 {lab=vssa}
+N 100 150 100 210 {lab=n0}
+N 300 120 340 120 {lab=vssa}
+N 300 150 300 210 {lab=n1}
+N 100 240 100 270 {lab=vssa}
+N 100 270 100 340 {lab=vssa}
+N 300 240 300 270 {lab=vssa}
+N 300 270 300 340 {lab=vssa}
+N 500 240 500 270 {lab=vssa}
+N 500 270 500 340 {lab=vssa}
+N 40 -60 40 60 {lab=ibias}
+N 40 60 280 60 {lab=ibias}
+N 60 60 60 120 {lab=ibias}
+N 260 60 260 120 {lab=ibias}
+N 20 75 100 75 {lab=nb}
+N 20 75 20 190 {lab=nb}
+N 20 190 460 190 {lab=nb}
+N 60 190 60 240 {lab=nb}
+N 260 190 260 240 {lab=nb}
+N 460 190 460 240 {lab=nb}
+N 300 -470 300 -440 {lab=vdda}
+N 300 -520 300 -470 {lab=vdda}
+N 300 -320 340 -320 {lab=vdda}
+N 300 -410 300 -350 {lab=q0}
+N 300 -290 300 90 {lab=pg}
+N 500 -520 500 -470 {lab=vdda}
+N 500 -410 500 -350 {lab=rcb}
+N 500 -320 540 -320 {lab=vdda}
+N 500 -290 500 210 {lab=pcas}
+N 160 -520 160 -470 {lab=vdda}
+N 80 -520 80 -470 {lab=vdda}
+N 300 -200 360 -200 {lab=pg}
+N 500 -200 560 -200 {lab=pcas}
+N 160 -410 160 -380 {lab=pg}
+N 160 -380 2120 -380 {lab=pg}
+N 260 -440 260 -380 {lab=pg}
+N 240 -230 300 -230 {lab=pg}
+N 240 -380 240 -230 {lab=pg}
+N 80 -410 80 -260 {lab=pcas}
+N 80 -260 500 -260 {lab=pcas}
+N 500 -260 2120 -260 {lab=pcas}
+N 260 -320 260 -260 {lab=pcas}
+N 460 -320 460 -260 {lab=pcas}
+N 720 -470 720 -440 {lab=vdda}
+N 720 -520 720 -470 {lab=vdda}
+N 720 -320 760 -320 {lab=vdda}
+N 720 -410 720 -350 {lab=q_b_reg}
+N 680 -440 680 -380 {lab=pg}
+N 680 -320 680 -260 {lab=pcas}
+N 720 -290 720 -200 {lab=b_reg}
+N 720 -200 2500 -200 {lab=b_reg}
+N 900 -470 900 -440 {lab=vdda}
+N 900 -520 900 -470 {lab=vdda}
+N 900 -320 940 -320 {lab=vdda}
+N 900 -410 900 -350 {lab=q_b_in}
+N 860 -440 860 -380 {lab=pg}
+N 860 -320 860 -260 {lab=pcas}
+N 900 -290 900 -160 {lab=b_in}
+N 900 -160 2500 -160 {lab=b_in}
+N 1080 -470 1080 -440 {lab=vdda}
+N 1080 -520 1080 -470 {lab=vdda}
+N 1080 -320 1120 -320 {lab=vdda}
+N 1080 -410 1080 -350 {lab=q_b_disc}
+N 1040 -440 1040 -380 {lab=pg}
+N 1040 -320 1040 -260 {lab=pcas}
+N 1080 -290 1080 -120 {lab=b_disc}
+N 1080 -120 2500 -120 {lab=b_disc}
+N 1260 -470 1260 -440 {lab=vdda}
+N 1260 -520 1260 -470 {lab=vdda}
+N 1260 -320 1300 -320 {lab=vdda}
+N 1260 -410 1260 -350 {lab=q_b_int}
+N 1220 -440 1220 -380 {lab=pg}
+N 1220 -320 1220 -260 {lab=pcas}
+N 1260 -290 1260 -80 {lab=b_int}
+N 1260 -80 2500 -80 {lab=b_int}
+N 1440 -470 1440 -440 {lab=vdda}
+N 1440 -520 1440 -470 {lab=vdda}
+N 1440 -320 1480 -320 {lab=vdda}
+N 1440 -410 1440 -350 {lab=q_b_srv}
+N 1400 -440 1400 -380 {lab=pg}
+N 1400 -320 1400 -260 {lab=pcas}
+N 1440 -290 1440 -40 {lab=b_srv}
+N 1440 -40 2500 -40 {lab=b_srv}
+N 1620 -470 1620 -440 {lab=vdda}
+N 1620 -520 1620 -470 {lab=vdda}
+N 1620 -320 1660 -320 {lab=vdda}
+N 1620 -410 1620 -350 {lab=q_b_dis}
+N 1580 -440 1580 -380 {lab=pg}
+N 1580 -320 1580 -260 {lab=pcas}
+N 1620 -290 1620 0 {lab=b_dis}
+N 1620 0 2500 0 {lab=b_dis}
+N 1800 -470 1800 -440 {lab=vdda}
+N 1800 -520 1800 -470 {lab=vdda}
+N 1800 -320 1840 -320 {lab=vdda}
+N 1800 -410 1800 -350 {lab=q_b_cmp}
+N 1760 -440 1760 -380 {lab=pg}
+N 1760 -320 1760 -260 {lab=pcas}
+N 1800 -290 1800 40 {lab=b_cmp}
+N 1800 40 2500 40 {lab=b_cmp}
+N 1980 -470 1980 -440 {lab=vdda}
+N 1980 -520 1980 -470 {lab=vdda}
+N 1980 -320 2020 -320 {lab=vdda}
+N 1980 -410 1980 -350 {lab=q_idac}
+N 1940 -440 1940 -380 {lab=pg}
+N 1940 -320 1940 -260 {lab=pcas}
+N 1980 -290 1980 80 {lab=idac}
+N 1980 80 2500 80 {lab=idac}
+N 2160 -470 2160 -440 {lab=vdda}
+N 2160 -520 2160 -470 {lab=vdda}
+N 2160 -320 2200 -320 {lab=vdda}
+N 2160 -410 2160 -350 {lab=q_vcm}
+N 2120 -440 2120 -380 {lab=pg}
+N 2120 -320 2120 -260 {lab=pcas}
+N 2160 -290 2160 120 {lab=vcm}
+N 2160 120 2500 120 {lab=vcm}
+N 2160 120 2160 170 {lab=vcm}
+N 2280 120 2280 170 {lab=vcm}
+N 2380 120 2380 170 {lab=vcm}
+N 2160 230 2160 340 {lab=vssa}
+N 2280 230 2280 340 {lab=vssa}
+N 2380 230 2380 340 {lab=vssa}
+C {ipin.sym} -160 -60 0 0 {name=p1 lab=ibias}
+C {opin.sym} 2500 120 0 0 {name=p2 lab=vcm}
+C {opin.sym} 2500 80 0 0 {name=p3 lab=idac}
+C {opin.sym} 2500 -200 0 0 {name=p4 lab=b_reg}
+C {opin.sym} 2500 -160 0 0 {name=p5 lab=b_in}
+C {opin.sym} 2500 -120 0 0 {name=p6 lab=b_disc}
+C {opin.sym} 2500 -80 0 0 {name=p7 lab=b_int}
+C {opin.sym} 2500 -40 0 0 {name=p8 lab=b_srv}
+C {opin.sym} 2500 0 0 0 {name=p9 lab=b_dis}
+C {opin.sym} 2500 40 0 0 {name=p10 lab=b_cmp}
+C {iopin.sym} -160 -520 0 1 {name=p11 lab=vdda}
+C {iopin.sym} -160 340 0 1 {name=p12 lab=vssa}
+C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=RNB w=1u l=77.1u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 120 0 0 {name=MN0C l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 240 0 0 {name=MN0 l=4u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 120 0 0 {name=MN1C l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 240 0 0 {name=MN1 l=4u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 240 0 0 {name=MN2 l=4u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {lab_wire.sym} 100 45 1 0 {name=l1 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 140 120 0 1 {name=l2 sig_type=std_logic lab=vssa}
+C {lab_wire.sym} 100 168 1 0 {name=l3 sig_type=std_logic lab=n0}
+C {lab_pin.sym} 340 120 0 1 {name=l4 sig_type=std_logic lab=vssa}
+C {lab_wire.sym} 300 168 1 0 {name=l5 sig_type=std_logic lab=n1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 -440 0 0 {name=MP0 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 -320 0 0 {name=MPC0 l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
+C {lab_pin.sym} 340 -320 0 1 {name=l6 sig_type=std_logic lab=vdda}
+C {lab_wire.sym} 300 -365 1 0 {name=l7 sig_type=std_logic lab=q0}
+C {lab_wire.sym} 300 -100 1 0 {name=l8 sig_type=std_logic lab=pg}
+C {sg13g2_pr/rppd.sym} 500 -440 0 0 {name=RCB w=1u l=77.1u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -320 0 0 {name=MPCB l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
+C {lab_wire.sym} 500 -390 1 0 {name=l9 sig_type=std_logic lab=rcb}
+C {lab_pin.sym} 540 -320 0 1 {name=l10 sig_type=std_logic lab=vdda}
+C {lab_wire.sym} 500 -100 1 0 {name=l11 sig_type=std_logic lab=pcas}
+C {sg13g2_pr/cap_cmim.sym} 160 -440 2 0 {name=CPG model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 80 -440 2 0 {name=CPC model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 360 -170 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 560 -170 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 360 -140 0 1 {name=l12 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 560 -140 0 1 {name=l13 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -440 0 0 {name=MPREG l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -320 0 0 {name=MPCREG l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
+C {lab_pin.sym} 760 -320 0 1 {name=l14 sig_type=std_logic lab=vdda}
+C {lab_wire.sym} 720 -365 1 0 {name=l15 sig_type=std_logic lab=q_b_reg}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -440 0 0 {name=MPIN l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -320 0 0 {name=MPCIN l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
+C {lab_pin.sym} 940 -320 0 1 {name=l16 sig_type=std_logic lab=vdda}
+C {lab_wire.sym} 900 -365 1 0 {name=l17 sig_type=std_logic lab=q_b_in}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -440 0 0 {name=MPDISC l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -320 0 0 {name=MPCDISC l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
+C {lab_pin.sym} 1120 -320 0 1 {name=l18 sig_type=std_logic lab=vdda}
+C {lab_wire.sym} 1080 -365 1 0 {name=l19 sig_type=std_logic lab=q_b_disc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -440 0 0 {name=MPINT l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -320 0 0 {name=MPCINT l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
+C {lab_pin.sym} 1300 -320 0 1 {name=l20 sig_type=std_logic lab=vdda}
+C {lab_wire.sym} 1260 -365 1 0 {name=l21 sig_type=std_logic lab=q_b_int}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -440 0 0 {name=MPSRV l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -320 0 0 {name=MPCSRV l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
+C {lab_pin.sym} 1480 -320 0 1 {name=l22 sig_type=std_logic lab=vdda}
+C {lab_wire.sym} 1440 -365 1 0 {name=l23 sig_type=std_logic lab=q_b_srv}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -440 0 0 {name=MPDIS l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -320 0 0 {name=MPCDIS l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
+C {lab_pin.sym} 1660 -320 0 1 {name=l24 sig_type=std_logic lab=vdda}
+C {lab_wire.sym} 1620 -365 1 0 {name=l25 sig_type=std_logic lab=q_b_dis}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -440 0 0 {name=MPCMP l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -320 0 0 {name=MPCCMP l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
+C {lab_pin.sym} 1840 -320 0 1 {name=l26 sig_type=std_logic lab=vdda}
+C {lab_wire.sym} 1800 -365 1 0 {name=l27 sig_type=std_logic lab=q_b_cmp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 -440 0 0 {name=MPIDAC l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 -320 0 0 {name=MPCIDAC l=0.5u w=40u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=13.6p ad=7.6p ps=81.36u pd=40.76u}
+C {lab_pin.sym} 2020 -320 0 1 {name=l28 sig_type=std_logic lab=vdda}
+C {lab_wire.sym} 1980 -365 1 0 {name=l29 sig_type=std_logic lab=q_idac}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2140 -440 0 0 {name=MPVCM l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2140 -320 0 0 {name=MPCVCM l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
+C {lab_pin.sym} 2200 -320 0 1 {name=l30 sig_type=std_logic lab=vdda}
+C {lab_wire.sym} 2160 -365 1 0 {name=l31 sig_type=std_logic lab=q_vcm}
+C {sg13g2_pr/rppd.sym} 2160 200 0 0 {name=RVCM w=1u l=115.8u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 2280 200 0 0 {name=CVCM model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2380 200 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
