@@ -1,0 +1,36 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -60 -60 60 -60 60 60 -60 60 -60 -60 {}
+L 4 -80 -40 -60 -40 {}
+L 4 -80 -20 -60 -20 {}
+L 4 -80 0 -60 0 {}
+L 4 60 0 80 0 {}
+L 4 -80 20 -60 20 {}
+L 4 -80 40 -60 40 {}
+L 4 0 -80 0 -60 {}
+L 4 0 60 0 80 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=out dir=inout}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=inn dir=inout}
+B 5 -82.5 -2.5 -77.5 2.5 {name=hold dir=in}
+B 5 77.5 -2.5 82.5 2.5 {name=null_sink dir=out}
+B 5 -82.5 17.5 -77.5 22.5 {name=acquire dir=in}
+B 5 -82.5 37.5 -77.5 42.5 {name=bias dir=in}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdda dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=vssa dir=inout}
+T {out} -55 -46 0 0 0.2 0.2 {}
+T {inn} -55 -26 0 0 0.2 0.2 {}
+T {hold} -55 -6 0 0 0.2 0.2 {}
+T {null_sink} 55 -6 0 1 0.2 0.2 {}
+T {acquire} -55 14 0 0 0.2 0.2 {}
+T {bias} -55 34 0 0 0.2 0.2 {}
+T {vdda} 4 -58 0 0 0.2 0.2 {}
+T {vssa} 4 44 0 0 0.2 0.2 {}
+T {@symname} -60 -102 0 0 0.3 0.3 {}
+T {@name} -60 82 0 0 0.2 0.2 {}
