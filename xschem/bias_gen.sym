@@ -7,7 +7,10 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -60 -100 60 -100 60 100 -60 100 -60 -100 {}
+L 4 -60 -100 60 -100 {}
+L 4 60 -100 60 100 {}
+L 4 60 100 -60 100 {}
+L 4 -60 100 -60 -100 {}
 L 4 -80 0 -60 0 {}
 L 4 60 -80 80 -80 {}
 L 4 60 -60 80 -60 {}

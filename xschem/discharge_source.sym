@@ -7,7 +7,10 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -60 -50 60 -50 60 50 -60 50 -60 -50 {}
+L 4 -60 -50 60 -50 {}
+L 4 60 -50 60 50 {}
+L 4 60 50 -60 50 {}
+L 4 -60 50 -60 -50 {}
 L 4 60 0 80 0 {}
 L 4 -80 -30 -60 -30 {}
 L 4 -80 -10 -60 -10 {}

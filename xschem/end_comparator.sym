@@ -7,7 +7,10 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -60 -40 60 -40 60 40 -60 40 -60 -40 {}
+L 4 -60 -40 60 -40 {}
+L 4 60 -40 60 40 {}
+L 4 60 40 -60 40 {}
+L 4 -60 40 -60 -40 {}
 L 4 -80 -20 -60 -20 {}
 L 4 -80 0 -60 0 {}
 L 4 60 0 80 0 {}

@@ -89,7 +89,7 @@ make test       # build everything, then signoff run on each configuration in si
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf cells: bias_gen, ref_dac, reg_amp, input_stage, discriminator, integrator, baseline_servo, discharge_source, end_comparator |
+| xschem/ | leaf cells, each a schematic and its symbol: bias_gen, ref_dac, reg_amp, input_stage, discriminator, integrator, baseline_servo, discharge_source, end_comparator |
 | spice/ | hand-written levels above the cells: frontend.spice, channel.spice |
 | layout/ | Magic script that draws input_stage and reg_amp, the extraction that the channel simulates, and the GDS fix-up and picture scripts |
 | rtl/ | conversion_control.sv |
