@@ -8,8 +8,8 @@ T {integrator: charge integrator of the energy branch} -160 -620 0 0 0.5 0.5 {}
 T {Two-stage Miller OTA, Cf of four 1.1 pF units, soft and hard reset, acquisition resistor} -160 -580 0 0 0.25 0.25 {}
 T {10 uA reference diode} 25 212 0 1 0.18 0.18 {}
 T {copy into the PMOS diode} 295 212 0 0 0.18 0.18 {}
-T {VSG 0.5 V at 10 uA} 295 -258 0 0 0.18 0.18 {}
-T {bias line} 375 -190 0 0 0.18 0.18 {}
+T {VSG 0.5 V at 10 uA} 20 -310 0 0 0.18 0.18 {}
+T {bias line} 455 -190 0 0 0.18 0.18 {}
 T {tail 10 uA} 835 -258 0 0 0.18 0.18 {}
 T {gm 110 uS near weak inversion, 0.35 mV sigma} 290 -60 0 0 0.18 0.18 {}
 T {long load, low gm against the pair} 585 212 0 1 0.18 0.18 {}
@@ -17,7 +17,7 @@ T {80 uA: sources the 50 uA high-range peak} 1040 -300 0 0 0.18 0.18 {}
 T {gm 1 mS, second pole above 150 MHz} 1060 275 0 0 0.18 0.18 {}
 T {first-stage wire, estimated} 930 325 0 0 0.18 0.18 {}
 T {1.5 kohm cancels the right-half-plane zero} 960 -80 0 0 0.18 0.18 {}
-T {0.7 pF, GBW 20 MHz} 820 90 0 0 0.18 0.18 {}
+T {0.7 pF, GBW 20 MHz} 995 162 0 0 0.18 0.18 {}
 T {0 V loop-gain probe, a wire except in the stability bench} 1200 50 0 0 0.18 0.18 {}
 T {1.1 pF unit, always across} 1360 -390 0 0 0.18 0.18 {}
 T {units shorted to inn while connect is low,} 1480 -560 0 0 0.18 0.18 {}
@@ -55,9 +55,9 @@ N 240 -220 240 190 {lab=pbias}
 N 180 -250 200 -250 {lab=pbias}
 N 180 -250 180 -200 {lab=pbias}
 N 180 -200 240 -200 {lab=pbias}
-N 360 -320 360 -260 {lab=vdda}
-N 360 -200 360 -150 {lab=pbias}
-N 240 -150 360 -150 {lab=pbias}
+N 440 -320 440 -260 {lab=vdda}
+N 440 -200 440 -150 {lab=pbias}
+N 240 -150 440 -150 {lab=pbias}
 N 780 -280 780 -250 {lab=vdda}
 N 780 -320 780 -280 {lab=vdda}
 N 780 -220 780 -170 {lab=tail}
@@ -166,7 +166,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 100 220 0 1 {name=MB0 l=2u w=4u ng=2 m=1 model=sg
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 220 0 0 {name=MB1 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=0.76p ps=9.36u pd=4.76u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 -250 0 0 {name=MB2 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=1.52p ps=17.36u pd=8.76u}
 C {lab_pin.sym} 180 -250 0 0 {name=l2 sig_type=std_logic lab=pbias}
-C {sg13g2_pr/cap_cpara.sym} 360 -230 2 0 {name=CB0 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 440 -230 2 0 {name=CB0 model=cparasitic C=10f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 -250 0 0 {name=MT l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=1.52p ps=17.36u pd=8.76u}
 C {lab_pin.sym} 740 -250 0 0 {name=l3 sig_type=std_logic lab=pbias}
 C {lab_wire.sym} 700 -170 0 0 {name=l4 sig_type=std_logic lab=tail}
