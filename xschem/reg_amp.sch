@@ -18,7 +18,7 @@ T {active load, density of MN2} 400 285 0 0 0.18 0.18 {}
 T {160 uA, gm2 puts p2 above 250 MHz} 1075 222 0 0 0.18 0.18 {}
 T {wide load, VDSAT 0.1 V: vg to 0.98 V} 1075 -258 0 0 0.18 0.18 {}
 T {3.7 kohm, zero below the input pole} 810 -70 0 0 0.18 0.18 {}
-T {0.85 pF, GBW near 60 MHz} 890 80 0 0 0.18 0.18 {}
+T {0.85 pF, GBW near 60 MHz} 835 160 0 0 0.18 0.18 {}
 N -160 -320 1060 -320 {lab=vdda}
 N -160 320 1060 320 {lab=vssa}
 N -160 40 -120 40 {lab=inp}
@@ -100,7 +100,7 @@ C {lab_pin.sym} 740 -100 0 1 {name=l6 sig_type=std_logic lab=inp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 230 0 1 {name=MNL1 l=0.25u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 230 0 0 {name=MNL2 l=0.25u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {lab_wire.sym} 500 60 1 0 {name=l7 sig_type=std_logic lab=n1d}
-C {lab_wire.sym} 700 100 1 0 {name=l8 sig_type=std_logic lab=n1}
+C {lab_wire.sym} 700 10 1 0 {name=l8 sig_type=std_logic lab=n1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 230 0 0 {name=MN2 l=0.25u w=40u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.8p ad=8.8p ps=50.2u pd=50.2u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -250 0 0 {name=MPL l=0.5u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=33.4p ad=30.4p ps=186.68u pd=166.08u}
 C {lab_pin.sym} 980 -250 0 0 {name=l9 sig_type=std_logic lab=pb}
