@@ -17,8 +17,8 @@ T {PMOS input, 10 uA} 230 -495 0 0 0.18 0.18 {}
 T {input cascode, density of the outputs} 40 -260 0 0 0.18 0.18 {}
 T {20 kohm: mirror VSD 0.2 V} 515 -495 0 0 0.18 0.18 {}
 T {replica of the cascodes} 555 -285 0 0 0.18 0.18 {}
-T {0.6 pF, pg follows vdda} -90 -400 0 0 0.18 0.18 {}
-T {0.6 pF, pcas follows vdda} -170 -470 0 0 0.18 0.18 {}
+T {0.6 pF, pg follows vdda} 20 -380 0 0 0.18 0.18 {}
+T {0.6 pF, pcas follows vdda} -160 -500 0 0 0.18 0.18 {}
 T {long bias lines, estimated} 270 -220 0 0 0.18 0.18 {}
 T {Outputs of 10 uA (idac 20 uA), each cascode in weak inversion for headroom} 700 -600 0 0 0.18 0.18 {}
 T {30 kohm, 0.30 V at 10 uA} 1960 190 0 0 0.18 0.18 {}
@@ -58,17 +58,17 @@ N 500 -520 500 -470 {lab=vdda}
 N 500 -410 500 -350 {lab=rcb}
 N 500 -320 540 -320 {lab=vdda}
 N 500 -290 500 210 {lab=pcas}
-N 160 -520 160 -470 {lab=vdda}
-N 80 -520 80 -470 {lab=vdda}
+N 140 -520 140 -470 {lab=vdda}
+N -20 -520 -20 -470 {lab=vdda}
 N 300 -200 360 -200 {lab=pg}
 N 500 -200 560 -200 {lab=pcas}
-N 160 -410 160 -380 {lab=pg}
-N 160 -380 2120 -380 {lab=pg}
+N 140 -410 140 -380 {lab=pg}
+N 140 -380 2120 -380 {lab=pg}
 N 260 -440 260 -380 {lab=pg}
 N 240 -230 300 -230 {lab=pg}
 N 240 -380 240 -230 {lab=pg}
-N 80 -410 80 -260 {lab=pcas}
-N 80 -260 500 -260 {lab=pcas}
+N -20 -410 -20 -260 {lab=pcas}
+N -20 -260 500 -260 {lab=pcas}
 N 500 -260 2120 -260 {lab=pcas}
 N 260 -320 260 -260 {lab=pcas}
 N 460 -320 460 -260 {lab=pcas}
@@ -183,8 +183,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 480 -320 0 0 {name=MPCB l=0.5u w=20u ng=1 m=1 mod
 C {lab_wire.sym} 500 -390 1 0 {name=l9 sig_type=std_logic lab=rcb}
 C {lab_pin.sym} 540 -320 0 1 {name=l10 sig_type=std_logic lab=vdda}
 C {lab_wire.sym} 500 -100 1 0 {name=l11 sig_type=std_logic lab=pcas}
-C {sg13g2_pr/cap_cmim.sym} 160 -440 2 0 {name=CPG model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 80 -440 2 0 {name=CPC model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 140 -440 2 0 {name=CPG model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -20 -440 2 0 {name=CPC model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 360 -170 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 560 -170 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 360 -140 0 1 {name=l12 sig_type=std_logic lab=vssa}
