@@ -13,9 +13,9 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 XSCHEM := xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all kit netlists rtl channel test crossings overload clean
+.PHONY: all kit netlists rtl model model-smoke channel test crossings overload clean
 
-all: netlists rtl layout
+all: netlists rtl model layout
 
 kit:
 	@[ -d "$(KIT)" ] || { echo "missing kit: $(KIT) (set PDK_ROOT)"; exit 1; }
@@ -45,6 +45,22 @@ rtl: $(BUILD)/rtl/conversion_control.vvp
 $(BUILD)/rtl/conversion_control.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# Real-number model under the conversion control
+MODEL := model/channel_model.sv model/sweep_tb.sv
+
+model: $(BUILD)/model/sweep.vvp
+
+$(BUILD)/model/sweep.vvp: $(MODEL) $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# A few conversions of the model, each against the code it predicts
+model-smoke: $(BUILD)/model/sweep.vvp
+	vvp -n $< +stimulus=tests/cases/model_smoke.txt +out=$(BUILD)/model/smoke.txt > $(BUILD)/model/smoke.log
+	@awk 'NF != 9 { bad = 1 } $$6 - $$8 > 1 || $$8 - $$6 > 1 { bad = 1; print "off prediction:", $$0 } END { exit bad || NR != 8 }' \
+	  $(BUILD)/model/smoke.txt || { cat $(BUILD)/model/smoke.log; echo "model smoke test failed"; exit 1; }
+	@echo "model smoke test: 8 conversions within one count of the prediction"
 
 channel: all
 	signoff sim signoff/channel.toml channel --corner typ
