@@ -30,6 +30,7 @@ module channel_model #(
     parameter real R_ACQUIRE        = 0.1e6,
     parameter real R_HARD           = 1e3,
     parameter real SERVO_TAU        = 0.5e-6,
+    parameter real SERVO_LAG        = 0.1e-6,
     parameter real DISC_SERVO_TAU   = 0.4e-6,
     parameter real I_BIAS           = 10e-6
 ) (
@@ -63,6 +64,8 @@ module channel_model #(
     // State
     real i_front;
     real i_base;
+    real i_null_integral;
+    real i_null_lead;
     real i_timing;
     real i_timing_base;
     real vout;
@@ -179,6 +182,8 @@ module channel_model #(
         read_params();
         i_front = 0.0;
         i_base = 0.0;
+        i_null_integral = 0.0;
+        i_null_lead = 0.0;
         i_timing = 0.0;
         i_timing_base = 0.0;
         vout = VCM;
@@ -207,7 +212,7 @@ module channel_model #(
     end
 
     task automatic update();
-        real a_front, a_base, a_timing, a_disc, c, g, i_int, v_last, threshold;
+        real i_sense, a_front, a_timing, a_disc, c, g, i_int, v_last, threshold;
         int high, late_ps;
         bit above_now, hit_now;
 
@@ -216,11 +221,25 @@ module channel_model #(
 
         // Input stage and the two shares
         a_front = 1.0 - $exp(-dt * 2.0 * PI * bandwidth);
-        a_base = 1.0 - $exp(-dt / servo_tau);
         a_timing = 1.0 - $exp(-dt / hit_tau);
         a_disc = 1.0 - $exp(-dt / disc_servo_tau);
         i_front += (in - i_front) * a_front;
-        if (!hold) i_base += (i_front - i_base) * a_base;
+
+        // The servo senses the current in the reset resistors, not the input,
+        // so charge that reaches Cf before the hold is hardly taken as
+        // baseline. In idle its proportional path cancels the resistor's pole
+        // and the null follows the input with servo_tau, but that path lags
+        // by SERVO_LAG. Acquisition is integral only.
+        if (!hold) begin
+            g = 0.0;
+            if (soft_rst) g += 1.0 / r_soft;
+            if (acquire) g += 1.0 / r_acquire;
+            i_sense = (vout - vcm) * g / share[high][dac_code];
+            i_null_integral += i_sense * dt / servo_tau;
+            if (acquire) i_null_lead = 0.0;
+            else i_null_lead += (i_sense * r_soft * cf[0] / servo_tau - i_null_lead) * (1.0 - $exp(-dt / SERVO_LAG));
+            i_base = i_null_integral + i_null_lead;
+        end
         i_timing += (i_front - i_timing) * a_timing;
         i_timing_base += (i_timing - i_timing_base) * a_disc;
 

@@ -61,6 +61,7 @@ module conversion_control (
     logic       hit_rise;
     logic [2:0] hit_low;
     logic       hit_new;
+    logic       start;
     logic       above_sync;
 
     logic [5:0] cycles;
@@ -113,6 +114,7 @@ module conversion_control (
             else if (hit_low < 3'(HIT_LOW_CYCLES))   hit_low <= hit_low + 3'd1;
         end
 
+    assign start      = !acquire && (launch_pipe[1] || hit_rise);
     assign hit_sync   = hit_pipe[1];
     assign hit_rise   = hit_pipe[1] & ~hit_last;
     assign hit_new    = hit_rise && hit_low >= 3'(HIT_LOW_CYCLES);
@@ -144,13 +146,18 @@ module conversion_control (
                 IDLE: begin
                     // Disarmed while the servo acquires, because the
                     // acquisition resistor is still across the unit Cf.
-                    armed      <= ~acquire;
-                    range_held <= range;
-                    hold_q     <= hit_sync;
+                    armed  <= ~acquire;
+                    hold_q <= hit_sync;
+
+                    // The range is frozen from the hit on, because connect
+                    // follows it through the start flop before the start.
+                    if (!launch && !start) range_held <= range;
 
                     // A hit that rose while the start flop was still held
-                    // clear (last cycle of release) is caught here by level.
-                    if (!acquire && (launch_pipe[1] || hit_sync)) begin
+                    // clear (last cycles of release) is caught here by its
+                    // synchronised edge. A pulse that rose during acquisition
+                    // is not converted, because part of it is lost.
+                    if (start) begin
                         state       <= INTEGRATE;
                         armed       <= 1'b0;
                         cycles      <= 6'd1;
@@ -160,6 +167,16 @@ module conversion_control (
                         hold_q      <= 1'b1;
                         busy_q      <= 1'b1;
                         valid       <= 1'b0;
+                    end else if (acquire && hit_sync) begin
+                        // A pulse during acquisition is dumped as in clear,
+                        // so its charge does not reach the servo
+                        state    <= CLEAR;
+                        hard_rst <= 1'b1;
+                        hold_q   <= 1'b1;
+                        busy_q   <= 1'b1;
+                        late_hit <= 1'b1;
+                        quiet    <= '0;
+                        cycles   <= 6'(HARD_RESET_CYCLES);
                     end
                 end
 
