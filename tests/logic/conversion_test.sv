@@ -7,9 +7,10 @@ module conversion_test;
     localparam int  PERIOD_PS     = 4000;
     localparam int  DAC           = 8;
 
-    // Below 9 cycles a pulse of 10 % of full scale has not raised above yet
-    // when the discharge starts (25 ns comparator delay), and the code is 0.
-    localparam int  SHORT_WINDOW  = 9;
+    // Shortest usable window. Below 7 cycles a pulse of 10 % of full scale
+    // has not raised above by the start of the discharge (the end comparator
+    // takes 25 ns), so it reads 0 or two counts short; 8 keeps a cycle spare.
+    localparam int  SHORT_WINDOW  = 8;
 
     localparam int  RULES = 9;
 
@@ -356,6 +357,8 @@ module conversion_test;
             check(conv_code + tolerance >= predicted && conv_code <= predicted + tolerance,
                   $sformatf("code %0d, predicted %0d", conv_code, predicted));
         check(conv_overflow == (conv_code == 8'd255), "overflow not set exactly at 255");
+        if (charge > 0.0 && predicted == 255)
+            check(conv_code == 8'd255 && conv_overflow, "over range without code 255 and overflow");
         if (pileup_expected >= 0)
             check(conv_pileup == pileup_expected[0], $sformatf("pileup %0d, expected %0d", conv_pileup, pileup_expected));
 
