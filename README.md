@@ -70,7 +70,7 @@ The codes of the whole channel from the same run (DAC code 8, 48-cycle window, f
 
 Both drawn cells pass their own configurations in the same run: zero DRC errors and an LVS match for `input_stage` and `reg_amp`, with the regulation amplifier's open-loop gain and the input stage's mirror ratio as their rows (`doc/design_notes.md`, front-end layout). The two planted faults (a missing via on every MIM top plate, caught by LVS, and a Miller capacitor drawn at a tenth, caught by the regulation loop's margin) are caught. The runs outside CI are in `doc/crossings.md` (two rows miss at the crossings with best-case resistors at 1.08 V) and `doc/overload.md` (every rule of the pile-up and overload sequence holds).
 
-Each open row stands in `signoff/pending` with its reason and best figure, and so does every part of the specification that is not built yet: the real-number model, the logic bench around it, the datasheet and two of the planted faults.
+Each open row stands in `signoff/pending` with its reason and best figure, and so does every part of the specification that is not built yet: the real-number model, the datasheet and the planted fault that moves a figure of the model.
 
 ## Using it
 

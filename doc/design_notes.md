@@ -201,15 +201,17 @@ The start flop goes through a two-flop synchroniser into the state machine, and 
 
 | State | soft_rst | hard_rst | connect | hold | discharge | Leaves when |
 |---|---|---|---|---|---|---|
-| IDLE | 1 | 0 | 0 | hit | 0 | synchronised start (or `hit` seen high) |
+| IDLE | 1 | 0 | 0 | hit | 0 | synchronised start (or a synchronised rising edge of `hit`); a `hit` during acquisition goes to CLEAR |
 | INTEGRATE | 0 | 0 | range | 1 | 0 | `int_cycles` cycles have passed |
 | DISCHARGE | 0 | 0 | range | 1 | 1 | synchronised `above` low, or the count is 255 |
-| CLEAR | 0 (1 when re-entered) | 1 | range | 1 | 0 | 8 cycles, and 64 quiet cycles of `hit` if it was seen |
+| CLEAR | 0 (1 when entered from RELEASE or IDLE) | 1 | range | 1 | 0 | 8 cycles, and 64 quiet cycles of `hit` if it was seen |
 | RELEASE | 1 | 0 | 0 | 1 | 0 | 16 cycles; a `hit` here goes back to CLEAR |
 
 The code is the number of clock cycles spent in DISCHARGE with the synchronised `above` high, so it carries a constant offset of about two cycles from the synchroniser. `valid`, `overflow` and `pileup` are latched with the code and stay until the next start. A rising edge of the synchronised `hit` after the first integration cycle, or during discharge, sets `pileup`. The first cycle is skipped because the start and the `hit` synchronisers can resolve one cycle apart on the same edge. `acquire` is high during reset and for 16 cycles after the synchronised release.
 
-A `hit` that rises in the last cycle of RELEASE, while the start flop is still held clear, is caught in IDLE by level through the `hit` synchroniser. That start comes one or two cycles late, which costs nothing because the soft-reset time constant is microseconds.
+A `hit` that rises in the last cycles of RELEASE, while the start flop is still held clear, is caught in IDLE by its rising edge through the `hit` synchroniser. That start comes one or two cycles late, which costs nothing because the soft-reset time constant is microseconds. A pulse that rose during acquisition is never converted, because the acquisition resistor has already taken part of its charge. It is dumped as a late pulse is in clear: the control goes from IDLE to CLEAR with `busy` high and holds the hard reset until `hit` has been low for 64 cycles.
+
+The range is copied into its register in IDLE, and not at all from the hit on. `connect` follows the start flop and the registered range before the state machine has seen the start, so a range written in those two or three cycles would otherwise switch the feedback units in the middle of the pulse.
 
 For the flow, the start flop is a separate clock domain (`hit`), and its clear from `armed` is a recovery and removal path against an asynchronous clock. Both need an exception in the constraints.
 
@@ -308,15 +310,80 @@ The charge that arrives before `hit` stays on Cf, because the soft reset dischar
 - **Too little filtering.** With 33 kohm in front of the pair the 0.5 pC peak at `vf` rose by 2 mV, but the noise estimate rose to 3.9 to 4.0 mV, and five sigma reached the threshold at fast_cold. The resistor stays at 50 kohm.
 - **Smallest charge missed at slow_bcs.** At ss, 1.08 V and 70 C with best-case rppd, 14 of 30 mismatch samples did not fire on 0.5 pC (trigger, crossing run, schematic). The load falls to 15.0 to 17.3 kohm with the rppd, the peak at `vf` to 22.3 to 26.8 mV, and the trip level only to 17.7 to 23.8 mV, which leaves the comparator too little overdrive. The threshold cannot come down because of the baseline noise at the fast corners, so this is not fixed yet. It needs a threshold that follows the load's resistance.
 
-## Conversion control: reset test and flow
+## Conversion control: logic bench and flow
 
-The reset test and the flow take `rtl/conversion_control.sv` as it is. Neither needed a change to the RTL.
+The `logic` bench in `signoff/channel.toml` runs two Icarus testbenches through `tests/logic/run.sh`: the reset test (figure `unknown_outputs`) and the conversion test around the real-number model (figure `failures`). The conversion test led to three changes in the RTL, described below, and the flow was run again on the changed RTL.
 
 ### Reset test
 
-The testbench (`tests/logic/reset_test.sv`) powers up 48 copies of the control side by side, one for each case. The clock is stopped low, stopped high or running from time zero, and `hit`, `above` and `range` sit at 0 or 1 with `int_cycles` at 0 or 63, in every combination. `rst_n` is low from time zero. Stopped clocks start at 20 ns, reset is released at 61 ns, and the run ends at 1.26 us, so each case covers reset with the clock stopped, reset with the clock running, and the first conversions after the release (with `hit` high the control starts by level). Every output bit is sampled halfway between clock edges, and a bit that is ever X or Z counts once for its case. The figure is `unknown_outputs`, and each case with a miss is printed with its unknown bits.
+The testbench (`tests/logic/reset_test.sv`) powers up 48 copies of the control side by side, one for each case. The clock is stopped low, stopped high or running from time zero, and `hit`, `above` and `range` sit at 0 or 1 with `int_cycles` at 0 or 63, in every combination. `rst_n` is low from time zero. Stopped clocks start at 20 ns, reset is released at 61 ns, and the run ends at 1.26 us, so each case covers reset with the clock stopped, reset with the clock running, and the first conversions after the release (with `hit` held high the control leaves acquisition for a clear that lasts as long as `hit`). Every output bit is sampled halfway between clock edges, and a bit that is ever X or Z counts once for its case. The figure is `unknown_outputs`, and each case with a miss is printed with its unknown bits.
 
-It runs as the `logic` bench in `signoff/channel.toml`: 0 unknown outputs in all 48 cases (`signoff sim signoff/channel.toml logic --corner typ`, RTL in Icarus). A scratch copy of the RTL without the reset of `code` gave 384 (8 bits in each of the 48 cases), so the test sees a register that reset leaves out.
+It gives 0 unknown outputs in all 48 cases (`signoff sim signoff/channel.toml logic --corner typ`, RTL in Icarus). A scratch copy of the RTL without the reset of `code` gave 384 (8 bits in each of the 48 cases), so the test sees a register that reset leaves out.
+
+### Conversion test
+
+The conversion test (`tests/logic/conversion_test.sv`) wires `conversion_control` to `channel_model` as the channel netlist wires it to the transistors. The switch controls drive the model, `range_latched` is the model's `range`, and the model's own `hit` and `above` go back to the logic. No bench trigger stands beside the discriminator, so every conversion starts from the model's `hit`. SiPM pulses (1 ns rise, 40 ns decay) go into the model's `in`, each at a different phase of the clock, and the bench follows every conversion from the rise of `busy` to its fall.
+
+The expected code is the model's own `predict_code` for the pulse's charge, range, window and DAC code, with the model's default parameters. A code must lie within one count of it (the clock phase), or within 1 % where that is larger, because the servo's proportional path takes a little of the charge that arrives before the hold and the prediction leaves that out (see the failures below). A charge that the prediction puts at 255 must read 255 with `overflow`. Everything else is exact and comes from the states table and the channel's rules of operation:
+
+| Rule | Check |
+|---|---|
+| start | `busy` high, `soft_rst` low, `hold` high and `connect` at the latched range within 1 ns of `hit` |
+| window | `discharge` rises `int_cycles` + 3 clock edges after `hit` (two for the synchroniser, one for IDLE) |
+| discharge | lasts code + 1 cycles, with `valid` low until its end and rising with it, once |
+| clear | hard reset from the end of the discharge for 8 cycles, or until `hit` has been low for 64 to 68 cycles after a late pulse |
+| release | soft reset returns and `connect` falls as the hard reset ends, and `busy` and `hold` fall 16 cycles later |
+| ready | `busy` low within 2 us of the fall of `hit` |
+| flags | `overflow` exactly at 255, `pileup` as the case expects |
+| reset | every output at its reset value 1 ns after `rst_n` falls and at the end of reset, `acquire` falling 18 cycles after the release, no conversion without a pulse |
+
+Nine more rules are sampled halfway between clock edges at every cycle outside reset, and a broken rule counts once in each case:
+
+- `discharge` only with `connect` equal to `range_latched`, both resets off, and `hold` and `busy` high
+- the hard reset only with `hold` and `busy` high, never with `discharge`
+- the idle levels of the switches whenever `busy` is low
+- `hold` high once `hit` has been high for four samples
+- the soft or the hard reset on while `acquire` is high
+- `overflow` exactly at a valid 255
+- code and flags steady while `valid` is high
+- `range_latched` steady while `busy` is high
+- `range_latched` following the range pin in idle
+
+| Case | Stimulus | Expected |
+|---|---|---|
+| charges | 10, 50, 100 and 200 % of full scale with windows of 8, 48 and 63 cycles, and 20, 80 and 1000 % at 48, in each range; 50 % at DAC codes 0 and 15 | predicted code, `overflow` from 200 % up |
+| hit in integration | 0.5 pC, then 1 pC 120 ns after `busy` rises | `pileup` |
+| hit in discharge | 2.5 pC, then 1 pC 100 ns into the discharge | `pileup` |
+| hit in clear | 2.5 pC, then 1 pC 2 ns after the hard reset rises | first code without `pileup`, clear held for 64 cycles of low `hit`, no second conversion |
+| hit in release | 2.5 pC, then 1 pC 16 ns into the release | as in clear, with the hard reset back within 4 cycles of `hit` |
+| hit in acquisition | 2 pC 8 ns after the release of reset | no conversion, a clear held for 64 cycles of low `hit` |
+| noisy tail | 2.5 pC (low range, 48 cycles) and 10 pC (high range, 8 cycles), each with two periods of a 12 ns, 20 uA sine from the first fall of `hit`, so that `hit` rises again after less than 12 ns low, once in integration and once in discharge | predicted code, no `pileup`, and at least one extra edge of `hit` |
+| range write | the range pin flipped 1 ns after `hit` (before the synchronised start), in integration, in discharge and in clear, from each range in turn | conversion in the old range, the next one in the new |
+| reset | 200 ns of reset in integration, discharge, clear, release and acquisition, high range, 10 pC | reset values, acquisition, a correct conversion 20 us after the release |
+
+Each case with a second pulse, a range write or a reset is followed by a plain conversion, and every conversion by 3 us of quiet. The shortest usable window is 8 cycles. In a scratch scan over four clock phases, a pulse of 10 % of full scale read 0 with windows of 0 to 3 cycles and 0 or two counts short with 4 to 6, because the end comparator raises `above` 25 ns after `vout` crosses its threshold and the discharge ends at once if `above` is still low. From 7 cycles on it read within a count. An `int_cycles` of 0 acts as 1.
+
+Results of `signoff sim signoff/channel.toml logic --corner typ` (RTL and real-number model in Icarus, the model's default parameters): 63 cases, 1619 checks and 61 conversions, `failures` = 0, and `unknown_outputs` = 0 from the reset test, in about 35 s. The codes of single pulses at DAC code 8 were:
+
+| Code (prediction) | 10 % | 20 % | 50 % | 80 % | 100 % | 200 % | 1000 % |
+|---|---|---|---|---|---|---|---|
+| low range, 8 cycles | 24 (25) |  | 118 (118) |  | 232 (234) | 255 (255), overflow |  |
+| low range, 48 cycles | 25 (25) | 48 (49) | 117 (118) | 186 (187) | 232 (234) | 255 (255), overflow | 255 (255), overflow |
+| low range, 63 cycles | 25 (25) |  | 117 (118) |  | 232 (234) | 255 (255), overflow |  |
+| high range, 8 cycles | 24 (25) |  | 117 (117) |  | 232 (233) | 255 (255), overflow |  |
+| high range, 48 cycles | 25 (25) | 48 (48) | 117 (117) | 186 (187) | 232 (233) | 255 (255), overflow | 255 (255), overflow |
+| high range, 63 cycles | 25 (25) |  | 117 (117) |  | 232 (233) | 255 (255), overflow |  |
+
+The pile-up cases read 71 (0.5 pC and 1 pC in integration) and 164 (2.5 pC and 1 pC in discharge), both with `pileup`. No case is a listed miss.
+
+The planted fault `tests/faults/window_one_long.patch` writes the window's compare as `cycles > int_cycles`, so every window runs one cycle long and a window of 63 never ends. The conversion test gives 56 failures with it (a scratch copy under `build/`), while the reset test still passes.
+
+### Failures met in the conversion test
+
+- **Codes 8 to 23 % short from the model's servo.** The model's null followed the input current with a time constant of 0.5 us whenever `hold` was low, so it took the part of each pulse that arrived before the model's `hit`. In the first run full scale read 181 for 234 in the low range, and ten times full scale read 146 without `overflow`. After an overflow the null swung back below the baseline, and the next 0.5 pC pulse read 0. The model's own sweep bench did not show this, because its trigger holds the servo at the very start of each pulse. The model's servo now senses what the real one senses, the current in the soft-reset and acquisition resistors. In idle a proportional path cancels the resistor's pole, so the null still follows the input with `servo_tau`, and that path lags by 0.1 us, as the servo's RZ does with the gate of its V-I stage. Acquisition is integral only. Full scale now reads two counts under the prediction in the low range and one under in the high range, which is the 1 % allowance of the bench. The model's smoke test still passes with every code within one count.
+- **Pulse in acquisition converted from its middle.** IDLE started on the level of the synchronised `hit`, to catch a hit at the end of release. A 2 pC pulse that rose 8 ns after the release of reset was still high when `acquire` fell, and it was converted although the acquisition resistor had already taken part of it. IDLE now starts only on a synchronised rising edge, which still catches the end of release. The pulse was then not converted, but its charge stayed on Cf and reached the servo, and the next 2.5 pC pulse, 3 us later, read 112 for 118. A pulse during acquisition now sends the control from IDLE to CLEAR, as a late pulse does.
+- **Range switched before the synchronised start.** IDLE copied the range pin into its register at every cycle until the synchronised start, while `connect` already followed that register through the start flop. A range written 1 ns after `hit` switched the feedback units during the pulse, and the low-range conversion of 2.5 pC read 31 for 118, with `range_latched` changing while `busy` was high. The register now holds from the hit on (while the start flop is set, and in the cycle of the start). The new path from the start flop into that register is one more crossing from `hit` to `clk`, which the constraints already bound to one period.
+- **Slow recovery after a reset during a conversion.** The reset state is the idle state, so the charge on Cf goes through the acquisition resistor into the servo. 4 us after the release, a high-range pulse of 10 pC read 108 after a reset in integration and 113 after a reset in discharge, for 117, and 117 after a reset in clear, release or acquisition. After 20 us, the time the channel is allowed to settle after power-up, all five read 117, so the bench waits 20 us there. The logic cannot dump that charge itself, because reset can come with the clock stopped. A reset during a conversion should be treated as a power-up.
 
 ### Flow
 
@@ -342,10 +409,10 @@ Results of `signoff sim signoff/channel.toml flow --corner typ` (routed layout, 
 
 | Figure | slow | fast |
 |---|---|---|
-| worst setup slack | 0.076 ns | 0.445 ns |
-| worst hold slack | 0.212 ns | 0.069 ns |
+| worst setup slack | 0.097 ns | 0.450 ns |
+| worst hold slack | 0.108 ns | 0.052 ns |
 
-The worst setup path runs from `hit` through the start flop to `connect`, `busy` and `hold`, and the worst hold paths are the synchronisers' flop-to-flop links at the fast corner. The final layout has no rule violation and no antenna violation. It holds 402 cells (66 flip-flops, 31 clock buffers) with 6762 um^2 of cell area, 41 % of the core, in a die of 165 um by 165 um.
+The worst setup path runs from `hit` through the start flop to `connect`, `busy` and `hold`, and the worst hold paths are the synchronisers' flop-to-flop links at the fast corner. The final layout has no rule violation and no antenna violation. It holds 405 cells (66 flip-flops, 31 clock buffers) with 6858 um^2 of cell area, 41 % of the core, in a die of 165 um by 165 um. These figures are from the RTL as changed by the conversion test. The first cut gave 0.076 and 0.445 ns of setup slack and 0.212 and 0.069 ns of hold slack, with 402 cells.
 
 ### Failures met and their fixes
 
