@@ -31,7 +31,9 @@ set_output_delay -clock clk -min 0.0 [all_outputs]
 
 # Crossings. hit reaches the clk domain through two-flop synchronisers (the
 # start flop's output and hit itself), and armed clears the start flop, which
-# gives a recovery check against hit. hit has no phase to clk, so each crossing
+# gives a recovery check against hit. The start flop also freezes the range
+# register, which can only go metastable when range is written in the same
+# cycle as a hit. hit has no phase to clk, so each crossing
 # keeps a bound of one clk period and loses its hold and removal check.
 set_max_delay $clk_period -ignore_clock_latency -from [get_clocks hit] -to [get_clocks clk]
 set_false_path -hold -from [get_clocks hit] -to [get_clocks clk]

@@ -382,7 +382,7 @@ The planted fault `tests/faults/window_one_long.patch` writes the window's compa
 
 - **Codes 8 to 23 % short from the model's servo.** The model's null followed the input current with a time constant of 0.5 us whenever `hold` was low, so it took the part of each pulse that arrived before the model's `hit`. In the first run full scale read 181 for 234 in the low range, and ten times full scale read 146 without `overflow`. After an overflow the null swung back below the baseline, and the next 0.5 pC pulse read 0. The model's own sweep bench did not show this, because its trigger holds the servo at the very start of each pulse. The model's servo now senses what the real one senses, the current in the soft-reset and acquisition resistors. In idle a proportional path cancels the resistor's pole, so the null still follows the input with `servo_tau`, and that path lags by 0.1 us, as the servo's RZ does with the gate of its V-I stage. Acquisition is integral only. Full scale now reads two counts under the prediction in the low range and one under in the high range, which is the 1 % allowance of the bench. The model's smoke test still passes with every code within one count.
 - **Pulse in acquisition converted from its middle.** IDLE started on the level of the synchronised `hit`, to catch a hit at the end of release. A 2 pC pulse that rose 8 ns after the release of reset was still high when `acquire` fell, and it was converted although the acquisition resistor had already taken part of it. IDLE now starts only on a synchronised rising edge, which still catches the end of release. The pulse was then not converted, but its charge stayed on Cf and reached the servo, and the next 2.5 pC pulse, 3 us later, read 112 for 118. A pulse during acquisition now sends the control from IDLE to CLEAR, as a late pulse does.
-- **Range switched before the synchronised start.** IDLE copied the range pin into its register at every cycle until the synchronised start, while `connect` already followed that register through the start flop. A range written 1 ns after `hit` switched the feedback units during the pulse, and the low-range conversion of 2.5 pC read 31 for 118, with `range_latched` changing while `busy` was high. The register now holds from the hit on (while the start flop is set, and in the cycle of the start). The new path from the start flop into that register is one more crossing from `hit` to `clk`, which the constraints already bound to one period.
+- **Range switched before the synchronised start.** IDLE copied the range pin into its register at every cycle until the synchronised start, while `connect` already followed that register through the start flop. A range written 1 ns after `hit` switched the feedback units during the pulse, and the low-range conversion of 2.5 pC read 31 for 118, with `range_latched` changing while `busy` was high. The register now holds from the hit on (while the start flop is set, and in the cycle of the start). The new path from the start flop into that register is one more crossing from `hit` to `clk`, which the constraints already bound to one period. It has no synchroniser, so a range written in the same clock period as a hit can still land either way, and only then can the register go metastable.
 - **Slow recovery after a reset during a conversion.** The reset state is the idle state, so the charge on Cf goes through the acquisition resistor into the servo. 4 us after the release, a high-range pulse of 10 pC read 108 after a reset in integration and 113 after a reset in discharge, for 117, and 117 after a reset in clear, release or acquisition. After 20 us, the time the channel is allowed to settle after power-up, all five read 117, so the bench waits 20 us there. The logic cannot dump that charge itself, because reset can come with the clock stopped. A reset during a conversion should be treated as a power-up.
 
 ### Flow
