@@ -1,6 +1,6 @@
 `timescale 1ps / 1ps
 
-// Self-checking testbench of conversion_control around channel_model, wired as in the channel netlist
+// Conversion test of conversion_control around channel_model, wired as in the channel netlist
 module conversion_test;
 
     localparam real PI            = 3.141592653589793;
@@ -128,7 +128,7 @@ module conversion_test;
         checks += RULES;
     endtask
 
-    // Clock edges, numbered; every record below is an edge number
+    // Clock edges, numbered, for the records below
     int edges = 0;
     always @(posedge clk) edges++;
 
@@ -322,7 +322,7 @@ module conversion_test;
         end
 
         window_cycles = window < 1 ? 1 : window;
-        predicted = model.predict_code(charge, high, window_cycles, DAC);
+        predicted = model.predict_code(charge, high, window_cycles, dac_code);
         if (charge > 0.0)
             $display("%-28s range %0d window %2d charge %5.2f pC: code %3d, predicted %3d, overflow %0d, pileup %0d",
                      case_name, high, window, charge * 1e12, conv_code, predicted, conv_overflow, conv_pileup);
@@ -439,6 +439,7 @@ module conversion_test;
                     if (windows[w] == 48 || f == 0 || f == 2 || f == 4 || f == 5)
                         convert($sformatf("%s %0.0f %% FS", high ? "high" : "low", fraction[f] * 100.0),
                                 high[0], windows[w], fraction[f] * full_scale(high[0]));
+        dac_code = 4'd0;
         convert("low 50 % FS, DAC code 0", 1'b0, 48, 2.5e-12);
         dac_code = 4'd15;
         convert("low 50 % FS, DAC code 15", 1'b0, 48, 2.5e-12);
