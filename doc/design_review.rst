@@ -36,7 +36,7 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - A pulse arriving during clear is taken by the servo as baseline, and the next codes are up to 45 counts short for 5 us.
      - degrades the next codes
      - The servo is held while hit is high in any state, a hit during clear extends the hard reset until hit has been low for 64 cycles, and a hit during integration or discharge sets pileup.
-     - control logic (conversion_control); the logic bench and the pile-up run are not built yet.
+     - control logic (conversion_control); the conversion test of the logic bench (a second pulse in integration, discharge, clear, release and acquisition) and the overload run.
    * - R6
      - At slow_cold, 1.08 V and code 15 the input sits at 0.32 V and vg needs 0.94 V, above the ceiling of the amplifier's load, and the integrator's tail had 0.15 V with vcm at 0.35 V.
      - blocks zin_10mhz at the top codes
@@ -71,12 +71,12 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - The discharge source took the range pin while the feedback capacitor followed the range latched at the start, so a range write during a conversion gave a code near 58 for 230, or 255 with no flag.
      - wrong code on a range write
      - The logic has a registered output of the latched range (range_latched), which drives the discharge source through a kit buffer.
-     - cosim_check and channel benches run with it; the logic bench with a range write during a conversion is not built yet.
+     - cosim_check and channel benches run with it; the conversion test of the logic bench writes the range before the synchronised start, in integration, discharge and clear.
    * - C7
      - The trailing edge crosses the threshold at about 0.65 mV/ns, so a few millivolts of baseline noise can give a second rising edge of hit on a single pulse, which set pileup.
      - false pile-up flags
      - About 7 mV of hysteresis in the discriminator, and a rising edge of hit counts as a new pulse only after hit has been low for 4 clock cycles (16 ns).
-     - disc_offset bench (hysteresis_mv), trigger bench (double_edges); the logic bench with a trailing edge that crosses again is not built yet.
+     - disc_offset bench (hysteresis_mv), trigger bench (double_edges); the conversion test of the logic bench, with a tail that crosses again in integration and in discharge.
    * - C8
      - The static copy's cascode had 0.03 to 0.1 V across it and loaded iout with 6 to 23 uS against about 7 kohm of integrator input, so the low-range conversion gain was about 10 % lower at DAC code 15 than at code 0.
      - degrades the conversion gain at high codes
