@@ -312,7 +312,7 @@ The charge that arrives before `hit` stays on Cf, because the soft reset dischar
 
 ## Conversion control: logic bench and flow
 
-The `logic` bench in `signoff/channel.toml` runs two Icarus testbenches through `tests/logic/run.sh`: the reset test (figure `unknown_outputs`) and the conversion test around the real-number model (figure `failures`). The conversion test led to three changes in the RTL, described below, and the flow was run again on the changed RTL.
+The `logic` bench in `signoff/channel.toml` runs two Icarus testbenches through `tests/logic/run.sh`: the reset test (figure `unknown_outputs`) and the conversion test around the real-number model (figure `failures`). The conversion test led to three changes in the RTL, described below, and the flow was run again on the changed RTL. With the changed RTL under the transistors, `signoff sim signoff/channel.toml channel --corner typ` read the same six codes as before (26, 96 and 232 in the low range, 28, 98 and 236 in the high range), and `startup` at fast_cold settled in 13.6 us, also as before (both on the schematic, as signoff labels the channel configuration).
 
 ### Reset test
 
