@@ -13,7 +13,7 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 XSCHEM := xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all kit netlists rtl model model-smoke channel test crossings overload clean
+.PHONY: all kit netlists rtl model model-smoke unit channel test crossings overload clean
 
 all: netlists rtl model layout
 
@@ -62,11 +62,15 @@ model-smoke: $(BUILD)/model/sweep.vvp
 	  $(BUILD)/model/smoke.txt || { cat $(BUILD)/model/smoke.log; echo "model smoke test failed"; exit 1; }
 	@echo "model smoke test: 8 conversions within one count of the prediction"
 
+# Tests of the model bench's measurements and of the model's parameter file
+unit: model-smoke
+	python3 -m unittest discover -s model -p 'test_*.py'
+
 channel: all
 	signoff sim signoff/channel.toml channel --corner typ
 
 # Every configuration is run whole, and the target fails if any of them fails
-test: all
+test: all unit
 	@failed=""; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || failed="$$failed $$config"; \

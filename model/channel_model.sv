@@ -11,6 +11,7 @@ module channel_model #(
     parameter real CLOCK_PERIOD     = 4e-9,
     parameter real BANDWIDTH        = 180e6,
     parameter real SHARE            = 0.1,
+    parameter real SHARE_DROOP      = 0.0,
     parameter real CF_LOW           = 1.1e-12,
     parameter real CF_HIGH          = 4.4e-12,
     parameter real VCM              = 0.30,
@@ -51,6 +52,7 @@ module channel_model #(
 
     // Parameters in use, indexed by range where the two differ
     real share [0:1][0:15];
+    real share_droop [0:1];
     real cf [0:1];
     real q_pedestal [0:1];
     real i_residual [0:1];
@@ -66,6 +68,7 @@ module channel_model #(
     real i_timing;
     real i_timing_base;
     real vout;
+    real v_hold;
     logic above_raw, hit_raw;
     logic connect_last, hold_last;
     logic biased;
@@ -84,32 +87,32 @@ module channel_model #(
             code = suffix.atoi();
             if (code >= 0 && code < 16) share[1][code] = value;
             else $fatal(1, "channel_model: bad parameter %s", name);
-        end else case (name)
-            "bandwidth_hz":        bandwidth = value;
-            "cf_low":              cf[0] = value;
-            "cf_high":             cf[1] = value;
-            "vcm":                 vcm = value;
-            "vout_max":            vout_max = value;
-            "vout_min":            vout_min = value;
-            "i_residual_low":      i_residual[0] = value;
-            "i_residual_high":     i_residual[1] = value;
-            "q_pedestal_low":      q_pedestal[0] = value;
-            "q_pedestal_high":     q_pedestal[1] = value;
-            "i_discharge_low":     i_discharge[0] = value;
-            "i_discharge_high":    i_discharge[1] = value;
-            "end_offset":          end_offset = value;
-            "end_delay":           end_delay = value;
-            "hit_threshold":       hit_threshold = value;
-            "hit_tau":             hit_tau = value;
-            "hit_delay":           hit_delay = value;
-            "hit_hysteresis":      hit_hysteresis = value;
-            "r_soft":              r_soft = value;
-            "r_acquire":           r_acquire = value;
-            "r_hard":              r_hard = value;
-            "servo_tau":           servo_tau = value;
-            "disc_servo_tau":      disc_servo_tau = value;
-            default: $fatal(1, "channel_model: unknown parameter %s", name);
-        endcase
+        end else if (name == "share_droop_low") share_droop[0] = value;
+        else if (name == "share_droop_high") share_droop[1] = value;
+        else if (name == "bandwidth_hz") bandwidth = value;
+        else if (name == "cf_low") cf[0] = value;
+        else if (name == "cf_high") cf[1] = value;
+        else if (name == "vcm") vcm = value;
+        else if (name == "vout_max") vout_max = value;
+        else if (name == "vout_min") vout_min = value;
+        else if (name == "i_residual_low") i_residual[0] = value;
+        else if (name == "i_residual_high") i_residual[1] = value;
+        else if (name == "q_pedestal_low") q_pedestal[0] = value;
+        else if (name == "q_pedestal_high") q_pedestal[1] = value;
+        else if (name == "i_discharge_low") i_discharge[0] = value;
+        else if (name == "i_discharge_high") i_discharge[1] = value;
+        else if (name == "end_offset") end_offset = value;
+        else if (name == "end_delay") end_delay = value;
+        else if (name == "hit_threshold") hit_threshold = value;
+        else if (name == "hit_tau") hit_tau = value;
+        else if (name == "hit_delay") hit_delay = value;
+        else if (name == "hit_hysteresis") hit_hysteresis = value;
+        else if (name == "r_soft") r_soft = value;
+        else if (name == "r_acquire") r_acquire = value;
+        else if (name == "r_hard") r_hard = value;
+        else if (name == "servo_tau") servo_tau = value;
+        else if (name == "disc_servo_tau") disc_servo_tau = value;
+        else $fatal(1, "channel_model: unknown parameter %s", name);
     endtask
 
     task automatic read_params();
@@ -120,6 +123,7 @@ module channel_model #(
             share[0][code] = SHARE;
             share[1][code] = SHARE;
         end
+        share_droop = '{SHARE_DROOP, SHARE_DROOP};
         cf = '{CF_LOW, CF_HIGH};
         q_pedestal = '{Q_PEDESTAL, Q_PEDESTAL};
         i_residual = '{I_RESIDUAL, I_RESIDUAL};
@@ -157,15 +161,19 @@ module channel_model #(
     // after the hit on average, and the counter reads above through two flops,
     // so the code is one more than the periods begun before above falls.
     // The charge is taken as delivered whole, so a pulse that reaches the
-    // output ceiling reads as the ceiling.
+    // output ceiling reads as the ceiling. With the droop, the swing follows
+    // dV/dq = share (1 - droop V) / Cf.
     function automatic int predict_code(input real charge, input bit high,
                                         input int window, input int code);
         real c, q, swing, rate, t_end;
         int periods;
         c = cf[high];
-        q = share[high][code] * charge + q_pedestal[high]
-            + i_residual[high] * (window + 1.5) * CLOCK_PERIOD;
-        swing = q / c;
+        if (share_droop[high] > 1e-6)
+            swing = (1.0 - $exp(-share_droop[high] * share[high][code] * charge / c)) / share_droop[high];
+        else
+            swing = share[high][code] * charge / c;
+        q = q_pedestal[high] + i_residual[high] * (window + 1.5) * CLOCK_PERIOD;
+        swing += q / c;
         if (swing > vout_max - vcm) swing = vout_max - vcm;
         if (swing <= end_offset) return 0;
         rate = (i_discharge[high] * ibias / I_BIAS - i_residual[high]) / c;
@@ -189,6 +197,7 @@ module channel_model #(
         connect_last = 1'b0;
         hold_last = 1'b0;
         vout = vcm;
+        v_hold = vcm;
     end
 
     // Time step
@@ -230,11 +239,16 @@ module channel_model #(
         c = cf[high];
 
         // Servo input switches at the hold
-        if (hold && !hold_last) vout += q_pedestal[high] / c;
+        if (hold && !hold_last) begin
+            v_hold = vout;
+            vout += q_pedestal[high] / c;
+        end
         hold_last = hold;
 
         // Integrator
+        // The share falls with the swing since the hold
         i_int = share[high][dac_code] * (i_front - i_base);
+        if (hold) i_int *= 1.0 - share_droop[high] * (vout - v_hold);
         if (hold) i_int += i_residual[high];
         if (discharge) i_int -= i_discharge[range] * ibias / I_BIAS;
         g = 0.0;
