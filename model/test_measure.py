@@ -155,6 +155,13 @@ class BlockParameters(unittest.TestCase):
             measure.hit_threshold_delay((0.5e-12, 1e-6), measured[1], *args)
 
 
+    def test_late_small_charge_fires_at_its_peak(self):
+        args = (180e6, 7e-9, 0.4e-6)
+        peak = max(v for _, v in measure.pulse_response(0.5e-12, *args))
+        found, _ = measure.hit_threshold_delay((0.5e-12, 60e-9), (18e-12, 6e-9), *args)
+        self.assertAlmostEqual(found / peak, 0.98)
+
+
 class Sweep(unittest.TestCase):
 
     def test_results(self):
