@@ -42,8 +42,10 @@ EVENTS = [
 ]
 # Share pulses: half of full scale in each range at every code, and 20 and 90 % at code 8
 # for the droop of the share with the output swing
+# for the droop of the share with the output swing. The range units switch once a slot,
+# because their switch leaves a step on the integrator input that a small pulse would see.
 SHARE_PULSES = [(0, 0.5), (1, 0.5)]
-DROOP_PULSES = [(0, 0.2), (0, 0.9), (1, 0.2), (1, 0.9)]
+DROOP_PULSES = [(0, 0.5), (0, 0.2), (0, 0.9), (1, 0.5), (1, 0.2), (1, 0.9)]
 
 
 class Controls:
@@ -131,7 +133,7 @@ def timeline():
         lines["hard"].set(t_hold + 50e-9, 1)
         connected = 0
         t_pulse = t_hold + 200e-9
-        slot_pulses = SHARE_PULSES + (DROOP_PULSES if code == 8 else [])
+        slot_pulses = DROOP_PULSES if code == 8 else SHARE_PULSES
         measured = []
         for high, fraction in slot_pulses:
             if high != connected:
@@ -282,10 +284,9 @@ def extract(run_dir, events, slots, vdd, vddd):
             event["fall_level"] = measure.value_at(t, vout, t_fall) - measure.value_at(t, vcm, t_fall)
             event["fall_slope"] = (measure.value_at(t, vout, t_fall) - measure.value_at(t, vout, t_fall - 40e-9)) / 40e-9
             span = event["discharge_time"] - 60e-9
-            if span < 40e-9:
-                raise MeasureError(f"{name}: discharge of {event['discharge_time']:.3g} s is too short to measure")
-            event["i_source"] = measure.mean(t, i_dis, t_dis + 20e-9, t_dis + 20e-9 + span)
-            event["i_net"] = measure.mean(t, i_cf, t_dis + 20e-9, t_dis + 20e-9 + span)
+            if span >= 40e-9:
+                event["i_source"] = measure.mean(t, i_dis, t_dis + 20e-9, t_dis + 20e-9 + span)
+                event["i_net"] = measure.mean(t, i_cf, t_dis + 20e-9, t_dis + 20e-9 + span)
             event["t_dis_measured"] = t_dis
         by_name[name] = event
 
@@ -315,6 +316,9 @@ def extract(run_dir, events, slots, vdd, vddd):
     # Discharge current of each range, as the integrator receives it. The model
     # adds the residual throughout the conversion, so it is added back here.
     for r, names in enumerate((("low_20", "low_90"), ("high_20", "high_90"))):
+        for n in names:
+            if "i_net" not in by_name[n]:
+                raise MeasureError(f"{n}: discharge of {by_name[n]['discharge_time']:.3g} s is too short to measure")
         net = sum(by_name[n]["i_net"] for n in names) / 2
         params[f"i_discharge_{RANGES[r]}"] = net + params[f"i_residual_{RANGES[r]}"]
         report[f"i_source_{RANGES[r]}"] = sum(by_name[n]["i_source"] for n in names) / 2

@@ -70,7 +70,7 @@ The codes of the whole channel from the same run (DAC code 8, 48-cycle window, f
 
 Both drawn cells pass their own configurations in the same run: zero DRC errors and an LVS match for `input_stage` and `reg_amp`, with the regulation amplifier's open-loop gain and the input stage's mirror ratio as their rows (`doc/design_notes.md`, front-end layout). The two planted faults (a missing via on every MIM top plate, caught by LVS, and a Miller capacitor drawn at a tenth, caught by the regulation loop's margin) are caught. The runs outside CI are in `doc/crossings.md` (two rows miss at the crossings with best-case resistors at 1.08 V) and `doc/overload.md` (every rule of the pile-up and overload sequence holds).
 
-Each open row stands in `signoff/pending` with its reason and best figure, and so does every part of the specification that is not built yet: the real-number model, the logic bench and flow, the datasheet and two of the planted faults.
+Each open row stands in `signoff/pending` with its reason and best figure, and so does every part of the specification that is not built yet: the logic bench and flow, the datasheet and the planted logic fault.
 
 ## Using it
 
@@ -93,6 +93,7 @@ make test       # build everything, then signoff run on each configuration in si
 | spice/ | hand-written levels above the cells: frontend.spice, channel.spice |
 | layout/ | Magic script that draws input_stage and reg_amp, the extraction that the channel simulates, and the GDS fix-up and picture scripts |
 | rtl/ | conversion_control.sv |
+| model/ | real-number model of the analog channel, its sweep testbench, and the model bench with its measurements and their tests |
 | benches/ | ngspice decks, one for each bench of `signoff/channel.toml`, and the overload deck |
 | signoff/ | sign-off configurations (the channel, and the two drawn cells), the locked limits, and the open items |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
