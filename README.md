@@ -70,6 +70,16 @@ The codes of the whole channel from the same run (DAC code 8, 48-cycle window, f
 
 Both drawn cells pass their own configurations in the same run: zero DRC errors and an LVS match for `input_stage` and `reg_amp`, with the regulation amplifier's open-loop gain and the input stage's mirror ratio as their rows (`doc/design_notes.md`, front-end layout). The two planted faults (a missing via on every MIM top plate, caught by LVS, and a Miller capacitor drawn at a tenth, caught by the regulation loop's margin) are caught. The runs outside CI are in `doc/crossings.md` (two rows miss at the crossings with best-case resistors at 1.08 V) and `doc/overload.md` (every rule of the pile-up and overload sequence holds).
 
+The real-number model (`model/channel_model.sv`) takes its parameters from the model bench's own block deck at each corner and runs 200 conversions under the RTL in Icarus. The figures below come from `signoff sim signoff/channel.toml model --corner CORNER` runs (front end extracted, the rest schematic), not from the whole run above, and are given as low / high range. The third planted fault, the DAC's base resistor drawn 20 um short, is caught by the charge spread over the DAC codes (198 % at typ, `gain_code` on the patched copy).
+
+| Row | Limit | typ | slow_hot | slow_cold | fast_cold | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| Smallest code step over 20, 50, 80 % FS, counts | 1 min | 69 / 70 | 67 / 70 | 70 / 71 | 69 / 69 | model | met |
+| Model gain against the transistors, % | 3 max | 0.93 / 1.37 | 1.77 / 1.61 | 0.12 / 1.32 | 1.63 / 2.66 | model | met |
+| INL over 1 to 100 % FS, stretch | 1 % max | 2.53 / 1.71 | 3.61 / 2.43 | 1.89 / 2.58 | 1.95 / 2.83 | model | stretch, missed |
+
+Below about 3.5 % of full scale the channel reads 0, because the end comparator trips 10 mV above `vcm`, and that sets the INL. From 5 % of full scale up it is 0.30 to 1.10 %.
+
 Each open row stands in `signoff/pending` with its reason and best figure, and so does every part of the specification that is not built yet: the logic bench and flow, the datasheet and the planted logic fault.
 
 ## Using it
