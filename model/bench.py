@@ -266,6 +266,7 @@ def extract(run_dir, events, slots, vdd, vddd):
 
     params["bandwidth_hz"] = measure.bandwidth(freqs, front_gain, 1e6)
     params["vcm"] = measure.mean(t, vcm, FIRST_EVENT - 1e-6, FIRST_EVENT - 0.1e-6)
+    params["idle_offset"] = measure.mean(t, vout, FIRST_EVENT - 1e-6, FIRST_EVENT - 0.1e-6) - params["vcm"]
 
     # Conversions: discharge edge to the end comparator's fall
     by_name = {}
@@ -287,6 +288,7 @@ def extract(run_dir, events, slots, vdd, vddd):
             if span >= 40e-9:
                 event["i_source"] = measure.mean(t, i_dis, t_dis + 20e-9, t_dis + 20e-9 + span)
                 event["i_net"] = measure.mean(t, i_cf, t_dis + 20e-9, t_dis + 20e-9 + span)
+                event["lag"] = measure.discharge_lag(t, i_cf, event["i_net"], t_dis)
             event["t_dis_measured"] = t_dis
         by_name[name] = event
 
@@ -322,6 +324,9 @@ def extract(run_dir, events, slots, vdd, vddd):
         net = sum(by_name[n]["i_net"] for n in names) / 2
         params[f"i_discharge_{RANGES[r]}"] = net + params[f"i_residual_{RANGES[r]}"]
         report[f"i_source_{RANGES[r]}"] = sum(by_name[n]["i_source"] for n in names) / 2
+
+    # Late start of the discharge, from the small charges, whose pulse has ended
+    params["discharge_lag"] = (by_name["low_20"]["lag"] + by_name["high_20"]["lag"]) / 2
 
     # End comparator from the unit-Cf ramps against the slow ones
     ramps = [by_name[n] for n in ("low_20", "low_90", "high_20", "high_90", "fast_ramp")]
@@ -491,6 +496,7 @@ def main():
                  i_residual_high=("i_residual_high_na", 1e9), q_pedestal_low=("q_pedestal_low_fc", 1e15),
                  q_pedestal_high=("q_pedestal_high_fc", 1e15), end_offset=("end_offset_mv", 1e3),
                  end_delay=("end_delay_ns", 1e9), vout_max=("vout_max_v", 1),
+                 idle_offset=("idle_offset_mv", 1e3), discharge_lag=("discharge_lag_ns", 1e9),
                  hit_threshold=("hit_threshold_ua", 1e6), hit_delay=("hit_delay_ns", 1e9))
     for key, (name, factor) in scale.items():
         figures.append((name, params[key] * factor))

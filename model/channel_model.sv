@@ -15,12 +15,14 @@ module channel_model #(
     parameter real CF_LOW           = 1.1e-12,
     parameter real CF_HIGH          = 4.4e-12,
     parameter real VCM              = 0.30,
+    parameter real IDLE_OFFSET      = 0.0,
     parameter real VOUT_MAX         = 1.0,
     parameter real VOUT_MIN         = 0.05,
     parameter real I_RESIDUAL       = 0.0,
     parameter real Q_PEDESTAL       = 0.0,
     parameter real I_DISCHARGE_LOW  = 0.54e-6,
     parameter real I_DISCHARGE_HIGH = 2.17e-6,
+    parameter real DISCHARGE_LAG    = 0.0,
     parameter real END_OFFSET       = 10.8e-3,
     parameter real END_DELAY        = 25e-9,
     parameter real HIT_THRESHOLD    = 5e-6,
@@ -57,7 +59,7 @@ module channel_model #(
     real q_pedestal [0:1];
     real i_residual [0:1];
     real i_discharge [0:1];
-    real bandwidth, vcm, vout_max, vout_min;
+    real bandwidth, vcm, idle_offset, vout_max, vout_min, discharge_lag;
     real end_offset, end_delay;
     real hit_threshold, hit_tau, hit_delay, hit_hysteresis;
     real r_soft, r_acquire, r_hard, servo_tau, disc_servo_tau;
@@ -70,7 +72,8 @@ module channel_model #(
     real vout;
     real v_hold;
     logic above_raw, hit_raw;
-    logic connect_last, hold_last;
+    logic connect_last, hold_last, discharge_last;
+    real discharge_since;
     logic biased;
 
     // Parameter file
@@ -93,6 +96,8 @@ module channel_model #(
         else if (name == "cf_low") cf[0] = value;
         else if (name == "cf_high") cf[1] = value;
         else if (name == "vcm") vcm = value;
+        else if (name == "idle_offset") idle_offset = value;
+        else if (name == "discharge_lag") discharge_lag = value;
         else if (name == "vout_max") vout_max = value;
         else if (name == "vout_min") vout_min = value;
         else if (name == "i_residual_low") i_residual[0] = value;
@@ -130,6 +135,8 @@ module channel_model #(
         i_discharge = '{I_DISCHARGE_LOW, I_DISCHARGE_HIGH};
         bandwidth = BANDWIDTH;
         vcm = VCM;
+        idle_offset = IDLE_OFFSET;
+        discharge_lag = DISCHARGE_LAG;
         vout_max = VOUT_MAX;
         vout_min = VOUT_MIN;
         end_offset = END_OFFSET;
@@ -173,11 +180,11 @@ module channel_model #(
         else
             swing = share[high][code] * charge / c;
         q = q_pedestal[high] + i_residual[high] * (window + 1.5) * CLOCK_PERIOD;
-        swing += q / c;
+        swing += q / c + idle_offset;
         if (swing > vout_max - vcm) swing = vout_max - vcm;
         if (swing <= end_offset) return 0;
         rate = (i_discharge[high] * ibias / I_BIAS - i_residual[high]) / c;
-        t_end = (swing - end_offset) / rate + end_delay;
+        t_end = (swing - end_offset) / rate + end_delay + discharge_lag;
         periods = $rtoi(t_end / CLOCK_PERIOD);
         if (periods * CLOCK_PERIOD < t_end) periods++;
         return periods + 1 > 255 ? 255 : periods + 1;
@@ -189,15 +196,16 @@ module channel_model #(
         i_base = 0.0;
         i_timing = 0.0;
         i_timing_base = 0.0;
-        vout = VCM;
         above_raw = 1'b0;
         hit_raw = 1'b0;
         above = 1'b0;
         hit = 1'b0;
         connect_last = 1'b0;
         hold_last = 1'b0;
-        vout = vcm;
-        v_hold = vcm;
+        vout = vcm + idle_offset;
+        v_hold = vout;
+        discharge_last = 1'b0;
+        discharge_since = 0.0;
     end
 
     // Time step
@@ -216,7 +224,7 @@ module channel_model #(
     end
 
     task automatic update();
-        real a_front, a_base, a_timing, a_disc, c, g, i_int, v_last, threshold;
+        real a_front, a_base, a_timing, a_disc, c, g, i_int, v_last, threshold, v_base;
         int high, late_ps;
         bit above_now, hit_now;
 
@@ -234,7 +242,8 @@ module channel_model #(
         i_timing_base += (i_timing - i_timing_base) * a_disc;
 
         // Range units join C0 with no charge of their own
-        if (connect && !connect_last) vout = vcm + (vout - vcm) * cf[0] / cf[1];
+        v_base = vcm + idle_offset;
+        if (connect && !connect_last) vout = v_base + (vout - v_base) * cf[0] / cf[1];
         connect_last = connect;
         c = cf[high];
 
@@ -250,13 +259,17 @@ module channel_model #(
         i_int = share[high][dac_code] * (i_front - i_base);
         if (hold) i_int *= 1.0 - share_droop[high] * (vout - v_hold);
         if (hold) i_int += i_residual[high];
-        if (discharge) i_int -= i_discharge[range] * ibias / I_BIAS;
+        // The discharge source reaches its current discharge_lag late, as charge
+        if (discharge && !discharge_last) discharge_since = $realtime * 1e-12;
+        discharge_last = discharge;
+        if (discharge && $realtime * 1e-12 - discharge_since >= discharge_lag)
+            i_int -= i_discharge[range] * ibias / I_BIAS;
         g = 0.0;
         if (soft_rst) g += 1.0 / r_soft;
         if (acquire) g += 1.0 / r_acquire;
         if (hard_rst) g += 1.0 / r_hard;
         v_last = vout;
-        vout = vcm + (vout - vcm) * $exp(-dt * g / c) + i_int * dt / c;
+        vout = v_base + (vout - v_base) * $exp(-dt * g / c) + i_int * dt / c;
         if (vout > vout_max) vout = vout_max;
         if (vout < vout_min) vout = vout_min;
 

@@ -156,6 +156,16 @@ def gain_error_pct(model_gain, transistor_gain):
 
 # Block parameters
 
+def discharge_lag(times, current, steady, start, length=60e-9):
+    """Charge that a current switched on at start lacks against a step to its steady value,
+    over length, in seconds of that value. The integral begins 2 ns early to take in the
+    switch's own edge."""
+    if steady <= 0:
+        raise MeasureError("the steady current must be positive")
+    deficit = steady * length - integral(times, current, start - 2e-9, start + length)
+    return deficit / steady
+
+
 def pulse_fraction(window, rise=1e-9, decay=40e-9):
     """Share of the charge of a SiPM pulse (rise and decay exponentials) delivered within window."""
     if window <= 0:

@@ -117,6 +117,17 @@ class Linearity(unittest.TestCase):
 
 class BlockParameters(unittest.TestCase):
 
+    def test_discharge_lag(self):
+        # A current that ramps from 0 to 0.5 uA over 20 ns lacks 10 ns of it
+        times = [k * 1e-9 for k in range(-10, 101)]
+        current = [0.5e-6 * min(max(t / 20e-9, 0.0), 1.0) for t in times]
+        self.assertAlmostEqual(measure.discharge_lag(times, current, 0.5e-6, 0.0), 10e-9, delta=1e-12)
+        # 10 % over the steady value for 60 ns, and half a sample of the edge before it
+        high = [0.55e-6 * (t >= 0) for t in times]
+        self.assertAlmostEqual(measure.discharge_lag(times, high, 0.5e-6, 0.0), -6.55e-9, delta=1e-12)
+        with self.assertRaises(MeasureError):
+            measure.discharge_lag(times, current, -0.5e-6, 0.0)
+
     def test_pulse_fraction(self):
         self.assertAlmostEqual(measure.pulse_fraction(2e-6), 1.0, places=9)
         expected = (40 * (1 - math.exp(-1)) - (1 - math.exp(-40))) / 39
