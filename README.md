@@ -74,11 +74,11 @@ The real-number model (`model/channel_model.sv`) takes its parameters from the m
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| Smallest code step over 20, 50, 80 % FS, counts | 1 min | 69 / 70 | 67 / 70 | 70 / 71 | 69 / 69 | model | met |
-| Model gain against the transistors, % | 3 max | 0.93 / 1.37 | 1.77 / 1.61 | 0.12 / 1.32 | 1.63 / 2.66 | model | met |
-| INL over 1 to 100 % FS, stretch | 1 % max | 2.53 / 1.71 | 3.61 / 2.43 | 1.89 / 2.58 | 1.95 / 2.83 | model | stretch, missed |
+| Smallest code step over 20, 50, 80 % FS, counts | 1 min | 69 / 69 | 68 / 69 | 70 / 71 | 69 / 69 | model | met |
+| Model gain against the transistors, % | 3 max | 0.93 / 0.74 | 1.15 / 0.99 | 0.12 / 1.32 | 2.26 / 2.02 | model | met |
+| INL over 1 to 100 % FS, stretch | 1 % max | 3.07 / 2.32 | 4.21 / 3.02 | 3.26 / 2.58 | 2.46 / 1.97 | model | stretch, missed |
 
-Below about 3.5 % of full scale the channel reads 0, because the end comparator trips 10 mV above `vcm`, and that sets the INL. From 5 % of full scale up it is 0.30 to 1.10 %.
+Below about 3.5 % of full scale the channel reads 0, because the end comparator trips 10 mV above `vcm`, and that sets the INL. From 5 % of full scale up it is 0.32 to 1.00 %.
 
 Each open row stands in `signoff/pending` with its reason and best figure, and so does every part of the specification that is not built yet: the logic bench and flow, the datasheet and the planted logic fault.
 

@@ -519,9 +519,9 @@ The input stage is one pole at the measured bandwidth. In idle the servo follows
 
     i_int = share(range, code) * (i_front - i_base) * (1 - droop * (vout - v_hold)) + i_residual - discharge * i_discharge(range) * ibias / 10 uA
 
-on Cf(range), where `v_hold` is `vout` at the rise of `hold`. At that rise the servo's input switches add `q_pedestal` to the integrator. `connect` joins the range units with no charge of their own, so the swing shrinks by Cf_low / Cf_high. The soft reset (2.2 Mohm), the acquisition resistor (0.1 Mohm) and the hard reset (1 kohm) pull `vout` back to `vcm` while they are on. `vout` stops at the measured ceiling and at 0.05 V. `above` is `vout > vcm + end_offset`, timed from the crossing within the step and delayed by `end_delay`. `hit` compares the input current through a further 7 ns pole, less a 0.4 us baseline, with `hit_threshold` (30 % hysteresis) and is delayed by `hit_delay`. With `ibias` below 1 uA both outputs are unknown.
+on Cf(range), where `v_hold` is `vout` at the rise of `hold`. At that rise the servo's input switches add `q_pedestal` to the integrator. `connect` joins the range units with no charge of their own, so the swing shrinks by Cf_low / Cf_high. The soft reset (2.2 Mohm), the acquisition resistor (0.1 Mohm) and the hard reset (1 kohm) pull `vout` back to its idle level, `vcm + idle_offset`, while they are on. The discharge current starts `discharge_lag` after the rise of `discharge`, which stands for the charge that the source's switching edge and its first tens of nanoseconds lack. `vout` stops at the measured ceiling and at 0.05 V. `above` is `vout > vcm + end_offset`, timed from the crossing within the step and delayed by `end_delay`. `hit` compares the input current through a further 7 ns pole, less a 0.4 us baseline, with `hit_threshold` (30 % hysteresis) and is delayed by `hit_delay`. With `ibias` below 1 uA both outputs are unknown.
 
-The model predicts its own code with `predict_code(charge, range, window, dac_code)`, which a testbench calls as a function of the instance. The swing follows dV/dq = share (1 - droop V) / Cf, the pedestal and the residual over the window and 1.5 periods of start latency are added, and the discharge runs down to the end threshold plus the comparator's delay. The counter reads `above` through two flops, so the code is one more than the clock periods begun between the rise of `discharge` and the fall of `above`, and it stops at 255. Over the 200 conversions of the bench at typ the RTL's code and the prediction differ by at most one count.
+The model predicts its own code with `predict_code(charge, range, window, dac_code)`, which a testbench calls as a function of the instance. The swing follows dV/dq = share (1 - droop V) / Cf, the idle offset, the pedestal and the residual over the window and 1.5 periods of start latency are added, and the discharge runs down to the end threshold after its lag, plus the comparator's delay. The counter reads `above` through two flops, so the code is one more than the clock periods begun between the rise of `discharge` and the fall of `above`, and it stops at 255. Over the 200 conversions of the bench at typ the RTL's code and the prediction differ by at most one count.
 
 ### Parameters and the block bench
 
@@ -532,10 +532,12 @@ The model bench (`model/bench.py`, bench `model`) writes one ngspice deck, runs 
 | bandwidth_hz | -3 dB point of the front-end output current against 1 MHz | `ac`, idle, code 8 |
 | cf_low, cf_high | charge into the integrator pin over the swing of `vout`, pulse to discharge | 90 % conversions |
 | i_discharge_low, i_discharge_high | mean current into the integrator pin during the discharge, with the residual added back | 20 and 90 % conversions |
+| idle_offset | `vout - vcm` in idle, before the first event | idle |
+| discharge_lag | charge that the integrator pin lacks in the first 60 ns of the discharge against its steady current, in seconds of that current | 20 % conversions |
 | i_residual, q_pedestal (each range) | slope of `vout` over the second half of the window, and the step that is left | conversion with no charge |
 | end_offset, end_delay | straight line through the level of `vout - vcm` at the fall of `above` against the ramp's slope, slow ramps (0.45 V/us) and a fast one (1.6 to 2 V/us, high-range current on the unit Cf) | every conversion |
 | vout_max | highest `vout` in the window | 2.4 times low-range full scale |
-| hit_threshold, hit_delay | the threshold and delay that give the measured `hit` delays of 0.5 and 18 pC through the model's own filters | every pulse |
+| hit_threshold, hit_delay | the threshold and delay that give the measured `hit` delays of 0.5 and 18 pC through the model's own filters, or 98 % of the 0.5 pC peak where that pulse fires after its peak | every pulse |
 | share_low_N, share_high_N | charge into the integrator pin within 300 ns of a half-scale pulse, less the residual before it, over the charge at `in`, at zero swing | code slots 0 to 15 |
 | share_droop_low, share_droop_high | straight line of the share against the swing, 20, 50 and 90 % at code 8 | code 8 slot |
 
@@ -549,14 +551,15 @@ Figures below come from the model bench, `signoff sim signoff/channel.toml model
 
 | Figure | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| min_step_counts, 50-20 % and 80-50 % (limit 1) | 70, 69 / 70, 70 | 70, 67 / 71, 70 | 71, 70 / 71, 71 | 70, 69 / 70, 69 |
-| gain_error_pct (limit 3) | 0.93 / 1.37 | 1.77 / 1.61 | 0.12 / 1.32 | 1.63 / 2.66 |
-| model gain | 46.29 / 11.64 | 45.43 / 11.71 | 46.86 / 11.86 | 46.00 / 11.57 |
+| min_step_counts, 50-20 % and 80-50 % (limit 1) | 70, 69 / 70, 69 | 70, 68 / 71, 69 | 71, 70 / 71, 71 | 70, 69 / 69, 69 |
+| gain_error_pct (limit 3) | 0.93 / 0.74 | 1.15 / 0.99 | 0.12 / 1.32 | 2.26 / 2.02 |
+| model gain | 46.29 / 11.57 | 45.71 / 11.64 | 46.86 / 11.86 | 46.29 / 11.50 |
 | transistor gain | 45.86 / 11.49 | 46.25 / 11.53 | 46.80 / 11.70 | 45.26 / 11.27 |
-| model gain over DAC codes 0 to 15 | 46.29 / 11.64 | 45.43 to 46.00 / 11.64 to 11.71 | 46.57 to 47.14 / 11.79 to 11.86 | 46.00 to 46.29 / 11.50 to 11.57 |
-| inl_pct over 1 to 100 % (stretch, 1) | 2.53 / 1.71 | 3.61 / 2.43 | 1.89 / 2.58 | 1.95 / 2.83 |
-| INL over 5 to 100 % | 0.55 / 0.30 | 1.10 / 0.53 | 0.44 / 0.32 | 0.49 / 0.35 |
-| model codes at 20, 50, 80, 90 %, low range | 47, 117, 186, 209 | 49, 119, 186, 208 | 49, 120, 190, 213 | 45, 115, 184, 206 |
+| model gain over DAC codes 0 to 15 | 46.29 / 11.57 to 11.64 | 45.43 to 45.71 / 11.57 to 11.64 | 46.57 to 47.14 / 11.79 to 11.86 | 46.29 / 11.50 to 11.57 |
+| inl_pct over 1 to 100 % (stretch, 1) | 3.07 / 2.32 | 4.21 / 3.02 | 3.26 / 2.58 | 2.46 / 1.97 |
+| INL over 5 to 100 % | 0.52 / 0.37 | 1.00 / 0.53 | 0.42 / 0.32 | 0.54 / 0.35 |
+| model codes at 20, 50, 80, 90 %, low range | 48, 118, 187, 210 | 50, 120, 188, 210 | 49, 120, 190, 213 | 46, 116, 185, 208 |
+| model codes at 20, 50, 80, 90 %, high range | 50, 120, 189, 212 | 52, 123, 192, 215 | 51, 122, 193, 217 | 49, 118, 187, 210 |
 | transistor counts at 10, 20, 90 %, low range | 25.2, 48.4, 209.0 | 27.4, 50.9, 212.8 | 26.5, 50.2, 214.0 | 23.1, 46.2, 204.6 |
 | transistor counts at 20, 90 %, high range | 49.9, 210.7 | 51.9, 213.3 | 51.7, 215.5 | 48.4, 206.2 |
 
@@ -570,14 +573,16 @@ The parameters that the bench measured at each corner:
 | Cf, pF, low / high | 1.100 / 4.387 | 1.210 / 4.823 | 1.209 / 4.803 | 0.990 / 3.955 |
 | discharge current at Cf, uA, low / high | 0.487 / 2.091 | 0.474 / 2.063 | 0.492 / 2.078 | 0.494 / 2.109 |
 | discharge source's own current, uA | 0.538 / 2.151 | 0.533 / 2.133 | 0.531 / 2.123 | 0.542 / 2.167 |
+| discharge lag, ns | 1.71 | 1.88 | 1.66 | 1.52 |
 | residual, nA, low / high | -1.06 / -1.15 | -1.00 / -1.13 | -2.38 / -1.87 | -2.02 / -1.94 |
 | pedestal, fC, low / high | -4.46 / -4.11 | -2.95 / -1.71 | -2.38 / 5.97 | -6.21 / -6.64 |
+| idle level over vcm, mV | 1.99 | 1.98 | -0.75 | 2.01 |
 | end comparator offset, mV, and delay, ns | 10.0, 23.3 | 9.1, 26.8 | 7.1, 22.9 | 11.1, 21.0 |
 | output ceiling, V | 1.176 | 1.073 | 1.080 | 1.255 |
 | hit threshold, uA at the pin, and delay, ns | 8.21, 4.9 | 8.21, 6.6 | 8.21, 5.7 | 7.98, 4.4 |
 | vcm, V | 0.300 | 0.331 | 0.327 | 0.269 |
 
-The model bench took 4 to 4.5 minutes a corner on one core, and the RTL's codes never differed from the model's own prediction by more than one count. Over 1 to 100 % the INL misses the stretch row at every corner, and it comes from the bottom of the range (see the dead zone below). The model's gain sits at or above the transistors' in every case but low range at slow_hot, because the model reads 2 to 3 counts fewer than the transistors at 20 % and about the same at 90 %. That offset is not explained yet, and the high range at fast_cold keeps only 0.34 points of margin to the 3 % row.
+The model bench took 4 to 4.5 minutes a corner on one core, and the RTL's codes never differed from the model's own prediction by more than one count. Over 1 to 100 % the INL misses the stretch row at every corner, and it comes from the bottom of the range (see the dead zone below). A transistor count plus the 1.5 counts of latency still comes out 1 to 2 counts above the model's code at 20 % and within a count at 90 %, so the model's gain sits above the transistors' everywhere but in the low range at slow_hot. The largest gain error is 2.26 % (low range, fast_cold), against the row's 3 %.
 
 ### Planted fault
 
@@ -588,7 +593,8 @@ The model bench took 4 to 4.5 minutes a corner on one core, and the RTL's codes 
 - **Model gain 6.6 % low.** The first bench took the share at the front end's output (0.0927 at typ) and the discharge current at the discharge source (0.538 uA). Only 0.487 uA of that current reaches Cf in the low range and 2.09 of 2.15 uA in the high range, because the front end's output current falls by 40 to 70 nA while the discharge runs and recovers after it. The bench now takes both at the integrator pin, which moved the low range from 6.6 % below the transistors to 1.6 % above, with the high range 2.6 % above (model at typ).
 - **Share falling with the swing.** At typ the share reaching Cf by the discharge edge fell from 0.0911 at 20 % to 0.0899 at 90 % of low-range full scale, and from 0.0971 to 0.0959 in the high range, so the loss follows the swing and not the current. With a single share at half scale the model's gain between 20 and 90 % came out above the transistors'. The model now carries a droop in the swing, fitted at code 8 from 20, 50 and 90 % pulses, which brought the gain errors at typ to 0.9 % (low) and 2.0 % (high).
 - **Code slots too short.** With 8 us a slot, the next slot's code step and `acquire` fell inside the window of the high-range pulse at every code but the last, and the measured share was 1 to 2 % off. Each slot is now as long as its pulses.
+- **Model 2 to 3 counts low at 20 %.** The model took the idle level of `vout` as `vcm` and switched its discharge current on at once. In idle `vout` sits 2 mV above `vcm` at typ (the servo's offset), and the integrator pin lacks about 1.7 ns worth of discharge current at the start (the source's switching edge and its first tens of nanoseconds). Both are now measured, and the gain errors went from 0.93 / 1.37 % to 0.93 / 0.74 % at typ and from 1.63 / 2.66 % to 2.26 / 2.02 % at fast_cold (low / high range).
 - **Share scattered over the codes.** Taken at the front end's output right after the servo's switch step, the low-range share scattered by 1 % between codes. Each pulse now starts from a hard reset with the null held, and the current into the integrator just before it is taken off. The shares of the 16 codes then lie within 0.1 % of each other at typ.
 - **String `case` in Icarus.** `case` on a `string` variable stopped every run with "%cmp/u operand width mismatch" in Icarus 13. The parameter reader uses an `if` chain.
 - **Smallest charge after its own peak.** At slow_hot the 0.5 pC pulse trips `hit` 27 ns after its start, later than the model's filtered current peaks, so no threshold gave that delay. The comparator's overdrive, which the model leaves out, is smallest there. The bench now sets the threshold at 98 % of that peak, so the model fires on 0.5 pC just as the transistors do.
-- **Dead zone at the bottom of the range.** Charges below about 3.5 % of full scale read 0, because the end comparator trips 10 mV above `vcm` and the pedestal is negative. The channel does the same. The INL over 1 to 100 % of full scale is therefore 1.6 to 2.5 %, above the 1 % of the stretch row, while from 5 % up it is about 0.5 %. The row stays missed.
+- **Dead zone at the bottom of the range.** Charges below about 3.5 % of full scale read 0, because the end comparator trips 10 mV above `vcm` and the pedestal is negative. The channel does the same. The INL over 1 to 100 % of full scale is therefore 2.0 to 4.2 %, above the 1 % of the stretch row, while from 5 % up it is 0.3 to 1.0 %. The row stays missed.
