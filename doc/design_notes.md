@@ -586,7 +586,7 @@ The model bench took 4 to 4.5 minutes a corner on one core, and the RTL's codes 
 
 ### Planted fault
 
-`tests/faults/dac_base_resistor_short.patch` draws the DAC's base resistor RB 56.66 um long instead of 76.66 um. Every DAC level drops by about 52 mV, code 0 puts `in` at about 0.148 V, and the sink cascode leaves saturation there. In `gain_code` at typ the charge delivered at code 0 falls to 0.0004 of the input (against 0.0961), so `gain_code_spread` reads 198 % against its 1 % (`signoff sim signoff/channel.toml gain_code --corner typ` on the patched copy, schematic), and the row catches it. A 66.66 um resistor (0.174 V at code 0) gave 1.02 %, just over the row. The model follows the fault through its block deck: on the patched copy at typ the model's low-range gain at code 0 (`gain_code0_low_per_pc`) falls from 46.29 to 16.57 counts per pC, and from 46.29 to 46.00 at code 8 (`signoff sim signoff/channel.toml model --corner typ`, model). The model's own rows hold there, since they are taken at code 8.
+`tests/faults/dac_base_resistor_short.patch` draws the DAC's base resistor RB 56.66 um long instead of 76.66 um. Every DAC level drops by about 52 mV, code 0 puts `in` at about 0.148 V, and the sink cascode leaves saturation there. In `gain_code` at typ the charge delivered at code 0 falls to 0.0004 of the input (against 0.0961), so `gain_code_spread` reads 198 % against its 1 % at typ and 198.5 % at fast_cold (`signoff sim signoff/channel.toml gain_code --corner CORNER` on the patched copy, schematic), and the row catches it. A 66.66 um resistor (0.174 V at code 0) gave 1.02 %, just over the row. The model follows the fault through its block deck: on the patched copy at typ the model's low-range gain at code 0 (`gain_code0_low_per_pc`) falls from 46.29 to 16.57 counts per pC, and from 46.29 to 46.00 at code 8 (`signoff sim signoff/channel.toml model --corner typ`, model). The model's own rows hold there, since they are taken at code 8.
 
 ### Design failures met
 
