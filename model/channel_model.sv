@@ -11,15 +11,18 @@ module channel_model #(
     parameter real CLOCK_PERIOD     = 4e-9,
     parameter real BANDWIDTH        = 180e6,
     parameter real SHARE            = 0.1,
+    parameter real SHARE_DROOP      = 0.0,
     parameter real CF_LOW           = 1.1e-12,
     parameter real CF_HIGH          = 4.4e-12,
     parameter real VCM              = 0.30,
+    parameter real IDLE_OFFSET      = 0.0,
     parameter real VOUT_MAX         = 1.0,
     parameter real VOUT_MIN         = 0.05,
     parameter real I_RESIDUAL       = 0.0,
     parameter real Q_PEDESTAL       = 0.0,
     parameter real I_DISCHARGE_LOW  = 0.54e-6,
     parameter real I_DISCHARGE_HIGH = 2.17e-6,
+    parameter real DISCHARGE_LAG    = 0.0,
     parameter real END_OFFSET       = 10.8e-3,
     parameter real END_DELAY        = 25e-9,
     parameter real HIT_THRESHOLD    = 5e-6,
@@ -52,11 +55,12 @@ module channel_model #(
 
     // Parameters in use, indexed by range where the two differ
     real share [0:1][0:15];
+    real share_droop [0:1];
     real cf [0:1];
     real q_pedestal [0:1];
     real i_residual [0:1];
     real i_discharge [0:1];
-    real bandwidth, vcm, vout_max, vout_min;
+    real bandwidth, vcm, idle_offset, vout_max, vout_min, discharge_lag;
     real end_offset, end_delay;
     real hit_threshold, hit_tau, hit_delay, hit_hysteresis;
     real r_soft, r_acquire, r_hard, servo_tau, disc_servo_tau;
@@ -69,8 +73,10 @@ module channel_model #(
     real i_timing;
     real i_timing_base;
     real vout;
+    real v_hold;
     logic above_raw, hit_raw;
-    logic connect_last, hold_last;
+    logic connect_last, hold_last, discharge_last;
+    real discharge_since;
     logic biased;
 
     // Parameter file
@@ -87,32 +93,34 @@ module channel_model #(
             code = suffix.atoi();
             if (code >= 0 && code < 16) share[1][code] = value;
             else $fatal(1, "channel_model: bad parameter %s", name);
-        end else case (name)
-            "bandwidth_hz":        bandwidth = value;
-            "cf_low":              cf[0] = value;
-            "cf_high":             cf[1] = value;
-            "vcm":                 vcm = value;
-            "vout_max":            vout_max = value;
-            "vout_min":            vout_min = value;
-            "i_residual_low":      i_residual[0] = value;
-            "i_residual_high":     i_residual[1] = value;
-            "q_pedestal_low":      q_pedestal[0] = value;
-            "q_pedestal_high":     q_pedestal[1] = value;
-            "i_discharge_low":     i_discharge[0] = value;
-            "i_discharge_high":    i_discharge[1] = value;
-            "end_offset":          end_offset = value;
-            "end_delay":           end_delay = value;
-            "hit_threshold":       hit_threshold = value;
-            "hit_tau":             hit_tau = value;
-            "hit_delay":           hit_delay = value;
-            "hit_hysteresis":      hit_hysteresis = value;
-            "r_soft":              r_soft = value;
-            "r_acquire":           r_acquire = value;
-            "r_hard":              r_hard = value;
-            "servo_tau":           servo_tau = value;
-            "disc_servo_tau":      disc_servo_tau = value;
-            default: $fatal(1, "channel_model: unknown parameter %s", name);
-        endcase
+        end else if (name == "share_droop_low") share_droop[0] = value;
+        else if (name == "share_droop_high") share_droop[1] = value;
+        else if (name == "bandwidth_hz") bandwidth = value;
+        else if (name == "cf_low") cf[0] = value;
+        else if (name == "cf_high") cf[1] = value;
+        else if (name == "vcm") vcm = value;
+        else if (name == "idle_offset") idle_offset = value;
+        else if (name == "discharge_lag") discharge_lag = value;
+        else if (name == "vout_max") vout_max = value;
+        else if (name == "vout_min") vout_min = value;
+        else if (name == "i_residual_low") i_residual[0] = value;
+        else if (name == "i_residual_high") i_residual[1] = value;
+        else if (name == "q_pedestal_low") q_pedestal[0] = value;
+        else if (name == "q_pedestal_high") q_pedestal[1] = value;
+        else if (name == "i_discharge_low") i_discharge[0] = value;
+        else if (name == "i_discharge_high") i_discharge[1] = value;
+        else if (name == "end_offset") end_offset = value;
+        else if (name == "end_delay") end_delay = value;
+        else if (name == "hit_threshold") hit_threshold = value;
+        else if (name == "hit_tau") hit_tau = value;
+        else if (name == "hit_delay") hit_delay = value;
+        else if (name == "hit_hysteresis") hit_hysteresis = value;
+        else if (name == "r_soft") r_soft = value;
+        else if (name == "r_acquire") r_acquire = value;
+        else if (name == "r_hard") r_hard = value;
+        else if (name == "servo_tau") servo_tau = value;
+        else if (name == "disc_servo_tau") disc_servo_tau = value;
+        else $fatal(1, "channel_model: unknown parameter %s", name);
     endtask
 
     task automatic read_params();
@@ -123,12 +131,15 @@ module channel_model #(
             share[0][code] = SHARE;
             share[1][code] = SHARE;
         end
+        share_droop = '{SHARE_DROOP, SHARE_DROOP};
         cf = '{CF_LOW, CF_HIGH};
         q_pedestal = '{Q_PEDESTAL, Q_PEDESTAL};
         i_residual = '{I_RESIDUAL, I_RESIDUAL};
         i_discharge = '{I_DISCHARGE_LOW, I_DISCHARGE_HIGH};
         bandwidth = BANDWIDTH;
         vcm = VCM;
+        idle_offset = IDLE_OFFSET;
+        discharge_lag = DISCHARGE_LAG;
         vout_max = VOUT_MAX;
         vout_min = VOUT_MIN;
         end_offset = END_OFFSET;
@@ -160,19 +171,23 @@ module channel_model #(
     // after the hit on average, and the counter reads above through two flops,
     // so the code is one more than the periods begun before above falls.
     // The charge is taken as delivered whole, so a pulse that reaches the
-    // output ceiling reads as the ceiling.
+    // output ceiling reads as the ceiling. With the droop, the swing follows
+    // dV/dq = share (1 - droop V) / Cf.
     function automatic int predict_code(input real charge, input bit high,
                                         input int window, input int code);
         real c, q, swing, rate, t_end;
         int periods;
         c = cf[high];
-        q = share[high][code] * charge + q_pedestal[high]
-            + i_residual[high] * (window + 1.5) * CLOCK_PERIOD;
-        swing = q / c;
+        if (share_droop[high] > 1e-6)
+            swing = (1.0 - $exp(-share_droop[high] * share[high][code] * charge / c)) / share_droop[high];
+        else
+            swing = share[high][code] * charge / c;
+        q = q_pedestal[high] + i_residual[high] * (window + 1.5) * CLOCK_PERIOD;
+        swing += q / c + idle_offset;
         if (swing > vout_max - vcm) swing = vout_max - vcm;
         if (swing <= end_offset) return 0;
         rate = (i_discharge[high] * ibias / I_BIAS - i_residual[high]) / c;
-        t_end = (swing - end_offset) / rate + end_delay;
+        t_end = (swing - end_offset) / rate + end_delay + discharge_lag;
         periods = $rtoi(t_end / CLOCK_PERIOD);
         if (periods * CLOCK_PERIOD < t_end) periods++;
         return periods + 1 > 255 ? 255 : periods + 1;
@@ -186,14 +201,16 @@ module channel_model #(
         i_null_lead = 0.0;
         i_timing = 0.0;
         i_timing_base = 0.0;
-        vout = VCM;
         above_raw = 1'b0;
         hit_raw = 1'b0;
         above = 1'b0;
         hit = 1'b0;
         connect_last = 1'b0;
         hold_last = 1'b0;
-        vout = vcm;
+        vout = vcm + idle_offset;
+        v_hold = vout;
+        discharge_last = 1'b0;
+        discharge_since = 0.0;
     end
 
     // Time step
@@ -212,7 +229,7 @@ module channel_model #(
     end
 
     task automatic update();
-        real i_sense, a_front, a_timing, a_disc, c, g, i_int, v_last, threshold;
+        real i_sense, a_front, a_timing, a_disc, c, g, i_int, v_last, threshold, v_base;
         int high, late_ps;
         bit above_now, hit_now;
 
@@ -230,11 +247,12 @@ module channel_model #(
         // baseline. In idle its proportional path cancels the resistor's pole
         // and the null follows the input with servo_tau, but that path lags
         // by SERVO_LAG. Acquisition is integral only.
+        v_base = vcm + idle_offset;
         if (!hold) begin
             g = 0.0;
             if (soft_rst) g += 1.0 / r_soft;
             if (acquire) g += 1.0 / r_acquire;
-            i_sense = (vout - vcm) * g / share[high][dac_code];
+            i_sense = (vout - v_base) * g / share[high][dac_code];
             i_null_integral += i_sense * dt / servo_tau;
             if (acquire) i_null_lead = 0.0;
             else i_null_lead += (i_sense * r_soft * cf[0] / servo_tau - i_null_lead) * (1.0 - $exp(-dt / SERVO_LAG));
@@ -244,24 +262,33 @@ module channel_model #(
         i_timing_base += (i_timing - i_timing_base) * a_disc;
 
         // Range units join C0 with no charge of their own
-        if (connect && !connect_last) vout = vcm + (vout - vcm) * cf[0] / cf[1];
+        if (connect && !connect_last) vout = v_base + (vout - v_base) * cf[0] / cf[1];
         connect_last = connect;
         c = cf[high];
 
         // Servo input switches at the hold
-        if (hold && !hold_last) vout += q_pedestal[high] / c;
+        if (hold && !hold_last) begin
+            v_hold = vout;
+            vout += q_pedestal[high] / c;
+        end
         hold_last = hold;
 
         // Integrator
+        // The share falls with the swing since the hold
         i_int = share[high][dac_code] * (i_front - i_base);
+        if (hold) i_int *= 1.0 - share_droop[high] * (vout - v_hold);
         if (hold) i_int += i_residual[high];
-        if (discharge) i_int -= i_discharge[range] * ibias / I_BIAS;
+        // The discharge source reaches its current discharge_lag late, as charge
+        if (discharge && !discharge_last) discharge_since = $realtime * 1e-12;
+        discharge_last = discharge;
+        if (discharge && $realtime * 1e-12 - discharge_since >= discharge_lag)
+            i_int -= i_discharge[range] * ibias / I_BIAS;
         g = 0.0;
         if (soft_rst) g += 1.0 / r_soft;
         if (acquire) g += 1.0 / r_acquire;
         if (hard_rst) g += 1.0 / r_hard;
         v_last = vout;
-        vout = vcm + (vout - vcm) * $exp(-dt * g / c) + i_int * dt / c;
+        vout = v_base + (vout - v_base) * $exp(-dt * g / c) + i_int * dt / c;
         if (vout > vout_max) vout = vout_max;
         if (vout < vout_min) vout = vout_min;
 

@@ -70,7 +70,17 @@ The codes of the whole channel from the same run (DAC code 8, 48-cycle window, f
 
 Both drawn cells pass their own configurations in the same run: zero DRC errors and an LVS match for `input_stage` and `reg_amp`, with the regulation amplifier's open-loop gain and the input stage's mirror ratio as their rows (`doc/design_notes.md`, front-end layout). The two planted faults (a missing via on every MIM top plate, caught by LVS, and a Miller capacitor drawn at a tenth, caught by the regulation loop's margin) are caught. The runs outside CI are in `doc/crossings.md` (two rows miss at the crossings with best-case resistors at 1.08 V) and `doc/overload.md` (every rule of the pile-up and overload sequence holds).
 
-Each open row stands in `signoff/pending` with its reason and best figure, and so does every part of the specification that is not built yet: the real-number model, the datasheet and the planted fault that moves a figure of the model.
+The real-number model (`model/channel_model.sv`) takes its parameters from the model bench's own block deck at each corner and runs 200 conversions under the RTL in Icarus. The figures below come from `signoff sim signoff/channel.toml model --corner CORNER` runs (front end extracted, the rest schematic), not from the whole run above, and are given as low / high range. The third planted fault, the DAC's base resistor drawn 20 um short, is caught by the charge spread over the DAC codes (198 % at typ, `gain_code` on the patched copy).
+
+| Row | Limit | typ | slow_hot | slow_cold | fast_cold | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| Smallest code step over 20, 50, 80 % FS, counts | 1 min | 69 / 69 | 68 / 69 | 70 / 71 | 69 / 69 | model | met |
+| Model gain against the transistors, % | 3 max | 0.93 / 0.74 | 1.15 / 0.99 | 0.12 / 1.32 | 2.26 / 2.02 | model | met |
+| INL over 1 to 100 % FS, stretch | 1 % max | 3.07 / 2.32 | 4.21 / 3.02 | 3.26 / 2.58 | 2.46 / 1.97 | model | stretch, missed |
+
+Below about 3.5 % of full scale the channel reads 0, because the end comparator trips 10 mV above `vcm`, and that sets the INL. From 5 % of full scale up it is 0.32 to 1.00 %.
+
+Each open row stands in `signoff/pending` with its reason and best figure, and so does every part of the specification that is not built yet: the datasheet.
 
 ## Using it
 
@@ -93,6 +103,7 @@ make test       # build everything, then signoff run on each configuration in si
 | spice/ | hand-written levels above the cells: frontend.spice, channel.spice |
 | layout/ | Magic script that draws input_stage and reg_amp, the extraction that the channel simulates, and the GDS fix-up and picture scripts |
 | rtl/ | conversion_control.sv |
+| model/ | real-number model of the analog channel, its sweep testbench, and the model bench with its measurements and their tests |
 | benches/ | ngspice decks, one for each bench of `signoff/channel.toml`, and the overload deck |
 | signoff/ | sign-off configurations (the channel, and the two drawn cells), the locked limits, and the open items |
 | flow/ | stock OpenROAD flow of the conversion control: configuration, constraints, OpenSTA and rule-check scripts, and the reader of their reports |
