@@ -12,6 +12,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold"]
+
+# A transistor conversion is counted from the discharge edge to the end
+# comparator's fall, and the logic adds one and a half clock periods of latency
+LATENCY_COUNTS = 1.5
 STYLE = {"typ": "k-", "slow_hot": "r--", "slow_cold": "b--", "fast_cold": "g:"}
 
 
@@ -124,6 +128,48 @@ def conversion(run, out, start, stop):
     save(figure, out)
 
 
+def read_figures(path):
+    """Figures that a command bench printed as name = value, several per name"""
+    if not path.is_file():
+        sys.exit(f"missing bench output: {path}")
+    figures = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name.strip():
+            try:
+                figures.setdefault(name.strip(), []).append(float(value))
+            except ValueError:
+                continue
+    return figures
+
+
+def code_curve(run, out):
+    folder = run / "model" / "typ"
+    figures = read_figures(folder / "command.log")
+    rows = [line.split() for line in (folder / "sweep.txt").read_text().splitlines() if line.strip()]
+    figure, axes = plt.subplots(1, 2, figsize=(6.4, 2.8), dpi=110)
+    for side, (name, full_scale, percents) in enumerate((("low", 5.0, (10, 20, 90)),
+                                                          ("high", 20.0, (20, 90)))):
+        sweep = [(float(row[4]) * 1e12, int(row[5])) for row in rows if row[0].startswith(f"sweep_{name}_")]
+        if len(sweep) < 64:
+            sys.exit(f"model sweep of the {name} range has {len(sweep)} points")
+        axes[side].plot([q for q, _ in sweep], [c for _, c in sweep], "k-", linewidth=1, label="model")
+        charges, codes = [], []
+        for percent in percents:
+            counts = figures.get(f"transistor_counts_{name}_{percent}")
+            if not counts:
+                sys.exit(f"model bench printed no transistor_counts_{name}_{percent}")
+            charges.append(percent / 100 * full_scale)
+            codes.append(counts[0] + LATENCY_COUNTS)
+        axes[side].plot(charges, codes, "ro", markersize=4, label="transistors")
+        axes[side].set_xlabel(f"charge (pC), {name} range")
+        axes[side].grid(True, alpha=0.3)
+    axes[0].set_ylabel("code")
+    axes[0].legend(fontsize=7)
+    figure.suptitle("Code against charge at typ, DAC code 8, 48 cycles (model bench)", fontsize=8)
+    save(figure, out)
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit(__doc__)
@@ -134,6 +180,7 @@ def main():
     frequency_curves(run, out / "datasheet_transfer.png", "bandwidth", "transfer_code",
                      "transfer (dB, re 1 MHz)",
                      "Current transfer, SiPM to integrator input (bandwidth bench)", False)
+    code_curve(run, out / "datasheet_code.png")
     startup(run, out / "datasheet_startup.png")
 
     # The second pulse of the channel bench: 40 % of the low range, 31 us after the ramp
