@@ -29,6 +29,7 @@ The analog cells are xschem schematics on sg13_lv devices, rppd, rhigh and cap_c
 - **Baseline drift after the clear.** The first channel run read 30, 149 and 255 in the low range at typical, because the servo's output mirror kept its acquisition bias after `acquire` fell and `vout` climbed by about 50 mV/us after each clear. The servo now has its own acquisition amplifier (see the baseline servo).
 - **A late pulse on the edge of the clear.** In the overload deck a second pulse 590 ns after the first raised `hit` within 0.1 ns of the fall of `discharge` at typical, so which state it tested depended on a fraction of a cycle. It now comes at 600 ns, 10 ns into the hard reset, and the deck checks the state in which each late `hit` rises.
 - **`>` in the control language.** `let x = a * (b > 0)` fails with "no assignment found", because `>` is taken as an output redirection. The decks use `gt`.
+- **xschem's silent exit code.** `xschem -n -q -x` exits with 10, which fails the build, when a pin's direction in the schematic differs from its symbol or when two instances overlap, and it says nothing unless run with `-l logfile`. Run it with a log when a netlist target fails without a message.
 - **An operating point found with a block missing.** Leaving the discriminator or the end comparator out of a front-end deck made gmin stepping fail, and the stepping that followed ended with the servo's null on a rail. Every front-end deck now carries the real next stages, and its null figures show whether the operating point is the tracking state.
 
 ## Front end
