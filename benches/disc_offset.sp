@@ -42,6 +42,31 @@ set high = "$&hi"
 dc iref $high $low -0.5n
 meas dc vtrip find v(vtim) when v(hit)=0.6 rise=1
 
+* The first point past the trip ends a branch of the hysteresis loop, so the
+* solver may only reach it through its transient fallback. Check that it lies on
+* the new branch: against the line through the next two points, vtim, vf, the
+* servo node and out1 must agree within 0.1 mV.
+let count = length(v(hit))
+let jump = 0
+while jump lt count
+  if v(hit)[jump] gt 0.6
+    break
+  end
+  let jump = jump + 1
+end
+let branch_mv = 1e3
+if jump lt count - 2
+  let next = jump + 1
+  let last = jump + 2
+  let d1 = abs(v(vtim)[jump] - 2 * v(vtim)[next] + v(vtim)[last])
+  let d2 = abs(v(xdut.vf)[jump] - 2 * v(xdut.vf)[next] + v(xdut.vf)[last])
+  let d3 = abs(v(xdut.vserv)[jump] - 2 * v(xdut.vserv)[next] + v(xdut.vserv)[last])
+  let d4 = abs(v(xdut.out1)[jump] - 2 * v(xdut.out1)[next] + v(xdut.out1)[last])
+  let branch_mv = 1e3 * max(max(d1, d2), max(d3, d4))
+end
+set branch = "$&branch_mv"
+echo "trip_branch_mv = $branch"
+
 * hit falls again only when vtim has come back by the hysteresis
 set trip = "$&vtrip"
 dc iref $low $high 0.5n
@@ -51,7 +76,13 @@ let threshold_mv = ($baseline - $trip)*1000
 let offset_mv = threshold_mv - 20
 let hysteresis_mv = (vrelease - $trip)*1000
 let baseline_v = $baseline
-print baseline_v threshold_mv offset_mv hysteresis_mv
+if $branch gt 0.1
+  echo "threshold_mv = failed"
+  echo "offset_mv = failed"
+else
+  print threshold_mv offset_mv
+end
+print baseline_v hysteresis_mv
 .endc
 
 .end

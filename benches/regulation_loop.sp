@@ -54,6 +54,12 @@ xservo vout iout hold iout acquire b_srv vdda vssa baseline_servo
 xdis iout discharge range vcm b_dis vdda vssa discharge_source
 xend vout vcm above b_cmp vdda vssa end_comparator
 
+* Servo hold node near vdda as the first guess. With the hard reset asserted the
+* servo senses only the switch's drop, its hold node rails, and gmin and source
+* stepping found no point from the default guess (transient fallback at slow_cold).
+* The quiescent cases converge from it as well.
+.nodeset v(xservo.store)=1.07 v(xservo.held)=1.07 v(xservo.ota)=1.07
+
 .control
 set num_threads=1
 save gate amp vdda vprobe#branch

@@ -104,7 +104,9 @@ The zin, bandwidth and regulation_loop decks load the front end with the real ne
 
 **Sink cascode at DAC code 0 with best-case rppd.** The DAC level follows rppd, so with best-case rppd at 1.08 V code 0 puts `in` at 0.180 V. The sink's cascode then has 95 mV across it and leaves saturation, the sink carries about 56 uA less than at code 15, and the residual that the servo nulls falls to 0.17 uA at slow_bcs and 0.53 uA at fast_hot_low (`make -j3 crossings`, schematic). 10 uA of dark current then rails the servo's null, and gain_code_spread reads 4.25 % at slow_bcs and 3.37 % at fast_hot_low. This is not fixed. Two more sink fingers would lift the residual at every code, but code 15 already needs 5.8 uA at slow_cold, where the servo's range ends at 6.2 uA. The sink's cascode needs room at 0.18 V, from a lower `sd` for the sink and the copy together or from a DAC level that does not follow rppd. The crossing configuration holds it to a row (null_headroom), and it stands in `signoff/pending`.
 
-**Operating points by the transient fallback.** With the front end extracted, the two regulation-loop cases with 0.5 mA forced into `in` at slow_cold find their operating point only through ngspice's transient fallback. The margins read there are 77.6 and 75.8 degrees. Reaching the forced current through an operating point at half of it did not help, because each `ac` starts its operating point afresh. The item stays open in `signoff/pending`.
+**Operating points by the transient fallback.** With the front end extracted, the two regulation-loop cases with 0.5 mA forced into `in` at slow_cold found their operating point only through ngspice's transient fallback. The node that defeats gmin and source stepping is the baseline servo's hold node (`store`, `held` and the OTA output `ota`). With the hard reset asserted the servo senses only the 44 mV across the reset switch, so its loop is open and the hold node rails at 1.07 V, where the OTA's output pair (XM61 in triode, XM8C1 at sub-nanoamp current) and the cut-off V-I stage leave it with almost no conductance. The singular-matrix warnings on the segments of RB and RCB and on the node between RZ and CC come and go during the stepping and are not the cause. The regulation_loop deck now gives `.nodeset` values of 1.07 V on those three nodes, and every case converges by gmin or source stepping (`signoff sim signoff/channel.toml regulation_loop --corner slow_cold`, extracted front end, no transient start in the log). A scratch deck compared the fallback point with the stepped one at codes 0 and 15: every node outside the servo agrees within 0.34 mV (`amp`), and the servo's own nodes within 1.5 mV on the hold node and 84 mV on its idle acquisition branch. The six margins moved by at most 0.013 degrees (75.75 and 77.59 degrees for the forced cases).
+
+In disc_offset at typ, 4 of 30 mismatch samples (22, 27, 28 and 30) used the fallback once, at the first point of the fine downward sweep past the trip. That point ends the upper branch of the hysteresis loop, so Newton iteration from the last point has no solution nearby, and gmin stepping finds the lower branch in the other 26 samples. The bench now checks that this point lies on the new branch: vtim, vf, the servo node and out1 must lie within 0.1 mV of the line through the next two points, or the threshold and offset print as failed. The largest deviation is 0.008 mV (`trip_branch_mv`), and the figures did not change (`signoff sim signoff/channel.toml disc_offset --corner typ --samples 30`, schematic, offset sigma 2.41 mV in both runs).
 
 **Operating point cost.** With the integrator and servo on `iout`, every operating point needs dynamic gmin stepping and takes about 3 s. Nodesets, `rshunt`, a lower `itl1`, `noopiter`, KLU and looser tolerances did not avoid it, so zin takes about 2 minutes a corner.
 
