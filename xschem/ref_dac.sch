@@ -8,7 +8,8 @@ T {ref_dac: 4-bit reference DAC} -160 -1560 0 0 0.5 0.5 {}
 T {idac into a 16-tap rppd string, binary NMOS pass-gate tree, 500 kohm and 2 pF low-pass to vref} -160 -1520 0 0 0.25 0.25 {}
 T {MOS as, ad, ps, pd follow the kit model rule for ng fingers (0.34 um end, 0.38 um shared diffusion)} -160 2160 0 0 0.2 0.2 {}
 T {300 ohm: 6 mV a step, R1 to R15 matched} -100 -228 0 0 0.18 0.18 {}
-T {10 kohm base: 0.20 V at 20 uA} -100 -148 0 0 0.18 0.18 {}
+T {8.5 kohm base and MB: 0.20 V at 20 uA} -100 -148 0 0 0.18 0.18 {}
+T {MB in triode, 30 mV: rises at ss, 70 C and 1.08 V, where the sink's cascode needs more room} -160 60 0 0 0.18 0.18 {}
 T {pass gate, VGS 0.9 V, no DC current; every switch as MS0_0a} 280 -70 0 0 0.18 0.18 {}
 T {500 kohm low-pass} 1710 872 0 0 0.18 0.18 {}
 T {tree output} 1985 895 0 0 0.18 0.18 {}
@@ -33,7 +34,11 @@ N 200 -430 200 -410 {lab=t3}
 N 200 -350 200 -330 {lab=t2}
 N 200 -270 200 -250 {lab=t1}
 N 200 -190 200 -170 {lab=t0}
-N 200 -110 200 1040 {lab=vssa}
+N 200 -110 200 -90 {lab=#net1}
+N 200 -30 200 1040 {lab=vssa}
+N 200 -60 240 -60 {lab=vssa}
+N 240 -60 240 -30 {lab=vssa}
+N 200 -30 240 -30 {lab=vssa}
 N 200 -1400 3200 -1400 {lab=idac}
 N 3200 -1400 3200 -30 {lab=idac}
 N 200 -180 500 -180 {lab=t0}
@@ -251,7 +256,9 @@ C {sg13g2_pr/rppd.sym} 200 -460 0 0 {name=R4 w=2u l=2.037u model=rppd body=vssa 
 C {sg13g2_pr/rppd.sym} 200 -380 0 0 {name=R3 w=2u l=2.037u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=R2 w=2u l=2.037u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 200 -220 0 0 {name=R1 w=2u l=2.037u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 200 -140 0 0 {name=RB w=2u l=76.66u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -140 0 0 {name=RB w=2u l=65.16u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 -60 0 0 {name=MB l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 160 -60 0 0 {name=l90 sig_type=std_logic lab=vdda}
 C {lab_wire.sym} 260 -180 0 0 {name=l1 sig_type=std_logic lab=t0}
 C {lab_wire.sym} 260 -260 0 0 {name=l2 sig_type=std_logic lab=t1}
 C {lab_wire.sym} 260 -340 0 0 {name=l3 sig_type=std_logic lab=t2}

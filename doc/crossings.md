@@ -56,6 +56,28 @@ The more serious part is the dark current. 10 uA of SiPM dark current takes 1 uA
 
 More fingers in the sink would lift the residual at every code, but the residual at code 15 already reaches 5.8 uA at slow_cold, where the servo's range ends at 6.2 uA. The fix needs room for the sink's cascode at 0.18 V, either a lower `sd` for the sink and the copy together or a DAC level that does not follow rppd.
 
+### Attempts on the DAC level
+
+The specification fixes the level at typical (0.20 to 0.29 V in 6 mV steps, on an rppd string), so a fix has to come from how the level moves over the corners. Each attempt was judged with `signoff sim offline/offline.toml gain_code --corner slow_bcs` and `--corner fast_hot_low` (schematic). The residual is the least of codes 0 and 15, and the spread is that of the low range.
+
+| Attempt | Code 0 at slow_bcs | Residual, slow_bcs / fast_hot_low | gain_code_spread, slow_bcs / fast_hot_low | Kept |
+|---|---|---|---|---|
+| none | 0.180 V | 0.17 / 0.53 uA | 4.25 / 3.37 % | |
+| 1: rppd base 10 % longer (84.5 um) | 0.198 V | 2.08 / 2.50 uA | 1.19 / 1.04 % | no |
+| 2: base of 8.5 kohm rppd and an NMOS in triode (MB, 4/2, gate on vdda) | 0.196 V | 1.80 / 1.68 uA | 1.38 / 1.60 % | yes |
+
+Attempt 1 moves the level at typical to 0.22 V, outside the specification's range, and at slow_cold it lifts the residual at code 15 to 6.09 uA (`signoff sim offline/offline.toml gain_code --corner slow_cold`), against the servo's 6.2 uA. Attempt 2 keeps 0.199 V at typical. MB's resistance is 48 % higher at slow_bcs and 30 % higher at fast_hot_low than at typical, 2.5 % higher at slow_cold and 22 % lower at fast_cold, so code 0 moves by +16, +11, -3 and -4 mV at those corners, and by +10 mV at slow_hot. The CI benches that it can move held at their tightest corners (schematic of ref_dac, extracted front end):
+
+| Bench, corner | Figure | Result |
+|---|---|---|
+| gain_code, slow_hot | gain_code_spread, residual | 0.13 %, 3.48 to 6.10 uA |
+| gain_code, fast_cold | gain_code_spread, residual | 0.29 %, 3.22 to 6.35 uA |
+| pedestal, slow_hot, 10 samples | pedestal, idle level across the soft reset | 0.51 to 0.63 % FS, within 2.5 mV |
+| zin, slow_hot | zin_10mhz | 9.11 to 9.41 ohm |
+| startup, slow_hot | startup_settle | 13.8 us |
+
+The null_headroom row is met at both crossings. The spread at code 0 still misses, because at 0.196 V the sink's cascode is only at the edge of saturation, and attempt 1 shows that even 0.198 V leaves more than 1 %. Taking more of the base into MB would move slow_hot's code 15 and fast_cold's code 0 further, so the spread at these two crossings stays open.
+
 ### Smallest charge at slow_bcs
 
 At slow_bcs 14 of 30 mismatch samples miss 0.5 pC (10 % of the low-range full scale). The timing load is set by 47 kohm of rppd, which is 18 % lower at bcs than at wcs. The load falls to 15.0 to 17.3 kohm against 21.1 kohm at slow_hot, more than the rppd alone explains, and it spreads three to four times as much over the samples as at the other corners, with `vtim` at only 0.32 to 0.34 V. The 0.5 pC peak at the comparator input falls to 22.3 to 26.8 mV. The trip level (disc_offset, offset included) only falls to 17.7 to 23.8 mV, since the threshold follows rppd less closely than the peak does. The slow comparator then has 0 to 5 mV of overdrive for a pulse of about 20 ns, and half of the samples do not trip. Without mismatch (`signoff sim offline/offline.toml trigger --corner slow_bcs --samples 0`) the pulse still fires, 24.1 mV deep against a threshold of 20.1 mV, but only after 39.2 ns, against a mean of 22.8 ns at slow_hot. At fast_hot_low, which has the same passives but fast transistors, the peak is 26.6 to 30.3 mV and every sample fires.

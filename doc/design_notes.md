@@ -51,7 +51,7 @@ The input is a wide-swing NMOS cascode mirror. A 20 kohm rppd between `ibias` an
 
 ### ref_dac
 
-ref_dac sets the input level. 20 uA flows through a 10 kohm rppd base and fifteen 300 ohm steps, and a binary tree of transmission gates (minimum size, 0.9 V of gate drive, no DC current) picks one tap. A 500 kohm rhigh and 2 pF low-pass (160 kHz) between the tree and `vref` keeps the ripple that the pass gates couple from the complemented code lines off the reference. The level is 0.200 V + 6 mV a code at typical and follows rppd, from 0.18 to 0.32 V over the corners.
+ref_dac sets the input level. 20 uA flows through a base of 8.5 kohm rppd and an NMOS in triode (MB, 4/2 with its gate on vdda, about 1.5 kohm) and fifteen 300 ohm steps, and a binary tree of transmission gates (minimum size, 0.9 V of gate drive, no DC current) picks one tap. A 500 kohm rhigh and 2 pF low-pass (160 kHz) between the tree and `vref` keeps the ripple that the pass gates couple from the complemented code lines off the reference. The level is 0.200 V + 6 mV a code at typical. The rppd part follows the resistor corner, and MB's 30 mV rise at ss, 70 C and 1.08 V, which are the conditions in which the sink's cascode needs more room. Code 0 thus sits at 0.196 V at slow_bcs, 0.192 V at fast_hot_low, 0.215 V at slow_cold and 0.175 V at fast_cold (base alone, scratch operating point).
 
 | Port | Direction | Function |
 |---|---|---|
@@ -102,7 +102,7 @@ The zin, bandwidth and regulation_loop decks load the front end with the real ne
 
 ### Special cases
 
-**Sink cascode at DAC code 0 with best-case rppd.** The DAC level follows rppd, so with best-case rppd at 1.08 V code 0 puts `in` at 0.180 V. The sink's cascode then has 95 mV across it and leaves saturation, the sink carries about 56 uA less than at code 15, and the residual that the servo nulls falls to 0.17 uA at slow_bcs and 0.53 uA at fast_hot_low (`make -j3 crossings`, schematic). 10 uA of dark current then rails the servo's null, and gain_code_spread reads 4.25 % at slow_bcs and 3.37 % at fast_hot_low. This is not fixed. Two more sink fingers would lift the residual at every code, but code 15 already needs 5.8 uA at slow_cold, where the servo's range ends at 6.2 uA. The sink's cascode needs room at 0.18 V, from a lower `sd` for the sink and the copy together or from a DAC level that does not follow rppd. The crossing configuration holds it to a row (null_headroom), and it stands in `signoff/pending`.
+**Sink cascode at DAC code 0 with best-case rppd.** With a DAC level that followed rppd alone, best-case rppd at 1.08 V put code 0 at 0.180 V. The sink's cascode then had 95 mV across it and left saturation, and the residual that the servo nulls fell to 0.17 uA at slow_bcs and 0.53 uA at fast_hot_low (`make -j3 crossings`, schematic), so 10 uA of dark current would rail the servo's null. MB in the DAC's base now lifts code 0 to 0.196 and 0.192 V there, and the residual to 1.80 and 1.68 uA (`signoff sim offline/offline.toml gain_code`, slow_bcs and fast_hot_low, schematic), which meets the null_headroom row. The cascode still works near its edge at code 0, and gain_code_spread there reads 1.38 % and 1.60 % against 1 %. The three attempts are recorded in the corner crossings document.
 
 **Operating points by the transient fallback.** With the front end extracted, the two regulation-loop cases with 0.5 mA forced into `in` at slow_cold found their operating point only through ngspice's transient fallback. The node that defeats gmin and source stepping is the baseline servo's hold node (`store`, `held` and the OTA output `ota`). With the hard reset asserted the servo senses only the 44 mV across the reset switch, so its loop is open and the hold node rails at 1.07 V, where the OTA's output pair (XM61 in triode, XM8C1 at sub-nanoamp current) and the cut-off V-I stage leave it with almost no conductance. The singular-matrix warnings on the segments of RB and RCB and on the node between RZ and CC come and go during the stepping and are not the cause. The regulation_loop deck now gives `.nodeset` values of 1.07 V on those three nodes, and every case converges by gmin or source stepping (`signoff sim signoff/channel.toml regulation_loop --corner slow_cold`, extracted front end, no transient start in the log). A scratch deck compared the fallback point with the stepped one at codes 0 and 15: every node outside the servo agrees within 0.34 mV (`amp`), and the servo's own nodes within 1.5 mV on the hold node and 84 mV on its idle acquisition branch. The six margins moved by at most 0.013 degrees (75.75 and 77.59 degrees for the forced cases).
 
@@ -119,6 +119,7 @@ In disc_offset at typ, 4 of 30 mismatch samples (22, 27, 28 and 30) used the fal
 - **Ripple on vref through the pass gates.** The complemented code lines at vdda coupled ripple into the string, and vref followed vdda at -41 dB. The 500 kohm, 2 pF low-pass brings it to -54 dB, and a code change takes about 5 us to settle, which suits a static setting.
 - **Loop gain and peaking.** The first amplifier (40 uA tail, 1.35 pF) crossed over at 29 MHz and gave 12.7 ohm at 10 MHz. With 0.85 pF and a 60 uA tail Zin reached 7 ohm, but the current transfer peaked by 2.5 to 2.9 dB, the input resonance between the SiPM capacitance and the inductive input impedance, poorly damped by the second pole near 180 MHz. The second stage now runs at 160 uA on 0.25 um devices.
 - **Amplifier offset.** A second stage at a lower current density than the active load gave 3.5 mV of systematic offset. It is now 5 of the load's unit at 160 uA against 30 uA a load device, which leaves 0.6 mV.
+- **Sink cascode out of saturation at code 0.** The DAC level followed rppd, so with best-case rppd at 1.08 V code 0 put `in` at 0.180 V, the sink's cascode left saturation, and the servo's null had only 0.17 uA left at slow_bcs. An NMOS in triode now takes 30 mV of the DAC's base (see ref_dac), which gives 1.80 uA there.
 - **Copy cascode as a replica of M0.** The static copy was first cascoded by a replica of M0 with its gate on `vg`. It passed on M0's drain-induced shift (the null moved by 3 uA per volt of vdda), it made the copy follow the pulse, and at high DAC codes it had only `vcm - in` across it and loaded `iout` with 6 to 23 uS, so code 15 lost about 10 % of the signal (bandwidth, current gain 0.0869 against 0.0957 at code 0, typical). A gate filter of 500 kohm and 4 pF cured the first two, but slowed the start-up by about 10 us. The sink and the copy are now one cascoded mirror (see input_stage), and the filter is gone.
 
 ## Energy path
