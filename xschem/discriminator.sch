@@ -7,7 +7,7 @@ E {}
 T {discriminator: timing discriminator} -160 -840 0 0 0.5 0.5 {}
 T {Servoed timing load on vtim, 20 mV threshold with hysteresis, cascoded PMOS pair, class-A stage} -160 -800 0 0 0.25 0.25 {}
 T {Bias} 0 -680 0 0 0.3 0.3 {}
-T {26 kohm: lifts the cascode gate 0.26 V} -130 -270 0 0 0.18 0.18 {}
+T {31 kohm: cascode gate up 0.31 V} -130 -270 0 0 0.18 0.18 {}
 T {2 pF: cascode gate held at pulse rates} 50 -390 0 0 0.18 0.18 {}
 T {bias diode, 10 uA unit} -140 -110 0 0 0.18 0.18 {}
 T {2 pF on the sink gates} 200 -215 0 0 0.18 0.18 {}
@@ -18,7 +18,9 @@ T {own diode: the class-A swing on pb moved the threshold 20 mV for 50 ns} 100 -
 T {wire} 470 -260 0 0 0.18 0.18 {}
 T {Timing load} 760 -680 0 0 0.3 0.3 {}
 T {cascode on the fixed sink} 610 -350 0 0 0.18 0.18 {}
-T {fixed sink 16 x 10 uA} 610 -120 0 0 0.18 0.18 {}
+T {fixed sink 18 x 10 uA,
+trim servo in range
+at ss and 70 C} 610 -120 0 0 0.18 0.18 {}
 T {wire} 900 -170 0 0 0.18 0.18 {}
 T {trim sink, servoed, wide for a low gate} 930 -370 0 0 0.18 0.18 {}
 T {3.3 kohm degeneration: servo output 0.15 V below its tail} 860 -100 0 0 0.18 0.18 {}
@@ -197,7 +199,7 @@ C {opin.sym} 3600 -300 0 0 {name=p2 lab=hit}
 C {ipin.sym} -160 -340 0 0 {name=p3 lab=bias}
 C {iopin.sym} -160 -700 0 1 {name=p4 lab=vdda}
 C {iopin.sym} -160 500 0 1 {name=p5 lab=vssa}
-C {sg13g2_pr/rppd.sym} 100 -280 0 0 {name=RCB w=1e-6 l=100e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -280 0 0 {name=RCB w=1e-6 l=120e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 200 -280 0 0 {name=CB model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 -100 0 0 {name=MB0 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=1.9p ps=21.36u pd=10.76u}
 C {lab_wire.sym} 100 -230 1 0 {name=l1 sig_type=std_logic lab=nb}
@@ -213,7 +215,7 @@ C {sg13g2_pr/cap_cpara.sym} 460 -300 0 0 {name=CW1 model=cparasitic C=5f spicepr
 C {lab_pin.sym} 460 -270 0 1 {name=l5 sig_type=std_logic lab=vssa}
 C {lab_wire.sym} 640 -400 0 0 {name=l6 sig_type=std_logic lab=vtim}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 -300 0 0 {name=MC l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=9.1p ad=7.6p ps=53.64u pd=43.04u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 -180 0 0 {name=MF l=2u w=10u ng=2 m=16 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=1.9p ps=21.36u pd=10.76u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 -180 0 0 {name=MF l=2u w=10u ng=2 m=18 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=1.9p ps=21.36u pd=10.76u}
 C {lab_pin.sym} 840 -300 0 1 {name=l7 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 760 -300 0 0 {name=l8 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 760 -180 0 0 {name=l9 sig_type=std_logic lab=nb}
