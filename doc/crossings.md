@@ -76,6 +76,8 @@ Attempt 1 moves the level at typical to 0.22 V, outside the specification's rang
 | zin, slow_hot | zin_10mhz | 9.11 to 9.41 ohm |
 | startup, slow_hot | startup_settle | 13.8 us |
 
+MB also lets the sink carry its full current where its cascode had been out of saturation, so the timing mirror gets a little more. With the first-cut discriminator this lifted the threshold at the trigger deck's operating point by 2.0 mV at slow_bcs and 0.1 mV at slow_hot, where the trim servo was already at the top of its range (see the attempts on the discriminator below).
+
 The null_headroom row is met at both crossings. The spread at code 0 still misses, because at 0.196 V the sink's cascode is only at the edge of saturation, and attempt 1 shows that even 0.198 V leaves more than 1 %. Taking more of the base into MB would move slow_hot's code 15 and fast_cold's code 0 further, so the spread at these two crossings stays open.
 
 ### Smallest charge at slow_bcs
@@ -83,6 +85,21 @@ The null_headroom row is met at both crossings. The spread at code 0 still misse
 At slow_bcs 14 of 30 mismatch samples miss 0.5 pC (10 % of the low-range full scale). The timing load is set by 47 kohm of rppd, which is 18 % lower at bcs than at wcs. The load falls to 15.0 to 17.3 kohm against 21.1 kohm at slow_hot, more than the rppd alone explains, and it spreads three to four times as much over the samples as at the other corners, with `vtim` at only 0.32 to 0.34 V. The 0.5 pC peak at the comparator input falls to 22.3 to 26.8 mV. The trip level (disc_offset, offset included) only falls to 17.7 to 23.8 mV, since the threshold follows rppd less closely than the peak does. The slow comparator then has 0 to 5 mV of overdrive for a pulse of about 20 ns, and half of the samples do not trip. Without mismatch (`signoff sim offline/offline.toml trigger --corner slow_bcs --samples 0`) the pulse still fires, 24.1 mV deep against a threshold of 20.1 mV, but only after 39.2 ns, against a mean of 22.8 ns at slow_hot. At fast_hot_low, which has the same passives but fast transistors, the peak is 26.6 to 30.3 mV and every sample fires.
 
 A lower threshold would bring the smallest charge back, but the baseline noise of up to 3.7 mV at fast_wcs and 3.5 mV at fast_cold leaves no room for it (see Timing discriminator in the design notes). The remedy is a threshold that follows the load's own resistance, or a load that does not depend on the rppd corner.
+
+#### Attempts on the discriminator
+
+The first runs above were made before the front end was drawn. On the extracted front end a nominal run of the trigger deck at slow_bcs missed the pulse outright (threshold 27.4 mV at the operating point, peak 19.5 mV at `vf`). Its operating point showed why: the trim servo sat at the top of its range (`vserv` 0.59 V), so `vtim` stayed 11.8 mV above the reference, and with the trim sink at its limit the load at 3 MHz was only 12.7 kohm. The same happens, less strongly, at slow_hot (4.7 mV), which is where the CI row disc_trigger lost its four samples. The threshold that has to follow the load is therefore first of all the servo's error, so the attempts bring the servo back into range before anything else. Each attempt was judged with `signoff sim offline/offline.toml trigger --corner slow_bcs --samples 30`, and the kept ones also with the CI benches that they can move (schematic of the discriminator, extracted front end, with the DAC base of the previous section).
+
+| Attempt | slow_bcs, fire of 30 | slow_hot, fire of 30 | fast_cold, fire of 30 | disc_offset sigma at typ | Kept |
+|---|---|---|---|---|---|
+| none | 14 to 16 | 26 | 30 | 2.41 mV | |
+| 1: fixed sink MF 18 units instead of 16 | 22 | | | | no, superseded |
+| 2: as 1, and RCB 120 um instead of 100 um | 27 | 30 | 30 | 2.43 mV | yes |
+| 3: as 2, and the pair's tail 120 uA instead of 100 uA | 29 | 30 | not run | 2.45 mV | no |
+
+Attempt 1 brings `vserv` down to 0.51 V and the threshold at slow_bcs to 19.0 mV (nominal operating point), and the load to 16.9 kohm. Attempt 2 lifts the fixed sink's cascode gate, which gives its bottom device 0.18 V instead of 0.14 V and the load 18.2 kohm; a longer RCB (140 um) put the cascode into triode and gave 15.4 kohm, and a longer degeneration resistor (RT at 20 um) 15.4 kohm too. With attempt 2 the peak at `vf` is 22.2 to 27.4 mV against a threshold of 17.0 to 20.2 mV, and the three samples that miss (7, 26 and 30) keep 4.5 to 7.9 mV between the two before the comparator's own offset. Attempt 3 makes the comparator faster, so it needs less overdrive, but it also moves the trip 0.6 mV lower and the hysteresis from 6.4 to 6.9 mV down to 5.8 to 6.2 mV at typ (disc_offset, 30 samples), both against the noise margin at the fast corners, and disc_offset_sigma reads higher. It was not kept.
+
+Attempt 2 costs noise margin at the fast corners: the threshold at fast_cold falls from 20.7 to 19.5 mV at the operating point, and the baseline noise rises from 3.46 to 3.61 mV (hit_timing, nominal), so five sigma of noise comes to 18.1 mV. That is still below the threshold, but only by 1.5 mV, and no row covers it.
 
 ### A railed baseline in the pedestal bench
 

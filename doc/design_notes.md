@@ -254,7 +254,7 @@ The discriminator turns the leading edge of the 1/5 copy into `hit`, which start
 | bias | in | 10 uA |
 | vdda, vssa | supply | |
 
-`vtim` carries the 200 uA of the timing mirror. Most of it (about 150 uA) goes into a fixed sink mirrored from the bias, cascoded so that its output resistance stays well above the load. A 47 kohm rppd resistor to `vssa` sets the AC resistance, which comes to 21 to 25 kohm at 3 MHz together with the sinks and the servo. A trim sink with a 3.3 kohm rppd in its source takes the rest, and a slow servo sets its gate so that the baseline of `vtim` sits on the top of a reference string (0.38 to 0.40 V). The string carries 10 uA, and its top resistor (1.6 kohm) puts the comparator reference about 20 mV below the baseline. In input-current terms the threshold is a ratio of rppd resistors.
+`vtim` carries the 200 uA of the timing mirror. Most of it (eighteen 10 uA units, about 170 uA) goes into a fixed sink mirrored from the bias, cascoded so that its output resistance stays well above the load. A 47 kohm rppd resistor to `vssa` sets the AC resistance, which comes to 21 to 25 kohm at 3 MHz together with the sinks and the servo. A trim sink with a 3.3 kohm rppd in its source takes the rest, and a slow servo sets its gate so that the baseline of `vtim` sits on the top of a reference string (0.38 to 0.40 V). The string carries 10 uA, and its top resistor (1.6 kohm) puts the comparator reference about 20 mV below the baseline. In input-current terms the threshold is a ratio of rppd resistors.
 
 The comparator does not sit on `vtim` itself. It sees `vf`, which is `vtim` through 50 kohm of rppd into 54 fF and the gate of the pair, a pole of about 7 ns. The reason is noise (see below): the pole costs about 18 % of the pulse and removes about 40 % of the noise. The pair (PMOS, 20 um by 0.5 um, wells on the tail, 100 uA) has PMOS cascodes on both drains. Their gates sit on a tap at half of the reference string, which leaves the conducting side of the pair enough VDS at 1.08 V, and the swing of `out1` no longer reaches `vtim` through the pair's gate-drain capacitance. An NMOS mirror load, a class-A NMOS stage and a kit inverter that drives `hit` follow. The class-A stage's PMOS load has its own gate line (`pb2`), because its swing would otherwise pull the shared bias line, and with it the reference string.
 
@@ -274,7 +274,7 @@ The servo loop closes inside the cell, so it cannot be opened at a port for Tian
 
 #### Results
 
-Figures below come from the schematics. The threshold and hysteresis are from `signoff sim signoff/channel.toml disc_offset --corner CORNER --samples 30`, the pulses, delays and noise from `trigger` with 30 samples (means, and the range where given), and the loop from `disc_loop` without mismatch.
+Figures below come from the schematics of the first cut, with 16 fixed units and RCB at 100 um (see the smallest charge on the extracted front end for the present figures). The threshold and hysteresis are from `signoff sim signoff/channel.toml disc_offset --corner CORNER --samples 30`, the pulses, delays and noise from `trigger` with 30 samples (means, and the range where given), and the loop from `disc_loop` without mismatch.
 
 | Figure | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
@@ -314,7 +314,17 @@ With the input stage and the amplifier extracted, 4 of 30 mismatch samples miss 
 | input filter RF at 150 um (about 39 kohm) | 3 of 30 | 3.76 mV |
 | timing load RAC at 210 um (about 54 kohm) | 5 of 30 | 3.63 mV |
 
-The samples that miss have a low peak as well as a high threshold, so the peak lost in the layout has to come back there. The row stays in `signoff/pending` with its best figure.
+The samples that miss have a low peak as well as a high threshold. The high threshold turned out to be the trim servo at the top of its range (see the failure at slow_bcs below): with 16 fixed units `vtim` sat 4.7 mV above the reference at slow_hot. With 18 fixed units and RCB at 120 um every one of the 30 samples fires at slow_hot (`signoff sim signoff/channel.toml trigger --corner slow_hot --samples 30`, extracted front end), with 29.7 to 33.3 mV of peak at `vf` against a threshold of 19.9 to 23.3 mV at the operating point. At fast_cold all 30 fire as well, with no double edge.
+
+The price is noise margin at the fast corners. The servo's error near the top of its range had lifted the threshold everywhere, so the threshold falls by 1.2 mV at fast_cold and 1.3 mV at typical, and the higher load adds about 4 % of noise (`hit_timing`, nominal, extracted front end):
+
+| Figure | typ, before | typ, after | fast_cold, before | fast_cold, after |
+|---|---|---|---|---|
+| threshold at the operating point, mV | 21.77 | 20.44 | 20.69 | 19.53 |
+| baseline noise at `vf`, mV rms | 3.48 | 3.62 | 3.46 | 3.61 |
+| threshold over noise | 6.25 | 5.64 | 5.98 | 5.41 |
+
+disc_offset at typ gives an offset sigma of 2.43 mV against 2.41 mV before (30 samples, schematic), and the servo keeps 66.8 degrees at fast_cold (disc_loop).
 
 #### Design failures met
 
@@ -331,7 +341,7 @@ The samples that miss have a low peak as well as a high threshold, so the peak l
 - **Hysteresis current on the sink bias.** A hysteresis sink mirrored from `nb` put 0.7 mV on the gate of the 150 uA fixed sink, and `vtim` jumped 20 mV at every trip. The hysteresis current comes from `pb2`.
 - **Offset sigma of 2.6 mV.** A smaller pair raised the offset sigma to 2.5 to 2.7 mV (disc_offset, 30 samples). Longer mirror loads in the servo and the comparator brought it to 1.83 to 1.90 mV.
 - **Too little filtering.** With 33 kohm in front of the pair the noise estimate rose to 3.9 to 4.0 mV and five sigma reached the threshold at fast_cold. The resistor stays at 50 kohm.
-- **Smallest charge missed at slow_bcs.** At ss, 1.08 V and 70 C with best-case rppd, 14 of 30 samples did not fire on 0.5 pC (trigger, `make -j3 crossings`), because the load falls to 15 to 17 kohm with the rppd and the threshold does not follow. The threshold cannot come down because of the noise at the fast corners, so this needs a threshold that follows the load's resistance. It stands in `signoff/pending`.
+- **Smallest charge missed at slow_bcs.** At ss, 1.08 V and 70 C with best-case rppd, 14 of 30 samples did not fire on 0.5 pC (trigger, `make -j3 crossings`). An operating point of the trigger deck (nominal, extracted front end) showed the cause: with 16 fixed units the trim servo sat at the top of its range (`vserv` 0.59 V), so `vtim` stayed 11.8 mV above the reference at slow_bcs and 4.7 mV above it at slow_hot, which raised the threshold by as much, and the trim sink at its top cut the load to 12.7 kohm. The fixed sink now has 18 units, and RCB is 120 um, which lifts the cascode gate so that the bottom device keeps 0.18 V at a baseline of 0.33 V. The servo then sits at 0.48 V, and the load at slow_bcs is 18.2 kohm. 27 of 30 samples fire at slow_bcs, and every sample fires at slow_hot on the extracted front end. The remaining misses stand in `signoff/pending`.
 
 ## Conversion control
 
