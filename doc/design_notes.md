@@ -106,6 +106,8 @@ The zin, bandwidth and regulation_loop decks load the front end with the real ne
 
 **Operating points by the transient fallback.** With the front end extracted, the two regulation-loop cases with 0.5 mA forced into `in` at slow_cold found their operating point only through ngspice's transient fallback. The node that defeats gmin and source stepping is the baseline servo's hold node (`store`, `held` and the OTA output `ota`). With the hard reset asserted the servo senses only the 44 mV across the reset switch, so its loop is open and the hold node rails at 1.07 V, where the OTA's output pair (XM61 in triode, XM8C1 at sub-nanoamp current) and the cut-off V-I stage leave it with almost no conductance. The singular-matrix warnings on the segments of RB and RCB and on the node between RZ and CC come and go during the stepping and are not the cause. The regulation_loop deck now gives `.nodeset` values of 1.07 V on those three nodes, and every case converges by gmin or source stepping (`signoff sim signoff/channel.toml regulation_loop --corner slow_cold`, extracted front end, no transient start in the log). A scratch deck compared the fallback point with the stepped one at codes 0 and 15: every node outside the servo agrees within 0.34 mV (`amp`), and the servo's own nodes within 1.5 mV on the hold node and 84 mV on its idle acquisition branch. The six margins moved by at most 0.013 degrees (75.75 and 77.59 degrees for the forced cases).
 
+The discriminator's 18-unit fixed sink and the DAC's MB came later, and with them the case at code 15 with the forced current needs the fallback again at slow_cold (`signoff sim signoff/channel.toml regulation_loop --corner slow_cold`, extracted front end, two transient starts in the log), while the other five cases step to their points. Its margin reads 75.75 degrees, as at the stepped point before. The fallback point there has the same hold node (1.072 V), `hit` high and the discriminator's servo at 0 V. Three more guesses were tried on a scratch deck of the six cases and none avoided the fallback: nodesets on the discriminator's nodes at that point (`vserv`, `hit`, `out1`, `out2`, `vtim`, `ns`), 50 gmin and source steps (every case then fell back), and nodesets on `vtim`, `ns` and `nt` alone or on `vserv` and `nt` at mid-range. The item stays in `signoff/pending`.
+
 In disc_offset at typ, 4 of 30 mismatch samples (22, 27, 28 and 30) used the fallback once, at the first point of the fine downward sweep past the trip. That point ends the upper branch of the hysteresis loop, so Newton iteration from the last point has no solution nearby, and gmin stepping finds the lower branch in the other 26 samples. The bench now checks that this point lies on the new branch: vtim, vf, the servo node and out1 must lie within 0.1 mV of the line through the next two points, or the threshold and offset print as failed. The largest deviation is 0.008 mV (`trip_branch_mv`), and the figures did not change (`signoff sim signoff/channel.toml disc_offset --corner typ --samples 30`, schematic, offset sigma 2.41 mV in both runs).
 
 **Operating point cost.** With the integrator and servo on `iout`, every operating point needs dynamic gmin stepping and takes about 3 s. Nodesets, `rshunt`, a lower `itl1`, `noopiter`, KLU and looser tolerances did not avoid it, so zin takes about 2 minutes a corner.
@@ -314,7 +316,7 @@ With the input stage and the amplifier extracted, 4 of 30 mismatch samples miss 
 | input filter RF at 150 um (about 39 kohm) | 3 of 30 | 3.76 mV |
 | timing load RAC at 210 um (about 54 kohm) | 5 of 30 | 3.63 mV |
 
-The samples that miss have a low peak as well as a high threshold. The high threshold turned out to be the trim servo at the top of its range (see the failure at slow_bcs below): with 16 fixed units `vtim` sat 4.7 mV above the reference at slow_hot. With 18 fixed units and RCB at 120 um every one of the 30 samples fires at slow_hot (`signoff sim signoff/channel.toml trigger --corner slow_hot --samples 30`, extracted front end), with 29.7 to 33.3 mV of peak at `vf` against a threshold of 19.9 to 23.3 mV at the operating point. At fast_cold all 30 fire as well, with no double edge.
+The samples that miss have a low peak as well as a high threshold. The high threshold turned out to be the trim servo at the top of its range (see the failure at slow_bcs below): with 16 fixed units `vtim` sat 4.7 mV above the reference at slow_hot. With 18 fixed units and RCB at 120 um every one of the 30 samples fires at slow_hot (`signoff sim signoff/channel.toml trigger --corner slow_hot --samples 30`, extracted front end), with 29.7 to 33.3 mV of peak at `vf` against a threshold of 19.9 to 23.3 mV at the operating point. At typ, slow_cold and fast_cold all 30 fire as well, with no double edge, so the disc_trigger row is met at every CI corner.
 
 The price is noise margin at the fast corners. The servo's error near the top of its range had lifted the threshold everywhere, so the threshold falls by 1.2 mV at fast_cold and 1.3 mV at typical, and the higher load adds about 4 % of noise (`hit_timing`, nominal, extracted front end):
 
