@@ -75,6 +75,8 @@ Attempt 1 moves the level at typical to 0.22 V, outside the specification's rang
 | pedestal, slow_hot, 10 samples | pedestal, idle level across the soft reset | 0.51 to 0.63 % FS, within 2.5 mV |
 | zin, slow_hot | zin_10mhz | 9.11 to 9.41 ohm |
 | startup, slow_hot | startup_settle | 13.8 us |
+| startup, slow_cold | startup_settle | 16.2 us |
+| psrr, slow_hot | psrr_1mhz | 43.7 dB, against 43.9 dB before |
 
 MB also lets the sink carry its full current where its cascode had been out of saturation, so the timing mirror gets a little more. With the first-cut discriminator this lifted the threshold at the trigger deck's operating point by 2.0 mV at slow_bcs and 0.1 mV at slow_hot, where the trim servo was already at the top of its range (see the attempts on the discriminator below).
 
