@@ -52,7 +52,7 @@ The input is a wide-swing NMOS cascode mirror. A 20 kohm rppd between `ibias` an
 
 ### ref_dac
 
-ref_dac sets the input level. 20 uA flows through a 10 kohm rppd base and fifteen 300 ohm steps, and a binary tree of transmission gates (minimum size, 0.9 V of gate drive, no DC current) picks one tap. A 500 kohm rhigh and 2 pF low-pass (160 kHz) between the tree and `vref` keeps the ripple that the pass gates couple from the complemented code lines off the reference. The level is 0.200 V + 6 mV a code at typical and follows rppd, from 0.18 to 0.32 V over the corners.
+ref_dac sets the input level. 20 uA flows through a base of 8.5 kohm rppd and an NMOS in triode (MB, 4/2 with its gate on vdda, about 1.5 kohm) and fifteen 300 ohm steps, and a binary tree of transmission gates (minimum size, 0.9 V of gate drive, no DC current) picks one tap. A 500 kohm rhigh and 2 pF low-pass (160 kHz) between the tree and `vref` keeps the ripple that the pass gates couple from the complemented code lines off the reference. The level is 0.200 V + 6 mV a code at typical. The rppd part follows the resistor corner, and MB's 30 mV rise at ss, 70 C and 1.08 V, which are the conditions in which the sink's cascode needs more room. Code 0 thus sits at 0.196 V at slow_bcs, 0.192 V at fast_hot_low, 0.215 V at slow_cold and 0.175 V at fast_cold (base alone, scratch operating point).
 
 | Port | Direction | Function |
 |---|---|---|
@@ -103,9 +103,13 @@ The zin, bandwidth and regulation_loop decks load the front end with the real ne
 
 ### Special cases
 
-**Sink cascode at DAC code 0 with best-case rppd.** The DAC level follows rppd, so with best-case rppd at 1.08 V code 0 puts `in` at 0.180 V. The sink's cascode then has 95 mV across it and leaves saturation, the sink carries about 56 uA less than at code 15, and the residual that the servo nulls falls to 0.17 uA at slow_bcs and 0.53 uA at fast_hot_low (`make -j3 crossings`, schematic). 10 uA of dark current then rails the servo's null, and gain_code_spread reads 4.25 % at slow_bcs and 3.37 % at fast_hot_low. This is not fixed. Two more sink fingers would lift the residual at every code, but code 15 already needs 5.8 uA at slow_cold, where the servo's range ends at 6.2 uA. The sink's cascode needs room at 0.18 V, from a lower `sd` for the sink and the copy together or from a DAC level that does not follow rppd. The crossing configuration holds it to a row (null_headroom), and it stands in `signoff/pending`.
+**Sink cascode at DAC code 0 with best-case rppd.** With a DAC level that followed rppd alone, best-case rppd at 1.08 V put code 0 at 0.180 V. The sink's cascode then had 95 mV across it and left saturation, and the residual that the servo nulls fell to 0.17 uA at slow_bcs and 0.53 uA at fast_hot_low (`make -j3 crossings`, schematic), so 10 uA of dark current would rail the servo's null. MB in the DAC's base now lifts code 0 to 0.196 and 0.192 V there, and the residual to 1.80 and 1.68 uA (`signoff sim offline/offline.toml gain_code`, slow_bcs and fast_hot_low, schematic), which meets the null_headroom row. The cascode still works near its edge at code 0, and gain_code_spread there reads 1.38 % and 1.60 % against 1 %. The three attempts are recorded in the corner crossings document.
 
-**Operating points by the transient fallback.** With the front end extracted, the two regulation-loop cases with 0.5 mA forced into `in` at slow_cold find their operating point only through ngspice's transient fallback. The margins read there are 77.6 and 75.8 degrees. Reaching the forced current through an operating point at half of it did not help, because each `ac` starts its operating point afresh. The item stays open in `signoff/pending`.
+**Operating points by the transient fallback.** With the front end extracted, the two regulation-loop cases with 0.5 mA forced into `in` at slow_cold found their operating point only through ngspice's transient fallback. The node that defeats gmin and source stepping is the baseline servo's hold node (`store`, `held` and the OTA output `ota`). With the hard reset asserted the servo senses only the 44 mV across the reset switch, so its loop is open and the hold node rails at 1.07 V, where the OTA's output pair (XM61 in triode, XM8C1 at sub-nanoamp current) and the cut-off V-I stage leave it with almost no conductance. The singular-matrix warnings on the segments of RB and RCB and on the node between RZ and CC come and go during the stepping and are not the cause. The regulation_loop deck now gives `.nodeset` values of 1.07 V on those three nodes, and every case converges by gmin or source stepping (`signoff sim signoff/channel.toml regulation_loop --corner slow_cold`, extracted front end, no transient start in the log). A scratch deck compared the fallback point with the stepped one at codes 0 and 15: every node outside the servo agrees within 0.34 mV (`amp`), and the servo's own nodes within 1.5 mV on the hold node and 84 mV on its idle acquisition branch. The six margins moved by at most 0.013 degrees (75.75 and 77.59 degrees for the forced cases).
+
+The discriminator's 18-unit fixed sink and the DAC's MB came later, and with them the case at code 15 with the forced current needs the fallback again at slow_cold (`signoff sim signoff/channel.toml regulation_loop --corner slow_cold`, extracted front end, two transient starts in the log), while the other five cases step to their points. Its margin reads 75.75 degrees, as at the stepped point before. The fallback point there has the same hold node (1.072 V), `hit` high and the discriminator's servo at 0 V. Three more guesses were tried on a scratch deck of the six cases and none avoided the fallback: nodesets on the discriminator's nodes at that point (`vserv`, `hit`, `out1`, `out2`, `vtim`, `ns`), 50 gmin and source steps (every case then fell back), and nodesets on `vtim`, `ns` and `nt` alone or on `vserv` and `nt` at mid-range. The item stays in `signoff/pending`.
+
+In disc_offset at typ, 4 of 30 mismatch samples (22, 27, 28 and 30) used the fallback once, at the first point of the fine downward sweep past the trip. That point ends the upper branch of the hysteresis loop, so Newton iteration from the last point has no solution nearby, and gmin stepping finds the lower branch in the other 26 samples. The bench now checks that this point lies on the new branch: vtim, vf, the servo node and out1 must lie within 0.1 mV of the line through the next two points, or the threshold and offset print as failed. The largest deviation is 0.008 mV (`trip_branch_mv`), and the figures did not change (`signoff sim signoff/channel.toml disc_offset --corner typ --samples 30`, schematic, offset sigma 2.41 mV in both runs).
 
 **Operating point cost.** With the integrator and servo on `iout`, every operating point needs dynamic gmin stepping and takes about 3 s. Nodesets, `rshunt`, a lower `itl1`, `noopiter`, KLU and looser tolerances did not avoid it, so zin takes about 2 minutes a corner.
 
@@ -118,6 +122,7 @@ The zin, bandwidth and regulation_loop decks load the front end with the real ne
 - **Ripple on vref through the pass gates.** The complemented code lines at vdda coupled ripple into the string, and vref followed vdda at -41 dB. The 500 kohm, 2 pF low-pass brings it to -54 dB, and a code change takes about 5 us to settle, which suits a static setting.
 - **Loop gain and peaking.** The first amplifier (40 uA tail, 1.35 pF) crossed over at 29 MHz and gave 12.7 ohm at 10 MHz. With 0.85 pF and a 60 uA tail Zin reached 7 ohm, but the current transfer peaked by 2.5 to 2.9 dB, the input resonance between the SiPM capacitance and the inductive input impedance, poorly damped by the second pole near 180 MHz. The second stage now runs at 160 uA on 0.25 um devices.
 - **Amplifier offset.** A second stage at a lower current density than the active load gave 3.5 mV of systematic offset. It is now 5 of the load's unit at 160 uA against 30 uA a load device, which leaves 0.6 mV.
+- **Sink cascode out of saturation at code 0.** The DAC level followed rppd, so with best-case rppd at 1.08 V code 0 put `in` at 0.180 V, the sink's cascode left saturation, and the servo's null had only 0.17 uA left at slow_bcs. An NMOS in triode now takes 30 mV of the DAC's base (see ref_dac), which gives 1.80 uA there.
 - **Copy cascode as a replica of M0.** The static copy was first cascoded by a replica of M0 with its gate on `vg`. It passed on M0's drain-induced shift (the null moved by 3 uA per volt of vdda), it made the copy follow the pulse, and at high DAC codes it had only `vcm - in` across it and loaded `iout` with 6 to 23 uS, so code 15 lost about 10 % of the signal (bandwidth, current gain 0.0869 against 0.0957 at code 0, typical). A gate filter of 500 kohm and 4 pF cured the first two, but slowed the start-up by about 10 us. The sink and the copy are now one cascoded mirror (see input_stage), and the filter is gone.
 
 ## Energy path
@@ -252,7 +257,7 @@ The discriminator turns the leading edge of the 1/5 copy into `hit`, which start
 | bias | in | 10 uA |
 | vdda, vssa | supply | |
 
-`vtim` carries the 200 uA of the timing mirror. Most of it (about 150 uA) goes into a fixed sink mirrored from the bias, cascoded so that its output resistance stays well above the load. A 47 kohm rppd resistor to `vssa` sets the AC resistance, which comes to 21 to 25 kohm at 3 MHz together with the sinks and the servo. A trim sink with a 3.3 kohm rppd in its source takes the rest, and a slow servo sets its gate so that the baseline of `vtim` sits on the top of a reference string (0.38 to 0.40 V). The string carries 10 uA, and its top resistor (1.6 kohm) puts the comparator reference about 20 mV below the baseline. In input-current terms the threshold is a ratio of rppd resistors.
+`vtim` carries the 200 uA of the timing mirror. Most of it (eighteen 10 uA units, about 170 uA) goes into a fixed sink mirrored from the bias, cascoded so that its output resistance stays well above the load. A 47 kohm rppd resistor to `vssa` sets the AC resistance, which comes to 21 to 25 kohm at 3 MHz together with the sinks and the servo. A trim sink with a 3.3 kohm rppd in its source takes the rest, and a slow servo sets its gate so that the baseline of `vtim` sits on the top of a reference string (0.38 to 0.40 V). The string carries 10 uA, and its top resistor (1.6 kohm) puts the comparator reference about 20 mV below the baseline. In input-current terms the threshold is a ratio of rppd resistors.
 
 The comparator does not sit on `vtim` itself. It sees `vf`, which is `vtim` through 50 kohm of rppd into 54 fF and the gate of the pair, a pole of about 7 ns. The reason is noise (see below): the pole costs about 18 % of the pulse and removes about 40 % of the noise. The pair (PMOS, 20 um by 0.5 um, wells on the tail, 100 uA) has PMOS cascodes on both drains. Their gates sit on a tap at half of the reference string, which leaves the conducting side of the pair enough VDS at 1.08 V, and the swing of `out1` no longer reaches `vtim` through the pair's gate-drain capacitance. An NMOS mirror load, a class-A NMOS stage and a kit inverter that drives `hit` follow. The class-A stage's PMOS load has its own gate line (`pb2`), because its swing would otherwise pull the shared bias line, and with it the reference string.
 
@@ -272,7 +277,7 @@ The servo loop closes inside the cell, so it cannot be opened at a port for Tian
 
 #### Results
 
-Figures below come from the schematics. The threshold and hysteresis are from `signoff sim signoff/channel.toml disc_offset --corner CORNER --samples 30`, the pulses, delays and noise from `trigger` with 30 samples (means, and the range where given), and the loop from `disc_loop` without mismatch.
+Figures below come from the schematics of the first cut, with 16 fixed units and RCB at 100 um (see the smallest charge on the extracted front end for the present figures). The threshold and hysteresis are from `signoff sim signoff/channel.toml disc_offset --corner CORNER --samples 30`, the pulses, delays and noise from `trigger` with 30 samples (means, and the range where given), and the loop from `disc_loop` without mismatch.
 
 | Figure | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
@@ -312,7 +317,17 @@ With the input stage and the amplifier extracted, 4 of 30 mismatch samples miss 
 | input filter RF at 150 um (about 39 kohm) | 3 of 30 | 3.76 mV |
 | timing load RAC at 210 um (about 54 kohm) | 5 of 30 | 3.63 mV |
 
-The samples that miss have a low peak as well as a high threshold, so the peak lost in the layout has to come back there. The row stays in `signoff/pending` with its best figure.
+The samples that miss have a low peak as well as a high threshold. The high threshold turned out to be the trim servo at the top of its range (see the failure at slow_bcs below): with 16 fixed units `vtim` sat 4.7 mV above the reference at slow_hot. With 18 fixed units and RCB at 120 um every one of the 30 samples fires at slow_hot (`signoff sim signoff/channel.toml trigger --corner slow_hot --samples 30`, extracted front end), with 29.7 to 33.3 mV of peak at `vf` against a threshold of 19.9 to 23.3 mV at the operating point. At typ, slow_cold and fast_cold all 30 fire as well, with no double edge, so the disc_trigger row is met at every CI corner.
+
+The price is noise margin at the fast corners. The servo's error near the top of its range had lifted the threshold everywhere, so the threshold falls by 1.2 mV at fast_cold and 1.3 mV at typical, and the higher load adds about 4 % of noise (`hit_timing`, nominal, extracted front end):
+
+| Figure | typ, before | typ, after | fast_cold, before | fast_cold, after |
+|---|---|---|---|---|
+| threshold at the operating point, mV | 21.77 | 20.44 | 20.69 | 19.53 |
+| baseline noise at `vf`, mV rms | 3.48 | 3.62 | 3.46 | 3.61 |
+| threshold over noise | 6.25 | 5.64 | 5.98 | 5.41 |
+
+disc_offset at typ gives an offset sigma of 2.43 mV against 2.41 mV before (30 samples, schematic), and the servo keeps 66.8 degrees at fast_cold (disc_loop).
 
 #### Design failures met
 
@@ -329,7 +344,7 @@ The samples that miss have a low peak as well as a high threshold, so the peak l
 - **Hysteresis current on the sink bias.** A hysteresis sink mirrored from `nb` put 0.7 mV on the gate of the 150 uA fixed sink, and `vtim` jumped 20 mV at every trip. The hysteresis current comes from `pb2`.
 - **Offset sigma of 2.6 mV.** A smaller pair raised the offset sigma to 2.5 to 2.7 mV (disc_offset, 30 samples). Longer mirror loads in the servo and the comparator brought it to 1.83 to 1.90 mV.
 - **Too little filtering.** With 33 kohm in front of the pair the noise estimate rose to 3.9 to 4.0 mV and five sigma reached the threshold at fast_cold. The resistor stays at 50 kohm.
-- **Smallest charge missed at slow_bcs.** At ss, 1.08 V and 70 C with best-case rppd, 14 of 30 samples did not fire on 0.5 pC (trigger, `make -j3 crossings`), because the load falls to 15 to 17 kohm with the rppd and the threshold does not follow. The threshold cannot come down because of the noise at the fast corners, so this needs a threshold that follows the load's resistance. It stands in `signoff/pending`.
+- **Smallest charge missed at slow_bcs.** At ss, 1.08 V and 70 C with best-case rppd, 14 of 30 samples did not fire on 0.5 pC (trigger, `make -j3 crossings`). An operating point of the trigger deck (nominal, extracted front end) showed the cause: with 16 fixed units the trim servo sat at the top of its range (`vserv` 0.59 V), so `vtim` stayed 11.8 mV above the reference at slow_bcs and 4.7 mV above it at slow_hot, which raised the threshold by as much, and the trim sink at its top cut the load to 12.7 kohm. The fixed sink now has 18 units, and RCB is 120 um, which lifts the cascode gate so that the bottom device keeps 0.18 V at a baseline of 0.33 V. The servo then sits at 0.48 V, and the load at slow_bcs is 18.2 kohm. 27 of 30 samples fire at slow_bcs, and every sample fires at slow_hot on the extracted front end. The remaining misses stand in `signoff/pending`.
 
 ## Conversion control
 
