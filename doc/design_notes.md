@@ -52,7 +52,7 @@ The input is a wide-swing NMOS cascode mirror. A 20 kohm rppd between `ibias` an
 
 ### ref_dac
 
-ref_dac sets the input level. 20 uA flows through a base of 8.5 kohm rppd and an NMOS in triode (MB, 4/2 with its gate on vdda, about 1.5 kohm) and fifteen 300 ohm steps, and a binary tree of transmission gates (minimum size, 0.9 V of gate drive, no DC current) picks one tap. A 500 kohm rhigh and 2 pF low-pass (160 kHz) between the tree and `vref` keeps the ripple that the pass gates couple from the complemented code lines off the reference. The level is 0.200 V + 6 mV a code at typical. The rppd part follows the resistor corner, and MB's 30 mV rise at ss, 70 C and 1.08 V, which are the conditions in which the sink's cascode needs more room. Code 0 thus sits at 0.196 V at slow_bcs, 0.192 V at fast_hot_low, 0.215 V at slow_cold and 0.175 V at fast_cold (base alone, scratch operating point).
+ref_dac sets the input level. 20 uA flows through a base of 8.5 kohm rppd and an NMOS in triode (MB, 4/2 with its gate on vdda, about 1.5 kohm) and fifteen 300 ohm steps, and a binary tree of transmission gates (minimum size, 0.9 V of gate drive, no DC current) picks one tap. A 500 kohm rhigh and 2 pF low-pass (160 kHz) between the tree and `vref` keeps the ripple that the pass gates couple from the complemented code lines off the reference. The level is 0.200 V + 6 mV a code at typical. The rppd part follows the resistor corner, and MB's 30 mV rise at ss, 70 C and 1.08 V, which are the conditions in which the sink's cascode needs more room. Code 0 thus sits at 0.196 V at slow_bcs and 0.192 V at fast_hot_low instead of 0.180 V (crossing runs, see the special case below).
 
 | Port | Direction | Function |
 |---|---|---|
@@ -105,7 +105,7 @@ The zin, bandwidth and regulation_loop decks load the front end with the real ne
 
 **Sink cascode at DAC code 0 with best-case rppd.** With a DAC level that followed rppd alone, best-case rppd at 1.08 V put code 0 at 0.180 V. The sink's cascode then had 95 mV across it and left saturation, and the residual that the servo nulls fell to 0.17 uA at slow_bcs and 0.53 uA at fast_hot_low (`make -j3 crossings`, schematic), so 10 uA of dark current would rail the servo's null. MB in the DAC's base now lifts code 0 to 0.196 and 0.192 V there, and the residual to 1.80 and 1.68 uA (`signoff sim offline/offline.toml gain_code`, slow_bcs and fast_hot_low, schematic), which meets the null_headroom row. The cascode still works near its edge at code 0, and gain_code_spread there reads 1.38 % and 1.60 % against 1 %. The three attempts are recorded in the corner crossings document.
 
-**Operating points by the transient fallback.** With the front end extracted, the two regulation-loop cases with 0.5 mA forced into `in` at slow_cold found their operating point only through ngspice's transient fallback. The node that defeats gmin and source stepping is the baseline servo's hold node (`store`, `held` and the OTA output `ota`). With the hard reset asserted the servo senses only the 44 mV across the reset switch, so its loop is open and the hold node rails at 1.07 V, where the OTA's output pair (XM61 in triode, XM8C1 at sub-nanoamp current) and the cut-off V-I stage leave it with almost no conductance. The singular-matrix warnings on the segments of RB and RCB and on the node between RZ and CC come and go during the stepping and are not the cause. The regulation_loop deck now gives `.nodeset` values of 1.07 V on those three nodes, and every case converges by gmin or source stepping (`signoff sim signoff/channel.toml regulation_loop --corner slow_cold`, extracted front end, no transient start in the log). A scratch deck compared the fallback point with the stepped one at codes 0 and 15: every node outside the servo agrees within 0.34 mV (`amp`), and the servo's own nodes within 1.5 mV on the hold node and 84 mV on its idle acquisition branch. The six margins moved by at most 0.013 degrees (75.75 and 77.59 degrees for the forced cases).
+**Operating points by the transient fallback.** With the front end extracted, the two regulation-loop cases with 0.5 mA forced into `in` at slow_cold found their operating point only through ngspice's transient fallback. The node that defeats gmin and source stepping is the baseline servo's hold node (`store`, `held` and the OTA output `ota`). With the hard reset asserted the servo senses only the 44 mV across the reset switch, so its loop is open and the hold node rails at 1.07 V, where the OTA's output pair (XM61 in triode, XM8C1 at sub-nanoamp current) and the cut-off V-I stage leave it with almost no conductance. The singular-matrix warnings on the segments of RB and RCB and on the node between RZ and CC come and go during the stepping and are not the cause. The regulation_loop deck now gives `.nodeset` values of 1.07 V on those three nodes, and every case converges by gmin or source stepping (`signoff sim signoff/channel.toml regulation_loop --corner slow_cold`, extracted front end, no transient start in the log). The six margins moved by at most 0.013 degrees against the fallback points (75.75 and 77.59 degrees for the forced cases, regulation_loop at slow_cold).
 
 The discriminator's 18-unit fixed sink and the DAC's MB came later, and with them the case at code 15 with the forced current needs the fallback again at slow_cold (`signoff sim signoff/channel.toml regulation_loop --corner slow_cold`, extracted front end, two transient starts in the log), while the other five cases step to their points. Its margin reads 75.75 degrees, as at the stepped point before. The fallback point there has the same hold node (1.072 V), `hit` high and the discriminator's servo at 0 V. Three more guesses were tried on a scratch deck of the six cases and none avoided the fallback: nodesets on the discriminator's nodes at that point (`vserv`, `hit`, `out1`, `out2`, `vtim`, `ns`), 50 gmin and source steps (every case then fell back), and nodesets on `vtim`, `ns` and `nt` alone or on `vserv` and `nt` at mid-range. The item stays in `signoff/pending`.
 
