@@ -94,10 +94,10 @@ Figures come from `.ci/run` on a clean clone (`signoff run signoff/channel.toml`
 
 | Figure | typ | slow_hot | slow_cold | fast_cold | Bench |
 |---|---|---|---|---|---|
-| input impedance at 10 MHz, ohm | 7.01 to 7.11 | 9.10 to 9.38 | 6.84 to 7.05 | 5.48 to 5.51 | zin |
-| current bandwidth, MHz | 179 to 181 | 166 | 197 to 198 | 188 to 191 | bandwidth |
+| input impedance at 10 MHz, ohm | 7.01 to 7.11 | 9.11 to 9.42 | 6.84 to 7.05 | 5.48 to 5.52 | zin |
+| current bandwidth, MHz | 179 to 181 | 166 | 197 to 198 | 188 to 192 | bandwidth |
 | regulation loop phase margin, worst of six cases, deg | 69.6 | 75.2 | 75.8 | 64.0 | regulation_loop |
-| rejection of 1 MHz vdda ripple at `vout`, hard reset, dB | 44.0 | 43.9 | 44.0 | 44.4 | psrr |
+| rejection of 1 MHz vdda ripple at `vout`, hard reset, dB | 44.0 | 43.7 | 43.9 | 44.4 | psrr |
 
 The zin, bandwidth and regulation_loop decks load the front end with the real next stages, as `analog_channel` does, with the controls in the idle state through kit buffers, so the servo tracks and the discharge current goes to its dump. In zin a 0 V source in the servo's null line reads the null (`null_ua`, with 10 uA of dark current `null_dark_ua`), and in bandwidth a 0 V source between the front end and everything on `iout` reads the whole output current. The current transfer is referred to 1 MHz, because below about 50 kHz the servo's null takes the signal current. The regulation loop is opened by Tian's method at codes 0 and 15, quiescent, with 0.5 mA drawn from `in` and with 0.5 mA forced into it. The forced cases assert the hard reset, because 50 uA of DC on `iout` would rail the soft reset, while a real pulse finds `iout` held at vcm by the integrating OTA.
 
@@ -183,7 +183,7 @@ While `hold` is high the hold switch (a minimum transmission gate with half-size
 
 #### Start-up
 
-At power-up the logic holds the channel in reset with the clock stopped, and `acquire` is high. The acquisition OTA and the 100 kohm resistor make the null follow the front end while it settles. The startup bench releases reset at 12 us and runs 100 clock cycles, so `acquire` falls 72 ns later (two synchroniser cycles and 16 cycles of acquisition), and the tracking loop takes over. The settling time is the latest of four last exits from a band around the final value: `in` and `vcm` within 1 mV, the soft-reset voltage (`vout` less `iout`) within 0.5 mV, and `vtim` within 1 mV, where `vtim` stands for the discriminator's baseline. It is 12.8, 13.7, 16.2 and 13.6 us at typ, slow_hot, slow_cold and fast_cold (`.ci/run` on a clean clone, extracted front end), against 20 us, and the soft-reset voltage is the last to settle at every corner. The channel bench therefore fires its first pulse 25 us after the start of the supply ramp.
+At power-up the logic holds the channel in reset with the clock stopped, and `acquire` is high. The acquisition OTA and the 100 kohm resistor make the null follow the front end while it settles. The startup bench releases reset at 12 us and runs 100 clock cycles, so `acquire` falls 72 ns later (two synchroniser cycles and 16 cycles of acquisition), and the tracking loop takes over. The settling time is the latest of four last exits from a band around the final value: `in` and `vcm` within 1 mV, the soft-reset voltage (`vout` less `iout`) within 0.5 mV, and `vtim` within 1 mV, where `vtim` stands for the discriminator's baseline. It is 12.8, 13.8, 16.2 and 13.6 us at typ, slow_hot, slow_cold and fast_cold (`.ci/run` on a clean clone, extracted front end), against 20 us, and the soft-reset voltage is the last to settle at every corner. The channel bench therefore fires its first pulse 25 us after the start of the supply ramp.
 
 #### Design failures met
 
@@ -317,7 +317,7 @@ With the input stage and the amplifier extracted, 4 of 30 mismatch samples miss 
 | input filter RF at 150 um (about 39 kohm) | 3 of 30 | 3.76 mV |
 | timing load RAC at 210 um (about 54 kohm) | 5 of 30 | 3.63 mV |
 
-The samples that miss have a low peak as well as a high threshold. The high threshold turned out to be the trim servo at the top of its range (see the failure at slow_bcs below): with 16 fixed units `vtim` sat 4.7 mV above the reference at slow_hot. With 18 fixed units and RCB at 120 um every one of the 30 samples fires at slow_hot (`signoff sim signoff/channel.toml trigger --corner slow_hot --samples 30`, extracted front end), with 29.7 to 33.3 mV of peak at `vf` against a threshold of 19.9 to 23.3 mV at the operating point. At typ, slow_cold and fast_cold all 30 fire as well, with no double edge, so the disc_trigger row is met at every CI corner.
+The samples that miss have a low peak as well as a high threshold. The high threshold turned out to be the trim servo at the top of its range (see the failure at slow_bcs below): with 16 fixed units `vtim` sat 4.7 mV above the reference at slow_hot. With 18 fixed units and RCB at 120 um every one of the 30 samples fires at slow_hot (`signoff sim signoff/channel.toml trigger --corner slow_hot --samples 30`, extracted front end), with 29.7 to 33.3 mV of peak at `vf` against a threshold of 19.9 to 23.3 mV at the operating point. At typ, slow_cold and fast_cold all 30 fire as well, with no double edge, so the disc_trigger row is met at every CI corner. The whole run of `.ci/run` on a clean clone agrees: 30 of 30 at every corner, with 29.7 to 34.0 mV of peak at `vf` and no double edge.
 
 The price is noise margin at the fast corners. The servo's error near the top of its range had lifted the threshold everywhere, so the threshold falls by 1.2 mV at fast_cold and 1.3 mV at typical, and the higher load adds about 4 % of noise (`hit_timing`, nominal, extracted front end):
 
@@ -542,42 +542,42 @@ The bench then runs the model with the RTL: 64 charges a range from 1 to 100 % o
 
 ### Results
 
-Figures below come from the model bench, `signoff sim signoff/channel.toml model --corner CORNER`, with the front end extracted and every other block from its schematic. Gains are in counts per pC between 20 and 90 % of full scale at DAC code 8, the model's from its codes and the transistors' from the discharge times. Values are given as low range / high range.
+Figures below come from the model bench in the whole run of `.ci/run` on a clean clone (`signoff run signoff/channel.toml`), with the front end extracted and every other block from its schematic. Gains are in counts per pC between 20 and 90 % of full scale at DAC code 8, the model's from its codes and the transistors' from the discharge times. Values are given as low range / high range.
 
 | Figure | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| min_step_counts, 50-20 % and 80-50 % (limit 1) | 70, 69 / 70, 69 | 70, 68 / 71, 69 | 71, 70 / 71, 71 | 70, 69 / 69, 69 |
-| gain_error_pct (limit 3) | 0.93 / 0.74 | 1.15 / 0.99 | 0.12 / 1.32 | 2.26 / 2.02 |
-| model gain | 46.29 / 11.57 | 45.71 / 11.64 | 46.86 / 11.86 | 46.29 / 11.50 |
-| transistor gain | 45.86 / 11.49 | 46.25 / 11.53 | 46.80 / 11.70 | 45.26 / 11.27 |
-| model gain over DAC codes 0 to 15 | 46.29 / 11.57 to 11.64 | 45.43 to 45.71 / 11.57 to 11.64 | 46.57 to 47.14 / 11.79 to 11.86 | 46.29 / 11.50 to 11.57 |
-| inl_pct over 1 to 100 % (stretch, 1) | 3.07 / 2.32 | 4.21 / 3.02 | 3.26 / 2.58 | 2.46 / 1.97 |
-| INL over 5 to 100 % | 0.52 / 0.37 | 1.00 / 0.53 | 0.42 / 0.32 | 0.54 / 0.35 |
-| model codes at 20, 50, 80, 90 %, low range | 48, 118, 187, 210 | 50, 120, 188, 210 | 49, 120, 190, 213 | 46, 116, 185, 208 |
-| model codes at 20, 50, 80, 90 %, high range | 50, 120, 189, 212 | 52, 123, 192, 215 | 51, 122, 193, 217 | 49, 118, 187, 210 |
-| transistor counts at 10, 20, 90 %, low range | 25.2, 48.4, 209.0 | 27.4, 50.9, 212.8 | 26.5, 50.2, 214.0 | 23.1, 46.2, 204.6 |
-| transistor counts at 20, 90 %, high range | 49.9, 210.7 | 51.9, 213.3 | 51.7, 215.5 | 48.4, 206.2 |
+| min_step_counts, 50-20 % and 80-50 % (limit 1) | 70, 70 / 70, 70 | 70, 68 / 71, 69 | 71, 70 / 72, 70 | 70, 69 / 69, 69 |
+| gain_error_pct (limit 3) | 0.92 / 1.38 | 1.43 / 0.99 | 0.15 / 1.56 | 2.20 / 1.98 |
+| model gain | 46.29 / 11.64 | 45.43 / 11.64 | 46.86 / 11.86 | 46.29 / 11.50 |
+| transistor gain | 45.87 / 11.48 | 46.09 / 11.53 | 46.79 / 11.67 | 45.29 / 11.28 |
+| model gain over DAC codes 0 to 15 | 46.29 / 11.64 to 11.71 | 45.43 to 45.71 / 11.57 to 11.64 | 46.57 to 46.86 / 11.79 to 11.86 | 46.00 to 46.57 / 11.50 to 11.57 |
+| inl_pct over 1 to 100 % (stretch, 1) | 3.08 / 2.25 | 4.25 / 2.99 | 3.26 / 2.58 | 2.42 / 1.90 |
+| INL over 5 to 100 % | 0.54 / 0.28 | 1.01 / 0.51 | 0.51 / 0.32 | 0.46 / 0.28 |
+| model codes at 20, 50, 80, 90 %, low range | 48, 118, 188, 210 | 50, 120, 188, 209 | 49, 120, 190, 213 | 46, 116, 185, 208 |
+| model codes at 20, 50, 80, 90 %, high range | 50, 120, 190, 213 | 52, 123, 192, 215 | 51, 123, 193, 217 | 49, 118, 187, 210 |
+| transistor counts at 10, 20, 90 %, low range | 25.3, 48.5, 209.0 | 27.3, 51.4, 212.7 | 26.6, 50.2, 214.0 | 23.1, 46.1, 204.6 |
+| transistor counts at 20, 90 %, high range | 49.9, 210.7 | 51.9, 213.3 | 52.1, 215.5 | 48.4, 206.3 |
 
-The parameters that the bench measured at each corner:
+The parameters that the bench measured at each corner, in the same run (the bench does not print the droop, which comes from earlier `signoff sim` runs of the bench, before the DAC and discriminator changes):
 
 | Parameter | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| bandwidth, MHz | 175.0 | 161.7 | 195.8 | 184.7 |
-| share at code 8, low / high | 0.0931 / 0.0984 | 0.0922 / 0.0992 | 0.0951 / 0.0993 | 0.0940 / 0.0987 |
+| bandwidth, MHz | 175.0 | 161.6 | 195.9 | 184.6 |
+| share at code 8, low / high | 0.0931 / 0.0981 | 0.0923 / 0.0992 | 0.0951 / 0.0993 | 0.0939 / 0.0985 |
 | droop, 1/V, low / high | 0.126 / 0.052 | 0.316 / 0.132 | 0.125 / 0.051 | 0.101 / 0.053 |
-| Cf, pF, low / high | 1.100 / 4.387 | 1.210 / 4.823 | 1.209 / 4.803 | 0.990 / 3.955 |
-| discharge current at Cf, uA, low / high | 0.487 / 2.091 | 0.474 / 2.063 | 0.492 / 2.078 | 0.494 / 2.109 |
+| Cf, pF, low / high | 1.099 / 4.387 | 1.209 / 4.822 | 1.209 / 4.803 | 0.990 / 3.956 |
+| discharge current at Cf, uA, low / high | 0.487 / 2.091 | 0.474 / 2.063 | 0.492 / 2.078 | 0.494 / 2.110 |
 | discharge source's own current, uA | 0.538 / 2.151 | 0.533 / 2.133 | 0.531 / 2.123 | 0.542 / 2.167 |
 | discharge lag, ns | 1.71 | 1.88 | 1.66 | 1.52 |
-| residual, nA, low / high | -1.06 / -1.15 | -1.00 / -1.13 | -2.38 / -1.87 | -2.02 / -1.94 |
-| pedestal, fC, low / high | -4.46 / -4.11 | -2.95 / -1.71 | -2.38 / 5.97 | -6.21 / -6.64 |
-| idle level over vcm, mV | 1.99 | 1.98 | -0.75 | 2.01 |
+| residual, nA, low / high | -1.06 / -1.15 | -1.02 / -1.15 | -2.35 / -1.85 | -2.01 / -1.93 |
+| pedestal, fC, low / high | -4.46 / -4.11 | -2.94 / -1.51 | -2.39 / 5.79 | -6.21 / -6.67 |
+| idle level over vcm, mV | 1.99 | 1.91 | -0.68 | 2.01 |
 | end comparator offset, mV, and delay, ns | 10.0, 23.3 | 9.1, 26.8 | 7.1, 22.9 | 11.1, 21.0 |
-| output ceiling, V | 1.176 | 1.073 | 1.080 | 1.255 |
-| hit threshold, uA at the pin, and delay, ns | 8.21, 4.9 | 8.21, 6.6 | 8.21, 5.7 | 7.98, 4.4 |
+| output ceiling, V | 1.174 | 1.072 | 1.080 | 1.253 |
+| hit threshold, uA at the pin, and delay, ns | 8.19, 4.6 | 8.21, 6.2 | 8.21, 5.4 | 7.89, 4.2 |
 | vcm, V | 0.300 | 0.331 | 0.327 | 0.269 |
 
-The model bench took 4 to 4.5 minutes a corner on one core, and the RTL's codes never differed from the model's own prediction by more than one count. Over 1 to 100 % the INL misses the stretch row at every corner, and it comes from the bottom of the range (see the dead zone below). A transistor count plus the 1.5 counts of latency still comes out 1 to 2 counts above the model's code at 20 % and within a count at 90 %, so the model's gain sits above the transistors' everywhere but in the low range at slow_hot. The largest gain error is 2.26 % (low range, fast_cold), against the row's 3 %.
+The model bench took 4 to 4.5 minutes a corner on one core, and the RTL's codes never differed from the model's own prediction by more than one count (`prediction_miss_counts`). Over 1 to 100 % the INL misses the stretch row at every corner, and it comes from the bottom of the range (see the dead zone below). A transistor count plus the 1.5 counts of latency still comes out 1 to 2 counts above the model's code at 20 %, so the model's gain sits above the transistors' everywhere but in the low range at slow_hot. The largest gain error is 2.20 % (low range, fast_cold), against the row's 3 %.
 
 ### Design failures met
 
@@ -667,5 +667,5 @@ Each fault is a patch under `tests/faults/` that signoff applies to a copy of th
 |---|---|---|
 | the TopVia1 of every cap_cmim left out of the script (CC's top plate floats) | LVS of reg_amp | caught |
 | CC drawn at a tenth of its area, in the schematic and the layout alike | regulation_loop_pm of the channel | caught, -21.4 deg at fast_cold |
-| the DAC's base resistor RB drawn 56.66 um long instead of 76.66 um, so code 0 puts `in` at about 0.148 V | gain_code_spread of the channel | caught, 198 % at typ on the patched copy; moves the model's gain at code 0 from 46.29 to 16.57 counts per pC |
+| the rppd part of the DAC's base, RB, drawn 45.16 um long instead of 65.16 um, so every DAC level drops by about 52 mV | gain_code_spread of the channel | caught, 198.5 % at typ (`signoff sim signoff/channel.toml gain_code --corner typ` on the patched copy); it moves the model's gain at DAC code 0 |
 | the window compare written as `cycles > int_cycles`, one cycle long | logic_failures of the channel | caught, 56 failures on the patched copy |
