@@ -41,7 +41,7 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - At slow_cold, 1.08 V and code 15 the input sits at 0.32 V and vg needs 0.94 V, above the ceiling of the amplifier's load, and the integrator's tail had 0.15 V with vcm at 0.35 V.
      - blocks zin_10mhz at the top codes
      - Wide PMOS load in the amplifier's second stage, M0 in moderate inversion, vcm at 0.30 V.
-     - zin bench at every code and corner; the crossing run is not built yet.
+     - zin bench at every code and corner, and the crossing run (`make -j3 crossings`).
    * - C1
      - The photocurrent flows into the input, so a high-range full-scale peak leaves M0 with 0.5 mA, not 1.5 mA. A loop bench that draws 0.5 mA from the input tests the easy direction.
      - blocks regulation_loop_pm
@@ -61,12 +61,12 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - With 2 Mohm and 2.2 us the servo moves the null by only about 0.13 uA/us per volt across the resistor, so acquiring 4 to 8 uA from zero takes 30 to 60 us, against 20 us for start-up.
      - blocks startup_settle
      - A fast acquisition mode while the channel is held in reset (a smaller soft-reset resistor and a higher servo gain, with its own stability case), and the settled null current is part of the start-up figure.
-     - startup bench, which runs through the release of reset into normal tracking; the acquisition case of the servo_loop bench. The normal-mode servo still needs 30 to 140 us after acquisition, so startup_settle stays open.
+     - startup bench, which runs through the release of reset into normal tracking; the acquisition case of the servo_loop bench. With the proportional-integral servo start-up takes 12.8 to 16.2 us over the corners.
    * - C5
      - At slow_hot a 10 % low-range charge (0.5 pC) peaked near 30 mV at vtim against a threshold of 26.7 mV with a sigma of 1.95 mV, so 16 of 30 mismatch samples would miss it. The channel bench read the code pins at fixed times and never read valid, so a missed first hit still gave a gap of 93.
      - blocks code_gap at slow_hot, degrades yield
      - The comparator pair is cascoded and sees vtim through a 7 ns RC, the class-A stage has its own bias line, so the pulse is no longer held down inside the discriminator (41 mV peak at slow_hot), and the threshold is 20 to 23 mV with 1.8 to 1.9 mV of sigma. The channel bench zeroes its figures unless valid rose after every pulse.
-     - trigger bench with the disc_trigger row (30 mismatch samples at every corner), disc_offset bench, channel bench. The row is met on the schematic at every corner but misses 3 of 29 samples at slow_hot with the front end extracted, so it stays open.
+     - trigger bench with the disc_trigger row (30 mismatch samples at every corner), disc_offset bench, channel bench. With 18 fixed sink units in the discriminator the row is met at every corner with the front end extracted (30 of 30 samples).
    * - C6
      - The discharge source took the range pin while the feedback capacitor followed the range latched at the start, so a range write during a conversion gave a code near 58 for 230, or 255 with no flag.
      - wrong code on a range write

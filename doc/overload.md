@@ -12,7 +12,7 @@ which runs `signoff sim offline/offline.toml overload --corner typ` and keeps it
 
 ## Results
 
-Codes and flags come from the schematics, read at the buffered pins 0.5 us before the next event. The last column is the time from the pulse to the rise of `valid`.
+Codes and flags come from the last run of `make overload`, with the input stage and the regulation amplifier extracted and the other cells from their schematics (signoff labels it "on the schematic"), on the present circuit: the discriminator with 18 fixed sink units, the DAC base with MB, and the RTL with the start on a rising edge of `hit`. They are read at the buffered pins 0.5 us before the next event. The last column is the time from the pulse to the rise of `valid`. An earlier run on the schematics before these changes gave the same codes, flags and times.
 
 | Event | Charge | Code | pileup | overflow | Pulse to valid |
 |---|---|---|---|---|---|
