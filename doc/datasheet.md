@@ -156,7 +156,7 @@ These come from the channel bench at the four corners (`busy` from its rise at t
 
 A second pulse whose hit rises during the window or the discharge sets `pileup` on the code of the first, and its charge is counted with the first one. A rising edge counts as a new pulse only after `hit` has been low for 4 clock periods, so the trailing edge of one pulse that crosses the threshold again does not set `pileup`. A pulse that arrives during the clear is dumped: the hard reset is held until `hit` has been low for 64 periods, and the next conversion is unaffected. A pulse during the release sends the integrator back into the clear. A pulse while the servo still acquires after reset is not converted, and is dumped in the same way.
 
-A charge above full scale saturates the integrator, and the count stops at 255 with `overflow` set. The input stage takes a high-range peak of 0.5 mA, half its bias, and the channel is ready for the next pulse within 2 us of the end of an overload. The overload run (`make overload`, schematic at typ, `doc/overload.md`) shows each of these: a normal pulse 6 us after each case read the same code as a clean one.
+A charge above full scale saturates the integrator, and the count stops at 255 with `overflow` set. The input stage takes a high-range peak of 0.5 mA, half its bias, and the channel is ready for the next pulse within 2 us of the end of an overload. The overload run (`make overload` at typ, front end extracted, `doc/overload.md`) shows each of these: a normal pulse 6 us after each case read the same code as a clean one.
 
 ## Layout
 
