@@ -65,7 +65,7 @@ All figures below come from one whole run of `.ci/run` on a clean clone (`signof
 | Input impedance, stretch, ohm | 8 ohm max | 7.11 | 9.42 | 7.05 | 5.52 | zin | stretch, missed |
 | INL over 1 to 100 % FS, low / high (model), stretch | 1 % max | 3.08 / 2.25 | 4.25 / 2.99 | 3.26 / 2.58 | 2.42 / 1.90 | model | stretch, missed |
 
-Every row of the specification and every own row is met at every corner. The current transfer peaks by 1.8 to 2.3 dB, a little above the 2 dB of the plan. The logic's rows run once: the logic bench in Icarus, and the flow at its own slow and fast Liberty corners (setup slack 0.097 ns slow and 0.450 ns fast, hold slack 0.108 ns slow and 0.052 ns fast, 405 cells).
+Every row of the specification and every own row is met at every corner, and `signoff run` ended in SIGNOFF PASS for the channel and for both drawn cells (the whole of `.ci/run` took 29 minutes on 8 cores). The current transfer peaks by 1.8 to 2.3 dB, a little above the 2 dB of the plan. The logic's rows run once: the logic bench in Icarus, and the flow at its own slow and fast Liberty corners (setup slack 0.097 ns slow and 0.450 ns fast, hold slack 0.108 ns slow and 0.052 ns fast, 405 cells).
 
 The codes of the whole channel from the same run (DAC code 8, 48-cycle window, first pulse 25 us after the supply ramp):
 
@@ -99,7 +99,7 @@ On a fresh machine two commands do all the set-up:
 
 ```
 make channel    # netlist, draw the front end, build the RTL, and run the whole channel at typical (about 8 minutes)
-make test       # build everything, then signoff run on each configuration in signoff/
+make test       # build everything, run the unit tests, then signoff run on each configuration in signoff/ (about 30 minutes on 8 cores)
 ```
 
 `make channel` prints the six codes with their overflow flags (0 or 1) and the rows that they meet. `make flow` takes the conversion control through the stock OpenROAD flow and prints its slack at the slow and fast Liberty corners and its route violations (about 2 minutes). `make unit` runs the tests of the model bench's measurements and the model's smoke test, and `make test` runs them first. `make datasheet RUN=build/signoff/channel/spec` draws the datasheet's curves from a whole run, in a virtual environment with matplotlib that it installs. `signoff sim signoff/channel.toml BENCH --corner CORNER` runs one bench at one corner while designing. Two longer runs stay outside CI and keep their results in `doc/`: `make -j3 crossings` runs each block's shortest bench at the crossings of the corners, and `make overload` runs the whole channel through pile-up and overload.

@@ -661,11 +661,11 @@ The layout draws every finger as a device of its own, so Magic's extraction of t
 
 ## Planted faults
 
-Each fault is a patch under `tests/faults/` that signoff applies to a copy of the project, and each must fail the check named beside it.
+Each fault is a patch under `tests/faults/` that signoff applies to a copy of the project, and each must fail the check named beside it. The results are those of the last whole run of `.ci/run` on a clean clone, where all four were caught.
 
 | Fault | Check that catches it | Result |
 |---|---|---|
 | the TopVia1 of every cap_cmim left out of the script (CC's top plate floats) | LVS of reg_amp | caught |
-| CC drawn at a tenth of its area, in the schematic and the layout alike | regulation_loop_pm of the channel | caught, -21.4 deg at fast_cold |
-| the rppd part of the DAC's base, RB, drawn 45.16 um long instead of 65.16 um, so every DAC level drops by about 52 mV | gain_code_spread of the channel | caught, 198.5 % at typ (`signoff sim signoff/channel.toml gain_code --corner typ` on the patched copy); it moves the model's low-range gain at DAC code 0 from 46.29 to 14.29 counts per pC (`signoff sim signoff/channel.toml model --corner typ` on the patched copy, model) |
-| the window compare written as `cycles > int_cycles`, one cycle long | logic_failures of the channel | caught, 56 failures on the patched copy |
+| CC drawn at a tenth of its area, in the schematic and the layout alike | regulation_loop_pm of the channel | caught, -21.1 deg at fast_cold |
+| the rppd part of the DAC's base, RB, drawn 45.16 um long instead of 65.16 um, so every DAC level drops by about 52 mV | gain_code_spread of the channel | caught, 198.8 % at fast_cold; it moves the model's low-range gain at DAC code 0 from 46.29 to 14.29 counts per pC (`signoff sim signoff/channel.toml model --corner typ` on the patched copy, model) |
+| the window compare written as `cycles > int_cycles`, one cycle long | logic_failures of the channel | caught, 56 failures |
