@@ -8,7 +8,7 @@ T {bias_gen: bias currents of the channel} -160 -660 0 0 0.5 0.5 {}
 T {Wide-swing cascode NMOS input, cascoded PMOS mirror with one output per block, vcm from 10 uA into 30 kohm} -160 -620 0 0 0.25 0.25 {}
 T {MOS as, ad, ps, pd follow the kit model rule for ng fingers (0.34 um end, 0.38 um shared diffusion)} -160 420 0 0 0.2 0.2 {}
 T {20 kohm: mirror VDS 0.2 V} -130 20 0 0 0.18 0.18 {}
-T {input cascode} -100 112 0 0 0.18 0.18 {}
+T {input cascode: MN0 at the 0.2 V of VDS that the 20 kohm sets} -100 112 0 0 0.18 0.18 {}
 T {input, 10 uA, L 4 um for matching} -150 285 0 0 0.18 0.18 {}
 T {keeps pg ripple off MN1} 355 112 0 0 0.18 0.18 {}
 T {10 uA into the PMOS input} 230 300 0 0 0.18 0.18 {}

@@ -31,9 +31,8 @@ T {54 fF: with the pair's gate, 5 ns against the front-end noise above 30 MHz} 1
 T {Servo} 1480 -680 0 0 0.3 0.3 {}
 T {200 kohm: hides the servo pair from vtim} 1300 -550 0 0 0.18 0.18 {}
 T {servo tail, about 0.2 uA} 1620 -665 0 0 0.18 0.18 {}
-T {servo pair} 1560 -430 0 0 0.18 0.18 {}
+T {servo pair, L 2 um for its offset} 1560 -430 0 0 0.18 0.18 {}
 T {2u/20u: the largest share of the offset} 1430 -230 0 0 0.18 0.18 {}
-T {servo output} 1680 -240 0 0 0.18 0.18 {}
 T {6 pF: servo crossover below 0.5 MHz} 1740 -190 0 0 0.18 0.18 {}
 T {wire} 1890 -210 0 0 0.18 0.18 {}
 T {start-up: on only while vtim is far above its baseline} 1860 -600 0 0 0.18 0.18 {}
@@ -42,7 +41,7 @@ T {reference string 10 uA} 2120 -665 0 0 0.18 0.18 {}
 T {1.6 kohm: 20 mV threshold with the servo offset} 2200 -520 0 0 0.18 0.18 {}
 T {16 kohm over the cascode tap} 2200 -400 0 0 0.18 0.18 {}
 T {16 kohm: cascode gates at half the baseline} 2200 -280 0 0 0.18 0.18 {}
-T {0.6 pF} 1940 -528 0 0 0.18 0.18 {}
+T {0.6 pF: filters the servo's reference tap} 1940 -528 0 0 0.18 0.18 {}
 T {2 pF: keeps pair kickback off vthr} 1830 -418 0 0 0.18 0.18 {}
 T {1 pF on the cascode gates} 1870 -298 0 0 0.18 0.18 {}
 T {Comparator} 2880 -680 0 0 0.3 0.3 {}

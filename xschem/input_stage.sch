@@ -20,7 +20,7 @@ T {cascode M0, 25 mS at 1 mA, VGS 0.38 V} 730 -108 0 0 0.18 0.18 {}
 T {15 kohm: cascode gates 0.15 V above the sink gates} -150 60 0 0 0.18 0.18 {}
 T {diode top, half the density of MNB: bottom VDS near 0.1 V} -170 120 0 0 0.18 0.18 {}
 T {diode bottom at 10 uA, sets I_B near 1 mA} -170 380 0 0 0.18 0.18 {}
-T {cascode of MNCB} 270 160 0 0 0.18 0.18 {}
+T {cascode: MNCB sees the sink's VDS} 270 160 0 0 0.18 0.18 {}
 T {10 uA for the cascode bias} 355 312 0 0 0.18 0.18 {}
 T {sink cascode: fixes the sink VDS, so the copy matches at every code} 540 125 0 0 0.18 0.18 {}
 T {1 mA sink, 127 fingers: 2 over 125 centre the null near 4 uA} 540 380 0 0 0.18 0.18 {}

@@ -12,7 +12,6 @@ T {8.5 kohm base and MB: 0.20 V at 20 uA} -100 -148 0 0 0.18 0.18 {}
 T {MB in triode, 30 mV: rises at ss, 70 C and 1.08 V, where the sink's cascode needs more room} -160 60 0 0 0.18 0.18 {}
 T {pass gate, VGS 0.9 V, no DC current; every switch as MS0_0a} 280 -70 0 0 0.18 0.18 {}
 T {500 kohm low-pass} 1710 872 0 0 0.18 0.18 {}
-T {tree output} 1985 895 0 0 0.18 0.18 {}
 T {2 pF: 160 kHz, keeps ripple off vref} 2040 1080 0 0 0.18 0.18 {}
 T {route to reg_amp} 2235 1015 0 0 0.18 0.18 {}
 T {bit inverter, minimum size} 195 1142 0 0 0.18 0.18 {}
