@@ -29,6 +29,7 @@ The analog cells are xschem schematics on sg13_lv devices, rppd, rhigh and cap_c
 - **Baseline drift after the clear.** The first channel run read 30, 149 and 255 in the low range at typical, because the servo's output mirror kept its acquisition bias after `acquire` fell and `vout` climbed by about 50 mV/us after each clear. The servo now has its own acquisition amplifier (see the baseline servo).
 - **A late pulse on the edge of the clear.** In the overload deck a second pulse 590 ns after the first raised `hit` within 0.1 ns of the fall of `discharge` at typical, so which state it tested depended on a fraction of a cycle. It now comes at 600 ns, 10 ns into the hard reset, and the deck checks the state in which each late `hit` rises.
 - **`>` in the control language.** `let x = a * (b > 0)` fails with "no assignment found", because `>` is taken as an output redirection. The decks use `gt`.
+- **`$code.dat` read as a variable.** `wrdata zin_code$code.dat` made ngspice look for a variable named `code.dat` and stop with an error. The decks write `zin_code{$code}.dat`.
 - **xschem's silent exit code.** `xschem -n -q -x` exits with 10, which fails the build, when a pin's direction in the schematic differs from its symbol or when two instances overlap, and it says nothing unless run with `-l logfile`. Run it with a log when a netlist target fails without a message.
 - **An operating point found with a block missing.** Leaving the discriminator or the end comparator out of a front-end deck made gmin stepping fail, and the stepping that followed ended with the servo's null on a rail. Every front-end deck now carries the real next stages, and its null figures show whether the operating point is the tracking state.
 
@@ -503,6 +504,7 @@ The worst setup path runs from `hit` through the start flop to `connect`, `busy`
 - **Hit to the switches at 1.14 ns.** The clock tree builder put three buffers on `hit` in front of the one start flop, which added 0.5 ns, and the paths to `soft_rst`, `connect`, `hold` and `busy` missed their bound by 0.24 ns at the slow corner. The tree is now built on `clk` only (`-clk_nets clk` in `CTS_ARGS`).
 - **Output buffers.** With that fixed, the same paths still missed by 0.03 ns, because the flow put a port buffer (0.12 ns) on every output. Each output already drives a kit buffer in the channel, so only the inputs get port buffers now.
 - **Clock root with a fanout of 16.** With 100 um between clock buffers the tree had no buffers between its root and its 16 leaf buffers on this small core, which breaks the fanout limit of 8. With 20 um it has five levels and no fanout violation.
+- **Commands of one bench run side by side.** `signoff sim` without `--corner` ran the logic command once for each corner at the same time, and the runs wrote one shared `build/logic/*.vvp`, which vvp then read half-written ("syntax error"). The logic and flow commands now write into their own run folder (`$SIGNOFF_DIR`).
 
 ## Model
 
@@ -669,3 +671,5 @@ Each fault is a patch under `tests/faults/` that signoff applies to a copy of th
 | CC drawn at a tenth of its area, in the schematic and the layout alike | regulation_loop_pm of the channel | caught, -21.1 deg at fast_cold |
 | the rppd part of the DAC's base, RB, drawn 45.16 um long instead of 65.16 um, so every DAC level drops by about 52 mV | gain_code_spread of the channel | caught, 198.8 % at fast_cold; it moves the model's low-range gain at DAC code 0 from 46.29 to 14.29 counts per pC (`signoff sim signoff/channel.toml model --corner typ` on the patched copy, model) |
 | the window compare written as `cycles > int_cycles`, one cycle long | logic_failures of the channel | caught, 56 failures |
+
+The DAC fault was first written against the schematic before it was redrawn with wires, and its patch no longer applied, so the first whole run after the redraw failed the faults check with a rejected hunk. The patch is now made from the present schematic, and every patch is checked with `git apply --check` after a schematic changes.
