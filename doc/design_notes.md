@@ -672,4 +672,4 @@ Each fault is a patch under `tests/faults/` that signoff applies to a copy of th
 | the rppd part of the DAC's base, RB, drawn 45.16 um long instead of 65.16 um, so every DAC level drops by about 52 mV | gain_code_spread of the channel | caught, 198.8 % at fast_cold; it moves the model's low-range gain at DAC code 0 from 46.29 to 14.29 counts per pC (`signoff sim signoff/channel.toml model --corner typ` on the patched copy, model) |
 | the window compare written as `cycles > int_cycles`, one cycle long | logic_failures of the channel | caught, 56 failures |
 
-The DAC fault was first written against the schematic before it was redrawn with wires, and its patch no longer applied, so the first whole run after the redraw failed the faults check with a rejected hunk. The patch is now made from the present schematic, and every patch is checked with `git apply --check` after a schematic changes.
+The DAC fault was first written against the schematic before it was redrawn with wires, and its patch no longer applied, so the first whole run after the redraw failed the faults check with a rejected hunk. The patch is now made from the present schematic, and a patch has to be made again whenever the file it changes is edited.
