@@ -8,8 +8,11 @@ channel: whole channel converting 10, 40 and 100 % of full scale in each range
 * first pulse comes 25 us after the supply ramp starts. The clock runs in bursts
 * of 400 cycles from just before each hit to past the end of the clear, and is
 * held low in between, where the idle logic does not need it. The bursts come
-* from pulse sources in series, one at a time.
-.param trelease=12u tfirst=25u tstep=6u
+* from pulse sources in series, one at a time. Pulse k comes k * 0.7 ns later
+* than its burst's place on the clock grid, so the six conversions start at six
+* phases of the clock and exercise the one-count phase error and the one-cycle
+* split of the synchronisers.
+.param trelease=12u tfirst=25u tstep=6u tphase=0.7n
 .csparam tfirst={tfirst} tstep={tstep}
 vclk0 clk_src clk_1 pulse(0 {vddd} {trelease} 100p 100p 1.9n 4n 100)
 vclk1 clk_1 clk_2 pulse(0 {vddd} {tfirst-40n} 100p 100p 1.9n 4n 400)
@@ -24,11 +27,11 @@ vclk6 clk_6 0 pulse(0 {vddd} {tfirst+5*tstep-40n} 100p 100p 1.9n 4n 400)
 * analog solver rejects right after hit reaches the logic gives a time reversal.
 * These sources only set breakpoints, which keep the steps short around each hit.
 vstep0 step_0 step_1 pulse(0 1 {tfirst} 20p 20p 20p 80p 500)
-vstep1 step_1 step_2 pulse(0 1 {tfirst+tstep} 20p 20p 20p 80p 500)
-vstep2 step_2 step_3 pulse(0 1 {tfirst+2*tstep} 20p 20p 20p 80p 500)
-vstep3 step_3 step_4 pulse(0 1 {tfirst+3*tstep} 20p 20p 20p 80p 500)
-vstep4 step_4 step_5 pulse(0 1 {tfirst+4*tstep} 20p 20p 20p 80p 500)
-vstep5 step_5 0 pulse(0 1 {tfirst+5*tstep} 20p 20p 20p 80p 500)
+vstep1 step_1 step_2 pulse(0 1 {tfirst+tstep+tphase} 20p 20p 20p 80p 500)
+vstep2 step_2 step_3 pulse(0 1 {tfirst+2*tstep+2*tphase} 20p 20p 20p 80p 500)
+vstep3 step_3 step_4 pulse(0 1 {tfirst+3*tstep+3*tphase} 20p 20p 20p 80p 500)
+vstep4 step_4 step_5 pulse(0 1 {tfirst+4*tstep+4*tphase} 20p 20p 20p 80p 500)
+vstep5 step_5 0 pulse(0 1 {tfirst+5*tstep+5*tphase} 20p 20p 20p 80p 500)
 rstep step_0 0 1meg
 
 * Low range for the first three pulses, high range after
@@ -36,12 +39,12 @@ vrange range_src 0 pwl(0 0 {tfirst+2.5*tstep} 0 {tfirst+2.5*tstep+1n} {vddd})
 
 * SiPM pulses of 1 ns rise and 40 ns decay, charge q = amplitude * 39 ns
 .param fs_low=5p fs_high=20p
-isipm1 0 in exp(0 {0.10*fs_low/39n} {tfirst+0*tstep} 1n {tfirst+0*tstep} 40n)
-isipm2 0 in exp(0 {0.40*fs_low/39n} {tfirst+1*tstep} 1n {tfirst+1*tstep} 40n)
-isipm3 0 in exp(0 {1.00*fs_low/39n} {tfirst+2*tstep} 1n {tfirst+2*tstep} 40n)
-isipm4 0 in exp(0 {0.10*fs_high/39n} {tfirst+3*tstep} 1n {tfirst+3*tstep} 40n)
-isipm5 0 in exp(0 {0.40*fs_high/39n} {tfirst+4*tstep} 1n {tfirst+4*tstep} 40n)
-isipm6 0 in exp(0 {1.00*fs_high/39n} {tfirst+5*tstep} 1n {tfirst+5*tstep} 40n)
+isipm1 0 in exp(0 {0.10*fs_low/39n} {tfirst+0*tstep+0*tphase} 1n {tfirst+0*tstep+0*tphase} 40n)
+isipm2 0 in exp(0 {0.40*fs_low/39n} {tfirst+1*tstep+1*tphase} 1n {tfirst+1*tstep+1*tphase} 40n)
+isipm3 0 in exp(0 {1.00*fs_low/39n} {tfirst+2*tstep+2*tphase} 1n {tfirst+2*tstep+2*tphase} 40n)
+isipm4 0 in exp(0 {0.10*fs_high/39n} {tfirst+3*tstep+3*tphase} 1n {tfirst+3*tstep+3*tphase} 40n)
+isipm5 0 in exp(0 {0.40*fs_high/39n} {tfirst+4*tstep+4*tphase} 1n {tfirst+4*tstep+4*tphase} 40n)
+isipm6 0 in exp(0 {1.00*fs_high/39n} {tfirst+5*tstep+5*tphase} 1n {tfirst+5*tstep+5*tphase} 40n)
 
 .control
 set num_threads=1

@@ -13,6 +13,7 @@ ibias bench ibias pwl(0 0 {tramp} 10u)
 vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease+0.2n} {vddd})
 rrst rst_src rst_n 1k
 rclk clk_src clk 50
+rtrigger trigger 0 1k
 rrange range_src range 1k
 
 * DAC code 8 and a window of 48 cycles
@@ -44,7 +45,7 @@ coverflow overflow 0 20f
 cpileup pileup 0 20f
 cbusy busy 0 20f
 
-xch in ibias clk rst_n range dac_code0 dac_code1 dac_code2 dac_code3
+xch in ibias clk rst_n trigger range dac_code0 dac_code1 dac_code2 dac_code3
 + int_cycles0 int_cycles1 int_cycles2 int_cycles3 int_cycles4 int_cycles5
 + code0 code1 code2 code3 code4 code5 code6 code7 valid overflow pileup busy
 + vdda 0 vddd 0 channel

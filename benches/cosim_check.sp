@@ -35,10 +35,10 @@ vrange range 0 {vddd}
 vhigh one 0 {vddd}
 vlow zero 0 0
 
-ain [clk rst_n hit above range one one zero zero zero zero]
-+ [d_clk d_rst_n d_hit d_above d_range d_ic5 d_ic4 d_ic3 d_ic2 d_ic1 d_ic0] to_logic
+ain [clk rst_n hit zero above range one one zero zero zero zero]
++ [d_clk d_rst_n d_hit d_trigger d_above d_range d_ic5 d_ic4 d_ic3 d_ic2 d_ic1 d_ic0] to_logic
 
-acontrol [d_clk d_rst_n d_hit d_above d_range d_ic5 d_ic4 d_ic3 d_ic2 d_ic1 d_ic0]
+acontrol [d_clk d_rst_n d_hit d_trigger d_above d_range d_ic5 d_ic4 d_ic3 d_ic2 d_ic1 d_ic0]
 + [d_soft d_hard d_connect d_hold d_discharge d_acquire d_rlatch d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
 +  d_valid d_overflow d_pileup d_busy] control
 

@@ -1,17 +1,20 @@
 `timescale 1ps / 1ps
 
-// Conversion control of one channel. A rising edge of hit sets a start flop
-// clocked by hit itself, which opens the soft reset, connects the range units
-// and holds the servo without waiting for the clock. The 250 MHz domain picks
+// Conversion control of one channel. A rising edge of hit, or of trigger for a
+// forced conversion, sets a start flop clocked by that edge, which opens the
+// soft reset, connects the range units and holds the servo without waiting
+// for the clock. The 250 MHz domain picks
 // the start up through a two-flop synchroniser, times the integration window,
 // counts clock cycles while the integrator discharges until the end comparator
 // falls, then latches the code and clears the integrator before going idle.
-// The range is latched in idle and drives both the feedback units and the
-// discharge source, so a range write takes effect at the next conversion.
+// The range is latched only while the start flops are held clear and drives
+// both the feedback units and the discharge source, so a range write takes
+// effect at the next conversion.
 module conversion_control (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       hit,
+    input  logic       trigger,
     input  logic       above,
     input  logic       range,
     input  logic [5:0] int_cycles,
@@ -33,6 +36,7 @@ module conversion_control (
     localparam int RELEASE_CYCLES    = 16;
     localparam int QUIET_CYCLES      = 64;
     localparam int ACQUIRE_CYCLES    = 16;
+    localparam int SYNC_DEPTH        = 2;
     // A rising edge of hit counts as a new pulse only after hit has been low
     // this long, so noise on a slow trailing edge is not taken for pile-up.
     localparam int HIT_LOW_CYCLES    = 4;
@@ -52,6 +56,7 @@ module conversion_control (
     logic       reset_n;
 
     logic       armed;
+    logic       start_edge;
     logic       launch;
     logic [1:0] launch_pipe;
     logic [1:0] hit_pipe;
@@ -68,6 +73,8 @@ module conversion_control (
     logic [7:0] count;
     logic [6:0] quiet;
     logic [4:0] acquire_count;
+    logic [SYNC_DEPTH-1:0] acquire_tail;
+    logic       acquiring;
     logic       late_hit;
     logic       pileup_seen;
     logic       range_held;
@@ -89,11 +96,15 @@ module conversion_control (
 
     assign reset_n = reset_pipe[1];
 
-    // Asynchronous start. This flop is clocked by hit and is held clear by
-    // armed, which the clock domain raises only in idle, so hit edges during
-    // a conversion never reach it. Its output is combined with registered
-    // outputs only, so the switches see no glitch from a logic cone.
-    always_ff @(posedge hit or negedge armed)
+    // Asynchronous start. The start flop is clocked by a rising edge of hit
+    // or of trigger and is held clear by armed, which the clock domain raises
+    // only in idle, so edges during a conversion never reach it. Its output
+    // is combined with registered outputs only, so the switches see no glitch
+    // from a logic cone. The two inputs share one flop, because a flop for
+    // each put a gate more between hit and the switches.
+    assign start_edge = hit | trigger;
+
+    always_ff @(posedge start_edge or negedge armed)
         if (!armed) launch <= 1'b0;
         else        launch <= 1'b1;
 
@@ -114,7 +125,7 @@ module conversion_control (
             else if (hit_low < 3'(HIT_LOW_CYCLES))   hit_low <= hit_low + 3'd1;
         end
 
-    assign start      = !acquire && (launch_pipe[1] || hit_rise);
+    assign start      = !acquiring && (launch_pipe[1] || hit_rise);
     assign hit_sync   = hit_pipe[1];
     assign hit_rise   = hit_pipe[1] & ~hit_last;
     assign hit_new    = hit_rise && hit_low >= 3'(HIT_LOW_CYCLES);
@@ -145,13 +156,14 @@ module conversion_control (
             case (state)
                 IDLE: begin
                     // Disarmed while the servo acquires, because the
-                    // acquisition resistor is still across the unit Cf.
-                    armed  <= ~acquire;
+                    // acquisition resistor is still across the unit Cf, and
+                    // for one cycle to load a new range unless a start flop
+                    // has already fired. The range register loads only while
+                    // the start flops are held clear, so connect never
+                    // changes between a hit and its start.
+                    armed  <= !acquiring && (!armed || launch || range == range_held);
                     hold_q <= hit_sync;
-
-                    // The range is frozen from the hit on, because connect
-                    // follows it through the start flop before the start.
-                    if (!launch && !start) range_held <= range;
+                    if (!armed && !start) range_held <= range;
 
                     // A hit that rose while the start flop was still held
                     // clear (last cycles of release) is caught here by its
@@ -167,9 +179,10 @@ module conversion_control (
                         hold_q      <= 1'b1;
                         busy_q      <= 1'b1;
                         valid       <= 1'b0;
-                    end else if (acquire && hit_sync) begin
-                        // A pulse during acquisition is dumped as in clear,
-                        // so its charge does not reach the servo
+                    end else if (acquiring && hit_sync) begin
+                        // A pulse during acquisition, or one that reaches the
+                        // synchroniser's output just after it, is dumped as
+                        // in clear, so its charge does not reach the servo
                         state    <= CLEAR;
                         hard_rst <= 1'b1;
                         hold_q   <= 1'b1;
@@ -255,15 +268,23 @@ module conversion_control (
             endcase
         end
 
-    // Power-up acquisition
+    // Power-up acquisition. The logic stays disarmed until acquire has been
+    // low for the synchroniser's depth, so that a hit in the last cycles of
+    // acquisition is seen as one.
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             acquire       <= 1'b1;
             acquire_count <= '0;
-        end else if (acquire) begin
-            acquire_count <= acquire_count + 5'd1;
-            if (acquire_count == 5'(ACQUIRE_CYCLES - 1)) acquire <= 1'b0;
+            acquire_tail  <= '1;
+        end else begin
+            acquire_tail <= {acquire_tail[SYNC_DEPTH-2:0], acquire};
+            if (acquire) begin
+                acquire_count <= acquire_count + 5'd1;
+                if (acquire_count == 5'(ACQUIRE_CYCLES - 1)) acquire <= 1'b0;
+            end
         end
+
+    assign acquiring = acquire | acquire_tail[SYNC_DEPTH-1];
 
     // Switch controls: a register, or a register and the start flop
     assign soft_rst = soft_rst_q & ~launch;

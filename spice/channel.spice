@@ -19,7 +19,7 @@ xend vout vcm above b_cmp vdda vssa end_comparator
 * The control logic runs as its RTL in Icarus. Digital outputs reach the
 * analog cells through kit buffers on vddd, and the comparators' inverters
 * drive the logic's inputs. Bridges switch in 50 ps.
-.subckt channel in ibias clk rst_n range dac_code0 dac_code1 dac_code2 dac_code3
+.subckt channel in ibias clk rst_n trigger range dac_code0 dac_code1 dac_code2 dac_code3
 + int_cycles0 int_cycles1 int_cycles2 int_cycles3 int_cycles4 int_cycles5
 + code0 code1 code2 code3 code4 code5 code6 code7 valid overflow pileup busy
 + vdda vssa vddd vssd
@@ -30,11 +30,11 @@ xana in ibias dac_code0 dac_code1 dac_code2 dac_code3
 * Clock and configuration into the logic
 * The clock pin reaches the bridge directly. A kit buffer there made every
 * clock edge cost about 40 time steps, with nothing analog to see.
-ato_logic [clk rst_n hit above range int_cycles5 int_cycles4 int_cycles3 int_cycles2 int_cycles1 int_cycles0]
-+ [d_clk d_rst_n d_hit d_above d_range d_ic5 d_ic4 d_ic3 d_ic2 d_ic1 d_ic0] to_logic
+ato_logic [clk rst_n hit trigger above range int_cycles5 int_cycles4 int_cycles3 int_cycles2 int_cycles1 int_cycles0]
++ [d_clk d_rst_n d_hit d_trigger d_above d_range d_ic5 d_ic4 d_ic3 d_ic2 d_ic1 d_ic0] to_logic
 
 * Control logic
-alogic [d_clk d_rst_n d_hit d_above d_range d_ic5 d_ic4 d_ic3 d_ic2 d_ic1 d_ic0]
+alogic [d_clk d_rst_n d_hit d_trigger d_above d_range d_ic5 d_ic4 d_ic3 d_ic2 d_ic1 d_ic0]
 + [d_soft_rst d_hard_rst d_connect d_hold d_discharge d_acquire d_range_latched
 +  d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid d_overflow d_pileup d_busy] control
 afrom_logic [d_soft_rst d_hard_rst d_connect d_hold d_discharge d_acquire d_range_latched

@@ -25,6 +25,7 @@ module conversion_test;
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       range_in = 1'b0;
+    logic       trigger = 1'b0;
     logic [3:0] dac_code = 4'(DAC);
     logic [5:0] int_cycles = 6'd48;
     real        in = 0.0;
@@ -42,7 +43,7 @@ module conversion_test;
     );
 
     conversion_control control (
-        .clk(clk), .rst_n(rst_n), .hit(hit), .above(above),
+        .clk(clk), .rst_n(rst_n), .hit(hit), .trigger(trigger), .above(above),
         .range(range_in), .int_cycles(int_cycles),
         .soft_rst(soft_rst), .hard_rst(hard_rst), .connect(connect), .hold(hold),
         .discharge(discharge), .acquire(acquire), .range_latched(range_latched),
@@ -57,9 +58,12 @@ module conversion_test;
     always @(source_changed) in = source[0] + source[1] + source[2];
 
     // SiPM pulse of 1 ns rise and 40 ns decay, charge = amplitude * 39 ns
+    realtime pulse_time [0:2];
+
     task automatic pulse(input int slot, input real charge);
         real amplitude, t;
         amplitude = charge / 39e-9;
+        pulse_time[slot] = $realtime;
         for (int k = 0; k < 8000; k++) begin
             t = k * 100e-12;
             source[slot] = amplitude * ($exp(-t / 40e-9) - $exp(-t / 1e-9));
@@ -106,7 +110,7 @@ module conversion_test;
             5: return "overflow exactly when the valid code is 255";
             6: return "code, overflow and pileup steady while valid";
             7: return "range_latched steady while busy";
-            default: return "range_latched follows the range pin while idle";
+            default: return "range_latched follows the range pin within 3 cycles while idle";
         endcase
     endfunction
 
@@ -135,10 +139,16 @@ module conversion_test;
     // Hit
     int      hit_rise_edge, hit_fall_edge;
     realtime hit_rise_time, hit_fall_time;
+    realtime hit_delay, start_time;
     always @(posedge hit) begin
         hit_rise_edge = edges;
         hit_rise_time = $realtime;
+        hit_delay = $realtime - pulse_time[0];
+        if (!busy) start_time = $realtime;
     end
+    realtime trigger_fall_time = 0.0;
+    always @(posedge trigger) if (!busy) start_time = $realtime;
+    always @(negedge trigger) trigger_fall_time = $realtime;
     always @(negedge hit) begin
         hit_fall_edge = edges;
         hit_fall_time = $realtime;
@@ -162,7 +172,7 @@ module conversion_test;
         conversions++;
         conv_start_edge = edges;
         conv_start_time = $realtime;
-        conv_latency = $realtime - hit_rise_time;
+        conv_latency = $realtime - start_time;
         conv_discharges = 0;
         conv_hard_rises = 0;
         conv_valid_rises = 0;
@@ -227,6 +237,7 @@ module conversion_test;
     logic [3:0] hit_history = '0;
     logic [5:0] reset_history = '0;
     logic       last_valid = 1'b0, last_busy = 1'b0, last_range_latched = 1'b0, last_range_in = 1'b0;
+    int         range_idle_samples = 0;
     logic [9:0] last_result = '0;
 
     always @(negedge clk) begin
@@ -242,8 +253,9 @@ module conversion_test;
             if (valid && overflow != (code == 8'd255)) miss_rule(5);
             if (valid && last_valid && {code, overflow, pileup} != last_result) miss_rule(6);
             if (busy && last_busy && range_latched != last_range_latched) miss_rule(7);
-            if (!busy && !last_busy && range_in == last_range_in && range_latched != range_in)
-                miss_rule(8);
+            if (busy || range_in != last_range_in) range_idle_samples = 0;
+            else                                  range_idle_samples++;
+            if (range_idle_samples >= 3 && range_latched != range_in) miss_rule(8);
         end
         last_valid = valid;
         last_busy = busy;
@@ -304,11 +316,13 @@ module conversion_test;
     endtask
 
     // Follows one conversion to its end and holds it against the model's
-    // prediction and the sequence. late: 0 no hit after the code, 1 a hit
-    // in clear, 2 a hit in release.
+    // prediction and the sequence. A negative charge (pile-up) skips the
+    // code's check. late: 0 no hit after the code, 1 a hit in clear, 2 a hit
+    // in release.
     task automatic finish_conversion(input int mark, input real charge, input bit high,
                                      input int window, input int pileup_expected, input int late);
         int predicted, tolerance, window_cycles, gap;
+        realtime pulse_end;
 
         `WAIT_FOR(conversions > mark, 100);
         if (conversions == mark) begin
@@ -323,7 +337,7 @@ module conversion_test;
 
         window_cycles = window < 1 ? 1 : window;
         predicted = model.predict_code(charge, high, window_cycles, dac_code);
-        if (charge > 0.0)
+        if (charge >= 0.0)
             $display("%-28s range %0d window %2d charge %5.2f pC: code %3d, predicted %3d, overflow %0d, pileup %0d",
                      case_name, high, window, charge * 1e12, conv_code, predicted, conv_overflow, conv_pileup);
         else
@@ -332,7 +346,7 @@ module conversion_test;
 
         // Start
         check(conversions == mark + 1, $sformatf("%0d conversions, expected one", conversions - mark));
-        check(conv_latency <= 1000.0, $sformatf("busy rose %0.0f ps after hit", conv_latency));
+        check(conv_latency <= 1000.0, $sformatf("busy rose %0.0f ps after the start edge", conv_latency));
         check(!conv_soft && conv_hold && conv_connect == high && conv_range == high,
               $sformatf("at the hit soft_rst %0d hold %0d connect %0d range_latched %0d, expected 0 1 %0d %0d",
                         conv_soft, conv_hold, conv_connect, conv_range, high, high));
@@ -353,11 +367,11 @@ module conversion_test;
         // One count for the clock phase, or 1 % for the servo's share of
         // the charge before the hold, which the prediction leaves out
         tolerance = predicted / 100 > 1 ? predicted / 100 : 1;
-        if (charge > 0.0)
+        if (charge >= 0.0)
             check(conv_code + tolerance >= predicted && conv_code <= predicted + tolerance,
                   $sformatf("code %0d, predicted %0d", conv_code, predicted));
         check(conv_overflow == (conv_code == 8'd255), "overflow not set exactly at 255");
-        if (charge > 0.0 && predicted == 255)
+        if (charge >= 0.0 && predicted == 255)
             check(conv_code == 8'd255 && conv_overflow, "over range without code 255 and overflow");
         if (pileup_expected >= 0)
             check(conv_pileup == pileup_expected[0], $sformatf("pileup %0d, expected %0d", conv_pileup, pileup_expected));
@@ -387,8 +401,9 @@ module conversion_test;
         check(conv_end_edge - conv_hard_fall == 16,
               $sformatf("release lasted %0d cycles, expected 16", conv_end_edge - conv_hard_fall));
         check(!conv_hold_at_end, "hold still high after busy fell");
-        check(conv_end_time - hit_fall_time <= 2.0e6,
-              $sformatf("ready %0.0f ns after the end of the pulse", (conv_end_time - hit_fall_time) / 1000.0));
+        pulse_end = hit_fall_time > trigger_fall_time ? hit_fall_time : trigger_fall_time;
+        check(conv_end_time - pulse_end <= 2.0e6,
+              $sformatf("ready %0.0f ns after the end of the pulse or trigger", (conv_end_time - pulse_end) / 1000.0));
     endtask
 
     // One pulse, converted and checked, then 3 us of quiet
@@ -461,7 +476,7 @@ module conversion_test;
         fork
             pulse(1, 1.0e-12);
         join_none
-        finish_conversion(mark, 0.0, 1'b0, 48, 1, 0);
+        finish_conversion(mark, -1.0, 1'b0, 48, 1, 0);
         cycles(750);
         end_case();
         convert("after hit in integration", 1'b0, 48, 2.5e-12);
@@ -480,7 +495,7 @@ module conversion_test;
         fork
             pulse(1, 1.0e-12);
         join_none
-        finish_conversion(mark, 0.0, 1'b0, 48, 1, 0);
+        finish_conversion(mark, -1.0, 1'b0, 48, 1, 0);
         cycles(750);
         end_case();
         convert("after hit in discharge", 1'b0, 48, 2.5e-12);
@@ -615,6 +630,112 @@ module conversion_test;
             end_case();
             convert({"after range write ", where[n]}, ~from, 48, 0.5 * full_scale(~from));
         end
+
+        // A range write in the cycle of a hit: the conversion keeps the
+        // range latched before the hit, and the next one takes the new range
+        for (int n = 0; n < 2; n++) begin
+            bit from;
+            from = n[0];
+            begin_case(from ? "range write with a hit, high" : "range write with a hit, low");
+            range_in = from;
+            int_cycles = 6'd48;
+            cycles(10);
+            phase();
+            mark = conversions;
+            fork
+                pulse(0, 0.5 * full_scale(from));
+            join_none
+            `WAIT_FINE(hit, 2000);
+            #100 range_in = ~from;
+            check(hit_rise_edge == edges, "the range write fell outside the cycle of the hit");
+            finish_conversion(mark, 0.5 * full_scale(from), from, 48, 0, 0);
+            cycles(750);
+            end_case();
+            convert(from ? "after range write with a hit, high" : "after range write with a hit, low",
+                    ~from, 48, 0.5 * full_scale(~from));
+        end
+
+        // Forced conversions: trigger alone reads the zero-charge code, and
+        // trigger with a charge below the threshold reads that charge
+        for (int n = 0; n < 4; n++) begin
+            bit  high;
+            real charge;
+            high = n[0];
+            charge = n < 2 ? 0.0 : 0.01 * full_scale(high);
+            begin_case($sformatf("forced %s, %0.0f %% FS", high ? "high" : "low", charge / full_scale(high) * 100.0));
+            range_in = high;
+            int_cycles = 6'd48;
+            cycles(10);
+            phase();
+            mark = conversions;
+            trigger = 1'b1;
+            if (charge > 0.0) begin
+                #2_000;
+                fork
+                    pulse(0, charge);
+                join_none
+            end
+            #20_000 trigger = 1'b0;
+            finish_conversion(mark, charge, high, 48, 0, 0);
+            check(!hit, "the charge below the threshold raised hit");
+            cycles(750);
+            end_case();
+        end
+
+        // A trigger during a conversion is not a second start
+        begin_case("trigger in integration");
+        range_in = 1'b0;
+        int_cycles = 6'd48;
+        cycles(10);
+        phase();
+        mark = conversions;
+        fork
+            pulse(0, 2.5e-12);
+        join_none
+        `WAIT_FOR(busy, 100);
+        #100_000;
+        trigger = 1'b1;
+        #20_000 trigger = 1'b0;
+        finish_conversion(mark, 2.5e-12, 1'b0, 48, 0, 0);
+        cycles(750);
+        check(conversions == mark + 1, "the trigger in integration started a conversion");
+        end_case();
+
+        // A hit in each of the last three cycles of acquisition is dumped,
+        // not converted. The pulse is placed from the delay to its hit in the
+        // conversion before it; acquire falls on edge release + 18, and edge
+        // m comes at 4 m - 2 ns.
+        for (int k = 1; k <= 3; k++) begin
+            int      last_edge;
+            realtime target;
+            convert($sformatf("before hit %0d cycles before acquire falls", k), 1'b0, 48, 2.0e-12);
+            begin_case($sformatf("hit %0d cycles before acquire falls", k));
+            range_in = 1'b0;
+            rst_n = 1'b0;
+            #200_000;
+            @(negedge clk) rst_n = 1'b1;
+            release_edge = edges;
+            mark = conversions;
+            last_edge = release_edge + 18 - k;
+            target = (4 * last_edge - 2) * 1000.0 + 1_500.0;
+            #(target - hit_delay - $realtime);
+            fork
+                pulse(0, 2.0e-12);
+            join_none
+            `WAIT_FINE(hit, 1000);
+            check(hit && hit_rise_edge == last_edge,
+                  $sformatf("hit rose after edge %0d, intended %0d", hit_rise_edge - release_edge, 18 - k));
+            `WAIT_FOR(busy, 10);
+            `WAIT_FOR(!busy, 400);
+            check(!busy && !valid && conv_discharges == 0,
+                  "a pulse that rose in the last cycles of acquisition was converted");
+            check(conv_hard_rises == 1 && conv_hard_fall - hit_fall_edge >= 64 && conv_hard_fall - hit_fall_edge <= 68,
+                  $sformatf("the pulse was not dumped until hit had been low for 64 cycles (%0d hard resets, %0d cycles)",
+                            conv_hard_rises, conv_hard_fall - hit_fall_edge));
+            cycles(750);
+            end_case();
+        end
+        convert("after hit at the end of acquisition", 1'b0, 48, 2.5e-12);
 
         // Reset in each state, then a normal conversion
         for (int n = 0; n < 5; n++) begin

@@ -8,7 +8,7 @@ module reset_test;
     localparam int RELEASE_PS   = 61000;
     localparam int END_PS       = 1261000;
     localparam int OUTPUT_BITS  = 19;
-    localparam int INPUT_CASES  = 16;
+    localparam int INPUT_CASES  = 32;
     localparam int CLOCK_MODES  = 3;
     localparam int CASES        = INPUT_CASES * CLOCK_MODES;
 
@@ -41,13 +41,14 @@ module reset_test;
         logic       running;
         logic       rst_n;
         logic       hit;
+        logic       trigger;
         logic       above;
         logic       range;
         logic [5:0] int_cycles;
         logic [OUTPUT_BITS-1:0] outputs;
 
         conversion_control dut (
-            .clk, .rst_n, .hit, .above, .range, .int_cycles,
+            .clk, .rst_n, .hit, .trigger, .above, .range, .int_cycles,
             .soft_rst(outputs[18]), .hard_rst(outputs[17]), .connect(outputs[16]),
             .hold(outputs[15]), .discharge(outputs[14]), .acquire(outputs[13]),
             .range_latched(outputs[12]), .code(outputs[11:4]), .valid(outputs[3]),
@@ -61,6 +62,7 @@ module reset_test;
             above      = LEVELS[1];
             range      = LEVELS[2];
             int_cycles = LEVELS[3] ? 6'd63 : 6'd0;
+            trigger    = LEVELS[4];
             clk        = (CLOCK_MODE == 1);
             running    = (CLOCK_MODE == 2);
             #(START_PS) running = 1'b1;
@@ -94,9 +96,9 @@ module reset_test;
                 list = "";
                 for (int i = OUTPUT_BITS - 1; i >= 0; i--)
                     if (unknown[n][i]) list = {list, " ", output_name(i)};
-                $display("miss: clock %s, hit %0d above %0d range %0d int_cycles %0d:%s",
+                $display("miss: clock %s, hit %0d above %0d range %0d int_cycles %0d trigger %0d:%s",
                          clock_name(n / INPUT_CASES), n % 2, (n / 2) % 2, (n / 4) % 2,
-                         ((n / 8) % 2) ? 63 : 0, list);
+                         ((n / 8) % 2) ? 63 : 0, (n / 16) % 2, list);
                 missed_cases++;
             end
             total += $countones(unknown[n]);
