@@ -133,7 +133,7 @@ $(LAYOUT_SPICE) &: $(LAYOUT_GDS) layout/extract.tcl $(BUILD)/xschem/reg_amp.spic
 	done
 
 # Pictures of the drawn cells for the design notes
-.PHONY: plot datasheet
+.PHONY: plot datasheet results
 
 plot: doc/reg_amp_layout.png doc/input_stage_layout.png
 
@@ -152,3 +152,10 @@ $(PLOTENV)/bin/python:
 
 datasheet: $(PLOTENV)/bin/python plot
 	$(PLOTENV)/bin/python doc/datasheet_plots.py $(RUN) doc
+
+# Results tables of the README and the datasheet, written between their
+# markers from the report and run folders of a whole signoff run of the channel
+RESULTS_RUN ?= $(BUILD)/signoff/channel
+
+results:
+	python3 doc/results.py $(RESULTS_RUN)

@@ -15,7 +15,7 @@ The target runs every bench of `CROSSING_BENCHES` at every corner of `CROSSING_C
 | slow_bcs | ss | 1.08 V | 70 C | bcs |
 | fast_wcs | ff | 1.32 V | 0 C | wcs |
 
-The benches are bandwidth, regulation_loop, integrator_loop, servo_loop, disc_offset, disc_loop, trigger, gain_code, psrr and startup. disc_offset and trigger run their 30 mismatch samples, which signoff runs side by side, so those two take more than three cores while they last. The others run without mismatch. All figures come from the schematics. `signoff/channel.toml` has no `layout` key, so no cell was extracted, and the front end has no layout yet.
+The benches are bandwidth, regulation_loop, integrator_loop, servo_loop, disc_offset, disc_loop, trigger, gain_code, psrr and startup. disc_offset and trigger run their 30 mismatch samples, which signoff runs side by side, so those two take more than three cores while they last. The others run without mismatch. The results table comes from the first run, made before the front end was drawn, so all its figures come from the schematics. `signoff/channel.toml` now gives input_stage and reg_amp their `layout` keys, so a crossing run made today simulates their extraction. The later single-bench runs below say which netlist they used.
 
 ## Results
 
