@@ -349,7 +349,7 @@ disc_offset at typ gives an offset sigma of 2.43 mV against 2.41 mV before (30 s
 
 ## Conversion control
 
-The control logic (`rtl/conversion_control.sv`) is one 250 MHz state machine plus a start flop clocked by `hit` itself. The start flop is the one asynchronous path in the design. It is set by a rising edge of `hit` while `armed` is high, and `armed` is a register that is high only in idle, so the flop is held clear for the whole conversion. Its output is combined with registered outputs only, which keeps the switch controls free of glitches:
+The control logic (`rtl/conversion_control.sv`) is one 250 MHz state machine plus a start flop clocked by `hit` itself, or by `trigger` for a forced conversion. The start flop is the one asynchronous path in the design. It is set by a rising edge of `hit` or `trigger` while `armed` is high, and `armed` is a register that is high only in idle, so the flop is held clear for the whole conversion. Both inputs clock the one flop through an OR gate. While `trigger` is high, a rising edge of `hit` cannot reach the flop, so `trigger` is a short pulse (20 ns in the logic bench). Its output is combined with registered outputs only, which keeps the switch controls free of glitches:
 
 | Output | Logic |
 |---|---|
@@ -363,21 +363,23 @@ The start flop goes through a two-flop synchroniser into the state machine, and 
 
 | State | soft_rst | hard_rst | connect | hold | discharge | Leaves when |
 |---|---|---|---|---|---|---|
-| IDLE | 1 | 0 | 0 | hit | 0 | synchronised start (or a synchronised rising edge of `hit`); a `hit` during acquisition goes to CLEAR |
+| IDLE | 1 | 0 | 0 | hit | 0 | synchronised start (or a synchronised rising edge of `hit`); a synchronised `hit` during acquisition, or in the two cycles after it, goes to CLEAR |
 | INTEGRATE | 0 | 0 | range | 1 | 0 | `int_cycles` cycles have passed |
 | DISCHARGE | 0 | 0 | range | 1 | 1 | synchronised `above` low, or the count is 255 |
 | CLEAR | 0 (1 when entered from RELEASE or IDLE) | 1 | range | 1 | 0 | 8 cycles, and 64 quiet cycles of `hit` if it was seen |
 | RELEASE | 1 | 0 | 0 | 1 | 0 | 16 cycles; a `hit` here goes back to CLEAR |
 
-The code is the number of clock cycles spent in DISCHARGE with the synchronised `above` high, so it carries a constant offset of about two cycles from the synchroniser. `valid`, `overflow` and `pileup` are latched with the code and stay until the next start. A new pulse during integration (after its first cycle) or discharge sets `pileup`. A rising edge of the synchronised `hit` counts as a new pulse only after `hit` has been low for 4 cycles, so noise on a slow trailing edge that crosses the threshold again is not taken for a second pulse. The first integration cycle is skipped because the start and the `hit` synchronisers can resolve one cycle apart on the same edge. `acquire` is high during reset and for 16 cycles after the synchronised release, and the logic stays disarmed while it is high, because the acquisition resistor is still across the unit capacitor. The range is copied into its register in IDLE, and not at all from the hit on, because `connect` follows the start flop and the registered range before the state machine has seen the start. The latched value (`range_latched`) drives both `connect` and the discharge source, so a range write during a conversion takes effect at the next one.
+The code is the number of clock cycles spent in DISCHARGE with the synchronised `above` high, so it carries a constant offset of about two cycles from the synchroniser. `valid`, `overflow` and `pileup` are latched with the code and stay until the next start. A new pulse during integration (after its first cycle) or discharge sets `pileup`. A rising edge of the synchronised `hit` counts as a new pulse only after `hit` has been low for 4 cycles, so noise on a slow trailing edge that crosses the threshold again is not taken for a second pulse. The first integration cycle is skipped because the start and the `hit` synchronisers can resolve one cycle apart on the same edge. `acquire` is high during reset and for 16 cycles after the synchronised release, and the logic stays disarmed while it is high, because the acquisition resistor is still across the unit capacitor. It also stays disarmed for two more cycles, the synchroniser's depth, so that a `hit` that rose in the last cycles of acquisition reaches the state machine while it still counts as a hit in acquisition. The range register loads only while `armed` is low, so only while the start flop is held clear. That is the case during acquisition and in the cycle in which the channel arms again after a conversion. A range write in idle drops `armed` for one cycle, in which the register loads, unless the start flop has already fired, so `range_latched` follows the pin within three cycles. `connect` follows the start flop and the registered range before the state machine has seen the start, and this way the register can never change between the two. The latched value (`range_latched`) drives both `connect` and the discharge source, so a range write during a conversion takes effect at the next one.
 
 A `hit` that rises in the last cycles of RELEASE, while the start flop is still held clear, is caught in IDLE by its rising edge through the `hit` synchroniser. That start comes one or two cycles late, which costs nothing because the soft-reset time constant is microseconds. A pulse that rose during acquisition is never converted, because the acquisition resistor has already taken part of its charge. It is dumped as a late pulse is in clear: the control goes from IDLE to CLEAR with `busy` high and holds the hard reset until `hit` has been low for 64 cycles.
 
-For timing, the start flop is a clock domain of its own (`hit`), and its clear from `armed` is a recovery and removal path against an asynchronous clock (see the flow below).
+A forced conversion is exactly a conversion started by `hit`. It has the same window, discharge, clear and release, and a pulse that comes during it sets `pileup`. A `trigger` during a conversion does nothing. The system uses it to read a channel's zero-charge code, and the model's sweep uses it for charges below the discriminator's threshold.
+
+For timing, the start flop is clocked from `hit` and `trigger`, each an asynchronous clock of its own, and its clear from `armed` is a recovery and removal path against them (see the flow below).
 
 ### Co-simulation
 
-The RTL runs under ngspice's `d_cosim` with `simulation="ivlng"`, one input vector (clk, rst_n, hit, above, range, int_cycles[5:0]) and one output vector (soft_rst, hard_rst, connect, hold, discharge, acquire, range_latched, code[7:0], valid, overflow, pileup, busy). Vector bits are listed MSB first. The Icarus shim advances in whole time units, so the module uses `timescale 1ps/1ps`. The `d_cosim` model must be given `delay=50p`, and the input `adc_bridge` must have `in_low` equal to `in_high` (see the failures below).
+The RTL runs under ngspice's `d_cosim` with `simulation="ivlng"`, one input vector (clk, rst_n, hit, trigger, above, range, int_cycles[5:0]) and one output vector (soft_rst, hard_rst, connect, hold, discharge, acquire, range_latched, code[7:0], valid, overflow, pileup, busy). Vector bits are listed MSB first. The Icarus shim advances in whole time units, so the module uses `timescale 1ps/1ps`. The `d_cosim` model must be given `delay=50p`, and the input `adc_bridge` must have `in_low` equal to `in_high` (see the failures below).
 
 Results of `signoff sim signoff/channel.toml cosim_check --corner typ` (RTL in Icarus, kit buffers and inverters as transistors), with `hit` at 150.3 ns, `above` falling at 700 ns and `int_cycles` = 48:
 
@@ -400,9 +402,9 @@ The `logic` bench in `signoff/channel.toml` runs two Icarus testbenches through 
 
 #### Reset test
 
-The testbench (`tests/logic/reset_test.sv`) powers up 48 copies of the control side by side, one for each case. The clock is stopped low, stopped high or running from time zero, and `hit`, `above` and `range` sit at 0 or 1 with `int_cycles` at 0 or 63, in every combination. `rst_n` is low from time zero. Stopped clocks start at 20 ns, reset is released at 61 ns, and the run ends at 1.26 us, so each case covers reset with the clock stopped, reset with the clock running, and the first conversions after the release (with `hit` held high the control leaves acquisition for a clear that lasts as long as `hit`). Every output bit is sampled halfway between clock edges, and a bit that is ever X or Z counts once for its case. The figure is `unknown_outputs`, and each case with a miss is printed with its unknown bits.
+The testbench (`tests/logic/reset_test.sv`) powers up 96 copies of the control side by side, one for each case. The clock is stopped low, stopped high or running from time zero, and `hit`, `trigger`, `above` and `range` sit at 0 or 1 with `int_cycles` at 0 or 63, in every combination. `rst_n` is low from time zero. Stopped clocks start at 20 ns, reset is released at 61 ns, and the run ends at 1.26 us, so each case covers reset with the clock stopped, reset with the clock running, and the first conversions after the release (with `hit` held high the control leaves acquisition for a clear that lasts as long as `hit`). Every output bit is sampled halfway between clock edges, and a bit that is ever X or Z counts once for its case. The figure is `unknown_outputs`, and each case with a miss is printed with its unknown bits.
 
-It gives 0 unknown outputs in all 48 cases (`signoff sim signoff/channel.toml logic --corner typ`, RTL in Icarus).
+It gives 0 unknown outputs in all 96 cases (`signoff sim signoff/channel.toml logic --corner typ`, RTL in Icarus).
 
 #### Conversion test
 
@@ -431,7 +433,7 @@ Nine more rules are sampled halfway between clock edges at every cycle outside r
 - `overflow` exactly at a valid 255
 - code and flags steady while `valid` is high
 - `range_latched` steady while `busy` is high
-- `range_latched` following the range pin in idle
+- `range_latched` equal to the range pin once both have been steady for three samples in idle
 
 | Case | Stimulus | Expected |
 |---|---|---|
@@ -443,6 +445,10 @@ Nine more rules are sampled halfway between clock edges at every cycle outside r
 | hit in acquisition | 2 pC 8 ns after the release of reset | no conversion, a clear held for 64 cycles of low `hit` |
 | noisy tail | 2.5 pC (low range, 48 cycles) and 10 pC (high range, 8 cycles), each with two periods of a 12 ns, 20 uA sine from the first fall of `hit`, so that `hit` rises again after less than 12 ns low, once in integration and once in discharge | predicted code, no `pileup`, and at least one extra edge of `hit` |
 | range write | the range pin flipped 1 ns after `hit` (before the synchronised start), in integration, in discharge and in clear, from each range in turn | conversion in the old range, the next one in the new |
+| range write with a hit | the range pin flipped 0.1 ns after `hit` rises, in the same clock period, from each range in turn | conversion in the old range, `connect` and `range_latched` steady, the next one in the new |
+| forced | a 20 ns pulse on `trigger` alone, and with a charge of 1 % of full scale 2 ns after it, in each range | the predicted code of that charge (zero included), `hit` never high |
+| trigger in integration | 2.5 pC, then `trigger` 100 ns after `busy` rises | one conversion, no `pileup` |
+| hit at the end of acquisition | 2 pC placed so that `hit` rises 1.5 ns after the third, second and last clock edge before `acquire` falls, after 200 ns of reset | no conversion, a clear held for 64 cycles of low `hit` |
 | reset | 200 ns of reset in integration, discharge, clear, release and acquisition, high range, 10 pC | reset values, acquisition, a correct conversion 20 us after the release |
 
 Each case with a second pulse, a range write or a reset is followed by a plain conversion, and every conversion by 3 us of quiet. The shortest usable window is 8 cycles. Below it the end comparator's 25 ns delay matters: `above` can still be low when the discharge starts, and the discharge then ends at once. An `int_cycles` of 0 acts as 1.
@@ -472,12 +478,13 @@ The constraints follow the channel:
 |---|---|---|
 | `clk` | 4.0 ns, driven by sg13g2_buf_4 | 250 MHz conversion clock |
 | `hit` | its own clock, driven by sg13g2_inv_1 | clocks the start flop, and comes from the discriminator's kit inverter |
+| `trigger` | its own clock, driven by sg13g2_buf_2, asynchronous to `hit` | clocks the start flop for a forced conversion |
 | uncertainty | 0.10 ns setup, 0.05 ns hold | |
 | `rst_n`, `above`, `range`, `int_cycles` | input delay 1.0 ns max, 0.2 ns min, against `clk` | a quarter of the period for the route from the end comparator's inverter and the bench pins |
 | every output | output delay 0.2 ns max, 0 min, 5 fF | each output drives a kit sg13g2_buf_1 in front of its switch |
-| `hit` to `clk` | 4.0 ns max delay, clock latency ignored, no hold check | the start flop and `hit` itself enter two-flop synchronisers |
-| `clk` to `hit` | 4.0 ns max delay, clock latency ignored, no removal check | `armed` clears the start flop, a recovery path against an edge of `hit` that has no phase to the clock |
-| `hit` to `soft_rst`, `connect`, `hold`, `busy` | 1.0 ns max delay | the switches must follow a hit within a nanosecond, kit buffer included |
+| `hit`, `trigger` to `clk` | 4.0 ns max delay, clock latency ignored, no hold check | the start flop and `hit` itself enter two-flop synchronisers |
+| `clk` to `hit`, `trigger` | 4.0 ns max delay, clock latency ignored, no removal check | `armed` clears the start flop, a recovery path against an edge that has no phase to the clock |
+| `hit`, `trigger` to `soft_rst`, `connect`, `hold`, `busy` | 1.0 ns max delay | the switches must follow a start within a nanosecond, kit buffer included |
 | derate | 0.95 early, 1.05 late | |
 
 The flow repairs both corners at once (`CORNERS = slow fast`): slow is sg13g2_stdcell at 1.08 V and 125 C, fast at 1.32 V and -40 C. The IHP settings are a cluster size of 8 and 20 um between clock buffers, tracks at 0.48 um by 0.42 um on Metal1 to Metal5, a layer adjustment of 0.3, fill without decap cells, and timing repair after the tree from `flow/post_cts.tcl`, which reads the SDC again with propagated clocks. `HOLD_SLACK_MARGIN` and `SETUP_SLACK_MARGIN` are 0.05 ns.
@@ -499,7 +506,9 @@ The worst setup path runs from `hit` through the start flop to `connect`, `busy`
 - **`$isunknown` on a concatenation.** In Icarus 13 it reported unknown outputs that were all known bit by bit. A reduction XOR compared with `x` does not have that problem.
 - **Codes 8 to 23 % short from the model's servo.** The model's null followed the input current with a time constant of 0.5 us whenever `hold` was low, so it took the part of each pulse that arrived before the model's `hit`. In the first run full scale read 181 for 234 in the low range, and ten times full scale read 146 without `overflow`. After an overflow the null swung back below the baseline, and the next 0.5 pC pulse read 0. The model's own sweep bench did not show this, because its trigger holds the servo at the very start of each pulse. The model's servo now senses what the real one senses, the current in the soft-reset and acquisition resistors. In idle a proportional path cancels the resistor's pole, so the null still follows the input with `servo_tau`, and that path lags by 0.1 us, as the servo's RZ does with the gate of its V-I stage. Acquisition is integral only. Full scale now reads two counts under the prediction in the low range and one under in the high range, which is the 1 % allowance of the bench. The model's smoke test still passes with every code within one count.
 - **Pulse in acquisition converted from its middle.** IDLE started on the level of the synchronised `hit`, to catch a hit at the end of release. A 2 pC pulse that rose 8 ns after the release of reset was still high when `acquire` fell, and it was converted although the acquisition resistor had already taken part of it. IDLE now starts only on a synchronised rising edge, which still catches the end of release. The pulse was then not converted, but its charge stayed on Cf and reached the servo, and the next 2.5 pC pulse, 3 us later, read 112 for 118. A pulse during acquisition now sends the control from IDLE to CLEAR, as a late pulse does.
-- **Range switched before the synchronised start.** IDLE copied the range pin into its register at every cycle until the synchronised start, while `connect` already followed that register through the start flop. A range written 1 ns after `hit` switched the feedback units during the pulse, and the low-range conversion of 2.5 pC read 31 for 118, with `range_latched` changing while `busy` was high. The register now holds from the hit on (while the start flop is set, and in the cycle of the start). The new path from the start flop into that register is one more crossing from `hit` to `clk`, which the constraints already bound to one period. It has no synchroniser, so a range written in the same clock period as a hit can still land either way, and only then can the register go metastable.
+- **Range switched before the synchronised start.** IDLE copied the range pin into its register at every cycle until the synchronised start, while `connect` already followed that register through the start flop. A range written 1 ns after `hit` switched the feedback units during the pulse, and the low-range conversion of 2.5 pC read 31 for 118, with `range_latched` changing while `busy` was high. The register now holds from the hit on (while the start flop is set, and in the cycle of the start). The new path from the start flop into that register is one more crossing from `hit` to `clk`, which the constraints already bound to one period. It had no synchroniser, so a range written in the same clock period as a hit could still land either way and change `connect` between the hit and the start. The register now loads only while `armed` is low, when the start flop cannot be set (see above), and the conversion test writes the range in the clock period of a hit.
+- **A hit in the last cycles of acquisition converted.** `acquire` falls on the 18th edge after the release, and a `hit` that rose in the last 8 ns before it had not passed the two-flop synchroniser by then. The dump branch missed it, and IDLE converted it one or two cycles later from its synchronised edge, after the acquisition resistor had acted on its first part. With the previous RTL the conversion test converted the hits that rose 1 and 2 cycles before `acquire` fell (4 failures). The logic now stays disarmed, and dumps a synchronised `hit`, until `acquire` has been low for two cycles.
+- **One start flop for each input.** A second start flop for `trigger`, ORed with the first, put a NOR gate and an inverter between the flops and every switch output after synthesis, and the path from `hit` to `connect` missed its 1 ns bound by 0.06 ns at the slow corner. One flop clocked through an OR of `hit` and `trigger` puts the gate on the clock side, and the bound is met.
 - **Slow recovery after a reset during a conversion.** The reset state is the idle state, so the charge on Cf goes through the acquisition resistor into the servo. 4 us after the release, a high-range pulse of 10 pC read 108 after a reset in integration and 113 after a reset in discharge, for 117, and 117 after a reset in clear, release or acquisition. After 20 us, the time the channel is allowed to settle after power-up, all five read 117, so the bench waits 20 us there. The logic cannot dump that charge itself, because reset can come with the clock stopped. A reset during a conversion should be treated as a power-up.
 - **Hit to the switches at 1.14 ns.** The clock tree builder put three buffers on `hit` in front of the one start flop, which added 0.5 ns, and the paths to `soft_rst`, `connect`, `hold` and `busy` missed their bound by 0.24 ns at the slow corner. The tree is now built on `clk` only (`-clk_nets clk` in `CTS_ARGS`).
 - **Output buffers.** With that fixed, the same paths still missed by 0.03 ns, because the flow put a port buffer (0.12 ns) on every output. Each output already drives a kit buffer in the channel, so only the inputs get port buffers now.
