@@ -25,8 +25,10 @@ fujin-tally is one readout channel for a silicon photomultiplier (SiPM) in a PET
 | ibias | input | 10 uA bias current into the pin |
 | clk | input | 250 MHz conversion clock |
 | rst_n | input | asynchronous reset, active low. Hold low at power-up |
+| trigger | input | a rising edge starts a forced conversion, as a hit does. A pulse of 4 to 40 ns; while it is high, `hit` cannot start a conversion |
+| threshold[2:0] | input | discriminator threshold, code 4 by default (see the threshold table) |
 | range | input | 0: 5 pC full scale, 1: 20 pC. Taken at the next conversion |
-| dac_code[3:0] | input | DC level of `in`, 0.200 V + 6 mV a code at typical |
+| dac_code[3:0] | input | DC level of `in`, about 6 mV a code (see the electrical characteristics for each corner) |
 | int_cycles[5:0] | input | integration window in clock periods, 48 by default |
 | code[7:0] | output | conversion result, valid while `valid` is high |
 | valid | output | high from the end of a conversion to the next hit |
@@ -51,7 +53,7 @@ Logic inputs and outputs swing between vssd and vddd. Each output is a kit `sg13
 | int_cycles | 8 | 48 | 63 | cycles |
 | dark current at `in` | 0 | | 10 | uA |
 
-The corners of every figure below are typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V, 70 C), slow_cold (ss, 1.08 V, 0 C) and fast_cold (ff, 1.32 V, 0 C), with typical resistors and capacitors.
+The corners of every figure below are typ (tt, 1.20 V, 27 C, typical resistors and capacitors), slow_hot (ss, 1.08 V, 70 C), slow_cold (ss, 1.08 V, 0 C), both with worst-case resistors and capacitors, and fast_cold (ff, 1.32 V, 0 C, best-case resistors and capacitors).
 
 The window collects 1 - exp(-T/40 ns) of a pulse with a 40 ns decay, so the default of 48 cycles (192 ns) takes 99.2 %. A shorter window converts less of the charge, and the discharge then counts the tail that arrives after it. Below 8 cycles the end comparator, which follows `vout` with about 25 ns of delay, may still be low when the discharge starts, and the count then ends at once (logic bench). An `int_cycles` of 0 acts as 1.
 
