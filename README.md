@@ -31,7 +31,7 @@ A hit opens the soft reset and holds the servo within a nanosecond, without wait
 | trigger | input | a rising edge starts a forced conversion, as a hit does |
 | threshold[2:0] | input | discriminator threshold, code 4 by default |
 | range | input | 0: 5 pC full scale, 1: 20 pC |
-| dac_code[3:0] | input | input DC level, about 6 mV a code; the datasheet gives codes 0 and 15 at each corner from the zin bench |
+| dac_code[3:0] | input | input DC level, about 6 mV a code (the datasheet gives codes 0 and 15 at each corner) |
 | int_cycles[5:0] | input | integration window in clock periods |
 | code[7:0] | output | conversion result |
 | valid, overflow, pileup, busy | output | result flags and conversion in progress |
