@@ -5,14 +5,14 @@ V {}
 S {}
 E {}
 T {discharge_source: discharge current of the integrator} -160 -620 0 0 0.5 0.5 {}
-T {Four cascoded 0.54 uA units, steered to iout or to a dump; range adds the three high-range units} -160 -580 0 0 0.25 0.25 {}
+T {Four cascoded 0.56 uA units, steered to iout or to a dump; range adds the three high-range units} -160 -580 0 0 0.25 0.25 {}
 T {not used} -150 70 0 0 0.18 0.18 {}
 T {stacked diode above MB0: gate for MB1C} -160 155 0 0 0.18 0.18 {}
 T {10 uA in 25 fingers of 2/2} -160 380 0 0 0.18 0.18 {}
 T {stacked cascode: MB1 sees the drain voltage of MB0} 310 155 0 0 0.18 0.18 {}
-T {12 fingers: 4.8 uA, whole-unit ratios hold over corners} 260 380 0 0 0.18 0.18 {}
+T {14 fingers: 5.6 uA, whole-unit ratios hold over corners} 260 380 0 0 0.18 0.18 {}
 T {1.6 uA cascode bias} 555 312 0 0 0.18 0.18 {}
-T {9 units of 2/8: 0.533 uA a unit} 220 -520 0 0 0.18 0.18 {}
+T {10 units of 2/8: 0.56 uA a unit} 220 -520 0 0 0.18 0.18 {}
 T {same drain voltage as the units} 30 -260 0 0 0.18 0.18 {}
 T {cascode gate 0.3 V below the unit gate drop} 520 -475 0 0 0.18 0.18 {}
 T {bias line} 180 -520 0 0 0.18 0.18 {}
@@ -22,7 +22,7 @@ T {MU2 to MU4 and MC2 to MC4 are the three high-range units} 660 -540 0 0 0.18 0
 T {to the integrator} 520 -88 0 0 0.18 0.18 {}
 T {to the dump} 900 -20 0 0 0.18 0.18 {}
 T {as MSI1, high-range units} 1100 -20 0 0 0.18 0.18 {}
-T {dump diode near 0.3 V at 2.17 uA} 1555 152 0 0 0.18 0.18 {}
+T {dump diode near 0.3 V at 2.24 uA} 1555 152 0 0 0.18 0.18 {}
 T {iout wire, estimated} 1640 220 0 0 0.18 0.18 {}
 T {The dump diode sits at 0.31 V at typical, near iout, so the steering step is a fraction of a count.} 700 460 0 0 0.18 0.18 {}
 N -160 -500 1700 -500 {lab=vdda}
@@ -138,15 +138,15 @@ C {iopin.sym} -160 -500 0 1 {name=p6 lab=vdda}
 C {iopin.sym} -160 400 0 1 {name=p7 lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 220 0 0 {name=MB0C l=1u w=50u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=9.8p ad=9.8p ps=61.8u pd=61.8u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 320 0 0 {name=MB0 l=2u w=50u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=9.8p ad=9.8p ps=61.8u pd=61.8u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 220 0 0 {name=MB1C l=1u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.16p ad=4.56p ps=33.16u pd=28.56u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 320 0 0 {name=MB1 l=2u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.16p ad=4.56p ps=33.16u pd=28.56u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 220 0 0 {name=MB1C l=1u w=28u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.92p ad=5.32p ps=37.92u pd=33.32u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 320 0 0 {name=MB1 l=2u w=28u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.92p ad=5.32p ps=37.92u pd=33.32u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 320 0 0 {name=MB2 l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.12p ad=1.52p ps=14.12u pd=9.52u}
 C {lab_pin.sym} 150 220 0 1 {name=l1 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 350 220 0 1 {name=l2 sig_type=std_logic lab=vssa}
 C {lab_wire.sym} 100 258 1 0 {name=l3 sig_type=std_logic lab=base}
 C {lab_wire.sym} 300 258 1 0 {name=l4 sig_type=std_logic lab=lower}
-C {sg13g2_pr/sg13_lv_pmos.sym} 280 -420 0 0 {name=MREF l=8u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.72p ad=3.72p ps=23.72u pd=23.72u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 280 -300 0 0 {name=MREFC l=0.5u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.72p ad=3.72p ps=23.72u pd=23.72u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 -420 0 0 {name=MREF l=8u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.4p ad=3.8p ps=28.4u pd=23.8u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 -300 0 0 {name=MREFC l=0.5u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.4p ad=3.8p ps=28.4u pd=23.8u}
 C {lab_pin.sym} 350 -300 0 1 {name=l5 sig_type=std_logic lab=vdda}
 C {lab_wire.sym} 300 -345 1 0 {name=l6 sig_type=std_logic lab=reference}
 C {lab_wire.sym} 300 60 1 0 {name=l7 sig_type=std_logic lab=gate}

@@ -10,7 +10,7 @@ T {10 uA reference diode} 25 212 0 1 0.18 0.18 {}
 T {10 uA to the PMOS line} 295 212 0 0 0.18 0.18 {}
 T {PMOS bias diode, VSD 0.4 V} 295 -258 0 0 0.18 0.18 {}
 T {tail 10 uA} 835 -258 0 0 0.18 0.18 {}
-T {wider than M2: above stays low at idle} 660 -30 0 0 0.18 0.18 {}
+T {narrower than M2: trip 11 to 17 mV below vcm, under the zero-charge level} 660 -30 0 0 0.18 0.18 {}
 T {15 uA at balance} 400 275 0 0 0.18 0.18 {}
 T {3 times the load: gain stage} 1095 212 0 0 0.18 0.18 {}
 T {diode loads M3, M4, L 4 um for matching} 640 275 0 0 0.18 0.18 {}
@@ -88,8 +88,8 @@ C {lab_pin.sym} 180 -250 0 0 {name=l2 sig_type=std_logic lab=pbias}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 -250 0 0 {name=MT l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=1.52p ps=17.36u pd=8.76u}
 C {lab_pin.sym} 740 -250 0 0 {name=l3 sig_type=std_logic lab=pbias}
 C {lab_wire.sym} 700 -170 0 0 {name=l4 sig_type=std_logic lab=tail}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 -100 0 0 {name=M1 l=1u w=19u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.46p ad=3.61p ps=39.36u pd=19.76u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 1 {name=M2 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=3.04p ps=33.36u pd=16.76u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 -100 0 0 {name=M1 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=3.04p ps=33.36u pd=16.76u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 1 {name=M2 l=1u w=21u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.14p ad=3.99p ps=43.36u pd=21.76u}
 C {lab_pin.sym} 920 -100 0 1 {name=l5 sig_type=std_logic lab=vcm}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 220 0 1 {name=M5 l=4u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.76p ad=5.76p ps=33.44u pd=33.44u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 220 0 0 {name=M3 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
