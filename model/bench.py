@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: block parameters from the transistors at one corner, then the model's sweeps."""
 
+import bisect
 import math
 import os
 import subprocess
@@ -14,9 +15,19 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FS = (5e-12, 20e-12)
 RANGES = ("low", "high")
 CLOCK = 4e-9
-HIT_TAU = 7e-9
-DISC_SERVO_TAU = 0.4e-6
 EDGE = 50e-12
+
+# Design values that the block deck does not measure. They go into the parameter
+# file under their own names, so that no reader takes them for measurements.
+DESIGN = {
+    "hit_tau_design": 7e-9,
+    "disc_servo_tau_design": 0.4e-6,
+    "hit_hysteresis_design": 0.3,
+    "servo_tau_design": 0.5e-6,
+    "r_soft_design": 2.2e6,
+    "r_acquire_design": 0.1e6,
+    "r_hard_design": 1e3,
+}
 
 # Transistor timeline, in seconds
 HIT_AFTER_PULSE = 10e-9
@@ -26,7 +37,7 @@ EVENT_SPACING = 4e-6
 SLOT_ACQUIRE = 5e-6
 SLOT_TRACK = 2e-6
 SHARE_WINDOW = 300e-9
-SHARE_SPACING = 420e-9
+SHARE_SPACING = 600e-9
 
 # Conversions on the transistors: name, range, connect, charge, discharged
 EVENTS = [
@@ -69,7 +80,7 @@ class Controls:
 
 def expected_discharge(charge, high, connect):
     """Design value of the discharge time, which sets how long the bench discharges."""
-    current = 2.17e-6 if high else 0.54e-6
+    current = 2.24e-6 if high else 0.56e-6
     return 0.1 * charge / current
 
 
@@ -256,11 +267,19 @@ def check_ngspice_log(text, log):
             raise MeasureError(f"ngspice: {line.strip()} (see {log})")
 
 
+WAVES = ["time", "vout", "vcm", "above", "hit", "discharge", "i_front", "i_cf", "i_dis"]
+
+
 def extract(run_dir, events, slots, vdd, vddd):
-    t, vout, vcm, above, hit, dis, i_front, i_cf, i_dis = measure.read_columns(
-        os.path.join(run_dir, "tran.txt"),
-        ["time", "vout", "vcm", "above", "hit", "discharge", "i_front", "i_cf", "i_dis"])
+    waves = dict(zip(WAVES, measure.read_columns(os.path.join(run_dir, "tran.txt"), WAVES)))
     freqs, front_gain = measure.read_columns(os.path.join(run_dir, "ac.txt"), ["frequency", "front_gain"])
+    return extract_waves(waves, freqs, front_gain, events, slots, vdd, vddd)
+
+
+def extract_waves(waves, freqs, front_gain, events, slots, vdd, vddd):
+    """Model parameters from the block deck's waveforms, as a dict, and a report of the events."""
+    t, vout, vcm, above, hit, dis, i_cf, i_dis = (waves[name] for name in
+                                                  ("time", "vout", "vcm", "above", "hit", "discharge", "i_cf", "i_dis"))
     params = {}
     report = {}
 
@@ -288,7 +307,6 @@ def extract(run_dir, events, slots, vdd, vddd):
             if span >= 40e-9:
                 event["i_source"] = measure.mean(t, i_dis, t_dis + 20e-9, t_dis + 20e-9 + span)
                 event["i_net"] = measure.mean(t, i_cf, t_dis + 20e-9, t_dis + 20e-9 + span)
-                event["lag"] = measure.discharge_lag(t, i_cf, event["i_net"], t_dis)
             event["t_dis_measured"] = t_dis
         by_name[name] = event
 
@@ -325,8 +343,22 @@ def extract(run_dir, events, slots, vdd, vddd):
         params[f"i_discharge_{RANGES[r]}"] = net + params[f"i_residual_{RANGES[r]}"]
         report[f"i_source_{RANGES[r]}"] = sum(by_name[n]["i_source"] for n in names) / 2
 
-    # Late start of the discharge, from the small charges, whose pulse has ended
-    params["discharge_lag"] = (by_name["low_20"]["lag"] + by_name["high_20"]["lag"]) / 2
+    # Late start of the discharge, from the small charges, whose pulse has ended. The
+    # residual flows before and through the discharge, so it is taken off the current.
+    # The pulse's tail still flows at the discharge edge, and the model carries it
+    # itself, so it is taken off too, as the 40 ns decay of its level just before.
+    lags = []
+    for r, name in enumerate(("low_20", "high_20")):
+        residual = params[f"i_residual_{RANGES[r]}"]
+        t_dis = by_name[name]["t_dis_measured"]
+        tail = measure.mean(t, i_cf, t_dis - 12e-9, t_dis - 2e-9) + residual
+        first = bisect.bisect_left(t, t_dis - 5e-9) - 1
+        last = bisect.bisect_right(t, t_dis + 65e-9) + 1
+        times = t[first:last]
+        net = [value + residual - tail * math.exp(-(moment - t_dis + 7e-9) / 40e-9)
+               for moment, value in zip(times, i_cf[first:last])]
+        lags.append(measure.discharge_lag(times, net, params[f"i_discharge_{RANGES[r]}"], t_dis))
+    params["discharge_lag"] = sum(lags) / 2
 
     # End comparator from the unit-Cf ramps against the slow ones
     ramps = [by_name[n] for n in ("low_20", "low_90", "high_20", "high_90", "fast_ramp")]
@@ -345,16 +377,14 @@ def extract(run_dir, events, slots, vdd, vddd):
     large = max(fired, key=lambda e: e["charge"])
     threshold, hit_delay = measure.hit_threshold_delay(
         (small["charge"], small["hit_delay"]), (large["charge"], large["hit_delay"]),
-        params["bandwidth_hz"], HIT_TAU, DISC_SERVO_TAU)
+        params["bandwidth_hz"], DESIGN["hit_tau_design"], DESIGN["disc_servo_tau_design"])
     params["hit_threshold"] = threshold
     params["hit_delay"] = hit_delay
-    params["hit_tau"] = HIT_TAU
-    params["disc_servo_tau"] = DISC_SERVO_TAU
 
     # Share of the input charge that reaches the integrator, every DAC code, each range. Each
     # pulse starts from a hard reset with the null held, so the current into the integrator
     # just before it (the residual) is taken off. The share falls with the output swing, and
-    # the 20, 50 and 90 % pulses at code 8 give that droop as a straight line in the swing.
+    # the 20, 50 and 90 % pulses at code 8 give that droop in the model's own equation.
     pulse_fraction = measure.pulse_fraction(SHARE_WINDOW)
     for slot in slots:
         for pulse in slot["pulses"]:
@@ -367,19 +397,24 @@ def extract(run_dir, events, slots, vdd, vddd):
     code8 = slots[8]["pulses"]
     for r in (0, 1):
         points = [p for p in code8 if p["high"] == r]
-        slope, intercept = measure.line_fit([p["swing"] for p in points], [p["share"] for p in points])
-        droop = -2 * slope / intercept
+        _, droop = measure.share_droop([p["swing"] for p in points], [p["share"] for p in points])
         params[f"share_droop_{RANGES[r]}"] = droop
         for slot in slots:
             half = [p for p in slot["pulses"] if p["high"] == r and p["fraction"] == 0.5][0]
-            params[f"share_{RANGES[r]}_{slot['code']}"] = half["share"] / (1 - droop * half["swing"] / 2)
+            params[f"share_{RANGES[r]}_{slot['code']}"] = half["share"] * measure.swing_factor(droop * half["swing"])
 
     report["events"] = by_name
     return params, report
 
 
 def sweep_points():
-    """Stimulus lines: the linearity sweep, the step and gain points, and every DAC code."""
+    """Stimulus lines: the linearity sweep, the step and gain points, and every DAC code.
+
+    Every line is a forced conversion, started at the pulse's start, so charges under the
+    discriminator's threshold convert too. A start from the model's own hit comes after a
+    part of the pulse has reached Cf, some of which the servo's proportional path takes
+    before the hold. The prediction leaves that out, and it costs up to 2 counts at full
+    scale, so such starts are left to the logic bench."""
     lines = []
     for r in (0, 1):
         for k in range(64):
@@ -390,7 +425,7 @@ def sweep_points():
         for code in range(16):
             for pct in (20, 90):
                 lines.append((r, code, 48, pct / 100 * FS[r], f"code_{RANGES[r]}_{code}_{pct}"))
-    return lines
+    return [(r, code, window, charge, 1, label) for r, code, window, charge, label in lines]
 
 
 def read_sweep(path, expected):
@@ -433,7 +468,7 @@ def main():
         check_ngspice_log(text, log)
         params, report = extract(run_dir, events, slots, vdd, vddd)
         with open(os.path.join(run_dir, "model_params.txt"), "w") as handle:
-            for name, value in params.items():
+            for name, value in list(params.items()) + list(DESIGN.items()):
                 handle.write(f"{name} {value:.9g}\n")
 
         # Model
@@ -443,13 +478,13 @@ def main():
             os.path.join(run_dir, "iverilog.log"), run_dir)
         points = sweep_points()
         with open(os.path.join(run_dir, "stimulus.txt"), "w") as handle:
-            for r, code, window, charge, label in points:
-                handle.write(f"{r} {code} {window} {charge:.6e} {label}\n")
+            for r, code, window, charge, forced, label in points:
+                handle.write(f"{r} {code} {window} {charge:.6e} {forced} {label}\n")
         text = run(["vvp", "-n", vvp, "+model_params=model_params.txt", "+stimulus=stimulus.txt",
                     "+out=sweep.txt"], os.path.join(run_dir, "sweep.log"), run_dir)
         if "fatal" in text.lower() or "error" in text.lower():
             raise MeasureError("the model sweep reported an error, see sweep.log")
-        results = read_sweep(os.path.join(run_dir, "sweep.txt"), [p[4] for p in points])
+        results = read_sweep(os.path.join(run_dir, "sweep.txt"), [p[5] for p in points])
     except (MeasureError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -504,6 +539,8 @@ def main():
     figures.append(("i_source_high_ua", report["i_source_high"] * 1e6))
     figures.append(("share_low_code8", params["share_low_8"]))
     figures.append(("share_high_code8", params["share_high_8"]))
+    figures.append(("share_droop_low_per_v", params["share_droop_low"]))
+    figures.append(("share_droop_high_per_v", params["share_droop_high"]))
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0

@@ -5,7 +5,8 @@
 // conversion_control drives it as it drives the transistors. The state is
 // stepped every STEP seconds. The parameters hold design values and are
 // overridden at run time from a file of "name value" lines, given as
-// +model_params=FILE, which the model bench writes at each corner.
+// +model_params=FILE, which the model bench writes at each corner. Values
+// that the bench does not measure carry the suffix _design in that file.
 module channel_model #(
     parameter real STEP             = 100e-12,
     parameter real CLOCK_PERIOD     = 4e-9,
@@ -20,10 +21,10 @@ module channel_model #(
     parameter real VOUT_MIN         = 0.05,
     parameter real I_RESIDUAL       = 0.0,
     parameter real Q_PEDESTAL       = 0.0,
-    parameter real I_DISCHARGE_LOW  = 0.54e-6,
-    parameter real I_DISCHARGE_HIGH = 2.17e-6,
+    parameter real I_DISCHARGE_LOW  = 0.56e-6,
+    parameter real I_DISCHARGE_HIGH = 2.24e-6,
     parameter real DISCHARGE_LAG    = 0.0,
-    parameter real END_OFFSET       = 10.8e-3,
+    parameter real END_OFFSET       = -14e-3,
     parameter real END_DELAY        = 25e-9,
     parameter real HIT_THRESHOLD    = 5e-6,
     parameter real HIT_TAU          = 7e-9,
@@ -112,14 +113,14 @@ module channel_model #(
         else if (name == "end_offset") end_offset = value;
         else if (name == "end_delay") end_delay = value;
         else if (name == "hit_threshold") hit_threshold = value;
-        else if (name == "hit_tau") hit_tau = value;
         else if (name == "hit_delay") hit_delay = value;
-        else if (name == "hit_hysteresis") hit_hysteresis = value;
-        else if (name == "r_soft") r_soft = value;
-        else if (name == "r_acquire") r_acquire = value;
-        else if (name == "r_hard") r_hard = value;
-        else if (name == "servo_tau") servo_tau = value;
-        else if (name == "disc_servo_tau") disc_servo_tau = value;
+        else if (name == "hit_tau_design") hit_tau = value;
+        else if (name == "hit_hysteresis_design") hit_hysteresis = value;
+        else if (name == "r_soft_design") r_soft = value;
+        else if (name == "r_acquire_design") r_acquire = value;
+        else if (name == "r_hard_design") r_hard = value;
+        else if (name == "servo_tau_design") servo_tau = value;
+        else if (name == "disc_servo_tau_design") disc_servo_tau = value;
         else $fatal(1, "channel_model: unknown parameter %s", name);
     endtask
 
@@ -178,7 +179,7 @@ module channel_model #(
         real c, q, swing, rate, t_end;
         int periods;
         c = cf[high];
-        if (share_droop[high] > 1e-6)
+        if (share_droop[high] > 1e-9 || share_droop[high] < -1e-9)
             swing = (1.0 - $exp(-share_droop[high] * share[high][code] * charge / c)) / share_droop[high];
         else
             swing = share[high][code] * charge / c;

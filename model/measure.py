@@ -186,6 +186,49 @@ def bandwidth(freqs, magnitudes, reference_freq):
     return crossing(freqs, magnitudes, reference / math.sqrt(2), "fall", start, freqs[-1])
 
 
+def swing_factor(x):
+    """-ln(1 - x) / x, the ratio of the charge to the swing of an integrator whose gain
+    falls by a share x of itself over that swing."""
+    if x >= 1:
+        raise MeasureError(f"a droop over the swing of {x:.3g} leaves no gain")
+    if abs(x) < 1e-6:
+        return 1 + x / 2 + x * x / 3
+    return -math.log(1 - x) / x
+
+
+def share_droop(swings, shares, lowest=-1.0):
+    """Share at zero swing and droop d of an integrator with dV/dq = share (1 - d V) / Cf, from
+    pulses that each gave a swing (V) and a mean share (swing * Cf over the input charge).
+    Such a pulse's share at zero swing is its mean share times swing_factor(d * swing), and d
+    is the value that brings the pulses to one share."""
+    if len(swings) != len(shares) or len(swings) < 2:
+        raise MeasureError("the droop needs two pulses or more")
+    if any(s <= 0 for s in swings) or any(s <= 0 for s in shares) or len(set(swings)) < 2:
+        raise MeasureError("the droop needs positive shares at distinct swings")
+
+    def spread(d):
+        logs = [math.log(share * swing_factor(d * swing)) for swing, share in zip(swings, shares)]
+        middle = sum(logs) / len(logs)
+        return sum((v - middle) ** 2 for v in logs)
+
+    low, high = lowest, 0.999 / max(swings)
+    points = [low + (high - low) * k / 400 for k in range(401)]
+    best = min(range(len(points)), key=lambda k: spread(points[k]))
+    if best == 0 or best == len(points) - 1:
+        raise MeasureError("the droop lies outside the range searched")
+    a, b = points[best - 1], points[best + 1]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(80):
+        c, d = b - ratio * (b - a), a + ratio * (b - a)
+        if spread(c) < spread(d):
+            b = d
+        else:
+            a = c
+    droop = 0.5 * (a + b)
+    zero = [share * swing_factor(droop * swing) for swing, share in zip(swings, shares)]
+    return sum(zero) / len(zero), droop
+
+
 def comparator_offset_delay(slopes, levels):
     """Threshold offset and delay of a comparator from the level at which it fell on ramps of
     different slopes: level = offset + slope * delay, slope in V/s (negative for a falling ramp)."""
@@ -234,13 +277,12 @@ def hit_threshold_delay(small, large, bandwidth_hz, tau, base_tau):
         t_large = first_above(large_points, threshold)
         return t_small - t_large + d_large
 
-    # A small charge that fires later than its own peak allows is taken to fire at
-    # its peak, where the comparator's overdrive, which the model leaves out, is least.
-    low, high = peak * 1e-3, peak * 0.98
-    if d_small < predicted(low) or d_small > 200e-9:
-        raise MeasureError(f"no threshold gives a delay of {d_small:.4g} s for {q_small:.3g} C")
-    if d_small > predicted(high):
-        return high, d_large - first_above(large_points, high)
+    # The threshold may go up to the small charge's peak. A delay that even the peak
+    # cannot give is beyond what the model's filters can reproduce.
+    low, high = peak * 1e-3, peak * (1 - 1e-9)
+    if d_small < predicted(low) or d_small > predicted(high):
+        raise MeasureError(f"no threshold gives a delay of {d_small * 1e9:.4g} ns for {q_small:.3g} C "
+                           f"(from {predicted(low) * 1e9:.4g} to {predicted(high) * 1e9:.4g} ns)")
     for _ in range(60):
         middle = 0.5 * (low + high)
         if predicted(middle) < d_small:

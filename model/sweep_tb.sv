@@ -1,9 +1,10 @@
 `timescale 1ps / 1ps
 
 // Conversions of the model under the conversion control, one for each line of
-// a stimulus file ("range dac_code window charge label"), with the code, the
-// overflow flag, the code that the model predicts and whether the model's own
-// discriminator fired written to +out=FILE.
+// a stimulus file ("range dac_code window charge trigger label"), with the
+// code, the overflow flag, the code that the model predicts and whether the
+// model's own discriminator fired written to +out=FILE. A line with trigger 1
+// is a forced conversion, started at the pulse's start.
 module sweep_tb;
 
     logic       clk = 1'b0;
@@ -55,7 +56,7 @@ module sweep_tb;
 
     initial begin
         string stimulus, result, label;
-        int fd_in, fd_out, count, high, dac, window, index, predicted;
+        int fd_in, fd_out, count, high, dac, window, forced, index, predicted;
         real charge;
         bit timed_out;
 
@@ -74,9 +75,10 @@ module sweep_tb;
 
         index = 0;
         while (!$feof(fd_in)) begin
-            count = $fscanf(fd_in, "%d %d %d %f %s\n", high, dac, window, charge, label);
+            count = $fscanf(fd_in, "%d %d %d %f %d %s\n", high, dac, window, charge, forced, label);
             if (count <= 0) continue;
-            if (count != 5) $fatal(1, "sweep_tb: garbled line %0d of %s", index + 1, stimulus);
+            if (count != 6 || (forced != 0 && forced != 1))
+                $fatal(1, "sweep_tb: garbled line %0d of %s", index + 1, stimulus);
 
             range_in = high[0];
             dac_code = dac[3:0];
@@ -88,7 +90,7 @@ module sweep_tb;
             fired = 1'b0;
             fork
                 pulse(charge);
-                begin
+                if (forced) begin
                     trigger = 1'b1;
                     #24_000 trigger = 1'b0;
                 end

@@ -166,11 +166,192 @@ class BlockParameters(unittest.TestCase):
             measure.hit_threshold_delay((0.5e-12, 1e-6), measured[1], *args)
 
 
-    def test_late_small_charge_fires_at_its_peak(self):
+    def test_small_charge_after_its_peak_fails(self):
         args = (180e6, 7e-9, 0.4e-6)
-        peak = max(v for _, v in measure.pulse_response(0.5e-12, *args))
-        found, _ = measure.hit_threshold_delay((0.5e-12, 60e-9), (18e-12, 6e-9), *args)
-        self.assertAlmostEqual(found / peak, 0.98)
+        with self.assertRaises(MeasureError):
+            measure.hit_threshold_delay((0.5e-12, 60e-9), (18e-12, 6e-9), *args)
+
+    def test_share_and_droop_of_an_ideal_integrator(self):
+        cf, share, droop = 1.1e-12, 0.093, 0.126
+        swings, shares = [], []
+        for fraction in (0.2, 0.5, 0.9):
+            charge = fraction * 5e-12
+            swing = (1 - math.exp(-droop * share * charge / cf)) / droop
+            swings.append(swing)
+            shares.append(cf * swing / charge)
+        found_share, found_droop = measure.share_droop(swings, shares)
+        self.assertAlmostEqual(found_share / share, 1.0, delta=1e-6)
+        self.assertAlmostEqual(found_droop / droop, 1.0, delta=1e-5)
+        with self.assertRaises(MeasureError):
+            measure.share_droop([0.1, 0.1], [0.09, 0.09])
+
+
+class IdealIntegrator(unittest.TestCase):
+    """The bench's whole extraction on the waveforms of an ideal integrator, driven through
+    the bench's own timeline, must give back the parameters that made them."""
+
+    STEP = 0.5e-9
+    VDD = 1.2
+    VCM = 0.3
+    IDLE = 2e-3
+    CF = (1.1e-12, 4.4e-12)
+    SHARE = (0.093, 0.098)
+    DROOP = (0.126, 0.052)
+    RESIDUAL = (-1.1e-9, 1.5e-9)
+    PEDESTAL = (-4.5e-15, 5.8e-15)
+    DISCHARGE = (0.49e-6, 2.09e-6)
+    LAG = 1.5e-9
+    OFFSET = -14e-3
+    DELAY = 23e-9
+    BANDWIDTH = 175e6
+    THRESHOLD = 8e-6
+    HIT_DELAY = 5e-9
+
+    @classmethod
+    def setUpClass(cls):
+        lines, _, pulses, events, slots, t_stop = bench.timeline()
+        cls.events, cls.slots = events, slots
+        cls.waves = cls.simulate(lines, pulses, t_stop)
+        freqs = [1e6 * 10 ** (k / 40) for k in range(140)]
+        gains = [0.1 / math.sqrt(1 + (f / cls.BANDWIDTH) ** 2) for f in freqs]
+        cls.params, _ = bench.extract_waves(cls.waves, freqs, gains, events, slots, cls.VDD, cls.VDD)
+
+    @classmethod
+    def simulate(cls, lines, pulses, t_stop):
+        dt = cls.STEP
+        steps = int(t_stop / dt)
+        base = cls.VCM + cls.IDLE
+
+        # Control changes on the grid, in their own order
+        changes = {}
+        for name, line in lines.items():
+            for t, level in line.changes[1:]:
+                changes.setdefault(round(t / dt), []).append((t, name, level))
+        level = {name: line.changes[0][1] for name, line in lines.items()}
+        hit_times = {}
+        for t, charge in pulses:
+            points = measure.pulse_response(charge, cls.BANDWIDTH, bench.DESIGN["hit_tau_design"],
+                                            bench.DESIGN["disc_servo_tau_design"])
+            hit_times[round(t / dt)] = (t + measure.first_above(points, cls.THRESHOLD) + cls.HIT_DELAY
+                                        if max(v for _, v in points) > cls.THRESHOLD else None)
+
+        def signal(t):
+            total = 0.0
+            for start, charge in pulses:
+                if start <= t < start + 2e-6:
+                    x = t - start
+                    total += charge / 39e-9 * (math.exp(-x / 40e-9) - math.exp(-x / 1e-9))
+            return total
+
+        times, vout, i_cf, dis, hit = [], [], [], [], []
+        v, v_hold, dis_since, hit_rise = base, base, None, []
+        for k in range(steps):
+            t = k * dt
+            edge_current = 0.0
+            for _, name, value in sorted(changes.get(k, [])):
+                if name == "hold" and value and not level["hold"]:
+                    v_hold = v
+                    c = cls.CF[level["conn"]]
+                    v += cls.PEDESTAL[level["range"]] / c
+                    edge_current = cls.PEDESTAL[level["range"]] / dt
+                if name == "conn" and value and not level["conn"]:
+                    v = base + (v - base) * cls.CF[0] / cls.CF[1]
+                if name == "dis" and value:
+                    dis_since = t
+                level[name] = value
+            if k in hit_times and hit_times[k] is not None:
+                hit_rise.append(hit_times[k])
+
+            def external(moment, voltage, since):
+                high = level["conn"]
+                current = cls.SHARE[high] * signal(moment)
+                if level["hold"]:
+                    current = current * (1 - cls.DROOP[high] * (voltage - v_hold)) + cls.RESIDUAL[high]
+                if level["dis"] and moment - since >= cls.LAG - 1e-15:
+                    on = 0.5 if abs(moment - since - cls.LAG) < 1e-15 else 1.0
+                    current -= on * cls.DISCHARGE[level["range"]]
+                return current
+
+            g = (level["soft"] / 2.2e6 + level["acq"] / 0.1e6 + level["hard"] / 1e3)
+            c = cls.CF[level["conn"]]
+            now = external(t, v, dis_since)
+            times.append(t)
+            vout.append(v)
+            i_cf.append(-now - edge_current)
+            dis.append(cls.VDD * level["dis"])
+            guess = v + now * dt / c
+            later = external(t + dt, guess, dis_since)
+            v = base + (v - base) * math.exp(-dt * g / c) + 0.5 * (now + later) * dt / c
+
+        # Comparators, each a ramp over two steps centred on its edge
+        def ramp(edges, start_high):
+            values = []
+            index = 0
+            state = start_high
+            for t in times:
+                while index < len(edges) and edges[index][0] < t - dt:
+                    state = edges[index][1]
+                    index += 1
+                if index < len(edges) and abs(edges[index][0] - t) <= dt:
+                    edge, rising = edges[index]
+                    share = 0.5 + (t - edge) / (2 * dt)
+                    values.append(cls.VDD * (share if rising else 1 - share))
+                else:
+                    values.append(cls.VDD * state)
+            return values
+
+        trip = cls.VCM + cls.OFFSET
+        edges = []
+        for k in range(1, len(times)):
+            a, b = vout[k - 1] - trip, vout[k] - trip
+            if (a > 0) != (b > 0):
+                edges.append((times[k - 1] + a / (a - b) * dt + cls.DELAY, b > 0))
+        above = ramp(edges, 1)
+        hit_edges = []
+        for t in sorted(hit_rise):
+            hit_edges += [(t, True), (t + 60e-9, False)]
+        hits = ramp(hit_edges, 0)
+        discharge = [cls.VDD * (d > 0) for d in dis]
+        zero = [0.0] * len(times)
+        return dict(time=times, vout=vout, vcm=[cls.VCM] * len(times), above=above, hit=hits,
+                    discharge=discharge, i_front=zero, i_cf=i_cf, i_dis=zero)
+
+    def check(self, name, expected, tolerance=0.01):
+        found = self.params[name]
+        self.assertAlmostEqual(found / expected, 1.0, delta=tolerance, msg=f"{name}: {found:.6g} for {expected:.6g}")
+
+    def test_feedback_capacitance(self):
+        for r, name in enumerate(bench.RANGES):
+            self.check(f"cf_{name}", self.CF[r])
+
+    def test_share_at_every_code(self):
+        for r, name in enumerate(bench.RANGES):
+            for code in range(16):
+                self.check(f"share_{name}_{code}", self.SHARE[r])
+
+    def test_droop(self):
+        for r, name in enumerate(bench.RANGES):
+            self.check(f"share_droop_{name}", self.DROOP[r])
+
+    def test_residual_and_pedestal(self):
+        for r, name in enumerate(bench.RANGES):
+            self.check(f"i_residual_{name}", self.RESIDUAL[r])
+            self.check(f"q_pedestal_{name}", self.PEDESTAL[r])
+
+    def test_discharge(self):
+        for r, name in enumerate(bench.RANGES):
+            self.check(f"i_discharge_{name}", self.DISCHARGE[r])
+        self.check("discharge_lag", self.LAG, 0.05)
+
+    def test_levels_and_comparator(self):
+        self.check("vcm", self.VCM)
+        self.check("idle_offset", self.IDLE)
+        self.check("end_offset", self.OFFSET)
+        self.check("end_delay", self.DELAY)
+
+    def test_discriminator(self):
+        self.check("bandwidth_hz", self.BANDWIDTH)
+        self.check("hit_threshold", self.THRESHOLD, 0.02)
 
 
 class Sweep(unittest.TestCase):
