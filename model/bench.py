@@ -20,7 +20,6 @@ EDGE = 50e-12
 # Design values that the block deck does not measure. They go into the parameter
 # file under their own names, so that no reader takes them for measurements.
 DESIGN = {
-    "hit_tau_design": 7e-9,
     "disc_servo_tau_design": 0.4e-6,
     "hit_hysteresis_design": 0.3,
     "servo_tau_design": 0.5e-6,
@@ -371,15 +370,13 @@ def extract_waves(waves, freqs, front_gain, events, slots, vdd, vddd):
     ceiling = by_name["ceiling"]
     params["vout_max"] = measure.maximum(t, vout, ceiling["t_pulse"], ceiling["t_dis"])
 
-    # Discriminator: threshold and delay that fit the smallest and the largest charge
-    fired = [e for e in events if e["charge"] > 0]
-    small = min(fired, key=lambda e: e["charge"])
-    large = max(fired, key=lambda e: e["charge"])
-    threshold, hit_delay = measure.hit_threshold_delay(
-        (small["charge"], small["hit_delay"]), (large["charge"], large["hit_delay"]),
-        params["bandwidth_hz"], DESIGN["hit_tau_design"], DESIGN["disc_servo_tau_design"])
+    # Discriminator: threshold, delay and filter that give the delays of every charge
+    fired = [(e["charge"], e["hit_delay"]) for e in events if e["charge"] > 0]
+    threshold, hit_delay, hit_tau = measure.hit_fit(fired, params["bandwidth_hz"], DESIGN["disc_servo_tau_design"],
+                                                    [k * 0.5e-9 for k in range(6, 61)])
     params["hit_threshold"] = threshold
     params["hit_delay"] = hit_delay
+    params["hit_tau"] = hit_tau
 
     # Share of the input charge that reaches the integrator, every DAC code, each range. Each
     # pulse starts from a hard reset with the null held, so the current into the integrator
@@ -532,7 +529,8 @@ def main():
                  q_pedestal_high=("q_pedestal_high_fc", 1e15), end_offset=("end_offset_mv", 1e3),
                  end_delay=("end_delay_ns", 1e9), vout_max=("vout_max_v", 1),
                  idle_offset=("idle_offset_mv", 1e3), discharge_lag=("discharge_lag_ns", 1e9),
-                 hit_threshold=("hit_threshold_ua", 1e6), hit_delay=("hit_delay_ns", 1e9))
+                 hit_threshold=("hit_threshold_ua", 1e6), hit_delay=("hit_delay_ns", 1e9),
+                 hit_tau=("hit_tau_ns", 1e9))
     for key, (name, factor) in scale.items():
         figures.append((name, params[key] * factor))
     figures.append(("i_source_low_ua", report["i_source_low"] * 1e6))

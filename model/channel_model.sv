@@ -114,7 +114,7 @@ module channel_model #(
         else if (name == "end_delay") end_delay = value;
         else if (name == "hit_threshold") hit_threshold = value;
         else if (name == "hit_delay") hit_delay = value;
-        else if (name == "hit_tau_design") hit_tau = value;
+        else if (name == "hit_tau") hit_tau = value;
         else if (name == "hit_hysteresis_design") hit_hysteresis = value;
         else if (name == "r_soft_design") r_soft = value;
         else if (name == "r_acquire_design") r_acquire = value;
