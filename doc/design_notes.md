@@ -203,7 +203,18 @@ At power-up the logic holds the channel in reset with the clock stopped, and `ac
 
 ### Discharge source
 
-The discharge source returns the charge at a constant current. It has four identical PMOS units of 0.533 uA, each a long device (2/8) under a short cascode (2/0.5). The first unit serves both ranges and the other three join it in the high range (2.13 uA), so the ratio of the ranges is a count of identical units. Each unit is steered by a pair of minimum NMOS switches either into `iout` or into a dump diode that sits near 0.31 V at typical, close to the level of `iout`, so the steering step is a fraction of a count. The unit gate is a PMOS diode of nine units fed by a stacked-cascode NMOS copy of the bias, so the reference and the units share their finger width, and the NMOS copy sees the same drain voltage as its diode.
+The discharge source returns the charge at a constant current. It has four identical PMOS units of 0.56 uA, each a long device (2/8) under a short cascode (2/0.5). The first unit serves both ranges and the other three join it in the high range (2.24 uA), so the ratio of the ranges is a count of identical units. Each unit is steered by a pair of minimum NMOS switches either into `iout` or into a dump diode that sits near 0.31 V at typical, close to the level of `iout`, so the steering step is a fraction of a count. The unit gate is a PMOS diode of ten units fed by a stacked-cascode NMOS copy of the bias (14 of the 25 fingers of the 10 uA diode, 5.6 uA), so the reference and the units share their finger width, and the NMOS copy sees the same drain voltage as its diode.
+
+The unit current was 0.533 uA (nine units on 12 fingers) in the first release. It rose by 5 % when the end comparator's trip moved below `vcm`, because the longer discharge to the new trip added 9 to 14 counts at full scale, and slow_cold would otherwise have come within a few counts of the 254 ceiling. Both ratios are whole fingers, so the step holds at every corner:
+
+| Corner | low range, uA | high range, uA | change from 9 units on 12 fingers |
+|---|---|---|---|
+| typ | 0.5622 | 2.2489 | +5.0 % |
+| slow_hot | 0.5591 | 2.2363 | |
+| slow_cold | 0.5572 | 2.2287 | +5.0 % |
+| fast_cold | 0.5648 | 2.2592 | |
+
+These are the source's own currents into 0.3 V, from a DC deck of the schematic at each corner (`build/` only, not kept as a bench). The model bench gives the current that reaches Cf (see the model).
 
 | Port | Direction | Function |
 |---|---|---|
@@ -220,7 +231,20 @@ The discharge source returns the charge at a constant current. It has four ident
 
 ### End comparator
 
-The end comparator tells the logic when `vout` is back at `vcm`. A PMOS pair (19/1 on the `vout` side, 16/1 on the `vcm` side) on a 10 uA tail works into NMOS diode loads (8/4), whose current is mirrored three times up into a PMOS mirror and a second stage, and a kit inverter drives `above`. The wider `vout` device puts the trip about 11 mV above `vcm`, so `above` stays low at the idle baseline and a residual offset cannot start a count on its own.
+The end comparator tells the logic when `vout` has come back below its zero-charge level. A PMOS pair (16/1 on the `vout` side, 21/1 on the `vcm` side) on a 10 uA tail works into NMOS diode loads (8/4), whose current is mirrored three times up into a PMOS mirror and a second stage, and a kit inverter drives `above`.
+
+The pair is unequal on purpose. The wider `vcm` device puts the trip 11 to 17 mV below `vcm`, under the level that `vout` reaches at the end of a window with no charge (0.5 to 4.3 mV below `vcm`, from the idle offset, the servo's switch step and the residual). Every conversion therefore crosses the trip, and the code is a straight line from zero charge with a pedestal of about 15 counts. A trip above that level, as in the first release (7 to 11 mV above `vcm`), read 0 for every charge under about 3 % of full scale. A pedestal charge injected at the hit would do the same job, but it moves `vout` by several percent of full scale in a window with no charge, which the pedestal row forbids.
+
+`above` is high in idle. The logic reads it only in DISCHARGE, and a hit makes no use of it, so that costs nothing. The trip sits well outside the comparator's own spread:
+
+| Corner | trip against `vcm`, mV (vcm 0.27 / 0.33 V) | sigma, 30 samples, mV | margin below -4.3 mV, sigma |
+|---|---|---|---|
+| typ | TBD | TBD | TBD |
+| slow_hot | TBD | TBD | TBD |
+| slow_cold | TBD | TBD | TBD |
+| fast_cold | TBD | TBD | TBD |
+
+The figures come from `signoff sim signoff/channel.toml end_trip --corner CORNER` and the same with `--samples 30` (schematic). The deck sweeps `vout` through 1 kohm in DC at `vcm` of 0.27 and 0.33 V, the ends of the range that the bias generator gives over the corners. The trip moved by about 25 mV from the first release, which at the discharge slope of about 0.45 mV/ns is 9 to 14 counts more at every charge.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -234,6 +258,7 @@ The end comparator tells the logic when `vout` is back at `vcm`. A PMOS pair (19
 
 - **The comparator moved `vcm` by 9 mV.** A mirror-loaded first stage swung by about 0.6 V when `vout` crossed the trip, and the charge came back through the pair's gate capacitance onto `vcm`, which the integrator follows. Diode loads keep that swing to tens of millivolts.
 - **Delay of 32 ns.** The mirror-loaded first stage had a time constant of about 60 ns. The diode-loaded version takes 25 ns.
+- **No code from small charges.** With the trip 7 to 11 mV above `vcm`, charges under about 3 % of full scale read 0, and the model's INL over 1 to 100 % of full scale was 2.4 to 4.3 % (model bench, every corner). The pair now puts the trip below the zero-charge level, and the discharge current rose by 5 % to keep full scale under the ceiling.
 
 ### Pedestal
 
