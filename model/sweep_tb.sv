@@ -27,10 +27,8 @@ module sweep_tb;
         .hit(hit), .above(above)
     );
 
-    // The bench's trigger stands beside the discriminator, so charges below
-    // its threshold convert too
     conversion_control control (
-        .clk(clk), .rst_n(rst_n), .hit(hit | trigger), .above(above),
+        .clk(clk), .rst_n(rst_n), .hit(hit), .trigger(trigger), .above(above),
         .range(range_in), .int_cycles(int_cycles),
         .soft_rst(soft_rst), .hard_rst(hard_rst), .connect(connect), .hold(hold),
         .discharge(discharge), .acquire(acquire), .range_latched(range_latched),
