@@ -19,6 +19,8 @@ EDGE = 50e-12
 
 # Design values that the block deck does not measure. They go into the parameter
 # file under their own names, so that no reader takes them for measurements.
+# The discriminator's filter starts from its design value and is fitted.
+HIT_TAU_DESIGN = 7e-9
 DESIGN = {
     "disc_servo_tau_design": 0.4e-6,
     "hit_hysteresis_design": 0.3,
@@ -370,10 +372,11 @@ def extract_waves(waves, freqs, front_gain, events, slots, vdd, vddd):
     ceiling = by_name["ceiling"]
     params["vout_max"] = measure.maximum(t, vout, ceiling["t_pulse"], ceiling["t_dis"])
 
-    # Discriminator: threshold, delay and filter that give the delays of every charge
+    # Discriminator: threshold and delay that give the delays of the smallest and the
+    # largest charge, with the design filter or the shortest longer one that can
     fired = [(e["charge"], e["hit_delay"]) for e in events if e["charge"] > 0]
-    threshold, hit_delay, hit_tau = measure.hit_fit(fired, params["bandwidth_hz"], DESIGN["disc_servo_tau_design"],
-                                                    [k * 0.5e-9 for k in range(6, 61)])
+    taus = [HIT_TAU_DESIGN + k * 0.5e-9 for k in range(47)]
+    threshold, hit_delay, hit_tau = measure.hit_fit(fired, params["bandwidth_hz"], DESIGN["disc_servo_tau_design"], taus)
     params["hit_threshold"] = threshold
     params["hit_delay"] = hit_delay
     params["hit_tau"] = hit_tau

@@ -295,27 +295,19 @@ def hit_threshold_delay(small, large, bandwidth_hz, tau, base_tau):
 
 
 def hit_fit(delays, bandwidth_hz, base_tau, taus):
-    """Threshold, delay and filter time constant of the model's discriminator that best give
-    the measured delays, each (charge, delay). For each time constant the threshold and delay
-    come from the smallest and the largest charge, and the time constant that fits the other
-    charges best is kept. No time constant that gives the smallest charge's delay fails."""
+    """Threshold, delay and filter time constant of the model's discriminator for the measured
+    delays, each (charge, delay). The threshold and delay come from the smallest and the
+    largest charge, with the first time constant of taus (the design value, then longer ones)
+    for which the smallest charge can reach its delay. A comparator that fires late on a small
+    overdrive needs the longer filter. No time constant that gives that delay fails."""
     points = sorted(delays)
-    if len(points) < 3:
-        raise MeasureError("the discriminator fit needs three charges or more")
-    best = None
+    if len(points) < 2:
+        raise MeasureError("the discriminator fit needs two charges or more")
     for tau in taus:
         try:
             threshold, delay = hit_threshold_delay(points[0], points[-1], bandwidth_hz, tau, base_tau)
         except MeasureError:
             continue
-        error = 0.0
-        for charge, measured in points:
-            t = first_above(pulse_response(charge, bandwidth_hz, tau, base_tau), threshold)
-            error += math.inf if t is None else (t + delay - measured) ** 2
-        if best is None or error < best[0]:
-            best = (error, threshold, delay, tau)
-    if best is None or math.isinf(best[0]):
-        raise MeasureError(f"no time constant from {min(taus) * 1e9:.3g} to {max(taus) * 1e9:.3g} ns gives "
-                           f"a delay of {points[0][1] * 1e9:.4g} ns for {points[0][0]:.3g} C")
-    return best[1], best[2], best[3]
-
+        return threshold, delay, tau
+    raise MeasureError(f"no time constant from {min(taus) * 1e9:.3g} to {max(taus) * 1e9:.3g} ns gives "
+                       f"a delay of {points[0][1] * 1e9:.4g} ns for {points[0][0]:.3g} C")

@@ -166,20 +166,22 @@ class BlockParameters(unittest.TestCase):
             measure.hit_threshold_delay((0.5e-12, 1e-6), measured[1], *args)
 
 
-    def test_filter_from_three_charges(self):
+    def test_longer_filter_for_a_late_small_charge(self):
         args = (180e6, 0.4e-6)
         measured = []
         for charge in (0.5e-12, 2e-12, 18e-12):
             points = measure.pulse_response(charge, 180e6, 12e-9, 0.4e-6)
             measured.append((charge, measure.first_above(points, 6e-6) + 4e-9))
-        threshold, delay, tau = measure.hit_fit(measured, *args, [k * 1e-9 for k in range(4, 31)])
-        # Delays fall on the model's 100 ps step, so neighbouring time constants fit alike
-        self.assertAlmostEqual(tau, 12e-9, delta=1.5e-9)
-        for charge, measured_delay in measured:
+        taus = [k * 0.5e-9 for k in range(14, 61)]
+        threshold, delay, tau = measure.hit_fit(measured, *args, taus)
+        # The design filter cannot give the smallest charge's delay, a longer one can
+        self.assertGreater(tau, 7e-9)
+        self.assertLessEqual(tau, 12e-9)
+        for charge, measured_delay in (measured[0], measured[-1]):
             points = measure.pulse_response(charge, 180e6, tau, 0.4e-6)
             self.assertAlmostEqual(measure.first_above(points, threshold) + delay, measured_delay, delta=0.3e-9)
         with self.assertRaises(MeasureError):
-            measure.hit_fit([(0.5e-12, 150e-9)] + measured[1:], *args, [k * 1e-9 for k in range(4, 31)])
+            measure.hit_fit([(0.5e-12, 150e-9)] + measured[1:], *args, taus)
 
     def test_small_charge_after_its_peak_fails(self):
         args = (180e6, 7e-9, 0.4e-6)
@@ -219,8 +221,8 @@ class IdealIntegrator(unittest.TestCase):
     OFFSET = -14e-3
     DELAY = 23e-9
     BANDWIDTH = 175e6
-    THRESHOLD = 6e-6
-    HIT_TAU = 9e-9
+    THRESHOLD = 8e-6
+    HIT_TAU = 7e-9
     HIT_DELAY = 5e-9
 
     @classmethod
@@ -367,8 +369,9 @@ class IdealIntegrator(unittest.TestCase):
 
     def test_discriminator(self):
         self.check("bandwidth_hz", self.BANDWIDTH)
-        self.check("hit_threshold", self.THRESHOLD, 0.1)
-        self.check("hit_tau", self.HIT_TAU, 0.15)
+        self.check("hit_threshold", self.THRESHOLD, 0.02)
+        self.check("hit_tau", self.HIT_TAU)
+        self.check("hit_delay", self.HIT_DELAY, 0.05)
 
 
 class Sweep(unittest.TestCase):

@@ -533,7 +533,7 @@ The worst setup path runs from `hit` through the start flop to `connect`, `busy`
 
 ## Model
 
-The real-number model (`model/channel_model.sv`) stands in for `analog_channel` under the conversion control, with the same ports. `in` and `ibias` are `real` inputs in amperes, every other port is a logic level. The model steps its state every 100 ps on a grid offset by 50 ps from whole nanoseconds, so its events never share a time slot with a clock edge. Its parameters hold design values and are replaced at run time by a file of `name value` lines given as `+model_params=FILE`. An unknown name or a garbled line stops the simulation.
+The real-number model (`model/channel_model.sv`) stands in for `analog_channel` under the conversion control, with the same ports. `in` and `ibias` are `real` inputs in amperes, every other port is a logic level. The model steps its state every 100 ps on a grid offset by 50 ps from whole nanoseconds, so its events never share a time slot with a clock edge. Its parameters hold design values and are replaced at run time by a file of `name value` lines given as `+model_params=FILE`. An unknown name or a garbled line stops the simulation. Values that no bench measures carry the suffix `_design` in that file (`servo_tau_design`, `r_soft_design`, `r_acquire_design`, `r_hard_design`, `hit_hysteresis_design`, `disc_servo_tau_design`), so a reader of the file can tell them from measurements, and the model takes no other name for them.
 
 ### Equations
 
@@ -541,7 +541,7 @@ The input stage is one pole at the measured bandwidth. The servo senses what the
 
     i_int = share(range, code) * (i_front - i_base) * (1 - droop * (vout - v_hold)) + i_residual - discharge * i_discharge(range) * ibias / 10 uA
 
-on Cf(range), where `v_hold` is `vout` at the rise of `hold`. At that rise the servo's input switches add `q_pedestal` to the integrator. `connect` joins the range units with no charge of their own, so the swing shrinks by Cf_low / Cf_high. The soft reset (2.2 Mohm), the acquisition resistor (0.1 Mohm) and the hard reset (1 kohm) pull `vout` back to its idle level, `vcm + idle_offset`, while they are on. The discharge current starts `discharge_lag` after the rise of `discharge`, which stands for the charge that the source's switching edge and its first tens of nanoseconds lack. `vout` stops at the measured ceiling and at 0.05 V. `above` is `vout > vcm + end_offset`, timed from the crossing within the step and delayed by `end_delay`. `hit` compares the input current through a further 7 ns pole, less a 0.4 us baseline, with `hit_threshold` (30 % hysteresis) and is delayed by `hit_delay`. With `ibias` below 1 uA both outputs are unknown.
+on Cf(range), where `v_hold` is `vout` at the rise of `hold`. At that rise the servo's input switches add `q_pedestal` to the integrator. `connect` joins the range units with no charge of their own, so the swing shrinks by Cf_low / Cf_high. The soft reset (2.2 Mohm), the acquisition resistor (0.1 Mohm) and the hard reset (1 kohm) pull `vout` back to its idle level, `vcm + idle_offset`, while they are on. The discharge current starts `discharge_lag` after the rise of `discharge`, which stands for the charge that the source's switching edge and its first tens of nanoseconds lack. `vout` stops at the measured ceiling and at 0.05 V. `above` is `vout > vcm + end_offset`, timed from the crossing within the step and delayed by `end_delay`. The offset is negative (about -14 mV), so `above` is high in idle, as on the transistors. `hit` compares the input current through a further 7 ns pole, less a 0.4 us baseline, with `hit_threshold` (30 % hysteresis) and is delayed by `hit_delay`. With `ibias` below 1 uA both outputs are unknown.
 
 The model predicts its own code with `predict_code(charge, range, window, dac_code)`, which a testbench calls as a function of the instance. The swing follows dV/dq = share (1 - droop V) / Cf, the idle offset, the pedestal and the residual over the window and 1.5 periods of start latency are added, and the discharge runs down to the end threshold after its lag, plus the comparator's delay. The counter reads `above` through two flops, so the code is one more than the clock periods begun between the rise of `discharge` and the fall of `above`, and it stops at 255. Over the 200 conversions of the bench at typ the RTL's code and the prediction differ by at most one count.
 
@@ -555,17 +555,36 @@ The model bench (`model/bench.py`, bench `model`) writes one ngspice deck, runs 
 | cf_low, cf_high | charge into the integrator pin over the swing of `vout`, pulse to discharge | 90 % conversions |
 | i_discharge_low, i_discharge_high | mean current into the integrator pin during the discharge, with the residual added back | 20 and 90 % conversions |
 | idle_offset | `vout - vcm` in idle, before the first event | idle |
-| discharge_lag | charge that the integrator pin lacks in the first 60 ns of the discharge against its steady current, in seconds of that current | 20 % conversions |
+| discharge_lag | charge that the integrator pin lacks in the first 60 ns of the discharge against its steady current, in seconds of that current, with the residual and the pulse's 40 ns tail taken off | 20 % conversions |
 | i_residual, q_pedestal (each range) | slope of `vout` over the second half of the window, and the step that is left | conversion with no charge |
 | end_offset, end_delay | straight line through the level of `vout - vcm` at the fall of `above` against the ramp's slope, slow ramps (0.45 V/us) and a fast one (1.6 to 2 V/us, high-range current on the unit Cf) | every conversion |
 | vout_max | highest `vout` in the window | 2.4 times low-range full scale |
-| hit_threshold, hit_delay | the threshold and delay that give the measured `hit` delays of 0.5 and 18 pC through the model's own filters, or 98 % of the 0.5 pC peak where that pulse fires after its peak | every pulse |
+| hit_threshold, hit_delay, hit_tau | for each filter time constant from 3 to 30 ns, the threshold and delay that give the measured `hit` delays of 0.5 and 18 pC through the model's own filters, and the time constant whose delays fit the other five charges best; the bench fails if no time constant gives the delay of 0.5 pC | every pulse |
 | share_low_N, share_high_N | charge into the integrator pin within 300 ns of a half-scale pulse, less the residual before it, over the charge at `in`, at zero swing | code slots 0 to 15 |
-| share_droop_low, share_droop_high | straight line of the share against the swing, 20, 50 and 90 % at code 8 | code 8 slot |
+| share_droop_low, share_droop_high | the droop that brings the shares of the 20, 50 and 90 % pulses at code 8 to one share at zero swing through the model's own swing equation, and each code's share at zero swing from it | code 8 slot |
 
 Each code slot steps the DAC code with `acquire` high for 5 us, tracks for 2 us, raises `hold` and clears the servo's switch step with a hard reset, and then takes each pulse from a hard reset of its own. The deck takes about 3.5 minutes at a corner on one core and the model's 200 conversions in Icarus about 40 s.
 
-The bench then runs the model with the RTL: 64 charges a range from 1 to 100 % of full scale, the points at 20, 50, 80 and 90 %, and 20 and 90 % at every DAC code, each from a bench trigger at the pulse's start beside the model's own `hit`, so charges under the discriminator's threshold convert too. It prints the steps over 20, 50 and 80 % (`min_step_counts`), the INL over 1 to 100 % against the best straight line in % of its code at full scale (`inl_pct`), and the gain between 20 and 90 % against the transistor conversions (`gain_error_pct`). A transistor conversion is counted as the time from the discharge edge to the end comparator's fall times 250 MHz (`transistor_counts_*`), which leaves out the 1.5 counts of latency that the gain does not see.
+The bench then runs the model with the RTL: 64 charges a range from 1 to 100 % of full scale, the points at 20, 50, 80 and 90 %, and 20 and 90 % at every DAC code. Each is a forced conversion, from a rising edge on the RTL's `trigger` at the pulse's start, so charges under the discriminator's threshold convert too. Charges above it are forced as well, because a start from the model's own `hit` comes after part of the pulse has reached Cf, and the servo's proportional path takes a little of that before the hold. The prediction leaves this out, and it cost 2 counts at full scale in the smoke test, so hit-driven starts are left to the logic bench, which allows 1 % there. The bench prints the steps over 20, 50 and 80 % (`min_step_counts`), the INL over 1 to 100 % against the best straight line in % of its code at full scale (`inl_pct`), the INL from 5 % up under its own name (`inl_from_5pct_low_pct`, `inl_from_5pct_high_pct`), the gain between 20 and 90 % against the transistor conversions (`gain_error_pct`), and the largest difference between a code and the model's own prediction (`prediction_miss_counts`, own row `model_prediction_miss`, 1 count at most).
+
+The own row on the prediction is what checks the model's equations against its own prediction with measured parameters. The logic bench runs the model with its built-in values, in which the pedestal, the residual, the discharge lag and the droop are zero, so a sign slip in one of those terms passes there. With the measured pedestal of -4 fC on 1.1 pF, the same slip moves the code by about 4 counts, which the row fails.
+
+#### Known-answer test of the extraction
+
+`model/test_measure.py` (`make unit`) drives an ideal integrator in Python through the bench's own timeline of control lines and pulses, with known Cf, share, droop, residual, pedestal, discharge current, discharge lag, idle offset, end comparator offset and delay, and discriminator threshold, delay and filter. It writes the waveforms that the block deck would, runs the bench's whole extraction on them, and checks that each parameter comes back. The recovered errors are:
+
+| Parameter | Error |
+|---|---|
+| cf_low, cf_high | +0.04 %, +0.06 % |
+| share at every code, low / high | -0.05 % / -0.05 % |
+| share_droop_low, share_droop_high | +0.003 %, -0.02 % |
+| i_residual_low, i_residual_high | +0.04 %, +0.06 % |
+| q_pedestal_low, q_pedestal_high | +0.04 %, +0.86 % |
+| i_discharge_low, i_discharge_high | -0.37 %, -0.36 % |
+| discharge_lag | +2.3 % (of 1.5 ns) |
+| end_offset, end_delay | -0.02 %, +0.02 % |
+
+The limit is 1 % for the first six, 5 % for the lag and 10 to 15 % for the discriminator, whose delays fall on the model's 100 ps step. The high-range pedestal carries the decay of the low-range event's residual step through the soft reset, and the discharge current the tail of the pulse at the discharge edge, both of which the model reproduces as well. A transistor conversion is counted as the time from the discharge edge to the end comparator's fall times 250 MHz (`transistor_counts_*`), which leaves out the 1.5 counts of latency that the gain does not see.
 
 ### Results
 
