@@ -237,14 +237,14 @@ The pair is unequal on purpose. The wider `vcm` device puts the trip 11 to 17 mV
 
 `above` is high in idle. The logic reads it only in DISCHARGE, and a hit makes no use of it, so that costs nothing. The trip sits well outside the comparator's own spread:
 
-| Corner | trip against `vcm`, mV (vcm 0.27 / 0.33 V) | sigma, 30 samples, mV | margin below -4.3 mV, sigma |
-|---|---|---|---|
-| typ | TBD | TBD | TBD |
-| slow_hot | TBD | TBD | TBD |
-| slow_cold | TBD | TBD | TBD |
-| fast_cold | TBD | TBD | TBD |
+| Corner | trip against `vcm`, mV | offset sigma, 30 samples, mV | zero-charge level, low range, mV | margin, sigma |
+|---|---|---|---|---|
+| typ | -13.7 | 1.17 | -2.3 | 9.8 |
+| slow_hot | -16.8 | 1.16 | -0.7 | 13.9 |
+| slow_cold | -14.5 | 1.16 | -2.3 | 10.6 |
+| fast_cold | -11.2 | 1.18 | -4.7 | 5.5 |
 
-The figures come from `signoff sim signoff/channel.toml end_trip --corner CORNER` and the same with `--samples 30` (schematic). The deck sweeps `vout` through 1 kohm in DC at `vcm` of 0.27 and 0.33 V, the ends of the range that the bias generator gives over the corners. The trip moved by about 25 mV from the first release, which at the discharge slope of about 0.45 mV/ns is 9 to 14 counts more at every charge.
+The trip and its sigma come from `signoff sim signoff/channel.toml end_trip --corner CORNER`, without and with `--samples 30` (schematic). The deck sweeps `vout` through 1 kohm in DC at `vcm` of 0.27 and 0.33 V, the ends of the range that the bias generator gives over the corners, and the two trips agree within 0.1 mV. The zero-charge level is `vout - vcm` at the end of a window with no charge in the small-charge bench (below), which is lower in the low range than in the high range at every corner. The margin is the distance between the two in sigma of the offset, against 3 required. The trip moved by about 25 mV from the first release, which at the discharge slope of about 0.45 mV/ns is 9 to 14 counts more at every charge.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -258,7 +258,23 @@ The figures come from `signoff sim signoff/channel.toml end_trip --corner CORNER
 
 - **The comparator moved `vcm` by 9 mV.** A mirror-loaded first stage swung by about 0.6 V when `vout` crossed the trip, and the charge came back through the pair's gate capacitance onto `vcm`, which the integrator follows. Diode loads keep that swing to tens of millivolts.
 - **Delay of 32 ns.** The mirror-loaded first stage had a time constant of about 60 ns. The diode-loaded version takes 25 ns.
+- **Trip too close to the zero-charge level at fast_cold.** A 20/16 pair gave -8.9 mV at fast_cold, 1 mV short of the 3 sigma margin that the worst zero-charge level of the first release (-4.3 mV) needs. The pair is 21/16.
 - **No code from small charges.** With the trip 7 to 11 mV above `vcm`, charges under about 3 % of full scale read 0, and the model's INL over 1 to 100 % of full scale was 2.4 to 4.3 % (model bench, every corner). The pair now puts the trip below the zero-charge level, and the discharge current rose by 5 % to keep full scale under the ceiling.
+
+### Code from zero charge
+
+The small-charge bench (`benches/small_charge.sp`, row `small_charge_step`) shows that a charge of 1 % of full scale reads above the code of no charge in each range. It runs `analog_channel` without the logic, like the pedestal bench. Bench sources drive every control input through kit buffers on vddd as the logic does in a forced conversion: reset and acquisition until 12 us, a start every 5 us from 25 us that opens the soft reset and holds the servo (and connects the range units in the high range), the discharge 51 cycles later (the 48-cycle window, the synchroniser and the idle cycle), 8 cycles of hard reset and 16 of release. The discharge line passes through a kit `sg13g2_and2_1` with `above`, so the discharge ends when `above` falls, as the logic ends it a synchroniser later. The code is the width of the buffered discharge pulse over 4 ns, so it lacks the 1.5 counts of latency that the logic adds.
+
+The four starts are no charge and 1 % of full scale (0.05 pC) in the low range, then no charge and 1 % (0.2 pC) in the high range, at DAC code 8. A case fails when `above` is low at the start of its discharge or has not fallen 2 ns before the discharge window of 400 ns ends, and a run with fewer than four codes prints -1 as both steps. A corner takes about 35 s.
+
+| Corner | low range: no charge, 1 %, step | high range: no charge, 1 %, step |
+|---|---|---|
+| typ | 14.58, 17.08, 2.50 | 15.38, 17.76, 2.38 |
+| slow_hot | 20.11, 22.42, 2.31 | 19.85, 22.24, 2.40 |
+| slow_cold | 15.93, 18.33, 2.40 | 16.87, 19.18, 2.32 |
+| fast_cold | 10.10, 12.76, 2.66 | 12.01, 14.47, 2.46 |
+
+These are from `signoff sim signoff/channel.toml small_charge --corner CORNER` (schematic, counts of 4 ns), against 1 count at least. The 1 % step is close to the 2.3 to 2.6 counts that the gain gives, so the code is a straight line down to zero charge. The code of no charge is 10 to 20 counts. The distance from the zero-charge level down to the trip gives 3 (fast_cold) to 10 (slow_hot) of them at the discharge slope, and the comparator's delay of 21 to 27 ns about 5 to 7.
 
 ### Pedestal
 
