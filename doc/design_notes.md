@@ -12,11 +12,11 @@ A conversion turns that charge into a count:
 |---|---|---|
 | hit | the discriminator fires on the leading edge of `vtim`, and the logic opens the soft reset, holds the servo and (high range) connects three more Cf units, without waiting for the clock | 17 to 23 ns after the start of a 0.5 pC pulse (trigger bench) |
 | integrate | `int_cycles` clock periods after the synchronised hit, the charge collects on Cf | 48 cycles, 192 ns, 99.2 % of a 40 ns decay |
-| discharge | a constant current is steered into `iout` and the counter runs until the synchronised `above` falls | 0.53 uA (low) or 2.13 uA (high), 0.45 V at full scale, about 232 counts |
+| discharge | a constant current is steered into `iout` and the counter runs until the synchronised `above` falls below a trip 11 to 17 mV under `vcm` | 0.56 uA (low) or 2.24 uA (high), 0.45 V at full scale, about 236 counts |
 | clear | the code is latched with `valid`, and the hard reset empties Cf | 8 cycles, longer while `hit` stays high |
 | release | the soft reset and the servo return | 16 cycles |
 
-The full-scale code follows from the chain: 5 pC over 10 is 0.5 pC, which gives 0.45 V on the 1.1 pF unit, and 0.533 uA takes 0.93 us to remove it, which is 232 cycles of 4 ns. The high range has four units of Cf and four units of discharge current, so the same count means four times the charge. The code carries a constant offset of about two cycles from the synchroniser of `above`.
+The full-scale code follows from the chain: 5 pC over 10 is 0.5 pC, which gives 0.45 V on the 1.1 pF unit, and 0.56 uA takes 0.88 us to remove it, which is 221 cycles of 4 ns. The share that reaches Cf is nearer 0.093 than 0.1, and the discharge down to a trip below `vcm`, the comparator's delay and the synchroniser of `above` add a pedestal of about 16 counts, so full scale reads about 236 at typical. The high range has four units of Cf and four units of discharge current, so the same count means four times the charge.
 
 The analog cells are xschem schematics on sg13_lv devices, rppd, rhigh and cap_cmim, and the levels above them are hand-written SPICE (`spice/frontend.spice`, `spice/channel.spice`). The control logic runs as its RTL in Icarus through ngspice's `d_cosim`, behind kit buffers and inverters. The input stage and the regulation amplifier are drawn, and the channel simulates their extracted netlists, while the other cells are simulated from their schematics with estimated wire loads.
 
@@ -575,7 +575,7 @@ The model bench (`model/bench.py`, bench `model`) writes one ngspice deck, runs 
 | i_residual, q_pedestal (each range) | slope of `vout` over the second half of the window, and the step that is left | conversion with no charge |
 | end_offset, end_delay | straight line through the level of `vout - vcm` at the fall of `above` against the ramp's slope, slow ramps (0.45 V/us) and a fast one (1.6 to 2 V/us, high-range current on the unit Cf) | every conversion |
 | vout_max | highest `vout` in the window | 2.4 times low-range full scale |
-| hit_threshold, hit_delay, hit_tau | for each filter time constant from 3 to 30 ns, the threshold and delay that give the measured `hit` delays of 0.5 and 18 pC through the model's own filters, and the time constant whose delays fit the other five charges best; the bench fails if no time constant gives the delay of 0.5 pC | every pulse |
+| hit_threshold, hit_delay, hit_tau | the threshold and delay that give the measured `hit` delays of 0.5 and 18 pC through the model's own filters, with the 7 ns design filter or, where the 0.5 pC pulse fires later than that filter's peak allows, the shortest longer one that can; the bench fails if none up to 30 ns can | every pulse |
 | share_low_N, share_high_N | charge into the integrator pin within 300 ns of a half-scale pulse, less the residual before it, over the charge at `in`, at zero swing | code slots 0 to 15 |
 | share_droop_low, share_droop_high | the droop that brings the shares of the 20, 50 and 90 % pulses at code 8 to one share at zero swing through the model's own swing equation, and each code's share at zero swing from it | code 8 slot |
 
@@ -649,8 +649,12 @@ The model bench took 4 to 4.5 minutes a corner on one core, and the RTL's codes 
 - **Model 2 to 3 counts low at 20 %.** The model took the idle level of `vout` as `vcm` and switched its discharge current on at once. In idle `vout` sits 2 mV above `vcm` at typ (the servo's offset), and the integrator pin lacks about 1.7 ns worth of discharge current at the start (the source's switching edge and its first tens of nanoseconds). Both are now measured, and the gain errors went from 0.93 / 1.37 % to 0.93 / 0.74 % at typ and from 1.63 / 2.66 % to 2.26 / 2.02 % at fast_cold (low / high range).
 - **Share scattered over the codes.** Taken at the front end's output right after the servo's switch step, the low-range share scattered by 1 % between codes. Each pulse now starts from a hard reset with the null held, and the current into the integrator just before it is taken off. The shares of the 16 codes then lie within 0.1 % of each other at typ.
 - **String `case` in Icarus.** `case` on a `string` variable stopped every run with "%cmp/u operand width mismatch" in Icarus 13. The parameter reader uses an `if` chain.
-- **Smallest charge after its own peak.** At slow_hot the 0.5 pC pulse trips `hit` 27 ns after its start, later than the model's filtered current peaks, so no threshold gave that delay. The comparator's overdrive, which the model leaves out, is smallest there. The bench now sets the threshold at 98 % of that peak, so the model fires on 0.5 pC just as the transistors do.
-- **Dead zone at the bottom of the range.** Charges below about 3.5 % of full scale read 0, because the end comparator trips 10 mV above `vcm` and the pedestal is negative, both as measured on the transistors. The INL over 1 to 100 % of full scale is therefore 2.0 to 4.2 %, above the 1 % of the stretch row, while from 5 % up it is 0.3 to 1.0 %. The row stays missed.
+- **Smallest charge after its own peak.** At slow_hot the 0.5 pC pulse trips `hit` 27 ns after its start, later than the model's filtered current peaks with the 7 ns design filter, so no threshold gave that delay. The comparator's overdrive, which the model leaves out, is smallest there. The first bench then set the threshold at 98 % of that peak without a word. The fit now starts from the design filter and takes the shortest longer one (in 0.5 ns steps up to 30 ns) with which the threshold gives both delays, writes it as the measured `hit_tau`, and fails if none does.
+- **A least-squares fit of the filter ran to its bound.** Fitting the filter to the delays of all seven charges at typ made the error fall steadily up to 60 ns (from 3.3 ns rms at 6 ns to 1.4 ns at 60 ns), because a longer filter stands in for the overdrive delay of the middle charges. The filter is therefore the shortest that reproduces the smallest charge, not a best fit.
+- **Droop biased by the previous pulse.** In the known-answer test the droop came out 3 % low (0.122 for 0.126 per volt), because the pulses of a code slot were 420 ns apart and the tail of the one before was still flowing when the current before a pulse was taken as its baseline. The pulses are now 600 ns apart, and the droop comes back within 0.02 %.
+- **Discharge lag counted the pulse's tail.** The lag took the current at the discharge edge against its steady value, but the tail of a 20 % pulse still flows there, and the model integrates that tail itself. On the ideal integrator the first formula gave 2.47 ns for 1.5 ns. The residual and the tail's 40 ns decay are now taken off first, which gives 1.53 ns there. The lag at typ is now 0.90 ns, against 1.71 ns in the first release.
+- **Hit-driven starts off the prediction.** With the forced conversion used only under the discriminator's threshold, the smoke test read 236 for a predicted 238 at low-range full scale, because the servo's proportional path takes part of the charge that reaches Cf before the hold. The sweep forces every conversion (see the block bench above).
+- **Dead zone at the bottom of the range.** Charges below about 3.5 % of full scale read 0, because the end comparator tripped 10 mV above `vcm` and the pedestal is negative, both as measured on the transistors. The INL over 1 to 100 % of full scale was 1.9 to 4.3 %, above the 1 % of the stretch row, while from 5 % up it was 0.3 to 1.0 %. The trip now lies below the zero-charge level (see the end comparator).
 
 ## Front-end layout
 
