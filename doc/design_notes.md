@@ -207,14 +207,16 @@ The discharge source returns the charge at a constant current. It has four ident
 
 The unit current was 0.533 uA (nine units on 12 fingers) in the first release. It rose by 5 % when the end comparator's trip moved below `vcm`, because the longer discharge to the new trip added 9 to 14 counts at full scale, and slow_cold would otherwise have come within a few counts of the 254 ceiling. Both ratios are whole fingers, so the step holds at every corner:
 
-| Corner | low range, uA | high range, uA | change from 9 units on 12 fingers |
-|---|---|---|---|
-| typ | 0.5622 | 2.2489 | +5.0 % |
-| slow_hot | 0.5591 | 2.2363 | |
-| slow_cold | 0.5572 | 2.2287 | +5.0 % |
-| fast_cold | 0.5648 | 2.2592 | |
+The whole channel with the new trip and current (`signoff sim signoff/channel.toml channel --corner CORNER`, front end extracted, other cells from their schematics, pulses at six clock phases):
 
-These are the source's own currents into 0.3 V, from a DC deck of the schematic at each corner (`build/` only, not kept as a bench). The model bench gives the current that reaches Cf (see the model).
+| Corner | codes at 10, 40, 100 %, low range | high range | code gap, low / high (60 min) | full scale, low / high (205 to 250 at typ, 254 max) |
+|---|---|---|---|---|
+| typ | 39, 105, 235 | 39, 106, 237 | 66 / 67 | 235 / 237 |
+| slow_hot | 44, 111, 240 | 44, 111, 242 | 67 / 67 | 240 / 242 |
+| slow_cold | 40, 107, 240 | 41, 108, 242 | 67 / 67 | 240 / 242 |
+| fast_cold | 34, 100, 228 | 36, 102, 233 | 66 / 66 | 228 / 233 |
+
+Full scale keeps 12 counts below the ceiling at the worst corners. The gap fell from 69 to 71 to 66 or 67, as the higher current predicts. The source's own current and the current that reaches Cf, from the model bench at each corner, are in the model's results.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -600,7 +602,7 @@ The own row on the prediction is what checks the model's equations against its o
 | discharge_lag | +2.3 % (of 1.5 ns) |
 | end_offset, end_delay | -0.02 %, +0.02 % |
 
-The limit is 1 % for the first six, 5 % for the lag and 10 to 15 % for the discriminator, whose delays fall on the model's 100 ps step. The high-range pedestal carries the decay of the low-range event's residual step through the soft reset, and the discharge current the tail of the pulse at the discharge edge, both of which the model reproduces as well. A transistor conversion is counted as the time from the discharge edge to the end comparator's fall times 250 MHz (`transistor_counts_*`), which leaves out the 1.5 counts of latency that the gain does not see.
+The test allows 1 % on every parameter but the discharge lag (5 %) and the discriminator's threshold and delay (2 and 5 %, because its delays fall on the model's 100 ps step). Two more tests give the discriminator fit a small charge that fires after its peak: it must take a longer filter where one reproduces the delay and fail where none does. The high-range pedestal carries the decay of the low-range event's residual step through the soft reset, and the discharge current the tail of the pulse at the discharge edge, both of which the model reproduces as well. A transistor conversion is counted as the time from the discharge edge to the end comparator's fall times 250 MHz (`transistor_counts_*`), which leaves out the 1.5 counts of latency that the gain does not see.
 
 ### Results
 
