@@ -31,7 +31,11 @@ DESIGN = {
 }
 
 # Transistor timeline, in seconds
-HIT_AFTER_PULSE = 10e-9
+# Each conversion starts at its pulse's start, as a forced conversion does in the
+# model's sweep. A start 10 ns later, as from the discriminator, lets the servo's
+# proportional path take part of the charge before the hold, which made the
+# transistors' high-range gain 1 to 3 % lower than the forced model's.
+START_AFTER_PULSE = 0.0
 WINDOW = 49 * CLOCK          # 48 cycles and the synchroniser
 FIRST_EVENT = 5e-6
 EVENT_SPACING = 4e-6
@@ -94,7 +98,7 @@ def timeline():
     lines["acq"].set(1e-6, 0)
 
     def conversion(t_pulse, high, connect, charge, discharged):
-        t_hit = t_pulse + HIT_AFTER_PULSE
+        t_hit = t_pulse + START_AFTER_PULSE
         lines["soft"].set(t_hit, 0)
         lines["hold"].set(t_hit + 1e-12, 1)
         if connect:
