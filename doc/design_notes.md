@@ -565,7 +565,7 @@ The model predicts its own code with `predict_code(charge, range, window, dac_co
 
 ### Parameters and the block bench
 
-The model bench (`model/bench.py`, bench `model`) writes one ngspice deck, runs it at the corner and takes every parameter from it. The deck instantiates the blocks as `analog_channel` does, with three ammeters on the integrator node (front-end output, integrator pin, discharge source). The controls come from bench sources through kit buffers, timed as the logic times them, and the SiPM pulses have a 1 ns rise and a 40 ns decay into 50 pF.
+The model bench (`model/bench.py`, bench `model`) writes one ngspice deck, runs it at the corner and takes every parameter from it. The deck instantiates the blocks as `analog_channel` does, with three ammeters on the integrator node (front-end output, integrator pin, discharge source). The controls come from bench sources through kit buffers, timed as the logic times a forced conversion from each pulse's start, and the SiPM pulses have a 1 ns rise and a 40 ns decay into 50 pF.
 
 | Parameter | Measured as | Deck event |
 |---|---|---|
@@ -581,7 +581,7 @@ The model bench (`model/bench.py`, bench `model`) writes one ngspice deck, runs 
 | share_low_N, share_high_N | charge into the integrator pin within 300 ns of a half-scale pulse, less the residual before it, over the charge at `in`, at zero swing | code slots 0 to 15 |
 | share_droop_low, share_droop_high | the droop that brings the shares of the 20, 50 and 90 % pulses at code 8 to one share at zero swing through the model's own swing equation, and each code's share at zero swing from it | code 8 slot |
 
-Each code slot steps the DAC code with `acquire` high for 5 us, tracks for 2 us, raises `hold` and clears the servo's switch step with a hard reset, and then takes each pulse from a hard reset of its own. The deck takes about 3.5 minutes at a corner on one core and the model's 200 conversions in Icarus about 40 s.
+Each code slot steps the DAC code with `acquire` high for 5 us, tracks for 2 us, raises `hold` and clears the servo's switch step with a hard reset, and then takes each pulse from a hard reset of its own, 600 ns apart. The deck takes about 3.5 minutes at a corner on one core and the model's 200 conversions in Icarus about 40 s.
 
 The bench then runs the model with the RTL: 64 charges a range from 1 to 100 % of full scale, the points at 20, 50, 80 and 90 %, and 20 and 90 % at every DAC code. Each is a forced conversion, from a rising edge on the RTL's `trigger` at the pulse's start, so charges under the discriminator's threshold convert too. Charges above it are forced as well, because a start from the model's own `hit` comes after part of the pulse has reached Cf, and the servo's proportional path takes a little of that before the hold. The prediction leaves this out, and it cost 2 counts at full scale in the smoke test, so hit-driven starts are left to the logic bench, which allows 1 % there. The bench prints the steps over 20, 50 and 80 % (`min_step_counts`), the INL over 1 to 100 % against the best straight line in % of its code at full scale (`inl_pct`), the INL from 5 % up under its own name (`inl_from_5pct_low_pct`, `inl_from_5pct_high_pct`), the gain between 20 and 90 % against the transistor conversions (`gain_error_pct`), and the largest difference between a code and the model's own prediction (`prediction_miss_counts`, own row `model_prediction_miss`, 1 count at most).
 
@@ -655,6 +655,7 @@ The model bench took 4 to 4.5 minutes a corner on one core, and the RTL's codes 
 - **A least-squares fit of the filter ran to its bound.** Fitting the filter to the delays of all seven charges at typ made the error fall steadily up to 60 ns (from 3.3 ns rms at 6 ns to 1.4 ns at 60 ns), because a longer filter stands in for the overdrive delay of the middle charges. The filter is therefore the shortest that reproduces the smallest charge, not a best fit.
 - **Droop biased by the previous pulse.** In the known-answer test the droop came out 3 % low (0.122 for 0.126 per volt), because the pulses of a code slot were 420 ns apart and the tail of the one before was still flowing when the current before a pulse was taken as its baseline. The pulses are now 600 ns apart, and the droop comes back within 0.02 %.
 - **Discharge lag counted the pulse's tail.** The lag took the current at the discharge edge against its steady value, but the tail of a 20 % pulse still flows there, and the model integrates that tail itself. On the ideal integrator the first formula gave 2.47 ns for 1.5 ns. The residual and the tail's 40 ns decay are now taken off first, which gives 1.53 ns there. The lag at typ is now 0.90 ns, against 1.71 ns in the first release.
+- **High-range gain 4 % above the transistors at fast_cold.** With the pulses of a code slot 600 ns apart, the share of the high range at fast_cold came out at 0.0999, and the model's gain error in the high range went from 1.98 % in the first release to 4.03 % (model bench at fast_cold, the other corners 1.2 to 1.7 %). The transistor conversions of the block deck started 10 ns after their pulse, as a hit does, and the servo's proportional path took part of the charge that arrived before the hold, while the model's sweep forces every conversion at the pulse's start. Taken from the events themselves, the high-range share at zero swing was 0.0987 at 20 % and 0.0968 at 90 %, against 0.0999 in the slot. The transistor conversions now start at the pulse's start too.
 - **Hit-driven starts off the prediction.** With the forced conversion used only under the discriminator's threshold, the smoke test read 236 for a predicted 238 at low-range full scale, because the servo's proportional path takes part of the charge that reaches Cf before the hold. The sweep forces every conversion (see the block bench above).
 - **Dead zone at the bottom of the range.** Charges below about 3.5 % of full scale read 0, because the end comparator tripped 10 mV above `vcm` and the pedestal is negative, both as measured on the transistors. The INL over 1 to 100 % of full scale was 1.9 to 4.3 %, above the 1 % of the stretch row, while from 5 % up it was 0.3 to 1.0 %. The trip now lies below the zero-charge level (see the end comparator).
 
