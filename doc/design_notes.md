@@ -205,7 +205,7 @@ At power-up the logic holds the channel in reset with the clock stopped, and `ac
 
 The discharge source returns the charge at a constant current. It has four identical PMOS units of 0.56 uA, each a long device (2/8) under a short cascode (2/0.5). The first unit serves both ranges and the other three join it in the high range (2.24 uA), so the ratio of the ranges is a count of identical units. Each unit is steered by a pair of minimum NMOS switches either into `iout` or into a dump diode that sits near 0.31 V at typical, close to the level of `iout`, so the steering step is a fraction of a count. The unit gate is a PMOS diode of ten units fed by a stacked-cascode NMOS copy of the bias (14 of the 25 fingers of the 10 uA diode, 5.6 uA), so the reference and the units share their finger width, and the NMOS copy sees the same drain voltage as its diode.
 
-The unit current was 0.533 uA (nine units on 12 fingers) in the first release. It rose by 5 % when the end comparator's trip moved below `vcm`, because the longer discharge to the new trip added 9 to 14 counts at full scale, and slow_cold would otherwise have come within a few counts of the 254 ceiling. Both ratios are whole fingers, so the step holds at every corner:
+The unit current was 0.533 uA (nine units on 12 fingers) in the first release. It rose by 5 % when the end comparator's trip moved below `vcm`, because the longer discharge to the new trip added 9 to 14 counts at full scale, and slow_cold would otherwise have come within a few counts of the 254 ceiling. Both ratios are whole fingers, so the step is the same at every corner. The model bench measures the source's own current at 0.557 to 0.569 uA (low range) and 2.229 to 2.275 uA (high range) over the four corners, 5 % above the first release, and 0.50 to 0.52 uA and 2.17 to 2.21 uA of it reach Cf (see the model's results).
 
 The whole channel with the new trip and current (`signoff sim signoff/channel.toml channel --corner CORNER`, front end extracted, other cells from their schematics, pulses at six clock phases):
 
@@ -606,42 +606,43 @@ The test allows 1 % on every parameter but the discharge lag (5 %) and the discr
 
 ### Results
 
-Figures below come from the model bench in the whole run of `.ci/run` on a clean clone (`signoff run signoff/channel.toml`), with the front end extracted and every other block from its schematic. Gains are in counts per pC between 20 and 90 % of full scale at DAC code 8, the model's from its codes and the transistors' from the discharge times. Values are given as low range / high range.
+Figures below come from `signoff sim signoff/channel.toml model --corner CORNER` on this branch, one corner at a time, with the front end extracted and every other block from its schematic. Gains are in counts per pC between 20 and 90 % of full scale at DAC code 8, the model's from its codes and the transistors' from the discharge times. Values are given as low range / high range.
 
 | Figure | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| min_step_counts, 50-20 % and 80-50 % (limit 1) | 70, 70 / 70, 70 | 70, 68 / 71, 69 | 71, 70 / 72, 70 | 70, 69 / 69, 69 |
-| gain_error_pct (limit 3) | 0.92 / 1.38 | 1.43 / 0.99 | 0.15 / 1.56 | 2.20 / 1.98 |
-| model gain | 46.29 / 11.64 | 45.43 / 11.64 | 46.86 / 11.86 | 46.29 / 11.50 |
-| transistor gain | 45.87 / 11.48 | 46.09 / 11.53 | 46.79 / 11.67 | 45.29 / 11.28 |
-| model gain over DAC codes 0 to 15 | 46.29 / 11.64 to 11.71 | 45.43 to 45.71 / 11.57 to 11.64 | 46.57 to 46.86 / 11.79 to 11.86 | 46.00 to 46.57 / 11.50 to 11.57 |
-| inl_pct over 1 to 100 % (stretch, 1) | 3.08 / 2.25 | 4.25 / 2.99 | 3.26 / 2.58 | 2.42 / 1.90 |
-| INL over 5 to 100 % | 0.54 / 0.28 | 1.01 / 0.51 | 0.51 / 0.32 | 0.46 / 0.28 |
-| model codes at 20, 50, 80, 90 %, low range | 48, 118, 188, 210 | 50, 120, 188, 209 | 49, 120, 190, 213 | 46, 116, 185, 208 |
-| model codes at 20, 50, 80, 90 %, high range | 50, 120, 190, 213 | 52, 123, 192, 215 | 51, 123, 193, 217 | 49, 118, 187, 210 |
-| transistor counts at 10, 20, 90 %, low range | 25.3, 48.5, 209.0 | 27.3, 51.4, 212.7 | 26.6, 50.2, 214.0 | 23.1, 46.1, 204.6 |
-| transistor counts at 20, 90 %, high range | 49.9, 210.7 | 51.9, 213.3 | 52.1, 215.5 | 48.4, 206.3 |
+| min_step_counts, 50-20 % and 80-50 % (limit 1) | 67, 66 / 67, 66 | 67, 65 / 67, 67 | 68, 66 / 68, 67 | 67, 65 / 68, 66 |
+| gain_error_pct (limit 3) | 0.72 / 0.03 | 0.30 / 0.20 | 0.54 / 0.35 | 1.72 / 1.26 |
+| prediction_miss_counts (limit 1) | 1 | 1 | 1 | 1 |
+| model gain | 44.00 / 11.07 | 44.00 / 11.14 | 44.86 / 11.29 | 44.00 / 11.14 |
+| transistor gain | 43.69 / 11.08 | 43.87 / 11.12 | 44.62 / 11.25 | 43.26 / 11.00 |
+| model gain over DAC codes 0 to 15 | 44.00 to 44.29 / 11.07 | 44.00 to 44.29 / 11.14 | 44.57 to 44.86 / 11.29 | 43.71 to 44.00 / 11.14 to 11.21 |
+| inl_pct over 1 to 100 % (stretch, 1) | 0.64 / 0.28 | 0.67 / 0.43 | 0.46 / 0.25 | 0.58 / 0.22 |
+| INL over 5 to 100 % (inl_from_5pct) | 0.50 / 0.27 | 0.62 / 0.39 | 0.35 / 0.24 | 0.62 / 0.23 |
+| model codes at 20, 50, 80, 90 %, low range | 59, 126, 192, 213 | 64, 131, 196, 218 | 60, 128, 194, 217 | 55, 122, 187, 209 |
+| model codes at 20, 50, 80, 90 %, high range | 60, 127, 193, 215 | 64, 131, 198, 220 | 61, 129, 196, 219 | 57, 125, 191, 213 |
+| transistor counts at 10, 20, 90 %, low range | 37.5, 59.8, 212.7 | 42.9, 65.3, 218.8 | 38.8, 61.3, 217.5 | 33.3, 55.5, 206.9 |
+| transistor counts at 20, 90 %, high range | 60.4, 215.5 | 65.0, 220.7 | 62.2, 219.6 | 57.0, 211.1 |
 
-The parameters that the bench measured at each corner, in the same run (the bench does not print the droop, which comes from earlier `signoff sim` runs of the bench, before the DAC and discriminator changes):
+The parameters that the bench measured at each corner, in the same runs:
 
 | Parameter | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| bandwidth, MHz | 175.0 | 161.6 | 195.9 | 184.6 |
-| share at code 8, low / high | 0.0931 / 0.0981 | 0.0923 / 0.0992 | 0.0951 / 0.0993 | 0.0939 / 0.0985 |
-| droop, 1/V, low / high | 0.126 / 0.052 | 0.316 / 0.132 | 0.125 / 0.051 | 0.101 / 0.053 |
-| Cf, pF, low / high | 1.099 / 4.387 | 1.209 / 4.822 | 1.209 / 4.803 | 0.990 / 3.956 |
-| discharge current at Cf, uA, low / high | 0.487 / 2.091 | 0.474 / 2.063 | 0.492 / 2.078 | 0.494 / 2.110 |
-| discharge source's own current, uA | 0.538 / 2.151 | 0.533 / 2.133 | 0.531 / 2.123 | 0.542 / 2.167 |
-| discharge lag, ns | 1.71 | 1.88 | 1.66 | 1.52 |
-| residual, nA, low / high | -1.06 / -1.15 | -1.02 / -1.15 | -2.35 / -1.85 | -2.01 / -1.93 |
-| pedestal, fC, low / high | -4.46 / -4.11 | -2.94 / -1.51 | -2.39 / 5.79 | -6.21 / -6.67 |
+| bandwidth, MHz | 174.9 | 161.6 | 195.8 | 184.5 |
+| share at code 8, low / high | 0.0932 / 0.0986 | 0.0910 / 0.0981 | 0.0948 / 0.0988 | 0.0943 / 0.0999 |
+| droop, 1/V, low / high | 0.143 / 0.052 | 0.181 / 0.081 | 0.096 / 0.027 | 0.136 / 0.041 |
+| Cf, pF, low / high | 1.099 / 4.384 | 1.209 / 4.819 | 1.208 / 4.800 | 0.989 / 3.948 |
+| discharge current at Cf, uA, low / high | 0.512 / 2.195 | 0.497 / 2.165 | 0.517 / 2.181 | 0.519 / 2.214 |
+| discharge source's own current, uA | 0.565 / 2.258 | 0.560 / 2.239 | 0.557 / 2.229 | 0.569 / 2.275 |
+| discharge lag, ns | 0.84 | 1.02 | 0.73 | 0.66 |
+| residual, nA, low / high | -1.07 / -1.15 | -1.03 / -1.15 | -2.36 / -1.85 | -2.02 / -1.93 |
+| pedestal, fC, low / high | -4.46 / -4.11 | -2.94 / -1.51 | -2.39 / 5.79 | -6.21 / -6.66 |
 | idle level over vcm, mV | 1.99 | 1.91 | -0.68 | 2.01 |
-| end comparator offset, mV, and delay, ns | 10.0, 23.3 | 9.1, 26.8 | 7.1, 22.9 | 11.1, 21.0 |
-| output ceiling, V | 1.174 | 1.072 | 1.080 | 1.253 |
-| hit threshold, uA at the pin, and delay, ns | 8.19, 4.6 | 8.21, 6.2 | 8.21, 5.4 | 7.89, 4.2 |
+| end comparator offset, mV, and delay, ns | -14.7, 23.0 | -17.8, 26.6 | -15.5, 22.7 | -12.2, 20.8 |
+| output ceiling, V | 1.167 | 1.069 | 1.080 | 1.246 |
+| hit threshold, uA at the pin, delay, ns, and filter, ns | 8.18, 5.3, 7.0 | 8.09, 6.3, 8.0 | 8.32, 5.5, 7.0 | 7.93, 4.6, 7.0 |
 | vcm, V | 0.300 | 0.331 | 0.327 | 0.269 |
 
-The model bench took 4 to 4.5 minutes a corner on one core, and the RTL's codes never differed from the model's own prediction by more than one count (`prediction_miss_counts`). Over 1 to 100 % the INL misses the stretch row at every corner, and it comes from the bottom of the range (see the dead zone below). A transistor count plus the 1.5 counts of latency still comes out 1 to 2 counts above the model's code at 20 %, so the model's gain sits above the transistors' everywhere but in the low range at slow_hot. The largest gain error is 2.20 % (low range, fast_cold), against the row's 3 %.
+The bench took about 3.5 minutes a corner on one core. Every row of the model is met at every corner: the INL over 1 to 100 % of full scale is 0.22 to 0.67 % against the stretch row's 1 %, now that every charge crosses the end comparator's trip, and from 5 % up it is 0.23 to 0.62 %. The largest gain error is 1.72 % (low range, fast_cold), against 3 %. The RTL's codes differ from the model's own prediction by one count at most at every corner, which is the clock phase. The model's gain at one DAC code is quantised to one count over the 3.5 pC (low) and 14 pC (high) between its two charges, about 0.6 %, so the spread over the codes is at most one step. The high-range pedestal at slow_cold is positive (5.8 fC), which the straight line of the code absorbs like the negative ones elsewhere.
 
 ### Design failures met
 
