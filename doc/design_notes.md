@@ -12,11 +12,11 @@ A conversion turns that charge into a count:
 |---|---|---|
 | hit | the discriminator fires on the leading edge of `vtim`, and the logic opens the soft reset, holds the servo and (high range) connects three more Cf units, without waiting for the clock | 17 to 23 ns after the start of a 0.5 pC pulse (trigger bench) |
 | integrate | `int_cycles` clock periods after the synchronised hit, the charge collects on Cf | 48 cycles, 192 ns, 99.2 % of a 40 ns decay |
-| discharge | a constant current is steered into `iout` and the counter runs until the synchronised `above` falls | 0.53 uA (low) or 2.13 uA (high), 0.45 V at full scale, about 232 counts |
+| discharge | a constant current is steered into `iout` and the counter runs until the synchronised `above` falls below a trip 11 to 17 mV under `vcm` | 0.56 uA (low) or 2.24 uA (high), 0.45 V at full scale, about 236 counts |
 | clear | the code is latched with `valid`, and the hard reset empties Cf | 8 cycles, longer while `hit` stays high |
 | release | the soft reset and the servo return | 16 cycles |
 
-The full-scale code follows from the chain: 5 pC over 10 is 0.5 pC, which gives 0.45 V on the 1.1 pF unit, and 0.533 uA takes 0.93 us to remove it, which is 232 cycles of 4 ns. The high range has four units of Cf and four units of discharge current, so the same count means four times the charge. The code carries a constant offset of about two cycles from the synchroniser of `above`.
+The full-scale code follows from the chain: 5 pC over 10 is 0.5 pC, which gives 0.45 V on the 1.1 pF unit, and 0.56 uA takes 0.88 us to remove it, which is 221 cycles of 4 ns. The share that reaches Cf is nearer 0.093 than 0.1, and the discharge down to a trip below `vcm`, the comparator's delay and the synchroniser of `above` add a pedestal of about 16 counts, so full scale reads about 236 at typical. The high range has four units of Cf and four units of discharge current, so the same count means four times the charge.
 
 The analog cells are xschem schematics on sg13_lv devices, rppd, rhigh and cap_cmim, and the levels above them are hand-written SPICE (`spice/frontend.spice`, `spice/channel.spice`). The control logic runs as its RTL in Icarus through ngspice's `d_cosim`, behind kit buffers and inverters. The input stage and the regulation amplifier are drawn, and the channel simulates their extracted netlists, while the other cells are simulated from their schematics with estimated wire loads.
 
@@ -203,7 +203,20 @@ At power-up the logic holds the channel in reset with the clock stopped, and `ac
 
 ### Discharge source
 
-The discharge source returns the charge at a constant current. It has four identical PMOS units of 0.533 uA, each a long device (2/8) under a short cascode (2/0.5). The first unit serves both ranges and the other three join it in the high range (2.13 uA), so the ratio of the ranges is a count of identical units. Each unit is steered by a pair of minimum NMOS switches either into `iout` or into a dump diode that sits near 0.31 V at typical, close to the level of `iout`, so the steering step is a fraction of a count. The unit gate is a PMOS diode of nine units fed by a stacked-cascode NMOS copy of the bias, so the reference and the units share their finger width, and the NMOS copy sees the same drain voltage as its diode.
+The discharge source returns the charge at a constant current. It has four identical PMOS units of 0.56 uA, each a long device (2/8) under a short cascode (2/0.5). The first unit serves both ranges and the other three join it in the high range (2.24 uA), so the ratio of the ranges is a count of identical units. Each unit is steered by a pair of minimum NMOS switches either into `iout` or into a dump diode that sits near 0.31 V at typical, close to the level of `iout`, so the steering step is a fraction of a count. The unit gate is a PMOS diode of ten units fed by a stacked-cascode NMOS copy of the bias (14 of the 25 fingers of the 10 uA diode, 5.6 uA), so the reference and the units share their finger width, and the NMOS copy sees the same drain voltage as its diode.
+
+The unit current was 0.533 uA (nine units on 12 fingers) in the first release. It rose by 5 % when the end comparator's trip moved below `vcm`, because the longer discharge to the new trip added 9 to 14 counts at full scale, and slow_cold would otherwise have come within a few counts of the 254 ceiling. Both ratios are whole fingers, so the step is the same at every corner. The model bench measures the source's own current at 0.557 to 0.569 uA (low range) and 2.229 to 2.275 uA (high range) over the four corners, 5 % above the first release, and 0.50 to 0.52 uA and 2.17 to 2.21 uA of it reach Cf (see the model's results).
+
+The whole channel with the new trip and current (`signoff sim signoff/channel.toml channel --corner CORNER`, front end extracted, other cells from their schematics, pulses at six clock phases):
+
+| Corner | codes at 10, 40, 100 %, low range | high range | code gap, low / high (60 min) | full scale, low / high (205 to 250 at typ, 254 max) |
+|---|---|---|---|---|
+| typ | 39, 105, 235 | 39, 106, 237 | 66 / 67 | 235 / 237 |
+| slow_hot | 44, 111, 240 | 44, 111, 242 | 67 / 67 | 240 / 242 |
+| slow_cold | 40, 107, 240 | 41, 108, 242 | 67 / 67 | 240 / 242 |
+| fast_cold | 34, 100, 228 | 36, 102, 233 | 66 / 66 | 228 / 233 |
+
+Full scale keeps 12 counts below the ceiling at the worst corners. The gap fell from 69 to 71 to 66 or 67, as the higher current predicts. The source's own current and the current that reaches Cf, from the model bench at each corner, are in the model's results.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -220,7 +233,20 @@ The discharge source returns the charge at a constant current. It has four ident
 
 ### End comparator
 
-The end comparator tells the logic when `vout` is back at `vcm`. A PMOS pair (19/1 on the `vout` side, 16/1 on the `vcm` side) on a 10 uA tail works into NMOS diode loads (8/4), whose current is mirrored three times up into a PMOS mirror and a second stage, and a kit inverter drives `above`. The wider `vout` device puts the trip about 11 mV above `vcm`, so `above` stays low at the idle baseline and a residual offset cannot start a count on its own.
+The end comparator tells the logic when `vout` has come back below its zero-charge level. A PMOS pair (16/1 on the `vout` side, 21/1 on the `vcm` side) on a 10 uA tail works into NMOS diode loads (8/4), whose current is mirrored three times up into a PMOS mirror and a second stage, and a kit inverter drives `above`.
+
+The pair is unequal on purpose. The wider `vcm` device puts the trip 11 to 17 mV below `vcm`, under the level that `vout` reaches at the end of a window with no charge (0.5 to 4.3 mV below `vcm`, from the idle offset, the servo's switch step and the residual). Every conversion therefore crosses the trip, and the code is a straight line from zero charge with a pedestal of about 15 counts. A trip above that level, as in the first release (7 to 11 mV above `vcm`), read 0 for every charge under about 3 % of full scale. A pedestal charge injected at the hit would do the same job, but it moves `vout` by several percent of full scale in a window with no charge, which the pedestal row forbids.
+
+`above` is high in idle. The logic reads it only in DISCHARGE, and a hit makes no use of it, so that costs nothing. The trip sits well outside the comparator's own spread:
+
+| Corner | trip against `vcm`, mV | offset sigma, 30 samples, mV | zero-charge level, low range, mV | margin, sigma |
+|---|---|---|---|---|
+| typ | -13.7 | 1.17 | -2.3 | 9.8 |
+| slow_hot | -16.8 | 1.16 | -0.7 | 13.9 |
+| slow_cold | -14.5 | 1.16 | -2.3 | 10.6 |
+| fast_cold | -11.2 | 1.18 | -4.7 | 5.5 |
+
+The trip and its sigma come from `signoff sim signoff/channel.toml end_trip --corner CORNER`, without and with `--samples 30` (schematic). The deck sweeps `vout` through 1 kohm in DC at `vcm` of 0.27 and 0.33 V, the ends of the range that the bias generator gives over the corners, and the two trips agree within 0.1 mV. The zero-charge level is `vout - vcm` at the end of a window with no charge in the small-charge bench (below), which is lower in the low range than in the high range at every corner. The margin is the distance between the two in sigma of the offset, against 3 required. The trip moved by about 25 mV from the first release, which at the discharge slope of about 0.45 mV/ns is 9 to 14 counts more at every charge.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -234,6 +260,23 @@ The end comparator tells the logic when `vout` is back at `vcm`. A PMOS pair (19
 
 - **The comparator moved `vcm` by 9 mV.** A mirror-loaded first stage swung by about 0.6 V when `vout` crossed the trip, and the charge came back through the pair's gate capacitance onto `vcm`, which the integrator follows. Diode loads keep that swing to tens of millivolts.
 - **Delay of 32 ns.** The mirror-loaded first stage had a time constant of about 60 ns. The diode-loaded version takes 25 ns.
+- **Trip too close to the zero-charge level at fast_cold.** A 20/16 pair gave -8.9 mV at fast_cold, 1 mV short of the 3 sigma margin that the worst zero-charge level of the first release (-4.3 mV) needs. The pair is 21/16.
+- **No code from small charges.** With the trip 7 to 11 mV above `vcm`, charges under about 3 % of full scale read 0, and the model's INL over 1 to 100 % of full scale was 2.4 to 4.3 % (model bench, every corner). The pair now puts the trip below the zero-charge level, and the discharge current rose by 5 % to keep full scale under the ceiling.
+
+### Code from zero charge
+
+The small-charge bench (`benches/small_charge.sp`, row `small_charge_step`) shows that a charge of 1 % of full scale reads above the code of no charge in each range. It runs `analog_channel` without the logic, like the pedestal bench. Bench sources drive every control input through kit buffers on vddd as the logic does in a forced conversion: reset and acquisition until 12 us, a start every 5 us from 25 us that opens the soft reset and holds the servo (and connects the range units in the high range), the discharge 51 cycles later (the 48-cycle window, the synchroniser and the idle cycle), 8 cycles of hard reset and 16 of release. The discharge line passes through a kit `sg13g2_and2_1` with `above`, so the discharge ends when `above` falls, as the logic ends it a synchroniser later. The code is the width of the buffered discharge pulse over 4 ns, so it lacks the 1.5 counts of latency that the logic adds.
+
+The four starts are no charge and 1 % of full scale (0.05 pC) in the low range, then no charge and 1 % (0.2 pC) in the high range, at DAC code 8. A case fails when `above` is low at the start of its discharge or has not fallen 2 ns before the discharge window of 400 ns ends, and a run with fewer than four codes prints -1 as both steps. A corner takes about 35 s.
+
+| Corner | low range: no charge, 1 %, step | high range: no charge, 1 %, step |
+|---|---|---|
+| typ | 14.58, 17.08, 2.50 | 15.38, 17.76, 2.38 |
+| slow_hot | 20.11, 22.42, 2.31 | 19.85, 22.24, 2.40 |
+| slow_cold | 15.93, 18.33, 2.40 | 16.87, 19.18, 2.32 |
+| fast_cold | 10.10, 12.76, 2.66 | 12.01, 14.47, 2.46 |
+
+These are from `signoff sim signoff/channel.toml small_charge --corner CORNER` (schematic, counts of 4 ns), against 1 count at least. The 1 % step is close to the 2.3 to 2.6 counts that the gain gives, so the code is a straight line down to zero charge. The code of no charge is 10 to 20 counts. The distance from the zero-charge level down to the trip gives 3 (fast_cold) to 10 (slow_hot) of them at the discharge slope, and the comparator's delay of 21 to 27 ns about 5 to 7.
 
 ### Pedestal
 
@@ -517,7 +560,7 @@ The worst setup path runs from `hit` through the start flop to `connect`, `busy`
 
 ## Model
 
-The real-number model (`model/channel_model.sv`) stands in for `analog_channel` under the conversion control, with the same ports. `in` and `ibias` are `real` inputs in amperes, every other port is a logic level. The model steps its state every 100 ps on a grid offset by 50 ps from whole nanoseconds, so its events never share a time slot with a clock edge. Its parameters hold design values and are replaced at run time by a file of `name value` lines given as `+model_params=FILE`. An unknown name or a garbled line stops the simulation.
+The real-number model (`model/channel_model.sv`) stands in for `analog_channel` under the conversion control, with the same ports. `in` and `ibias` are `real` inputs in amperes, every other port is a logic level. The model steps its state every 100 ps on a grid offset by 50 ps from whole nanoseconds, so its events never share a time slot with a clock edge. Its parameters hold design values and are replaced at run time by a file of `name value` lines given as `+model_params=FILE`. An unknown name or a garbled line stops the simulation. Values that no bench measures carry the suffix `_design` in that file (`servo_tau_design`, `r_soft_design`, `r_acquire_design`, `r_hard_design`, `hit_hysteresis_design`, `disc_servo_tau_design`), so a reader of the file can tell them from measurements, and the model takes no other name for them.
 
 ### Equations
 
@@ -525,13 +568,13 @@ The input stage is one pole at the measured bandwidth. The servo senses what the
 
     i_int = share(range, code) * (i_front - i_base) * (1 - droop * (vout - v_hold)) + i_residual - discharge * i_discharge(range) * ibias / 10 uA
 
-on Cf(range), where `v_hold` is `vout` at the rise of `hold`. At that rise the servo's input switches add `q_pedestal` to the integrator. `connect` joins the range units with no charge of their own, so the swing shrinks by Cf_low / Cf_high. The soft reset (2.2 Mohm), the acquisition resistor (0.1 Mohm) and the hard reset (1 kohm) pull `vout` back to its idle level, `vcm + idle_offset`, while they are on. The discharge current starts `discharge_lag` after the rise of `discharge`, which stands for the charge that the source's switching edge and its first tens of nanoseconds lack. `vout` stops at the measured ceiling and at 0.05 V. `above` is `vout > vcm + end_offset`, timed from the crossing within the step and delayed by `end_delay`. `hit` compares the input current through a further 7 ns pole, less a 0.4 us baseline, with `hit_threshold` (30 % hysteresis) and is delayed by `hit_delay`. With `ibias` below 1 uA both outputs are unknown.
+on Cf(range), where `v_hold` is `vout` at the rise of `hold`. At that rise the servo's input switches add `q_pedestal` to the integrator. `connect` joins the range units with no charge of their own, so the swing shrinks by Cf_low / Cf_high. The soft reset (2.2 Mohm), the acquisition resistor (0.1 Mohm) and the hard reset (1 kohm) pull `vout` back to its idle level, `vcm + idle_offset`, while they are on. The discharge current starts `discharge_lag` after the rise of `discharge`, which stands for the charge that the source's switching edge and its first tens of nanoseconds lack. `vout` stops at the measured ceiling and at 0.05 V. `above` is `vout > vcm + end_offset`, timed from the crossing within the step and delayed by `end_delay`. The offset is negative (about -14 mV), so `above` is high in idle, as on the transistors. `hit` compares the input current through a further 7 ns pole, less a 0.4 us baseline, with `hit_threshold` (30 % hysteresis) and is delayed by `hit_delay`. With `ibias` below 1 uA both outputs are unknown.
 
 The model predicts its own code with `predict_code(charge, range, window, dac_code)`, which a testbench calls as a function of the instance. The swing follows dV/dq = share (1 - droop V) / Cf, the idle offset, the pedestal and the residual over the window and 1.5 periods of start latency are added, and the discharge runs down to the end threshold after its lag, plus the comparator's delay. The counter reads `above` through two flops, so the code is one more than the clock periods begun between the rise of `discharge` and the fall of `above`, and it stops at 255. Over the 200 conversions of the bench at typ the RTL's code and the prediction differ by at most one count.
 
 ### Parameters and the block bench
 
-The model bench (`model/bench.py`, bench `model`) writes one ngspice deck, runs it at the corner and takes every parameter from it. The deck instantiates the blocks as `analog_channel` does, with three ammeters on the integrator node (front-end output, integrator pin, discharge source). The controls come from bench sources through kit buffers, timed as the logic times them, and the SiPM pulses have a 1 ns rise and a 40 ns decay into 50 pF.
+The model bench (`model/bench.py`, bench `model`) writes one ngspice deck, runs it at the corner and takes every parameter from it. The deck instantiates the blocks as `analog_channel` does, with three ammeters on the integrator node (front-end output, integrator pin, discharge source). The controls come from bench sources through kit buffers, timed as the logic times a forced conversion from each pulse's start, and the SiPM pulses have a 1 ns rise and a 40 ns decay into 50 pF.
 
 | Parameter | Measured as | Deck event |
 |---|---|---|
@@ -539,56 +582,76 @@ The model bench (`model/bench.py`, bench `model`) writes one ngspice deck, runs 
 | cf_low, cf_high | charge into the integrator pin over the swing of `vout`, pulse to discharge | 90 % conversions |
 | i_discharge_low, i_discharge_high | mean current into the integrator pin during the discharge, with the residual added back | 20 and 90 % conversions |
 | idle_offset | `vout - vcm` in idle, before the first event | idle |
-| discharge_lag | charge that the integrator pin lacks in the first 60 ns of the discharge against its steady current, in seconds of that current | 20 % conversions |
+| discharge_lag | charge that the integrator pin lacks in the first 60 ns of the discharge against its steady current, in seconds of that current, with the residual and the pulse's 40 ns tail taken off | 20 % conversions |
 | i_residual, q_pedestal (each range) | slope of `vout` over the second half of the window, and the step that is left | conversion with no charge |
 | end_offset, end_delay | straight line through the level of `vout - vcm` at the fall of `above` against the ramp's slope, slow ramps (0.45 V/us) and a fast one (1.6 to 2 V/us, high-range current on the unit Cf) | every conversion |
 | vout_max | highest `vout` in the window | 2.4 times low-range full scale |
-| hit_threshold, hit_delay | the threshold and delay that give the measured `hit` delays of 0.5 and 18 pC through the model's own filters, or 98 % of the 0.5 pC peak where that pulse fires after its peak | every pulse |
+| hit_threshold, hit_delay, hit_tau | the threshold and delay that give the measured `hit` delays of 0.5 and 18 pC through the model's own filters, with the 7 ns design filter or, where the 0.5 pC pulse fires later than that filter's peak allows, the shortest longer one that can; the bench fails if none up to 30 ns can | every pulse |
 | share_low_N, share_high_N | charge into the integrator pin within 300 ns of a half-scale pulse, less the residual before it, over the charge at `in`, at zero swing | code slots 0 to 15 |
-| share_droop_low, share_droop_high | straight line of the share against the swing, 20, 50 and 90 % at code 8 | code 8 slot |
+| share_droop_low, share_droop_high | the droop that brings the shares of the 20, 50 and 90 % pulses at code 8 to one share at zero swing through the model's own swing equation, and each code's share at zero swing from it | code 8 slot |
 
-Each code slot steps the DAC code with `acquire` high for 5 us, tracks for 2 us, raises `hold` and clears the servo's switch step with a hard reset, and then takes each pulse from a hard reset of its own. The deck takes about 3.5 minutes at a corner on one core and the model's 200 conversions in Icarus about 40 s.
+Each code slot steps the DAC code with `acquire` high for 5 us, tracks for 2 us, raises `hold` and clears the servo's switch step with a hard reset, and then takes each pulse from a hard reset of its own, 600 ns apart. The deck takes about 3.5 minutes at a corner on one core and the model's 200 conversions in Icarus about 40 s.
 
-The bench then runs the model with the RTL: 64 charges a range from 1 to 100 % of full scale, the points at 20, 50, 80 and 90 %, and 20 and 90 % at every DAC code, each from a bench trigger at the pulse's start beside the model's own `hit`, so charges under the discriminator's threshold convert too. It prints the steps over 20, 50 and 80 % (`min_step_counts`), the INL over 1 to 100 % against the best straight line in % of its code at full scale (`inl_pct`), and the gain between 20 and 90 % against the transistor conversions (`gain_error_pct`). A transistor conversion is counted as the time from the discharge edge to the end comparator's fall times 250 MHz (`transistor_counts_*`), which leaves out the 1.5 counts of latency that the gain does not see.
+The bench then runs the model with the RTL: 64 charges a range from 1 to 100 % of full scale, the points at 20, 50, 80 and 90 %, and 20 and 90 % at every DAC code. Each is a forced conversion, from a rising edge on the RTL's `trigger` at the pulse's start, so charges under the discriminator's threshold convert too. Charges above it are forced as well, because a start from the model's own `hit` comes after part of the pulse has reached Cf, and the servo's proportional path takes a little of that before the hold. The prediction leaves this out, and it cost 2 counts at full scale in the smoke test, so hit-driven starts are left to the logic bench, which allows 1 % there. The bench prints the steps over 20, 50 and 80 % (`min_step_counts`), the INL over 1 to 100 % against the best straight line in % of its code at full scale (`inl_pct`), the INL from 5 % up under its own name (`inl_from_5pct_low_pct`, `inl_from_5pct_high_pct`), the gain between 20 and 90 % against the transistor conversions (`gain_error_pct`), and the largest difference between a code and the model's own prediction (`prediction_miss_counts`, own row `model_prediction_miss`, 1 count at most).
+
+The own row on the prediction is what checks the model's equations against its own prediction with measured parameters. The logic bench runs the model with its built-in values, in which the pedestal, the residual, the discharge lag and the droop are zero, so a sign slip in one of those terms passes there. With the measured pedestal of -4 fC on 1.1 pF, the same slip moves the code by about 4 counts, which the row fails.
+
+#### Known-answer test of the extraction
+
+`model/test_measure.py` (`make unit`) drives an ideal integrator in Python through the bench's own timeline of control lines and pulses, with known Cf, share, droop, residual, pedestal, discharge current, discharge lag, idle offset, end comparator offset and delay, and discriminator threshold, delay and filter. It writes the waveforms that the block deck would, runs the bench's whole extraction on them, and checks that each parameter comes back. The recovered errors are:
+
+| Parameter | Error |
+|---|---|
+| cf_low, cf_high | +0.04 %, +0.06 % |
+| share at every code, low / high | -0.05 % / -0.05 % |
+| share_droop_low, share_droop_high | +0.003 %, -0.02 % |
+| i_residual_low, i_residual_high | +0.04 %, +0.06 % |
+| q_pedestal_low, q_pedestal_high | +0.04 %, +0.86 % |
+| i_discharge_low, i_discharge_high | -0.37 %, -0.36 % |
+| discharge_lag | +2.3 % (of 1.5 ns) |
+| end_offset, end_delay | -0.02 %, +0.02 % |
+
+The test allows 1 % on every parameter but the discharge lag (5 %) and the discriminator's threshold and delay (2 and 5 %, because its delays fall on the model's 100 ps step). Two more tests give the discriminator fit a small charge that fires after its peak: it must take a longer filter where one reproduces the delay and fail where none does. The high-range pedestal carries the decay of the low-range event's residual step through the soft reset, and the discharge current the tail of the pulse at the discharge edge, both of which the model reproduces as well. A transistor conversion is counted as the time from the discharge edge to the end comparator's fall times 250 MHz (`transistor_counts_*`), which leaves out the 1.5 counts of latency that the gain does not see.
 
 ### Results
 
-Figures below come from the model bench in the whole run of `.ci/run` on a clean clone (`signoff run signoff/channel.toml`), with the front end extracted and every other block from its schematic. Gains are in counts per pC between 20 and 90 % of full scale at DAC code 8, the model's from its codes and the transistors' from the discharge times. Values are given as low range / high range.
+Figures below come from `signoff sim signoff/channel.toml model --corner CORNER` on this branch, one corner at a time, with the front end extracted and every other block from its schematic. Gains are in counts per pC between 20 and 90 % of full scale at DAC code 8, the model's from its codes and the transistors' from the discharge times. Values are given as low range / high range.
 
 | Figure | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| min_step_counts, 50-20 % and 80-50 % (limit 1) | 70, 70 / 70, 70 | 70, 68 / 71, 69 | 71, 70 / 72, 70 | 70, 69 / 69, 69 |
-| gain_error_pct (limit 3) | 0.92 / 1.38 | 1.43 / 0.99 | 0.15 / 1.56 | 2.20 / 1.98 |
-| model gain | 46.29 / 11.64 | 45.43 / 11.64 | 46.86 / 11.86 | 46.29 / 11.50 |
-| transistor gain | 45.87 / 11.48 | 46.09 / 11.53 | 46.79 / 11.67 | 45.29 / 11.28 |
-| model gain over DAC codes 0 to 15 | 46.29 / 11.64 to 11.71 | 45.43 to 45.71 / 11.57 to 11.64 | 46.57 to 46.86 / 11.79 to 11.86 | 46.00 to 46.57 / 11.50 to 11.57 |
-| inl_pct over 1 to 100 % (stretch, 1) | 3.08 / 2.25 | 4.25 / 2.99 | 3.26 / 2.58 | 2.42 / 1.90 |
-| INL over 5 to 100 % | 0.54 / 0.28 | 1.01 / 0.51 | 0.51 / 0.32 | 0.46 / 0.28 |
-| model codes at 20, 50, 80, 90 %, low range | 48, 118, 188, 210 | 50, 120, 188, 209 | 49, 120, 190, 213 | 46, 116, 185, 208 |
-| model codes at 20, 50, 80, 90 %, high range | 50, 120, 190, 213 | 52, 123, 192, 215 | 51, 123, 193, 217 | 49, 118, 187, 210 |
-| transistor counts at 10, 20, 90 %, low range | 25.3, 48.5, 209.0 | 27.3, 51.4, 212.7 | 26.6, 50.2, 214.0 | 23.1, 46.1, 204.6 |
-| transistor counts at 20, 90 %, high range | 49.9, 210.7 | 51.9, 213.3 | 52.1, 215.5 | 48.4, 206.3 |
+| min_step_counts, 50-20 % and 80-50 % (limit 1) | 67, 66 / 67, 66 | 67, 65 / 67, 67 | 68, 66 / 68, 67 | 67, 65 / 68, 66 |
+| gain_error_pct (limit 3) | 0.72 / 0.03 | 0.30 / 0.20 | 0.54 / 0.35 | 1.72 / 1.26 |
+| prediction_miss_counts (limit 1) | 1 | 1 | 1 | 1 |
+| model gain | 44.00 / 11.07 | 44.00 / 11.14 | 44.86 / 11.29 | 44.00 / 11.14 |
+| transistor gain | 43.69 / 11.08 | 43.87 / 11.12 | 44.62 / 11.25 | 43.26 / 11.00 |
+| model gain over DAC codes 0 to 15 | 44.00 to 44.29 / 11.07 | 44.00 to 44.29 / 11.14 | 44.57 to 44.86 / 11.29 | 43.71 to 44.00 / 11.14 to 11.21 |
+| inl_pct over 1 to 100 % (stretch, 1) | 0.64 / 0.28 | 0.67 / 0.43 | 0.46 / 0.25 | 0.58 / 0.22 |
+| INL over 5 to 100 % (inl_from_5pct) | 0.50 / 0.27 | 0.62 / 0.39 | 0.35 / 0.24 | 0.62 / 0.23 |
+| model codes at 20, 50, 80, 90 %, low range | 59, 126, 192, 213 | 64, 131, 196, 218 | 60, 128, 194, 217 | 55, 122, 187, 209 |
+| model codes at 20, 50, 80, 90 %, high range | 60, 127, 193, 215 | 64, 131, 198, 220 | 61, 129, 196, 219 | 57, 125, 191, 213 |
+| transistor counts at 10, 20, 90 %, low range | 37.5, 59.8, 212.7 | 42.9, 65.3, 218.8 | 38.8, 61.3, 217.5 | 33.3, 55.5, 206.9 |
+| transistor counts at 20, 90 %, high range | 60.4, 215.5 | 65.0, 220.7 | 62.2, 219.6 | 57.0, 211.1 |
 
-The parameters that the bench measured at each corner, in the same run (the bench does not print the droop, which comes from earlier `signoff sim` runs of the bench, before the DAC and discriminator changes):
+The parameters that the bench measured at each corner, in the same runs:
 
 | Parameter | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| bandwidth, MHz | 175.0 | 161.6 | 195.9 | 184.6 |
-| share at code 8, low / high | 0.0931 / 0.0981 | 0.0923 / 0.0992 | 0.0951 / 0.0993 | 0.0939 / 0.0985 |
-| droop, 1/V, low / high | 0.126 / 0.052 | 0.316 / 0.132 | 0.125 / 0.051 | 0.101 / 0.053 |
-| Cf, pF, low / high | 1.099 / 4.387 | 1.209 / 4.822 | 1.209 / 4.803 | 0.990 / 3.956 |
-| discharge current at Cf, uA, low / high | 0.487 / 2.091 | 0.474 / 2.063 | 0.492 / 2.078 | 0.494 / 2.110 |
-| discharge source's own current, uA | 0.538 / 2.151 | 0.533 / 2.133 | 0.531 / 2.123 | 0.542 / 2.167 |
-| discharge lag, ns | 1.71 | 1.88 | 1.66 | 1.52 |
-| residual, nA, low / high | -1.06 / -1.15 | -1.02 / -1.15 | -2.35 / -1.85 | -2.01 / -1.93 |
-| pedestal, fC, low / high | -4.46 / -4.11 | -2.94 / -1.51 | -2.39 / 5.79 | -6.21 / -6.67 |
+| bandwidth, MHz | 174.9 | 161.6 | 195.8 | 184.5 |
+| share at code 8, low / high | 0.0932 / 0.0986 | 0.0910 / 0.0981 | 0.0948 / 0.0988 | 0.0943 / 0.0999 |
+| droop, 1/V, low / high | 0.143 / 0.052 | 0.181 / 0.081 | 0.096 / 0.027 | 0.136 / 0.041 |
+| Cf, pF, low / high | 1.099 / 4.384 | 1.209 / 4.819 | 1.208 / 4.800 | 0.989 / 3.948 |
+| discharge current at Cf, uA, low / high | 0.512 / 2.195 | 0.497 / 2.165 | 0.517 / 2.181 | 0.519 / 2.214 |
+| discharge source's own current, uA | 0.565 / 2.258 | 0.560 / 2.239 | 0.557 / 2.229 | 0.569 / 2.275 |
+| discharge lag, ns | 0.84 | 1.02 | 0.73 | 0.66 |
+| residual, nA, low / high | -1.07 / -1.15 | -1.03 / -1.15 | -2.36 / -1.85 | -2.02 / -1.93 |
+| pedestal, fC, low / high | -4.46 / -4.11 | -2.94 / -1.51 | -2.39 / 5.79 | -6.21 / -6.66 |
 | idle level over vcm, mV | 1.99 | 1.91 | -0.68 | 2.01 |
-| end comparator offset, mV, and delay, ns | 10.0, 23.3 | 9.1, 26.8 | 7.1, 22.9 | 11.1, 21.0 |
-| output ceiling, V | 1.174 | 1.072 | 1.080 | 1.253 |
-| hit threshold, uA at the pin, and delay, ns | 8.19, 4.6 | 8.21, 6.2 | 8.21, 5.4 | 7.89, 4.2 |
+| end comparator offset, mV, and delay, ns | -14.7, 23.0 | -17.8, 26.6 | -15.5, 22.7 | -12.2, 20.8 |
+| output ceiling, V | 1.167 | 1.069 | 1.080 | 1.246 |
+| hit threshold, uA at the pin, delay, ns, and filter, ns | 8.18, 5.3, 7.0 | 8.09, 6.3, 8.0 | 8.32, 5.5, 7.0 | 7.93, 4.6, 7.0 |
 | vcm, V | 0.300 | 0.331 | 0.327 | 0.269 |
 
-The model bench took 4 to 4.5 minutes a corner on one core, and the RTL's codes never differed from the model's own prediction by more than one count (`prediction_miss_counts`). Over 1 to 100 % the INL misses the stretch row at every corner, and it comes from the bottom of the range (see the dead zone below). A transistor count plus the 1.5 counts of latency still comes out 1 to 2 counts above the model's code at 20 %, so the model's gain sits above the transistors' everywhere but in the low range at slow_hot. The largest gain error is 2.20 % (low range, fast_cold), against the row's 3 %.
+The bench took about 3.5 minutes a corner on one core. Every row of the model is met at every corner: the INL over 1 to 100 % of full scale is 0.22 to 0.67 % against the stretch row's 1 %, now that every charge crosses the end comparator's trip, and from 5 % up it is 0.23 to 0.62 %. The largest gain error is 1.72 % (low range, fast_cold), against 3 %. The RTL's codes differ from the model's own prediction by one count at most at every corner, which is the clock phase. The model's gain at one DAC code is quantised to one count over the 3.5 pC (low) and 14 pC (high) between its two charges, about 0.6 %, so the spread over the codes is at most one step. The high-range pedestal at slow_cold is positive (5.8 fC), which the straight line of the code absorbs like the negative ones elsewhere.
 
 ### Design failures met
 
@@ -598,8 +661,13 @@ The model bench took 4 to 4.5 minutes a corner on one core, and the RTL's codes 
 - **Model 2 to 3 counts low at 20 %.** The model took the idle level of `vout` as `vcm` and switched its discharge current on at once. In idle `vout` sits 2 mV above `vcm` at typ (the servo's offset), and the integrator pin lacks about 1.7 ns worth of discharge current at the start (the source's switching edge and its first tens of nanoseconds). Both are now measured, and the gain errors went from 0.93 / 1.37 % to 0.93 / 0.74 % at typ and from 1.63 / 2.66 % to 2.26 / 2.02 % at fast_cold (low / high range).
 - **Share scattered over the codes.** Taken at the front end's output right after the servo's switch step, the low-range share scattered by 1 % between codes. Each pulse now starts from a hard reset with the null held, and the current into the integrator just before it is taken off. The shares of the 16 codes then lie within 0.1 % of each other at typ.
 - **String `case` in Icarus.** `case` on a `string` variable stopped every run with "%cmp/u operand width mismatch" in Icarus 13. The parameter reader uses an `if` chain.
-- **Smallest charge after its own peak.** At slow_hot the 0.5 pC pulse trips `hit` 27 ns after its start, later than the model's filtered current peaks, so no threshold gave that delay. The comparator's overdrive, which the model leaves out, is smallest there. The bench now sets the threshold at 98 % of that peak, so the model fires on 0.5 pC just as the transistors do.
-- **Dead zone at the bottom of the range.** Charges below about 3.5 % of full scale read 0, because the end comparator trips 10 mV above `vcm` and the pedestal is negative, both as measured on the transistors. The INL over 1 to 100 % of full scale is therefore 2.0 to 4.2 %, above the 1 % of the stretch row, while from 5 % up it is 0.3 to 1.0 %. The row stays missed.
+- **Smallest charge after its own peak.** At slow_hot the 0.5 pC pulse trips `hit` 27 ns after its start, later than the model's filtered current peaks with the 7 ns design filter, so no threshold gave that delay. The comparator's overdrive, which the model leaves out, is smallest there. The first bench then set the threshold at 98 % of that peak without a word. The fit now starts from the design filter and takes the shortest longer one (in 0.5 ns steps up to 30 ns) with which the threshold gives both delays, writes it as the measured `hit_tau`, and fails if none does.
+- **A least-squares fit of the filter ran to its bound.** Fitting the filter to the delays of all seven charges at typ made the error fall steadily up to 60 ns (from 3.3 ns rms at 6 ns to 1.4 ns at 60 ns), because a longer filter stands in for the overdrive delay of the middle charges. The filter is therefore the shortest that reproduces the smallest charge, not a best fit.
+- **Droop biased by the previous pulse.** In the known-answer test the droop came out 3 % low (0.122 for 0.126 per volt), because the pulses of a code slot were 420 ns apart and the tail of the one before was still flowing when the current before a pulse was taken as its baseline. The pulses are now 600 ns apart, and the droop comes back within 0.02 %.
+- **Discharge lag counted the pulse's tail.** The lag took the current at the discharge edge against its steady value, but the tail of a 20 % pulse still flows there, and the model integrates that tail itself. On the ideal integrator the first formula gave 2.47 ns for 1.5 ns. The residual and the tail's 40 ns decay are now taken off first, which gives 1.53 ns there. The lag at typ is now 0.90 ns, against 1.71 ns in the first release.
+- **High-range gain 4 % above the transistors at fast_cold.** With the pulses of a code slot 600 ns apart, the share of the high range at fast_cold came out at 0.0999, and the model's gain error in the high range went from 1.98 % in the first release to 4.03 % (model bench at fast_cold, the other corners 1.2 to 1.7 %). The transistor conversions of the block deck started 10 ns after their pulse, as a hit does, and the servo's proportional path took part of the charge that arrived before the hold, while the model's sweep forces every conversion at the pulse's start. Taken from the events themselves, the high-range share at zero swing was 0.0987 at 20 % and 0.0968 at 90 %, against 0.0999 in the slot. The transistor conversions now start at the pulse's start too.
+- **Hit-driven starts off the prediction.** With the forced conversion used only under the discriminator's threshold, the smoke test read 236 for a predicted 238 at low-range full scale, because the servo's proportional path takes part of the charge that reaches Cf before the hold. The sweep forces every conversion (see the block bench above).
+- **Dead zone at the bottom of the range.** Charges below about 3.5 % of full scale read 0, because the end comparator tripped 10 mV above `vcm` and the pedestal is negative, both as measured on the transistors. The INL over 1 to 100 % of full scale was 1.9 to 4.3 %, above the 1 % of the stretch row, while from 5 % up it was 0.3 to 1.0 %. The trip now lies below the zero-charge level (see the end comparator).
 
 ## Front-end layout
 
