@@ -21,6 +21,11 @@ rbit1 bit1 code1 1k
 rbit2 bit2 code2 1k
 rbit3 bit3 code3 1k
 
+* Threshold code 4
+rthr0 vssa threshold0 1k
+rthr1 vssa threshold1 1k
+rthr2 vddd threshold2 1k
+
 * Idle controls through kit buffers
 * Soft reset with the servo tracking: a held servo leaves its hold node floating
 * and the operating point undefined.
@@ -41,7 +46,7 @@ cabove above vssa 5f
 * the integrator input and the other blocks on that node.
 xfront in iout vtim vcm b_int b_srv b_dis b_cmp b_disc code0 code1 code2 code3 ibias vdda vssa frontend
 viout iout inn dc 0
-xdisc vtim hit b_disc vdda vssa discriminator
+xdisc vtim hit b_disc threshold0 threshold1 threshold2 vdda vssa discriminator
 xint inn vcm vout soft_rst hard_rst connect acquire b_int vdda vssa integrator
 xservo vout inn hold inn acquire b_srv vdda vssa baseline_servo
 xdis inn discharge range vcm b_dis vdda vssa discharge_source

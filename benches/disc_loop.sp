@@ -17,6 +17,11 @@ rbit1 vssa code1 1k
 rbit2 vssa code2 1k
 rbit3 vddd code3 1k
 
+* Threshold code 4
+rthr0 vssa threshold0 1k
+rthr1 vssa threshold1 1k
+rthr2 vddd threshold2 1k
+
 * Idle controls through kit buffers
 xbsoft soft_rst vddd vddd vssa sg13g2_buf_1
 xbhard hard_rst vssa vddd vssa sg13g2_buf_1
@@ -32,7 +37,7 @@ cabove above vssa 5f
 
 * Analog channel as in analog_channel
 xfront in iout vtim vcm b_int b_srv b_dis b_cmp b_disc code0 code1 code2 code3 ibias vdda vssa frontend
-xdisc vtim hit b_disc vdda vssa discriminator
+xdisc vtim hit b_disc threshold0 threshold1 threshold2 vdda vssa discriminator
 xint iout vcm vout soft_rst hard_rst connect acquire b_int vdda vssa integrator
 xservo vout iout hold iout acquire b_srv vdda vssa baseline_servo
 xdis iout discharge range vcm b_dis vdda vssa discharge_source

@@ -23,6 +23,11 @@ rbit1 bit1 code1 1k
 rbit2 bit2 code2 1k
 rbit3 bit3 code3 1k
 
+* Threshold code 4
+rthr0 vssa threshold0 1k
+rthr1 vssa threshold1 1k
+rthr2 vddd threshold2 1k
+
 * Idle controls through kit buffers, connect set by the range under test
 * The soft reset stays on with the servo tracking, so the operating point is
 * defined. Over the 500 ns window its 2 Mohm is negligible beside Cf.
@@ -43,7 +48,7 @@ cabove above vssa 5f
 * viout carries the whole front-end output current into the integrator node.
 xfront in iout vtim vcm b_int b_srv b_dis b_cmp b_disc code0 code1 code2 code3 ibias vdda vssa frontend
 viout iout inn dc 0
-xdisc vtim hit b_disc vdda vssa discriminator
+xdisc vtim hit b_disc threshold0 threshold1 threshold2 vdda vssa discriminator
 xint inn vcm vout soft_rst hard_rst connect acquire b_int vdda vssa integrator
 xservo vout inn hold inn acquire b_srv vdda vssa baseline_servo
 xdis inn discharge range vcm b_dis vdda vssa discharge_source

@@ -32,6 +32,11 @@ rcode1 code_src dac_code1 1k
 rcode2 code_src dac_code2 1k
 rcode3 code_src dac_code3 1k
 
+* Threshold code 4
+rthr0 threshold0 0 1k
+rthr1 threshold1 0 1k
+rthr2 threshold2 vddd 1k
+
 * Control lines as the logic drives them, low range
 * The hit opens the soft reset and holds the servo (connect stays low). Reset is
 * asserted again at the end of the window and the next case's code and dark current
@@ -56,7 +61,7 @@ chit hit 0 5f
 cabove above 0 5f
 
 xch in ibias dac_code0 dac_code1 dac_code2 dac_code3
-+ soft_rst hard_rst connect hold discharge acquire range hit above vdda 0 analog_channel
++ soft_rst hard_rst connect hold discharge acquire range hit above threshold0 threshold1 threshold2 vdda 0 analog_channel
 
 .control
 set num_threads=1

@@ -17,6 +17,11 @@ rcode1 dac_code1 0 1k
 rcode2 dac_code2 0 1k
 rcode3 dac_code3 vddd 1k
 
+* Threshold code 4
+rthr0 threshold0 0 1k
+rthr1 threshold1 0 1k
+rthr2 threshold2 vddd 1k
+
 * Control through kit buffers
 * The servo tracks in both cases (hold low), because a held servo leaves the hold
 * node floating and the AC operating point undefined.
@@ -36,7 +41,7 @@ chit hit 0 5f
 cabove above 0 5f
 
 xch in ibias dac_code0 dac_code1 dac_code2 dac_code3
-+ soft_rst hard_rst connect hold discharge acquire range hit above vdda 0 analog_channel
++ soft_rst hard_rst connect hold discharge acquire range hit above threshold0 threshold1 threshold2 vdda 0 analog_channel
 
 .control
 set num_threads=1

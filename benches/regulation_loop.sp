@@ -28,6 +28,11 @@ rbit1 bit1 code1 1k
 rbit2 bit2 code2 1k
 rbit3 bit3 code3 1k
 
+* Threshold code 4
+rthr0 vssa threshold0 1k
+rthr1 vssa threshold1 1k
+rthr2 vddd threshold2 1k
+
 * Idle controls through kit buffers
 * Soft reset with the servo tracking: a held servo leaves its hold node floating
 * and the operating point undefined. With 0.5 mA drawn or forced, 50 uA reaches
@@ -48,7 +53,7 @@ chit hit vssa 5f
 cabove above vssa 5f
 
 * Loads of the front end as in analog_channel
-xdisc vtim hit b_disc vdda vssa discriminator
+xdisc vtim hit b_disc threshold0 threshold1 threshold2 vdda vssa discriminator
 xint iout vcm vout soft_rst hard_rst connect acquire b_int vdda vssa integrator
 xservo vout iout hold iout acquire b_srv vdda vssa baseline_servo
 xdis iout discharge range vcm b_dis vdda vssa discharge_source

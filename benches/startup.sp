@@ -23,6 +23,9 @@ rcode0 dac_code0 0 1k
 rcode1 dac_code1 0 1k
 rcode2 dac_code2 0 1k
 rcode3 dac_code3 vddd 1k
+rthr0 threshold0 0 1k
+rthr1 threshold1 0 1k
+rthr2 threshold2 vddd 1k
 ric0 int_cycles0 0 1k
 ric1 int_cycles1 0 1k
 ric2 int_cycles2 0 1k
@@ -33,7 +36,7 @@ ric5 int_cycles5 vddd 1k
 * SiPM model, dark
 csipm in 0 50p
 
-xch in ibias clk rst_n range dac_code0 dac_code1 dac_code2 dac_code3
+xch in ibias clk rst_n range dac_code0 dac_code1 dac_code2 dac_code3 threshold0 threshold1 threshold2
 + int_cycles0 int_cycles1 int_cycles2 int_cycles3 int_cycles4 int_cycles5
 + code0 code1 code2 code3 code4 code5 code6 code7 valid overflow pileup busy
 + vdda 0 vddd 0 channel

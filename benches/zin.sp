@@ -21,6 +21,11 @@ rbit1 bit1 code1 1k
 rbit2 bit2 code2 1k
 rbit3 bit3 code3 1k
 
+* Threshold code 4
+rthr0 vssa threshold0 1k
+rthr1 vssa threshold1 1k
+rthr2 vddd threshold2 1k
+
 * Idle controls through kit buffers
 * Soft reset with the servo tracking: a held servo leaves its hold node floating
 * and the operating point undefined.
@@ -38,7 +43,7 @@ cabove above vssa 5f
 
 * Analog channel as in analog_channel, with an ammeter in the servo's null line
 xfront in iout vtim vcm b_int b_srv b_dis b_cmp b_disc code0 code1 code2 code3 ibias vdda vssa frontend
-xdisc vtim hit b_disc vdda vssa discriminator
+xdisc vtim hit b_disc threshold0 threshold1 threshold2 vdda vssa discriminator
 xint iout vcm vout soft_rst hard_rst connect acquire b_int vdda vssa integrator
 xservo vout iout hold null_line acquire b_srv vdda vssa baseline_servo
 vnull iout null_line dc 0

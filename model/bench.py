@@ -178,6 +178,8 @@ def write_deck(path, header, netlist, lines, bits, pulses, t_stop):
     for b, bit in enumerate(bits):
         deck.append(f"vbit{b} bit{b} 0 {bit.pwl('{vddd}')}")
         deck.append(f"rbit{b} bit{b} code{b} 1k")
+    deck += ["", "* Threshold code 4",
+             "rthr0 0 threshold0 1k", "rthr1 0 threshold1 1k", "rthr2 vddd threshold2 1k"]
     deck += ["", "* Controls as the logic drives them, through kit buffers"]
     pins = dict(soft="soft_rst", hard="hard_rst", conn="connect", hold="hold",
                 dis="discharge", acq="acquire", range="range")
@@ -193,7 +195,7 @@ def write_deck(path, header, netlist, lines, bits, pulses, t_stop):
         "viout iout inn dc 0",
         "vcf inn inn_int dc 0",
         "vdis dis_out inn dc 0",
-        "xdisc vtim hit b_disc vdda 0 discriminator",
+        "xdisc vtim hit b_disc threshold0 threshold1 threshold2 vdda 0 discriminator",
         "xint inn_int vcm vout soft_rst hard_rst connect acquire b_int vdda 0 integrator",
         "xservo vout inn hold inn acquire b_srv vdda 0 baseline_servo",
         "xdis dis_out discharge range vcm b_dis vdda 0 discharge_source",

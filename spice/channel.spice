@@ -6,9 +6,9 @@
 * Control inputs are the outputs of kit buffers; hit and above are the kit
 * inverters inside the comparators.
 .subckt analog_channel in ibias dac_code0 dac_code1 dac_code2 dac_code3
-+ soft_rst hard_rst connect hold discharge acquire range hit above vdda vssa
++ soft_rst hard_rst connect hold discharge acquire range hit above threshold0 threshold1 threshold2 vdda vssa
 xfront in iout vtim vcm b_int b_srv b_dis b_cmp b_disc dac_code0 dac_code1 dac_code2 dac_code3 ibias vdda vssa frontend
-xdisc vtim hit b_disc vdda vssa discriminator
+xdisc vtim hit b_disc threshold0 threshold1 threshold2 vdda vssa discriminator
 xint iout vcm vout soft_rst hard_rst connect acquire b_int vdda vssa integrator
 xservo vout iout hold iout acquire b_srv vdda vssa baseline_servo
 xdis iout discharge range vcm b_dis vdda vssa discharge_source
@@ -19,13 +19,13 @@ xend vout vcm above b_cmp vdda vssa end_comparator
 * The control logic runs as its RTL in Icarus. Digital outputs reach the
 * analog cells through kit buffers on vddd, and the comparators' inverters
 * drive the logic's inputs. Bridges switch in 50 ps.
-.subckt channel in ibias clk rst_n range dac_code0 dac_code1 dac_code2 dac_code3
+.subckt channel in ibias clk rst_n range dac_code0 dac_code1 dac_code2 dac_code3 threshold0 threshold1 threshold2
 + int_cycles0 int_cycles1 int_cycles2 int_cycles3 int_cycles4 int_cycles5
 + code0 code1 code2 code3 code4 code5 code6 code7 valid overflow pileup busy
 + vdda vssa vddd vssd
 
 xana in ibias dac_code0 dac_code1 dac_code2 dac_code3
-+ soft_rst hard_rst connect hold discharge acquire range_latched hit above vdda vssa analog_channel
++ soft_rst hard_rst connect hold discharge acquire range_latched hit above threshold0 threshold1 threshold2 vdda vssa analog_channel
 
 * Clock and configuration into the logic
 * The clock pin reaches the bridge directly. A kit buffer there made every

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {discriminator: timing discriminator} -160 -840 0 0 0.5 0.5 {}
-T {Servoed timing load on vtim, 20 mV threshold with hysteresis, cascoded PMOS pair, class-A stage} -160 -800 0 0 0.25 0.25 {}
+T {Servoed timing load on vtim, threshold of 9 to 28 mV in eight steps with hysteresis, cascoded PMOS pair, class-A stage} -160 -800 0 0 0.25 0.25 {}
 T {Bias} 0 -680 0 0 0.3 0.3 {}
 T {31 kohm: cascode gate up 0.31 V} -130 -270 0 0 0.18 0.18 {}
 T {2 pF: cascode gate held at pulse rates} 50 -390 0 0 0.18 0.18 {}
@@ -37,8 +37,8 @@ T {6 pF: servo crossover below 0.5 MHz} 1740 -190 0 0 0.18 0.18 {}
 T {wire} 1890 -210 0 0 0.18 0.18 {}
 T {start-up: on only while vtim is far above its baseline} 1860 -600 0 0 0.18 0.18 {}
 T {Threshold reference} 2060 -680 0 0 0.3 0.3 {}
-T {reference string 10 uA} 2120 -665 0 0 0.18 0.18 {}
-T {1.6 kohm: 20 mV threshold with the servo offset} 2200 -520 0 0 0.18 0.18 {}
+T {reference string: 10 uA from the threshold DAC} 2120 -665 0 0 0.18 0.18 {}
+T {2.6 kohm: 2.6 mV a DAC unit, code 4 at 7 units} 2200 -520 0 0 0.18 0.18 {}
 T {16 kohm over the cascode tap} 2200 -400 0 0 0.18 0.18 {}
 T {16 kohm: cascode gates at half the baseline} 2200 -280 0 0 0.18 0.18 {}
 T {0.6 pF: filters the servo's reference tap} 1940 -528 0 0 0.18 0.18 {}
@@ -57,6 +57,14 @@ T {wire} 3370 -380 0 0 0.18 0.18 {}
 T {3 uA over the pair's gm: about 6 mV of hysteresis} 2620 -665 0 0 0.18 0.18 {}
 T {hysteresis switch, on while hit is high} 2530 -240 0 0 0.18 0.18 {}
 T {kit inverter drives hit} 3400 -270 0 0 0.18 0.18 {}
+T {Threshold DAC} 2060 560 0 0 0.3 0.3 {}
+T {ten PMOS units of 1 uA feed the reference string: every code keeps 10 uA below vthr,} 2060 590 0 0 0.18 0.18 {}
+T {and a code sets how many units pass through R2 (3 + code)} 2060 610 0 0 0.18 0.18 {}
+T {units 5u/10u, fingers as MP0: 1 uA from pb, 0.3 mV of VT sigma} 2060 630 0 0 0.18 0.18 {}
+T {base: 3 units always in R2, through a switch held on} 2000 870 0 0 0.18 0.18 {}
+T {switches 2u/0.5u a finger, wells on their sources: on, they leave the unit 0.4 V at 1.08 V} 2340 860 0 0 0.18 0.18 {}
+T {bit high: its units pass through R2 into vthr; low: straight into vthr} 2340 880 0 0 0.18 0.18 {}
+T {bit inverters on vdda, true and complement gates} 2340 1020 0 0 0.18 0.18 {}
 N -160 -700 3500 -700 {lab=vdda}
 N -160 500 3500 500 {lab=vssa}
 N -160 -340 200 -340 {lab=bias}
@@ -139,9 +147,7 @@ N 1880 -220 1880 500 {lab=vssa}
 N 1940 -480 1980 -480 {lab=vssa}
 N 1940 -700 1940 -510 {lab=vdda}
 N 1940 -450 1940 -380 {lab=vserv}
-N 2100 -650 2100 -620 {lab=vdda}
-N 2100 -700 2100 -650 {lab=vdda}
-N 2100 -590 2100 -530 {lab=vr}
+N 2100 -570 2100 -530 {lab=vr}
 N 2100 -470 2100 -410 {lab=vthr}
 N 2100 -350 2100 -290 {lab=vcasg}
 N 2100 -230 2100 500 {lab=vssa}
@@ -193,6 +199,32 @@ N 2700 -270 2700 -250 {lab=out1}
 N 2700 -250 2900 -250 {lab=out1}
 N 3300 -300 3400 -300 {lab=out2}
 N 3480 -300 3600 -300 {lab=hit}
+N 2120 650 2120 680 {lab=vdda}
+N 2120 710 2120 740 {lab=ub}
+N 2060 740 2120 740 {lab=ub}
+N 2060 740 2060 770 {lab=ub}
+N 2060 770 2060 800 {lab=ub}
+N 2420 650 2420 680 {lab=vdda}
+N 2420 710 2420 740 {lab=u0}
+N 2360 740 2480 740 {lab=u0}
+N 2360 740 2360 770 {lab=u0}
+N 2360 770 2360 800 {lab=u0}
+N 2480 740 2480 770 {lab=u0}
+N 2480 770 2480 800 {lab=u0}
+N 2720 650 2720 680 {lab=vdda}
+N 2720 710 2720 740 {lab=u1}
+N 2660 740 2780 740 {lab=u1}
+N 2660 740 2660 770 {lab=u1}
+N 2660 770 2660 800 {lab=u1}
+N 2780 740 2780 770 {lab=u1}
+N 2780 770 2780 800 {lab=u1}
+N 3020 650 3020 680 {lab=vdda}
+N 3020 710 3020 740 {lab=u2}
+N 2960 740 3080 740 {lab=u2}
+N 2960 740 2960 770 {lab=u2}
+N 2960 770 2960 800 {lab=u2}
+N 3080 740 3080 770 {lab=u2}
+N 3080 770 3080 800 {lab=u2}
 C {iopin.sym} -160 -400 0 1 {name=p1 lab=vtim}
 C {opin.sym} 3600 -300 0 0 {name=p2 lab=hit}
 C {ipin.sym} -160 -340 0 0 {name=p3 lab=bias}
@@ -247,9 +279,7 @@ C {sg13g2_pr/cap_cpara.sym} 1880 -250 0 0 {name=CW5 model=cparasitic C=2f spicep
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 -480 0 0 {name=MH l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1980 -480 0 1 {name=l21 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1900 -480 0 0 {name=l22 sig_type=std_logic lab=vtim}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -620 0 0 {name=MP3 l=2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=1.9p ps=21.36u pd=10.76u}
-C {lab_pin.sym} 2060 -620 0 0 {name=l23 sig_type=std_logic lab=pb}
-C {sg13g2_pr/rppd.sym} 2100 -500 0 0 {name=R2 w=1e-6 l=6.0e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 -500 0 0 {name=R2 w=1e-6 l=8.5e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 2100 -380 0 0 {name=R1 w=1e-6 l=62.5e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 2100 -260 0 0 {name=R1B w=1e-6 l=62.5e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 1800 -570 0 0 {name=l24 sig_type=std_logic lab=vr}
@@ -295,3 +325,61 @@ C {lab_pin.sym} 2740 -300 0 1 {name=l46 sig_type=std_logic lab=vdda}
 C {lab_wire.sym} 2700 -450 1 0 {name=l47 sig_type=std_logic lab=hs}
 C {lab_pin.sym} 2660 -300 0 0 {name=l48 sig_type=std_logic lab=out2}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 3440 -300 0 0 {name=X1 VDD=vdda VSS=vssa prefix=sg13g2_}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 680 0 0 {name=MUB l=10u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.6p ad=3.6p ps=21.44u pd=21.44u}
+C {lab_pin.sym} 2120 650 0 1 {name=l101 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2080 680 0 0 {name=l102 sig_type=std_logic lab=pb}
+C {lab_wire.sym} 2090 740 0 0 {name=l103 sig_type=std_logic lab=ub}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 800 0 0 {name=MSRB l=0.5u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.44p ad=1.44p ps=9.44u pd=9.44u}
+C {lab_pin.sym} 2020 800 0 0 {name=l104 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2060 830 0 1 {name=l105 sig_type=std_logic lab=vr}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 680 0 0 {name=MU0 l=10u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {lab_pin.sym} 2420 650 0 1 {name=l106 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2380 680 0 0 {name=l107 sig_type=std_logic lab=pb}
+C {lab_wire.sym} 2390 740 0 0 {name=l108 sig_type=std_logic lab=u0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 800 0 0 {name=MSR0 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 2320 800 0 0 {name=l109 sig_type=std_logic lab=t0b}
+C {lab_pin.sym} 2360 830 0 1 {name=l110 sig_type=std_logic lab=vr}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2460 800 0 0 {name=MST0 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 2440 800 0 0 {name=l111 sig_type=std_logic lab=t0}
+C {lab_pin.sym} 2480 830 0 1 {name=l112 sig_type=std_logic lab=vthr}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2400 900 0 0 {name=XT0A VDD=vdda VSS=vssa prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2400 980 0 0 {name=XT0B VDD=vdda VSS=vssa prefix=sg13g2_}
+C {lab_pin.sym} 2360 900 0 0 {name=l113 sig_type=std_logic lab=threshold0}
+C {lab_pin.sym} 2440 900 0 1 {name=l114 sig_type=std_logic lab=t0b}
+C {lab_pin.sym} 2360 980 0 0 {name=l115 sig_type=std_logic lab=t0b}
+C {lab_pin.sym} 2440 980 0 1 {name=l116 sig_type=std_logic lab=t0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 680 0 0 {name=MU1 l=10u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=1.9p ps=21.36u pd=10.76u}
+C {lab_pin.sym} 2720 650 0 1 {name=l117 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2680 680 0 0 {name=l118 sig_type=std_logic lab=pb}
+C {lab_wire.sym} 2690 740 0 0 {name=l119 sig_type=std_logic lab=u1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 800 0 0 {name=MSR1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {lab_pin.sym} 2620 800 0 0 {name=l120 sig_type=std_logic lab=t1b}
+C {lab_pin.sym} 2660 830 0 1 {name=l121 sig_type=std_logic lab=vr}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2760 800 0 0 {name=MST1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {lab_pin.sym} 2740 800 0 0 {name=l122 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 2780 830 0 1 {name=l123 sig_type=std_logic lab=vthr}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2700 900 0 0 {name=XT1A VDD=vdda VSS=vssa prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2700 980 0 0 {name=XT1B VDD=vdda VSS=vssa prefix=sg13g2_}
+C {lab_pin.sym} 2660 900 0 0 {name=l124 sig_type=std_logic lab=threshold1}
+C {lab_pin.sym} 2740 900 0 1 {name=l125 sig_type=std_logic lab=t1b}
+C {lab_pin.sym} 2660 980 0 0 {name=l126 sig_type=std_logic lab=t1b}
+C {lab_pin.sym} 2740 980 0 1 {name=l127 sig_type=std_logic lab=t1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 680 0 0 {name=MU2 l=10u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.3p ad=3.8p ps=32.12u pd=21.52u}
+C {lab_pin.sym} 3020 650 0 1 {name=l128 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2980 680 0 0 {name=l129 sig_type=std_logic lab=pb}
+C {lab_wire.sym} 2990 740 0 0 {name=l130 sig_type=std_logic lab=u2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 800 0 0 {name=MSR2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.12p ad=1.52p ps=14.12u pd=9.52u}
+C {lab_pin.sym} 2920 800 0 0 {name=l131 sig_type=std_logic lab=t2b}
+C {lab_pin.sym} 2960 830 0 1 {name=l132 sig_type=std_logic lab=vr}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3060 800 0 0 {name=MST2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.12p ad=1.52p ps=14.12u pd=9.52u}
+C {lab_pin.sym} 3040 800 0 0 {name=l133 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 3080 830 0 1 {name=l134 sig_type=std_logic lab=vthr}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 3000 900 0 0 {name=XT2A VDD=vdda VSS=vssa prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 3000 980 0 0 {name=XT2B VDD=vdda VSS=vssa prefix=sg13g2_}
+C {lab_pin.sym} 2960 900 0 0 {name=l135 sig_type=std_logic lab=threshold2}
+C {lab_pin.sym} 3040 900 0 1 {name=l136 sig_type=std_logic lab=t2b}
+C {lab_pin.sym} 2960 980 0 0 {name=l137 sig_type=std_logic lab=t2b}
+C {lab_pin.sym} 3040 980 0 1 {name=l138 sig_type=std_logic lab=t2}
+C {ipin.sym} -160 560 0 0 {name=p6 lab=threshold0}
+C {ipin.sym} -160 600 0 0 {name=p7 lab=threshold1}
+C {ipin.sym} -160 640 0 0 {name=p8 lab=threshold2}
