@@ -68,13 +68,22 @@ foreach code 0 1 2 3 4 5 6 7
   meas dc itrip0 when v(hit)=0.6 cross=1
   let ok = (vbase gt 0) * (itrip0 gt 0)
   set baseline = "$&vbase"
+  let start = 0
+  let vstart = -1
+  if ok gt 0
+    meas dc vstart find v(vtim) at=itrip0
+    let vstart = vstart + 8m
+    meas dc start when v(vtim)=vstart cross=1
+  end
 
   * fine sweep across the trip: 0.5 nA steps (0.012 mV at vtim) at code 4 for
-  * the offset row, 2 nA (0.05 mV) at the others. The release needs a wider
-  * window, because near the baseline the servo comes back into range and
-  * vtim flattens.
+  * the offset row, 2 nA (0.05 mV) at the others. It starts where vtim is still
+  * 8 mV above the trip, beyond the hysteresis, so that its first operating
+  * point lies on the branch with hit low. The release needs a wider window,
+  * because near the baseline the servo comes back into range and vtim
+  * flattens.
   let lo = itrip0 - 0.1u
-  let hi = itrip0 + 0.3u
+  let hi = min(max(start, itrip0 + 0.3u), itrip0 + 1.5u)
   let top = itrip0 + 1u
   let step = 2n
   if $code eq 4

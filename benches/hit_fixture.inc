@@ -16,10 +16,16 @@ rbit1 vssa code1 1k
 rbit2 vssa code2 1k
 rbit3 vddd code3 1k
 
-* Threshold code 4
-rthr0 vssa threshold0 1k
-rthr1 vssa threshold1 1k
-rthr2 vddd threshold2 1k
+* Threshold code 4, from sources that hit_timing steps through the codes
+vthr0 thr0 vssa 0
+vthr1 thr1 vssa 0
+vthr2 thr2 vssa {vddd}
+rthr0 thr0 threshold0 1k
+rthr1 thr1 threshold1 1k
+rthr2 thr2 threshold2 1k
+
+* DC sink on vtim for the trip level, off in every other analysis
+isink vtim vssa dc 0
 
 * Idle controls through kit buffers
 * The servo keeps tracking through the pulses: only hit is measured here.

@@ -15,9 +15,11 @@ let half = v(vdda) / 2
 set half = "$&half"
 let thr_mv = (v(xdisc.vf) - v(xdisc.vthr)) * 1000
 echo "threshold_mv = $&thr_mv"
+let high_level = v(vddd)
+set high_level = "$&high_level"
 
 * Baseline noise at the comparator input, an estimate: ngspice's devices are silent in transient
-noise v(xdisc.vf) inoise dec 20 1k 1g
+noise v(xdisc.vf, xdisc.vthr) inoise dec 20 1k 1g
 setplot noise2
 let noise_mv = onoise_total * 1000
 echo "baseline_noise_mv = $&noise_mv"
@@ -74,5 +76,82 @@ let peak_mv = (base - low) * 1000
 let peak_vf_mv = (fbase - flow) * 1000
 echo "peak_mv = $&peak_mv"
 echo "peak_vf_mv = $&peak_vf_mv"
+
+* Charge at the input for 1 mV at the comparator, from the 0.5 pC pulse. The
+* small-signal peak scales with the charge, so a pulse of this shape reaches a
+* threshold T from T / mv_per_pc.
+let mv_per_pc = peak_vf_mv / 0.5 * (peak_vf_mv gt 0) - 1 * (peak_vf_mv le 0)
+set mv_per_pc = "$&mv_per_pc"
+echo "mv_per_pc = $mv_per_pc"
+
+* Every threshold code: the trip level from a DC sink on vtim (as in trigger),
+* the noise at the comparator input and its mean frequency from .noise at the
+* code's own operating point, and the rate of noise hits by Rice's formula,
+* f0 * exp(-T^2 / (2 sigma^2)), with f0 = sqrt(m2 / m0) from the moments of
+* the noise power spectrum. This run has no mismatch, so T is the mean
+* threshold to first order. The save list of the transient would leave .noise
+* without data, so it is reset first.
+save all
+foreach code 0 1 2 3 4 5 6 7
+  let c = $code
+  let b2 = floor(c / 4)
+  let b1 = floor(c / 2) - 2 * b2
+  let b0 = c - 2 * floor(c / 2)
+  let v0 = b0 * $high_level
+  let v1 = b1 * $high_level
+  let v2 = b2 * $high_level
+  alter vthr0 dc = $&v0
+  alter vthr1 dc = $&v1
+  alter vthr2 dc = $&v2
+
+  op
+  let base = v(vtim)
+  set base = "$&base"
+
+  noise v(xdisc.vf, xdisc.vthr) inoise dec 20 1k 1g
+  setplot noise1
+  let f = real(frequency)
+  let power = onoise_spectrum^2
+  let m0 = integ(power)
+  let m2 = integ(power * f^2)
+  let last = length(f) - 1
+  let sigma_mv = sqrt(m0[last]) * 1000
+  let f0 = sqrt(m2[last] / m0[last])
+  set sigma = "$&sigma_mv"
+  set f0 = "$&f0"
+
+  let itrip0 = -1
+  dc isink 0 60u 0.25u
+  meas dc itrip0 when v(hit)=$half cross=1
+  let trip = -1
+  if itrip0 gt 0
+    let start = 0
+    let vstart = -1
+    meas dc vstart find v(vtim) at=itrip0
+    let vstart = vstart + 8m
+    meas dc start when v(vtim)=vstart cross=1
+    let lo = max(max(min(start, itrip0 - 1.5u), itrip0 - 4u), 0)
+    let hi = itrip0 + 0.3u
+    set low = "$&lo"
+    set high = "$&hi"
+    dc isink $low $high 10n
+    meas dc trip find v(vtim) when v(hit)=$half rise=1
+  end
+  if (trip gt 0) & ($mv_per_pc gt 0)
+    let threshold = ($base - trip) * 1000
+    let charge = threshold / $mv_per_pc
+    let rate = $f0 * exp(-threshold^2 / (2 * $sigma^2))
+    let f0_mhz = $f0 / 1e6
+    echo "threshold_c{$code}_mv = $&threshold"
+    echo "threshold_c{$code}_pc = $&charge"
+    echo "noise_c{$code}_mv = $sigma"
+    echo "f0_c{$code}_mhz = $&f0_mhz"
+    echo "noise_rate_c{$code}_hz = $&rate"
+  else
+    echo "threshold_c{$code}_mv = failed"
+    echo "threshold_c{$code}_pc = failed"
+    echo "noise_rate_c{$code}_hz = failed"
+  end
+end
 .endc
 .end

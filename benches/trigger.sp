@@ -4,6 +4,7 @@ fujin-tally timing discriminator: trigger on 10 % of the low range
 * SiPM: 50 pF with a pulse of 1 ns rise and 40 ns decay, charge q = amplitude * 39 ns
 * 0.5 pC, 10 % of the low range (delays and noise are in hit_timing)
 isipm1 vssa in exp(0 {0.5p/39n} 200n 1n 200n 40n)
+inoise vssa in dc 0 ac 1
 
 .control
 set num_threads=1
@@ -12,6 +13,16 @@ let half = v(vdda) / 2
 set half = "$&half"
 let thr_mv = (v(xdisc.vf) - v(xdisc.vthr)) * 1000
 echo "threshold_mv = $&thr_mv"
+let base = v(vtim)
+set base = "$&base"
+
+* Baseline noise at the comparator input, an estimate from .noise at this
+* sample's operating point: ngspice's devices are silent in transient
+noise v(xdisc.vf, xdisc.vthr) inoise dec 20 1k 1g
+setplot noise2
+let noise_mv = onoise_total * 1000
+set noise = "$&noise_mv"
+echo "baseline_noise_mv = $noise"
 
 save hit vtim xdisc.vf
 tran 0.1n 450n 0 0.5n
@@ -51,5 +62,38 @@ let peak_mv = (base - low) * 1000
 let peak_vf_mv = (fbase - flow) * 1000
 echo "peak_mv = $&peak_mv"
 echo "peak_vf_mv = $&peak_vf_mv"
+
+* Trip level of this sample: a DC sink on vtim takes over the trim sink's
+* current until the servo runs out of range, and then pulls vtim down to the
+* trip. vf equals vtim in DC. A coarse sweep finds the trip, and a fine one in
+* 10 nA steps (about 0.06 mV) places it. The fine sweep starts where vtim is
+* still 8 mV above the trip, beyond the hysteresis, so that its first operating
+* point lies on the branch with hit low.
+let itrip0 = -1
+dc isink 0 60u 0.25u
+meas dc itrip0 when v(hit)=$half cross=1
+let trip = -1
+if itrip0 gt 0
+  let start = 0
+  let vstart = -1
+  meas dc vstart find v(vtim) at=itrip0
+  let vstart = vstart + 8m
+  meas dc start when v(vtim)=vstart cross=1
+  let lo = max(max(min(start, itrip0 - 1.5u), itrip0 - 4u), 0)
+  let hi = itrip0 + 0.3u
+  set low = "$&lo"
+  set high = "$&hi"
+  dc isink $low $high 10n
+  meas dc trip find v(vtim) when v(hit)=$half rise=1
+end
+if trip gt 0
+  let trip_mv = ($base - trip) * 1000
+  let margin = trip_mv / $noise
+  echo "trip_threshold_mv = $&trip_mv"
+  echo "threshold_over_noise = $&margin"
+else
+  echo "trip_threshold_mv = failed"
+  echo "threshold_over_noise = failed"
+end
 .endc
 .end
