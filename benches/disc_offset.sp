@@ -81,10 +81,10 @@ foreach code 0 1 2 3 4 5 6 7
   * 8 mV above the trip, beyond the hysteresis, so that its first operating
   * point lies on the branch with hit low. The release needs a wider window,
   * because near the baseline the servo comes back into range and vtim
-  * flattens.
+  * flattens: at code 0 the release lies only 2 to 4 mV below the baseline.
   let lo = itrip0 - 0.1u
   let hi = min(max(start, itrip0 + 0.3u), itrip0 + 1.5u)
-  let top = itrip0 + 1u
+  let top = itrip0 + 4u
   let step = 2n
   if $code eq 4
     let step = 0.5n
@@ -144,7 +144,7 @@ foreach code 0 1 2 3 4 5 6 7
   if ($code eq 0) | ($code eq 4) | ($code eq 7)
     set release = -1
     if $good gt 0
-      dc iref $low $top 2n
+      dc iref $low $top 5n
       let vrelease = -1
       meas dc vrelease find v(vtim) when v(hit)=0.6 fall=1
       set release = "$&vrelease"
