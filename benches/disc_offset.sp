@@ -81,7 +81,7 @@ foreach code 0 1 2 3 4 5 6 7
   * 8 mV above the trip, beyond the hysteresis, so that its first operating
   * point lies on the branch with hit low. The release needs a wider window,
   * because near the baseline the servo comes back into range and vtim
-  * flattens: at code 0 the release lies only 2 to 4 mV below the baseline.
+  * flattens: at code 0 the release lies only about 2.6 mV below the baseline.
   let lo = itrip0 - 0.1u
   let hi = min(max(start, itrip0 + 0.3u), itrip0 + 1.5u)
   let top = itrip0 + 4u

@@ -249,16 +249,17 @@ Most of the pedestal is a step at the hit, not a current. `vout` falls by a few 
 
 ## Timing discriminator
 
-The discriminator turns the leading edge of the 1/5 copy into `hit`, which starts every conversion. Its threshold sits about 20 mV below a baseline that its own servo holds, so it is a ratio of rppd resistors in input-current terms.
+The discriminator turns the leading edge of the 1/5 copy into `hit`, which starts every conversion. Its threshold sits 9 to 28 mV below a baseline that its own servo holds, in eight steps that `threshold[2:0]` selects.
 
 | Port | Direction | Function |
 |---|---|---|
 | vtim | in | 1/5 of M0's current from the input stage, the timing load's node |
 | hit | out | high while the pulse is above the threshold, through a kit inverter |
 | bias | in | 10 uA |
+| threshold0, threshold1, threshold2 | in | threshold code, 0 or vddd through the pin's 1 kohm; code 4 is the default |
 | vdda, vssa | supply | |
 
-`vtim` carries the 200 uA of the timing mirror. Most of it (eighteen 10 uA units, about 170 uA) goes into a fixed sink mirrored from the bias, cascoded so that its output resistance stays well above the load. A 47 kohm rppd resistor to `vssa` sets the AC resistance, which comes to 21 to 25 kohm at 3 MHz together with the sinks and the servo. A trim sink with a 3.3 kohm rppd in its source takes the rest, and a slow servo sets its gate so that the baseline of `vtim` sits on the top of a reference string (0.38 to 0.40 V). The string carries 10 uA, and its top resistor (1.6 kohm) puts the comparator reference about 20 mV below the baseline. In input-current terms the threshold is a ratio of rppd resistors.
+`vtim` carries the 200 uA of the timing mirror. Most of it (eighteen 10 uA units, about 170 uA) goes into a fixed sink mirrored from the bias, cascoded so that its output resistance stays well above the load. A 47 kohm rppd resistor to `vssa` sets the AC resistance, which comes to 21 to 25 kohm at 3 MHz together with the sinks and the servo. A trim sink with a 3.3 kohm rppd in its source takes the rest, and a slow servo sets its gate so that the baseline of `vtim` sits on the top of a reference string (`vr`, 0.38 to 0.41 V at code 4). The threshold DAC feeds the string with 10 uA, and the part of it that passes through the top resistor R2 puts the comparator reference `vthr` 9 to 28 mV below the baseline.
 
 The comparator does not sit on `vtim` itself. It sees `vf`, which is `vtim` through 50 kohm of rppd into 54 fF and the gate of the pair, a pole of about 7 ns. The reason is noise (see below): the pole costs about 18 % of the pulse and removes about 40 % of the noise. The pair (PMOS, 20 um by 0.5 um, wells on the tail, 100 uA) has PMOS cascodes on both drains. Their gates sit on a tap at half of the reference string, which leaves the conducting side of the pair enough VDS at 1.08 V, and the swing of `out1` no longer reaches `vtim` through the pair's gate-drain capacitance. An NMOS mirror load, a class-A NMOS stage and a kit inverter that drives `hit` follow. The class-A stage's PMOS load has its own gate line (`pb2`), because its swing would otherwise pull the shared bias line, and with it the reference string.
 
@@ -266,12 +267,29 @@ Hysteresis comes from the class-A stage's gate line too. While `hit` is high, `o
 
 The servo is a 0.2 uA PMOS-input OTA integrating on 6 pF, reached through 200 kohm of rhigh so that its pair adds little capacitance to `vtim`. Its loop crosses over at 330 to 620 kHz. At power-up an NMOS follower from `vtim` to the servo node charges that node while `vtim` is far above its baseline, and it stays off in operation.
 
+#### Threshold DAC
+
+Ten PMOS units of 1 uA, mirrored from `pb`, feed the reference string. All ten always flow down R1 and R1B (32 kohm), so `vthr` and the cascode tap sit at the same level at every code. The code only decides how many units pass through R2 (2.6 kohm) on their way there: three base units always do, and each bit steers its 1, 2 or 4 units either into `vr` (bit high), from where they flow through R2, or straight into `vthr` (bit low). The drop across R2 is therefore (3 + code) units, about 2.6 mV a code, and the threshold is that drop plus about 1 mV of servo and comparator offset. For example, code 6 (`threshold2` and `threshold1` high) puts nine units through R2, 23.5 mV. Code 4 puts seven units (18.3 mV at typ) through R2, within 0.2 mV of the drop that the single 10 uA source of the first release gave across its 1.85 kohm R2, so the default threshold is unchanged. The ten units give 1.3 % more than that source, which lifts `vthr` and the baseline by about 5 mV.
+
+Because the current below `vthr` never changes, the code cannot move the comparator's reference or the cascode gates. The servo's reference `vr` moves with the drop across R2, which is the least that a current into R2 can do: 18 mV from code 0 to code 7, and 9 mV below its first-release level at code 0. The hysteresis depends only on the pair's current and the 3 uA switch, so it stays at 6.6 mV at every code.
+
+| Device | Size | Reason |
+|---|---|---|
+| MUB, MU0, MU1, MU2 | 5u/10u a finger; 3, 1, 2 and 4 fingers | 1 uA a unit from `pb`, fingers as wide as MP0's, so that narrow-width effects do not shift the ratio (the ten come to 1.2 % above MP0's 10 uA at every corner); 0.3 mV of VT sigma a unit |
+| MSRB, MSR0 to MSR2, MST0 to MST2 | 2u/0.5u a finger, one finger a unit | steering switches with their wells on their sources; an on switch settles at about 0.45 V of VSG and leaves its unit 0.4 V of VSD at 1.08 V |
+| MSRB | gate on `vssa` | always on, so that the base units see the same drop as the steered ones |
+| XT0A to XT2B | kit inverters on `vdda` | true and complement gates for each bit from the pin |
+| R2 | rppd 1 um by 8.5 um, 2.6 kohm | 2.6 mV a unit |
+
+The string's current used to come from one PMOS (MP3, 10u/2u), whose mismatch moved the threshold together with R2's. The ten units match better, and the offset sigma at typ fell from 2.43 to 1.95 mV (disc_offset, 30 samples).
+
 #### Benches
 
 | Bench | What it does | Figures |
 |---|---|---|
-| disc_offset | A kit PMOS mirror with a cascode stands in for the 1/5 output. The bench sweeps its reference current down in DC until the servo runs out of range and `hit` rises, repeats the sweep in 0.5 nA steps across the trip, and then sweeps up again until `hit` falls. | threshold_mv, offset_mv (against 20 mV), hysteresis_mv, load_kohm |
-| trigger | Front end with its real loads (as in zin and bandwidth) and the discriminator, idle controls. Pulses of 0.5, 5 and 20 pC (1 ns rise, 40 ns decay) start at 200, 700 and 1200 ns. `fired` is 1 when `hit` stayed low before the first pulse and rose within 150 ns of its start. A `.noise` run at the operating point gives the noise at `vf`. | fired, idle_low, delay_ns, delay_fs_low_ns, delay_fs_high_ns, double_edges, peak_mv, peak_vf_mv, baseline_noise_mv |
+| disc_offset | A kit PMOS mirror with a cascode stands in for the 1/5 output. For each threshold code the bench sweeps its reference current down in DC until the servo runs out of range and `hit` rises, repeats the sweep in fine steps across the trip (0.5 nA at code 4, 2 nA at the others), and at codes 0, 4 and 7 sweeps up again until `hit` falls. A code whose trip cannot be placed sets min_step_mv to -1. | threshold_c0_mv to threshold_c7_mv, threshold_mv and offset_mv (code 4, against 20 mV), min_step_mv, max_step_mv, hysteresis_mv (code 4), hysteresis_c0_mv, hysteresis_c7_mv, baseline_span_mv, load_kohm |
+| trigger | Front end with its real loads (as in zin and bandwidth) and the discriminator at code 4, idle controls. Pulses of 0.5 pC (1 ns rise, 40 ns decay) start at 200 ns. `fired` is 1 when `hit` stayed low before the pulse and rose within 150 ns of its start. A `.noise` run at the sample's operating point gives the noise at the comparator input (`vf` against `vthr`), and a DC sink on `vtim` finds the trip as in disc_offset. | fired, idle_low, delay_ns, double_edges, peak_mv, peak_vf_mv, baseline_noise_mv, trip_threshold_mv, threshold_over_noise |
+| hit_timing | The trigger deck with pulses of 0.5, 5 and 20 pC at 200, 700 and 1200 ns, nominal. It converts mV at the comparator into charge at the input from the 0.5 pC peak at `vf`, and for every code finds the trip with the DC sink, the noise and its mean frequency f0 from `.noise`, and the noise-hit rate by Rice's formula. | delay_ns, delay_fs_low_ns, delay_fs_high_ns, mv_per_pc, threshold_cN_mv, threshold_cN_pc, noise_cN_mv, f0_cN_mhz, noise_rate_cN_hz |
 | disc_loop | Same deck without pulses. The servo senses and drives the same node, so with `vtim` shorted its loop gain is zero, and Blackman's impedance formula gives T = Z_dead / Z_live - 1 at `vtim`. Z_dead is taken with 1 F from the servo's output node to ground, which leaves the operating point alone. | phase_margin_deg, crossover_khz, loop_gain_db |
 
 The servo loop closes inside the cell, so it cannot be opened at a port for Tian's method.
@@ -346,6 +364,9 @@ disc_offset at typ gives an offset sigma of 2.43 mV against 2.41 mV before (30 s
 - **Offset sigma of 2.6 mV.** A smaller pair raised the offset sigma to 2.5 to 2.7 mV (disc_offset, 30 samples). Longer mirror loads in the servo and the comparator brought it to 1.83 to 1.90 mV.
 - **Too little filtering.** With 33 kohm in front of the pair the noise estimate rose to 3.9 to 4.0 mV and five sigma reached the threshold at fast_cold. The resistor stays at 50 kohm.
 - **Smallest charge missed at slow_bcs.** At ss, 1.08 V and 70 C with best-case rppd, 14 of 30 samples did not fire on 0.5 pC (trigger, `make -j3 crossings`). An operating point of the trigger deck (nominal, extracted front end) showed the cause: with 16 fixed units the trim servo sat at the top of its range (`vserv` 0.59 V), so `vtim` stayed 11.8 mV above the reference at slow_bcs and 4.7 mV above it at slow_hot, which raised the threshold by as much, and the trim sink at its top cut the load to 12.7 kohm. The fixed sink now has 18 units, and RCB is 120 um, which lifts the cascode gate so that the bottom device keeps 0.18 V at a baseline of 0.33 V. The servo then sits at 0.48 V, and the load at slow_bcs is 18.2 kohm. 27 of 30 samples fire at slow_bcs, and every sample fires at slow_hot on the extracted front end. The remaining misses stand in `signoff/pending`.
+- **Threshold DAC that moved the baseline.** The first DAC sourced PMOS units into `vr` and sank NMOS units from `vthr`, which left the string at 10 uA only as long as the two kinds matched. They did not: NMOS units mirrored from `nb` pulled `vthr` and the baseline down by 35 mV at typ, and with a replica diode fed by two PMOS units they still ran 1.7 % high (the diode at 0.30 V of VDS, the units at 0.37 V) and pulled them down by 7 mV (disc_offset, typ, nominal). The PMOS units now feed the whole string, so its current no longer depends on the code, and the NMOS half is gone.
+- **Release beyond the sweep at code 0.** At code 0 the release lies only about 2.6 mV below the baseline on average, where the servo comes back into range and `vtim` flattens, and in 15 of 30 samples at typ it lay more than 1 uA of reference current above the trip, so the failed measure voided the sample. disc_offset sweeps 4 uA for the release, and a release that it still misses (1 of 30 at typ, where the code-0 threshold is 5.3 mV, below the hysteresis) no longer voids the thresholds.
+- **Fine sweep starting inside the hysteresis.** In the front-end deck the trim servo leaves `vtim` only about 6 kohm of DC slope near the trip, so the 6.6 mV of hysteresis spans about 1 uA of sink current. At codes 0 to 2 a fine sweep that started 1.5 uA short of the trip found its first operating point with `hit` already high (hit_timing, typ). Every fine sweep now starts where `vtim` is still 8 mV above the trip.
 
 ## Conversion control
 
