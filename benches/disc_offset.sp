@@ -105,7 +105,9 @@ foreach code 0 1 2 3 4 5 6 7
     * The first point past the trip ends a branch of the hysteresis loop, so the
     * solver may only reach it through its transient fallback. Check that it lies
     * on the new branch: against the line through the next two points, vtim, vf,
-    * the servo node and out1 must agree within 0.1 mV.
+    * the servo node and out1 must agree within 0.1 mV at 0.5 nA steps. The
+    * curvature of the branch grows with the square of the step, so the limit is
+    * 1.6 mV at 2 nA, still far below the swing of out1 off its branch.
     let count = length(v(hit))
     let jump = 0
     while jump lt count
@@ -128,7 +130,7 @@ foreach code 0 1 2 3 4 5 6 7
   end
   echo "trip_branch_c{$code}_mv = $branch"
 
-  let good = ($ok gt 0) * ($trip gt 0) * ($branch le 0.1)
+  let good = ($ok gt 0) * ($trip gt 0) * ($branch le 0.1 * ($step / 0.5n)^2)
   let threshold = ($baseline - $trip) * 1000
   set thresholds = ( $thresholds $&threshold )
   set baselines = ( $baselines $baseline )

@@ -24,8 +24,14 @@ rthr0 thr0 threshold0 1k
 rthr1 thr1 threshold1 1k
 rthr2 thr2 threshold2 1k
 
-* DC sink on vtim for the trip level, off in every other analysis
-isink vtim vssa dc 0
+* DC sink on vtim for the trip level, off in every other analysis. A sweep of
+* vsweep sets it: the first 20 V ramp it in 20 steps to the current that
+* vfloor gives (1 V a uA), and every further volt adds 10 nA. One sweep then
+* reaches the trip by continuation from the idle state, because a fresh
+* operating point next to the trip can land with hit high.
+vsweep sink_sweep vssa dc 0
+vfloor sink_floor vssa dc 0
+bsink vtim vssa i = 1u * v(sink_floor) * min(v(sink_sweep), 20) / 20 + 10n * max(v(sink_sweep) - 20, 0)
 
 * Idle controls through kit buffers
 * The servo keeps tracking through the pulses: only hit is measured here.

@@ -65,27 +65,30 @@ echo "peak_vf_mv = $&peak_vf_mv"
 
 * Trip level of this sample: a DC sink on vtim takes over the trim sink's
 * current until the servo runs out of range, and then pulls vtim down to the
-* trip. vf equals vtim in DC. A coarse sweep finds the trip, and a fine one in
-* 10 nA steps (about 0.06 mV) places it. The fine sweep starts where vtim is
-* still 8 mV above the trip, beyond the hysteresis, so that its first operating
-* point lies on the branch with hit low.
+* trip. vf equals vtim in DC. A coarse sweep in 0.25 uA steps finds the trip,
+* and a fine one in 10 nA steps (about 0.06 mV) places it. The fine sweep
+* ramps to where vtim is still 8 mV above the trip and continues from there,
+* so that it stays on the branch with hit low.
+alter vfloor dc = 0
 let itrip0 = -1
-dc isink 0 60u 0.25u
+dc vsweep 20 6020 25
 meas dc itrip0 when v(hit)=$half cross=1
 let trip = -1
 if itrip0 gt 0
-  let start = 0
   let vstart = -1
+  let start = 0
   meas dc vstart find v(vtim) at=itrip0
   let vstart = vstart + 8m
   meas dc start when v(vtim)=vstart cross=1
-  let lo = max(max(min(start, itrip0 - 1.5u), itrip0 - 4u), 0)
-  let hi = itrip0 + 0.3u
-  set low = "$&lo"
-  set high = "$&hi"
-  dc isink $low $high 10n
+  let sweep_floor = max(max(min(start, itrip0 - 150), itrip0 - 400), 20)
+  let floor_ua = (sweep_floor - 20) / 100
+  let sweep_end = 20 + (itrip0 + 30 - sweep_floor)
+  alter vfloor dc = $&floor_ua
+  set sweep_end = "$&sweep_end"
+  dc vsweep 0 $sweep_end 1
   meas dc trip find v(vtim) when v(hit)=$half rise=1
 end
+alter vfloor dc = 0
 if trip gt 0
   let trip_mv = ($base - trip) * 1000
   let margin = trip_mv / $noise
