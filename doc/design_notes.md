@@ -294,6 +294,55 @@ The string's current used to come from one PMOS (MP3, 10u/2u), whose mismatch mo
 
 The servo loop closes inside the cell, so it cannot be opened at a port for Tian's method.
 
+#### Threshold codes
+
+The figures in this part come from the discriminator's schematic with the front end's extraction (signoff calls such a run "on the schematic"), each from `signoff sim signoff/channel.toml BENCH --corner CORNER`, with `--samples 30` for disc_offset and trigger. The channel bench was run once at typ to check the new pins (see below), and the crossings of `make crossings` were not rerun.
+
+The threshold at the comparator input on the front end, nominal (hit_timing), and the same in charge and in noise hits. The charge is the threshold over the peak that 0.5 pC gives at `vf` in the same run (mv_per_pc: 64.1, 64.3, 65.4 and 61.5 mV/pC at typ, slow_hot, slow_cold and fast_cold), for the 40 ns pulse of the benches. The rate is Rice's, f0 exp(-T^2 / (2 sigma^2)), with sigma and f0 from `.noise` at the code's own operating point (sigma 3.62, 3.53, 3.49 and 3.58 mV, f0 48.0, 39.7, 43.3 and 54.8 MHz). A nominal run stands for the mean over mismatch.
+
+| Code | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| 0 | 10.2 mV, 0.160 pC, 890 kHz | 11.8 mV, 0.184 pC, 150 kHz | 11.3 mV, 0.172 pC, 240 kHz | 9.3 mV, 0.150 pC, 2.0 MHz |
+| 1 | 12.9 mV, 0.201 pC, 87 kHz | 14.5 mV, 0.225 pC, 8.6 kHz | 13.8 mV, 0.210 pC, 18 kHz | 11.8 mV, 0.192 pC, 240 kHz |
+| 2 | 15.5 mV, 0.241 pC, 5.2 kHz | 17.2 mV, 0.267 pC, 290 Hz | 16.4 mV, 0.251 pC, 690 Hz | 14.4 mV, 0.233 pC, 18 kHz |
+| 3 | 18.1 mV, 0.282 pC, 180 Hz | 19.8 mV, 0.308 pC, 5.7 Hz | 19.2 mV, 0.293 pC, 13 Hz | 16.9 mV, 0.275 pC, 820 Hz |
+| 4 | 20.7 mV, 0.323 pC, 3.8 Hz | 22.5 mV, 0.350 pC, 0.06 Hz | 21.6 mV, 0.331 pC, 0.2 Hz | 19.5 mV, 0.316 pC, 21 Hz |
+| 5 | 23.3 mV, 0.363 pC, 0.05 Hz | 25.1 mV, 0.391 pC, below 0.001 Hz | 24.5 mV, 0.374 pC, below 0.001 Hz | 22.0 mV, 0.357 pC, 0.4 Hz |
+| 6 | 26.0 mV, 0.405 pC, below 0.001 Hz | 27.8 mV, 0.433 pC, below 0.001 Hz | 27.0 mV, 0.413 pC, below 0.001 Hz | 24.5 mV, 0.399 pC, 0.003 Hz |
+| 7 | 28.5 mV, 0.445 pC, below 0.001 Hz | 30.5 mV, 0.475 pC, below 0.001 Hz | 29.6 mV, 0.452 pC, below 0.001 Hz | 27.1 mV, 0.440 pC, below 0.001 Hz |
+
+With the stand-in source of disc_offset the means of 30 samples sit 0.6 to 1.5 mV lower, because the servo settles at another operating point there, and the sigma is 1.8 to 2.0 mV at every code:
+
+| Code | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| 0 | 9.2 | 10.4 | 10.4 | 8.2 |
+| 1 | 11.8 | 13.1 | 13.0 | 10.7 |
+| 2 | 14.4 | 15.8 | 15.7 | 13.2 |
+| 3 | 17.0 | 18.4 | 18.3 | 15.7 |
+| 4 | 19.6 | 21.1 | 21.0 | 18.2 |
+| 5 | 22.2 | 23.8 | 23.6 | 20.7 |
+| 6 | 24.8 | 26.4 | 26.3 | 23.3 |
+| 7 | 27.5 | 29.1 | 28.9 | 25.7 |
+
+| Figure | typ | slow_hot | slow_cold | fast_cold | Bench |
+|---|---|---|---|---|---|
+| smallest step between adjacent codes over 30 samples, mV (row threshold_steps, 1 min) | 2.49 | 2.54 | 2.37 | 2.32 | disc_offset |
+| largest step, mV | 2.75 | 2.78 | 2.93 | 2.62 | disc_offset |
+| offset sigma at code 4, mV (row disc_offset_sigma at typ, 5 max) | 1.95 | 1.91 | 1.93 | 1.93 | disc_offset |
+| hysteresis at codes 0, 4 and 7, mean, mV | 6.60, 6.60, 6.61 | 7.44, 7.43, 7.42 | 6.55, 6.44, 6.54 | 6.36, 6.37, 6.38 | disc_offset |
+| move of the baseline from code 0 to code 7, mV | 17.8 to 18.8 | 18.3 to 19.1 | 18.0 to 19.1 | 17.0 to 18.0 | disc_offset |
+| 0.5 pC fires at code 4 (row disc_trigger) | 30 of 30 | 30 of 30 | 30 of 30 | 30 of 30 | trigger |
+| noise at the comparator input, mV rms (estimate) | 3.52 to 3.72 | 3.40 to 3.64 | 3.39 to 3.59 | 3.50 to 3.67 | trigger |
+| trip at code 4, mV | 17.5 to 22.9 | 19.3 to 24.6 | 18.4 to 24.2 | 16.2 to 21.6 | trigger |
+| lowest threshold over noise at code 4 | 4.83 | 5.45 | 5.25 | 4.51 | trigger |
+| noise hits of that sample by Rice, with the nominal f0 | 420 Hz | 14 Hz | 44 Hz | 2.1 kHz | trigger, hit_timing |
+| delay from `in` to `hit`, 0.5 pC, ns | 16.4 to 19.7 | 20.5 to 25.6 | 17.6 to 21.3 | 14.6 to 17.5 | trigger |
+| servo phase margin, deg (row disc_servo_pm, 45 min) | 69.8 | 73.6 | 70.7 | 66.8 | disc_loop |
+
+The noise estimate of trigger is the `.noise` run at each sample's own operating point, integrated from 1 kHz to 1 GHz on `vf` against `vthr`, so it carries the DAC's noise on `vthr` as well. The lowest sample at fast_cold keeps 4.5 sigma at code 4, which Rice's formula puts near 2 kHz of noise hits, and one code up it keeps 5.2 sigma (about 60 Hz). The system can therefore raise the code of such a channel, while the default keeps the smallest charge firing in every sample at slow_hot, where the lowest peak at `vf` is 30.5 mV against a highest trip of 24.6 mV.
+
+The steps are far from the row's limit. The 1 mV minimum is 40 % of the design step and twenty times the resolution of the sweep, so a step that falls below it means a unit or a switch that no longer works, not mismatch. Codes 0 and 1 sit within about three noise sigma and give tens of kHz to MHz of noise hits at every corner, so they are for tests. At code 0 the hysteresis is larger than the threshold in samples at about -2 sigma of offset (1 to 4 of 30 per corner, where disc_offset finds no release within its sweep), and `hit` then falls only on noise.
+
 #### Results
 
 Figures below come from the schematics of the first cut, with 16 fixed units and RCB at 100 um (see the smallest charge on the extracted front end for the present figures). The threshold and hysteresis are from `signoff sim signoff/channel.toml disc_offset --corner CORNER --samples 30`, the pulses, delays and noise from `trigger` with 30 samples (means, and the range where given), and the loop from `disc_loop` without mismatch.
