@@ -296,7 +296,7 @@ The servo loop closes inside the cell, so it cannot be opened at a port for Tian
 
 #### Threshold codes
 
-The figures in this part come from the discriminator's schematic with the front end's extraction (signoff calls such a run "on the schematic"), each from `signoff sim signoff/channel.toml BENCH --corner CORNER`, with `--samples 30` for disc_offset and trigger. The channel bench was run once at typ (`signoff sim signoff/channel.toml channel --corner typ`) with the threshold pins tied to code 4 through 1 kohm: it reads 26, 96 and 232 in the low range and 28, 98 and 236 in the high range at 10, 40 and 100 % of full scale, the codes of the first release, with a code gap of 70 and no missed hit. The crossings of `make crossings` and the other benches that carry the discriminator (zin, bandwidth, psrr, startup, pedestal, gain_code, regulation_loop, model) were not rerun.
+The figures in this part come from the discriminator's schematic with the front end's extraction (signoff calls such a run "on the schematic"), each from `signoff sim signoff/channel.toml BENCH --corner CORNER`, with `--samples 30` for disc_offset and trigger. The channel bench was run once at typ (`signoff sim signoff/channel.toml channel --corner typ`) with the threshold pins tied to code 4 through 1 kohm: it reads 26, 96 and 232 in the low range and 28, 98 and 236 in the high range at 10, 40 and 100 % of full scale, the codes of the first release, with a code gap of 70 and no missed hit. zin (7.01 to 7.11 ohm) and psrr (44.0 dB) at typ are unchanged as well. The crossings of `make crossings` and the other benches that carry the discriminator (bandwidth, startup, pedestal, gain_code, regulation_loop, model) were not rerun.
 
 The threshold at the comparator input on the front end, nominal (hit_timing), and the same in charge and in noise hits. The charge is the threshold over the peak that 0.5 pC gives at `vf` in the same run (mv_per_pc: 64.1, 64.3, 65.4 and 61.5 mV/pC at typ, slow_hot, slow_cold and fast_cold), for the 40 ns pulse of the benches. The rate is Rice's, f0 exp(-T^2 / (2 sigma^2)), with sigma and f0 from `.noise` at the code's own operating point (sigma 3.62, 3.53, 3.49 and 3.58 mV, f0 48.0, 39.7, 43.3 and 54.8 MHz). A nominal run stands for the mean over mismatch.
 
