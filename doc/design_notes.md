@@ -292,16 +292,17 @@ Most of the pedestal is a step at the hit, not a current. `vout` falls by a few 
 
 ## Timing discriminator
 
-The discriminator turns the leading edge of the 1/5 copy into `hit`, which starts every conversion. Its threshold sits about 20 mV below a baseline that its own servo holds, so it is a ratio of rppd resistors in input-current terms.
+The discriminator turns the leading edge of the 1/5 copy into `hit`, which starts every conversion. Its threshold sits 9 to 28 mV below a baseline that its own servo holds, in eight steps that `threshold[2:0]` selects.
 
 | Port | Direction | Function |
 |---|---|---|
 | vtim | in | 1/5 of M0's current from the input stage, the timing load's node |
 | hit | out | high while the pulse is above the threshold, through a kit inverter |
 | bias | in | 10 uA |
+| threshold0, threshold1, threshold2 | in | threshold code, 0 or vddd through the pin's 1 kohm; code 4 is the default |
 | vdda, vssa | supply | |
 
-`vtim` carries the 200 uA of the timing mirror. Most of it (eighteen 10 uA units, about 170 uA) goes into a fixed sink mirrored from the bias, cascoded so that its output resistance stays well above the load. A 47 kohm rppd resistor to `vssa` sets the AC resistance, which comes to 21 to 25 kohm at 3 MHz together with the sinks and the servo. A trim sink with a 3.3 kohm rppd in its source takes the rest, and a slow servo sets its gate so that the baseline of `vtim` sits on the top of a reference string (0.38 to 0.40 V). The string carries 10 uA, and its top resistor (1.6 kohm) puts the comparator reference about 20 mV below the baseline. In input-current terms the threshold is a ratio of rppd resistors.
+`vtim` carries the 200 uA of the timing mirror. Most of it (eighteen 10 uA units, about 170 uA) goes into a fixed sink mirrored from the bias, cascoded so that its output resistance stays well above the load. A 47 kohm rppd resistor to `vssa` sets the AC resistance, which comes to 21 to 25 kohm at 3 MHz together with the sinks and the servo. A trim sink with a 3.3 kohm rppd in its source takes the rest, and a slow servo sets its gate so that the baseline of `vtim` sits on the top of a reference string (`vr`, 0.38 to 0.41 V at code 4). The threshold DAC feeds the string with 10 uA, and the part of it that passes through the top resistor R2 puts the comparator reference `vthr` 9 to 28 mV below the baseline.
 
 The comparator does not sit on `vtim` itself. It sees `vf`, which is `vtim` through 50 kohm of rppd into 54 fF and the gate of the pair, a pole of about 7 ns. The reason is noise (see below): the pole costs about 18 % of the pulse and removes about 40 % of the noise. The pair (PMOS, 20 um by 0.5 um, wells on the tail, 100 uA) has PMOS cascodes on both drains. Their gates sit on a tap at half of the reference string, which leaves the conducting side of the pair enough VDS at 1.08 V, and the swing of `out1` no longer reaches `vtim` through the pair's gate-drain capacitance. An NMOS mirror load, a class-A NMOS stage and a kit inverter that drives `hit` follow. The class-A stage's PMOS load has its own gate line (`pb2`), because its swing would otherwise pull the shared bias line, and with it the reference string.
 
@@ -309,15 +310,81 @@ Hysteresis comes from the class-A stage's gate line too. While `hit` is high, `o
 
 The servo is a 0.2 uA PMOS-input OTA integrating on 6 pF, reached through 200 kohm of rhigh so that its pair adds little capacitance to `vtim`. Its loop crosses over at 330 to 620 kHz. At power-up an NMOS follower from `vtim` to the servo node charges that node while `vtim` is far above its baseline, and it stays off in operation.
 
+#### Threshold DAC
+
+Ten PMOS units of 1 uA, mirrored from `pb`, feed the reference string. All ten always flow down R1 and R1B (32 kohm), so `vthr` and the cascode tap sit at the same level at every code. The code only decides how many units pass through R2 (2.6 kohm) on their way there: three base units always do, and each bit steers its 1, 2 or 4 units either into `vr` (bit high), from where they flow through R2, or straight into `vthr` (bit low). The drop across R2 is therefore (3 + code) units, about 2.6 mV a code, and the threshold is that drop plus about 1 mV of servo and comparator offset. For example, code 6 (`threshold2` and `threshold1` high) puts nine units through R2, 23.5 mV. Code 4 puts seven units (18.3 mV at typ) through R2, within 0.2 mV of the drop that the single 10 uA source of the first release gave across its 1.85 kohm R2, so the default threshold is unchanged. The ten units give 1.3 % more than that source, which lifts `vthr` and the baseline by about 5 mV.
+
+Because the current below `vthr` never changes, the code cannot move the comparator's reference or the cascode gates. The servo's reference `vr` moves with the drop across R2, which is the least that a current into R2 can do: 18 mV from code 0 to code 7, and 9 mV below its first-release level at code 0. The hysteresis depends only on the pair's current and the 3 uA switch, so it stays at 6.6 mV at every code.
+
+| Device | Size | Reason |
+|---|---|---|
+| MUB, MU0, MU1, MU2 | 5u/10u a finger; 3, 1, 2 and 4 fingers | 1 uA a unit from `pb`, fingers as wide as MP0's, so that narrow-width effects do not shift the ratio (the ten come to 1.2 % above MP0's 10 uA at every corner); 0.3 mV of VT sigma a unit |
+| MSRB, MSR0 to MSR2, MST0 to MST2 | 2u/0.5u a finger, one finger a unit | steering switches with their wells on their sources; an on switch settles at about 0.45 V of VSG and leaves its unit 0.4 V of VSD at 1.08 V |
+| MSRB | gate on `vssa` | always on, so that the base units see the same drop as the steered ones |
+| XT0A to XT2B | kit inverters on `vdda` | true and complement gates for each bit from the pin |
+| R2 | rppd 1 um by 8.5 um, 2.6 kohm | 2.6 mV a unit |
+
+The string's current used to come from one PMOS (MP3, 10u/2u), whose mismatch moved the threshold together with R2's. The ten units match better, and the offset sigma at typ fell from 2.43 to 1.95 mV (disc_offset, 30 samples).
+
 #### Benches
 
 | Bench | What it does | Figures |
 |---|---|---|
-| disc_offset | A kit PMOS mirror with a cascode stands in for the 1/5 output. The bench sweeps its reference current down in DC until the servo runs out of range and `hit` rises, repeats the sweep in 0.5 nA steps across the trip, and then sweeps up again until `hit` falls. | threshold_mv, offset_mv (against 20 mV), hysteresis_mv, load_kohm |
-| trigger | Front end with its real loads (as in zin and bandwidth) and the discriminator, idle controls. Pulses of 0.5, 5 and 20 pC (1 ns rise, 40 ns decay) start at 200, 700 and 1200 ns. `fired` is 1 when `hit` stayed low before the first pulse and rose within 150 ns of its start. A `.noise` run at the operating point gives the noise at `vf`. | fired, idle_low, delay_ns, delay_fs_low_ns, delay_fs_high_ns, double_edges, peak_mv, peak_vf_mv, baseline_noise_mv |
+| disc_offset | A kit PMOS mirror with a cascode stands in for the 1/5 output. For each threshold code the bench sweeps its reference current down in DC until the servo runs out of range and `hit` rises, repeats the sweep in fine steps across the trip (0.5 nA at code 4, 2 nA at the others), and at codes 0, 4 and 7 sweeps up again until `hit` falls. A code whose trip cannot be placed sets min_step_mv to -1. | threshold_c0_mv to threshold_c7_mv, threshold_mv and offset_mv (code 4, against 20 mV), min_step_mv, max_step_mv, hysteresis_mv (code 4), hysteresis_c0_mv, hysteresis_c7_mv, baseline_span_mv, load_kohm |
+| trigger | Front end with its real loads (as in zin and bandwidth) and the discriminator at code 4, idle controls. Pulses of 0.5 pC (1 ns rise, 40 ns decay) start at 200 ns. `fired` is 1 when `hit` stayed low before the pulse and rose within 150 ns of its start. A `.noise` run at the sample's operating point gives the noise at the comparator input (`vf` against `vthr`), and a DC sink on `vtim` finds the trip as in disc_offset. | fired, idle_low, delay_ns, double_edges, peak_mv, peak_vf_mv, baseline_noise_mv, trip_threshold_mv, threshold_over_noise |
+| hit_timing | The trigger deck with pulses of 0.5, 5 and 20 pC at 200, 700 and 1200 ns, nominal. It converts mV at the comparator into charge at the input from the 0.5 pC peak at `vf`, and for every code finds the trip with the DC sink, the noise and its mean frequency f0 from `.noise`, and the noise-hit rate by Rice's formula. | delay_ns, delay_fs_low_ns, delay_fs_high_ns, mv_per_pc, threshold_cN_mv, threshold_cN_pc, noise_cN_mv, f0_cN_mhz, noise_rate_cN_hz |
 | disc_loop | Same deck without pulses. The servo senses and drives the same node, so with `vtim` shorted its loop gain is zero, and Blackman's impedance formula gives T = Z_dead / Z_live - 1 at `vtim`. Z_dead is taken with 1 F from the servo's output node to ground, which leaves the operating point alone. | phase_margin_deg, crossover_khz, loop_gain_db |
 
 The servo loop closes inside the cell, so it cannot be opened at a port for Tian's method.
+
+#### Threshold codes
+
+The figures in this part come from the discriminator's schematic with the front end's extraction (signoff calls such a run "on the schematic"), each from `signoff sim signoff/channel.toml BENCH --corner CORNER`, with `--samples 30` for disc_offset and trigger. The channel bench was run once at typ (`signoff sim signoff/channel.toml channel --corner typ`) with the threshold pins tied to code 4 through 1 kohm: it reads 26, 96 and 232 in the low range and 28, 98 and 236 in the high range at 10, 40 and 100 % of full scale, the codes of the first release, with a code gap of 70 and no missed hit. zin (7.01 to 7.11 ohm) and psrr (44.0 dB) at typ are unchanged as well. The crossings of `make crossings` and the other benches that carry the discriminator (bandwidth, startup, pedestal, gain_code, regulation_loop, model) were not rerun.
+
+The threshold at the comparator input on the front end, nominal (hit_timing), and the same in charge and in noise hits. The charge is the threshold over the peak that 0.5 pC gives at `vf` in the same run (mv_per_pc: 64.1, 64.3, 65.4 and 61.5 mV/pC at typ, slow_hot, slow_cold and fast_cold), for the 40 ns pulse of the benches. The rate is Rice's, f0 exp(-T^2 / (2 sigma^2)), with sigma and f0 from `.noise` at the code's own operating point (sigma 3.62, 3.53, 3.49 and 3.58 mV, f0 48.0, 39.7, 43.3 and 54.8 MHz). A nominal run stands for the mean over mismatch.
+
+| Code | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| 0 | 10.2 mV, 0.160 pC, 890 kHz | 11.8 mV, 0.184 pC, 150 kHz | 11.3 mV, 0.172 pC, 240 kHz | 9.3 mV, 0.150 pC, 2.0 MHz |
+| 1 | 12.9 mV, 0.201 pC, 87 kHz | 14.5 mV, 0.225 pC, 8.6 kHz | 13.8 mV, 0.210 pC, 18 kHz | 11.8 mV, 0.192 pC, 240 kHz |
+| 2 | 15.5 mV, 0.241 pC, 5.2 kHz | 17.2 mV, 0.267 pC, 290 Hz | 16.4 mV, 0.251 pC, 690 Hz | 14.4 mV, 0.233 pC, 18 kHz |
+| 3 | 18.1 mV, 0.282 pC, 180 Hz | 19.8 mV, 0.308 pC, 5.7 Hz | 19.2 mV, 0.293 pC, 13 Hz | 16.9 mV, 0.275 pC, 820 Hz |
+| 4 | 20.7 mV, 0.323 pC, 3.8 Hz | 22.5 mV, 0.350 pC, 0.06 Hz | 21.6 mV, 0.331 pC, 0.2 Hz | 19.5 mV, 0.316 pC, 21 Hz |
+| 5 | 23.3 mV, 0.363 pC, 0.05 Hz | 25.1 mV, 0.391 pC, below 0.001 Hz | 24.5 mV, 0.374 pC, below 0.001 Hz | 22.0 mV, 0.357 pC, 0.4 Hz |
+| 6 | 26.0 mV, 0.405 pC, below 0.001 Hz | 27.8 mV, 0.433 pC, below 0.001 Hz | 27.0 mV, 0.413 pC, below 0.001 Hz | 24.5 mV, 0.399 pC, 0.003 Hz |
+| 7 | 28.5 mV, 0.445 pC, below 0.001 Hz | 30.5 mV, 0.475 pC, below 0.001 Hz | 29.6 mV, 0.452 pC, below 0.001 Hz | 27.1 mV, 0.440 pC, below 0.001 Hz |
+
+With the stand-in source of disc_offset the means of 30 samples sit 0.6 to 1.5 mV lower, because the servo settles at another operating point there, and the sigma is 1.8 to 2.0 mV at every code:
+
+| Code | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| 0 | 9.2 | 10.4 | 10.4 | 8.2 |
+| 1 | 11.8 | 13.1 | 13.0 | 10.7 |
+| 2 | 14.4 | 15.8 | 15.7 | 13.2 |
+| 3 | 17.0 | 18.4 | 18.3 | 15.7 |
+| 4 | 19.6 | 21.1 | 21.0 | 18.2 |
+| 5 | 22.2 | 23.8 | 23.6 | 20.7 |
+| 6 | 24.8 | 26.4 | 26.3 | 23.3 |
+| 7 | 27.5 | 29.1 | 28.9 | 25.7 |
+
+| Figure | typ | slow_hot | slow_cold | fast_cold | Bench |
+|---|---|---|---|---|---|
+| smallest step between adjacent codes over 30 samples, mV (row threshold_steps, 1 min) | 2.49 | 2.54 | 2.37 | 2.32 | disc_offset |
+| largest step, mV | 2.75 | 2.78 | 2.93 | 2.62 | disc_offset |
+| offset sigma at code 4, mV (row disc_offset_sigma at typ, 5 max) | 1.95 | 1.91 | 1.93 | 1.93 | disc_offset |
+| hysteresis at codes 0, 4 and 7, mean, mV | 6.60, 6.60, 6.61 | 7.44, 7.43, 7.42 | 6.55, 6.44, 6.54 | 6.36, 6.37, 6.38 | disc_offset |
+| move of the baseline from code 0 to code 7, mV | 17.8 to 18.8 | 18.3 to 19.1 | 18.0 to 19.1 | 17.0 to 18.0 | disc_offset |
+| 0.5 pC fires at code 4 (row disc_trigger) | 30 of 30 | 30 of 30 | 30 of 30 | 30 of 30 | trigger |
+| noise at the comparator input, mV rms (estimate) | 3.52 to 3.72 | 3.40 to 3.64 | 3.39 to 3.59 | 3.50 to 3.67 | trigger |
+| trip at code 4, mV | 17.5 to 22.9 | 19.3 to 24.6 | 18.4 to 24.2 | 16.2 to 21.6 | trigger |
+| lowest threshold over noise at code 4 | 4.83 | 5.45 | 5.25 | 4.51 | trigger |
+| noise hits of that sample by Rice, with the nominal f0 | 420 Hz | 14 Hz | 44 Hz | 2.1 kHz | trigger, hit_timing |
+| delay from `in` to `hit`, 0.5 pC, ns | 16.4 to 19.7 | 20.5 to 25.6 | 17.6 to 21.3 | 14.6 to 17.5 | trigger |
+| servo phase margin, deg (row disc_servo_pm, 45 min) | 69.8 | 73.6 | 70.7 | 66.8 | disc_loop |
+
+The noise estimate of trigger is the `.noise` run at each sample's own operating point, integrated from 1 kHz to 1 GHz on `vf` against `vthr`, so it carries the DAC's noise on `vthr` as well. The lowest sample at fast_cold keeps 4.5 sigma at code 4, which Rice's formula puts near 2 kHz of noise hits, and one code up it keeps 5.2 sigma (about 60 Hz). The system can therefore raise the code of such a channel, while the default keeps the smallest charge firing in every sample at slow_hot, where the lowest peak at `vf` is 30.5 mV against a highest trip of 24.6 mV.
+
+The steps are far from the row's limit. The 1 mV minimum is 40 % of the design step and twenty times the resolution of the sweep, so a step that falls below it means a unit or a switch that no longer works, not mismatch. Codes 0 and 1 sit within about three noise sigma and give tens of kHz to MHz of noise hits at every corner, so they are for tests. At code 0 the hysteresis is larger than the threshold in samples at about -2 sigma of offset (1 to 4 of 30 per corner, where disc_offset finds no release within its sweep), and `hit` then falls only on noise.
 
 #### Results
 
@@ -389,6 +456,9 @@ disc_offset at typ gives an offset sigma of 2.43 mV against 2.41 mV before (30 s
 - **Offset sigma of 2.6 mV.** A smaller pair raised the offset sigma to 2.5 to 2.7 mV (disc_offset, 30 samples). Longer mirror loads in the servo and the comparator brought it to 1.83 to 1.90 mV.
 - **Too little filtering.** With 33 kohm in front of the pair the noise estimate rose to 3.9 to 4.0 mV and five sigma reached the threshold at fast_cold. The resistor stays at 50 kohm.
 - **Smallest charge missed at slow_bcs.** At ss, 1.08 V and 70 C with best-case rppd, 14 of 30 samples did not fire on 0.5 pC (trigger, `make -j3 crossings`). An operating point of the trigger deck (nominal, extracted front end) showed the cause: with 16 fixed units the trim servo sat at the top of its range (`vserv` 0.59 V), so `vtim` stayed 11.8 mV above the reference at slow_bcs and 4.7 mV above it at slow_hot, which raised the threshold by as much, and the trim sink at its top cut the load to 12.7 kohm. The fixed sink now has 18 units, and RCB is 120 um, which lifts the cascode gate so that the bottom device keeps 0.18 V at a baseline of 0.33 V. The servo then sits at 0.48 V, and the load at slow_bcs is 18.2 kohm. 27 of 30 samples fire at slow_bcs, and every sample fires at slow_hot on the extracted front end. The remaining misses stand in `signoff/pending`.
+- **Threshold DAC that moved the baseline.** The first DAC sourced PMOS units into `vr` and sank NMOS units from `vthr`, which left the string at 10 uA only as long as the two kinds matched. They did not: NMOS units mirrored from `nb` pulled `vthr` and the baseline down by 35 mV at typ, and with a replica diode fed by two PMOS units they still ran 1.7 % high (the diode at 0.30 V of VDS, the units at 0.37 V) and pulled them down by 7 mV (disc_offset, typ, nominal). The PMOS units now feed the whole string, so its current no longer depends on the code, and the NMOS half is gone.
+- **Release beyond the sweep at code 0.** At code 0 the release lies only about 2.6 mV below the baseline on average, where the servo comes back into range and `vtim` flattens, and in 15 of 30 samples at typ it lay more than 1 uA of reference current above the trip, so the failed measure voided the sample. disc_offset sweeps 4 uA for the release, and a release that it still misses (1 of 30 at typ, where the code-0 threshold is 5.3 mV, below the hysteresis) no longer voids the thresholds.
+- **Fine sweep starting inside the hysteresis.** In the front-end deck the trim servo leaves `vtim` only about 6 kohm of DC slope near the trip, so the 6.6 mV of hysteresis spans about 1 uA of sink current. At codes 0 to 2 a fine sweep that started 1.5 uA short of the trip found its first operating point with `hit` already high (hit_timing, typ). Every fine sweep now starts where `vtim` is still 8 mV above the trip.
 
 ## Conversion control
 
