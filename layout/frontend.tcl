@@ -493,6 +493,23 @@ proc row {items x0 y channel {gap 1.5}} {
     return $x
 }
 
+# Width of a row as placed by row
+proc row_width {items {gap 1.5}} {
+    set width [expr {-$gap}]
+    foreach item $items {
+        lassign [dict get [lindex $item 0] bbox] x1 y1 x2 y2
+        set width [expr {$width + $x2 - $x1 + $gap}]
+    }
+    return $width
+}
+
+# Left edge of each row, so that every row shares the centre of the widest
+proc centred {rows} {
+    set widths [lmap items $rows {row_width $items}]
+    set widest [tcl::mathfunc::max {*}$widths]
+    return [lmap width $widths {snap [expr {($widest - $width) / 2.0}]}]
+}
+
 proc finish {cell} {
     select top cell
     save $cell
@@ -605,7 +622,8 @@ proc input_stage {} {
     begin input_stage
 
     # sink and cascode arrays, each three rows of nine units: MNS in units of
-    # 5 fingers and two of 6 (127), MNC in two units of 6 beside the centre
+    # 5 fingers and four of 6 (129), MNC in two units of 6 beside the centre,
+    # with a 6-finger MNS unit above and below each MNC unit
     set sink [dict create s [list $mns is_mns {D sd G bg S vssa B vssa}] \
         S [list $mns6 is_mns6 {D sd G bg S vssa B vssa}] \
         c [list $mns6 is_mns6 {D cd G bg S vssa B vssa}] \
@@ -616,7 +634,7 @@ proc input_stage {} {
         d [list $mncd is_mncd {D vssa G vssa S vssa B vssa}]]
     set rowsa {}
     set rowsc {}
-    foreach pattern {dssssSssssd dssscscsssd dssssSssssd} {
+    foreach pattern {dsssSsSsssd dssscscsssd dsssSsSsssd} {
         lappend rowsa [lmap unit [split $pattern ""] {dict get $sink $unit}]
         lappend rowsc [lmap unit [split $pattern ""] {dict get $cascode $unit}]
     }
@@ -669,8 +687,9 @@ proc input_stage {} {
     set yc [expr {$top2 + 0.5 - [bottom_of $rowc]}]
     set yd [expr {$yc + [top_of $rowc] + 1.0 - [bottom_of $rowd]}]
 
-    foreach items $rowsa k {0 1 2} {row $items 0 [expr {$k * $pitch}] bottom}
-    foreach items $rowsc k {0 1 2} {row $items 0 [expr {$yc0 + $k * $cpitch}] lower}
+    # rows of unequal length would move the centroids apart, so each is centred
+    foreach items $rowsa k {0 1 2} x [centred $rowsa] {row $items $x [expr {$k * $pitch}] bottom}
+    foreach items $rowsc k {0 1 2} x [centred $rowsc] {row $items $x [expr {$yc0 + $k * $cpitch}] lower}
     row $rowb 0 $yb lower
     row $rowc 0 $yc upper
     row $rowd 4 $yd upper

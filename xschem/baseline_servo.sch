@@ -52,14 +52,14 @@ T {PMOS half at twice the width of MHN} 3160 -355 0 0 0.18 0.18 {}
 T {dummy} 2920 -40 0 0 0.18 0.18 {}
 T {dummy} 3120 -40 0 0 0.18 0.18 {}
 T {hold node wire, estimated} 3395 -90 0 0 0.18 0.18 {}
-T {4.4 pF to vdda, so the V-I gate follows supply ripple} 3300 -550 0 0 0.18 0.18 {}
-T {0.24 Mohm in series with CH: zero near 150 kHz, lead at the 400 kHz crossover} 3030 -490 0 0 0.18 0.18 {}
+T {8.7 pF to vdda, so the V-I gate follows supply ripple} 3300 -550 0 0 0.18 0.18 {}
+T {0.13 Mohm in series with CH: zero near 150 kHz, lead at the 200 to 600 kHz crossover} 3030 -490 0 0 0.18 0.18 {}
 T {shorts RZ while acquiring, as the hold switch} 3560 -250 0 0 0.18 0.18 {}
 T {Null: degenerated PMOS V-I, then a 1:1 NMOS mirror} 3960 -860 0 0 0.3 0.3 {}
-T {60 kohm: 13 uS, 0 to 6 uA at 1.08 V and 0 C} 4080 -760 0 0 0.18 0.18 {}
+T {31 kohm: 0 to 15 uA at 1.08 V and 0 C, twice the residual's spread and mismatch} 4080 -760 0 0 0.18 0.18 {}
 T {wide, own well: low VSG widens the range} 4120 -568 0 0 0.18 0.18 {}
 T {diode, same size as MNU: 1:1} 4100 290 0 0 0.18 0.18 {}
-T {0.1 V saturation with inn at 0.3 V} 4280 260 0 0 0.18 0.18 {}
+T {4/2: saturated at 15 uA with inn at 0.3 V} 4280 260 0 0 0.18 0.18 {}
 N -160 -800 4300 -800 {lab=vdda}
 N -160 600 4300 600 {lab=vssa}
 N 80 300 80 330 {lab=vssa}
@@ -364,20 +364,20 @@ C {lab_pin.sym} 3180 -100 0 0 {name=l62 sig_type=std_logic lab=hold_b}
 C {lab_pin.sym} 3240 -100 3 0 {name=l63 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/cap_cpara.sym} 3380 -140 0 0 {name=CHW model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 3380 -110 0 1 {name=l64 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cmim.sym} 3500 -620 0 0 {name=CH model=cap_cmim w=54u l=54u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3500 -620 0 0 {name=CH model=cap_cmim w=76u l=76u m=1 spiceprefix=X}
 C {lab_wire.sym} 3560 -520 0 0 {name=l65 sig_type=std_logic lab=store}
-C {sg13g2_pr/rhigh.sym} 3450 -380 0 0 {name=RZ w=0.5u l=80u model=rhigh body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3450 -380 0 0 {name=RZ w=0.5u l=40u model=rhigh body=vssa spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3620 -360 0 1 {name=MZN l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3780 -360 2 1 {name=MZP l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 3640 -360 0 1 {name=l66 sig_type=std_logic lab=acquire}
 C {lab_pin.sym} 3760 -360 0 0 {name=l67 sig_type=std_logic lab=acquire_b}
 C {lab_pin.sym} 3570 -360 0 0 {name=l68 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 3830 -360 0 1 {name=l69 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/rhigh.sym} 4100 -680 0 0 {name=RDEG w=0.5u l=20.19u model=rhigh body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 4100 -680 0 0 {name=RDEG w=0.5u l=9.5u model=rhigh body=vssa spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4080 -560 0 0 {name=MVI l=1u w=80u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=21.2p ad=15.2p ps=122.12u pd=81.52u}
 C {lab_wire.sym} 4100 -620 1 0 {name=l70 sig_type=std_logic lab=source}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4120 220 0 1 {name=MND l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4240 220 0 0 {name=MNU l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4120 220 0 1 {name=MND l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4240 220 0 0 {name=MNU l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_wire.sym} 4100 0 1 0 {name=l71 sig_type=std_logic lab=diode}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 120 700 0 0 {name=XI0 VDD=vdda VSS=vssa prefix=sg13g2_}
 C {lab_pin.sym} 260 700 0 1 {name=l72 sig_type=std_logic lab=hold_b}
