@@ -10,9 +10,10 @@ Ibcmp vdda bias_cmp 10u
 Vcmref vcm_ref vssa 0.30
 Rcm vcm_ref vcm 20k
 XCdec vcm vssa cap_cmim w=57.7u l=57.7u
-* stand-in for the front end: the 100 uA mirror output less the 96 uA static copy, as a 4 uA
-* pmos mirror output, so it runs out of compliance near vdda as the real one does
-Ires resref vssa 4u
+* stand-in for the front end's residual (its 1/10 mirror output less the static copy), as a
+* pmos mirror output, so it runs out of compliance near vdda as the real one does; the deck
+* sets it to each end of the null range and to its middle
+Ires resref vssa 6u
 XMresd resref resref vdda vdda sg13_lv_pmos w=4u l=2u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMreso inn resref vdda vdda sg13_lv_pmos w=4u l=2u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xbsoft soft_rst soft_in vdda vssa sg13g2_buf_1
@@ -47,45 +48,58 @@ Iinj 0 inn_b dc 0 ac 1
 set num_threads=1
 alter @v.xa.vprobe[acmag] = 1
 
+* Residuals at both ends of the null range that the channel needs at 1.08 V, and between
 set names = ( idle acquire )
 set acq = ( 0 1 )
-foreach idx 1 2
-  alter eacq gain = $acq[$idx]
+foreach residual 0.5u 6u 12u
+  alter @i.xa.ires[dc] = $residual
+  alter @i.xb.ires[dc] = $residual
+  foreach idx 1 2
+    alter eacq gain = $acq[$idx]
 
-* Operating point first, so that a railed state shows: the null must sit inside its range and
-* the soft-reset voltage near the servo's offset
-  op
-  let null_ua = 1e6*v.xa.vprobe#branch
-  let across_mv = 1e3*(v(xa.out) - v(inn_a))
-  set plot = $curplot
-  echo "case $names[$idx]"
-  echo "null_current_ua = $&null_ua"
-  echo "soft_reset_voltage_mv = $&across_mv"
-  destroy $plot
+    * Operating point first, so that a railed state shows: the null must sit inside its
+    * range and the soft-reset voltage within the end comparator's 10.8 mV
+    op
+    let null_ua = 1e6*v.xa.vprobe#branch
+    let across_mv = 1e3*(v(xa.out) - v(inn_a))
+    set railed = 0
+    if abs(across_mv) gt 10.8
+      set railed = 1
+    end
+    set plot = $curplot
+    echo "case $names[$idx] residual $residual"
+    echo "null_current_ua = $&null_ua"
+    echo "soft_reset_voltage_mv = $&across_mv"
+    destroy $plot
 
-  ac dec 40 1 100meg
+    ac dec 40 1 100meg
 
-  let vv = v(inn_a)
-  let iv = v.xa.vprobe#branch
-  let vi = v(inn_b)
-  let ii = v.xb.vprobe#branch
-  let loop = -1/(1-1/(2*(iv*vi-vv*ii)+vv+ii))
-  let gain_db = db(loop)
-  let phase = 180/pi*cph(loop)
+    let vv = v(inn_a)
+    let iv = v.xa.vprobe#branch
+    let vi = v(inn_b)
+    let ii = v.xb.vprobe#branch
+    let loop = -1/(1-1/(2*(iv*vi-vv*ii)+vv+ii))
+    let gain_db = db(loop)
+    let phase = 180/pi*cph(loop)
 
-  let fc = -1
-  meas ac fc when gain_db=0 fall=last
-  let pm = -999
-  if fc > 0
-    meas ac phase_c find phase at=fc
-    let pm = 180 + phase_c
-    let pm = pm - 360*floor((pm + 180)/360)
+    let fc = -1
+    meas ac fc when gain_db=0 fall=last
+    let pm = -999
+    if $railed = 1
+      echo "null out of range"
+    else
+      if fc > 0
+        meas ac phase_c find phase at=fc
+        let pm = 180 + phase_c
+        let pm = pm - 360*floor((pm + 180)/360)
+      end
+    end
+    let fc_khz = fc/1e3
+    echo "phase_margin_deg = $&pm"
+    echo "crossover_khz = $&fc_khz"
+    set plot = $curplot
+    destroy $plot
   end
-  let fc_khz = fc/1e3
-  echo "phase_margin_deg = $&pm"
-  echo "crossover_khz = $&fc_khz"
-  set plot = $curplot
-  destroy $plot
 end
 .endc
 .end
