@@ -11,6 +11,9 @@ ibias vdda ibias dc 10u
 csipm in vssa 50p
 itest vssa in dc 0 ac 1
 
+* Extra current into the integrator node, which drives the servo to the ends of its range
+ipush vdda iout dc 0
+
 * DAC code bits
 vbit0 bit0 vssa dc 0
 vbit1 bit1 vssa dc 0
@@ -25,7 +28,8 @@ rbit3 bit3 code3 1k
 * Soft reset with the servo tracking: a held servo leaves its hold node floating
 * and the operating point undefined.
 xbsoft soft_rst vddd vddd vssa sg13g2_buf_1
-xbhard hard_rst vssa vddd vssa sg13g2_buf_1
+vhard hard_in vssa dc 0
+xbhard hard_rst hard_in vddd vssa sg13g2_buf_1
 xbconn connect vssa vddd vssa sg13g2_buf_1
 xbhold hold vssa vddd vssa sg13g2_buf_1
 xbdis discharge vssa vddd vssa sg13g2_buf_1
@@ -48,6 +52,7 @@ xend vout vcm above b_cmp vdda vssa end_comparator
 .control
 set num_threads=1
 save in xfront.vref xfront.vg vdda vnull#branch
+set nulls = ( )
 op
 let supply = v(vdda)
 set high = "$&supply"
@@ -71,6 +76,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   echo "vin_v = $&vin"
   echo "vg_v = $&vgate"
   echo "null_ua = $&null"
+  set null_idle = "$&null"
 
   * The test current sees the pin beside the SiPM's 50 pF, whose admittance is
   * taken out again to give the pin's own impedance
@@ -94,7 +100,32 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let null_dark = i(vnull) * 1e6
     echo "null_dark_ua = $&null_dark"
     alter itest dc = 0
+    set nulls = ( $nulls $null_idle "$&null_dark" )
   end
+end
+
+* Ends of the null range. The hard reset keeps the integrator node at vcm while 30 uA
+* pushed into it, or drawn out of it, drive the servo onto its rail.
+alter vhard dc = $high
+alter ipush dc = 30u
+op
+let ceiling = i(vnull) * 1e6
+set ceiling = "$&ceiling"
+alter ipush dc = -30u
+op
+let floor = i(vnull) * 1e6
+set floor = "$&floor"
+echo "null_ceiling_ua = $ceiling"
+echo "null_floor_ua = $floor"
+
+* Distance from the null at codes 0 and 15, without and with dark current, to each end
+set cases = ( code_0 code_0_dark code_15 code_15_dark )
+foreach k 1 2 3 4
+  let below = $nulls[$k] - $floor
+  let above = $ceiling - $nulls[$k]
+  echo "case $cases[$k]"
+  echo "null_floor_margin_ua = $&below"
+  echo "null_ceiling_margin_ua = $&above"
 end
 .endc
 .end
