@@ -1,4 +1,4 @@
-startup: supply ramp, reset release and settling into idle, with idle current
+startup: supply ramp, reset release and settling into idle at DAC codes 0 and 15, with and without dark current
 
 .include ../spice/channel.spice
 
@@ -19,10 +19,6 @@ rrst rst_src rst_n 1k
 vclk clk_src 0 pulse(0 {vddd} {trelease} 100p 100p 1.9n 4n 100)
 rclk clk_src clk 50
 rrange range 0 1k
-rcode0 dac_code0 0 1k
-rcode1 dac_code1 0 1k
-rcode2 dac_code2 0 1k
-rcode3 dac_code3 vddd 1k
 ric0 int_cycles0 0 1k
 ric1 int_cycles1 0 1k
 ric2 int_cycles2 0 1k
@@ -30,8 +26,18 @@ ric3 int_cycles3 0 1k
 ric4 int_cycles4 vddd 1k
 ric5 int_cycles5 vddd 1k
 
-* SiPM model, dark
+* DAC code 0 or 15 (code15 = 0 or 1), set with the supply
+.param code15=0
+vcode code_src 0 pwl(0 0 {tramp} {code15*vddd})
+rcode0 code_src dac_code0 1k
+rcode1 code_src dac_code1 1k
+rcode2 code_src dac_code2 1k
+rcode3 code_src dac_code3 1k
+
+* SiPM model, with dark current from the supply ramp on
+.param dark=0
 csipm in 0 50p
+idark 0 in pwl(0 0 {tramp} {dark})
 
 xch in ibias clk rst_n range dac_code0 dac_code1 dac_code2 dac_code3
 + int_cycles0 int_cycles1 int_cycles2 int_cycles3 int_cycles4 int_cycles5
@@ -40,52 +46,88 @@ xch in ibias clk rst_n range dac_code0 dac_code1 dac_code2 dac_code3
 
 .control
 set num_threads=1
-save v(in) v(xch.xana.vcm) v(xch.xana.vout) v(xch.xana.iout) v(xch.xana.vtim) i(vdda)
-tran 10n 120u
-set wr_singlescale
-set wr_vecnames
-wrdata startup.dat v(in) v(xch.xana.vcm) v(xch.xana.vout) v(xch.xana.vtim)
+save v(in) v(xch.xana.vcm) v(xch.xana.vout) v(xch.xana.iout) v(xch.xana.vtim)
++ v(xch.xana.xfront.vref) v(xch.xana.xdisc.vsense) v(xch.xana.xdisc.vr) i(vdda)
 
-* Each level's last exit from a band around its final value. vtim is the
-* baseline that the discriminator's own servo holds on its reference.
-let vin = v(in)
-let vcm = v(xch.xana.vcm)
-let vtim = v(xch.xana.vtim)
-let across = v(xch.xana.vout) - v(xch.xana.iout)
-let last = length(vin) - 1
-let err_in = abs(vin - vin[last])
-let err_vcm = abs(vcm - vcm[last])
-let err_vtim = abs(vtim - vtim[last])
-let err_across = abs(across - across[last])
-let settle_in = -1
-let settle_vcm = -1
-let settle_vtim = -1
-let settle_across = -1
-meas tran settle_in when err_in=1m cross=last
-meas tran settle_vcm when err_vcm=1m cross=last
-meas tran settle_vtim when err_vtim=1m cross=last
-meas tran settle_across when err_across=0.5m cross=last
-if settle_in < 0 or settle_vcm < 0 or settle_vtim < 0 or settle_across < 0
-  echo "settle_us = failed"
-else
-  let settle = max(max(settle_in, settle_vcm), max(settle_vtim, settle_across))*1e6
-  let across_us = settle_across*1e6
-  let vtim_us = settle_vtim*1e6
-  echo "settle_us = $&settle"
-  echo "soft_reset_settle_us = $&across_us"
-  echo "discriminator_settle_us = $&vtim_us"
-end
+set codes = ( 0 1 0 1 )
+set darks = ( 0 0 10u 10u )
+foreach k 1 2 3 4
+  if $k gt 1
+    alterparam code15 = $codes[$k]
+    alterparam dark = $darks[$k]
+    reset
+  end
+  tran 10n 120u
+  let code = 15*$codes[$k]
+  echo "case code $&code, dark current $darks[$k]"
 
-* Idle current over the last microsecond, logic idle and clock stopped
-let idle_a = 1
-meas tran idle_a avg i(vdda) from=119u to=120u
-if idle_a > 0
-  echo "idle_current_ma = failed"
-else
-  let idle_ma = -idle_a*1e3
-  echo "idle_current_ma = $&idle_ma"
+  * Curves of the first case for the datasheet
+  if $k = 1
+    set wr_singlescale
+    set wr_vecnames
+    wrdata startup.dat v(in) v(xch.xana.vcm) v(xch.xana.vout) v(xch.xana.vtim)
+  end
+
+  * Each level's last exit from a band around its final value. vsense is the
+  * discriminator's baseline as its own servo senses it.
+  let vin = v(in)
+  let vcm = v(xch.xana.vcm)
+  let vsense = v(xch.xana.xdisc.vsense)
+  let across = v(xch.xana.vout) - v(xch.xana.iout)
+  let last = length(vin) - 1
+  let err_in = abs(vin - vin[last])
+  let err_vcm = abs(vcm - vcm[last])
+  let err_vsense = abs(vsense - vsense[last])
+  let err_across = abs(across - across[last])
+  let settle_in = -1
+  let settle_vcm = -1
+  let settle_vsense = -1
+  let settle_across = -1
+  meas tran settle_in when err_in=1m cross=last
+  meas tran settle_vcm when err_vcm=1m cross=last
+  meas tran settle_vsense when err_vsense=1m cross=last
+  meas tran settle_across when err_across=0.5m cross=last
+
+  * The idle state that the channel must end in: the servo's null inside its
+  * range (soft-reset voltage within the pedestal deck's 10.8 mV), in on vref,
+  * and the discriminator's baseline on its reference
+  let across_mv = 1e3*across[last]
+  let vref = v(xch.xana.xfront.vref)
+  let vr = v(xch.xana.xdisc.vr)
+  let in_error_mv = 1e3*(vin[last] - vref[last])
+  let disc_error_mv = 1e3*(vsense[last] - vr[last])
+  echo "soft_reset_voltage_mv = $&across_mv"
+  echo "in_error_mv = $&in_error_mv"
+  echo "disc_baseline_error_mv = $&disc_error_mv"
+  let wrong = abs(across_mv) gt 10.8 or abs(in_error_mv) gt 5 or abs(disc_error_mv) gt 2
+
+  if settle_in < 0 or settle_vcm < 0 or settle_vsense < 0 or settle_across < 0
+    echo "settle_us = failed"
+  else
+    let settle = max(max(settle_in, settle_vcm), max(settle_vsense, settle_across))*1e6
+    let across_us = settle_across*1e6
+    let vsense_us = settle_vsense*1e6
+    echo "soft_reset_settle_us = $&across_us"
+    echo "discriminator_settle_us = $&vsense_us"
+    if wrong
+      echo "wrong idle state"
+      echo "settle_us = 999"
+    else
+      echo "settle_us = $&settle"
+    end
+  end
+
+  * Idle current over the last microsecond, logic idle and clock stopped, first case
+  if $k = 1
+    let idle_a = 1
+    meas tran idle_a avg i(vdda) from=119u to=120u
+    if idle_a > 0
+      echo "idle_current_ma = failed"
+    else
+      let idle_ma = -idle_a*1e3
+      echo "idle_current_ma = $&idle_ma"
+    end
+  end
 end
-let across_mv = across[last]*1e3
-echo "soft_reset_voltage_mv = $&across_mv"
 .endc
 .end
