@@ -9,22 +9,27 @@ vddd vddd 0 pwl(0 0 {tramp} {vddd})
 vbench bench 0 pwl(0 0 {tramp} {vdd})
 ibias bench ibias pwl(0 0 {tramp} 10u)
 
-* Reset is held with the clock low while the servo acquires, then released
-* with 100 clock cycles, enough for the logic to leave acquisition. The clock is
-* then stopped, which the idle logic does not notice, so the normal-mode
-* settling costs few time steps. Acquisition ends 72 ns after the release.
-.param trelease=12u
-vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease+0.2n} {vddd})
-rrst rst_src rst_n 1k
-vclk clk_src 0 pulse(0 {vddd} {trelease} 100p 100p 1.9n 4n 100)
-rclk clk_src clk 50
-rrange range 0 1k
-ric0 int_cycles0 0 1k
-ric1 int_cycles1 0 1k
-ric2 int_cycles2 0 1k
-ric3 int_cycles3 0 1k
-ric4 int_cycles4 vddd 1k
-ric5 int_cycles5 vddd 1k
+* Control lines as the logic drives them from power-up: reset holds the
+* channel idle with acquire high, and acquire falls 72 ns after the release of
+* reset at 12 us (two synchroniser cycles and 16 of acquisition). The logic's
+* own start-up is run by the logic bench and the channel bench, and without it
+* each case here can be a fresh transient after alterparam and reset.
+.param trelease=12u tacq={trelease+72n} tedge=50p
+vsoft soft_src 0 pwl(0 0 {tramp} {vddd})
+vacq acq_src 0 pwl(0 0 {tramp} {vddd} {tacq} {vddd} {tacq+tedge} 0)
+rsoft soft_src soft_in 100
+racq acq_src acq_in 100
+xbsoft soft_rst soft_in vddd 0 sg13g2_buf_1
+xbhard hard_rst 0 vddd 0 sg13g2_buf_1
+xbconn connect 0 vddd 0 sg13g2_buf_1
+xbhold hold 0 vddd 0 sg13g2_buf_1
+xbdis discharge 0 vddd 0 sg13g2_buf_1
+xbacq acquire acq_in vddd 0 sg13g2_buf_1
+xbrange range 0 vddd 0 sg13g2_buf_1
+
+* Comparator loads: the logic's inputs
+chit hit 0 5f
+cabove above 0 5f
 
 * DAC code 0 or 15 (code15 = 0 or 1), set with the supply
 .param code15=0
@@ -39,15 +44,13 @@ rcode3 code_src dac_code3 1k
 csipm in 0 50p
 idark 0 in pwl(0 0 {tramp} {dark})
 
-xch in ibias clk rst_n range dac_code0 dac_code1 dac_code2 dac_code3
-+ int_cycles0 int_cycles1 int_cycles2 int_cycles3 int_cycles4 int_cycles5
-+ code0 code1 code2 code3 code4 code5 code6 code7 valid overflow pileup busy
-+ vdda 0 vddd 0 channel
+xch in ibias dac_code0 dac_code1 dac_code2 dac_code3
++ soft_rst hard_rst connect hold discharge acquire range hit above vdda 0 analog_channel
 
 .control
 set num_threads=1
-save v(in) v(xch.xana.vcm) v(xch.xana.vout) v(xch.xana.iout) v(xch.xana.vtim)
-+ v(xch.xana.xfront.vref) v(xch.xana.xdisc.vsense) v(xch.xana.xdisc.vr) i(vdda)
+save v(in) v(xch.vcm) v(xch.vout) v(xch.iout) v(xch.vtim)
++ v(xch.xfront.vref) v(xch.xdisc.vsense) v(xch.xdisc.vr) i(vdda)
 
 set codes = ( 0 1 0 1 )
 set darks = ( 0 0 10u 10u )
@@ -65,15 +68,15 @@ foreach k 1 2 3 4
   if $k = 1
     set wr_singlescale
     set wr_vecnames
-    wrdata startup.dat v(in) v(xch.xana.vcm) v(xch.xana.vout) v(xch.xana.vtim)
+    wrdata startup.dat v(in) v(xch.vcm) v(xch.vout) v(xch.vtim)
   end
 
   * Each level's last exit from a band around its final value. vsense is the
   * discriminator's baseline as its own servo senses it.
   let vin = v(in)
-  let vcm = v(xch.xana.vcm)
-  let vsense = v(xch.xana.xdisc.vsense)
-  let across = v(xch.xana.vout) - v(xch.xana.iout)
+  let vcm = v(xch.vcm)
+  let vsense = v(xch.xdisc.vsense)
+  let across = v(xch.vout) - v(xch.iout)
   let last = length(vin) - 1
   let err_in = abs(vin - vin[last])
   let err_vcm = abs(vcm - vcm[last])
@@ -92,8 +95,8 @@ foreach k 1 2 3 4
   * range (soft-reset voltage within the pedestal deck's 10.8 mV), in on vref,
   * and the discriminator's baseline on its reference
   let across_mv = 1e3*across[last]
-  let vref = v(xch.xana.xfront.vref)
-  let vr = v(xch.xana.xdisc.vr)
+  let vref = v(xch.xfront.vref)
+  let vr = v(xch.xdisc.vr)
   let in_error_mv = 1e3*(vin[last] - vref[last])
   let disc_error_mv = 1e3*(vsense[last] - vr[last])
   echo "soft_reset_voltage_mv = $&across_mv"
