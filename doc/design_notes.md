@@ -76,9 +76,9 @@ reg_amp compares `in` with `vref` and drives the gate of M0, which lowers the in
 
 ### input_stage
 
-input_stage is the regulated cascode and its mirrors. The 1 mA sink (MNS, 127 fingers of 8/2) under its own cascode (MNSC) takes a fixed current out of `in`, and M0 (1250/0.13, 25 mS at 1 mA) carries the rest, so M0's drain current is the bias less the signal. A PMOS mirror of 80 fingers (VSG 0.47 V at 1 mA) with cascodes on every branch copies it at 8 of 80 fingers into `iout` and at 16 of 80 into `vtim`. The static copy (MNC, 12 fingers of the sink's unit under MNCC) takes 96 % of the mirrored bias out of `iout` again, and the servo's null takes the rest.
+input_stage is the regulated cascode and its mirrors. The 1 mA sink (MNS, 129 fingers of 8/2) under its own cascode (MNSC) takes a fixed current out of `in`, and M0 (1250/0.13, 25 mS at 1 mA) carries the rest, so M0's drain current is the bias less the signal. A PMOS mirror of 80 fingers (VSG 0.47 V at 1 mA) with cascodes on every branch copies it at 8 of 80 fingers into `iout` and at 16 of 80 into `vtim`. The static copy (MNC, 12 fingers of the sink's unit under MNCC) takes 96 % of the mirrored bias out of `iout` again, and the servo's null takes the rest.
 
-The sink, the copy and their bias diodes are one wide-swing cascode mirror. The bias current flows through a 15 kohm rppd between the cascode gate line (`bias`) and the sink gate line (`bg`), and a stacked diode puts the bottom devices at about 0.1 V of VDS. Sink and copy cascodes run at the same current density, so the sink and the copy see the same VDS at every DAC code, and the copy tracks the bias whatever the input level. The sink has 127 fingers against the copy's 12, two more than the 1/10 ratio asks, which centres the residual near 4 uA in the servo's range. The PMOS cascode line `vcasp` is a replica at the cascodes' density under 20 kohm, with 0.6 pF to vdda.
+The sink, the copy and their bias diodes are one wide-swing cascode mirror. The bias current flows through a 15 kohm rppd between the cascode gate line (`bias`) and the sink gate line (`bg`), and a stacked diode puts the bottom devices at about 0.1 V of VDS. Sink and copy cascodes run at the same current density, so the sink and the copy see the same VDS at every DAC code, and the copy tracks the bias whatever the input level. The sink has 129 fingers against the copy's 12, four more than the 1/10 ratio asks, which puts the residual in the middle of the servo's range (see the null range under the baseline servo). The PMOS cascode line `vcasp` is a replica at the cascodes' density under 20 kohm, with 0.6 pF to vdda.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -99,6 +99,18 @@ Figures come from `.ci/run` on a clean clone (`signoff run signoff/channel.toml`
 | current bandwidth, MHz | 179 to 181 | 166 | 197 to 198 | 188 to 192 | bandwidth |
 | regulation loop phase margin, worst of six cases, deg | 69.6 | 75.2 | 75.8 | 64.0 | regulation_loop |
 | rejection of 1 MHz vdda ripple at `vout`, hard reset, dB | 44.0 | 43.7 | 43.9 | 44.4 | psrr |
+
+With the wider null range and the 129-finger sink, `signoff sim signoff/channel.toml BENCH --corner CORNER` on the extracted front end gave the following (this run was not a whole `.ci/run`):
+
+| Figure | typ | slow_hot | slow_cold | fast_cold | Bench |
+|---|---|---|---|---|---|
+| input impedance at 10 MHz, ohm | 6.92 to 7.02 | 9.00 to 9.30 | 6.76 to 6.96 | 5.41 to 5.44 | zin |
+| current bandwidth, MHz | 180.0 to 181.6 | 166.6 to 167.1 | 197.8 to 199.1 | 189.1 to 192.7 | bandwidth |
+| regulation loop phase margin, worst of six cases, deg | 70.0 | 75.7 | 76.2 | 64.5 | regulation_loop |
+| integrator loop phase margin, worst of nine states, deg | 73.4 | 74.4 | 75.4 | 71.4 | integrator_loop |
+| rejection of 1 MHz vdda ripple at `vout`, hard reset, dB | 44.0 | 43.9 | 44.1 | 44.4 | psrr |
+
+The zin bench also reads the ends of the servo's null range and the distance to them (see the null range under the baseline servo).
 
 The zin, bandwidth and regulation_loop decks load the front end with the real next stages, as `analog_channel` does, with the controls in the idle state through kit buffers, so the servo tracks and the discharge current goes to its dump. In zin a 0 V source in the servo's null line reads the null (`null_ua`, with 10 uA of dark current `null_dark_ua`), and in bandwidth a 0 V source between the front end and everything on `iout` reads the whole output current. The current transfer is referred to 1 MHz, because below about 50 kHz the servo's null takes the signal current. The regulation loop is opened by Tian's method at codes 0 and 15, quiescent, with 0.5 mA drawn from `in` and with 0.5 mA forced into it. The forced cases assert the hard reset, because 50 uA of DC on `iout` would rail the soft reset, while a real pulse finds `iout` held at vcm by the integrating OTA.
 
@@ -160,7 +172,7 @@ A PMOS diode from `inn` to `out` clamps `inn` to within about 0.6 V of `out`. Wi
 
 ### Baseline servo
 
-The servo senses the voltage across the soft-reset resistor (`out` against `inn`, so the integrator's own offset drops out) and integrates it onto a 4.4 pF hold capacitor. The hold node drives a PMOS voltage-to-current stage degenerated by 60 kohm of rhigh, whose current is mirrored 1:1 by NMOS devices onto `inn`. A PMOS stage is used because the sink on `inn` has only 0.3 V of drain voltage, so a degenerated NMOS right on `inn` could not take 8 uA through more than about 0.2 V of degeneration. The hold capacitor returns to vdda, so the gate of the PMOS stage follows supply ripple and the null current does not.
+The servo senses the voltage across the soft-reset resistor (`out` against `inn`, so the integrator's own offset drops out) and integrates it onto an 8.7 pF hold capacitor. The hold node drives a PMOS voltage-to-current stage degenerated by 31 kohm of rhigh, whose current is mirrored 1:1 by NMOS devices onto `inn`. A PMOS stage is used because the sink on `inn` has only 0.3 V of drain voltage, so a degenerated NMOS right on `inn` could not take 12 uA through more than about 0.2 V of degeneration. The hold capacitor returns to vdda, so the gate of the PMOS stage follows supply ripple and the null current does not.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -174,17 +186,68 @@ The servo senses the voltage across the soft-reset resistor (`out` against `inn`
 
 The null port is named `null_sink`, because ngspice treats a node called `null` as unconnected, inside a subcircuit too. No net in a deck may be called `null` either.
 
-The hard part is the gain. The plant is the soft-reset resistor across the unit capacitor, with a pole at 1/(2 pi R Cunit), about 72 kHz, and a gain of R times the null transconductance, about 26. A pure integrator must cross over below that pole, and it then needs tens of microseconds to follow the front end after acquisition. The tracking loop is therefore proportional-integral. The hold capacitor sits behind RZ, 0.24 Mohm of rhigh, so the gate of the V-I stage sees the OTA current times RZ on top of the integral. RZ with the hold capacitor gives a zero near 150 kHz, and RZ with the gate capacitance of the V-I stage a pole about ten times higher. The lead between them lets the loop cross over at 290 to 550 kHz in idle with 61 degrees of margin or more (servo_loop, every corner).
+The hard part is the gain. The plant is the soft-reset resistor across the unit capacitor, with a pole at 1/(2 pi R Cunit), about 72 kHz, and a gain of R times the null transconductance, about 55. A pure integrator must cross over below that pole, and it then needs tens of microseconds to follow the front end after acquisition. The tracking loop is therefore proportional-integral. The hold capacitor sits behind RZ, 0.13 Mohm of rhigh, so the gate of the V-I stage sees the OTA current times RZ on top of the integral. RZ with the hold capacitor gives a zero near 150 kHz, and RZ with the gate capacitance of the V-I stage a pole about ten times higher. The lead between them lets the loop cross over at 136 to 741 kHz with 62 degrees of margin or more, idle and in acquisition, for residuals of 0.5, 6 and 12 uA (servo_loop, every corner). The servo_loop deck fails a case in which the soft-reset voltage is more than 10.8 mV at the operating point, which is a null on its rail.
 
-That takes a transconductance of about 0.8 uS into the hold node, from an OTA near weak inversion: an NMOS pair (16/4) at 0.24 uA a side with PMOS loads, where each path divides by 8 on its way to the hold node. The right path divides in the PMOS mirror, the left one in the NMOS mirror, and both ratios are built from identical units (8 in parallel against one), because a ratio made of unlike devices moved the offset by several millivolts in this low-threshold NMOS. The output NMOS mirror has stacked-diode cascodes at the same ratio, so both halves see the same drain voltage. The null transconductance is 12.9 uS rather than the 10 uS of the budget, because 78 kohm of degeneration left only 4.6 uA of range at slow_cold. With 60 kohm the range is 0 to 6.2 uA at slow_cold, which is short of 8 uA but holds every DAC code at the CI corners.
+That takes a transconductance of about 0.8 uS into the hold node, from an OTA near weak inversion: an NMOS pair (16/4) at 0.24 uA a side with PMOS loads, where each path divides by 8 on its way to the hold node. The right path divides in the PMOS mirror, the left one in the NMOS mirror, and both ratios are built from identical units (8 in parallel against one), because a ratio made of unlike devices moved the offset by several millivolts in this low-threshold NMOS. The output NMOS mirror has stacked-diode cascodes at the same ratio, so both halves see the same drain voltage. The null transconductance is 25 uS at typ and 20 uS at slow_cold, set by the range that the residual needs over mismatch (see the null range below). The first cut had 60 kohm of degeneration, 12.9 uS and a range of 0 to about 7 uA at slow_cold. Halving the degeneration doubled the loop gain, so the hold capacitor was doubled and RZ halved, which keeps the zero and the crossover where they were and moves the pole of RZ with the gate capacitance up by two.
 
-Acquisition uses its own OTA (an NMOS pair with a 0.9 uA tail, 1:1 mirrors), switched onto the hold node only while `acquire` is high, together with the 100 kohm resistor in the integrator. A transmission gate shorts RZ while `acquire` is high, so the acquisition loop keeps the plant it was designed for. It slews the hold node at about 0.2 V/us. Its PMOS outputs are switched by long PMOS devices, and its NMOS output is turned off by lifting its source to vdda and grounding its gate, because this NMOS leaks nanoamperes at zero gate voltage. A small NMOS dummy cancels the charge the acquisition output leaves on the hold node when `acquire` falls.
+Acquisition uses its own OTA (an NMOS pair with a 0.9 uA tail, 1:1 mirrors), switched onto the hold node only while `acquire` is high, together with the 100 kohm resistor in the integrator. A transmission gate shorts RZ while `acquire` is high, so the acquisition loop keeps the plant it was designed for. It slews the hold node at about 0.1 V/us, which is the same slew of the null current as before the hold capacitor and the null transconductance were both doubled. Its PMOS outputs are switched by long PMOS devices, and its NMOS output is turned off by lifting its source to vdda and grounding its gate, because this NMOS leaks nanoamperes at zero gate voltage. A small NMOS dummy cancels the charge the acquisition output leaves on the hold node when `acquire` falls.
 
 While `hold` is high the hold switch (a minimum transmission gate with half-size dummies) is open and the OTA's input is shorted to `inn`, so its output stays near the held level and the release does not step the hold node. The hold capacitor is cap_cmim, because a 1600 um2 PMOS gate capacitor at 0.7 V leaks 14 nA in this kit.
 
+#### Null range over mismatch
+
+The servo takes the front end's residual, the 1/10 mirror output less the static copy, and it can only sink. Its range must therefore hold the residual's spread over the DAC codes, four sigma of its mismatch on each side, and the 1 uA that 10 uA of dark current takes off the residual: `spread + 8 sigma + 1 uA` must fit the range at 1.08 V, and the lowest residual must sit at least `4 sigma + 1 uA` above zero. The mismatch comes from MPE and MNC, about 0.7 uA of sigma in the residual. In the first cut the residual ran from 3.2 uA (code 0, fast_cold) to 6.35 uA (code 15, fast_cold) while the range ended near 7 uA at 1.08 V and 0 C, and 2 of 10 pedestal samples at slow_cold lost the null at code 15 (-322 and -335 mV across the soft reset).
+
+The residual rises with the code because the sink's cascode has only 0.09 to 0.1 V across it at code 0. The spread is 1.4 uA at slow_cold and 2.6 to 3.1 uA at the other corners, most of it in the first code steps. A flatter sink cannot close the budget, because 8 sigma alone is 5.6 uA. A cascode of twice the width, tried on a scratch copy, only brought the spread at typ from 2.6 to 1.8 uA and moved the bottom VDS of the sink off that of the copy and its diode. Lowering sigma by two needs four times the area of MPE and MNC, and MPE's gate is the mirror line `nd`, which already carries 672 fF of wiring and sets the current bandwidth. We therefore widened the range and moved the residual into its middle:
+
+- RDEG went from 60 to 31 kohm, which takes the top of the range from about 7 to 13.2 uA at slow_cold, with the null transconductance from 12.9 to 25 uS at typ.
+- The hold capacitor went from 4.4 to 8.7 pF and RZ from 0.24 to 0.13 Mohm, so the loop keeps its zero and crossover.
+- The output mirror MND and MNU went from 2/2 to 4/2, which keeps MNU saturated at 15 uA with `inn` at 0.3 V.
+- The sink went from 127 to 129 fingers, which lifts the residual by 1.6 uA, so the lowest one (code 0, fast_cold) clears 4 sigma + 1 uA.
+
+The zin bench reads the ends of the range at each corner with the hard reset asserted, so that the integrator keeps `inn` at `vcm`, while 30 uA pushed into the integrator node, or drawn out of it, drives the servo onto its rail. It prints the distance from the null at codes 0 and 15, with and without 10 uA of dark current, to each end (`null_floor_margin_ua`, `null_ceiling_margin_ua`). Own rows hold both at 2.8 uA at least, four sigma of 0.7 uA. Figures from `signoff sim signoff/channel.toml BENCH --corner CORNER` on the extracted front end:
+
+| Figure | typ | slow_hot | slow_cold | fast_cold | Bench |
+|---|---|---|---|---|---|
+| residual at codes 0 and 15, uA | 5.08, 7.86 | 5.14, 7.81 | 6.16, 7.55 | 4.88, 8.05 | gain_code |
+| low end of the null range, uA | 0.001 | 0.003 | 0.000 | 0.002 | zin |
+| high end of the null range, uA | 20.7 | 15.4 | 13.2 | 28.6 | zin |
+| distance to the low end, least of four cases, uA | 4.07 | 4.14 | 5.16 | 3.87 | zin |
+| distance to the high end, least of four cases, uA | 12.85 | 7.63 | 5.64 | 20.60 | zin |
+| servo loop margin, residual 0.5, 6 and 12 uA, idle and acquisition, deg | 64.0 | 64.1 | 66.1 | 62.3 | servo_loop |
+| servo loop crossover, kHz | 188 to 548 | 136 to 414 | 191 to 443 | 245 to 741 | servo_loop |
+| pedestal, 10 samples, codes 0 and 15, 0 and 10 uA of dark, % FS | 1.02 | 0.63 | 0.63 | 1.58 | pedestal |
+| supply rejection at 1 MHz, hard reset, dB | 44.0 | 43.9 | 44.1 | 44.4 | psrr |
+| charge spread over codes 0 and 15, % | 0.20 | 0.19 | 0.04 | 0.28 | gain_code |
+
+The budget then reads, at slow_hot (the widest spread at 1.08 V), 2.7 uA of spread + 5.6 uA + 1 uA = 9.3 uA against a range of 15.4 uA, and at slow_cold 1.4 + 5.6 + 1 = 8.0 uA against 13.2 uA. The lowest residual is 4.88 uA at fast_cold against 4 sigma + 1 uA = 3.8 uA. The mismatch sigma of the residual, from `signoff sim signoff/channel.toml gain_code --corner slow_cold --samples 10`, is SIGMA_TEXT. Every pedestal sample holds its null at every corner, and the largest idle level off the integrator input is 2.3 mV against the deck's 10.8 mV.
+
+The wider range has its costs. The thermal noise of the degeneration, 4kT/R, rises from 0.52 to 0.73 pA/sqrt(Hz) at the integrator node. The hold switch's charge steps the null by the same current as before, because the hold capacitor grew with the transconductance. The supply rejection in hard reset did not move (44.0 dB at typ against 44.0 dB before), and the soft-reset rejection rose from about 20 to 25.2 dB at typ, because the larger hold capacitor ties the V-I gate more firmly to vdda. The extra 16 uA in M0 raises the timing branch by 3.2 uA, which moves the discriminator's baseline by about 0.2 mV against its reference (see start-up).
+
 #### Start-up
 
-At power-up the logic holds the channel in reset with the clock stopped, and `acquire` is high. The acquisition OTA and the 100 kohm resistor make the null follow the front end while it settles. The startup bench releases reset at 12 us and runs 100 clock cycles, so `acquire` falls 72 ns later (two synchroniser cycles and 16 cycles of acquisition), and the tracking loop takes over. The settling time is the latest of four last exits from a band around the final value: `in` and `vcm` within 1 mV, the soft-reset voltage (`vout` less `iout`) within 0.5 mV, and `vtim` within 1 mV, where `vtim` stands for the discriminator's baseline. It is 12.8, 13.8, 16.2 and 13.6 us at typ, slow_hot, slow_cold and fast_cold (`.ci/run` on a clean clone, extracted front end), against 20 us, and the soft-reset voltage is the last to settle at every corner. The channel bench therefore fires its first pulse 25 us after the start of the supply ramp.
+At power-up the logic holds the channel in reset with the clock stopped, and `acquire` is high. The acquisition OTA and the 100 kohm resistor make the null follow the front end while it settles. Reset is released at 12 us, `acquire` falls 72 ns later (two synchroniser cycles and 16 cycles of acquisition), and the tracking loop takes over.
+
+The startup bench drives `analog_channel` with the levels that the logic gives from power-up, through kit buffers as in the pedestal bench, so each case is a fresh transient after `alterparam` and `reset` (see the failures below). It runs four cases, DAC codes 0 and 15, each without and with 10 uA of dark current from the supply ramp on. The settling time of a case is the latest of four last exits from a band around the final value: `in` and `vcm` within 1 mV, the soft-reset voltage (`vout` less `iout`) within 0.5 mV, and the discriminator's baseline (`vsense`, the node that its servo senses) within 1 mV. A level on a rail settles as well, so each case must also end in the idle state, or it prints 999 us:
+
+| Condition at 120 us | Limit |
+|---|---|
+| soft-reset voltage | 10.8 mV, as in the pedestal deck |
+| `in` against `vref` | 5 mV |
+| `vsense` against the discriminator's reference `vr` | 2 mV |
+
+Figures from `signoff sim signoff/channel.toml startup --corner CORNER`, extracted front end, ranges over the four cases:
+
+| Figure | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| settling, us (the soft-reset voltage is last in every case) | 12.6 to 14.1 | 13.0 to 14.4 | 13.0 to 15.5 | 13.7 to 14.0 |
+| soft-reset voltage, mV | 0.09 to 0.28 | -0.10 to 0.11 | -0.35 to -0.18 | 0.29 to 0.51 |
+| `in` less `vref`, mV | -2.5 to -2.2 | -2.9 to -2.6 | -2.3 to -2.1 | -2.1 to -1.9 |
+| `vsense` less `vr`, mV | 1.73 to 2.19 | 2.37 to 2.90 | 2.10 to 2.37 | 1.25 to 1.72 |
+| settle_us, the row (20 us) | 999 at code 15 | 999 | 999 | 13.7 to 14.0 |
+| idle analog current, first case, mA | 2.07 | 2.03 | 2.01 | 2.10 |
+
+The row is missed at typ, slow_hot and slow_cold only because the discriminator's servo leaves its baseline 1.7 to 2.9 mV above its reference. That is the servo's systematic offset, which the discriminator's 1.6 kohm threshold resistor allows for, plus its finite gain: the error rises with the current that its trim sink must take, by roughly 0.1 mV a microampere. The 129-finger sink adds 3.2 uA to the timing branch and about 0.2 mV to the error. From the operating point with the schematic input stage, codes 0 and 15, it reads 1.26 to 2.16 mV with 127 fingers and 1.04 to 2.41 mV with 129 over the four corners, so slow_hot missed 2 mV before the change too. The item stands in `signoff/pending`. The channel bench still fires its first pulse 25 us after the start of the supply ramp.
 
 #### Design failures met
 
@@ -198,8 +261,11 @@ At power-up the logic holds the channel in reset with the clock stopped, and `ac
 - **Operating point not found at 1.08 V.** The hold node has teraohms to ground. The loop benches start near idle and add a small conductance at every node.
 - **Normal-mode servo too slow after acquisition.** The first, integrating servo crossed over at 21 to 39 kHz, and start-up took 54.7 us at typical and 142.2 us at slow_cold (startup bench, schematic). It is now proportional-integral.
 - **RZ made the acquisition loop unstable.** With RZ in series with the hold capacitor the acquisition OTA saw only the gate capacitance above 100 kHz and crossed over at 2.9 MHz with -1 degree of margin (servo_loop at typ). A transmission gate now shorts RZ while `acquire` is high.
-- **Soft-reset supply rejection fell from 20 to 10.7 dB.** With 0.7 Mohm of RZ and a 2.2 pF hold capacitor (psrr at typ) the gate of the V-I stage was tied to vdda only through RZ at 1 MHz. The hold capacitor is now 4.4 pF behind 0.24 Mohm, which keeps the zero in place.
+- **Soft-reset supply rejection fell from 20 to 10.7 dB.** With 0.7 Mohm of RZ and a 2.2 pF hold capacitor (psrr at typ) the gate of the V-I stage was tied to vdda only through RZ at 1 MHz. The hold capacitor then went to 4.4 pF behind 0.24 Mohm, which keeps the zero in place (it is now 8.7 pF behind 0.13 Mohm, see the null range).
 - **Start-up held back by the copy's gate filter.** With the new servo the soft-reset voltage still settled at 22.1 to 32.4 us (startup bench), because the 2 us gate filter of the old copy cascode drifted the copy by about 26 nA per millivolt. The filter went with the cascoded sink and copy (front end).
+- **Null lost over mismatch at the slow corners.** With a range of about 7 uA at slow_cold and a residual of up to 6.2 uA at code 15, 2 of 10 pedestal samples had no null (`signoff sim signoff/channel.toml pedestal --corner slow_cold --samples 10`, -322 and -335 mV across the soft reset). The range and the residual were moved as described under the null range, and all 10 samples then hold at every corner.
+- **Start-up settled on a rail.** The startup bench took each level's last exit from a band around its own value at 120 us, so a servo on its rail was a constant and passed (820 mV across the soft reset at the bcs crossings). The bench now also requires the idle state at the end of each case.
+- **The logic's co-simulation does not survive `reset`.** The first four-case startup deck ran the whole channel with its RTL and began each case with `alterparam` and `reset`. After the reset `d_cosim` printed "mismatched XSPICE/co-simulator input counts: 11/0", which voids a run, and the later cases did not leave acquisition on time. The bench now drives the controls from sources.
 
 ### Discharge source
 
@@ -240,6 +306,8 @@ The end comparator tells the logic when `vout` is back at `vcm`. A PMOS pair (19
 The pedestal bench runs `analog_channel` without the logic. Bench sources drive the control lines through kit buffers with 50 ps edges, in the order the conversion control gives them. Each case starts in reset with the servo acquiring, `acquire` falls 16 cycles after the release, and the servo then tracks for 30 us. The hit opens the soft reset and holds the servo in the low range, and after 48 cycles reset is asserted again. The next case's DAC code and dark current are applied while reset is held. We read `vout` just before the hit and at the end of the window, and print the magnitude of the change in % of the 0.45 V full-scale swing (`pedestal_pct`, the row) and the change with its sign.
 
 Most of the pedestal is a step at the hit, not a current. `vout` falls by a few millivolts in the first 50 ns and then only drifts. The step comes from the servo's input switches, which move the sense node from `vout` to `inn` and put about 4 fC on the integrator input. The slope over the second half of the window (`slope_residual_na`) gives the residual current alone, at most 3.5 nA against a budget of 5 nA. The worst pedestal is 1.0 % FS in the last whole run (typ, 10 samples, against 3 %), and mismatch hardly moves it, because the servo nulls the copy's error before every hit. The deck fails a case whose idle level is more than 10.8 mV, the end comparator's trip, off the integrator input, because a railed baseline would otherwise read as a small pedestal.
+
+The locked row samples mismatch at typ. An own row (`pedestal_corners`) holds the same figure with 10 samples at slow_hot, slow_cold and fast_cold. With the present null range the worst samples read 1.02, 0.63, 0.63 and 1.58 % FS at typ, slow_hot, slow_cold and fast_cold (`signoff sim signoff/channel.toml pedestal --corner CORNER --samples 10`, extracted front end). fast_cold reads highest without mismatch as well, 1.44 to 1.49 % FS with the old and with the new null range (nominal, schematic front end), so the range does not set it.
 
 #### Design failures met
 
@@ -609,7 +677,7 @@ Each cell is a stack of device rows with a routing channel between them. Inside 
 
 ![input_stage](input_stage_layout.png)
 
-Large devices are split into parallel generator cells, which LVS merges: MP1 and MP2 into two halves of 2 fingers, MNS into 23 units of 5 fingers and 2 of 6 (127 fingers), MNC into 2 units of 6, MNSC and MNCC the same way in 4 um fingers, M0 into 5 units of 25, and the PMOS mirror into units of 8 fingers. The long resistors are series segments (RB as three rppd of 19.3 um, RCB as three of 25.7 um), which LVS also merges.
+Large devices are split into parallel generator cells, which LVS merges: MP1 and MP2 into two halves of 2 fingers, MNS into 21 units of 5 fingers and 4 of 6 (129 fingers), MNC into 2 units of 6, MNSC and MNCC the same way in 4 um fingers, M0 into 5 units of 25, and the PMOS mirror into units of 8 fingers. The long resistors are series segments (RB as three rppd of 19.3 um, RCB as three of 25.7 um), which LVS also merges.
 
 The input `in` runs on a 3 um Metal2 bus along the middle channel, between the drains of the sink cascodes below and the sources of the five M0 units above, and its pin sits at the bus's left end. Note that Magic extraction here is capacitance only, so the resistance of this bus does not appear in any simulated figure. The wiring adds 458 fF to `in`, 672 fF to the mirror gate line nd and 137 fF to vg (extracted netlist), against the 30, 10 and 10 fF of the estimated wire loads that the schematics carried before.
 
@@ -618,7 +686,7 @@ The input `in` runs on a 3 um Metal2 bus along the middle channel, between the d
 | Array | Order | Dummies |
 |---|---|---|
 | reg_amp input pair | MP1 MP2 MP2 MP1, each half 2 fingers of 5 um | one at each end, all on tail |
-| MNS and MNC | three rows of nine units; MNC in the middle row on both sides of the centre unit, and the two 6-finger MNS units above and below the centre, so both share the array's centroid | one at each end of every row, all on vssa |
+| MNS and MNC | three rows of nine units, each 47 fingers long and centred on the array's axis; MNC in the middle row on both sides of the centre unit, and a 6-finger MNS unit right above and below each MNC unit, so both share the array's centroid | one at each end of every row, all on vssa |
 | MNSC and MNCC | the same pattern, in three rows above the sink array | one at each end of every row, all on vssa |
 | PMOS mirror MPD, MPE, MPT | D D D D D T E T D D D D D, 8 fingers a unit (80 : 8 : 16) | one at each end, all on vdda |
 | PMOS cascodes MPDC, MPEC, MPTC | the same order, in the row below | one at each end, all on vdda |
@@ -655,7 +723,9 @@ The blocks' own rows run in their analog configurations (`signoff run signoff/re
 | Row | Limit | typ | slow_hot | fast_cold | Bench |
 |---|---|---|---|---|---|
 | reg_amp_dc_gain, open-loop gain at 100 Hz into a copy of M0 | 40 dB min | 45.7 | 44.4 | 46.7 | reg_amp_ac |
-| input_stage_mirror_ratio, share of a 100 uA step into `in` that reaches `iout` with vg held | 0.095 to 0.105 | 0.0996 | 0.0965 | 0.1004 | input_stage_mirror |
+| input_stage_mirror_ratio, share of a 100 uA step into `in` that reaches `iout`, regulation loop closed, DAC codes 0 and 15 | 0.095 to 0.105 | 0.1006, 0.1006 | 0.1003, 0.1003 | 0.1009, 0.1009 | input_stage_mirror |
+
+The mirror bench closes the regulation loop around the input stage with the drawn amplifier, which takes its level from the DAC's schematic at codes 0 and 15, its bias currents from bench sources and `iout` at the level of a copy of bias_gen's `vcm` network (10 uA into 30 kohm of rppd). `vtim` sits at 0.39 V, where the discriminator's servo holds it. The first version held `vg` at 0.63 V and both outputs at 0.3 V, which the channel never has at the corners (`vg` is 0.51 to 0.78 V over the codes and corners). The bench fails a code at which `in` is more than 5 mV off `vref`, and `in` sits 1.9 to 2.9 mV below it (`signoff run signoff/input_stage.toml`, extracted cells, with the 129-finger sink).
 
 ### One device for each array in the channel's netlist
 
