@@ -53,7 +53,7 @@ T {dummy} 2920 -40 0 0 0.18 0.18 {}
 T {dummy} 3120 -40 0 0 0.18 0.18 {}
 T {hold node wire, estimated} 3395 -90 0 0 0.18 0.18 {}
 T {8.7 pF to vdda, so the V-I gate follows supply ripple} 3300 -550 0 0 0.18 0.18 {}
-T {0.13 Mohm in series with CH: zero near 150 kHz, lead at the 200 to 600 kHz crossover} 3030 -490 0 0 0.18 0.18 {}
+T {0.13 Mohm in series with CH: zero near 150 kHz, lead at the 0.14 to 0.74 MHz crossover} 3030 -490 0 0 0.18 0.18 {}
 T {shorts RZ while acquiring, as the hold switch} 3560 -250 0 0 0.18 0.18 {}
 T {Null: degenerated PMOS V-I, then a 1:1 NMOS mirror} 3960 -860 0 0 0.3 0.3 {}
 T {31 kohm: 0 to 15 uA at 1.08 V and 0 C, twice the residual's spread and mismatch} 4080 -760 0 0 0.18 0.18 {}
