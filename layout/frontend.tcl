@@ -374,7 +374,7 @@ proc gate_risers {net channel y1 y2 term slots yb {diode {}}} {
 
 # risers from a Metal2 strap, one for each 10 um of it; 0 if one finds no room
 proc strap_risers {net channel x1 y1 x2 y2 yb width {w 0.3}} {
-    global buses
+    global buses risers
     set ym [expr {($y1 + $y2) / 2.0}]
     set span [expr {$x2 - $x1}]
     set count [expr {max(1, int($span / 10.0))}]
@@ -395,6 +395,18 @@ proc strap_risers {net channel x1 y1 x2 y2 yb width {w 0.3}} {
             if {[clear $x $lo $hi $w $net]} {
                 riser $x $lo $hi $w $ym $yb $net
                 dict lappend buses "$channel $net" $x
+                set placed 1
+            }
+        }
+        # rows that are offset by half a finger leave no free axis over a
+        # strap, so a riser may then share the axis of one of its own net
+        foreach r $risers {
+            if {$placed} break
+            lassign $r rx ra rb rw rnet
+            if {$rnet ne $net || $rx - $w / 2 < $x1 + 0.02 || $rx + $w / 2 > $x2 - 0.02} continue
+            if {[clear $rx $lo $hi $w $net]} {
+                riser $rx $lo $hi $w $ym $yb $net
+                dict lappend buses "$channel $net" $rx
                 set placed 1
             }
         }
@@ -622,8 +634,8 @@ proc input_stage {} {
     begin input_stage
 
     # sink and cascode arrays, each three rows of nine units: MNS in units of
-    # 5 fingers and four of 6 (129), MNC in two units of 6 beside the centre,
-    # with a 6-finger MNS unit above and below each MNC unit
+    # 5 fingers and five of 6 (130), MNC in two units of 6 beside the centre,
+    # with a 6-finger MNS unit above and below each MNC unit and in the centre
     set sink [dict create s [list $mns is_mns {D sd G bg S vssa B vssa}] \
         S [list $mns6 is_mns6 {D sd G bg S vssa B vssa}] \
         c [list $mns6 is_mns6 {D cd G bg S vssa B vssa}] \
@@ -634,7 +646,7 @@ proc input_stage {} {
         d [list $mncd is_mncd {D vssa G vssa S vssa B vssa}]]
     set rowsa {}
     set rowsc {}
-    foreach pattern {dsssSsSsssd dssscscsssd dsssSsSsssd} {
+    foreach pattern {dsssSsSsssd dssscScsssd dsssSsSsssd} {
         lappend rowsa [lmap unit [split $pattern ""] {dict get $sink $unit}]
         lappend rowsc [lmap unit [split $pattern ""] {dict get $cascode $unit}]
     }

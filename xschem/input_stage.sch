@@ -23,7 +23,7 @@ T {diode bottom at 10 uA, sets I_B near 1 mA} -170 380 0 0 0.18 0.18 {}
 T {cascode: MNCB sees the sink's VDS} 270 160 0 0 0.18 0.18 {}
 T {10 uA for the cascode bias} 355 312 0 0 0.18 0.18 {}
 T {sink cascode: fixes the sink VDS, so the copy matches at every code} 540 125 0 0 0.18 0.18 {}
-T {1 mA sink, 129 fingers: 4 over 125 put the residual mid-range of the null} 540 380 0 0 0.18 0.18 {}
+T {1 mA sink, 130 fingers: 5 over 125 put the residual mid-range of the null} 540 380 0 0 0.18 0.18 {}
 T {copy cascode, 12 of MNSC fingers, VDS 0.2 V below vcm} 895 190 0 0 0.18 0.18 {}
 T {static copy, 12 sink fingers, same VDS as the sink} 895 330 0 0 0.18 0.18 {}
 N -160 -500 1100 -500 {lab=vdda}
@@ -137,8 +137,8 @@ C {lab_pin.sym} 150 220 0 1 {name=l12 sig_type=std_logic lab=vssa}
 C {lab_wire.sym} 100 258 1 0 {name=l13 sig_type=std_logic lab=bd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 220 0 0 {name=MNCBC l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 320 0 0 {name=MNCB l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 220 0 0 {name=MNSC l=1u w=516u ng=129 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=98.64p ad=98.64p ps=569.32u pd=569.32u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 320 0 0 {name=MNS l=2u w=1032u ng=129 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=197.28p ad=197.28p ps=1089.32u pd=1089.32u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 220 0 0 {name=MNSC l=1u w=520u ng=130 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=100p ad=98.8p ps=578u pd=569.4u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 320 0 0 {name=MNS l=2u w=1040u ng=130 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=200p ad=197.6p ps=1106u pd=1089.4u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 220 0 0 {name=MNCC l=1u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.32p ad=9.12p ps=61.16u pd=52.56u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 320 0 0 {name=MNC l=2u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=20.64p ad=18.24p ps=117.16u pd=100.56u}
 C {lab_pin.sym} 350 220 0 1 {name=l14 sig_type=std_logic lab=vssa}
