@@ -76,9 +76,9 @@ reg_amp compares `in` with `vref` and drives the gate of M0, which lowers the in
 
 ### input_stage
 
-input_stage is the regulated cascode and its mirrors. The 1 mA sink (MNS, 129 fingers of 8/2) under its own cascode (MNSC) takes a fixed current out of `in`, and M0 (1250/0.13, 25 mS at 1 mA) carries the rest, so M0's drain current is the bias less the signal. A PMOS mirror of 80 fingers (VSG 0.47 V at 1 mA) with cascodes on every branch copies it at 8 of 80 fingers into `iout` and at 16 of 80 into `vtim`. The static copy (MNC, 12 fingers of the sink's unit under MNCC) takes 96 % of the mirrored bias out of `iout` again, and the servo's null takes the rest.
+input_stage is the regulated cascode and its mirrors. The 1 mA sink (MNS, 130 fingers of 8/2) under its own cascode (MNSC) takes a fixed current out of `in`, and M0 (1250/0.13, 25 mS at 1 mA) carries the rest, so M0's drain current is the bias less the signal. A PMOS mirror of 80 fingers (VSG 0.47 V at 1 mA) with cascodes on every branch copies it at 8 of 80 fingers into `iout` and at 16 of 80 into `vtim`. The static copy (MNC, 12 fingers of the sink's unit under MNCC) takes 96 % of the mirrored bias out of `iout` again, and the servo's null takes the rest.
 
-The sink, the copy and their bias diodes are one wide-swing cascode mirror. The bias current flows through a 15 kohm rppd between the cascode gate line (`bias`) and the sink gate line (`bg`), and a stacked diode puts the bottom devices at about 0.1 V of VDS. Sink and copy cascodes run at the same current density, so the sink and the copy see the same VDS at every DAC code, and the copy tracks the bias whatever the input level. The sink has 129 fingers against the copy's 12, four more than the 1/10 ratio asks, which puts the residual in the middle of the servo's range (see the null range under the baseline servo). The PMOS cascode line `vcasp` is a replica at the cascodes' density under 20 kohm, with 0.6 pF to vdda.
+The sink, the copy and their bias diodes are one wide-swing cascode mirror. The bias current flows through a 15 kohm rppd between the cascode gate line (`bias`) and the sink gate line (`bg`), and a stacked diode puts the bottom devices at about 0.1 V of VDS. Sink and copy cascodes run at the same current density, so the sink and the copy see the same VDS at every DAC code, and the copy tracks the bias whatever the input level. The sink has 130 fingers against the copy's 12, five more than the 1/10 ratio asks, which puts the residual in the middle of the servo's range (see the null range under the baseline servo). The PMOS cascode line `vcasp` is a replica at the cascodes' density under 20 kohm, with 0.6 pF to vdda.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -203,7 +203,7 @@ The residual rises with the code because the sink's cascode has only 0.09 to 0.1
 - RDEG went from 60 to 31 kohm, which takes the top of the range from about 7 to 13.2 uA at slow_cold, with the null transconductance from 12.9 to 25 uS at typ.
 - The hold capacitor went from 4.4 to 8.7 pF and RZ from 0.24 to 0.13 Mohm, so the loop keeps its zero and crossover.
 - The output mirror MND and MNU went from 2/2 to 4/2, which keeps MNU saturated at 15 uA with `inn` at 0.3 V.
-- The sink went from 127 to 129 fingers, which lifts the residual by 1.6 uA, so the lowest one (code 0, fast_cold) clears 4 sigma + 1 uA.
+- The sink went from 127 to 130 fingers, which lifts the residual by 2.4 uA, so the lowest one (code 0, fast_cold) clears 4 sigma + 1 uA with the sigma measured below.
 
 The zin bench reads the ends of the range at each corner with the hard reset asserted, so that the integrator keeps `inn` at `vcm`, while 30 uA pushed into the integrator node, or drawn out of it, drives the servo onto its rail. It prints the distance from the null at codes 0 and 15, with and without 10 uA of dark current, to each end (`null_floor_margin_ua`, `null_ceiling_margin_ua`). Own rows hold both at 2.8 uA at least, four sigma of 0.7 uA. Figures from `signoff sim signoff/channel.toml BENCH --corner CORNER` on the extracted front end:
 
@@ -677,7 +677,7 @@ Each cell is a stack of device rows with a routing channel between them. Inside 
 
 ![input_stage](input_stage_layout.png)
 
-Large devices are split into parallel generator cells, which LVS merges: MP1 and MP2 into two halves of 2 fingers, MNS into 21 units of 5 fingers and 4 of 6 (129 fingers), MNC into 2 units of 6, MNSC and MNCC the same way in 4 um fingers, M0 into 5 units of 25, and the PMOS mirror into units of 8 fingers. The long resistors are series segments (RB as three rppd of 19.3 um, RCB as three of 25.7 um), which LVS also merges.
+Large devices are split into parallel generator cells, which LVS merges: MP1 and MP2 into two halves of 2 fingers, MNS into 20 units of 5 fingers and 5 of 6 (130 fingers), MNC into 2 units of 6, MNSC and MNCC the same way in 4 um fingers, M0 into 5 units of 25, and the PMOS mirror into units of 8 fingers. The long resistors are series segments (RB as three rppd of 19.3 um, RCB as three of 25.7 um), which LVS also merges.
 
 The input `in` runs on a 3 um Metal2 bus along the middle channel, between the drains of the sink cascodes below and the sources of the five M0 units above, and its pin sits at the bus's left end. Note that Magic extraction here is capacitance only, so the resistance of this bus does not appear in any simulated figure. The wiring adds 458 fF to `in`, 672 fF to the mirror gate line nd and 137 fF to vg (extracted netlist), against the 30, 10 and 10 fF of the estimated wire loads that the schematics carried before.
 
@@ -686,7 +686,7 @@ The input `in` runs on a 3 um Metal2 bus along the middle channel, between the d
 | Array | Order | Dummies |
 |---|---|---|
 | reg_amp input pair | MP1 MP2 MP2 MP1, each half 2 fingers of 5 um | one at each end, all on tail |
-| MNS and MNC | three rows of nine units, each 47 fingers long and centred on the array's axis; MNC in the middle row on both sides of the centre unit, and a 6-finger MNS unit right above and below each MNC unit, so both share the array's centroid | one at each end of every row, all on vssa |
+| MNS and MNC | three rows of nine units, 47, 48 and 47 fingers long, each centred on the array's axis; MNC in the middle row on both sides of the centre unit, and a 6-finger MNS unit in the centre and right above and below each MNC unit, so both share the array's centroid | one at each end of every row, all on vssa |
 | MNSC and MNCC | the same pattern, in three rows above the sink array | one at each end of every row, all on vssa |
 | PMOS mirror MPD, MPE, MPT | D D D D D T E T D D D D D, 8 fingers a unit (80 : 8 : 16) | one at each end, all on vdda |
 | PMOS cascodes MPDC, MPEC, MPTC | the same order, in the row below | one at each end, all on vdda |
@@ -702,6 +702,7 @@ The input `in` runs on a 3 um Metal2 bus along the middle channel, between the d
 | LVS | drains of M0 and the mirror not on their buses | a bus width of 1 or 3 um was halved by Tcl's integer division, which drew the 1 um buses with no height; widths now divide as reals |
 | LVS | three sink units and a bias device without a cut between riser and strap | a via centred half a grid step off came out 0.195 um wide and got no cut, and metal painted later over a via turned it back into metal; vias are now centred on the grid and painted after all wiring |
 | DRC M3.b, V2.b | risers of one net placed side by side | risers of one net may only share an axis |
+| LVS | a source on vssa in the top sink row without a riser, once the rows were centred half a finger apart, because the risers of the rows below then covered every axis over its strap | a riser that finds no free axis may share the axis of a riser of its own net |
 
 Magic's `checkpaint` layer in the saved cells first made every device 20 um larger than drawn, which spread the rows far apart. The script now reads device extents without it.
 
