@@ -100,13 +100,13 @@ Figures come from `.ci/run` on a clean clone (`signoff run signoff/channel.toml`
 | regulation loop phase margin, worst of six cases, deg | 69.6 | 75.2 | 75.8 | 64.0 | regulation_loop |
 | rejection of 1 MHz vdda ripple at `vout`, hard reset, dB | 44.0 | 43.7 | 43.9 | 44.4 | psrr |
 
-With the wider null range and the 129-finger sink, `signoff sim signoff/channel.toml BENCH --corner CORNER` on the extracted front end gave the following (this run was not a whole `.ci/run`):
+With the wider null range and the 130-finger sink, `signoff sim signoff/channel.toml BENCH --corner CORNER` on the extracted front end gave the following (this run was not a whole `.ci/run`):
 
 | Figure | typ | slow_hot | slow_cold | fast_cold | Bench |
 |---|---|---|---|---|---|
-| input impedance at 10 MHz, ohm | 6.92 to 7.02 | 9.00 to 9.30 | 6.76 to 6.96 | 5.41 to 5.44 | zin |
-| current bandwidth, MHz | 180.0 to 181.6 | 166.6 to 167.1 | 197.8 to 199.1 | 189.1 to 192.7 | bandwidth |
-| regulation loop phase margin, worst of six cases, deg | 70.0 | 75.7 | 76.2 | 64.5 | regulation_loop |
+| input impedance at 10 MHz, ohm | 6.89 to 7.00 | 8.96 to 9.27 | 6.73 to 6.93 | 5.39 to 5.42 | zin |
+| current bandwidth, MHz | 180.9 to 182.5 | 167.4 to 167.9 | 198.7 to 200.0 | 189.9 to 193.6 | bandwidth |
+| regulation loop phase margin, worst of six cases, deg | 70.3 | 75.9 | 76.4 | 64.7 | regulation_loop |
 | integrator loop phase margin, worst of nine states, deg | 73.4 | 74.4 | 75.4 | 71.4 | integrator_loop |
 | rejection of 1 MHz vdda ripple at `vout`, hard reset, dB | 44.0 | 43.9 | 44.1 | 44.4 | psrr |
 
@@ -196,33 +196,35 @@ While `hold` is high the hold switch (a minimum transmission gate with half-size
 
 #### Null range over mismatch
 
-The servo takes the front end's residual, the 1/10 mirror output less the static copy, and it can only sink. Its range must therefore hold the residual's spread over the DAC codes, four sigma of its mismatch on each side, and the 1 uA that 10 uA of dark current takes off the residual: `spread + 8 sigma + 1 uA` must fit the range at 1.08 V, and the lowest residual must sit at least `4 sigma + 1 uA` above zero. The mismatch comes from MPE and MNC, about 0.7 uA of sigma in the residual. In the first cut the residual ran from 3.2 uA (code 0, fast_cold) to 6.35 uA (code 15, fast_cold) while the range ended near 7 uA at 1.08 V and 0 C, and 2 of 10 pedestal samples at slow_cold lost the null at code 15 (-322 and -335 mV across the soft reset).
+The servo takes the front end's residual, the 1/10 mirror output less the static copy, and it can only sink. Its range must therefore hold the residual's spread over the DAC codes, four sigma of its mismatch on each side, and the 1 uA that 10 uA of dark current takes off the residual: `spread + 8 sigma + 1 uA` must fit the range at 1.08 V, and the lowest residual must sit at least `4 sigma + 1 uA` above zero. The mismatch comes from MPE and MNC. In the first cut the residual ran from 3.2 uA (code 0, fast_cold) to 6.35 uA (code 15, fast_cold) while the range ended near 7 uA at 1.08 V and 0 C, and 2 of 10 pedestal samples at slow_cold lost the null at code 15 (-322 and -335 mV across the soft reset).
 
-The residual rises with the code because the sink's cascode has only 0.09 to 0.1 V across it at code 0. The spread is 1.4 uA at slow_cold and 2.6 to 3.1 uA at the other corners, most of it in the first code steps. A flatter sink cannot close the budget, because 8 sigma alone is 5.6 uA. A cascode of twice the width, tried on a scratch copy, only brought the spread at typ from 2.6 to 1.8 uA and moved the bottom VDS of the sink off that of the copy and its diode. Lowering sigma by two needs four times the area of MPE and MNC, and MPE's gate is the mirror line `nd`, which already carries 672 fF of wiring and sets the current bandwidth. We therefore widened the range and moved the residual into its middle:
+The sigma is larger than the 0.7 uA first estimated. Over 10 samples (`signoff sim signoff/channel.toml gain_code --corner CORNER --samples 10`, extracted front end, 129-finger sink) it is 0.93 and 0.89 uA at codes 0 and 15 at slow_cold, and 1.12 and 0.94 uA at fast_cold. The own rows below take 1.12 uA, so four sigma is 4.5 uA.
+
+The residual rises with the code because the sink's cascode has only 0.09 to 0.1 V across it at code 0. The spread is 1.4 uA at slow_cold and 2.6 to 3.1 uA at the other corners, most of it in the first code steps. A flatter sink cannot close the budget, because 8 sigma alone is 7 to 9 uA. A cascode of twice the width, tried on a scratch copy, only brought the spread at typ from 2.6 to 1.8 uA and moved the bottom VDS of the sink off that of the copy and its diode. Lowering sigma by two needs four times the area of MPE and MNC, and MPE's gate is the mirror line `nd`, which already carries 672 fF of wiring and sets the current bandwidth. We therefore widened the range and moved the residual into its middle:
 
 - RDEG went from 60 to 31 kohm, which takes the top of the range from about 7 to 13.2 uA at slow_cold, with the null transconductance from 12.9 to 25 uS at typ.
 - The hold capacitor went from 4.4 to 8.7 pF and RZ from 0.24 to 0.13 Mohm, so the loop keeps its zero and crossover.
 - The output mirror MND and MNU went from 2/2 to 4/2, which keeps MNU saturated at 15 uA with `inn` at 0.3 V.
-- The sink went from 127 to 130 fingers, which lifts the residual by 2.4 uA, so the lowest one (code 0, fast_cold) clears 4 sigma + 1 uA with the sigma measured below.
+- The sink went from 127 to 130 fingers, which lifts the residual by 2.4 uA. With 129 fingers the lowest residual, 4.88 uA at code 0 and fast_cold, met 4 x 0.7 + 1 uA but not 4 x 1.12 + 1 uA.
 
-The zin bench reads the ends of the range at each corner with the hard reset asserted, so that the integrator keeps `inn` at `vcm`, while 30 uA pushed into the integrator node, or drawn out of it, drives the servo onto its rail. It prints the distance from the null at codes 0 and 15, with and without 10 uA of dark current, to each end (`null_floor_margin_ua`, `null_ceiling_margin_ua`). Own rows hold both at 2.8 uA at least, four sigma of 0.7 uA. Figures from `signoff sim signoff/channel.toml BENCH --corner CORNER` on the extracted front end:
+The zin bench reads the ends of the range at each corner with the hard reset asserted, so that the integrator keeps `inn` at `vcm`, while 30 uA pushed into the integrator node, or drawn out of it, drives the servo onto its rail. It prints the distance from the null at codes 0 and 15, with and without 10 uA of dark current, to each end (`null_floor_margin_ua`, `null_ceiling_margin_ua`), and own rows hold both at 4.5 uA at least. Figures from `signoff sim signoff/channel.toml BENCH --corner CORNER` on the extracted front end, 130-finger sink:
 
 | Figure | typ | slow_hot | slow_cold | fast_cold | Bench |
 |---|---|---|---|---|---|
-| residual at codes 0 and 15, uA | 5.08, 7.86 | 5.14, 7.81 | 6.16, 7.55 | 4.88, 8.05 | gain_code |
+| residual at codes 0 and 15, uA | 5.91, 8.71 | 5.97, 8.66 | 6.98, 8.38 | 5.70, 8.90 | gain_code |
 | low end of the null range, uA | 0.001 | 0.003 | 0.000 | 0.002 | zin |
-| high end of the null range, uA | 20.7 | 15.4 | 13.2 | 28.6 | zin |
-| distance to the low end, least of four cases, uA | 4.07 | 4.14 | 5.16 | 3.87 | zin |
-| distance to the high end, least of four cases, uA | 12.85 | 7.63 | 5.64 | 20.60 | zin |
+| high end of the null range, uA | 20.7 | 15.4 | 13.2 | 28.9 | zin |
+| distance to the low end, least of four cases, uA | 4.90 | 4.97 | 5.98 | 4.69 | zin |
+| distance to the high end, least of four cases, uA | 12.03 | 6.79 | 4.81 | 19.95 | zin |
 | servo loop margin, residual 0.5, 6 and 12 uA, idle and acquisition, deg | 64.0 | 64.1 | 66.1 | 62.3 | servo_loop |
 | servo loop crossover, kHz | 188 to 548 | 136 to 414 | 191 to 443 | 245 to 741 | servo_loop |
 | pedestal, 10 samples, codes 0 and 15, 0 and 10 uA of dark, % FS | 1.02 | 0.63 | 0.63 | 1.58 | pedestal |
 | supply rejection at 1 MHz, hard reset, dB | 44.0 | 43.9 | 44.1 | 44.4 | psrr |
-| charge spread over codes 0 and 15, % | 0.20 | 0.19 | 0.04 | 0.28 | gain_code |
+| charge spread over codes 0 and 15, % | 0.16 | 0.16 | 0.02 | 0.23 | gain_code |
 
-The budget then reads, at slow_hot (the widest spread at 1.08 V), 2.7 uA of spread + 5.6 uA + 1 uA = 9.3 uA against a range of 15.4 uA, and at slow_cold 1.4 + 5.6 + 1 = 8.0 uA against 13.2 uA. The lowest residual is 4.88 uA at fast_cold against 4 sigma + 1 uA = 3.8 uA. The mismatch sigma of the residual, from `signoff sim signoff/channel.toml gain_code --corner slow_cold --samples 10`, is SIGMA_TEXT. Every pedestal sample holds its null at every corner, and the largest idle level off the integrator input is 2.3 mV against the deck's 10.8 mV.
+The budget then reads, at slow_hot (the widest spread at 1.08 V), 2.7 uA of spread + 9.0 uA + 1 uA = 12.7 uA against a range of 15.4 uA, and at slow_cold 1.4 + 9.0 + 1 = 11.4 uA against 13.2 uA. The lowest residual is 5.70 uA (code 0, fast_cold) against 4 sigma + 1 uA = 5.5 uA. Every pedestal sample holds its null at every corner, and the largest idle level off the integrator input is 3.3 mV against the deck's 10.8 mV.
 
-The wider range has its costs. The thermal noise of the degeneration, 4kT/R, rises from 0.52 to 0.73 pA/sqrt(Hz) at the integrator node. The hold switch's charge steps the null by the same current as before, because the hold capacitor grew with the transconductance. The supply rejection in hard reset did not move (44.0 dB at typ against 44.0 dB before), and the soft-reset rejection rose from about 20 to 25.2 dB at typ, because the larger hold capacitor ties the V-I gate more firmly to vdda. The extra 16 uA in M0 raises the timing branch by 3.2 uA, which moves the discriminator's baseline by about 0.2 mV against its reference (see start-up).
+The wider range has its costs. The thermal noise of the degeneration, 4kT/R, rises from 0.52 to 0.73 pA/sqrt(Hz) at the integrator node. The hold switch's charge steps the null by the same current as before, because the hold capacitor grew with the transconductance. The supply rejection in hard reset did not move (44.0 dB at typ, as before), and the soft-reset rejection rose from about 20 to 25 dB at typ, because the larger hold capacitor ties the V-I gate more firmly to vdda. The extra 24 uA in M0 raises the timing branch by 4.8 uA, which moves the discriminator's baseline by about 0.35 mV against its reference (see start-up).
 
 #### Start-up
 
@@ -240,14 +242,14 @@ Figures from `signoff sim signoff/channel.toml startup --corner CORNER`, extract
 
 | Figure | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| settling, us (the soft-reset voltage is last in every case) | 12.6 to 14.1 | 13.0 to 14.4 | 13.0 to 15.5 | 13.7 to 14.0 |
-| soft-reset voltage, mV | 0.09 to 0.28 | -0.10 to 0.11 | -0.35 to -0.18 | 0.29 to 0.51 |
+| settling, us (the soft-reset voltage is last in every case) | 12.6 to 14.0 | 13.1 to 14.4 | 13.6 to 14.7 | 13.7 to 13.9 |
+| soft-reset voltage, mV | 0.05 to 0.23 | -0.15 to 0.06 | -0.56 to -0.22 | 0.25 to 0.46 |
 | `in` less `vref`, mV | -2.5 to -2.2 | -2.9 to -2.6 | -2.3 to -2.1 | -2.1 to -1.9 |
-| `vsense` less `vr`, mV | 1.73 to 2.19 | 2.37 to 2.90 | 2.10 to 2.37 | 1.25 to 1.72 |
-| settle_us, the row (20 us) | 999 at code 15 | 999 | 999 | 13.7 to 14.0 |
-| idle analog current, first case, mA | 2.07 | 2.03 | 2.01 | 2.10 |
+| `vsense` less `vr`, mV | 1.83 to 2.29 | 2.49 to 3.02 | 2.19 to 2.47 | 1.35 to 1.81 |
+| settle_us, the row (20 us) | 999 at code 15 | 999 | 999 | 13.7 to 13.9 |
+| idle analog current, first case, mA | 2.08 | 2.05 | 2.02 | 2.11 |
 
-The row is missed at typ, slow_hot and slow_cold only because the discriminator's servo leaves its baseline 1.7 to 2.9 mV above its reference. That is the servo's systematic offset, which the discriminator's 1.6 kohm threshold resistor allows for, plus its finite gain: the error rises with the current that its trim sink must take, by roughly 0.1 mV a microampere. The 129-finger sink adds 3.2 uA to the timing branch and about 0.2 mV to the error. From the operating point with the schematic input stage, codes 0 and 15, it reads 1.26 to 2.16 mV with 127 fingers and 1.04 to 2.41 mV with 129 over the four corners, so slow_hot missed 2 mV before the change too. The item stands in `signoff/pending`. The channel bench still fires its first pulse 25 us after the start of the supply ramp.
+The row is missed at typ, slow_hot and slow_cold only because the discriminator's servo leaves its baseline 1.8 to 3.0 mV above its reference. That is the servo's systematic offset, which the discriminator's 1.6 kohm threshold resistor allows for, plus its finite gain: the error rises with the current that its trim sink must take, by roughly 0.07 mV a microampere. The 130-finger sink adds 4.8 uA to the timing branch and about 0.3 mV to the error. With 127 fingers the operating point (schematic input stage, codes 0 and 15) read 1.26 to 2.16 mV over the four corners, so slow_hot missed 2 mV before the change too. The item stands in `signoff/pending`. The channel bench still fires its first pulse 25 us after the start of the supply ramp.
 
 #### Design failures met
 
@@ -726,7 +728,7 @@ The blocks' own rows run in their analog configurations (`signoff run signoff/re
 | reg_amp_dc_gain, open-loop gain at 100 Hz into a copy of M0 | 40 dB min | 45.7 | 44.4 | 46.7 | reg_amp_ac |
 | input_stage_mirror_ratio, share of a 100 uA step into `in` that reaches `iout`, regulation loop closed, DAC codes 0 and 15 | 0.095 to 0.105 | 0.1006, 0.1006 | 0.1003, 0.1003 | 0.1009, 0.1009 | input_stage_mirror |
 
-The mirror bench closes the regulation loop around the input stage with the drawn amplifier, which takes its level from the DAC's schematic at codes 0 and 15, its bias currents from bench sources and `iout` at the level of a copy of bias_gen's `vcm` network (10 uA into 30 kohm of rppd). `vtim` sits at 0.39 V, where the discriminator's servo holds it. The first version held `vg` at 0.63 V and both outputs at 0.3 V, which the channel never has at the corners (`vg` is 0.51 to 0.78 V over the codes and corners). The bench fails a code at which `in` is more than 5 mV off `vref`, and `in` sits 1.9 to 2.9 mV below it (`signoff run signoff/input_stage.toml`, extracted cells, with the 129-finger sink).
+The mirror bench closes the regulation loop around the input stage with the drawn amplifier, which takes its level from the DAC's schematic at codes 0 and 15, its bias currents from bench sources and `iout` at the level of a copy of bias_gen's `vcm` network (10 uA into 30 kohm of rppd). `vtim` sits at 0.39 V, where the discriminator's servo holds it. The first version held `vg` at 0.63 V and both outputs at 0.3 V, which the channel never has at the corners (`vg` is 0.51 to 0.78 V over the codes and corners). The bench fails a code at which `in` is more than 5 mV off `vref`, and `in` sits 1.9 to 2.9 mV below it (`signoff run signoff/input_stage.toml`, extracted cells, with the 130-finger sink).
 
 ### One device for each array in the channel's netlist
 
