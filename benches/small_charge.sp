@@ -26,6 +26,9 @@ rcode0 dac_code0 0 1k
 rcode1 dac_code1 0 1k
 rcode2 dac_code2 0 1k
 rcode3 dac_code3 vddd 1k
+rthr0 threshold0 0 1k
+rthr1 threshold1 0 1k
+rthr2 threshold2 vddd 1k
 
 * SiPM pulses of 1 % of full scale at the second and fourth start
 * Charge = amplitude * 39 ns, 1 ns rise and 40 ns decay into 50 pF.
@@ -68,7 +71,7 @@ xbrange range range_in vddd 0 sg13g2_buf_1
 chit hit 0 5f
 
 xch in ibias dac_code0 dac_code1 dac_code2 dac_code3
-+ soft_rst hard_rst connect hold discharge acquire range hit above vdda 0 analog_channel
++ soft_rst hard_rst connect hold discharge acquire range hit above threshold0 threshold1 threshold2 vdda 0 analog_channel
 
 .control
 set num_threads=1

@@ -374,7 +374,7 @@ proc gate_risers {net channel y1 y2 term slots yb {diode {}}} {
 
 # risers from a Metal2 strap, one for each 10 um of it; 0 if one finds no room
 proc strap_risers {net channel x1 y1 x2 y2 yb width {w 0.3}} {
-    global buses
+    global buses risers
     set ym [expr {($y1 + $y2) / 2.0}]
     set span [expr {$x2 - $x1}]
     set count [expr {max(1, int($span / 10.0))}]
@@ -395,6 +395,18 @@ proc strap_risers {net channel x1 y1 x2 y2 yb width {w 0.3}} {
             if {[clear $x $lo $hi $w $net]} {
                 riser $x $lo $hi $w $ym $yb $net
                 dict lappend buses "$channel $net" $x
+                set placed 1
+            }
+        }
+        # rows that are offset by half a finger leave no free axis over a
+        # strap, so a riser may then share the axis of one of its own net
+        foreach r $risers {
+            if {$placed} break
+            lassign $r rx ra rb rw rnet
+            if {$rnet ne $net || $rx - $w / 2 < $x1 + 0.02 || $rx + $w / 2 > $x2 - 0.02} continue
+            if {[clear $rx $lo $hi $w $net]} {
+                riser $rx $lo $hi $w $ym $yb $net
+                dict lappend buses "$channel $net" $rx
                 set placed 1
             }
         }
@@ -491,6 +503,23 @@ proc row {items x0 y channel {gap 1.5}} {
         set x [expr {$x + $width + $gap}]
     }
     return $x
+}
+
+# Width of a row as placed by row
+proc row_width {items {gap 1.5}} {
+    set width [expr {-$gap}]
+    foreach item $items {
+        lassign [dict get [lindex $item 0] bbox] x1 y1 x2 y2
+        set width [expr {$width + $x2 - $x1 + $gap}]
+    }
+    return $width
+}
+
+# Left edge of each row, so that every row shares the centre of the widest
+proc centred {rows} {
+    set widths [lmap items $rows {row_width $items}]
+    set widest [tcl::mathfunc::max {*}$widths]
+    return [lmap width $widths {snap [expr {($widest - $width) / 2.0}]}]
 }
 
 proc finish {cell} {
@@ -605,7 +634,8 @@ proc input_stage {} {
     begin input_stage
 
     # sink and cascode arrays, each three rows of nine units: MNS in units of
-    # 5 fingers and two of 6 (127), MNC in two units of 6 beside the centre
+    # 5 fingers and five of 6 (130), MNC in two units of 6 beside the centre,
+    # with a 6-finger MNS unit above and below each MNC unit and in the centre
     set sink [dict create s [list $mns is_mns {D sd G bg S vssa B vssa}] \
         S [list $mns6 is_mns6 {D sd G bg S vssa B vssa}] \
         c [list $mns6 is_mns6 {D cd G bg S vssa B vssa}] \
@@ -616,7 +646,7 @@ proc input_stage {} {
         d [list $mncd is_mncd {D vssa G vssa S vssa B vssa}]]
     set rowsa {}
     set rowsc {}
-    foreach pattern {dssssSssssd dssscscsssd dssssSssssd} {
+    foreach pattern {dsssSsSsssd dssscScsssd dsssSsSsssd} {
         lappend rowsa [lmap unit [split $pattern ""] {dict get $sink $unit}]
         lappend rowsc [lmap unit [split $pattern ""] {dict get $cascode $unit}]
     }
@@ -669,8 +699,9 @@ proc input_stage {} {
     set yc [expr {$top2 + 0.5 - [bottom_of $rowc]}]
     set yd [expr {$yc + [top_of $rowc] + 1.0 - [bottom_of $rowd]}]
 
-    foreach items $rowsa k {0 1 2} {row $items 0 [expr {$k * $pitch}] bottom}
-    foreach items $rowsc k {0 1 2} {row $items 0 [expr {$yc0 + $k * $cpitch}] lower}
+    # rows of unequal length would move the centroids apart, so each is centred
+    foreach items $rowsa k {0 1 2} x [centred $rowsa] {row $items $x [expr {$k * $pitch}] bottom}
+    foreach items $rowsc k {0 1 2} x [centred $rowsc] {row $items $x [expr {$yc0 + $k * $cpitch}] lower}
     row $rowb 0 $yb lower
     row $rowc 0 $yc upper
     row $rowd 4 $yd upper
