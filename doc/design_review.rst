@@ -92,3 +92,58 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - blocks code_gap and full_scale_code at slow_hot
      - The channel deck sets time points every 20 ps for 40 ns from each pulse, so the steps around the hit stay short.
      - channel bench at every corner.
+   * - C11
+     - The residual that the servo nulls was 5.89 to 6.16 uA at DAC code 15 on the slow corners against a null sink that ended near 6.0 to 6.2 uA at 1.08 V, with a mismatch sigma near 0.7 uA, and 2 of 10 pedestal samples at slow_cold lost the null (-322 and -335 mV across the soft reset). The locked pedestal row sampled mismatch at typ only, and servo_loop used one stand-in current of 4 uA.
+     - wrong codes at the slow corners in some channels
+     - The servo's degeneration went from 60 to 31 kohm, which widens the null range at 1.08 V to about 13 uA, with the hold capacitor and zero resistor scaled to keep the loop, and the sink has 130 fingers, which moves the residual into the middle of the range. The budget uses the sigma measured over 10 samples (up to 1.12 uA), not 0.7 uA.
+     - pedestal bench with the own row pedestal_corners (10 samples at slow_hot, slow_cold and fast_cold), zin bench with null_floor_margin and null_ceiling_margin (codes 0 and 15, 0 and 10 uA of dark current), servo_loop at both ends of the range and mid-range at every corner.
+   * - C12
+     - The end comparator tripped 7 to 11 mV above vcm and the zero-charge level of vout sat 0.5 to 4.3 mV below it, so charges below about 3 % of full scale read 0 and the model's INL over 1 to 100 % was 4.25 % at slow_hot.
+     - missed stretch row, no pedestal reading
+     - The comparator's pair is sized so that it trips below the zero-charge level by more than 3 sigma of its offset, and the discharge units are about 5 % stronger, so full scale keeps its margin. A rising edge on the new pin trigger starts a forced conversion as a hit does.
+     - end_trip bench, small_charge bench with the own row small_charge_step, channel bench (full_scale_code rows, code_gap), model bench (model_inl_stretch over 1 to 100 % and from 5 % up), logic bench (forced conversions).
+   * - C13
+     - startup took each node's settling as its last exit from a band around its own final value, so a servo on its rail settled and passed, and it ran at DAC code 8 only.
+     - a wrong idle state passes
+     - The figure reads 999 us unless the soft-reset voltage is within 10.8 mV, in within 5 mV of vref and the discriminator's baseline within 2 mV of its reference at the end, at codes 0 and 15 with 0 and 10 uA of dark current.
+     - startup bench, four cases at every corner (startup_settle).
+   * - C14
+     - At fast_cold a channel at -3 sigma of discriminator offset kept only 3.4 noise sigma of threshold (19.5 mV against 3.6 mV rms), tens of kHz of noise hits by Rice's formula, and the threshold could not be raised because of the smallest charge at slow_hot.
+     - noise hits and dead time
+     - threshold[2:0]: ten matched 1 uA units, of which the code steers 0 to 7 through the threshold resistor, about 2.6 mV a step, code 4 at the first release's level.
+     - disc_offset bench with the own row threshold_steps (30 samples at every corner), trigger bench (disc_trigger at code 4, lowest threshold over noise), hit_timing bench (threshold of every code in charge, noise-hit rate).
+   * - C15
+     - acquire falls on the 18th edge after the release, so a hit that rose in the last 8 ns had not passed the synchroniser, and IDLE converted it one or two cycles later, after the acquisition resistor had acted on it.
+     - low code with no flag after a reset
+     - The logic stays disarmed, and dumps a synchronised hit, until acquire has been low for the synchroniser's depth of two cycles.
+     - conversion test of the logic bench, a hit in each of the last three acquisition cycles (the previous RTL fails two of them).
+   * - C16
+     - The logic bench ran the model with built-in values whose pedestal, residual, discharge lag and droop were zero, and prediction_miss_counts had no row, so a sign slip in the pedestal term passed. Typed-in parameters were written as if measured, the threshold fit clamped silently, and the extraction had no known-answer test.
+     - model errors pass unseen
+     - The model bench writes design values under their own names, the threshold fit fails when it cannot reproduce the delay, and prediction_miss_counts has a row.
+     - own row model_prediction_miss at every corner, known-answer test of the extraction in make unit.
+   * - C17
+     - Every pulse of the channel bench landed at the same clock phase, so the one-count phase error and the one-cycle split of the synchronisers were never exercised on transistors.
+     - untested phases
+     - Pulse k comes k times 0.7 ns later than its burst's place on the clock grid.
+     - channel bench at every corner.
+   * - L1
+     - The range register loaded under the unsynchronised start flop, so a range write in the cycle of a hit could change connect between the hit and the start.
+     - wrong range on one conversion
+     - The register loads only while armed is low. A write in idle drops armed for one cycle unless the start flop has fired.
+     - conversion test of the logic bench, a range write in the clock period of a hit from each range.
+   * - L2
+     - input_stage_mirror held vg at 0.63 V and iout and vtim at 0.3 V, a state the channel never reaches.
+     - mirror ratio judged off its operating point
+     - The bench closes the loop with the drawn reg_amp at DAC codes 0 and 15 and holds vtim on its baseline.
+     - input_stage configuration (input_stage_mirror_ratio).
+   * - L3
+     - The rows of the sink and copy array all started at x = 0 although they differ by one finger pitch, so the centroids sat half a pitch apart.
+     - systematic mismatch of the copy
+     - Each row is centred.
+     - input_stage configuration (DRC, LVS), pedestal and gain_code benches on the extraction.
+   * - L4
+     - Figures were typed into the README, the datasheet and the notes and had drifted apart, the datasheet gave the CI corners typical passives, and the README gave the DAC level as 0.200 + 0.006 * code V.
+     - wrong documents
+     - The results tables of the README and the datasheet are written by doc/results.py from the last whole run, the corners name their passives, and the DAC level is given at each corner from the zin bench.
+     - make results on the whole run of .ci/run.
