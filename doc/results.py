@@ -57,7 +57,7 @@ def row_values(run):
     values, netlists = {}, {}
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split(",")[0].strip()
+            corner = record["where"].split(",")[0].split(" sample ")[0].strip()
             if corner not in CORNERS:
                 raise ResultsError(f"{path}: unknown corner in {record['where']!r}")
             values.setdefault(record["row"], {}).setdefault(corner, []).append(number(record["value"]))
@@ -68,7 +68,9 @@ def row_values(run):
 def bench_figures(run, bench):
     """Every 'name = value' line of a bench's run logs, by corner; samples are pooled."""
     figures = {}
+    # Decks write run.log, command benches command.log
     logs = glob.glob(os.path.join(run, "spec", bench, "*", "run.log"))
+    logs += glob.glob(os.path.join(run, "spec", bench, "*", "command.log"))
     if not logs:
         raise ResultsError(f"no run of bench {bench} under {run}")
     for log in sorted(logs, key=sample_order):
@@ -99,6 +101,8 @@ def statuses(run):
 
 def fmt(value):
     size = abs(value)
+    if value == int(value) and size < 1e6:
+        return f"{value:.0f}"
     if size >= 100:
         return f"{value:.0f}"
     if size >= 10:
@@ -196,6 +200,38 @@ def dead_time_table(run):
     return lines
 
 
+def model_table(run):
+    figures = bench_figures(run, "model")
+    entries = [
+        ("Transistor conversion gain, counts/pC", "transistor_gain_{range}_per_pc", "{:.2f}"),
+        ("Model conversion gain, counts/pC", "gain_{range}_per_pc", "{:.2f}"),
+        ("INL over 5 to 100 % FS, % (model)", "inl_from_5pct_{range}_pct", "{:.2f}"),
+    ]
+    lines = ["| Figure, low / high range | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for label, pattern, form in entries:
+        cells = []
+        for corner in CORNERS:
+            low = figures[pattern.format(range="low")][corner][0]
+            high = figures[pattern.format(range="high")][corner][0]
+            cells.append(f"{form.format(low)} / {form.format(high)}")
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def threshold_table(run):
+    figures = bench_figures(run, "hit_timing")
+    lines = ["| Code | Threshold at typ, mV | Over the corners, mV | Charge at typ, pC | Noise hits at typ (estimate) |",
+             "|---|---|---|---|---|"]
+    for code in range(8):
+        millivolts = figures[f"threshold_c{code}_mv"]
+        charge = figures[f"threshold_c{code}_pc"]["typ"][0]
+        rate = figures[f"noise_rate_c{code}_hz"]["typ"][0]
+        pooled = [value for values in millivolts.values() for value in values]
+        lines.append(f"| {code} | {fmt(millivolts['typ'][0])} | {fmt(min(pooled))} to {fmt(max(pooled))} | "
+                     f"{fmt(charge)} | {rate:.2g} Hz |")
+    return lines
+
+
 # Electrical characteristics of the datasheet: parameter, conditions, bench,
 # figure, index of the value in each run (None for all), unit, source
 ELECTRICAL = [
@@ -214,11 +250,30 @@ ELECTRICAL = [
     ("Code at 40 % of full scale", "high range", "channel", "code_high_40", None, "counts", "transistors"),
     ("Code at full scale (5 pC)", "low range", "channel", "code_low_100", None, "counts", "transistors"),
     ("Code at full scale (20 pC)", "high range", "channel", "code_high_100", None, "counts", "transistors"),
+    ("Code of no charge, forced conversion", "low range", "small_charge", "code_zero_low", None, "counts",
+     "transistors, discharge timed in analog"),
+    ("Code of no charge, forced conversion", "high range", "small_charge", "code_zero_high", None, "counts",
+     "transistors, discharge timed in analog"),
+    ("Code of 1 % of full scale less the code of no charge", "each range", "small_charge", "step_counts", None,
+     "counts", "transistors"),
+    ("End comparator trip, relative to vcm", "", "end_trip", "trip_mv", None, "mV", "transistors"),
+    ("Conversion gain, 20 to 90 % of full scale", "low range", "model", "transistor_gain_low_per_pc", None,
+     "counts/pC", "transistors of the model bench"),
+    ("Conversion gain, 20 to 90 % of full scale", "high range", "model", "transistor_gain_high_per_pc", None,
+     "counts/pC", "transistors of the model bench"),
+    ("Model gain against the transistors", "each range", "model", "gain_error_pct", None, "%", "model"),
+    ("Integral nonlinearity, 1 to 100 % of full scale", "each range", "model", "inl_pct", None, "% FS", "model"),
+    ("Smallest code step over 20, 50 and 80 % of full scale", "each range", "model", "min_step_counts", None,
+     "counts", "model"),
     ("Charge spread over DAC codes 0 and 15", "each range", "gain_code", "gain_spread_pct", None, "%", "transistors"),
     ("Pedestal after a window with no charge", "codes 0 and 15, 0 and 10 uA dark current, 10 samples", "pedestal",
      "pedestal_pct", None, "% FS", "transistors"),
     ("Delay from `in` to `hit`, 0.5 pC", "30 samples", "trigger", "delay_ns", None, "ns", "transistors"),
     ("Discriminator offset", "30 samples", "disc_offset", "offset_mv", None, "mV", "transistors"),
+    ("Baseline noise at the comparator input (estimate from .noise)", "threshold code 4", "hit_timing",
+     "baseline_noise_mv", None, "mV rms", "transistors"),
+    ("Lowest threshold of 30 samples over the noise", "threshold code 4", "trigger", "threshold_over_noise",
+     None, "", "transistors"),
     ("Discriminator hysteresis", "30 samples", "disc_offset", "hysteresis_mv", None, "mV", "transistors"),
     ("Start-up, supply ramp to a settled idle channel", "reset released at 12 us", "startup", "settle_us", None, "us",
      "transistors"),
@@ -249,7 +304,7 @@ def electrical_table(run):
         pooled = [value for values in by_corner.values() for value in values]
         corners = [corner for corner in CORNERS if corner in by_corner]
         typical = spread(by_corner["typ"]) if "typ" in by_corner else ""
-        where = f"{bench}, {source}"
+        where = f"{bench} bench, {source}"
         if corners == ["typ"]:
             where += " (typ only)"
         lines.append(f"| {parameter} | {conditions} | {fmt(min(pooled))} | {typical} | {fmt(max(pooled))} | {unit} "
@@ -285,6 +340,8 @@ def main():
         ("README.md", "codes", codes_table(run)),
         ("doc/datasheet.md", "electrical", electrical_table(run)),
         ("doc/datasheet.md", "dead time", dead_time_table(run)),
+        ("doc/datasheet.md", "threshold", threshold_table(run)),
+        ("README.md", "model", model_table(run)),
     ]
     for path, name, lines in blocks:
         replace_block(path, name, lines, run)

@@ -76,44 +76,19 @@ The hit opens the soft reset, connects the range's capacitors and holds the base
 
 ## Electrical characteristics
 
-All figures come from one whole run of `.ci/run` on a clean clone (`signoff run signoff/channel.toml`, the run that the README's results also give), with the input stage and the regulation amplifier simulated from their extracted layout (capacitance only) and the other cells from their schematics with estimated wire loads. Min and max are over the four corners, and over the DAC codes, ranges or mismatch samples that the bench runs. The source column names the bench and whether the figure came from the transistors or from the real-number model.
+The table is written by `doc/results.py` (`make results`) from the last whole run of `.ci/run` on a clean clone (`signoff run signoff/channel.toml`, the run that the README's results also give), with the input stage and the regulation amplifier simulated from their extracted layout (capacitance only) and the other cells from their schematics with estimated wire loads. Min and max are over the four corners, and over the DAC codes, ranges or mismatch samples that the bench runs. The typical column is the typ corner's own figure, or its range over the codes, ranges or samples. The source column names the bench and whether the figure came from the transistors or from the real-number model.
 
-| Parameter | Conditions | Min | Typ | Max | Unit | Source |
-|---|---|---|---|---|---|---|
-| Input impedance at 10 MHz | pin alone, 16 DAC codes | 5.48 | 7.01 to 7.11 | 9.42 | ohm | zin, transistors |
-| Input DC level | DAC code 0 | 0.174 | 0.197 | 0.228 | V | zin, transistors |
-| Input DC level | DAC code 15 | 0.256 | 0.287 | 0.326 | V | zin, transistors |
-| Current bandwidth, SiPM to integrator input | codes 0 and 15 | 166 | 179 to 181 | 198 | MHz | bandwidth, transistors |
-| Peaking of the current transfer | codes 0 and 15 | 1.85 | 1.85 to 2.13 | 2.30 | dB | bandwidth, transistors |
-| Current gain into the integrator input at 1 MHz | codes 0 and 15 | 0.0897 | 0.0923 | 0.0944 | | bandwidth, transistors |
-| Rejection of 1 MHz vdda ripple at `vout` | hard reset | 43.7 | 44.0 | 44.4 | dB | psrr, transistors |
-| Code at 10 % of full scale | low / high range | 24 / 27 | 26 / 28 | 28 / 30 | counts | channel, transistors |
-| Code at 40 % of full scale | low / high range | 93 / 96 | 96 / 98 | 99 / 100 | counts | channel, transistors |
-| Code at full scale (5 / 20 pC) | low / high range | 228 / 233 | 232 / 236 | 238 / 241 | counts | channel, transistors |
-| Conversion gain, 20 to 90 % of full scale | low range | 45.29 | 45.87 | 46.79 | counts/pC | model bench, transistors |
-| Conversion gain, 20 to 90 % of full scale | high range | 11.28 | 11.48 | 11.67 | counts/pC | model bench, transistors |
-| Model gain against the transistors | each range | 0.15 | 0.92 / 1.38 | 2.20 | % | model |
-| Smallest code step over 20, 50 and 80 % of full scale | each range | 68 | 70 | 72 | counts | model |
-| Integral nonlinearity, 5 to 100 % of full scale | low / high range | | 0.54 / 0.28 | 1.01 / 0.51 | % FS | model |
-| Integral nonlinearity, 1 to 100 % of full scale | low / high range | | 3.08 / 2.25 | 4.25 / 2.99 | % FS | model |
-| Conversion gain over DAC codes 0 to 15 | low range | 45.43 | 46.29 | 46.86 | counts/pC | model |
-| Conversion gain over DAC codes 0 to 15 | high range | 11.50 | 11.64 to 11.71 | 11.86 | counts/pC | model |
-| Charge spread over DAC codes 0 and 15 | each range | 0.007 | 0.02 to 0.20 | 0.29 | % | gain_code, transistors |
-| Pedestal after a window with no charge | codes 0 and 15, 0 and 10 uA dark current, 10 samples | 0.85 | 0.93 | 1.02 | % FS | pedestal, transistors (typ only) |
-| Smallest charge that starts a conversion | 0.5 pC, 30 samples | | every sample fires | | | trigger, transistors |
-| Delay from `in` to `hit`, 0.5 pC | 30 samples | 14.7 | 18.6 | 27.6 | ns | trigger, transistors |
-| Discriminator offset, sigma | 30 samples | | 2.43 | | mV | disc_offset, transistors (typ only) |
-| Discriminator hysteresis | 30 samples | 6.40 | 6.62 | 6.85 | mV | disc_offset, transistors (typ only) |
-| Start-up, supply ramp to a settled idle channel | reset released at 12 us | 12.8 | 12.8 | 16.2 | us | startup, transistors |
-| Analog supply current in idle | | | 2.07 | | mA | startup, transistors (typ only) |
-| Regulation loop phase margin | six cases | 64.0 | 69.6 to 84.6 | 91.2 | deg | regulation_loop, transistors |
-| Integrator loop phase margin | nine states | 71.5 | 73.4 to 78.1 | 79.9 | deg | integrator_loop, transistors |
-| Baseline servo phase margin | idle and acquisition | 61.2 | 64.1 to 68.3 | 71.4 | deg | servo_loop, transistors |
-| Discriminator servo phase margin | idle | 66.8 | 69.9 | 73.7 | deg | disc_loop, transistors |
-| Logic setup slack, 250 MHz, 5 % derate | slow and fast Liberty | 0.097 | | 0.450 | ns | flow, routed layout |
-| Logic hold slack, 5 % derate | slow and fast Liberty | 0.052 | | 0.108 | ns | flow, routed layout |
+<!-- electrical: generated by doc/results.py from build/signoff/channel, not edited by hand -->
+<!-- electrical: end -->
 
-The typical column is the typ corner's own figure (or its range over the codes or ranges). The smallest charge is 10 % of the low range's full scale, and every one of the 30 mismatch samples fires at each corner with no second edge. Codes below about 3.5 % of full scale read 0, because the end comparator trips about 10 mV above `vcm` and the pedestal is negative, so the INL over the whole range is set by its bottom. Input impedance stays above the 8 ohm of the stretch goal at slow_hot.
+The smallest charge, 10 % of the low range's full scale, fires in every one of the 30 mismatch samples at each corner at threshold code 4. The code of no charge is the discharge from the integrator's idle level to the end comparator's trip, which lies below it, so every conversion crosses the trip and the INL holds from 1 % of full scale up.
+
+## Threshold
+
+`threshold[2:0]` steers ten matched 1 uA units through the threshold resistor, about 2.6 mV a code at the comparator input. The table gives each code's threshold from the hit_timing bench (nominal, front end extracted), in millivolts at the comparator and in charge at the input, with the rate of noise hits that Rice's formula gives from the `.noise` estimate of the baseline noise (an estimate, because ngspice's devices are silent in transient). Codes 0 and 1 lie close to the noise and to the comparator's hysteresis and serve for tests.
+
+<!-- threshold: generated by doc/results.py from build/signoff/channel, not edited by hand -->
+<!-- threshold: end -->
 
 ## Curves
 
@@ -141,18 +116,14 @@ A 2 pC pulse in the low range. `vout` rises for the 48-cycle window, falls at th
 
 ## Power, dead time and rate
 
-The analog supply draws 2.07 mA in idle at typical (startup bench, averaged over the last microsecond of a 120 us run), which is 2.5 mW at 1.2 V. Most of it is the input stage's 1 mA bias and its mirrored copies. The logic's power depends on the clock, which runs throughout, and is not simulated here.
+The analog supply current in idle is given in the table above (startup bench, averaged over the last microsecond of a 120 us run). Most of it is the input stage's 1 mA bias and its mirrored copies. The logic's power depends on the clock, which runs throughout, and is not simulated here.
 
 A conversion keeps `busy` high from the hit to the end of the release, and no new pulse is converted in that time. The dead time grows with the code:
 
-| Corner | 10 %, low / high range | 40 % | 100 % |
-|---|---|---|---|
-| typ | 406 / 414 ns | 686 / 693 ns | 1228 / 1246 ns |
-| slow_hot | 413 / 421 ns | 697 / 704 ns | 1243 / 1253 ns |
-| slow_cold | 413 / 418 ns | 694 / 701 ns | 1256 / 1266 ns |
-| fast_cold | 396 / 411 ns | 675 / 686 ns | 1213 / 1234 ns |
+<!-- dead time: generated by doc/results.py from build/signoff/channel, not edited by hand -->
+<!-- dead time: end -->
 
-These come from the channel bench at the four corners (`busy` from its rise at the hit to its fall). The dead time is about 200 ns of window, 4 ns a count and about 100 ns of clear and release. At full scale it is about 1.25 us, so a channel can take at most about 800 000 pulses a second if they come evenly. For random arrivals at a rate n, the fraction lost is about n times the dead time, which is 5 % at 40 000 pulses a second of full-scale charge.
+These come from the channel bench at the four corners (`busy` from its rise at the hit to its fall). The dead time is about 200 ns of window, 4 ns a count (the pedestal included) and about 100 ns of clear and release. At full scale it is about 1.3 us, so a channel can take at most about 780 000 pulses a second if they come evenly. For random arrivals at a rate n, the fraction lost is about n times the dead time, which is 5 % at 40 000 pulses a second of full-scale charge.
 
 ## Pile-up and overflow
 
@@ -176,10 +147,6 @@ The input stage and the regulation amplifier are drawn (Magic, `layout/frontend.
 
 ## Known limits
 
-These stand in `signoff/pending` with their reasons, or are stretch goals:
+The items still open stand in `signoff/pending` with their reasons and best figures, and the stretch row on the input impedance (8 ohm) is printed in the README's results. The crossings of the corners with best-case resistors at 1.08 V, which the CI corners do not include, were run on the first release's circuit (`make -j3 crossings`, `doc/crossings.md`), and two rows missed there.
 
-- At the crossings of the corners with best-case resistors at 1.08 V, which the CI corners do not include, the charge delivered at DAC code 0 differs from code 15 by 1.38 % (ss, 70 C) and 1.60 % (ff, 70 C) against 1 %, and 27 of 30 mismatch samples fire on 0.5 pC at ss and 70 C (`make -j3 crossings`, transistors, `doc/crossings.md`).
-- At slow_cold one case of the regulation loop's bench (code 15, 0.5 mA forced into `in`) reaches its operating point only through ngspice's transient fallback. Its phase margin, 75.8 degrees, is read at that point.
-- Two stretch goals are missed: input impedance at most 8 ohm (9.42 ohm at slow_hot) and INL at most 1 % of full scale over 1 to 100 % (4.25 % at slow_hot, set by the codes below 3.5 % of full scale).
-
-The logic's power, the noise of the conversion and the input's behaviour above 1 GHz are not simulated. The baseline noise at the discriminator is an estimate from `.noise`, because ngspice's devices are silent in transient: 3.62 mV rms at typ and 3.61 mV at fast_cold at the comparator input, against thresholds of 20.4 and 19.5 mV (`signoff sim signoff/channel.toml hit_timing`, nominal, extracted front end, outside the whole run).
+The logic's power, the noise of the conversion and the input's behaviour above 1 GHz are not simulated. The baseline noise at the discriminator is an estimate from `.noise`, because ngspice's devices are silent in transient.
