@@ -91,24 +91,7 @@ The sink, the copy and their bias diodes are one wide-swing cascode mirror. The 
 
 ### Figures
 
-Figures come from `.ci/run` on a clean clone (`signoff run signoff/channel.toml`), on the extracted input stage and amplifier. Where a range is given it spans the DAC codes or cases of the bench.
-
-| Figure | typ | slow_hot | slow_cold | fast_cold | Bench |
-|---|---|---|---|---|---|
-| input impedance at 10 MHz, ohm | 7.01 to 7.11 | 9.11 to 9.42 | 6.84 to 7.05 | 5.48 to 5.52 | zin |
-| current bandwidth, MHz | 179 to 181 | 166 | 197 to 198 | 188 to 192 | bandwidth |
-| regulation loop phase margin, worst of six cases, deg | 69.6 | 75.2 | 75.8 | 64.0 | regulation_loop |
-| rejection of 1 MHz vdda ripple at `vout`, hard reset, dB | 44.0 | 43.7 | 43.9 | 44.4 | psrr |
-
-With the wider null range and the 130-finger sink, `signoff sim signoff/channel.toml BENCH --corner CORNER` on the extracted front end gave the following (this run was not a whole `.ci/run`):
-
-| Figure | typ | slow_hot | slow_cold | fast_cold | Bench |
-|---|---|---|---|---|---|
-| input impedance at 10 MHz, ohm | 6.89 to 7.00 | 8.96 to 9.27 | 6.73 to 6.93 | 5.39 to 5.42 | zin |
-| current bandwidth, MHz | 180.9 to 182.5 | 167.4 to 167.9 | 198.7 to 200.0 | 189.9 to 193.6 | bandwidth |
-| regulation loop phase margin, worst of six cases, deg | 70.3 | 75.9 | 76.4 | 64.7 | regulation_loop |
-| integrator loop phase margin, worst of nine states, deg | 73.4 | 74.4 | 75.4 | 71.4 | integrator_loop |
-| rejection of 1 MHz vdda ripple at `vout`, hard reset, dB | 44.0 | 43.9 | 44.1 | 44.4 | psrr |
+The front end's figures at every corner (input impedance, input DC level, current bandwidth and peaking, supply rejection, loop margins) are in the README's results and the datasheet's electrical characteristics, which `doc/results.py` writes from the last whole run, on the extracted input stage and amplifier.
 
 The zin bench also reads the ends of the servo's null range and the distance to them (see the null range under the baseline servo).
 
@@ -857,16 +840,9 @@ Magic's `checkpaint` layer in the saved cells first made every device 20 um larg
 
 ### Results on the extracted netlists
 
-The channel configuration simulates both cells from their extracted layout (the rest of the channel stays schematic). Figures come from `signoff sim signoff/channel.toml BENCH --corner CORNER`; where a range is given it spans the DAC codes or cases of the bench, and the regulation loop's figure is the worst of its six cases.
+The channel configuration simulates both cells from their extracted layout (the rest of the channel stays schematic). The rows that the layout can move (zin_10mhz, current_bw and its peaking, regulation_loop_pm) are in the README's results, from the last whole run.
 
-| Row | Limit | typ | slow_hot | slow_cold | fast_cold | Bench |
-|---|---|---|---|---|---|---|
-| zin_10mhz, 16 DAC codes | 15 ohm max | 7.04 to 7.14 | 9.14 to 9.42 | 6.87 to 7.08 | 5.51 to 5.53 | zin |
-| current_bw, codes 0 and 15 | 60 MHz min | 171.5, 173.1 | 157.7, 158.3 | 188.3, 189.4 | 181.6, 184.9 | bandwidth |
-| peaking of the current transfer | none | 2.0 to 2.3 dB | 1.9 to 2.1 dB | 2.2 to 2.3 dB | 2.2 to 2.6 dB | bandwidth |
-| regulation_loop_pm, six cases | 45 deg min | 68.1 | 73.8 | 74.2 | 62.5 | regulation_loop |
-
-These rows hold with the layout. The stretch row for Zin (8 ohm) is still missed at slow_hot, with 9.42 ohm. At typical the layout takes the current bandwidth from 191.3 to 171.5 MHz, raises the peaking from 1.9 to 2.3 dB and lowers the regulation loop's worst margin from 71.4 to 68.1 degrees (bandwidth and regulation_loop at typ, schematic against extracted). The largest load that the wiring adds is the 672 fF on nd, the mirror's gate line. The gain_code bench at typ on the extracted cells gives a charge share of 0.0935 (low range) and 0.0976 (high range) and a spread over the codes of 0.061 %, against 0.0937, 0.0977 and 0.054 % on the schematic.
+These rows hold with the layout. When the front end was first drawn, at typical the layout takes the current bandwidth from 191.3 to 171.5 MHz, raises the peaking from 1.9 to 2.3 dB and lowers the regulation loop's worst margin from 71.4 to 68.1 degrees (bandwidth and regulation_loop at typ, schematic against extracted). The largest load that the wiring adds is the 672 fF on nd, the mirror's gate line. The gain_code bench at typ on the extracted cells gives a charge share of 0.0935 (low range) and 0.0976 (high range) and a spread over the codes of 0.061 %, against 0.0937, 0.0977 and 0.054 % on the schematic.
 
 The blocks' own rows run in their analog configurations (`signoff run signoff/reg_amp.toml`, `signoff run signoff/input_stage.toml`) at typ, slow_hot and fast_cold, on the extracted cells:
 
