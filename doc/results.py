@@ -173,16 +173,18 @@ def rows_table(run):
     return lines
 
 
+def low_high(figures, pattern, corner, form="{:.0f}"):
+    low = figures[pattern.format(range="low")][corner][0]
+    high = figures[pattern.format(range="high")][corner][0]
+    return f"{form.format(low)} / {form.format(high)}"
+
+
 def codes_table(run):
     figures = bench_figures(run, "channel")
     lines = ["| Charge | " + " | ".join(f"{corner} low / high" for corner in CORNERS) + " |",
              "|---|" + "---|" * len(CORNERS)]
     for percent in (10, 40, 100):
-        cells = []
-        for corner in CORNERS:
-            low = figures[f"code_low_{percent}"][corner][0]
-            high = figures[f"code_high_{percent}"][corner][0]
-            cells.append(f"{low:.0f} / {high:.0f}")
+        cells = [low_high(figures, f"code_{{range}}_{percent}", corner) for corner in CORNERS]
         lines.append(f"| {percent} % | " + " | ".join(cells) + " |")
     return lines
 
@@ -191,11 +193,7 @@ def dead_time_table(run):
     figures = bench_figures(run, "channel")
     lines = ["| Corner | 10 %, low / high range | 40 % | 100 % |", "|---|---|---|---|"]
     for corner in CORNERS:
-        cells = []
-        for percent in (10, 40, 100):
-            low = figures[f"dead_time_ns_low_{percent}"][corner][0]
-            high = figures[f"dead_time_ns_high_{percent}"][corner][0]
-            cells.append(f"{low:.0f} / {high:.0f} ns")
+        cells = [low_high(figures, f"dead_time_ns_{{range}}_{percent}", corner) + " ns" for percent in (10, 40, 100)]
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     return lines
 
@@ -209,11 +207,7 @@ def model_table(run):
     ]
     lines = ["| Figure, low / high range | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for label, pattern, form in entries:
-        cells = []
-        for corner in CORNERS:
-            low = figures[pattern.format(range="low")][corner][0]
-            high = figures[pattern.format(range="high")][corner][0]
-            cells.append(f"{form.format(low)} / {form.format(high)}")
+        cells = [low_high(figures, pattern, corner, form) for corner in CORNERS]
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
     return lines
 
