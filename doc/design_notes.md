@@ -619,18 +619,18 @@ Nine more rules are sampled halfway between clock edges at every cycle outside r
 
 Each case with a second pulse, a range write or a reset is followed by a plain conversion, and every conversion by 3 us of quiet. The shortest usable window is 8 cycles. Below it the end comparator's 25 ns delay matters: `above` can still be low when the discharge starts, and the discharge then ends at once. An `int_cycles` of 0 acts as 1.
 
-Results of `signoff sim signoff/channel.toml logic --corner typ` (RTL and real-number model in Icarus, the model's default parameters): 63 cases, 1619 checks and 61 conversions, `failures` = 0, and `unknown_outputs` = 0 from the reset test, in about 35 s. The codes of single pulses at DAC code 8 were:
+Results of `signoff sim signoff/channel.toml logic --corner typ` (RTL and real-number model in Icarus, the model's default parameters, which carry the end comparator's trip below the idle level): 79 cases, 2013 checks and 77 conversions, `failures` = 0, and `unknown_outputs` = 0 from the reset test. The codes of single pulses at DAC code 8 were:
 
-| Code (prediction) | 10 % | 20 % | 50 % | 80 % | 100 % | 200 % | 1000 % |
-|---|---|---|---|---|---|---|---|
-| low range, 8 cycles | 24 (25) |  | 118 (118) |  | 232 (234) | 255 (255), overflow |  |
-| low range, 48 cycles | 25 (25) | 48 (49) | 117 (118) | 186 (187) | 232 (234) | 255 (255), overflow | 255 (255), overflow |
-| low range, 63 cycles | 25 (25) |  | 117 (118) |  | 232 (234) | 255 (255), overflow |  |
-| high range, 8 cycles | 24 (25) |  | 117 (117) |  | 232 (233) | 255 (255), overflow |  |
-| high range, 48 cycles | 25 (25) | 48 (48) | 117 (117) | 186 (187) | 232 (233) | 255 (255), overflow | 255 (255), overflow |
-| high range, 63 cycles | 25 (25) |  | 117 (117) |  | 232 (233) | 255 (255), overflow |  |
+| Code (prediction) | 0 % (forced) | 1 % (forced) | 10 % | 20 % | 50 % | 80 % | 100 % | 200 % |
+|---|---|---|---|---|---|---|---|---|
+| low range, 8 cycles | | | 36 (37) |  | 126 (126) |  | 237 (238) | 255 (255), overflow |
+| low range, 48 cycles | 15 (15) | 17 (17) | 37 (37) | 59 (59) | 126 (126) | 192 (193) | 236 (238) | 255 (255), overflow |
+| low range, 63 cycles | | | 37 (37) |  | 126 (126) |  | 236 (238) | 255 (255), overflow |
+| high range, 8 cycles | | | 37 (37) |  | 126 (126) |  | 237 (238) | 255 (255), overflow |
+| high range, 48 cycles | 15 (15) | 17 (17) | 37 (37) | 59 (59) | 126 (126) | 192 (193) | 237 (238) | 255 (255), overflow |
+| high range, 63 cycles | | | 37 (37) |  | 126 (126) |  | 237 (238) | 255 (255), overflow |
 
-The pile-up cases read 71 (0.5 pC and 1 pC in integration) and 164 (2.5 pC and 1 pC in discharge), both with `pileup`. No case is a listed miss.
+The pile-up cases read 81 (0.5 pC and 1 pC in integration) and 170 (2.5 pC and 1 pC in discharge), both with `pileup`. No case is a listed miss. The same test run on the previous RTL, with `trigger` added to its start flop's clock, converted the hits that rose one and two cycles before `acquire` fell (4 failures, a scratch build outside the project).
 
 The planted fault `tests/faults/window_one_long.patch` writes the window's compare as `cycles > int_cycles`, so every window runs one cycle long and a window of 63 never ends. The conversion test gives 56 failures with it (a scratch copy under `build/`), while the reset test still passes.
 
