@@ -1,5 +1,7 @@
 # Corner crossings
 
+These runs were made on the first release's circuit. The wider null range of the baseline servo, the threshold DAC of the discriminator and the end comparator's new trip have not been run at the crossings yet.
+
 The four CI corners put slow transistors with worst-case passives and fast transistors with best-case passives, each at one supply. The specification's ranges also allow the crossings below, so each block's shortest bench was run once at each of them, outside CI:
 
 ```
