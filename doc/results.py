@@ -95,8 +95,15 @@ def statuses(run):
     path = os.path.join(run, "report.json")
     with open(path) as handle:
         report = json.load(handle)
-    items = report["checks"]["spec"]["items"]
-    return {item["name"]: item for item in items}, report["verdict"]
+    spec = report["checks"]["spec"]
+    items = {item["name"]: item for item in spec["items"]}
+
+    # Stretch rows gate nothing and are reported as notes
+    for note in spec.get("notes", []):
+        match = re.match(r"stretch row (\w+), (met|missed)", note)
+        if match:
+            items[match.group(1)] = {"name": match.group(1), "status": match.group(2), "text": note}
+    return items, report["verdict"]
 
 
 def fmt(value):
@@ -142,13 +149,15 @@ def limit_text(row):
     return text
 
 
-STATUS_WORDS = {"pass": "met", "fail": "missed", "pending": "open"}
+STATUS_WORDS = {"pass": "met", "fail": "missed", "met": "met", "missed": "missed"}
 
 
 def status_text(row, item):
     if item is None:
         raise ResultsError(f"row {row['name']} has no item in the report")
     word = STATUS_WORDS.get(item["status"], item["status"])
+    if item["status"] == "fail" and "[open:" in item["text"]:
+        word = "open, in signoff/pending"
     if row.get("stretch"):
         word = f"stretch, {word}"
     return word
