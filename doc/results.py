@@ -23,6 +23,10 @@ PAIR_ROWS = {"code_gap", "full_scale_code", "full_scale_code_typ", "model_gain_e
 COUNT_ROWS = {"disc_trigger"}
 
 
+# Figures that a bench printed as failed, by bench and name
+FAILED = {}
+
+
 class ResultsError(Exception):
     pass
 
@@ -80,8 +84,12 @@ def bench_figures(run, bench):
         with open(log, errors="replace") as handle:
             for line in handle:
                 match = FIGURE_LINE.match(line)
-                if match:
-                    figures.setdefault(match.group(1), {}).setdefault(corner, []).append(number(match.group(2)))
+                if not match:
+                    continue
+                if match.group(2) == "failed":
+                    FAILED.setdefault((bench, match.group(1)), []).append(corner)
+                    continue
+                figures.setdefault(match.group(1), {}).setdefault(corner, []).append(number(match.group(2)))
     return figures
 
 
@@ -149,7 +157,7 @@ def limit_text(row):
     return text
 
 
-STATUS_WORDS = {"pass": "met", "fail": "missed", "met": "met", "missed": "missed"}
+STATUS_WORDS = {"pass": "met", "fail": "missed", "met": "met", "missed": "missed", "error": "no value at a corner"}
 
 
 def status_text(row, item):
@@ -171,10 +179,11 @@ def rows_table(run):
              "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for row in rows:
         name = row["name"]
-        if name not in values:
+        item = items.get(name)
+        if name not in values and (item is None or item["status"] != "error"):
             raise ResultsError(f"row {name} has no value in the run")
-        cells = [show(name, values[name].get(corner, []), row) for corner in CORNERS]
-        netlist = ", ".join(sorted(netlists[name]))
+        cells = [show(name, values.get(name, {}).get(corner, []), row) or "no value" for corner in CORNERS]
+        netlist = ", ".join(sorted(netlists.get(name, [])))
         lines.append(f"| {row['about']} (`{name}`) | {limit_text(row)} | " + " | ".join(cells)
                      + f" | {netlist} | {status_text(row, items.get(name))} |")
     lines.append("")
@@ -183,6 +192,8 @@ def rows_table(run):
 
 
 def low_high(figures, pattern, corner, form="{:.0f}"):
+    if corner not in figures[pattern.format(range="low")]:
+        return "no run"
     low = figures[pattern.format(range="low")][corner][0]
     high = figures[pattern.format(range="high")][corner][0]
     return f"{form.format(low)} / {form.format(high)}"
@@ -222,16 +233,20 @@ def model_table(run):
 
 
 def threshold_table(run):
-    figures = bench_figures(run, "hit_timing")
-    lines = ["| Code | Threshold at typ, mV | Over the corners, mV | Charge at typ, pC | Noise hits at typ (estimate) |",
-             "|---|---|---|---|---|"]
+    """Each code's threshold at the comparator input, and the charge whose peak there reaches it."""
+    thresholds = bench_figures(run, "disc_offset")
+    pulses = bench_figures(run, "trigger")
+    lines = ["| Code | Threshold at typ, mean of 30 samples, mV | Over the corners and samples, mV | Charge at typ, pC |",
+             "|---|---|---|---|"]
+    # Peak of a 0.5 pC pulse at the comparator input, mean of the typ samples
+    peaks = pulses["peak_vf_mv"]["typ"]
+    millivolts_per_pc = sum(peaks) / len(peaks) / 0.5
     for code in range(8):
-        millivolts = figures[f"threshold_c{code}_mv"]
-        charge = figures[f"threshold_c{code}_pc"]["typ"][0]
-        rate = figures[f"noise_rate_c{code}_hz"]["typ"][0]
-        pooled = [value for values in millivolts.values() for value in values]
-        lines.append(f"| {code} | {fmt(millivolts['typ'][0])} | {fmt(min(pooled))} to {fmt(max(pooled))} | "
-                     f"{fmt(charge)} | {rate:.2g} Hz |")
+        by_corner = thresholds[f"threshold_c{code}_mv"]
+        typical = sum(by_corner["typ"]) / len(by_corner["typ"])
+        pooled = [value for values in by_corner.values() for value in values]
+        lines.append(f"| {code} | {fmt(typical)} | {fmt(min(pooled))} to {fmt(max(pooled))} | "
+                     f"{fmt(typical / millivolts_per_pc)} |")
     return lines
 
 
@@ -259,7 +274,6 @@ ELECTRICAL = [
      "transistors, discharge timed in analog"),
     ("Code of 1 % of full scale less the code of no charge", "each range", "small_charge", "step_counts", None,
      "counts", "transistors"),
-    ("End comparator trip, relative to vcm", "", "end_trip", "trip_mv", None, "mV", "transistors"),
     ("Conversion gain, 20 to 90 % of full scale", "low range", "model", "transistor_gain_low_per_pc", None,
      "counts/pC", "transistors of the model bench"),
     ("Conversion gain, 20 to 90 % of full scale", "high range", "model", "transistor_gain_high_per_pc", None,
@@ -273,7 +287,7 @@ ELECTRICAL = [
      "pedestal_pct", None, "% FS", "transistors"),
     ("Delay from `in` to `hit`, 0.5 pC", "30 samples", "trigger", "delay_ns", None, "ns", "transistors"),
     ("Discriminator offset", "30 samples", "disc_offset", "offset_mv", None, "mV", "transistors"),
-    ("Baseline noise at the comparator input (estimate from .noise)", "threshold code 4", "hit_timing",
+    ("Baseline noise at the comparator input (estimate from .noise)", "threshold code 4, 30 samples", "trigger",
      "baseline_noise_mv", None, "mV rms", "transistors"),
     ("Lowest threshold of 30 samples over the noise", "threshold code 4", "trigger", "threshold_over_noise",
      None, "", "transistors"),
@@ -310,6 +324,9 @@ def electrical_table(run):
         where = f"{bench} bench, {source}"
         if corners == ["typ"]:
             where += " (typ only)"
+        failed = FAILED.get((bench, figure), [])
+        if failed:
+            conditions += f" ({len(failed)} cases printed failed, at {', '.join(sorted(set(failed)))})"
         lines.append(f"| {parameter} | {conditions} | {fmt(min(pooled))} | {typical} | {fmt(max(pooled))} | {unit} "
                      f"| {where} |")
     return lines
