@@ -87,4 +87,4 @@ make test       # build everything, run the unit tests, then signoff run on each
 | tests/flow/, tests/cases/ | tests of the flow's report reader, and the inputs of that test and of the model's measurement tests |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
 | offline/ | configuration of the runs outside CI: the corner crossings and the overload sequence |
-| doc/ | datasheet with its curves and their script, design review table, design notes, and the results of the corner crossings and the overload sequence |
+| doc/ | datasheet with its curves and their script, the generator of the results tables (`results.py`), design review table, design notes, and the results of the corner crossings and the overload sequence |
