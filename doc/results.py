@@ -108,9 +108,10 @@ def statuses(run):
 
     # Stretch rows gate nothing and are reported as notes
     for note in spec.get("notes", []):
-        match = re.match(r"stretch row (\w+), (met|missed)", note)
+        match = re.match(r"stretch row (\w+), (met|missed|not measured)", note)
         if match:
-            items[match.group(1)] = {"name": match.group(1), "status": match.group(2), "text": note}
+            status = "error" if match.group(2) == "not measured" else match.group(2)
+            items[match.group(1)] = {"name": match.group(1), "status": status, "text": note}
     return items, report["verdict"]
 
 
@@ -146,15 +147,18 @@ def show(name, values, row=None):
 
 
 def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
     parts = []
     if "min" in row:
-        parts.append(f"{fmt(row['min'])} min")
+        parts.append(f"{fmt(row['min'])}{unit} min")
     if "max" in row:
-        parts.append(f"{fmt(row['max'])} max")
-    text = ", ".join(parts)
-    if row.get("unit"):
-        text += f" {row['unit']}"
-    return text
+        parts.append(f"{fmt(row['max'])}{unit} max")
+    return ", ".join(parts)
+
+
+def pending_rows():
+    with open(os.path.join(ROOT, "signoff/pending")) as handle:
+        return {line.split()[0] for line in handle if line.strip() and not line.startswith("#")}
 
 
 STATUS_WORDS = {"pass": "met", "fail": "missed", "met": "met", "missed": "missed", "error": "no value at a corner"}
@@ -164,8 +168,8 @@ def status_text(row, item):
     if item is None:
         raise ResultsError(f"row {row['name']} has no item in the report")
     word = STATUS_WORDS.get(item["status"], item["status"])
-    if item["status"] == "fail" and "[open:" in item["text"]:
-        word = "open, in signoff/pending"
+    if item["status"] in ("fail", "error") and f"channel:spec:{row['name']}" in pending_rows():
+        word = f"open ({word}), in signoff/pending"
     if row.get("stretch"):
         word = f"stretch, {word}"
     return word
@@ -182,7 +186,13 @@ def rows_table(run):
         item = items.get(name)
         if name not in values and (item is None or item["status"] != "error"):
             raise ResultsError(f"row {name} has no value in the run")
-        cells = [show(name, values.get(name, {}).get(corner, []), row) or "no value" for corner in CORNERS]
+        # A corner that the row does not cover stays empty
+        cells = []
+        for corner in CORNERS:
+            cell = show(name, values.get(name, {}).get(corner, []), row)
+            if not cell and item is not None and item["status"] == "error" and corner in row.get("corners", CORNERS):
+                cell = "no value"
+            cells.append(cell)
         netlist = ", ".join(sorted(netlists.get(name, [])))
         lines.append(f"| {row['about']} (`{name}`) | {limit_text(row)} | " + " | ".join(cells)
                      + f" | {netlist} | {status_text(row, items.get(name))} |")
@@ -348,7 +358,10 @@ def replace_block(path, name, lines, run):
 
 
 def run_label(run):
-    return os.path.relpath(os.path.abspath(run), ROOT) if os.path.abspath(run).startswith(ROOT) else run
+    full = os.path.abspath(run)
+    if full.startswith(ROOT + os.sep):
+        return os.path.relpath(full, ROOT)
+    return f"{os.path.basename(os.path.dirname(os.path.dirname(os.path.dirname(full))))}/build/signoff/channel"
 
 
 def main():
