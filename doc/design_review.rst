@@ -147,3 +147,8 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - wrong documents
      - The results tables of the README and the datasheet are written by doc/results.py from the last whole run, the corners name their passives, and the DAC level is given at each corner from the zin bench.
      - make results on the whole run of .ci/run.
+   * - L5
+     - The pin tables omitted the reset's duration and dac_code's static use, and the start-up row printed the marker 999 as a time.
+     - wrong use
+     - Both are in the pin tables, and results.py names the missed idle condition.
+     - make results.

@@ -99,6 +99,74 @@ def sample_order(path):
     return (corner, int(sample) if sample else 0)
 
 
+# The startup bench prints a marker in place of the settling time when a case
+# ends outside the idle state, and the tables name the condition it missed
+IDLE_BENCH, IDLE_FIGURE = "startup", "settle_us"
+IDLE_DECK = "benches/startup.sp"
+IDLE_WORDS = {"soft_reset_voltage_mv": "soft-reset voltage over {limit} mV",
+              "in_error_mv": "`in` not within {limit} mV of `vref`",
+              "disc_baseline_error_mv": "discriminator baseline not within {limit} mV"}
+
+
+def idle_conditions():
+    """The marker and the idle conditions (printed figure, limit in mV), read from the startup deck."""
+    with open(os.path.join(ROOT, IDLE_DECK)) as handle:
+        deck = handle.read()
+    markers = re.findall(r'echo "' + IDLE_FIGURE + r' = (\d+)"', deck)
+    wrong = re.findall(r"^\s*let wrong = (.*)$", deck, re.M)
+    if len(markers) != 1 or len(wrong) != 1:
+        raise ResultsError(f"{IDLE_DECK}: no single marker and idle condition")
+    printed = {variable: name for name, variable in re.findall(r'echo "(\w+) = \$&(\w+)"', deck)}
+    limits = re.findall(r"abs\((\w+)\) gt ([0-9.]+)", wrong[0])
+    if not limits or any(variable not in printed or printed[variable] not in IDLE_WORDS for variable, _ in limits):
+        raise ResultsError(f"{IDLE_DECK}: unread idle condition {wrong[0]!r}")
+    return float(markers[0]), [(printed[variable], float(limit)) for variable, limit in limits]
+
+
+def idle_misses(run):
+    """For each corner, the settling time of every startup case, or None with the conditions missed."""
+    marker, conditions = idle_conditions()
+    figures = bench_figures(run, IDLE_BENCH)
+    cases = {}
+    for corner, times in figures[IDLE_FIGURE].items():
+        errors = [figures[name].get(corner, []) for name, _ in conditions]
+        if any(len(values) != len(times) for values in errors):
+            raise ResultsError(f"{IDLE_BENCH} at {corner}: idle figures and {IDLE_FIGURE} differ in count")
+        cases[corner] = []
+        for index, time in enumerate(times):
+            missed = [IDLE_WORDS[name].format(limit=fmt(limit)) for (name, limit), values
+                      in zip(conditions, errors) if abs(values[index]) > limit]
+            if (time == marker) != bool(missed):
+                raise ResultsError(f"{IDLE_BENCH} at {corner}: {IDLE_FIGURE} {fmt(time)} against its idle figures")
+            cases[corner].append((None, missed) if missed else (time, []))
+    return cases
+
+
+def idle_times(run):
+    """Settling times of the cases that met the idle state by corner, and a note on those that missed it."""
+    idle = idle_misses(run)
+    times = {corner: [time for time, _ in cases if time is not None] for corner, cases in idle.items()}
+    missed = {corner: [words for time, words in cases if time is None] for corner, cases in idle.items()}
+    count = sum(len(cases) for cases in missed.values())
+    if not count:
+        return times, ""
+    words = sorted({text for cases in missed.values() for case in cases for text in case})
+    where = ", ".join(corner for corner in CORNERS if missed.get(corner))
+    total = sum(len(cases) for cases in idle.values())
+    return times, f" ({count} of {total} cases missed: {', '.join(words)}, at {where})"
+
+
+def idle_cell(cases):
+    """Settling times of the cases that met the idle state, and the count of those that missed it."""
+    times = [time for time, _ in cases if time is not None]
+    missed = sorted({text for _, words in cases for text in words})
+    text = spread(times) if times else ""
+    if missed:
+        count = f"{len(cases) - len(times)} of {len(cases)} cases missed: {', '.join(missed)}"
+        text = f"{text}, and {count}" if text else count
+    return text
+
+
 def statuses(run):
     path = os.path.join(run, "report.json")
     with open(path) as handle:
@@ -188,8 +256,15 @@ def rows_table(run):
             raise ResultsError(f"row {name} has no value in the run")
         # A corner that the row does not cover stays empty
         cells = []
+        idle = idle_misses(run) if row["figure"] == f"{IDLE_BENCH}.{IDLE_FIGURE}" else None
+        marker = idle_conditions()[0]
         for corner in CORNERS:
             cell = show(name, values.get(name, {}).get(corner, []), row)
+            if idle is not None and corner in idle:
+                marked = sum(1 for value in values[name][corner] if value == marker)
+                if marked != sum(1 for time, _ in idle[corner] if time is None):
+                    raise ResultsError(f"row {name} at {corner}: markers differ from the {IDLE_BENCH} bench's log")
+                cell = idle_cell(idle[corner])
             if not cell and item is not None and item["status"] == "error" and corner in row.get("corners", CORNERS):
                 cell = "no value"
             cells.append(cell)
@@ -326,19 +401,22 @@ def electrical_table(run):
         if figure not in cache[bench]:
             raise ResultsError(f"bench {bench} printed no {figure}")
         by_corner = cache[bench][figure]
+        corners = [corner for corner in CORNERS if corner in by_corner]
+        if (bench, figure) == (IDLE_BENCH, IDLE_FIGURE):
+            by_corner, note = idle_times(run)
+            conditions += note
         if index is not None:
             by_corner = {corner: [values[index]] for corner, values in by_corner.items()}
         pooled = [value for values in by_corner.values() for value in values]
-        corners = [corner for corner in CORNERS if corner in by_corner]
-        typical = spread(by_corner["typ"]) if "typ" in by_corner else ""
+        typical = spread(by_corner["typ"]) if by_corner.get("typ") else ""
         where = f"{bench} bench, {source}"
         if corners == ["typ"]:
             where += " (typ only)"
         failed = FAILED.get((bench, figure), [])
         if failed:
             conditions += f" ({len(failed)} cases printed failed, at {', '.join(sorted(set(failed)))})"
-        lines.append(f"| {parameter} | {conditions} | {fmt(min(pooled))} | {typical} | {fmt(max(pooled))} | {unit} "
-                     f"| {where} |")
+        least, greatest = (fmt(min(pooled)), fmt(max(pooled))) if pooled else ("", "")
+        lines.append(f"| {parameter} | {conditions} | {least} | {typical} | {greatest} | {unit} | {where} |")
     return lines
 
 

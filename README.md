@@ -27,11 +27,11 @@ A hit opens the soft reset and holds the servo within a nanosecond, without wait
 | in | input | SiPM anode |
 | ibias | input | 10 uA bias current from the bench |
 | clk | input | 250 MHz conversion clock |
-| rst_n | input | asynchronous reset, active low |
+| rst_n | input | asynchronous reset, active low. Hold low for at least 12 us after the supplies have reached their range, so that the servo acquires the null. A shorter reset leaves the integrator at its rail, and conversions read wrong codes until the servo has settled |
 | trigger | input | a rising edge starts a forced conversion, as a hit does |
 | threshold[2:0] | input | discriminator threshold, code 4 by default |
 | range | input | 0: 5 pC full scale, 1: 20 pC |
-| dac_code[3:0] | input | input DC level, about 6 mV a code (the datasheet gives codes 0 and 15 at each corner) |
+| dac_code[3:0] | input | input DC level, about 6 mV a code (the datasheet gives codes 0 and 15 at each corner). A static setting. Change it only while `rst_n` is low, and hold the reset as at power-up. A change while the channel runs moves charge through the SiPM's capacitance into the integrator, so a large step rails it and can fire the discriminator, and conversions read wrong codes until the servo has settled |
 | int_cycles[5:0] | input | integration window in clock periods |
 | code[7:0] | output | conversion result |
 | valid, overflow, pileup, busy | output | result flags and conversion in progress |

@@ -24,11 +24,11 @@ fujin-tally is one readout channel for a silicon photomultiplier (SiPM) in a PET
 | in | input | SiPM anode. The photocurrent flows into this pin |
 | ibias | input | 10 uA bias current into the pin |
 | clk | input | 250 MHz conversion clock |
-| rst_n | input | asynchronous reset, active low. Hold low at power-up |
+| rst_n | input | asynchronous reset, active low. Hold low for at least 12 us after the supplies have reached their range, so that the servo acquires the null. A shorter reset leaves the integrator at its rail, and conversions read wrong codes until the servo has settled |
 | trigger | input | a rising edge starts a forced conversion, as a hit does. A pulse of 4 to 40 ns; while it is high, `hit` cannot start a conversion |
 | threshold[2:0] | input | discriminator threshold, code 4 by default (see the threshold table) |
 | range | input | 0: 5 pC full scale, 1: 20 pC. Taken at the next conversion |
-| dac_code[3:0] | input | DC level of `in`, about 6 mV a code (see the electrical characteristics for each corner) |
+| dac_code[3:0] | input | DC level of `in`, about 6 mV a code (see the electrical characteristics for each corner). A static setting. Change it only while `rst_n` is low, and hold the reset as at power-up. A change while the channel runs moves charge through the SiPM's capacitance into the integrator, so a large step rails it and can fire the discriminator, and conversions read wrong codes until the servo has settled |
 | int_cycles[5:0] | input | integration window in clock periods, 48 by default |
 | code[7:0] | output | conversion result, valid while `valid` is high |
 | valid | output | high from the end of a conversion to the next hit |

@@ -117,7 +117,7 @@ In disc_offset at typ, 4 of 30 mismatch samples (22, 27, 28 and 30) used the fal
 - **Bias mirrors in weak inversion.** Stacked NMOS pairs of 10/2 in bias_gen came out 7 % high from drain-induced shift (0.7 V against 0.35 V of VDS), and vcm followed 1 MHz ripple at only -35 dB. The input is now a wide-swing cascode mirror with 0.2 V of VDS on both sides.
 - **PMOS cascode bias at 1.08 V.** At slow_hot `pcas` sat at 0.35 V and its sink went into triode, which coupled its ripple into the NMOS bias line, and vcm reached only -33 dB. The cascodes are 20 um wide (weak inversion), and the sink is a plain copy of the input device.
 - **vcm rejection.** With 5 pF of decoupling vcm followed 1 MHz ripple at -41 to -42 dB (psrr). The decoupling is 8 pF, 43.8 to 45.2 dB over the corners. vcm is a 30 kohm source, so it may only drive gates.
-- **Ripple on vref through the pass gates.** The complemented code lines at vdda coupled ripple into the string, and vref followed vdda at -41 dB. The 500 kohm, 2 pF low-pass brings it to -54 dB, and a code change takes about 5 us to settle, which suits a static setting.
+- **Ripple on vref through the pass gates.** The complemented code lines at vdda coupled ripple into the string, and vref followed vdda at -41 dB. The 500 kohm, 2 pF low-pass brings it to -54 dB, and `vref` settles within about 5 us of a code change. The channel takes longer, because the step of `in` moves charge through the SiPM's capacitance into the integrator, so the code is a static setting, changed only under reset (datasheet, Pins).
 - **Loop gain and peaking.** The first amplifier (40 uA tail, 1.35 pF) crossed over at 29 MHz and gave 12.7 ohm at 10 MHz. With 0.85 pF and a 60 uA tail Zin reached 7 ohm, but the current transfer peaked by 2.5 to 2.9 dB, the input resonance between the SiPM capacitance and the inductive input impedance, poorly damped by the second pole near 180 MHz. The second stage now runs at 160 uA on 0.25 um devices.
 - **Amplifier offset.** A second stage at a lower current density than the active load gave 3.5 mV of systematic offset. It is now 5 of the load's unit at 160 uA against 30 uA a load device, which leaves 0.6 mV.
 - **Sink cascode out of saturation at code 0.** The DAC level followed rppd, so with best-case rppd at 1.08 V code 0 put `in` at 0.180 V, the sink's cascode left saturation, and the servo's null had only 0.17 uA left at slow_bcs. An NMOS in triode now takes 30 mV of the DAC's base (see ref_dac), which gives 1.80 uA there.
