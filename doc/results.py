@@ -142,6 +142,12 @@ def idle_misses(run):
     return cases
 
 
+def same_values(first, second):
+    def matched(value, values):
+        return any(abs(value - other) <= 1e-5 * max(abs(value), abs(other)) for other in values)
+    return all(matched(value, second) for value in first) and all(matched(value, first) for value in second)
+
+
 def idle_times(run):
     """Settling times of the cases that met the idle state by corner, and a note on those that missed it."""
     idle = idle_misses(run)
@@ -261,9 +267,10 @@ def rows_table(run):
         for corner in CORNERS:
             cell = show(name, values.get(name, {}).get(corner, []), row)
             if idle is not None and corner in idle:
-                marked = sum(1 for value in values[name][corner] if value == marker)
-                if marked != sum(1 for time, _ in idle[corner] if time is None):
-                    raise ResultsError(f"row {name} at {corner}: markers differ from the {IDLE_BENCH} bench's log")
+                # signoff keeps each distinct value once
+                logged = [marker if time is None else time for time, _ in idle[corner]]
+                if not same_values(values[name][corner], logged):
+                    raise ResultsError(f"row {name} at {corner}: values differ from the {IDLE_BENCH} bench's log")
                 cell = idle_cell(idle[corner])
             if not cell and item is not None and item["status"] == "error" and corner in row.get("corners", CORNERS):
                 cell = "no value"
