@@ -148,28 +148,31 @@ def same_values(first, second):
     return all(matched(value, second) for value in first) and all(matched(value, first) for value in second)
 
 
+def idle_split(cases):
+    """Settling times of the cases that met the idle state, the count that missed it, and the conditions missed."""
+    times = [time for time, _ in cases if time is not None]
+    missed = sorted({text for _, words in cases for text in words})
+    return times, len(cases) - len(times), missed
+
+
 def idle_times(run):
     """Settling times of the cases that met the idle state by corner, and a note on those that missed it."""
     idle = idle_misses(run)
-    times = {corner: [time for time, _ in cases if time is not None] for corner, cases in idle.items()}
-    missed = {corner: [words for time, words in cases if time is None] for corner, cases in idle.items()}
-    count = sum(len(cases) for cases in missed.values())
+    times = {corner: idle_split(cases)[0] for corner, cases in idle.items()}
+    pooled = [case for corner in CORNERS for case in idle.get(corner, [])]
+    _, count, missed = idle_split(pooled)
     if not count:
         return times, ""
-    words = sorted({text for cases in missed.values() for case in cases for text in case})
-    where = ", ".join(corner for corner in CORNERS if missed.get(corner))
-    total = sum(len(cases) for cases in idle.values())
-    return times, f" ({count} of {total} cases missed: {', '.join(words)}, at {where})"
+    where = ", ".join(corner for corner in CORNERS if idle_split(idle.get(corner, []))[1])
+    return times, f" ({count} of {len(pooled)} cases missed: {', '.join(missed)}, at {where})"
 
 
 def idle_cell(cases):
-    """Settling times of the cases that met the idle state, and the count of those that missed it."""
-    times = [time for time, _ in cases if time is not None]
-    missed = sorted({text for _, words in cases for text in words})
+    times, count, missed = idle_split(cases)
     text = spread(times) if times else ""
-    if missed:
-        count = f"{len(cases) - len(times)} of {len(cases)} cases missed: {', '.join(missed)}"
-        text = f"{text}, and {count}" if text else count
+    if count:
+        summary = f"{count} of {len(cases)} cases missed: {', '.join(missed)}"
+        text = f"{text}, and {summary}" if text else summary
     return text
 
 
@@ -263,11 +266,11 @@ def rows_table(run):
         # A corner that the row does not cover stays empty
         cells = []
         idle = idle_misses(run) if row["figure"] == f"{IDLE_BENCH}.{IDLE_FIGURE}" else None
-        marker = idle_conditions()[0]
         for corner in CORNERS:
             cell = show(name, values.get(name, {}).get(corner, []), row)
             if idle is not None and corner in idle:
                 # signoff keeps each distinct value once
+                marker = idle_conditions()[0]
                 logged = [marker if time is None else time for time, _ in idle[corner]]
                 if not same_values(values[name][corner], logged):
                     raise ResultsError(f"row {name} at {corner}: values differ from the {IDLE_BENCH} bench's log")
