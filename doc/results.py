@@ -424,7 +424,7 @@ def electrical_table(run):
             where += " (typ only)"
         failed = FAILED.get((bench, figure), [])
         if failed:
-            conditions += f" ({len(failed)} cases printed failed, at {', '.join(sorted(set(failed)))})"
+            conditions += f" ({len(failed)} {'case' if len(failed) == 1 else 'cases'} printed failed, at {', '.join(sorted(set(failed)))})"
         least, greatest = (fmt(min(pooled)), fmt(max(pooled))) if pooled else ("", "")
         lines.append(f"| {parameter} | {conditions} | {least} | {typical} | {greatest} | {unit} | {where} |")
     return lines
