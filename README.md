@@ -110,7 +110,7 @@ The project needs the `signoff` command (the project's sign-off tool), the IHP S
 On a fresh machine two commands do all the set-up:
 
 ```
-make channel    # netlist, draw the front end, build the RTL, and run the whole channel at typical (about 8 minutes)
+make channel    # netlist, draw the front end, build the RTL, and run the whole channel at typical (12 to 19 minutes)
 make test       # build everything, run the unit tests, then signoff run on each configuration in signoff/ (about 45 minutes on 8 cores)
 ```
 

@@ -32,7 +32,7 @@ The analog cells are xschem schematics on sg13_lv devices, rppd, rhigh and cap_c
 - **`$code.dat` read as a variable.** `wrdata zin_code$code.dat` made ngspice look for a variable named `code.dat` and stop with an error. The decks write `zin_code{$code}.dat`.
 - **xschem's silent exit code.** `xschem -n -q -x` exits with 10, which fails the build, when a pin's direction in the schematic differs from its symbol or when two instances overlap, and it says nothing unless run with `-l logfile`. Run it with a log when a netlist target fails without a message.
 - **An operating point found with a block missing.** Leaving the discriminator or the end comparator out of a front-end deck made gmin stepping fail, and the stepping that followed ended with the servo's null on a rail. Every front-end deck now carries the real next stages, and its null figures show whether the operating point is the tracking state.
-- **A whole run stopped on the channel bench's time-out.** CI failed `signoff run signoff/channel.toml` on 3612ebb after 51 minutes, and the part of its log that was kept names no item. In the whole run of the same commit on this machine the four channel runs took 18.4 to 19.6 minutes against a time-out of 20, since a run that takes about 8 minutes alone shares the cores with seven others, and that CI run took 4.5 % longer in all, so a channel run most likely passed 20 minutes there. The time-out only stops a hung run, so it is now 45 minutes for the channel bench and 30 for the model bench (10.2 minutes at worst in the same run). In the whole run on d1eb76d, which passed, the channel runs took 17.9 to 19.8 minutes.
+- **A whole run stopped on the channel bench's time-out.** CI failed `signoff run signoff/channel.toml` on 3612ebb after 51 minutes, and the part of its log that was kept names no item. In the whole run of the same commit on this machine the four channel runs took 18.4 to 19.6 minutes against a time-out of 20, and that CI run took 4.5 % longer in all, so a channel run most likely passed 20 minutes there. The same run alone at typ took 18.5 minutes (`make channel`) and 11.9 minutes (a copy of the deck that also printed its time points, 112829) on this machine, so the time follows the machine more than the load of the other runs. The time-out only stops a hung run, so it is now 45 minutes for the channel bench and 30 for the model bench (10.2 minutes at worst in the same run). In the whole run on d1eb76d, which passed, the channel runs took 17.9 to 19.8 minutes.
 - **Time step at slow_cold after the second release's blocks were joined.** The model bench's block deck (at 123.3 us) and pedestal sample 5 (at 155.8 us) stop at slow_cold with "Timestep too small" and ngspice names the node `ibias` (whole run of `.ci/run` on acba9e0). In the whole run on 3612ebb, with the circuit unchanged, pedestal sample 4 stopped at the same instant as well, and in the run on d1eb76d it held again. The extracted front-end netlists of those builds hold the same capacitors between the same nets, but Magic writes them in another order in each build, so the solver's steps differ slightly from run to run, and a sample this close to the failure stops in some runs only. Each block's own branch had passed these runs before the threshold DAC, the wider null range and the new trip were put together, so the cause lies in their combination. 1 pF of pad capacitance on the bias pin stopped at the same instant and was not kept. The rows that read these runs stand in `signoff/pending`.
 - **Discriminator baseline off its reference at the end of start-up.** The stricter start-up bench found the discriminator's own servo leaving `vsense` 1.8 to 3.1 mV above `vr` at typ, slow_hot and slow_cold, against 2 mV. A servo pair of 4 um instead of 2 um raised the error slightly and lowered the loop's DC gain by 0.6 dB, so the error is not the pair's output resistance, and the change was not kept. The row stands in `signoff/pending`.
 
